@@ -1,0 +1,178 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from areastrobe import decks, measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+PERIOD = 625e-12
+START_OFFSET = -62e-12
+STEP = 30e-12
+SETTLE_CYCLES = 45
+STEP_SETTLE_CYCLES = 23
+HELD_CYCLES = 32
+# cycles from power-up, with the capacitor preset and the pump off, before the pump is enabled
+START_CYCLES = 4
+# the pump's preset codes stepped to find the start voltage, and the cycles each is held
+PRESET_CODES = (3, 2, 1)
+CYCLES_A_PRESET = 5
+# Band that holds T = 625 ps in the middle half of its control range at each corner, from the line
+# bench; a preset code like the others, which the logic's band search will supply.
+BANDS = {"tt": 4, "ss": 4, "ff": 4}
+CM_LEVEL = 0.35
+BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
+TAPS = [f"xcore.t{k}{side}" for k in range(17) for side in "pn"]
+
+
+# CIRCUITS
+
+def circuits():
+    """The blocks under test, then the parents. AREASTROBE_BEHAVIOURAL lists blocks run from their
+    bench-only behavioural stand-ins, which only a run by hand may ask for."""
+    behavioural = [name for name in os.environ.get("AREASTROBE_BEHAVIOURAL", "").split(",") if name]
+    if behavioural and os.environ.get("SIGNOFF_NETLIST"):
+        raise SystemExit("behavioural stand-ins are for runs by hand, never under sign-off")
+    parts = []
+    if behavioural:
+        folder = ROOT / "benches" / "behavioural"
+        parts.append((folder / "digital.inc").read_text())
+        parts += [(folder / f"{name}.sp").read_text() for name in behavioural]
+    parts.append(spice.netlist_text([name for name in BLOCKS if name not in behavioural], kit=decks.KIT))
+    parts += [(ROOT / "circuits" / name).read_text() for name in ("line.sp", "core.sp")]
+    return "\n".join(parts)
+
+
+# DECK
+
+def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None):
+    """The whole core from power-up (uic) with Cf set to vd. Latches such as obuf's enable latch hold two
+    states at DC, so the deck starts from rest instead of an operating point. The pump and PFD are
+    enabled at enable_at, or never if it is None. presets holds source lines for ps0 to ps2, which
+    are otherwise low (released)."""
+    control = {**decks.band_bits(band),
+               "s0": 0, "s1": 0, "s2": 0, "s3": 1, "c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 1, "oe": 1, "swap": 0}
+    if enable_at is None:
+        enables = decks.controls({"pfd_en": 0, "cp_en": 0})
+    else:
+        enables = "\n".join(f"v{net} {net} 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {{vdd}})"
+                            for net in ("pfd_en", "cp_en"))
+    saved = " ".join(f"v({net})" for net in TAPS)
+    return f"""* areastrobe closed loop: {name}
+{header}
+{netlist}
+.options method=trap
+vip vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+
+* CLOCK DRIVERS
+{decks.clock_drivers(rises, PERIOD)}
+
+* CONTROLS
+{decks.controls(control)}
+{enables}
+{presets or decks.controls({"ps0": 0, "ps1": 0, "ps2": 0})}
+
+xcore ckp ckn pfd_en cp_en ps0 ps1 ps2 b0 b1 b2 s0 s1 s2 s3 c0 c1 c2 c3 c4 oe swap
++ early rail q0 q4 q8 q12 clk_div4 cmp_q strobe strobe_b vdd 0 core
+
+* STROBE FANOUT
+{decks.fanout()}
+
+.ic v(xcore.capp)={CM_LEVEL + vd / 2:.5f} v(xcore.capn)={CM_LEVEL - vd / 2:.5f}
+.control
+save {saved} v(vdd) i(vip) v(xcore.capp) v(xcore.capn) v(xcore.vctrl) v(strobe)
+tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e} uic
+write {name}.raw
+.endc
+.end
+"""
+
+
+# MEASUREMENT
+
+def spans(folder, name):
+    """Span errors of every edge launched after the power-up stretch."""
+    data = spice.read_raw(folder / f"{name}.raw")
+    time = data["time"]
+    edges = [measure.differential_edges(time, data[f"v(xcore.t{k}p)"], data[f"v(xcore.t{k}n)"]) for k in range(17)]
+    starts, errors = measure.span_errors(edges, PERIOD, start=decks.clock_edges(PERIOD, 2)[2])
+    return data, starts, errors
+
+
+def preset(header, netlist, folder, band):
+    """Capacitor voltage that starts the span 62 ps short of the period: the pump's preset codes are
+    stepped with the pump off, the span and capacitor voltage read at each, and the target interpolated."""
+    cycles = START_CYCLES + CYCLES_A_PRESET * len(PRESET_CODES)
+    rises = decks.clock_edges(PERIOD, cycles)
+    changes = [0.0] + [rises[START_CYCLES + CYCLES_A_PRESET * index] - 0.3 * PERIOD for index in range(1, len(PRESET_CODES))]
+    presets = decks.code_steps(list(PRESET_CODES), changes, 3, net="ps")
+    spice.run(deck(header, netlist, rises, rises[cycles] + PERIOD, band, 0.0, None, "preset", presets), folder, "preset")
+    data, starts, errors = spans(folder, "preset")
+    vd_wave = data["v(xcore.capp)"] - data["v(xcore.capn)"]
+    points = []
+    for index in range(len(PRESET_CODES)):
+        end = rises[START_CYCLES + CYCLES_A_PRESET * (index + 1)] - 0.3 * PERIOD
+        chosen = (starts > end - 2.1 * PERIOD) & (starts < end)
+        if np.count_nonzero(chosen) < 2:
+            raise spice.SimulationError(f"preset: fewer than two settled spans at preset code {PRESET_CODES[index]}")
+        held = (data["time"] > end - 2 * PERIOD) & (data["time"] < end)
+        points.append((float(np.mean(vd_wave[held])), float(np.mean(errors[chosen]))))
+    vds, errs = np.array(sorted(points, key=lambda point: point[1])).T
+    if not errs[0] <= START_OFFSET <= errs[-1]:
+        raise spice.SimulationError(f"a start {START_OFFSET * 1e12:.0f} ps off is outside the presets' reach "
+                                    f"({errs[0] * 1e12:.1f} to {errs[-1] * 1e12:.1f} ps) in band {band}")
+    # the span is not linear in the capacitor voltage, so fit the three presets with a parabola
+    return float(np.polyval(np.polyfit(errs, vds, len(points) - 1), START_OFFSET)), points
+
+
+def main():
+    header = spice.header_text()
+    vdd = spice.corner_value(header, "vdd")
+    netlist = circuits()
+    folder = spice.work_folder("loop")
+
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("AREASTROBE_CORNER", "tt")
+    band = BANDS[corner]
+    vd, points = preset(header, netlist, folder, band)
+    print(f"preset_band = {band}")
+    for code, (level, error) in zip(PRESET_CODES, points):
+        print(f"preset{code}_vd_mv = {level * 1e3:.2f}")
+        print(f"preset{code}_err_ps = {error * 1e12:.2f}")
+    print(f"start_vd_mv = {vd * 1e3:.2f}")
+
+    cycles = START_CYCLES + SETTLE_CYCLES + STEP_SETTLE_CYCLES + HELD_CYCLES
+    step_at = START_CYCLES + SETTLE_CYCLES
+    rises = decks.clock_edges(PERIOD, cycles, step_at=step_at, step=STEP)
+    stop = rises[cycles] + 0.6 * PERIOD
+    enable_at = rises[START_CYCLES] - 0.3 * PERIOD
+    spice.run(deck(header, netlist, rises, stop, band, vd, enable_at, "loop"), folder, "loop")
+    cpu = spice.CPU_SECONDS[str(folder / "loop.sp")]
+
+    data, starts, errors = spans(folder, "loop")
+    if errors.size < cycles - 2:
+        raise SystemExit(f"only {errors.size} of {cycles} edges crossed the line")
+    _, held = measure.settled(starts, errors, HELD_CYCLES)
+    window = (starts[-HELD_CYCLES], starts[-1] + PERIOD)
+    power = measure.average_power(data["time"], data["v(vdd)"], data["i(vip)"], *window)
+    after_step = errors[np.argmin(np.abs(starts - rises[step_at])):]
+    first = int(np.argmax(starts > enable_at))
+    np.savez(folder / "loop_spans.npz", starts=starts, errors=errors, step=rises[step_at], enable=enable_at,
+             time=data["time"], vctrl=data["v(xcore.vctrl)"], vd=data["v(xcore.capp)"] - data["v(xcore.capn)"])
+
+    print(f"start_err_ps = {errors[first] * 1e12:.3f}")
+    print(f"step_peak_ps = {measure.worst_abs(after_step[:6]) * 1e12:.3f}")
+    print(f"lock_err_ps = {np.max(np.abs(held)) * 1e12:.3f}")
+    print(f"spe_ps = {np.mean(held) * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    print(f"vdd_v = {vdd}")
+    print(f"cycles = {cycles}")
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"preset_cpu_s = {sum(spice.CPU_SECONDS.values()) - cpu:.1f}")
+    print(f"cpu_s_per_cycle = {cpu / (cycles + 0.6):.2f}")
+
+
+if __name__ == "__main__":
+    main()

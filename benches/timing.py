@@ -1,0 +1,427 @@
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from areastrobe import measure, spice  # noqa: E402
+
+KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
+PERIOD = 625e-12
+FREQUENCIES = [1.2e9, 1.6e9, 2.0e9]
+EDGE = 20e-12
+STEP = "2p"
+FINE_STEP = "1p"
+START = 200e-12
+
+# the delay cell's output: about 6 kOhm into its own node
+TAP_RESISTANCE = 6e3
+TAP_NODE = "2f"
+SWING = 0.40
+
+D2S_CASES = [(0.40, 0.50), (0.34, 0.50), (0.47, 0.50), (0.40, 0.45), (0.40, 0.55)]
+D2S_CYCLES = 10
+# the divider runs from t1 through its own d2s; ALTERNATIVE_TAP is run beside it for comparison
+DIVIDER_TAP = 1
+ALTERNATIVE_TAP = 0
+CLOCKED_SAMPLERS = 4
+CORE_SAMPLERS = 17
+LOGIC_LOAD = "2f"
+CHAIN_CYCLES = 13
+SYNC_INPUT = "0.3f"
+
+APERTURE_STEP = 0.75e-12
+APERTURE_CYCLES = 48
+APERTURE_FIRST = 34e-12
+KICK_STEP = 4e-12
+KICK_CYCLES = 30
+KICK_FIRST = 60e-12
+# the two kit inverters of a bench clock
+DRIVER_DELAY = 20e-12
+
+# initial node voltages of the divider, as fractions of vdd: ax ay am2 am3 u bx by bm2 bm3 v q
+START_STATES = [
+    [0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0],
+    [1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1],
+    [0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5],
+    [1, 0, 0, 0, 1, 0, 1, 0, 0, 0, 1],
+    [0, 1, 1, 0, 0, 1, 0, 1, 0, 1, 1],
+    [1, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0],
+    [0, 0, 1, 0, 1, 1, 1, 0, 1, 0, 0],
+    [0.3, 0.8, 0.1, 0.6, 0.7, 0.2, 0.9, 0.4, 0.5, 0.5, 0.2],
+]
+START_NODES = ["ax", "ay", "am2", "am3", "u", "bx", "by", "bm2", "bm3", "v", None]
+START_CYCLES = 18
+SETTLE_CYCLES = 4
+# the clock load of the samplers and the logic, lumped for the start-up run only
+STARTUP_LOAD = "4f"
+
+
+def tap(name, period, delay, swing=SWING, duty=0.5):
+    """A differential tap: VDD to VDD - swing, 20-80 % edges of one cell delay (T/16), through the
+    cell's output resistance into its output node."""
+    ramp = period / 16 / 0.6
+    width = duty * period - ramp
+    low = f"{{vdd-{swing}}}"
+    lines = []
+    for side, (first, second) in (("p", (low, "{vdd}")), ("n", ("{vdd}", low))):
+        lines.append(f"vs{name}{side} s{name}{side} 0 pulse({first} {second} {delay:.6e} {ramp:.6e} {ramp:.6e} {width:.6e} {period:.6e})")
+        lines.append(f"rs{name}{side} s{name}{side} {name}{side} {TAP_RESISTANCE:g}")
+        lines.append(f"cs{name}{side} {name}{side} 0 {TAP_NODE}")
+    return "\n".join(lines)
+
+
+def first_crossing(period):
+    """Where the first tap crossing falls after START: half the ramp plus the RC settling of the node."""
+    return START + period / 16 / 0.6 / 2 + 12e-12
+
+
+def cmos(node, period, delay):
+    """A CMOS clock: 20 ps pulse edges through INVx2 then INVx4 on the bench supply."""
+    width = period / 2 - EDGE
+    return (f"vs{node} s{node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {width:.6e} {period:.6e})\n"
+            f"xd1{node} 0 vbench s{node} d{node} INVx2_ASAP7_75t_L\n"
+            f"xd2{node} 0 vbench d{node} {node} INVx4_ASAP7_75t_L")
+
+
+def deck(header, netlist, title, body, analysis, saved):
+    return f"""* areastrobe timing: {title}
+{header}
+{netlist}
+.options method=trap
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+{body}
+.control
+save {saved}
+{analysis}
+write {title}.raw
+.endc
+.end
+"""
+
+
+def transient(stop, step=STEP):
+    return f"tran {step} {stop:.6e} 0 {step} uic"
+
+
+# DECKS
+
+def d2s_deck(header, netlist):
+    body, saved = ["vd2s vd2s 0 {vdd}"], ["v(vd2s)", "i(vd2s)"]
+    for index, (swing, duty) in enumerate(D2S_CASES):
+        supply = "vd2s" if index == 0 else "vdd"
+        body.append(tap(f"t{index}", PERIOD, START, swing, duty))
+        body.append(f"xd2s{index} t{index}p t{index}n ck{index} {supply} 0 d2s")
+        body.append(f"xdiv{index} ck{index} q{index} vdd 0 div4")
+        body.append(f"cq{index} q{index} 0 {LOGIC_LOAD}")
+        saved += [f"v(t{index}p)", f"v(t{index}n)", f"v(ck{index})"]
+    stop = START + D2S_CYCLES * PERIOD
+    return deck(header, netlist, "d2s", "\n".join(body), transient(stop), " ".join(saved))
+
+
+CIN_CASES = [
+    ("d2s", "high", "{vdd}", "{vdd-0.4}", None),
+    ("d2s", "low", "{vdd-0.4}", "{vdd}", None),
+    ("sampler", "ck_low_high", "{vdd}", "{vdd-0.4}", "0"),
+    ("sampler", "ck_low_low", "{vdd-0.4}", "{vdd}", "0"),
+    ("sampler", "ck_high_high", "{vdd}", "{vdd-0.4}", "{vdd}"),
+    ("sampler", "ck_high_low", "{vdd-0.4}", "{vdd}", "{vdd}"),
+]
+
+
+def cin_deck(header, netlist):
+    body, lets = [], []
+    for index, (cell, _, positive, negative, clock) in enumerate(CIN_CASES):
+        body.append(f"vp{index} p{index} 0 dc {positive} ac 1")
+        body.append(f"vn{index} n{index} 0 dc {negative}")
+        if cell == "d2s":
+            body.append(f"x{index} p{index} n{index} o{index} vdd 0 d2s")
+        else:
+            body.append(f"vck{index} ck{index} 0 dc {clock}")
+            body.append(f"x{index} p{index} n{index} ck{index} o{index} vdd 0 sampler")
+        lets.append(f"let cin{index} = -imag(i(vp{index}))/(2*pi*1e9)")
+        lets.append(f"print cin{index}")
+    return f"""* areastrobe timing: input capacitance
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+{chr(10).join(body)}
+.control
+ac lin 1 1e9 1e9
+{chr(10).join(lets)}
+.endc
+.end
+"""
+
+
+def aperture_deck(header, netlist):
+    clock_period = 2 * PERIOD + APERTURE_STEP
+    first_clock = first_crossing(PERIOD) + 2 * PERIOD - APERTURE_FIRST - DRIVER_DELAY
+    body = [tap("t", PERIOD, START), cmos("ck", clock_period, first_clock),
+            "xs tp tn ck q vdd 0 sampler", f"cq q 0 {SYNC_INPUT}"]
+    stop = first_clock + (APERTURE_CYCLES + 1) * clock_period
+    saved = "v(tp) v(tn) v(ck) v(xs.o1) v(xs.o2)"
+    return deck(header, netlist, "aperture", "\n".join(body), transient(stop, FINE_STEP), saved)
+
+
+def kick_deck(header, netlist):
+    clock_period = 2 * PERIOD + KICK_STEP
+    first_clock = first_crossing(PERIOD) + 2 * PERIOD - KICK_FIRST - DRIVER_DELAY
+    body = [cmos("ck", clock_period, first_clock)]
+    for name, clock in (("a", "ck"), ("b", "0"), ("c", "vdd")):
+        body += [tap(name, PERIOD, START), f"xs{name} {name}p {name}n {clock} q{name} vdd 0 sampler",
+                 f"cq{name} q{name} 0 {SYNC_INPUT}"]
+    stop = first_clock + (KICK_CYCLES + 1) * clock_period
+    saved = "v(ap) v(an) v(bp) v(bn) v(cp) v(cn) v(ck)"
+    return deck(header, netlist, "kick", "\n".join(body), transient(stop, FINE_STEP), saved)
+
+
+def startup_deck(header, netlist, vdd):
+    body = [cmos("ck", PERIOD, START)]
+    saved = ["v(ck)"]
+    for index, state in enumerate(START_STATES):
+        body.append(f"xdiv{index} ck q{index} vdd 0 div4")
+        body.append(f"cq{index} q{index} 0 {STARTUP_LOAD}")
+        nodes = [f"xdiv{index}.{node}" if node else f"q{index}" for node in START_NODES]
+        body.append(".ic " + " ".join(f"v({node})={level * vdd:.4f}" for node, level in zip(nodes, state)))
+        saved.append(f"v(q{index})")
+    stop = START + START_CYCLES * PERIOD
+    return deck(header, netlist, "startup", "\n".join(body), transient(stop), " ".join(saved))
+
+
+def chain_title(frequency, samplers, divider_tap=DIVIDER_TAP):
+    return (f"chain{frequency / 1e9:.1f}".replace(".", "p") + ("" if samplers == CLOCKED_SAMPLERS else f"x{samplers}")
+            + ("" if divider_tap == DIVIDER_TAP else f"t{divider_tap}"))
+
+
+def chain_deck(header, netlist, frequency, samplers=CLOCKED_SAMPLERS, divider_tap=DIVIDER_TAP):
+    period = 1 / frequency
+    title = chain_title(frequency, samplers, divider_tap)
+    body = [tap("t0", period, START), tap("t1", period, START + period / 16), tap("t2", period, START + period / 8),
+            "vdiv vdiv 0 {vdd}", "vsmp vsmp 0 {vdd}",
+            f"xd2s t{divider_tap}p t{divider_tap}n ck vdd 0 d2s", "xdiv ck q vdiv 0 div4", f"cq q 0 {LOGIC_LOAD}",
+            "xs0 t0p t0n q s0 vsmp 0 sampler", f"cs0 s0 0 {SYNC_INPUT}"]
+    for index in range(1, samplers):
+        body.append(f"xs{index} t2p t2n q s{index} vsmp 0 sampler")
+    stop = START + CHAIN_CYCLES * period
+    saved = "v(t0p) v(t0n) v(t1p) v(t1n) v(ck) v(q) v(s0) v(vdiv) i(vdiv) i(vsmp)"
+    return deck(header, netlist, title, "\n".join(body), transient(stop), saved)
+
+
+# FIGURES
+
+def after(edges, time):
+    later = edges[edges > time]
+    if later.size == 0:
+        raise spice.SimulationError(f"no edge after {time:g} s")
+    return later[0]
+
+
+def d2s_figures(folder):
+    data = spice.read_raw(folder / "d2s.raw")
+    time = data["time"]
+    vdd = float(np.median(data["v(vd2s)"]))
+    first = START + 3 * PERIOD
+    figures = {}
+    for index, (swing, duty) in enumerate(D2S_CASES):
+        rises_in = measure.differential_edges(time, data[f"v(t{index}p)"], data[f"v(t{index}n)"], True)
+        falls_in = measure.differential_edges(time, data[f"v(t{index}p)"], data[f"v(t{index}n)"], False)
+        rises_out = measure.crossings(time, data[f"v(ck{index})"], vdd / 2, True)
+        falls_out = measure.crossings(time, data[f"v(ck{index})"], vdd / 2, False)
+        rises_in, falls_in = rises_in[rises_in > first][:-1], falls_in[falls_in > first][:-1]
+        rise = np.mean([after(rises_out, edge) - edge for edge in rises_in]) * 1e12
+        fall = np.mean([after(falls_out, edge) - edge for edge in falls_in]) * 1e12
+        duty_in = measure.duty_cycle(time, data[f"v(t{index}p)"] - data[f"v(t{index}n)"], 0.0, first, time[-1])
+        duty_out = measure.duty_cycle(time, data[f"v(ck{index})"], vdd / 2, first, time[-1])
+        tag = f"sw{swing * 1000:.0f}mv_duty{duty * 100:.0f}"
+        if index == 0:
+            figures["d2s_delay_rise_ps"] = rise
+            figures["d2s_delay_fall_ps"] = fall
+            figures["d2s_duty_distortion_pct"] = (duty_out - duty_in) * 100
+            figures["d2s_power_uw"] = measure.average_power(time, data["v(vd2s)"], data["i(vd2s)"],
+                                                            first, first + 6 * PERIOD) * 1e6
+        elif duty == 0.5:
+            figures[f"d2s_delay_rise_{tag}_ps"] = rise
+        else:
+            figures[f"d2s_duty_distortion_{tag}_pct"] = (duty_out - duty_in) * 100
+    return figures
+
+
+def cin_figures(log):
+    figures, sampler = {}, {}
+    for index, (cell, state, *_rest) in enumerate(CIN_CASES):
+        found = re.search(rf"(?m)^cin{index}\s*=\s*([-+0-9.eE]+)", log)
+        if not found:
+            raise spice.SimulationError(f"the ac run printed no cin{index}")
+        capacitance = float(found[1]) * 1e15
+        if cell == "d2s":
+            figures[f"d2s_cin_{state}_ff"] = capacitance
+        else:
+            sampler[state] = capacitance
+    figures["sampler_cin_ck_low_ff"] = (sampler["ck_low_high"] + sampler["ck_low_low"]) / 2
+    figures["sampler_cin_ck_high_ff"] = (sampler["ck_high_high"] + sampler["ck_high_low"]) / 2
+    return figures
+
+
+def aperture_figures(folder):
+    data = spice.read_raw(folder / "aperture.raw")
+    time = data["time"]
+    vdd = float(np.max(data["v(ck)"]))
+    taps = measure.differential_edges(time, data["v(tp)"], data["v(tn)"], True)
+    clocks = measure.crossings(time, data["v(ck)"], vdd / 2, True)[1:]
+    offsets, decisions, resolves = [], [], []
+    for clock in clocks:
+        nearest = taps[np.argmin(np.abs(taps - clock))]
+        window = (time > clock) & (time < clock + PERIOD)
+        split = np.abs(data["v(xs.o1)"][window] - data["v(xs.o2)"][window])
+        if not np.any(split > vdd / 2):
+            raise spice.SimulationError(f"the sampler did not resolve the edge at {clock:g} s")
+        offsets.append(nearest - clock)
+        resolves.append(time[window][np.argmax(split > vdd / 2)] - clock)
+        low_side = data["v(xs.o1)"][window][np.argmax(split > vdd / 2)] < vdd / 2
+        decisions.append(1 if low_side else 0)
+    offsets, decisions, resolves = np.array(offsets), np.array(decisions), np.array(resolves)
+    flips = np.nonzero(np.diff(decisions))[0]
+    if flips.size != 1:
+        raise spice.SimulationError(f"the sampler decision changed {flips.size} times over the sweep")
+    aperture = (offsets[flips[0]] + offsets[flips[0] + 1]) / 2
+    slow = offsets[resolves > 2 * resolves.min()]
+    if slow.size == 0:
+        raise spice.SimulationError("the sweep did not reach the metastable region")
+    return {"sampler_aperture_ps": aperture * 1e12, "sampler_resolve_ps": resolves.min() * 1e12,
+            "sampler_window_ps": (slow.max() - slow.min() + APERTURE_STEP) * 1e12}, aperture
+
+
+def kick_figures(folder, instant):
+    data = spice.read_raw(folder / "kick.raw")
+    time = data["time"]
+    vdd = float(np.max(data["v(ck)"]))
+    edges = {name: measure.differential_edges(time, data[f"v({name}p)"], data[f"v({name}n)"], True)
+             for name in "abc"}
+    figures = {}
+    for direction, rising in (("rise", True), ("fall", False)):
+        clocks = measure.crossings(time, data["v(ck)"], vdd / 2, rising)[1:]
+        offsets, against_low, against_high = [], [], []
+        for clock in clocks:
+            index = int(np.argmin(np.abs(edges["a"] - clock)))
+            offsets.append(edges["a"][index] - clock)
+            against_low.append(edges["a"][index] - edges["b"][index])
+            against_high.append(edges["a"][index] - edges["c"][index])
+        order = np.argsort(offsets)
+        offsets, against_low, against_high = (np.array(values)[order] for values in (offsets, against_low, against_high))
+        if offsets[0] > -20e-12 or offsets[-1] < 40e-12:
+            raise spice.SimulationError("the kick sweep does not reach both sides of the clock edge")
+        # reference: the tap whose sampler holds the state the clocked one had before this edge
+        reference = against_low if rising else against_high
+        if rising:
+            figures["sampler_phase_shift_ps"] = float(np.mean(against_high[offsets < -20e-12])) * 1e12
+        figures[f"sampler_kick_{direction}_ps"] = float(np.max(np.abs(reference))) * 1e12
+        # tap k crosses k T/16 after t0 and the clock reaches every sampler at once
+        shifts = np.interp(np.arange(17) * PERIOD / 16 - instant, offsets, reference,
+                           left=float(reference[0]), right=float(reference[-1])) - float(reference[0])
+        figures[f"kick_span_{direction}_ps"] = float(np.sum(shifts)) * 1e12
+    return figures
+
+
+def startup_figures(folder):
+    data = spice.read_raw(folder / "startup.raw")
+    time = data["time"]
+    vdd = float(np.max(data["v(ck)"]))
+    clocks = measure.crossings(time, data["v(ck)"], vdd / 2, True)
+    settled = clocks[SETTLE_CYCLES]
+    errors = 0
+    for index in range(len(START_STATES)):
+        rises = measure.crossings(time, data[f"v(q{index})"], vdd / 2, True)
+        rises = rises[rises > settled]
+        periods = np.diff(rises)
+        if rises.size < 3 or np.any(np.abs(periods - 4 * PERIOD) > 0.05 * PERIOD):
+            errors += 1
+            continue
+        duty = measure.duty_cycle(time, data[f"v(q{index})"], vdd / 2, rises[0], rises[-1])
+        if abs(duty - 0.5) > 0.05:
+            errors += 1
+    return {"div4_start_errors": errors}
+
+
+def chain_figures(folder, frequency, aperture, samplers=CLOCKED_SAMPLERS, divider_tap=DIVIDER_TAP):
+    period = 1 / frequency
+    title = chain_title(frequency, samplers, divider_tap)
+    data = spice.read_raw(folder / f"{title}.raw")
+    time = data["time"]
+    vdd = float(np.median(data["v(vdiv)"]))
+    first = START + 4 * period
+    t0 = measure.differential_edges(time, data["v(t0p)"], data["v(t0n)"], True)
+    t1 = measure.differential_edges(time, data[f"v(t{divider_tap}p)"], data[f"v(t{divider_tap}n)"], True)
+    ck = measure.crossings(time, data["v(ck)"], vdd / 2, True)
+    q = measure.crossings(time, data["v(q)"], vdd / 2, True)
+    q = q[q > first]
+    if q.size < 2:
+        raise spice.SimulationError(f"{title}: clk_div4 has fewer than two rising edges after settling")
+    instants = [edge - t0[t0 < edge][-1] for edge in q]
+    instant = float(np.mean(instants))
+    tag = f"{frequency / 1e9:.1f}ghz".replace(".", "p")
+    if samplers != CLOCKED_SAMPLERS:
+        tag += f"_{samplers}samplers"
+    if divider_tap != DIVIDER_TAP:
+        tag += f"_t{divider_tap}tap"
+    figures = {f"clkdiv4_instant_{tag}_pct": instant / period * 100,
+               f"sample_instant_{tag}_pct": (instant + aperture) / period * 100,
+               f"sample_instant_{tag}_ps": (instant + aperture) * 1e12}
+    if data["v(s0)"][-1] < vdd / 2:
+        raise spice.SimulationError(f"{title}: the sampler on t0 reads 0, so it does not sample inside the high phase")
+    if divider_tap != DIVIDER_TAP:
+        return figures, None
+    if samplers != CLOCKED_SAMPLERS:
+        figures[f"div4_ck_to_q_{samplers}samplers_ps"] = float(np.mean([edge - ck[ck < edge][-1] for edge in q])) * 1e12
+        return figures, None
+    if abs(frequency - 1 / PERIOD) < 1e6:
+        figures["div4_ck_to_q_ps"] = float(np.mean([edge - ck[ck < edge][-1] for edge in q])) * 1e12
+        figures["d2s_div4_delay_ps"] = float(np.mean([edge - t1[t1 < edge][-1] for edge in q])) * 1e12
+        figures["div4_duty_pct"] = measure.duty_cycle(time, data["v(q)"], vdd / 2, q[0], q[-1]) * 100
+        window = (q[0], q[-1])
+        figures["div4_power_uw"] = measure.average_power(time, data["v(vdiv)"], data["i(vdiv)"], *window) * 1e6
+        figures["sampler_power_uw"] = measure.average_power(time, data["v(vdiv)"], data["i(vsmp)"], *window) * 1e6 / samplers
+    return figures, instant if abs(frequency - 1 / PERIOD) < 1e6 else None
+
+
+def main():
+    header = spice.header_text()
+    netlist = spice.netlist_text(["d2s", "div4", "sampler"], kit=KIT)
+    folder = spice.work_folder("timing")
+    vdd = spice.corner_value(header, "vdd")
+    decks = {"d2s": d2s_deck(header, netlist), "aperture": aperture_deck(header, netlist), "kick": kick_deck(header, netlist),
+             "startup": startup_deck(header, netlist, vdd)}
+    for frequency in FREQUENCIES:
+        decks[chain_title(frequency, CLOCKED_SAMPLERS)] = chain_deck(header, netlist, frequency)
+        decks[chain_title(frequency, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)] = chain_deck(
+            header, netlist, frequency, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)
+    decks[chain_title(1 / PERIOD, CORE_SAMPLERS)] = chain_deck(header, netlist, 1 / PERIOD, CORE_SAMPLERS)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        for job in [pool.submit(spice.run, text, folder, title) for title, text in decks.items()]:
+            job.result()
+    cin_log = spice.run(cin_deck(header, netlist), folder, "cin")
+
+    figures = d2s_figures(folder)
+    figures.update(cin_figures(cin_log))
+    found, aperture = aperture_figures(folder)
+    figures.update(found)
+    instant = None
+    for frequency in FREQUENCIES:
+        found, nominal = chain_figures(folder, frequency, aperture)
+        figures.update(found)
+        instant = nominal if nominal is not None else instant
+    for frequency in FREQUENCIES:
+        figures.update(chain_figures(folder, frequency, aperture, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)[0])
+    figures.update(chain_figures(folder, 1 / PERIOD, aperture, CORE_SAMPLERS)[0])
+    figures.update(kick_figures(folder, instant))
+    figures["kick_spe_ps"] = (figures["kick_span_rise_ps"] + figures["kick_span_fall_ps"]) / 4
+    figures.update(startup_figures(folder))
+    for key, value in figures.items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

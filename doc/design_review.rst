@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read against the areastrobe specification before any circuit was drawn, by working concrete
+cases through it: headroom, range, stability and start-up at the worst corner, the logic's sequences, the
+budgets and the CPU time of the longest run. Findings R1 to R11 came from the first reading and R12 to R16
+from a second one. Each line gives the failing case, its severity, the fix (or the reason for none) and
+the test or run that covers it. A cover marked *not built* names the part it comes with; that part is on
+``signoff/pending`` until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 mV threshold sigma on each device, whatever its size, gives the pair 14 mV of offset and
+       2.4 ps of crossing shift a cell; with the span held at T the worst tap over 20 seeds is near 12.6 ps
+       against the 8 ps row.
+     - blocker
+     - Input devices m = 8 and load devices m = 4, each drawn on its own under mismatch; swing about
+       400 mV; cell sigma at most 1.0 ps.
+     - ``tests/test_mismatch.py`` (split devices expand and draw their own offsets); ``mismatch`` bench
+       (tap_spacing) *not built*.
+   * - R2
+     - A PFD enabled with the span between T and 2T pairs tap 16 with the tap 0 edge two periods on, so
+       the search reads every band as slow and a running pump walks to a 2T lock.
+     - blocker
+     - The PFD is enabled only at band 0 with the fast preset (span at most 500 ps) and then stays
+       enabled; every preset before the pump starts leaves the span below T.
+     - ``pfd`` bench at 0.9 T and 1.1 T in both edge orders (row pfd_order); logic bench cases at 1.6 and
+       2.0 GHz *not built*.
+   * - R3
+     - A flop on fb sampling UP means "late", so a search that reads it as "early" runs to an end band.
+     - blocker
+     - ``early`` is DN sampled by a flop on ref, high when tap 16 came first.
+     - ``pfd`` bench at T - 20 ps and T + 20 ps (row pfd_early); logic bench on the model *not built*.
+   * - R4
+     - The sampled first-order loop's -3 dB point is near -ln(1 - G) f/2pi, so G centred at 0.17 gives
+       61 MHz at ff from cap_scale alone, 68 MHz with the DDA pole.
+     - blocker
+     - G centred at 0.145; Icp from a switched-capacitor reference whose Cref shares cap_scale with Cf.
+     - ``model`` bench (loop_bandwidth) *not built*; pump bench prints Icp against the ck frequency.
+   * - R5
+     - Samplers clocked 0.07 T after t0 leave 2 ps at 1.2 GHz and 55 % duty, so lock never asserts.
+     - major
+     - Divider and samplers clocked from t1 through its d2s, near T/8 after t0.
+     - ``timing`` bench (sampling instant at 1.2, 1.6 and 2.0 GHz); logic bench at 45 and 55 % *not built*.
+   * - R6
+     - The fastest band whose mid-range span reaches T can leave 22 ps of control, and the loads lose 32 %
+       of mobility from 0 to 105 C, so the control rails while ``locked`` stays high.
+     - major
+     - Search for the band that holds T in the middle half of its control range; bands sized against the
+       line's drift; ``rail`` sets ``lost``.
+     - Drift make target and logic bench case *not built*.
+   * - R7
+     - A ``sel`` change on clk_div4 can cut a strobe pulse short or add one.
+     - major
+     - ``oe`` passes a latch in obuf that is transparent only while its input is low; the logic drops
+       ``oe``, changes ``sel`` and raises ``oe``.
+     - ``output`` bench (shortest strobe pulse as oe and sel change).
+   * - R8
+     - An ON gate loads only the selected tap, so sel = 15 lands 4.7 ps early against sel = 0.
+     - major
+     - The selected tap carries the same load as the others.
+     - ``line`` bench steps the code and prints how far the span moves (row span_code_move).
+   * - R9
+     - At 48 uA and 200 mV the line alone gives 1.13 ps of random jitter, 1.42 ps in all at tt.
+     - major
+     - About 400 mV swing at about 60 uA a cell, 1.67 mW in all.
+     - ``loop`` bench (power); ``line`` bench (cell current); ``model`` bench (random_jitter) *not built*.
+   * - R10
+     - The mismatch bench as first planned needs some 80 CPU-minutes, and the loop command runs past its
+       time-out.
+     - blocker
+     - Split devices stay one instance without mismatch; the simulator's rate is measured first and every
+       bench costed from it; the loop command sets its minutes.
+     - Measured rate and bench times in the README.
+   * - R11
+     - A fixed-strength skew gives 0.46 % quantisation at tt and up to 0.70 % at ss, and the range at ff
+       is short of a 45 or 55 % input.
+     - major
+     - Skew legs biased from the line's vbn, so a step is a fixed share of T; the code is the rounded mean
+       of the swap-low and swap-high results.
+     - ``dcc`` bench (duty_trimmed) *not built*; ``output`` bench prints step and range.
+   * - R12
+     - The pump's ``mid`` and ``fast`` inputs cannot set the quarter points or the slow end that the band
+       search must test, and no row shows it because the logic bench runs on the model.
+     - blocker
+     - The pump takes a 3-bit preset code with five levels (fast end, both quarter points, middle, slow
+       end).
+     - ``cp`` bench (row cp_preset); the model's preset levels from the pump bench *not built*.
+   * - R13
+     - A band 0 fast end of 490 ps passes band_fast at ss and 2.0 GHz, but T then lies in the 20 mV rail
+       zone, so ``rail`` sets ``lost`` and auto_relock restarts the sequence without end.
+     - major
+     - band_fast and band_slow are measured at the control values where ``rail`` trips; the logic's
+       cal_fail test uses the same values.
+     - ``line`` bench (band_fast, band_slow at the rail-trip points); logic *not built*.
+   * - R14
+     - The line's own mismatch widens the pulse by about 2 ps sigma a cell, 8 ps at tap 15, which with a
+       45 % input leaves 1.2 sigma of trim range, and the duty bench starts at the multiplexer output.
+     - major
+     - Trim range +-9 % of T in steps of 0.58 %; the duty bench input is widened by the line's 3-sigma
+       distortion from the mismatch bench.
+     - ``output`` bench prints the range; ``dcc`` bench with widened input *not built*.
+   * - R15
+     - A ``sel`` write keeps a duty code trimmed at another tap, and a write during a trim blanks the strobe
+       while the averager is deciding.
+     - major
+     - A ``sel`` change aborts any trim and starts a new one once the strobe is back and the averager has
+       settled.
+     - Logic bench cases *not built*.
+   * - R16
+     - A 60 ns averager read as the nominal value is 135 ns at ss, so a 300 ns wait leaves 11 % of the first
+       error and the first decision can be wrong.
+     - major
+     - The largest time constant over corners and the least wait in clk_div4 cycles are stated with
+       dcsense; the model carries the averager at each corner.
+     - ``output`` bench (time constant); model and logic bench *not built*.

@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+
+from areastrobe import measure
+
+PERIOD = 625e-12
+
+
+def square(time, period, delay, duty=0.5, swing=0.4, edge=30e-12):
+    """A differential clock with straight edges: (positive, negative)."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * period) / edge, 0, 1)
+    level = np.where(phase < duty * period, rise, 1 - fall)
+    positive = 0.7 - swing + swing * level
+    negative = 0.7 - swing * level
+    return positive, negative
+
+
+def test_crossing_interpolates_between_points():
+    time = np.array([0.0, 1.0, 2.0])
+    signal = np.array([-1.0, 1.0, 3.0])
+    assert measure.crossings(time, signal, 0.0) == pytest.approx([0.5])
+    assert measure.crossings(time, signal, 2.0) == pytest.approx([1.5])
+
+
+def test_rising_and_falling_are_not_swapped():
+    time = np.linspace(0, 4, 401)
+    signal = np.sin(2 * np.pi * time / 2)
+    rising = measure.crossings(time, signal, 0.0, rising=True)
+    falling = measure.crossings(time, signal, 0.0, rising=False)
+    assert rising == pytest.approx([2.0], abs=1e-9)
+    assert falling == pytest.approx([1.0, 3.0], abs=1e-9)
+
+
+def test_differential_edges_of_a_known_clock():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    positive, negative = square(time, PERIOD, 100e-12)
+    edges = measure.differential_edges(time, positive, negative)
+    # each edge is 30 ps long, so the zero crossing sits 15 ps after its start
+    expected = 100e-12 + 15e-12 + PERIOD * np.arange(len(edges))
+    assert edges == pytest.approx(expected, abs=0.05e-12)
+    falling = measure.differential_edges(time, positive, negative, rising=False)
+    assert falling[0] == pytest.approx(100e-12 + PERIOD / 2 + 15e-12, abs=0.05e-12)
+
+
+def test_swapped_pair_moves_the_edge_by_half_a_period():
+    time = np.arange(0, 3 * PERIOD, 1e-12)
+    positive, negative = square(time, PERIOD, 50e-12)
+    straight = measure.differential_edges(time, positive, negative)
+    swapped = measure.differential_edges(time, negative, positive)
+    assert swapped[0] - straight[0] == pytest.approx(PERIOD / 2, abs=0.05e-12)
+
+
+def taps(start, span, count=16):
+    """Edge times of taps 0 to count for a line of equal cells."""
+    return [start + span * k / count for k in range(count + 1)]
+
+
+def test_span_error_sign_and_size():
+    start = np.arange(6) * PERIOD
+    _, errors = measure.span_errors(taps(start, PERIOD + 30e-12), PERIOD)
+    assert errors == pytest.approx([30e-12] * 6)
+    _, errors = measure.span_errors(taps(start, PERIOD - 20e-12), PERIOD)
+    assert errors == pytest.approx([-20e-12] * 6)
+
+
+def test_span_error_follows_the_edge_and_not_the_nearest_one():
+    # a span of 1.4 periods: the last tap's next edge after a start is the previous edge's
+    start = np.arange(8) * PERIOD
+    times, errors = measure.span_errors(taps(start, 1.4 * PERIOD), PERIOD)
+    assert errors == pytest.approx([0.4 * PERIOD] * len(errors))
+    assert times == pytest.approx(start[: len(times)])
+
+
+def test_start_up_edges_are_skipped_only_when_asked():
+    start = np.arange(1, 6) * PERIOD
+    edges = taps(start, PERIOD - 10e-12)
+    edges[0] = np.concatenate([[5e-12], edges[0]])  # a lone start-up edge that never propagates
+    with pytest.raises(measure.MeasureError):
+        measure.span_errors(edges, PERIOD)
+    times, errors = measure.span_errors(edges, PERIOD, start=PERIOD / 2)
+    assert times[0] == pytest.approx(PERIOD)
+    assert errors == pytest.approx([-10e-12] * len(errors))
+
+
+def test_span_errors_refuse_empty_and_bad_input():
+    start = np.arange(4) * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.span_errors([start, np.array([])], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.span_errors([start], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.span_errors(taps(start, PERIOD), -PERIOD)
+    # two taps a whole span apart cannot be paired by the first edge that follows
+    with pytest.raises(measure.MeasureError):
+        measure.span_errors([start, start + PERIOD - 10e-12], PERIOD)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert measure.worst_abs([2.0, -5.0, 3.0]) == -5.0
+    assert measure.worst_abs([-5.0, 2.0, 6.0]) == 6.0
+    assert measure.worst_abs([6.0, -5.0]) == 6.0
+
+
+def test_settled_takes_the_last_cycles_and_refuses_too_few():
+    times, errors = measure.settled(np.arange(10), np.arange(10) * 1.0, 4)
+    assert list(errors) == [6.0, 7.0, 8.0, 9.0]
+    with pytest.raises(measure.MeasureError):
+        measure.settled(np.arange(3), np.arange(3), 4)
+
+
+def test_power_of_a_known_load():
+    time = np.linspace(0, 10e-9, 1001)
+    voltage = np.full_like(time, 0.7)
+    current = np.full_like(time, -2e-3)  # a source delivering 2 mA
+    assert measure.average_power(time, voltage, current, 1e-9, 9e-9) == pytest.approx(1.4e-3)
+    # half the window at 4 mA
+    current = np.where(time < 5e-9, -4e-3, 0.0)
+    assert measure.average_power(time, voltage, current, 0, 10e-9) == pytest.approx(1.4e-3, rel=2e-3)
+
+
+def test_power_window_must_lie_in_the_run():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, np.ones(11), np.ones(11), 0.5e-9, 2e-9)
+
+
+def test_duty_cycle_of_known_clocks():
+    time = np.arange(0, 8 * PERIOD, 0.5e-12)
+    for duty in (0.45, 0.55):
+        positive, negative = square(time, PERIOD, 10e-12, duty=duty)
+        value = measure.duty_cycle(time, positive - negative, 0.0, 0, 8 * PERIOD)
+        assert value == pytest.approx(duty, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [
+    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.0, 2.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 2.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0])),
+    (np.array([0.0]), np.array([0.0])),
+])
+def test_garbled_waveforms_are_refused(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(*bad)
