@@ -44,9 +44,9 @@ def band_bits(band):
 
 
 def tap_loads(sampler_clock):
-    """What core.sp hangs on the taps besides the line and the multiplexer: a sampler on every tap
-    and a d2s on every tap, with the same subcircuits."""
-    lines = []
+    """What core.sp hangs on the taps besides the line and the multiplexer: a sampler on every tap,
+    a d2s on every tap and a second d2s (the divider's) on t0, with the same subcircuits."""
+    lines = ["xd2sdivider t0p t0n divck vdd 0 d2s"]
     for k in range(17):
         q = f"q{k}" if k in REAL_SAMPLERS else f"dummy_q{k}"
         lines.append(f"xsample{k} t{k}p t{k}n {sampler_clock} {q} vdd 0 sampler")
@@ -68,10 +68,11 @@ def code_steps(codes, times, bits, net="s"):
 
 
 def multiplexer(select):
-    """The tgmux on taps 0 to 15 into a d2s. select is a code, or source lines for s0 to s3."""
+    """The tgmux on taps 0 to 15, with t16 on its load-only input, into a d2s. select is a code, or
+    source lines for s0 to s3."""
     bits = " ".join(f"s{bit}" for bit in range(4))
-    positive = " ".join(f"t{k}p" for k in range(16))
-    negative = " ".join(f"t{k}n" for k in range(16))
+    positive = " ".join(f"t{k}p" for k in range(17))
+    negative = " ".join(f"t{k}n" for k in range(17))
     sources = select if isinstance(select, str) else controls({f"s{bit}": select >> bit & 1 for bit in range(4)})
     return f"""{sources}
 xmux {positive}

@@ -42,6 +42,30 @@ def differential_edges(time, positive, negative, rising=True):
     return crossings(time, positive - negative, 0.0, rising)
 
 
+def next_edges(edges, times):
+    """The first of edges after each of times, NaN where the run holds none."""
+    edges = np.asarray(edges, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasureError("edge times must be strictly increasing")
+    index = np.searchsorted(edges, times, side="right")
+    found = np.full(times.shape, np.nan)
+    inside = index < edges.size
+    found[inside] = edges[index[inside]]
+    return found
+
+
+def delays(starts, ends):
+    """Time from each start to the first end after it. A start that no end follows raises."""
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0:
+        raise MeasureError("there are no start edges")
+    found = next_edges(ends, starts)
+    if np.any(np.isnan(found)):
+        raise MeasureError(f"no edge follows the one at {starts[np.isnan(found)][0]:g} s")
+    return found - starts
+
+
 def follow(tap_edges, period, start=None):
     """Follow each edge of the first tap through the later taps, a hop at a time.
 
@@ -58,22 +82,18 @@ def follow(tap_edges, period, start=None):
     lists = [np.asarray(edges, dtype=float) for edges in tap_edges]
     if any(edges.size == 0 for edges in lists):
         raise MeasureError("a tap has no edges")
-    first = lists[0] if start is None else lists[0][lists[0] >= start]
-    paths = []
-    for edge in first:
-        path = [edge]
-        for edges in lists[1:]:
-            later = edges[edges > path[-1]]
-            if later.size == 0:
-                break
-            if later[0] - path[-1] >= period / 2:
-                raise MeasureError(f"a hop of {(later[0] - path[-1]) * 1e12:.1f} ps is not well under half a period")
-            path.append(later[0])
-        if len(path) == len(lists):
-            paths.append(path)
-    if not paths:
+    columns = [lists[0] if start is None else lists[0][lists[0] >= start]]
+    for edges in lists[1:]:
+        found = next_edges(edges, columns[-1])
+        hops = found - columns[-1]
+        if np.any(hops >= period / 2):
+            raise MeasureError(f"a hop of {np.nanmax(hops) * 1e12:.1f} ps is not well under half a period")
+        columns.append(found)
+    paths = np.column_stack(columns)
+    paths = paths[np.all(np.isfinite(paths), axis=1)]
+    if paths.size == 0:
         raise MeasureError("no edge reached the last tap")
-    return np.array(paths)
+    return paths
 
 
 def span_errors(tap_edges, period, start=None):
@@ -98,17 +118,40 @@ def worst_abs(values):
     return float(values[np.argmax(np.abs(values))])
 
 
+def least_overlap(ranges):
+    """Least overlap of adjacent ranges, in percent of the narrower of the two. Each range is given by
+    the values that it spans, in any order; a gap between two ranges comes out negative."""
+    if len(ranges) < 2:
+        raise MeasureError("an overlap needs at least two ranges")
+    shares = []
+    for first, second in zip(ranges, ranges[1:]):
+        first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+        if first.size < 2 or second.size < 2 or not np.all(np.isfinite(first)) or not np.all(np.isfinite(second)):
+            raise MeasureError("a range needs at least two finite values")
+        narrower = min(np.ptp(first), np.ptp(second))
+        if narrower <= 0:
+            raise MeasureError("a range has no width")
+        common = min(first.max(), second.max()) - max(first.min(), second.min())
+        shares.append(100 * common / narrower)
+    return float(min(shares))
+
+
+def window_mean(time, signal, start, stop):
+    """Time average of signal between start and stop, with the signal interpolated at both ends."""
+    time, (signal,) = _checked(time, signal)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
 def average_power(time, voltage, current, start, stop):
     """Mean power delivered by a supply between start and stop.
 
     current is the ngspice branch current of the voltage source, which is negative while the source delivers.
     """
     time, (voltage, current) = _checked(time, voltage, current)
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
-    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    power = -np.interp(grid, time, voltage) * np.interp(grid, time, current)
-    return float(np.trapezoid(power, grid) / (stop - start))
+    return window_mean(time, -voltage * current, start, stop)
 
 
 def duty_cycle(time, signal, level, start, stop):

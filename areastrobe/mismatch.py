@@ -57,7 +57,8 @@ def parse(text):
 
 
 def flatten(text, top_instance_lines):
-    """Flat device lines for the given instance lines, with each m=N transistor written as N devices.
+    """Flat device lines for the given instance lines (continuations allowed), with each m=N transistor
+    written as N devices.
 
     Node and element names carry their instance path joined by underscores, behind the element's own
     letter, so they stay valid SPICE names. Returns (lines, transistor names).
@@ -109,7 +110,7 @@ def flatten(text, top_instance_lines):
             return
         raise NetlistError(f"{name}: flattening does not know this element")
 
-    for line in top_instance_lines:
+    for line in _logical_lines("\n".join(top_instance_lines)):
         expand(_words(line), "", {}, 0)
     return lines, transistors
 

@@ -109,6 +109,17 @@ def measures(log, names):
     return found
 
 
+class Vectors(dict):
+    """Vectors by name; a name that the run did not save raises."""
+
+    def __init__(self, path, vectors):
+        super().__init__(vectors)
+        self.path = path
+
+    def __missing__(self, name):
+        raise SimulationError(f"{self.path} holds no vector {name}")
+
+
 def read_raw(path):
     """The vectors of a binary ngspice raw file, by lower-case name."""
     data = Path(path).read_bytes()
@@ -121,11 +132,12 @@ def read_raw(path):
     names = [line.split()[1].lower() for line in head.split("Variables:\n", 1)[1].strip().split("\n")[:count]]
     if "complex" in re.search(r"Flags:\s*(.*)", head)[1].lower():
         raise SimulationError(f"{path} holds complex data, which no bench here reads")
-    values = np.frombuffer(data[marker + 8:], dtype=np.float64, count=-1)
+    body = data[marker + 8:]
+    values = np.frombuffer(body[: len(body) // 8 * 8], dtype=np.float64)
     if values.size < points * count:
         raise SimulationError(f"{path} is cut short")
     values = values[: points * count].reshape(points, count)
-    return {name: values[:, index] for index, name in enumerate(names)}
+    return Vectors(path, {name: values[:, index] for index, name in enumerate(names)})
 
 
 KIT_NETLIST = "asap7/netlist/asap7sc7p5t_28_L.sp"

@@ -31,7 +31,8 @@ def top(header, netlist, band, capp, capn, rises, analysis, name, saved="", sele
     return f"""* areastrobe line and bias: {name}
 {header}
 {netlist}
-.options method=trap
+* rshunt: the varactors' floating internal nodes leave the first time point singular at ff
+.options method=trap rshunt=1e12
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -129,13 +130,15 @@ def band_spans(header, netlist, folder, band, levels):
 
 
 def code_move(header, netlist, folder, band, vd):
-    """Mean span at each multiplexer code, stepping 0 to 15 with the control held: the span must not
-    depend on which tap the multiplexer loads."""
-    cycles_a_code = 3
-    cycles = START_CYCLES + 16 * cycles_a_code + 1
+    """Mean span at codes on both sides of every group boundary with the control held: the span must
+    not depend on which tap the multiplexer selects. Each code is held two cycles to settle and then
+    four, one period of the samplers' clock, whose kickback moves the span from cycle to cycle."""
+    codes = [0, 3, 4, 7, 8, 11, 12, 15]
+    settle, held = 2, 4
+    cycles = START_CYCLES + len(codes) * (settle + held) + 1
     rises = decks.clock_edges(PERIOD, cycles)
-    changes = [rises[START_CYCLES] - 0.3 * PERIOD + cycles_a_code * PERIOD * code for code in range(16)]
-    select = decks.code_steps(list(range(16)), changes, 4)
+    changes = [rises[START_CYCLES] - 0.3 * PERIOD + (settle + held) * PERIOD * index for index in range(len(codes))]
+    select = decks.code_steps(codes, changes, 4)
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
     stop = rises[cycles - 1] + 0.8 * PERIOD
     analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e} uic"
@@ -147,18 +150,11 @@ def code_move(header, netlist, folder, band, vd):
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
     means = []
     for change in changes:
-        chosen = errors[(times > change + PERIOD) & (times < change + cycles_a_code * PERIOD)]
-        if chosen.size < 1:
-            raise spice.SimulationError("codes: no settled span at a code")
+        chosen = errors[(times > change + (settle - 0.5) * PERIOD) & (times < change + (settle + held - 0.5) * PERIOD)]
+        if chosen.size != held:
+            raise spice.SimulationError(f"codes: {chosen.size} spans in a window of {held} cycles")
         means.append(float(np.mean(chosen)))
     return np.array(means)
-
-
-def overlap(first, second):
-    """Overlap of two span ranges as a share of the narrower one, in percent."""
-    low = max(min(first), min(second))
-    high = min(max(first), max(second))
-    return 100 * (high - low) / min(max(first) - min(first), max(second) - min(second))
 
 
 def main():
@@ -180,7 +176,7 @@ def main():
         print(f"band{band}_ratio = {band_span[0] / band_span[-1]:.3f}")
     print(f"span_fast_ps = {spans[0][-1] * 1e12:.2f}")
     print(f"span_slow_ps = {spans[7][0] * 1e12:.2f}")
-    print(f"overlap_pct = {min(overlap(spans[band], spans[band + 1]) for band in range(7)):.2f}")
+    print(f"overlap_pct = {measure.least_overlap(spans):.2f}")
     middle = [np.interp(0.0, levels, band_span) for band_span in spans]
     print(f"midpoint_step_pct = {max(100 * (middle[band + 1] / middle[band] - 1) for band in range(7)):.2f}")
     # span sensitivity to the control voltage where the span is nearest one period

@@ -97,9 +97,7 @@ def step_figures(data, starts):
         if len(chosen) < 2:
             raise measure.MeasureError(f"fewer than two settled edges in the step at {start * 1e9:.2f} ns")
         spans.append(float(np.mean(chosen[:, -1] - chosen[:, 0])))
-        window = (time_points > start + SETTLE) & (time_points < end)
-        currents.append(np.trapezoid(data["i(vline)"][window], time_points[window])
-                        / (time_points[window][-1] - time_points[window][0]) / 18)
+        currents.append(measure.window_mean(time_points, data["i(vline)"], start + SETTLE, end) / 18)
     return spans, currents
 
 
@@ -108,15 +106,6 @@ def simulate(header, circuits, band, swings, supply_steps, vdd, folder):
     spice.run(deck(name, header, circuits, band, swings, supply_steps, vdd), folder, name)
     data = spice.read_raw(Path(folder) / f"{name}.raw")
     return step_figures(data, step_starts(len(swings)))
-
-
-def overlap(ranges):
-    """Least overlap of adjacent bands, as a share of the narrower band's range."""
-    shares = []
-    for (low, high), (next_low, next_high) in zip(ranges, ranges[1:]):
-        common = min(high, next_high) - max(low, next_low)
-        shares.append(100 * common / min(high - low, next_high - next_low))
-    return min(shares)
 
 
 def main():
@@ -140,7 +129,7 @@ def main():
         print(f"band{band}_slow_ps = {spans[band][2]:.1f}")
     print(f"span_fast_ps = {spans[0][0]:.1f}")
     print(f"span_slow_ps = {spans[7][2]:.1f}")
-    print(f"overlap_pct = {overlap([(row[0], row[2]) for row in spans]):.1f}")
+    print(f"overlap_pct = {measure.least_overlap([(row[0], row[2]) for row in spans]):.1f}")
     print(f"band_ratio_least = {min(row[2] / row[0] for row in spans):.3f}")
     print(f"band_step_max_pct = {100 * max(spans[band + 1][1] / spans[band][1] - 1 for band in range(7)):.1f}")
     print(f"cell_current_fast_ua = {np.mean(currents[:, 0]):.1f}")
@@ -148,16 +137,8 @@ def main():
     print(f"cell_current_slow_ua = {np.mean(currents[:, 2]):.1f}")
 
     # LOCK POINT AT THE REFERENCE PERIOD
-    target = PERIOD * 1e12
-    band = int(np.argmin([abs(row[1] - target) for row in spans]))
+    band, lock = lock_point(swings, spans, PERIOD * 1e12)
     row = spans[band]
-    if not row[0] <= target <= row[2]:
-        raise measure.MeasureError(f"band {band} does not reach {target:.0f} ps")
-    roots = np.roots(np.polyfit(swings, row, 2) - [0, 0, target])
-    roots = [root.real for root in roots if abs(root.imag) < 1e-12 and SWING_SLOW <= root.real <= SWING_FAST]
-    if len(roots) != 1:
-        raise measure.MeasureError(f"band {band} gives no single swing for {target:.0f} ps")
-    lock = float(roots[0])
     print(f"lock_band = {band}")
     print(f"lock_swing_mv = {1000 * lock:.1f}")
 
@@ -174,9 +155,29 @@ def main():
     print(f"wall_s = {time.time() - clock:.0f}")
 
 
+def lock_point(swings, spans, target):
+    """(band, swing) at which a band's span meets target: the band whose middle swing comes nearest,
+    and the swing on a parabola through its three points. Spans are in ps, one row a band."""
+    spans = np.asarray(spans, dtype=float)
+    if spans.ndim != 2 or spans.shape[1] != 3 or len(swings) != 3 or not np.all(np.isfinite(spans)):
+        raise measure.MeasureError("the lock point needs three finite spans for each band")
+    band = int(np.argmin(np.abs(spans[:, 1] - target)))
+    row = spans[band]
+    if not row[0] <= target <= row[2]:
+        raise measure.MeasureError(f"band {band} does not reach {target:.0f} ps")
+    roots = np.roots(np.polyfit(swings, row, 2) - [0, 0, target])
+    roots = [root.real for root in roots if abs(root.imag) < 1e-12 and min(swings) <= root.real <= max(swings)]
+    if len(roots) != 1:
+        raise measure.MeasureError(f"band {band} gives no single swing for {target:.0f} ps")
+    return band, float(roots[0])
+
+
 def kdl(swings, spans, swing):
     """d(span)/d(vctrl) in ns/V at swing, from a parabola through the three points (vctrl falls as swing rises)."""
-    fit = np.polyfit(swings, np.asarray(spans) * 1e-3, 2)
+    swings, spans = np.asarray(swings, dtype=float), np.asarray(spans, dtype=float)
+    if swings.size != 3 or spans.size != 3 or np.unique(swings).size != 3 or not np.all(np.isfinite(spans)):
+        raise measure.MeasureError("the slope needs three finite spans at three swings")
+    fit = np.polyfit(swings, spans * 1e-3, 2)
     return -float(np.polyval(np.polyder(fit), swing))
 
 

@@ -11,8 +11,8 @@ ROOT = spice.ROOT
 PERIOD = 625e-12
 START_OFFSET = -62e-12
 STEP = 30e-12
-SETTLE_CYCLES = 45
-STEP_SETTLE_CYCLES = 23
+SETTLE_CYCLES = 36
+STEP_SETTLE_CYCLES = 20
 HELD_CYCLES = 32
 # cycles from power-up, with the capacitor preset and the pump off, before the pump is enabled
 START_CYCLES = 4
@@ -63,7 +63,8 @@ def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None):
     return f"""* areastrobe closed loop: {name}
 {header}
 {netlist}
-.options method=trap
+* rshunt: the varactors' floating internal nodes leave the first time point singular at ff
+.options method=trap rshunt=1e12
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from areastrobe import measure, spice  # noqa: E402
+from areastrobe import measure, mismatch, spice  # noqa: E402
 
 FREQ = 1.6e9
 T = 1 / FREQ
@@ -22,7 +22,6 @@ TAP_RESISTANCE = 6e3       # output resistance of a delay cell
 TAP_LOAD = 2e-15           # sampler, d2s and wire on each tap
 SEEDS = (11, 12, 13, 14, 15, 16)
 CMP_SEEDS = (21, 22, 23, 24)
-SIGMA_VTH = 0.010
 AVERAGER_R = 118e3
 AVERAGER_C = 800e-15
 SETTLE_SHARE = 0.001       # averager settled to 0.1 % of duty
@@ -85,7 +84,8 @@ def taps(start=100e-12):
 def mux_instance():
     plus = " ".join(f"t{k}p" for k in range(TAPS))
     minus = " ".join(f"t{k}n" for k in range(TAPS))
-    return f"xmux {plus}\n+ {minus} s0 s1 s2 s3 muxp muxn vdd 0 tgmux\n"
+    # the bench has no tap 16, so the load-only input sits on vdd
+    return f"xmux {plus} vdd\n+ {minus} vdd s0 s1 s2 s3 muxp muxn vdd 0 tgmux\n"
 
 
 def select_inputs(steps):
@@ -96,40 +96,24 @@ def code_inputs(steps):
     return "".join(cmos_input(f"c{bit}", [(when, (code >> bit) & 1) for when, code in steps]) for bit in range(5))
 
 
-def with_mismatch(netlist, cells, seed):
-    """Split m=M devices of the named subcircuits into M instances, each with its own threshold offset."""
-    rng = np.random.default_rng(seed)
-    out, inside = [], None
-    for line in netlist.split("\n"):
-        opening = re.match(r"(?i)^\.subckt\s+(\S+)", line)
-        if opening:
-            inside = opening[1]
-        elif re.match(r"(?i)^\.ends", line):
-            inside = None
-        device = re.match(r"^(N\S+)\s+(\S+\s+\S+\s+\S+\s+\S+\s+[np]mos_lvt)\s+(.*)$", line)
-        if not device or inside not in cells:
-            out.append(line)
-            continue
-        rest = device[3].split(" $ ", 1)[0]
-        count = re.search(r"\bm=(\d+)", rest)
-        count = int(count[1]) if count else 1
-        rest = re.sub(r"\s*\bm=\d+", "", rest)
-        for index in range(count):
-            suffix = f"_{index}" if count > 1 else ""
-            out.append(f"{device[1]}{suffix} {device[2]} {rest} delvtrand={rng.normal(0, SIGMA_VTH):.5f}")
-    return "\n".join(out)
+def mismatched(netlist, instance, seed):
+    """The instance flattened, with each transistor (and each device of an m=M one) given its own
+    threshold offset drawn from seed."""
+    lines, transistors = mismatch.flatten(netlist, [instance])
+    return "\n".join(mismatch.with_offsets(lines, transistors, seed)[0]) + "\n"
 
 
-def edges_after(starts, ends):
-    """For each start, the first end that follows it."""
-    found = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size:
-            found.append(later[0] - start)
-    if not found:
-        raise measure.MeasureError("no edge follows the reference edges")
-    return np.array(found)
+def drawn_offsets(log, devices):
+    """The offsets that ngspice printed for the named flat devices, which must all be found and differ."""
+    values = []
+    for device in devices:
+        found = re.findall(rf"(?im)^@{re.escape(device)}\[delvtrand\]\s*=\s*(\S+)", log)
+        if len(found) != 1:
+            raise spice.SimulationError(f"the log shows {len(found)} offsets for {device}")
+        values.append(float(found[0]))
+    if len(set(values)) != len(values):
+        raise spice.SimulationError(f"{', '.join(devices)} share an offset, so it was not drawn per instance")
+    return values
 
 
 def window(edges, first, last):
@@ -146,7 +130,7 @@ def tap_delays(data, time, first, last):
         source = measure.differential_edges(time, data[f"v(t{k}p_s)"], data[f"v(t{k}n_s)"])
         node = measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"])
         source = window(source, first, last - 0.5)
-        delays.append(float(np.mean(edges_after(source, node))) * 1e12)
+        delays.append(float(np.mean(measure.delays(source, node))) * 1e12)
     return np.array(delays)
 
 
@@ -212,7 +196,7 @@ def analyse_path(folder):
         tap = measure.differential_edges(time, data[f"v(t{sel}p)"], data[f"v(t{sel}n)"])
         tap = window(tap, first, last - 1)
         rises = measure.crossings(time, strobe, vdd / 2, True)
-        figures[f"delay_sel{sel}_ps"] = float(np.mean(edges_after(tap, rises))) * 1e12
+        figures[f"delay_sel{sel}_ps"] = float(np.mean(measure.delays(tap, rises))) * 1e12
         loads[sel] = tap_delays(data, time, first, last)
     spans = [loads[sel][1:].sum() for sel in loads]
     figures["span_move_ps"] = max(spans) - min(spans)
@@ -255,27 +239,28 @@ def analyse_path(folder):
 
 MM_SELS = (0, 5, 10, 15)
 MM_SEGMENT = 2.5
+MUX_PROBES = ("nxmux_na5p", "nxmux_nd5p")
+CMP_PROBES = ("nxcmp_nip_m0", "nxcmp_nip_m1")
 
 
 def mux_mismatch_deck(header, netlist, seed):
-    cells = with_mismatch(netlist, {"tgmux"}, seed)
     steps = [(index * MM_SEGMENT * T, sel) for index, sel in enumerate(MM_SELS)]
     saved = " ".join(f"v(t{sel}p) v(t{sel}n)" for sel in MM_SELS)
     return f"""* multiplexer path under mismatch, seed {seed}
 {header}
-{cells}
+{netlist}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 {taps()}
 {select_inputs(steps)}
-{mux_instance()}
+{mismatched(netlist, mux_instance(), seed)}
 xd2s muxp muxn dccin vdd 0 d2s
 cdccin dccin 0 1f
 {OPTIONS}
 .control
 save {saved} v(muxp) v(muxn)
 tran 1p {len(MM_SELS) * MM_SEGMENT * T:.6g} 0 3p
-print @n.xmux.na5p[delvtrand] @n.xmux.nd5p[delvtrand]
+print {" ".join(f"@{device}[delvtrand]" for device in MUX_PROBES)}
 write mux.raw
 .endc
 .end
@@ -283,9 +268,7 @@ write mux.raw
 
 
 def analyse_mux(folder, log):
-    drawn = re.findall(r"(?im)^@n\.xmux\.n[ad]5p\[delvtrand\]\s*=\s*(\S+)", log)
-    if len(drawn) != 2 or len({float(value) for value in drawn}) != 2:
-        raise spice.SimulationError(f"{folder}: the mismatch offsets were not applied per instance")
+    drawn_offsets(log, MUX_PROBES)
     data = spice.read_raw(Path(folder) / "mux.raw")
     time = data["time"]
     out = measure.differential_edges(time, data["v(muxp)"], data["v(muxn)"])
@@ -294,14 +277,15 @@ def analyse_mux(folder, log):
         first = index * MM_SEGMENT + 1.0
         tap = measure.differential_edges(time, data[f"v(t{sel}p)"], data[f"v(t{sel}n)"])
         tap = window(tap, first, (index + 1) * MM_SEGMENT - 0.4)
-        delays.append(float(np.mean(edges_after(tap, out))) * 1e12)
+        delays.append(float(np.mean(measure.delays(tap, out))) * 1e12)
     return delays
 
 
 # COMPARATOR RUNS
 
-def comparator_deck(header, netlist, swap, span, decisions, start_high=False):
-    """Averagers driven so that avgp - avgn ramps through span and back, cmp clocked at 500 MHz."""
+def comparator_deck(header, netlist, swap, span, decisions, seed=None):
+    """Averagers driven so that avgp - avgn ramps through span and back, cmp clocked at 500 MHz, with
+    threshold offsets drawn from seed if one is given."""
     res_scale = spice.corner_value(header, "res_scale")
     cap_scale = spice.corner_value(header, "cap_scale")
     tau = AVERAGER_R * res_scale * AVERAGER_C * cap_scale
@@ -314,6 +298,11 @@ def comparator_deck(header, netlist, swap, span, decisions, start_high=False):
     plus = " ".join(f"{when:.6g} {{vdd/2+{value / 2:.6g}}}" for when, value in zip(times, level))
     minus = " ".join(f"{when:.6g} {{vdd/2-{value / 2:.6g}}}" for when, value in zip(times, level))
     start = -span
+    comparator = "xcmp avgp avgn swap ck q vdd 0 cmp\n"
+    probe = ""
+    if seed is not None:
+        comparator = mismatched(netlist, comparator, seed)
+        probe = "print " + " ".join(f"@{device}[delvtrand]" for device in CMP_PROBES)
     return f"""* comparator threshold, swap {swap}
 {header}
 {netlist}
@@ -324,13 +313,13 @@ vswap swap 0 {{{'vdd' if swap else '0'}}}
 vsp sp 0 pwl({plus})
 vsn sn 0 pwl({minus})
 xsense sp sn avgp avgn 0 dcsense
-xcmp avgp avgn swap ck q vdd 0 cmp
-cq q 0 1f
+{comparator}cq q 0 1f
 .ic v(avgp)={{vdd/2+{start / 2:.6g}}} v(avgn)={{vdd/2-{start / 2:.6g}}}
 {OPTIONS}
 .control
 save v(ck) v(q) v(avgp) v(avgn) v(vdd)
 tran 2p {2 * half:.6g} 0 5p
+{probe}
 write cmp.raw
 .endc
 .end
@@ -414,7 +403,7 @@ def main():
     jobs = [("path", path_deck(header, netlist)), ("tau", averager_deck(header, netlist))]
     jobs += [(f"cmp_swap{swap}", comparator_deck(header, netlist, swap, 0.6e-3, 40)) for swap in (0, 1)]
     for seed in CMP_SEEDS:
-        deck = comparator_deck(header, with_mismatch(netlist, {"cmp"}, seed), 0, 24e-3, 48)
+        deck = comparator_deck(header, netlist, 0, 24e-3, 48, seed)
         jobs.append((f"cmp_seed{seed}", deck))
     jobs += [(f"mux_seed{seed}", mux_mismatch_deck(header, netlist, seed)) for seed in SEEDS]
 
@@ -432,6 +421,8 @@ def main():
     thresholds = np.concatenate([comparator_flips(folder / f"cmp_swap{swap}", swap) for swap in (0, 1)])
     figures["cmp_offset_mv"] = float(np.mean(thresholds)) * 1e3
     figures["cmp_resolution_mv"] = float(np.ptp(thresholds)) * 1e3
+    for seed in CMP_SEEDS:
+        drawn_offsets(logs[f"cmp_seed{seed}"], CMP_PROBES)
     offsets = [float(np.mean(comparator_flips(folder / f"cmp_seed{seed}", 0))) for seed in CMP_SEEDS]
     figures["cmp_offset_sigma_mv"] = float(np.std(offsets, ddof=1)) * 1e3
     figures["cmp_offset_worst_mv"] = measure.worst_abs(offsets) * 1e3

@@ -119,6 +119,8 @@ def high_intervals(time, signal, level):
 
 def overlap(intervals, start, stop):
     """Total length of the intervals inside start to stop."""
+    if not stop > start:
+        raise measure.MeasureError(f"the window {start:g} to {stop:g} s is empty")
     if intervals.size == 0:
         return 0.0
     return float(np.sum(np.clip(np.minimum(intervals[:, 1], stop) - np.maximum(intervals[:, 0], start), 0, None)))
@@ -217,6 +219,8 @@ def enable_figures(folder):
             if enabled.size != 1:
                 raise spice.SimulationError(f"{tag}: en has {enabled.size} rising edges")
             held = (time > HOLD_FROM) & (time < enabled[0])
+            if not np.any(held):
+                raise spice.SimulationError(f"{tag}: en rises before the hold check starts")
             hold_errors += int(np.any(data[f"v(up{tag})"][held] > level) or np.any(data[f"v(dn{tag})"][held] > level))
             released = measure.crossings(time, data[f"v(xpfd{tag}.rstb)"], level, True)
             released = released[released > enabled[0]]

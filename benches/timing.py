@@ -16,9 +16,10 @@ STEP = "2p"
 FINE_STEP = "1p"
 START = 200e-12
 
-# the delay cell's output: about 6 kOhm into its own node
+# the delay cell's output: about 6 kOhm into its own node, 35 ps edges (20-80 %) at 1.6 GHz
 TAP_RESISTANCE = 6e3
 TAP_NODE = "2f"
+TAP_EDGE = 35e-12 / 625e-12
 SWING = 0.40
 
 D2S_CASES = [(0.40, 0.50), (0.34, 0.50), (0.47, 0.50), (0.40, 0.45), (0.40, 0.55)]
@@ -60,9 +61,9 @@ STARTUP_LOAD = "4f"
 
 
 def tap(name, period, delay, swing=SWING, duty=0.5):
-    """A differential tap: VDD to VDD - swing, 20-80 % edges of one cell delay (T/16), through the
-    cell's output resistance into its output node."""
-    ramp = period / 16 / 0.6
+    """A differential tap: VDD to VDD - swing, 20-80 % edges that scale with the period like the cell
+    delay, through the cell's output resistance into its output node."""
+    ramp = TAP_EDGE * period / 0.6
     width = duty * period - ramp
     low = f"{{vdd-{swing}}}"
     lines = []
@@ -75,7 +76,7 @@ def tap(name, period, delay, swing=SWING, duty=0.5):
 
 def first_crossing(period):
     """Where the first tap crossing falls after START: half the ramp plus the RC settling of the node."""
-    return START + period / 16 / 0.6 / 2 + 12e-12
+    return START + TAP_EDGE * period / 0.6 / 2 + 12e-12
 
 
 def cmos(node, period, delay):
@@ -213,13 +214,6 @@ def chain_deck(header, netlist, frequency, samplers=CLOCKED_SAMPLERS, divider_ta
 
 # FIGURES
 
-def after(edges, time):
-    later = edges[edges > time]
-    if later.size == 0:
-        raise spice.SimulationError(f"no edge after {time:g} s")
-    return later[0]
-
-
 def d2s_figures(folder):
     data = spice.read_raw(folder / "d2s.raw")
     time = data["time"]
@@ -232,8 +226,8 @@ def d2s_figures(folder):
         rises_out = measure.crossings(time, data[f"v(ck{index})"], vdd / 2, True)
         falls_out = measure.crossings(time, data[f"v(ck{index})"], vdd / 2, False)
         rises_in, falls_in = rises_in[rises_in > first][:-1], falls_in[falls_in > first][:-1]
-        rise = np.mean([after(rises_out, edge) - edge for edge in rises_in]) * 1e12
-        fall = np.mean([after(falls_out, edge) - edge for edge in falls_in]) * 1e12
+        rise = float(np.mean(measure.delays(rises_in, rises_out))) * 1e12
+        fall = float(np.mean(measure.delays(falls_in, falls_out))) * 1e12
         duty_in = measure.duty_cycle(time, data[f"v(t{index}p)"] - data[f"v(t{index}n)"], 0.0, first, time[-1])
         duty_out = measure.duty_cycle(time, data[f"v(ck{index})"], vdd / 2, first, time[-1])
         tag = f"sw{swing * 1000:.0f}mv_duty{duty * 100:.0f}"
@@ -257,6 +251,8 @@ def cin_figures(log):
         if not found:
             raise spice.SimulationError(f"the ac run printed no cin{index}")
         capacitance = float(found[1]) * 1e15
+        if not capacitance > 0:
+            raise spice.SimulationError(f"cin{index} is {found[1]}, not a positive capacitance")
         if cell == "d2s":
             figures[f"d2s_cin_{state}_ff"] = capacitance
         else:
@@ -301,6 +297,9 @@ def kick_figures(folder, instant):
     vdd = float(np.max(data["v(ck)"]))
     edges = {name: measure.differential_edges(time, data[f"v({name}p)"], data[f"v({name}n)"], True)
              for name in "abc"}
+    # the three taps are paired edge by edge
+    if len({edges[name].size for name in "abc"}) != 1:
+        raise spice.SimulationError("the kick taps have different numbers of edges")
     figures = {}
     for direction, rising in (("rise", True), ("fall", False)):
         clocks = measure.crossings(time, data["v(ck)"], vdd / 2, rising)[1:]

@@ -13,7 +13,9 @@ xfb t16p t16n fb vdd vss d2s
 xpfd ref fb pfd_en up upb dn dnb early vdd vss pfd
 
 * LOGIC CLOCK AND LOCK SAMPLERS
-xdivck t1p t1n divck vdd vss d2s
+* The divider takes t0 through a d2s of its own. From t1 the samplers fired 22.7 % of T after t0 at
+* ss and 2.0 GHz, past the 20 % edge of the lock-pattern window.
+xdivck t0p t0n divck vdd vss d2s
 xdiv divck clk_div4 vdd vss div4
 xsample0 t0p t0n clk_div4 q0 vdd vss sampler
 xsample1 t1p t1n clk_div4 dummy_q1 vdd vss sampler
@@ -33,7 +35,8 @@ xsample14 t14p t14n clk_div4 dummy_q14 vdd vss sampler
 xsample15 t15p t15n clk_div4 dummy_q15 vdd vss sampler
 xsample16 t16p t16n clk_div4 dummy_q16 vdd vss sampler
 
-* Every tap but t0, t1 and t16 carries a d2s that drives nothing, so each cell sees the same load
+* Taps 1 to 15 carry a d2s that drives nothing, so cells 1 to 16 see the same load as t16 does
+xd2sload1 t1p t1n dummy_d1 vdd vss d2s
 xd2sload2 t2p t2n dummy_d2 vdd vss d2s
 xd2sload3 t3p t3n dummy_d3 vdd vss d2s
 xd2sload4 t4p t4n dummy_d4 vdd vss d2s
@@ -50,8 +53,8 @@ xd2sload14 t14p t14n dummy_d14 vdd vss d2s
 xd2sload15 t15p t15n dummy_d15 vdd vss d2s
 
 * OUTPUT PATH
-xmux t0p t1p t2p t3p t4p t5p t6p t7p t8p t9p t10p t11p t12p t13p t14p t15p
-+ t0n t1n t2n t3n t4n t5n t6n t7n t8n t9n t10n t11n t12n t13n t14n t15n
+xmux t0p t1p t2p t3p t4p t5p t6p t7p t8p t9p t10p t11p t12p t13p t14p t15p t16p
++ t0n t1n t2n t3n t4n t5n t6n t7n t8n t9n t10n t11n t12n t13n t14n t15n t16n
 + s0 s1 s2 s3 muxp muxn vdd vss tgmux
 xout muxp muxn outck vdd vss d2s
 xdcc outck dccout c0 c1 c2 c3 c4 vbn vdd vss dcc

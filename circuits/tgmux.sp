@@ -1,5 +1,5 @@
-.subckt tgmux t0p t1p t2p t3p t4p t5p t6p t7p t8p t9p t10p t11p t12p t13p t14p t15p
-+ t0n t1n t2n t3n t4n t5n t6n t7n t8n t9n t10n t11n t12n t13n t14n t15n s0 s1 s2 s3 outp outn vdd vss
+.subckt tgmux t0p t1p t2p t3p t4p t5p t6p t7p t8p t9p t10p t11p t12p t13p t14p t15p t16p
++ t0n t1n t2n t3n t4n t5n t6n t7n t8n t9n t10n t11n t12n t13n t14n t15n t16n s0 s1 s2 s3 outp outn vdd vss
 
 * FIRST STAGE
 * PMOS pass devices only: with the taps between VDD - 0.47 V and VDD, the NMOS half of a
@@ -152,7 +152,17 @@ Nb3n2 b3x s3 vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15
 Nb3ip b3 b3b vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 Nb3in b3 b3b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 
+* TAP 16
+* t16 is never selected. It carries a deselected tap's load, an off pass device and an on capacitor,
+* so that cell 16 drives what cells 1 to 15 drive.
+Na16p t16px vdd t16p vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Na0p, held off
+Na16n t16nx vdd t16n vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Na0p, held off
+Nd16p vss t16p vss vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p, held on
+Nd16n vss t16n vss vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p, held on
+
 * WIRE
+Ct16px t16px vss {0.15f*wire_scale}
+Ct16nx t16nx vss {0.15f*wire_scale}
 Cg0p g0p vss {0.15f*wire_scale}
 Cg0n g0n vss {0.15f*wire_scale}
 Cg1p g1p vss {0.15f*wire_scale}

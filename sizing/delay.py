@@ -92,7 +92,11 @@ def sweep(corner, band, folder):
     """Rows of the table for one corner and band."""
     name = f"{corner}_sweep{band}"
     spice.run(deck(corner, band), folder, name)
-    data = spice.read_raw(Path(folder) / f"{name}.raw")
+    return step_rows(spice.read_raw(Path(folder) / f"{name}.raw"), corner, band)
+
+
+def step_rows(data, corner, band):
+    """One table row for each step of the sweep."""
     time_points = data["time"]
     edges = [measure.differential_edges(time_points, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in (1, 2, 3)]
     rows = []
@@ -100,7 +104,7 @@ def sweep(corner, band, folder):
         start = index * STEP_CYCLES * PERIOD + SETTLE
         end = (index + 1) * STEP_CYCLES * PERIOD
         window = (time_points > start) & (time_points < end)
-        current = np.trapezoid(data["i(vcells)"][window], time_points[window]) / (end - start) / CELLS
+        current = measure.window_mean(time_points, data["i(vcells)"], start, end) / CELLS
         level = data["v(sn)"][window][-1] - data["v(vctrl)"][window][-1]
         # A step whose bias is too weak for the chain to pass the clock keeps no delay.
         try:
@@ -118,11 +122,16 @@ def sweep(corner, band, folder):
 
 def replica_points(rows):
     """Delay and tail current where the static low level equals vctrl, a line a corner, band and swing."""
+    if not rows:
+        raise measure.MeasureError("there are no sweep rows")
     lines = []
     keys = dict.fromkeys((row["corner"], row["band"], row["swing_set_v"]) for row in rows)
     for corner, band, swing in keys:
         group = [row for row in rows if (row["corner"], row["band"], row["swing_set_v"]) == (corner, band, swing)]
         error = np.array([row["low_error_mv"] for row in group])
+        values = [row[key] for row in group for key in ("vbn_v", "tail_ua")]
+        if not np.all(np.isfinite(error)) or not np.all(np.isfinite(values)):
+            raise measure.MeasureError(f"{corner} band {band} swing {swing}: a row holds a value that is not finite")
         order = np.argsort(error)
         if not error[order][0] <= 0 <= error[order][-1]:
             lines.append(f"{corner} {band} {swing:.3f} nan nan nan")

@@ -97,6 +97,48 @@ def test_span_errors_refuse_empty_and_bad_input():
         measure.span_errors([start, start + PERIOD - 10e-12], PERIOD)
 
 
+def test_next_edges_take_the_first_later_edge():
+    found = measure.next_edges([1.0, 2.0, 4.0], [0.5, 2.0, 3.9, 4.0])
+    assert found[:3] == pytest.approx([1.0, 4.0, 4.0])
+    assert np.isnan(found[3])
+    with pytest.raises(measure.MeasureError):
+        measure.next_edges([2.0, 1.0], [0.5])
+
+
+def test_delays_run_from_each_start_to_the_next_end():
+    starts = np.array([100e-12, 725e-12, 1350e-12])
+    ends = starts + np.array([20e-12, 30e-12, 25e-12])
+    assert measure.delays(starts, ends) == pytest.approx([20e-12, 30e-12, 25e-12])
+    # the other way round each start finds the end of the following edge
+    assert measure.delays(ends[:2], starts[1:]) == pytest.approx([605e-12, 595e-12])
+
+
+def test_delays_refuse_a_start_that_no_end_follows():
+    with pytest.raises(measure.MeasureError):
+        measure.delays([1.0, 2.0], [1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.delays([], [1.5])
+    with pytest.raises(measure.MeasureError):
+        measure.delays([1.0], [])
+
+
+@pytest.mark.parametrize("ranges, least", [
+    ([(400, 600), (500, 700), (660, 900)], 20.0),
+    ([(660, 900), (500, 700), (400, 600)], 20.0),
+    ([(600, 400), (700, 500)], 50.0),
+    ([[400, 450, 600], [500, 800, 700]], 50.0),
+    ([(400, 500), (520, 700)], -20.0),
+])
+def test_least_overlap_of_adjacent_ranges(ranges, least):
+    assert measure.least_overlap(ranges) == pytest.approx(least)
+
+
+@pytest.mark.parametrize("ranges", [[(400, 600)], [(400, 600), (500, 500)], [(400, np.nan), (500, 700)], [(400,), (500, 700)]])
+def test_least_overlap_refuses_bad_ranges(ranges):
+    with pytest.raises(measure.MeasureError):
+        measure.least_overlap(ranges)
+
+
 def test_worst_keeps_sign_in_either_order():
     assert measure.worst_abs([2.0, -5.0, 3.0]) == -5.0
     assert measure.worst_abs([-5.0, 2.0, 6.0]) == 6.0
@@ -118,6 +160,17 @@ def test_power_of_a_known_load():
     # half the window at 4 mA
     current = np.where(time < 5e-9, -4e-3, 0.0)
     assert measure.average_power(time, voltage, current, 0, 10e-9) == pytest.approx(1.4e-3, rel=2e-3)
+
+
+def test_window_mean_interpolates_both_ends():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 6.0])
+    # means of 1.5 over 0.5 to 1, 2 over 1 to 2 and 3 over 2 to 3
+    assert measure.window_mean(time, signal, 0.5, 3.0) == pytest.approx((0.75 + 2.0 + 3.0) / 2.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, signal, 3.0, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.window_mean(time, signal, 1.0, 4.5)
 
 
 def test_power_window_must_lie_in_the_run():

@@ -58,6 +58,12 @@ def test_offsets_have_the_specified_sigma():
     assert abs(np.mean(values)) < 0.001
 
 
+def test_an_instance_may_continue_on_a_second_line():
+    lines, transistors = mismatch.flatten(PAIR, ["xfirst p n\n+ q r 0 stage\n"])
+    assert len(transistors) == 20
+    assert any(line.split()[1:5] == ["r", "p", "xfirst_tail", "0"] for line in lines)
+
+
 @pytest.mark.parametrize("text, top", [
     (PAIR, ["xbad p n q 0 stage"]),
     (PAIR, ["xbad p n q r 0 missing"]),

@@ -1,0 +1,270 @@
+import numpy as np
+import pytest
+
+from areastrobe import measure, spice
+from synthetic import VDD, logic, pair, periodic, script, write_raw
+
+timing = script("benches/timing.py")
+T = timing.PERIOD
+PS = 1e-12
+
+
+# D2S
+
+RISE_PS = [25, 26, 27, 28, 29]
+FALL_PS = [31, 33, 35, 37, 39]
+
+
+def d2s_raw(folder, stuck=None):
+    time = np.arange(0, timing.START + timing.D2S_CYCLES * T, PS)
+    vectors = {"time": time, "v(vd2s)": np.full_like(time, VDD), "i(vd2s)": np.full_like(time, -10e-6)}
+    for index, (swing, duty) in enumerate(timing.D2S_CASES):
+        taps = periodic(timing.START + 50 * PS, T, timing.D2S_CYCLES, duty)
+        vectors[f"v(t{index}p)"], vectors[f"v(t{index}n)"] = pair(time, taps, swing)
+        clock = [(rise + RISE_PS[index] * PS, fall + FALL_PS[index] * PS) for rise, fall in taps]
+        vectors[f"v(ck{index})"] = logic(time, [] if index == stuck else clock)
+    write_raw(folder / "d2s.raw", vectors)
+
+
+def test_d2s_figures_of_known_edges(tmp_path):
+    d2s_raw(tmp_path)
+    figures = timing.d2s_figures(tmp_path)
+    assert figures["d2s_delay_rise_ps"] == pytest.approx(25, abs=1e-4)
+    assert figures["d2s_delay_fall_ps"] == pytest.approx(31, abs=1e-4)
+    assert figures["d2s_duty_distortion_pct"] == pytest.approx(6 / 625 * 100, abs=1e-4)
+    assert figures["d2s_delay_rise_sw340mv_duty50_ps"] == pytest.approx(26, abs=1e-4)
+    assert figures["d2s_delay_rise_sw470mv_duty50_ps"] == pytest.approx(27, abs=1e-4)
+    assert figures["d2s_duty_distortion_sw400mv_duty45_pct"] == pytest.approx(9 / 625 * 100, abs=1e-4)
+    assert figures["d2s_duty_distortion_sw400mv_duty55_pct"] == pytest.approx(10 / 625 * 100, abs=1e-4)
+    assert figures["d2s_power_uw"] == pytest.approx(7.0, rel=1e-6)
+
+
+def test_d2s_refuses_an_output_that_never_switches(tmp_path):
+    d2s_raw(tmp_path, stuck=2)
+    with pytest.raises(measure.MeasureError):
+        timing.d2s_figures(tmp_path)
+
+
+# INPUT CAPACITANCE
+
+CIN_LOG = """Circuit: * areastrobe timing: input capacitance
+cin0 = 1.500000e-16
+cin1 = 9.000000e-17
+cin2 = 1.000000e-16
+cin3 = 1.200000e-16
+cin4 = 2.000000e-16
+cin5 = 2.400000e-16
+"""
+
+
+def test_cin_figures_of_a_known_log():
+    figures = timing.cin_figures(CIN_LOG)
+    assert figures["d2s_cin_high_ff"] == pytest.approx(0.15)
+    assert figures["d2s_cin_low_ff"] == pytest.approx(0.09)
+    assert figures["sampler_cin_ck_low_ff"] == pytest.approx(0.11)
+    assert figures["sampler_cin_ck_high_ff"] == pytest.approx(0.22)
+
+
+@pytest.mark.parametrize("log", [
+    CIN_LOG.replace("cin3 = 1.200000e-16\n", ""),
+    CIN_LOG.replace("cin1 = 9.000000e-17", "cin1 = -9.000000e-17"),
+    CIN_LOG.replace("cin4 = 2.000000e-16", "cin4 = -"),
+    "",
+])
+def test_cin_refuses_a_missing_or_garbled_value(log):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        timing.cin_figures(log)
+
+
+# APERTURE
+
+def aperture_raw(folder, aperture_ps, slow_ps=50.0, double_flip=False):
+    """A sampler that decides 1 when the tap edge comes less than aperture_ps after the clock, and
+    takes slow_ps instead of 15 ps to resolve within 1.6 ps of that point."""
+    step = 0.5 * PS
+    offsets = np.arange(20, -21, -1.0)
+    taps = [300 * PS + index * T for index in range(2 * offsets.size + 4)]
+    clocks = [100 * PS] + [taps[2 * index + 2] - offset * PS for index, offset in enumerate(offsets)]
+    time = np.arange(0, clocks[-1] + 2 * T, step)
+    o1, o2 = [], []
+    for clock, offset in zip(clocks[1:], offsets):
+        resolve = (slow_ps if abs(offset - aperture_ps) < 1.6 else 15.0) * PS
+        one = offset < aperture_ps
+        if double_flip and offset == -15:
+            one = not one
+        (o1 if one else o2).append((clock + resolve, clock + 500 * PS))
+    tp, tn = pair(time, [(tap, tap + T / 2) for tap in taps])
+    vectors = {"time": time, "v(tp)": tp, "v(tn)": tn, "v(ck)": logic(time, [(clock, clock + 300 * PS) for clock in clocks]),
+               "v(xs.o1)": VDD - logic(time, o1, ramp=2 * PS), "v(xs.o2)": VDD - logic(time, o2, ramp=2 * PS)}
+    write_raw(folder / "aperture.raw", vectors)
+
+
+@pytest.mark.parametrize("aperture_ps", [6.5, -4.5])
+def test_aperture_figures_of_a_known_sampler(tmp_path, aperture_ps):
+    aperture_raw(tmp_path, aperture_ps)
+    figures, aperture = timing.aperture_figures(tmp_path)
+    assert aperture == pytest.approx(aperture_ps * PS, abs=1e-4 * PS)
+    assert figures["sampler_aperture_ps"] == pytest.approx(aperture_ps, abs=1e-4)
+    assert figures["sampler_resolve_ps"] == pytest.approx(15, abs=0.6)
+    # offsets 1 ps apart within 1.6 ps of the aperture: four of them, plus one step of the real sweep
+    assert figures["sampler_window_ps"] == pytest.approx(3 + timing.APERTURE_STEP * 1e12, abs=1e-4)
+
+
+def test_aperture_refuses_a_decision_that_flips_twice(tmp_path):
+    aperture_raw(tmp_path, 6.5, double_flip=True)
+    with pytest.raises(spice.SimulationError):
+        timing.aperture_figures(tmp_path)
+
+
+def test_aperture_refuses_a_sweep_that_misses_the_metastable_region(tmp_path):
+    aperture_raw(tmp_path, 6.5, slow_ps=15.0)
+    with pytest.raises(spice.SimulationError):
+        timing.aperture_figures(tmp_path)
+
+
+# KICKBACK
+
+def triangle(offset, start, peak, stop, height):
+    return float(np.interp(offset, [start, peak, stop], [0.0, height, 0.0]))
+
+
+def kick_rise(offset):
+    return (0.1 + triangle(offset, -20, 12, 40, 1.2)) * PS
+
+
+def kick_fall(offset):
+    return (-0.2 - triangle(offset, -20, 0, 20, 0.8)) * PS
+
+
+def kick_raw(folder, offsets=np.arange(-60, 61, 4.0), drop_b=False):
+    """Tap a is clocked, b's sampler holds 0 and c's holds 1. Against b, a moves kick_rise(offset) at
+    rising clock edges; against c, kick_fall(offset) at falling ones, and at rising ones 0.3 ps while
+    the clock comes more than 20 ps after the tap, 0.9 ps otherwise."""
+    edges = 300 * PS + T * np.arange(2 * offsets.size + 3)
+    rises, falls = [edges[0] - 300 * PS], [edges[0]]
+    b, c = edges.copy(), edges.copy()
+    for index, offset in enumerate(offsets):
+        rising, falling = 2 * index + 1, 2 * index + 2
+        rises.append(edges[rising] - offset * PS)
+        falls.append(edges[falling] - offset * PS)
+        b[rising] -= kick_rise(offset)
+        c[rising] -= (0.3 if offset < -20 else 0.9) * PS
+        c[falling] -= kick_fall(offset)
+    time = np.arange(0, edges[-1] + T, PS)
+    vectors = {"time": time, "v(ck)": logic(time, list(zip(rises, falls)))}
+    for name, taps in (("a", edges), ("b", b[1:] if drop_b else b), ("c", c)):
+        vectors[f"v({name}p)"], vectors[f"v({name}n)"] = pair(time, [(tap, tap + T / 2) for tap in taps])
+    write_raw(folder / "kick.raw", vectors)
+
+
+def test_kick_figures_of_a_known_kickback(tmp_path):
+    kick_raw(tmp_path)
+    figures = timing.kick_figures(tmp_path, 300 * PS)
+    assert figures["sampler_kick_rise_ps"] == pytest.approx(1.3, abs=1e-4)
+    assert figures["sampler_kick_fall_ps"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["sampler_phase_shift_ps"] == pytest.approx(0.3, abs=1e-4)
+    # only tap 8 (12.5 ps after the clock) sits on a slope: 1.2 * 27.5 / 28 above the rising baseline
+    assert figures["kick_span_rise_ps"] == pytest.approx(1.2 * 27.5 / 28, abs=1e-4)
+    assert figures["kick_span_fall_ps"] == pytest.approx(-0.3, abs=1e-4)
+
+
+def test_kick_refuses_taps_with_unequal_edge_counts(tmp_path):
+    kick_raw(tmp_path, drop_b=True)
+    with pytest.raises(spice.SimulationError):
+        timing.kick_figures(tmp_path, 300 * PS)
+
+
+def test_kick_refuses_a_sweep_that_stays_on_one_side(tmp_path):
+    kick_raw(tmp_path, offsets=np.arange(-12, 61, 4.0))
+    with pytest.raises(spice.SimulationError):
+        timing.kick_figures(tmp_path, 300 * PS)
+
+
+# DIVIDER START-UP
+
+def startup_raw(folder, faults=()):
+    """q of each divider: rising 15 ps after every fourth clock edge, high for two periods, unless
+    it is listed in faults as halving, short or stuck."""
+    clocks = [timing.START + index * T for index in range(timing.START_CYCLES)]
+    time = np.arange(0, timing.START + timing.START_CYCLES * T, PS)
+    vectors = {"time": time, "v(ck)": logic(time, [(clock, clock + T / 2) for clock in clocks])}
+    for index in range(len(timing.START_STATES)):
+        fault = dict(faults).get(index)
+        phase = index % 4
+        every, high = (2, T) if fault == "halving" else (4, T if fault == "short" else 2 * T)
+        pulses = [(clock + 15 * PS, clock + 15 * PS + high) for clock in clocks[phase::every]]
+        vectors[f"v(q{index})"] = logic(time, [] if fault == "stuck" else pulses)
+    write_raw(folder / "startup.raw", vectors)
+    return vectors
+
+
+def test_startup_of_good_dividers(tmp_path):
+    startup_raw(tmp_path)
+    assert timing.startup_figures(tmp_path) == {"div4_start_errors": 0}
+
+
+def test_startup_counts_each_bad_divider(tmp_path):
+    startup_raw(tmp_path, [(1, "halving"), (4, "short"), (6, "stuck")])
+    assert timing.startup_figures(tmp_path) == {"div4_start_errors": 3}
+
+
+def test_startup_refuses_a_missing_divider(tmp_path):
+    vectors = startup_raw(tmp_path)
+    del vectors["v(q7)"]
+    write_raw(tmp_path / "startup.raw", vectors)
+    with pytest.raises(spice.SimulationError):
+        timing.startup_figures(tmp_path)
+
+
+# DIVIDER CHAIN
+
+def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=timing.DIVIDER_TAP, s0=VDD):
+    """t1 a sixteenth of a period after t0, ck 25 ps after the divider's tap, q 15 ps after every
+    fourth ck edge."""
+    period = 1 / frequency
+    time = np.arange(0, timing.START + timing.CHAIN_CYCLES * period, PS)
+    t0 = timing.START + 50 * PS + period * np.arange(timing.CHAIN_CYCLES)
+    t1 = t0 + period / 16
+    ck = (t1 if divider_tap == 1 else t0) + 25 * PS
+    vectors = {"time": time, "v(vdiv)": np.full_like(time, VDD), "i(vdiv)": np.full_like(time, -4e-6),
+               "i(vsmp)": np.full_like(time, -8e-6), "v(s0)": np.full_like(time, s0),
+               "v(ck)": logic(time, [(edge, edge + period / 2) for edge in ck]),
+               "v(q)": logic(time, [(edge + 15 * PS, edge + 15 * PS + 2 * period) for edge in ck[::4]])}
+    vectors["v(t0p)"], vectors["v(t0n)"] = pair(time, [(edge, edge + period / 2) for edge in t0])
+    vectors["v(t1p)"], vectors["v(t1n)"] = pair(time, [(edge, edge + period / 2) for edge in t1])
+    write_raw(folder / f"{timing.chain_title(frequency, samplers, divider_tap)}.raw", vectors)
+
+
+def test_chain_figures_at_the_nominal_frequency(tmp_path):
+    chain_raw(tmp_path, 1.6e9)
+    figures, instant = timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS)
+    sixteenth = 625 / 16
+    assert instant == pytest.approx((sixteenth + 40) * PS, abs=1e-4 * PS)
+    assert figures["clkdiv4_instant_1p6ghz_pct"] == pytest.approx((sixteenth + 40) / 625 * 100, abs=1e-4)
+    assert figures["sample_instant_1p6ghz_pct"] == pytest.approx((sixteenth + 46.5) / 625 * 100, abs=1e-4)
+    assert figures["sample_instant_1p6ghz_ps"] == pytest.approx(sixteenth + 46.5, abs=1e-4)
+    assert figures["div4_ck_to_q_ps"] == pytest.approx(15, abs=1e-4)
+    assert figures["d2s_div4_delay_ps"] == pytest.approx(40, abs=1e-4)
+    assert figures["div4_duty_pct"] == pytest.approx(50, abs=1e-3)
+    assert figures["div4_power_uw"] == pytest.approx(2.8, rel=1e-6)
+    assert figures["sampler_power_uw"] == pytest.approx(5.6 / timing.CLOCKED_SAMPLERS, rel=1e-6)
+
+
+def test_chain_figures_of_the_other_runs(tmp_path):
+    chain_raw(tmp_path, 2.0e9, divider_tap=0)
+    figures, instant = timing.chain_figures(tmp_path, 2.0e9, 6.5 * PS, timing.CLOCKED_SAMPLERS, 0)
+    assert instant is None
+    assert figures == pytest.approx({"clkdiv4_instant_2p0ghz_t0tap_pct": 40 / 500 * 100,
+                                     "sample_instant_2p0ghz_t0tap_pct": 46.5 / 500 * 100,
+                                     "sample_instant_2p0ghz_t0tap_ps": 46.5}, abs=1e-4)
+    chain_raw(tmp_path, 1.6e9, samplers=17)
+    figures, instant = timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS, 17)
+    assert instant is None
+    assert figures["div4_ck_to_q_17samplers_ps"] == pytest.approx(15, abs=1e-4)
+    assert figures["clkdiv4_instant_1p6ghz_17samplers_pct"] == pytest.approx((625 / 16 + 40) / 625 * 100, abs=1e-4)
+
+
+def test_chain_refuses_a_sampler_that_reads_zero(tmp_path):
+    chain_raw(tmp_path, 1.6e9, s0=0.0)
+    with pytest.raises(spice.SimulationError):
+        timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS)

@@ -1,0 +1,31 @@
+import numpy as np
+import pytest
+
+from areastrobe import spice
+from synthetic import write_raw
+
+
+def test_raw_file_round_trip(tmp_path):
+    time = np.linspace(0, 1e-9, 11)
+    write_raw(tmp_path / "run.raw", {"time": time, "v(XA.Out)": 2 * time, "i(vdd)": -time})
+    data = spice.read_raw(tmp_path / "run.raw")
+    assert data["time"] == pytest.approx(time)
+    assert data["v(xa.out)"] == pytest.approx(2 * time)
+    assert data["i(vdd)"] == pytest.approx(-time)
+
+
+def test_a_vector_that_was_not_saved_raises(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": np.arange(3.0), "v(a)": np.zeros(3)})
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "run.raw")["v(b)"]
+
+
+def test_cut_short_and_text_files_raise(tmp_path):
+    write_raw(tmp_path / "run.raw", {"time": np.arange(100.0), "v(a)": np.zeros(100)})
+    data = (tmp_path / "run.raw").read_bytes()
+    (tmp_path / "short.raw").write_bytes(data[:-80])
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "short.raw")
+    (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 0 0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "text.raw")

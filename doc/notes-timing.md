@@ -12,8 +12,9 @@ Figures below are schematic, from the `pfd` and `timing` benches unless a note n
 
 ## d2s
 
-- **Static current on every tap.** With a 2-fin tail gated by vdd, one d2s drew 25 uA, and the core puts a d2s on every tap (18 copies, 0.3 mW). A stack of two single-fin tail devices sets 11 uA (9.4 uW a copy at tt) and costs about 2 ps of delay.
-- **Duty distortion under the divider load.** The amplifier output falls slower than it rises, so with the 11 uA tail and the div4 clock as load the high phase grew by 0.46 % (2.8 ps at 1.6 GHz). A 3:1 first inverter moves its threshold up: -0.06 % at tt, -0.29 % at ss, +0.08 % at ff.
+- **Static current on every tap.** With a 2-fin tail gated by vdd, one d2s drew 25 uA, and the core puts a d2s on every tap (18 copies, 0.3 mW at tt). A stack of two single-fin tail devices sets 11 uA (9.4 uW a copy at tt) and costs about 2 ps of delay.
+- **Duty distortion under the divider load.** The amplifier output falls slower than it rises, so with the 11 uA tail and the div4 clock as load the high phase grew by 0.46 % (2.8 ps at 1.6 GHz). A 3:1 first inverter moves its threshold up, to -0.06 % at tt, -0.31 % at ss and +0.09 % at ff.
+- **Delay spread under mismatch (open).** A side run of 48 copies at tt, each device with its own 10 mV draw (one seed, schematic), gives a rise delay sigma of 1.8 ps, mostly from the PMOS mirror. The ref and fb copies then add about 2.5 ps sigma to the static phase error, more than the 2 ps that the detector path has in the static phase error budget (areastrobe architecture, Loop budget). Pair m=4 with mirror m=6 brought it only to 1.5 ps in the same run, at twice the tap load, so we kept m=2.
 
 ## Sampler
 
@@ -22,5 +23,5 @@ Figures below are schematic, from the `pfd` and `timing` benches unless a note n
 
 ## Divider and sampling instant
 
-- **Sampling instant late with the divider on t1.** The d2s (33 ps), the divider (19 ps into 4 samplers) and the sampler aperture (9 ps) add about 61 ps at tt, against the T/16 (39 ps at 1.6 GHz) that t1 allows. The instant falls at 18.3 % of T at 2.0 GHz tt and beyond 20 % at ss, past the edge of the lock window. The d2s delay follows from the 35 ps tap edges and its 11 uA tail, so we cannot reach 39 ps. A divider on t0 samples at 7.5 to 12.0 % of T at tt and stays inside the window at ss and ff. This is open until the core wiring changes.
-- **Divider slowed by 17 samplers.** The core hangs all 17 samplers on clk_div4, not 4, and clock-to-q grew from 24 to 35 ps with a 6-fin driver. A 10/8-fin driver with a 3-fin output stage in flop B gives 19 ps with 4 samplers and 26 ps with 17 at tt.
+- **Sampling instant late with the divider on t1 (open).** The d2s (32 ps), the divider (19 ps into 4 samplers) and the sampler aperture (10 ps) add 61 ps at tt, against the T/16 (39 ps at 1.6 GHz) that t1 leaves. The instant falls at 18.4 % of T at 2.0 GHz tt and at 19.5 % (1.6 GHz) and 22.7 % (2.0 GHz) at ss, against the 20 % edge of the lock window. The d2s delay follows from the 35 ps tap edges and its 11 uA tail, so 39 ps is out of reach. A divider on t0 samples at 7.5 to 12.1 % of T at tt and 5.9 to 16.4 % over tt, ss and ff, inside the 5 to 20 % window at 1.2, 1.6 and 2.0 GHz.
+- **Divider slowed by 17 samplers.** The core hangs all 17 samplers on clk_div4, not 4, and clock-to-q grew from 24 to 35 ps with a 6-fin driver. A 10/8-fin driver with a 3-fin output stage in flop B gives 19 ps with 4 samplers and 26 ps with 17 at tt (35 ps at ss).
