@@ -12,7 +12,7 @@ EDGE = 20e-12
 PERIOD = 625e-12
 CK_PERIOD = 4 * PERIOD
 CF = 300e-15
-CREF = 9e-15
+CREF = 6.2e-15
 V0 = 0.405
 VDMAX = 0.067
 CELLS = 20
@@ -23,7 +23,8 @@ STATIC_WINDOW = 10e-9
 
 PULSE_SETTLE = 4e-9
 PULSE_CYCLES = 8
-PULSE_WINDOWS = [("up", 40e-12), ("dn", 40e-12), ("up", 60e-12), ("dn", 60e-12), ("both", 45e-12)]
+PULSE_WINDOWS = [("up", 40e-12), ("dn", 40e-12), ("up", 60e-12), ("dn", 60e-12), ("both", 45e-12), ("off", 60e-12)]
+OFF_SETTLE = 2
 BOTH_CYCLES = 16
 
 PRESETS = [5, 1, 5, 2, 4, 3, 6, 7]
@@ -53,14 +54,14 @@ def square(start, stop, period, high, low):
 
 
 def pulses(windows, high, low):
-    """Points of a pulse train: a pulse of width_of(window) at the start of every cycle of each window."""
+    """Points of a pulse train: one pulse of the window's width near the start of every cycle of each window."""
     points = [(0.0, low)]
     for start, cycles, width in windows:
         if width is None:
             continue
         for k in range(cycles):
             t = start + k * PERIOD + 100e-12
-            points += [(t, low), (t + EDGE, high), (t + EDGE + width, high), (t + 2 * EDGE + width, low)]
+            points += [(t, low), (t + EDGE, high), (t + width, high), (t + width + EDGE, low)]
     return points
 
 
@@ -133,10 +134,10 @@ def static_figures(folder, frequency):
     # currents leaving the pump into each held output, away from the switching edges
     start_up, stop_up = up_on + period, dn_on
     start_dn, stop_dn = dn_on + period, dn_on + cycles * period
-    up_source = -mean(data["i(vcapp)"], start_up, stop_up)
-    up_sink = mean(data["i(vcapn)"], start_up, stop_up)
-    dn_source = -mean(data["i(vcapn)"], start_dn, stop_dn)
-    dn_sink = mean(data["i(vcapp)"], start_dn, stop_dn)
+    up_source = mean(data["i(vcapp)"], start_up, stop_up)
+    up_sink = -mean(data["i(vcapn)"], start_up, stop_up)
+    dn_source = mean(data["i(vcapn)"], start_dn, stop_dn)
+    dn_sink = -mean(data["i(vcapp)"], start_dn, stop_dn)
     idle = -mean(data["i(vdd)"], up_on - 2 * period, up_on)
     return {"reference": late, "up_source": up_source, "up_sink": up_sink, "dn_source": dn_source,
             "dn_sink": dn_sink, "idle": idle}
@@ -150,21 +151,22 @@ def pulse_deck(header, netlist, refgate):
         windows.append((t, cycles, kind, width))
         t += cycles * PERIOD
     stop = t + PERIOD
-    up = [(s, c, w if k in ("up", "both") else None) for s, c, k, w in windows]
+    up = [(s, c, w if k in ("up", "both", "off") else None) for s, c, k, w in windows]
+    off = windows[-1][0] - PERIOD
     dn = [(s, c, w if k in ("dn", "both") else None) for s, c, k, w in windows]
     sources = [f"vcks cks 0 {pwl(square(0.1e-9, stop, CK_PERIOD, '{vdd}', 0))}",
                f"vups ups 0 {pwl(pulses(up, '{vdd}', 0))}",
                f"vupbs upbs 0 {pwl(pulses(up, 0, '{vdd}'))}",
                f"vdns dns 0 {pwl(pulses(dn, '{vdd}', 0))}",
-               f"vdnbs dnbs 0 {pwl(pulses(dn, 0, '{vdd}'))}"]
-    drivers = [driver(node, f"{node}s") for node in ("ck", "up", "upb", "dn", "dnb")]
+               f"vdnbs dnbs 0 {pwl(pulses(dn, 0, '{vdd}'))}",
+               f"vens ens 0 {pwl([(0, '{vdd}'), (off, '{vdd}'), (off + EDGE, 0)])}"]
+    drivers = [driver(node, f"{node}s") for node in ("ck", "up", "upb", "dn", "dnb", "en")]
     deck = f"""* areastrobe cp: pulses
 {header}
 {netlist}
 vddcp vddcp 0 {{vdd}}
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
-ven en 0 {{vdd}}
 vps0 ps0 0 0
 vps1 ps1 0 0
 vps2 ps2 0 0
@@ -177,7 +179,7 @@ xdda capp capn vctrl rail vdd 0 dda
 .options method=trap
 .control
 save v(capp) v(capn) v(vctrl) v(up) v(dn) i(vddcp) i(vdd) @n.xcp.nupswitch[ids] @n.xcp.nupswitchn[ids] @n.xcp.ndnswitch[ids] @n.xcp.ndnswitchn[ids]
-tran 1p {stop:.6e} 0 2p
+tran 2p {stop:.6e} 0 2p
 write pulses.raw
 .endc
 .end
@@ -185,7 +187,7 @@ write pulses.raw
     return deck, windows
 
 
-def pulse_figures(folder, windows, vdd):
+def pulse_figures(folder, windows, vdd, cap_scale):
     data = spice.read_raw(folder / "pulses.raw")
     time = data["time"]
     vd = data["v(capp)"] - data["v(capn)"]
@@ -212,6 +214,11 @@ def pulse_figures(folder, windows, vdd):
 
     slopes = {}
     for start, cycles, kind, pulse in windows:
+        if kind == "off":
+            # en low: the pump must stay off while UP keeps pulsing
+            edges = start + np.arange(OFF_SETTLE, cycles + 1) * PERIOD
+            figures["dvd_disabled_mv"] = 1e3 * np.polyfit(np.arange(edges.size), at(edges), 1)[0]
+            continue
         # change of capp - capn a cycle, from the cycle boundaries of the window
         edges = start + np.arange(cycles + 1) * PERIOD
         step = np.polyfit(np.arange(cycles + 1), at(edges), 1)[0]
@@ -226,12 +233,13 @@ def pulse_figures(folder, windows, vdd):
         figures[f"dvd_{tag}_mv"] = 1e3 * step
     up_gain = (slopes["up60"] - slopes["up40"]) / (figures["w_up60_ps"] - figures["w_up40_ps"])
     dn_gain = (slopes["dn60"] - slopes["dn40"]) / (figures["w_dn60_ps"] - figures["w_dn40_ps"])
+    figures["icp_eff_ua"] = 1e6 * CF * cap_scale * (up_gain - dn_gain) / 2 / 1e-12
     figures["up_dn_gain_ratio"] = up_gain / -dn_gain
     figures["static_error_ps"] = slopes["both45"] / ((up_gain - dn_gain) / 2)
 
-    last = windows[-1]
+    last = windows[-2]
     end = last[0] + last[1] * PERIOD
-    settled = (time >= end - 4 * PERIOD) & (time <= end)
+    settled = (time >= end - 5 * PERIOD) & (time <= end - PERIOD)
     figures["cm_mv"] = 1e3 * np.mean((data["v(capp)"][settled] + data["v(capn)"][settled]) / 2)
     figures["capn_minus_vctrl_mv"] = 1e3 * np.mean(data["v(capn)"][settled] - data["v(vctrl)"][settled])
     both = (time >= last[0]) & (time <= end)
@@ -277,7 +285,7 @@ xdda capp capn vctrl rail vdd 0 dda
 .options method=trap
 .control
 save v(capp) v(capn) v(vctrl) i(vdd)
-tran 2p {stop:.6e} 0 2p
+tran 4p {stop:.6e} 0 4p
 write presets.raw
 .endc
 .end
@@ -349,7 +357,7 @@ def main():
         figures[f"k_{f / 1e6:.0f}"] = current / (CREF * cap_scale * V0 * f)
     figures["icp_per_f_dev_pct"] = 100 * max(abs(figures[f"k_{f / 1e6:.0f}"] / figures["k_400"] - 1) for f in CK_FREQUENCIES)
     figures["cp_idle_ua"] = 1e6 * at400["idle"]
-    figures.update(pulse_figures(folder, windows, vdd))
+    figures.update(pulse_figures(folder, windows, vdd, cap_scale))
     figures.update(preset_figures(folder, release))
     figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for key, value in figures.items():

@@ -11,11 +11,10 @@ from areastrobe import decks, measure, spice  # noqa: E402
 ROOT = spice.ROOT
 PERIOD = 625e-12
 BLOCKS = ["dcell", "rbias", "dda", "tgmux", "d2s", "sampler"]
-CM_LEVEL = 0.35
 CYCLES_A_LEVEL = 4
 # cycles from power-up before the first control level is measured
 START_CYCLES = 3
-SWEEP_LIMIT = 0.4
+SWEEP_LIMIT = 0.15
 # extra control points between the rail-trip points, for the tuning curves of make sim
 EXTRA_POINTS = int(os.environ.get("AREASTROBE_LINE_POINTS", "1"))
 
@@ -24,15 +23,18 @@ def circuits():
     return spice.netlist_text(BLOCKS, kit=decks.KIT) + (ROOT / "circuits" / "line.sp").read_text()
 
 
-def top(header, netlist, band, capp, capn, rises, analysis, name, saved="", select=8):
+def top(header, netlist, band, difference, rises, analysis, name, saved="", select=8):
     """Line, bias and DDA with every tap load of core.sp, the capacitor driven by bench sources."""
     taps = " ".join(f"t{k}p t{k}n" for k in range(17))
     quarter = rises[::4]
     return f"""* areastrobe line and bias: {name}
 {header}
 {netlist}
-* rshunt: the varactors' floating internal nodes leave the first time point singular at ff
-.options method=trap rshunt=1e12
+* The MOS capacitors' internal nodes leave the operating point near singular. A 1 GOhm shunt on every
+* node (0.7 nA at most) lets it converge.
+* KLU factors this matrix several times faster than the default solver; no deck here runs .noise,
+* which KLU breaks.
+.options method=trap rshunt=1e9 klu
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -41,8 +43,10 @@ vbench vbench 0 {{vdd}}
 {decks.clock_drivers(quarter, 4 * PERIOD, positive="sampleck", negative="sampleckb")}
 
 * CONTROL
-vcapp capp 0 {capp}
-vcapn capn 0 {capn}
+* The pump's common-mode loop holds capn at vctrl; these sources stand in for it.
+vdiff diff 0 {difference}
+bcapn capn 0 v=v(vctrl)
+bcapp capp 0 v=v(vctrl)+v(diff)
 {decks.controls(decks.band_bits(band))}
 
 xline ckp ckn {taps} vctrl vbn b0 b1 b2 vdd 0 line
@@ -70,12 +74,12 @@ def rail_points(header, netlist, folder):
 {netlist}
 vip vdd 0 {{vdd}}
 vsweep diff 0 dc 0
-bcapp capp 0 v={CM_LEVEL}+v(diff)/2
-bcapn capn 0 v={CM_LEVEL}-v(diff)/2
+bcapn capn 0 v=v(vctrl)
+bcapp capp 0 v=v(vctrl)+v(diff)
 xdda capp capn vctrl rail vdd 0 dda
 .control
 save v(rail) v(vctrl) v(vdd)
-dc vsweep {-SWEEP_LIMIT} {SWEEP_LIMIT} 0.002
+dc vsweep {-SWEEP_LIMIT} {SWEEP_LIMIT} 0.001
 write rail.raw
 .endc
 .end
@@ -100,18 +104,16 @@ def band_spans(header, netlist, folder, band, levels):
     rises = decks.clock_edges(PERIOD, cycles)
     starts = [rises[START_CYCLES] - 50e-12 + CYCLES_A_LEVEL * PERIOD * index for index in range(len(levels))]
 
-    def staircase(sign):
-        points = []
-        for start, level in zip(starts, levels):
-            value = CM_LEVEL + sign * level / 2
-            points += [f"{start if points else 0:.6e} {value:.5f}", f"{start + CYCLES_A_LEVEL * PERIOD - 30e-12:.6e} {value:.5f}"]
-        return "pwl(" + " ".join(points) + ")"
+    points = []
+    for start, level in zip(starts, levels):
+        points += [f"{start if points else 0:.6e} {level:.5f}", f"{start + CYCLES_A_LEVEL * PERIOD - 30e-12:.6e} {level:.5f}"]
+    staircase = "pwl(" + " ".join(points) + ")"
 
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn") + " v(vdd) i(vip)"
     name = f"band{band}"
     stop = rises[cycles - 1] + 0.8 * PERIOD
-    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e} uic"
-    text = top(header, netlist, band, staircase(1), staircase(-1), rises, analysis, name, saved)
+    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
+    text = top(header, netlist, band, staircase, rises, analysis, name, saved)
     spice.run(text, folder, name)
     data = spice.read_raw(folder / f"{name}.raw")
     time = data["time"]
@@ -141,8 +143,8 @@ def code_move(header, netlist, folder, band, vd):
     select = decks.code_steps(codes, changes, 4)
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
     stop = rises[cycles - 1] + 0.8 * PERIOD
-    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e} uic"
-    text = top(header, netlist, band, f"dc {CM_LEVEL + vd / 2}", f"dc {CM_LEVEL - vd / 2}", rises, analysis, "codes",
+    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
+    text = top(header, netlist, band, f"dc {vd}", rises, analysis, "codes",
                saved, select)
     spice.run(text, folder, "codes")
     data = spice.read_raw(folder / "codes.raw")

@@ -14,15 +14,19 @@ STEP = 30e-12
 SETTLE_CYCLES = 36
 STEP_SETTLE_CYCLES = 20
 HELD_CYCLES = 32
-# cycles from power-up, with the capacitor preset and the pump off, before the pump is enabled
+# cycles from the operating point, with the capacitor preset and the PFD held, before the PFD is enabled
 START_CYCLES = 4
 # the pump's preset codes stepped to find the start voltage, and the cycles each is held
 PRESET_CODES = (3, 2, 1)
 CYCLES_A_PRESET = 5
-# Band that holds T = 625 ps in the middle half of its control range at each corner, from the line
-# bench; a preset code like the others, which the logic's band search will supply.
-BANDS = {"tt": 4, "ss": 4, "ff": 4}
-CM_LEVEL = 0.35
+# Band whose middle control gives the span nearest T = 625 ps at each corner, from the line bench; a
+# preset code like the others, which the logic's band search will supply.
+BANDS = {"tt": 4, "ss": 3, "ff": 5}
+# the pump's common-mode loop holds capn at vctrl, near VDD - 0.4 V
+CM_LEVEL = 0.30
+# The pump's switched-capacitor reference has a zero-current state while ck is static, as at the
+# operating point, so its gate is held there at a voltage that is close at every corner.
+REFERENCE_SEED = 0.25
 BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
 TAPS = [f"xcore.t{k}{side}" for k in range(17) for side in "pn"]
 
@@ -48,23 +52,24 @@ def circuits():
 # DECK
 
 def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None):
-    """The whole core from power-up (uic) with Cf set to vd. Latches such as obuf's enable latch hold two
-    states at DC, so the deck starts from rest instead of an operating point. The pump and PFD are
-    enabled at enable_at, or never if it is None. presets holds source lines for ps0 to ps2, which
-    are otherwise low (released)."""
+    """The whole core from its operating point with Cf set to vd. The PFD is enabled at enable_at, or
+    never if it is None. presets holds source lines for ps0 to ps2, which are otherwise low (released)."""
     control = {**decks.band_bits(band),
                "s0": 0, "s1": 0, "s2": 0, "s3": 1, "c0": 0, "c1": 0, "c2": 0, "c3": 0, "c4": 1, "oe": 1, "swap": 0}
+    # The pump stays enabled, so that its common-mode loop runs; with the PFD held no charge moves.
     if enable_at is None:
-        enables = decks.controls({"pfd_en": 0, "cp_en": 0})
+        enables = decks.controls({"pfd_en": 0, "cp_en": 1})
     else:
-        enables = "\n".join(f"v{net} {net} 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {{vdd}})"
-                            for net in ("pfd_en", "cp_en"))
+        enables = decks.controls({"cp_en": 1}) + f"\nvpfd_en pfd_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 20e-12:.6e} {{vdd}})"
     saved = " ".join(f"v({net})" for net in TAPS)
     return f"""* areastrobe closed loop: {name}
 {header}
 {netlist}
-* rshunt: the varactors' floating internal nodes leave the first time point singular at ff
-.options method=trap rshunt=1e12
+* The MOS capacitors' internal nodes leave the operating point near singular. A 1 GOhm shunt on every
+* node (0.7 nA at most) lets it converge; it moves the slowest node, the DDA's 0.17 uA reference, by 0.4 %.
+* KLU factors this matrix several times faster than the default solver; no deck here runs .noise,
+* which KLU breaks.
+.options method=trap rshunt=1e9 klu
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -82,10 +87,10 @@ xcore ckp ckn pfd_en cp_en ps0 ps1 ps2 b0 b1 b2 s0 s1 s2 s3 c0 c1 c2 c3 c4 oe sw
 * STROBE FANOUT
 {decks.fanout()}
 
-.ic v(xcore.capp)={CM_LEVEL + vd / 2:.5f} v(xcore.capn)={CM_LEVEL - vd / 2:.5f}
+.ic v(xcore.capp)={CM_LEVEL + vd / 2:.5f} v(xcore.capn)={CM_LEVEL - vd / 2:.5f} v(xcore.xcp.refgate)={REFERENCE_SEED}
 .control
 save {saved} v(vdd) i(vip) v(xcore.capp) v(xcore.capn) v(xcore.vctrl) v(strobe)
-tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e} uic
+tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}
 write {name}.raw
 .endc
 .end
@@ -103,9 +108,23 @@ def spans(folder, name):
     return data, starts, errors
 
 
+def start_error(header, netlist, folder, band, vd):
+    """Mean span error of a short run with Cf set to vd and the PFD held."""
+    cycles = START_CYCLES + 3
+    rises = decks.clock_edges(PERIOD, cycles)
+    spice.run(deck(header, netlist, rises, rises[cycles] + PERIOD, band, vd, None, "check"), folder, "check")
+    _, starts, errors = spans(folder, "check")
+    chosen = errors[starts > rises[START_CYCLES] - 0.3 * PERIOD]
+    if chosen.size < 2:
+        raise spice.SimulationError("check: fewer than two settled spans")
+    return float(np.mean(chosen))
+
+
 def preset(header, netlist, folder, band):
-    """Capacitor voltage that starts the span 62 ps short of the period: the pump's preset codes are
-    stepped with the pump off, the span and capacitor voltage read at each, and the target interpolated."""
+    """Capacitor voltage that starts the span 62 ps short of the period. The pump's preset codes are
+    stepped with the PFD held and the span and capacitor voltage read at each; the target is
+    interpolated between the two presets that bracket it, checked in a short run, and corrected once
+    by the secant through the check and the nearer preset."""
     cycles = START_CYCLES + CYCLES_A_PRESET * len(PRESET_CODES)
     rises = decks.clock_edges(PERIOD, cycles)
     changes = [0.0] + [rises[START_CYCLES + CYCLES_A_PRESET * index] - 0.3 * PERIOD for index in range(1, len(PRESET_CODES))]
@@ -125,8 +144,12 @@ def preset(header, netlist, folder, band):
     if not errs[0] <= START_OFFSET <= errs[-1]:
         raise spice.SimulationError(f"a start {START_OFFSET * 1e12:.0f} ps off is outside the presets' reach "
                                     f"({errs[0] * 1e12:.1f} to {errs[-1] * 1e12:.1f} ps) in band {band}")
-    # the span is not linear in the capacitor voltage, so fit the three presets with a parabola
-    return float(np.polyval(np.polyfit(errs, vds, len(points) - 1), START_OFFSET)), points
+    vd = float(np.interp(START_OFFSET, errs, vds))
+    checked = start_error(header, netlist, folder, band, vd)
+    nearer = min(points, key=lambda point: abs(point[1] - START_OFFSET))
+    if abs(checked - nearer[1]) > 1e-12:
+        vd += (START_OFFSET - checked) * (vd - nearer[0]) / (checked - nearer[1])
+    return vd, points, checked
 
 
 def main():
@@ -137,11 +160,12 @@ def main():
 
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("AREASTROBE_CORNER", "tt")
     band = BANDS[corner]
-    vd, points = preset(header, netlist, folder, band)
+    vd, points, checked = preset(header, netlist, folder, band)
     print(f"preset_band = {band}")
     for code, (level, error) in zip(PRESET_CODES, points):
         print(f"preset{code}_vd_mv = {level * 1e3:.2f}")
         print(f"preset{code}_err_ps = {error * 1e12:.2f}")
+    print(f"check_err_ps = {checked * 1e12:.2f}")
     print(f"start_vd_mv = {vd * 1e3:.2f}")
 
     cycles = START_CYCLES + SETTLE_CYCLES + STEP_SETTLE_CYCLES + HELD_CYCLES

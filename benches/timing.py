@@ -24,11 +24,9 @@ SWING = 0.40
 
 D2S_CASES = [(0.40, 0.50), (0.34, 0.50), (0.47, 0.50), (0.40, 0.45), (0.40, 0.55)]
 D2S_CYCLES = 10
-# the divider runs from t1 through its own d2s; ALTERNATIVE_TAP is run beside it for comparison
-DIVIDER_TAP = 1
-ALTERNATIVE_TAP = 0
-CLOCKED_SAMPLERS = 4
-CORE_SAMPLERS = 17
+# as core.sp wires them: the divider on t0 through its own d2s, and all 17 samplers on clk_div4
+DIVIDER_TAP = 0
+CLOCKED_SAMPLERS = 17
 LOGIC_LOAD = "2f"
 CHAIN_CYCLES = 13
 SYNC_INPUT = "0.3f"
@@ -395,9 +393,6 @@ def main():
              "startup": startup_deck(header, netlist, vdd)}
     for frequency in FREQUENCIES:
         decks[chain_title(frequency, CLOCKED_SAMPLERS)] = chain_deck(header, netlist, frequency)
-        decks[chain_title(frequency, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)] = chain_deck(
-            header, netlist, frequency, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)
-    decks[chain_title(1 / PERIOD, CORE_SAMPLERS)] = chain_deck(header, netlist, 1 / PERIOD, CORE_SAMPLERS)
     with ThreadPoolExecutor(max_workers=2) as pool:
         for job in [pool.submit(spice.run, text, folder, title) for title, text in decks.items()]:
             job.result()
@@ -408,13 +403,16 @@ def main():
     found, aperture = aperture_figures(folder)
     figures.update(found)
     instant = None
+    instants = []
     for frequency in FREQUENCIES:
         found, nominal = chain_figures(folder, frequency, aperture)
         figures.update(found)
+        instants += [value for name, value in found.items() if name.startswith("sample_instant") and name.endswith("_pct")]
         instant = nominal if nominal is not None else instant
-    for frequency in FREQUENCIES:
-        figures.update(chain_figures(folder, frequency, aperture, CLOCKED_SAMPLERS, ALTERNATIVE_TAP)[0])
-    figures.update(chain_figures(folder, 1 / PERIOD, aperture, CORE_SAMPLERS)[0])
+    if len(instants) != len(FREQUENCIES):
+        raise measure.MeasureError(f"{len(instants)} sampling instants for {len(FREQUENCIES)} frequencies")
+    figures["sample_instant_latest_pct"] = max(instants)
+    figures["sample_instant_earliest_pct"] = min(instants)
     figures.update(kick_figures(folder, instant))
     figures["kick_spe_ps"] = (figures["kick_span_rise_ps"] + figures["kick_span_fall_ps"]) / 4
     figures.update(startup_figures(folder))

@@ -7,17 +7,17 @@ Cf capp capn {300f*cap_scale}
 * Each ck cycle Cref is reset with both plates at vdd, then connected to sense, which the amplifier holds at
 * vctrl; the sink therefore carries Cref*(vdd - vctrl)*f_ck on average. The amplifier tail comes from pbias,
 * so the loop freezes with refgate held on its capacitor whenever the pump is disabled.
-Cref vdd plate {9f*cap_scale}
-Nplatereset plate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps its charge small against the 3.6 fC packet
+Cref vdd plate {6.2f*cap_scale}
+Nplatereset plate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps its charge small against the 2.5 fC packet
 Nplatetransfer plate ck sense vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ on only above sense + vth, so it never overlaps the reset switch
-Nsensecap vss sense vss vss nmos_lvt l=20n nfin=800 asej=9.52e-13 adej=9.52e-13 psej=2.169e-05 pdej=2.169e-05 $ about 36 fF, 4x Cref, limits the packet step on sense
-Notatail otatail pbias vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 0.8 uA, half the reference current, keeps the amplifier slow
-Notasense otadiode sense otatail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 0.4 uA on 2 fins, gm/ID above 20 (devices_summary tt)
+Nsensecap vss sense vss vss nmos_lvt l=20n nfin=800 asej=9.52e-13 adej=9.52e-13 psej=2.169e-05 pdej=2.169e-05 $ about 36 fF, 6x Cref, limits the packet step on sense
+Notatail otatail pbias vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 0.5 uA, half the reference current, keeps the amplifier slow
+Notasense otadiode sense otatail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 0.25 uA on 2 fins, gm/ID above 20 (devices_summary tt)
 Notactrl refgate vctrl otatail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ matched to the sense input
 Notadiode otadiode otadiode vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ mirror load, high gain for a small sense offset
 Notaout refgate otadiode vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ mirror load output
-Nsink sense refgate vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 1.46 uA reference at tt, 0.73 uA a fin, gm/ID about 20
-Ngatecap vss refgate vss vss nmos_lvt l=20n nfin=16000 asej=1.904e-11 adej=1.904e-11 psej=4.321e-04 pdej=4.321e-04 $ about 0.6 pF, dominant pole, holds the reference while disabled
+Nsink sense refgate vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 uA reference at tt, 0.5 uA a fin, gm/ID above 20 (devices_summary tt)
+Ngatecap vss refgate vss vss nmos_lvt l=20n nfin=32000 asej=3.808e-11 adej=3.808e-11 psej=8.641e-04 pdej=8.641e-04 $ about 1.2 pF, dominant pole, holds the reference while disabled
 Cplate plate vss 0.15f
 Csense sense vss 0.15f
 Cotatail otatail vss 0.15f
@@ -26,7 +26,8 @@ Crefgate refgate vss 0.15f
 
 * PUMP BIAS
 * The NMOS sinks take their gate from the common-mode amplifier, whose branch into nbias carries the
-* reference current when capn equals vctrl.
+* reference current when capn equals vctrl. With pbias at vdd the amplifier tail is off and nbias
+* drains to vss through its own diode, so one pull-up disables both halves of the pump.
 Nmirror pbias refgate vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ copy of the sink, 1:1
 Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ reference for the 12-fin sources, 1:6
 Ncmtail cmtail pbias vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ twice the reference, half of it reaches nbias in balance
@@ -42,26 +43,33 @@ Ccmtail cmtail vss 0.15f
 * PUMP
 * Drain switches: each of UP and DN turns on one source and one sink, one on each side of Cf, so a common
 * PMOS-to-NMOS error adds equally to both directions.
-Nupsource upsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 9 uA, 0.73 uA a fin, gm/ID about 20 (devices_summary tt)
+Nupsource upsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA at tt, 0.55 uA a fin, gm/ID above 20 (devices_summary tt)
 Nupswitch capp upb upsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ small for little injection, fully on within 20 ps
-Nupsink upsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 9 uA from capn during UP
+Nupsink upsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA from capn during UP
 Nupswitchn capn up upsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the PMOS switch
-Ndnsource dnsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 9 uA into capn during DN
+Ndnsource dnsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA into capn during DN
 Ndnswitch capn dnb dnsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
-Ndnsink dnsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 9 uA from capp during DN
+Ndnsink dnsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA from capp during DN
 Ndnswitchn capp dn dnsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
 Cupsrc upsrc vss 0.15f
 Cupsnk upsnk vss 0.15f
 Cdnsrc dnsrc vss 0.15f
 Cdnsnk dnsnk vss 0.15f
 
+* COMMON-MODE CAPACITANCE
+* Returned to vdd, so that the common mode of capp and capn follows supply ripple like the dda's
+* reference. It also slows the common-mode steps of the pump pulses and of a preset release, where the
+* divider bottoms switch off a few picoseconds after the tops.
+Ncmcapp vdd capp vdd vdd pmos_lvt l=20n nfin=400 asej=4.76e-13 adej=4.76e-13 psej=1.089e-05 pdej=1.089e-05 $ about 20 fF, matched to capn
+Ncmcapn vdd capn vdd vdd pmos_lvt l=20n nfin=400 asej=4.76e-13 adej=4.76e-13 psej=1.089e-05 pdej=1.089e-05 $ about 20 fF, matched to capp
+
 * PRESET DECODE
-Nidleload idle vss vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ pseudo-NMOS load, weak against the 4-fin inputs
-Nidle0 idle ps0 vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ idle low level below 0.1 V
-Nidle1 idle ps1 vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ as ps0
-Nidle2 idle ps2 vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ as ps0
-Nactivep active idle vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ inverter
-Nactiven active idle vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ inverter
+Nidleload idle vss vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ pseudo-NMOS load, strong enough that idle rises within a few ps of the bits
+Nidle0 idle ps0 vss vss nmos_lvt l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=5.2e-07 pdej=5.2e-07 $ idle low level below 0.1 V against the 4-fin load
+Nidle1 idle ps1 vss vss nmos_lvt l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=5.2e-07 pdej=5.2e-07 $ as ps0
+Nidle2 idle ps2 vss vss nmos_lvt l=20n nfin=16 asej=1.904e-14 adej=1.904e-14 psej=5.2e-07 pdej=5.2e-07 $ as ps0
+Nactivep active idle vdd vdd pmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07 $ fast, so the divider bottoms switch off close to the tops
+Nactiven active idle vss vss nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07 $ inverter
 Cidle idle vss 0.15f
 Cactive active vss 0.15f
 
@@ -70,24 +78,25 @@ Cactive active vss 0.15f
 * networks of the preset bits: capp is lowered by segment A when (ps0 and ps1) or ps2 and by segment B when
 * (ps0 and ps2) or ps1, capn by segment C when ps1 and by segment D when ps0 or ps1. The sizes place
 * capp - capn at +-67 mV, +-33.5 mV and 0 with the 1/R shape of the taps included. Every top element is PMOS,
-* so the levels hold over the corners; the dividers draw current only while a preset is active.
-Npsega vdd vss pseg1 vdd pmos_lvt l=20n nfin=29 asej=3.451e-14 adej=3.451e-14 psej=8.71e-07 pdej=8.71e-07 $ segment A, fitted
-Npshorta1 pshorta ps0 vdd vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ wide so that a shorted segment leaves little
-Npshorta2 pshorta ps1 vdd vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Npshorta3 pseg1 ps2 pshorta vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Npsegb pseg1 vss pseg2 vdd pmos_lvt l=20n nfin=17 asej=2.023e-14 adej=2.023e-14 psej=5.47e-07 pdej=5.47e-07 $ segment B, fitted
-Npshortb1 pshortb ps0 pseg1 vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Npshortb2 pshortb ps2 pseg1 vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Npshortb3 pseg2 ps1 pshortb vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Nptop capp idle pseg2 vdd pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ fitted, off when no preset is active
-Npbottom capp active vss vss nmos_lvt l=20n nfin=7 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ tap near 0.3 V, source resistance about 1.5 kOhm
-Nnsegc vdd vss nseg1 vdd pmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ segment C, fitted
-Nnshortc nseg1 ps1 vdd vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Nnsegd nseg1 vss nseg2 vdd pmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ segment D, fitted
-Nnshortd1 nshortd ps0 nseg1 vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Nnshortd2 nseg2 ps1 nshortd vdd pmos_lvt l=20n nfin=24 asej=2.856e-14 adej=2.856e-14 psej=7.36e-07 pdej=7.36e-07 $ as above
-Nntop capn idle nseg2 vdd pmos_lvt l=20n nfin=19 asej=2.261e-14 adej=2.261e-14 psej=6.01e-07 pdej=6.01e-07 $ fitted, off when no preset is active
-Nnbottom capn active vss vss nmos_lvt l=20n nfin=7 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ as the capp divider
+* so the levels hold over the corners; the sizes were fitted at tt, ss and ff together. The dividers and
+* the decode draw about 1 mA at tt (1.5 mA at ff), only while a preset is active.
+Npsega vdd vss pseg1 vdd pmos_lvt l=20n nfin=48 asej=5.712e-14 adej=5.712e-14 psej=1.384e-06 pdej=1.384e-06 $ segment A, fitted
+Npshorta1 pshorta ps0 vdd vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ wide so that a shorted segment leaves little resistance
+Npshorta2 pshorta ps1 vdd vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Npshorta3 pseg1 ps2 pshorta vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Npsegb pseg1 vss pseg2 vdd pmos_lvt l=20n nfin=30 asej=3.57e-14 adej=3.57e-14 psej=8.98e-07 pdej=8.98e-07 $ segment B, fitted
+Npshortb1 pshortb ps0 pseg1 vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Npshortb2 pshortb ps2 pseg1 vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Npshortb3 pseg2 ps1 pshortb vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Nptop capp idle pseg2 vdd pmos_lvt l=20n nfin=44 asej=5.236e-14 adej=5.236e-14 psej=1.276e-06 pdej=1.276e-06 $ fitted, off when no preset is active
+Npbottom capp active vss vss nmos_lvt l=20n nfin=13 asej=1.547e-14 adej=1.547e-14 psej=4.39e-07 pdej=4.39e-07 $ tap near 0.3 V, source resistance about 0.9 kOhm for 5 ns settling
+Nnsegc vdd vss nseg1 vdd pmos_lvt l=20n nfin=43 asej=5.117e-14 adej=5.117e-14 psej=1.249e-06 pdej=1.249e-06 $ segment C, fitted
+Nnshortc nseg1 ps1 vdd vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Nnsegd nseg1 vss nseg2 vdd pmos_lvt l=20n nfin=42 asej=4.998e-14 adej=4.998e-14 psej=1.222e-06 pdej=1.222e-06 $ segment D, fitted
+Nnshortd1 nshortd ps0 nseg1 vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Nnshortd2 nseg2 ps1 nshortd vdd pmos_lvt l=20n nfin=40 asej=4.76e-14 adej=4.76e-14 psej=1.168e-06 pdej=1.168e-06 $ as above
+Nntop capn idle nseg2 vdd pmos_lvt l=20n nfin=34 asej=4.046e-14 adej=4.046e-14 psej=1.006e-06 pdej=1.006e-06 $ fitted, off when no preset is active
+Nnbottom capn active vss vss nmos_lvt l=20n nfin=13 asej=1.547e-14 adej=1.547e-14 psej=4.39e-07 pdej=4.39e-07 $ as the capp divider
 Cpseg1 pseg1 vss 0.15f
 Cpseg2 pseg2 vss 0.15f
 Cpshorta pshorta vss 0.15f

@@ -238,11 +238,11 @@ def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=t
 def test_chain_figures_at_the_nominal_frequency(tmp_path):
     chain_raw(tmp_path, 1.6e9)
     figures, instant = timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS)
-    sixteenth = 625 / 16
-    assert instant == pytest.approx((sixteenth + 40) * PS, abs=1e-4 * PS)
-    assert figures["clkdiv4_instant_1p6ghz_pct"] == pytest.approx((sixteenth + 40) / 625 * 100, abs=1e-4)
-    assert figures["sample_instant_1p6ghz_pct"] == pytest.approx((sixteenth + 46.5) / 625 * 100, abs=1e-4)
-    assert figures["sample_instant_1p6ghz_ps"] == pytest.approx(sixteenth + 46.5, abs=1e-4)
+    # the divider takes t0, so its edge lands 25 + 15 ps after t0
+    assert instant == pytest.approx(40 * PS, abs=1e-4 * PS)
+    assert figures["clkdiv4_instant_1p6ghz_pct"] == pytest.approx(40 / 625 * 100, abs=1e-4)
+    assert figures["sample_instant_1p6ghz_pct"] == pytest.approx(46.5 / 625 * 100, abs=1e-4)
+    assert figures["sample_instant_1p6ghz_ps"] == pytest.approx(46.5, abs=1e-4)
     assert figures["div4_ck_to_q_ps"] == pytest.approx(15, abs=1e-4)
     assert figures["d2s_div4_delay_ps"] == pytest.approx(40, abs=1e-4)
     assert figures["div4_duty_pct"] == pytest.approx(50, abs=1e-3)
@@ -251,17 +251,18 @@ def test_chain_figures_at_the_nominal_frequency(tmp_path):
 
 
 def test_chain_figures_of_the_other_runs(tmp_path):
-    chain_raw(tmp_path, 2.0e9, divider_tap=0)
-    figures, instant = timing.chain_figures(tmp_path, 2.0e9, 6.5 * PS, timing.CLOCKED_SAMPLERS, 0)
+    sixteenth = 500 / 16
+    chain_raw(tmp_path, 2.0e9, divider_tap=1)
+    figures, instant = timing.chain_figures(tmp_path, 2.0e9, 6.5 * PS, timing.CLOCKED_SAMPLERS, 1)
     assert instant is None
-    assert figures == pytest.approx({"clkdiv4_instant_2p0ghz_t0tap_pct": 40 / 500 * 100,
-                                     "sample_instant_2p0ghz_t0tap_pct": 46.5 / 500 * 100,
-                                     "sample_instant_2p0ghz_t0tap_ps": 46.5}, abs=1e-4)
-    chain_raw(tmp_path, 1.6e9, samplers=17)
-    figures, instant = timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS, 17)
+    assert figures == pytest.approx({"clkdiv4_instant_2p0ghz_t1tap_pct": (sixteenth + 40) / 500 * 100,
+                                     "sample_instant_2p0ghz_t1tap_pct": (sixteenth + 46.5) / 500 * 100,
+                                     "sample_instant_2p0ghz_t1tap_ps": sixteenth + 46.5}, abs=1e-4)
+    chain_raw(tmp_path, 1.6e9, samplers=4)
+    figures, instant = timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS, 4)
     assert instant is None
-    assert figures["div4_ck_to_q_17samplers_ps"] == pytest.approx(15, abs=1e-4)
-    assert figures["clkdiv4_instant_1p6ghz_17samplers_pct"] == pytest.approx((625 / 16 + 40) / 625 * 100, abs=1e-4)
+    assert figures["div4_ck_to_q_4samplers_ps"] == pytest.approx(15, abs=1e-4)
+    assert figures["clkdiv4_instant_1p6ghz_4samplers_pct"] == pytest.approx(40 / 625 * 100, abs=1e-4)
 
 
 def test_chain_refuses_a_sampler_that_reads_zero(tmp_path):
