@@ -3,11 +3,11 @@ CONFIG = signoff/areastrobe.toml
 
 .PHONY: sim test unit tables plots signoff clean
 
-# Main job: the typical closed-loop run and the tuning curves, with their plots
+# Main job: the typical-corner closed loop and the tuning curves, with their plots
 sim:
-	signoff sim $(CONFIG) loop --corner tt --out build/sim/loop
-	AREASTROBE_LINE_POINTS=5 signoff sim $(CONFIG) line --corner tt --out build/sim/line
-	$(PYTHON) -m areastrobe.plots build/sim/loop build/sim/line doc/plots
+	AREASTROBE_CORNER=tt $(PYTHON) benches/loop.py
+	AREASTROBE_CORNER=tt AREASTROBE_LINE_POINTS=5 $(PYTHON) benches/line.py
+	$(PYTHON) -m areastrobe.plots build/loop build/line doc/plots
 
 # What CI runs
 test: unit signoff

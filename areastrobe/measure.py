@@ -102,6 +102,25 @@ def span_errors(tap_edges, period, start=None):
     return paths[:, 0], paths[:, -1] - paths[:, 0] - period
 
 
+def held_means(times, errors, changes, period, settle, held):
+    """Mean span error under each held setting. changes are the times at which the settings take
+    effect; after each, settle cycles are skipped and the next held spans are averaged. Every averaged
+    span must end before the following change."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)):
+        raise MeasureError("span times and errors must be finite arrays of one length")
+    following = list(changes[1:]) + [np.inf]
+    means = []
+    for change, after in zip(changes, following):
+        window = (times > change + (settle - 0.5) * period) & (times < change + (settle + held - 0.5) * period)
+        if np.count_nonzero(window) != held:
+            raise MeasureError(f"{np.count_nonzero(window)} spans in a window of {held} cycles")
+        if np.any(times[window] + period + errors[window] >= after):
+            raise MeasureError("a held span ends after the next change")
+        means.append(float(np.mean(errors[window])))
+    return np.array(means)
+
+
 def settled(times, errors, count):
     """The last count errors, or an error if the run holds fewer."""
     errors = np.asarray(errors, dtype=float)

@@ -137,9 +137,12 @@ def code_move(header, netlist, folder, band, vd):
     four, one period of the samplers' clock, whose kickback moves the span from cycle to cycle."""
     codes = [0, 3, 4, 7, 8, 11, 12, 15]
     settle, held = 2, 4
-    cycles = START_CYCLES + len(codes) * (settle + held) + 1
+    # The span that starts in the last held cycle ends one period later; the next change waits for it,
+    # because switching the select lines kicks the taps by a few ps for one cycle.
+    spacing = settle + held + 1
+    cycles = START_CYCLES + len(codes) * spacing + 1
     rises = decks.clock_edges(PERIOD, cycles)
-    changes = [rises[START_CYCLES] - 0.3 * PERIOD + (settle + held) * PERIOD * index for index in range(len(codes))]
+    changes = [rises[START_CYCLES] - 0.3 * PERIOD + spacing * PERIOD * index for index in range(len(codes))]
     select = decks.code_steps(codes, changes, 4)
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
     stop = rises[cycles - 1] + 0.8 * PERIOD
@@ -150,13 +153,7 @@ def code_move(header, netlist, folder, band, vd):
     data = spice.read_raw(folder / "codes.raw")
     edges = [measure.differential_edges(data["time"], data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
-    means = []
-    for change in changes:
-        chosen = errors[(times > change + (settle - 0.5) * PERIOD) & (times < change + (settle + held - 0.5) * PERIOD)]
-        if chosen.size != held:
-            raise spice.SimulationError(f"codes: {chosen.size} spans in a window of {held} cycles")
-        means.append(float(np.mean(chosen)))
-    return np.array(means)
+    return measure.held_means(times, errors, changes, PERIOD, settle, held)
 
 
 def main():

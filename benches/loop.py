@@ -25,8 +25,10 @@ BANDS = {"tt": 4, "ss": 3, "ff": 5}
 # the pump's common-mode loop holds capn at vctrl, near VDD - 0.4 V
 CM_LEVEL = 0.30
 # The pump's switched-capacitor reference has a zero-current state while ck is static, as at the
-# operating point, so its gate is held there at a voltage that is close at every corner.
+# operating point, and no start-up circuit yet. Its gate is pulled through 200 Ohm to a voltage that is
+# close at every corner, and let go before the PFD is enabled. An .ic there made the operating point fail.
 REFERENCE_SEED = 0.25
+SEED_RELEASE = 1.5e-9
 BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
 TAPS = [f"xcore.t{k}{side}" for k in range(17) for side in "pn"]
 
@@ -87,7 +89,8 @@ xcore ckp ckn pfd_en cp_en ps0 ps1 ps2 b0 b1 b2 s0 s1 s2 s3 c0 c1 c2 c3 c4 oe sw
 * STROBE FANOUT
 {decks.fanout()}
 
-.ic v(xcore.capp)={CM_LEVEL + vd / 2:.5f} v(xcore.capn)={CM_LEVEL - vd / 2:.5f} v(xcore.xcp.refgate)={REFERENCE_SEED}
+.ic v(xcore.capp)={CM_LEVEL + vd / 2:.5f} v(xcore.capn)={CM_LEVEL - vd / 2:.5f}
+bseed 0 xcore.xcp.refgate i=5m*({REFERENCE_SEED}-v(xcore.xcp.refgate))*(time<{SEED_RELEASE:.4e})
 .control
 save {saved} v(vdd) i(vip) v(xcore.capp) v(xcore.capn) v(xcore.vctrl) v(strobe)
 tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}

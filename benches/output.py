@@ -431,6 +431,7 @@ def main():
     figures["mux_delay_ps"] = float(np.mean(delays))
     figures["mux_sigma_ps"] = float(np.std(delays, ddof=1))
 
+    figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     print(f"output bench: {len(jobs)} runs, {sum(children):.0f} s of simulator wall time, "

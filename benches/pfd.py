@@ -250,6 +250,7 @@ def main():
             job.result()
     figures = enable_figures(folder)
     figures.update(sweep_figures(folder))
+    figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

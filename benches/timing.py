@@ -416,6 +416,7 @@ def main():
     figures.update(kick_figures(folder, instant))
     figures["kick_spe_ps"] = (figures["kick_span_rise_ps"] + figures["kick_span_fall_ps"]) / 4
     figures.update(startup_figures(folder))
+    figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")
 

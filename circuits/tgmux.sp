@@ -40,38 +40,38 @@ Na15n g3n a3b t15n vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.
 * TAP LOAD MATCHING
 * Source and drain sit on the active-high select line, so each capacitor is on exactly while its
 * tap's pass device is off and stands in for the group net that the selected tap drives.
-Nd0p a0 t0p a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ equals the group net seen through Na0p, span moves 0.2 ps at tt (output bench)
-Nd0n a0 t0n a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd1p a1 t1p a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd1n a1 t1n a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd2p a2 t2p a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd2n a2 t2n a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd3p a3 t3p a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd3n a3 t3n a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd4p a0 t4p a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd4n a0 t4n a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd5p a1 t5p a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd5n a1 t5n a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd6p a2 t6p a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd6n a2 t6n a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd7p a3 t7p a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd7n a3 t7n a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd8p a0 t8p a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd8n a0 t8n a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd9p a1 t9p a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd9n a1 t9n a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd10p a2 t10p a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd10n a2 t10n a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd11p a3 t11p a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd11n a3 t11n a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd12p a0 t12p a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd12n a0 t12n a0 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd13p a1 t13p a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd13n a1 t13n a1 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd14p a2 t14p a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd14n a2 t14n a2 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd15p a3 t15p a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
-Nd15n a3 t15n a3 vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p
+Nd0p a0 t0p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ balances the group net seen through Na0p on a line tap, span moves 0.25, 0.19 and -0.39 ps at tt, ss, ff
+Nd0n a0 t0n a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd1p a1 t1p a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd1n a1 t1n a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd2p a2 t2p a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd2n a2 t2n a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd3p a3 t3p a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd3n a3 t3n a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd4p a0 t4p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd4n a0 t4n a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd5p a1 t5p a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd5n a1 t5n a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd6p a2 t6p a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd6n a2 t6n a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd7p a3 t7p a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd7n a3 t7n a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd8p a0 t8p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd8n a0 t8n a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd9p a1 t9p a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd9n a1 t9n a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd10p a2 t10p a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd10n a2 t10n a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd11p a3 t11p a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd11n a3 t11n a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd12p a0 t12p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd12n a0 t12n a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd13p a1 t13p a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd13n a1 t13n a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd14p a2 t14p a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd14n a2 t14n a2 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd15p a3 t15p a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
+Nd15n a3 t15n a3 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
 
 * SECOND STAGE
 Nb0p outp b0b g0p vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ single fin keeps the output net light
@@ -157,8 +157,8 @@ Nb3in b3 b3b vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15
 * so that cell 16 drives what cells 1 to 15 drive.
 Na16p t16px vdd t16p vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Na0p, held off
 Na16n t16nx vdd t16n vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Na0p, held off
-Nd16p vss t16p vss vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p, held on
-Nd16n vss t16n vss vss nmos_lvt l=20n nfin=23 asej=2.737e-14 adej=2.737e-14 psej=7.09e-07 pdej=7.09e-07 $ as Nd0p, held on
+Nd16p vss t16p vss vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p, held on
+Nd16n vss t16n vss vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p, held on
 
 * WIRE
 Ct16px t16px vss {0.15f*wire_scale}

@@ -48,8 +48,10 @@ the test or run that covers it. A cover marked *not built* names the part it com
    * - R5
      - Samplers clocked 0.07 T after t0 leave 2 ps at 1.2 GHz and 55 % duty, so lock never asserts.
      - major
-     - Divider and samplers clocked from t1 through its d2s, near T/8 after t0.
-     - ``timing`` bench (sampling instant at 1.2, 1.6 and 2.0 GHz); logic bench at 45 and 55 % *not built*.
+     - Divider and samplers clocked from a tap through a d2s. From t1 they fired 22.7 % of T after t0 at ss
+       and 2.0 GHz, past the window, so the divider now takes t0 through its own d2s (5.9 to 16.4 % of T).
+     - ``timing`` bench, sampling instant at 1.2, 1.6 and 2.0 GHz (rows sampling_latest and
+       sampling_earliest); logic bench at 45 and 55 % *not built*.
    * - R6
      - The fastest band whose mid-range span reaches T can leave 22 ps of control, and the loads lose 32 %
        of mobility from 0 to 105 C, so the control rails while ``locked`` stays high.
@@ -62,11 +64,13 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - major
      - ``oe`` passes a latch in obuf that is transparent only while its input is low; the logic drops
        ``oe``, changes ``sel`` and raises ``oe``.
-     - ``output`` bench (shortest strobe pulse as oe and sel change).
+     - ``output`` bench, shortest strobe pulse as oe and sel change (rows strobe_pulse_oe,
+       strobe_pulse_sel_0_15, strobe_pulse_sel_3_4).
    * - R8
      - An ON gate loads only the selected tap, so sel = 15 lands 4.7 ps early against sel = 0.
      - major
-     - The selected tap carries the same load as the others.
+     - The selected tap carries the same load as the others: a switched capacitor on every tap and group net
+       of the multiplexer, and a load-only multiplexer input on t16.
      - ``line`` bench steps the code and prints how far the span moves (row span_code_move).
    * - R9
      - At 48 uA and 200 mV the line alone gives 1.13 ps of random jitter, 1.42 ps in all at tt.
@@ -105,8 +109,8 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - The line's own mismatch widens the pulse by about 2 ps sigma a cell, 8 ps at tap 15, which with a
        45 % input leaves 1.2 sigma of trim range, and the duty bench starts at the multiplexer output.
      - major
-     - Trim range +-9 % of T in steps of 0.58 %; the duty bench input is widened by the line's 3-sigma
-       distortion from the mismatch bench.
+     - Trim range +-9 % of T in steps of about 0.58 %; the duty bench input is widened by the line's
+       3-sigma distortion from the mismatch bench. The range reached is -7.6 / +7.0 % at ss, short of 9 %.
      - ``output`` bench prints the range; ``dcc`` bench with widened input *not built*.
    * - R15
      - A ``sel`` write keeps a duty code trimmed at another tap, and a write during a trim blanks the strobe
@@ -121,4 +125,4 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - major
      - The largest time constant over corners and the least wait in clk_div4 cycles are stated with
        dcsense; the model carries the averager at each corner.
-     - ``output`` bench (time constant); model and logic bench *not built*.
+     - ``output`` bench, time constant and wait (row averager_tau); model and logic bench *not built*.

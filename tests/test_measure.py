@@ -196,3 +196,27 @@ def test_duty_cycle_of_known_clocks():
 def test_garbled_waveforms_are_refused(bad):
     with pytest.raises(measure.MeasureError):
         measure.crossings(*bad)
+
+
+def test_held_means_average_each_setting_after_settling():
+    times = np.arange(14) * PERIOD + 0.1 * PERIOD
+    errors = np.array([9, 9, 1, 1, 1, 1, 9, 9, 9, 3, 3, 3, 3, 9], dtype=float) * 1e-12
+    means = measure.held_means(times, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4)
+    assert means == pytest.approx([1e-12, 3e-12])
+
+
+def test_held_means_refuse_a_span_across_the_next_change():
+    times = np.arange(12) * PERIOD + 0.1 * PERIOD
+    errors = np.zeros(12)
+    with pytest.raises(measure.MeasureError):
+        measure.held_means(times, errors, [0.0, 6 * PERIOD], PERIOD, 2, 4)
+
+
+@pytest.mark.parametrize("times, errors", [
+    (np.arange(5) * PERIOD, np.zeros(5)),
+    (np.arange(14) * PERIOD, np.full(14, np.nan)),
+    (np.arange(14) * PERIOD, np.zeros(13)),
+])
+def test_held_means_refuse_short_or_garbled_runs(times, errors):
+    with pytest.raises(measure.MeasureError):
+        measure.held_means(times, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4)

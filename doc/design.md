@@ -6,7 +6,11 @@ areastrobe delays the forwarded clock through sixteen differential cells that to
 
 The cell is an NMOS source-coupled pair on one NMOS tail with symmetric PMOS loads, a diode-connected PMOS in parallel with a triode PMOS whose gate is vctrl. The swing runs from VDD down to vctrl, so it is referred to the supply. The DDA makes vctrl from the capacitor voltage as an offset below VDD, and rbias sets the tail current so that a half-cell replica's low level equals vctrl. When VDD moves, vctrl, the swing and the current move with it and the delay stays put.
 
-We run the cell at about 400 mV of swing and 60 uA. At the 300 mV of the first plan the loads sit only 40 mV above the PMOS threshold and the delay falls 4:1 over 100 mV of swing, which makes the loop gain and the corners hard to hold. The tail is a stack of two devices, since a lone 20 nm tail has gds/ID near 0.45 per volt and would pass supply ripple into the current. Each output carries binary NMOS varactors (gate on the output, source and drain on the band bit), which are on while their bit is low. Band k drives the bits with not k, so band 0 is the fastest.
+We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schematic). At the 300 mV of the first plan the loads sit only 40 mV above the PMOS threshold and the delay falls 4:1 over 100 mV of swing, which makes the loop gain and the corners hard to hold. The tail is a stack of two devices, since a lone 20 nm tail has gds/ID near 0.45 per volt and would pass supply ripple into the current. Each output carries binary NMOS varactors (gate on the output, source and drain on the band bit), which are on while their bit is low. Band k drives the bits with not k, so band 0 is the fastest.
+
+## Control path
+
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference: Cref (about 6.2 fF) is charged to the swing once a clk_div4 cycle, so Icp/Cf follows Cref/Cf. With ck static the reference has a second state with no current, so every deck seeds its gate node with `.ic`.
 
 ## Blocks and ports
 
@@ -18,15 +22,15 @@ We run the cell at about 400 mV of swing and 60 uA. At the 300 mV of the first p
 | `cp` | up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd vss | Differential pump onto Cf with common-mode feedback, Icp from a switched-capacitor reference charged to the cell swing once a ck cycle, and a coded preset |
 | `pfd` | ref fb en up upb dn dnb early vdd vss | NAND-latch PFD; en retimed on ref; early is DN sampled on ref |
 | `d2s` | inp inn out vdd vss | Tap levels to CMOS; one design for t0, t1, t16, the output path and the dummies |
-| `tgmux` | t0p…t15p t0n…t15n s0 s1 s2 s3 outp outn vdd vss | PMOS pass tree, 4:1 then 4:1, with its decoder and a switched load that keeps every tap's load equal |
+| `tgmux` | t0p…t16p t0n…t16n s0 s1 s2 s3 outp outn vdd vss | PMOS pass tree, 4:1 then 4:1, with its decoder and a switched load that keeps every tap's load equal; t16 carries a load-only input |
 | `sampler` | inp inn ck q vdd vss | Sense-amplifier flop on a tap, clocked by clk_div4 |
-| `div4` | ck q vdd vss | Divide-by-4 of t1 after its d2s, making clk_div4 |
+| `div4` | ck q vdd vss | Divide-by-4 of t0 after its own d2s, making clk_div4 |
 | `dcc` | in out c0 c1 c2 c3 c4 vbn vdd vss | Duty corrector, falling edges starved from vbn, 5-bit code |
 | `obuf` | in oe strobe strobe_b vdd vss | Strobe driver with a complementary output and an enable latch that is transparent only while its input is low |
 | `dcsense` | strobe strobe_b avgp avgn vss | Two RC averagers |
 | `cmp` | inp inn swap ck q vdd vss | Clocked comparator with an input swap |
 
-`circuits/line.sp` holds cells 0 to 17 (cell 0 is the receiver of the CMOS clock, cell 17 a dummy load on t16) and `circuits/core.sp` holds every block. Each tap from t0 to t16 carries the next cell, a sampler and a d2s, real or dummy, and taps 0 to 15 carry a multiplexer input.
+`circuits/line.sp` holds cells 0 to 17 (cell 0 is the receiver of the CMOS clock, cell 17 a dummy load on t16) and `circuits/core.sp` holds every block. Each tap from t0 to t16 carries the next cell, a sampler and a d2s, real or dummy, and taps 0 to 16 carry a multiplexer input (t16's is a load only).
 
 ### Pump preset code
 

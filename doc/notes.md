@@ -12,6 +12,7 @@ Each entry records a failure met while building areastrobe: what failed, its cau
 - **Preset search too slow.** Finding the band and the start voltage by bisection took seven runs and 694 CPU-seconds before the 104-cycle loop run of 1,159 CPU-seconds (loop run with dda, cp, sampler and div4 behavioural, tt), over the 30-minute limit together. The start voltage now comes from one run that steps the pump's own preset codes (middle, fast quarter, fast end) with the pump off, and the band is a per-corner preset code from the line bench, as the specification's start from preset codes allows (32 CPU-seconds in the behavioural run).
 - **First mixed loop.** With the transistor line, bias, PFD, d2s, multiplexer and output path, and dda, cp, sampler and div4 still behavioural, the loop started 61.8 ps short, took a 30 ps step with a 5.8 ps peak, and held +1.8 ps over the last 32 cycles at 1.11 mW (loop run, tt). Its cost was 11.1 CPU-seconds a cycle.
 - **Operating point of the whole core.** With every block in transistors the operating point failed after gmin and source stepping (loop preset run, tt). Removing the multiplexer made it converge, and so did a 1 GOhm shunt on every node (rshunt, at most 0.7 nA a node), while 10 GOhm did not. The MOS capacitors, whose source and drain are tied, leave BSIM-CMG's internal nodes nearly singular, and the multiplexer's 34 matching capacitors tip the balance. Starting from rest instead (uic) was no way out, because the DDA's reference divider charges a 1.5 pF gate capacitor from 0.17 uA and takes microseconds. The loop and line decks use the shunt, which moves that divider by 0.4 %.
+- **Operating point failed with the reference gate held.** After the multiplexer's matching capacitors grew from 23 to 25 fins, the loop's preset run failed its operating point at tt (gmin stepping, source stepping and the transient operating point all failed), as the check run had at ff in CI before. The same deck converged without the `.ic` on the pump reference's gate. An `.ic` holds its node through a very large conductance, and at DC, with ck static, the reference wants that node at zero. The loop decks now pull the gate to 0.25 V through 200 Ohm until 1.5 ns and then let it go, and the operating point converges by source stepping.
 
 ## Line and bias
 
@@ -62,7 +63,8 @@ The trial runs were single-corner transients of one block with its real load; th
 
 - **Selected tap 3.8 ps slower.** With the bare tree (single-fin PMOS pass devices) the selected tap was 3.8 ps slower than an unselected one and a tap whose first-stage device was on but whose group was deselected 2.5 ps slower (mux trial, tt, 6 kOhm taps). The on device hands the tap the group net and, through the second stage, the output net and the d2s input. We added an NMOS capacitor on every tap and on every group net, switched by the active-high select line, sized so that each tap sees the same load in all three states.
 - **PMOS matching capacitors did not switch.** Our first matching device was a PMOS with source and drain on the tap. Both junctions then load the tap in either state, and 13 extra fins moved the on and off loads by almost the same amount (0.085 ps a fin of difference). We turned the device round: gate on the tap, source and drain on the select line, so the junctions hang on the select line and only the channel switches.
-- **Matching tracks the corners only to about 0.5 ps.** The NMOS capacitor gains more at ff than the PMOS path it replaces. With 23 and 12 fins the span moves 0.20 ps at tt and ss and 0.49 ps at ff (output bench, sel 0, 5 and 15), inside the 0.5 ps target but with no margin at ff.
+- **Matching tracks the corners only to about 0.5 ps.** The NMOS capacitor gains more at ff than the PMOS path it replaces. With 23 fins the span moved 0.20 ps at tt and ss and 0.49 ps at ff in the output bench (sel 0, 5 and 15, 6 kOhm tap sources). On the real line the same capacitors left the on state heavier: codes whose first stage selects taps 3, 7, 11 and 15 gave a span 0.55 ps longer than codes on taps 0, 4, 8 and 12 at tt, 0.44 ps at ss and 0.07 ps shorter at ff (line and bias deck, control held, lock band of each corner). With 27 fins ff went to -0.73 ps. 25 fins give +0.25, +0.19 and -0.39 ps at tt, ss and ff (same deck), inside the 0.5 ps target with little margin at ff.
+- **Span measured across a code change.** The line bench first held each code for six cycles and averaged four spans, the last of which ended after the next change. Switching the select lines kicks the taps by 2 to 3.5 ps for one cycle, so span_code_move read 1.4 to 1.9 ps (CI run, all corners). Each code now holds for seven cycles and a span that ends after the next change is refused.
 - **The matching costs devices.** The 40 matching capacitors and the 8 active-high select inverters they need bring tgmux to 136 devices, against about 120 planned. Each tap carries about 2 fF of multiplexer load in every state, which the line's fixed load can give back.
 - **Operating point fails with many tied capacitors.** Decks holding the matching capacitors often report "Dynamic gmin stepping failed", after which source stepping converges. The runner first read that message as an error; it now fails a run only when the operating point itself fails. The output bench sets `gminsteps=0`, which sends the operating point straight to source stepping. With the whole core, even source stepping failed (see the loop notes below).
 
@@ -89,3 +91,34 @@ The trial runs were single-corner transients of one block with its real load; th
 ### Output bench
 
 - **Pulse-source taps doubled the run time.** Thirty-two pulse sources put a time-step breakpoint at both ends of every tap edge, and a 6-period multiplexer run took 30 s against 13.5 s with smooth sources (mux trial, tt). The bench drives each tap with a tanh of a sine (35 ps from 20 to 80 %) through 6 kOhm. One corner still takes about 9 CPU-minutes over two processes, most of it the 31-period path run.
+
+## Control path
+
+Figures come from the dda and cp benches (schematic) unless a note names another run.
+
+- **A of 0.26 does not fit 0.7 V.** With a +-0.25 V input range the DDA input pair would need inputs up to 0.48 V under a PMOS source, and the pump's output-resistance mismatch grows with the range (about 12 % at the ends). We use two matched PMOS pairs, so A is set by matching at about 0.97, and the range is +-67 mV.
+- **The pairs saw different tail voltages.** With capp and capn at a fixed common mode, pair A's tail sat 40 mV away from pair B's and A ran from 0.73 to 1.1 over the range. The pump's common-mode loop now holds capn at vctrl, so both pairs share one common mode and A stays within 0.95 to 0.97.
+- **A single-stage DDA passed supply ripple.** A five-transistor OTA with vctrl on the mirror output moved vctrl by 1.2 mV for 20 mV of ripple, because the NMOS mirror is referred to vss while the output follows vdd. The DDA is now two stages: a symmetric first stage and an NMOS driver into a diode-connected PMOS load from vdd, which refers vctrl to the supply as the cell loads are.
+- **An off PMOS is no resistor.** Filtering vref through an off PMOS (about 250 MOhm) let the gate tunnelling of the devices on vref shift V0 by 7 to 13 mV. vref now comes straight from a 0.17 uA divider of two diode pairs, and a 1.5 pF gate capacitor to vdd makes it follow vdd above about 2 MHz.
+- **A stacked output driver unbalanced the first stage.** With the driver at a higher current density than the mirror, the first-stage output sat above the mirror node and A fell to 0.84 at ss. The driver now runs at the mirror's density (20 fins, stacked).
+- **The first rail comparator never tripped.** Its loads sank less than half the tail current, so the tail starved and both outputs sat high until the extreme. rail now compares two vctrl-gated sensors against copies of the tail current (both PMOS near vsg = V0).
+- **The reference loop had two integrators.** The amplifier output (refgate) and the sense node both integrate, and with 0.3 pF on refgate the loop rang with a period of 80 ns at ff. refgate now carries 1.2 pF and sense 36 fF (six times Cref); the loop settles in about 150 ns from a seeded start.
+- **Switch charge against a small Cref.** With Cref at 3 fF the reference current came out 16 % high from switch injection. Cref is 6.2 fF with single-fin switches.
+- **Pseudo-NMOS idle sat at mid-rail.** With 1-fin inputs against the 1-fin load, idle stayed near 0.3 V and the divider tops were half on. The inputs are now four times the load (16 fins against 4).
+- **Divider taps are not linear in resistance.** A tap moves as 1/R, so equal segments cannot give steps of 33.5 mV around 0.3 V. Each tap has bit-controlled segments at the vdd end whose sizes were fitted over the three corners; capp - capn is the difference of two taps, so the irregular code map needs no decoder.
+- **The static Icp is not the loop's Icp.** With capp and capn held by sources, the NMOS sinks run 15 to 25 % below the PMOS sources; in the loop the common-mode amplifier raises them to match, so a pulse carries the PMOS current. The gain is therefore taken from the change of capp - capn per ps of pulse width, and Cref is set on that figure.
+- **A capacitor across the bias lines made disabling fail.** It cancelled the drain kicks of the switching sources and sinks, but pulling pbias to vdd then kicked nbias up and left the sinks on; with en low and UP still pulsing, capn ran down by 1 mV a cycle. We removed it: nbias now drains through its own diode when pbias goes high, and the pulse gain spread over the corners came out smaller without it once the common-mode capacitors were in.
+- **A preset release pulled the common mode to vss.** The divider bottoms switch off one inverter delay after the tops, and in that time they pulled capp and capn from 0.29 V to 0 V; nothing restores the common mode until the pump pulses again. A faster decode (4-fin load, 16-fin inputs, 8-fin inverter) and 20 fF from each node to vdd leave a drop to about 0.14 V, which the common-mode loop removes within a few reference cycles once the pump runs.
+- **The reference has a zero-current state.** With ck static there is no charge packet, so the DC operating point has no reference current. Every testbench seeds refgate with `.ic` (0.25 V is close at every corner); a deck that starts from its own operating point must do the same.
+
+### Open points of the control path
+
+- DDA output noise from 40 MHz to 2 GHz is 0.7 to 1.1 mV rms (schematic, .noise, dda testbench at tt, ss, ff). At 4.8 ps/mV this is several ps of span jitter, far beyond the 0.5 ps allotted to the control path in the areastrobe architecture, Loop budget. The closed-loop bandwidth must stay above 300 MHz, so only more DDA current lowers it.
+- The pump's change of capp - capn per ps of pulse, at a fixed swing of 0.405 V, is 0.0322 mV/ps at tt, 4 % lower at ss and 20 % higher at ff. Cref/Cf removes the capacitor spread, but the PMOS mirror ratio and the reference's sense ripple do not track; with the line's Kdl still to come, G may leave the +-15 % window at ff.
+- Icp/f_ck drops by 4 to 8 % from 300 to 500 MHz (largest at ff), because the sense node's ripple and the DIBL of the mirror change with the packet rate.
+- en low with the PFD still pulsing moves capp - capn by up to about 0.16 mV a cycle at ss while nbias drains (0.07 mV at tt); with UP and DN low nothing moves. A preset holds against the pump in every case.
+- cp has 51 devices against the budget of 50; the two common-mode capacitors are the additions.
+- While a preset is active the dividers and the decode draw about 1 mA at tt (0.76 mA at ss, 1.5 mA at ff), the price of 5 ns settling onto 300 fF with steps fitted to 3 % (cp testbench, schematic). The settling has 40 % margin at tt and 13 % at ss, so the dividers could be made somewhat weaker.
+- At a preset release the common mode drops to about 0.14 V until the pump pulses again; capp - capn moves by less than 0.4 mV.
+- V0 is 404 mV at tt and ss but 418 mV at ff; the reference divider follows half of the supply step.
+- The rail high trip sits 5 mV inside the fast end at ss (35 mV at tt).
