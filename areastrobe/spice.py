@@ -17,8 +17,15 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timeste
                     r"operating point could not be simulated|Transient op failed")
 
 
+OPERATING_POINT_FAILED = re.compile(r"(?i)operating point could not be simulated|Transient op failed")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+class OperatingPointError(SimulationError):
+    """The run stopped because no operating point was found."""
 
 
 def corners():
@@ -67,7 +74,7 @@ CPU_SECONDS = {}
 
 def run(deck, folder, name, timeout=3600):
     """Run a deck in folder and return its log. Any error, or a run that stops short, raises.
-    The run's CPU time is kept in CPU_SECONDS under its deck's path."""
+    The CPU time of every run of a deck is added up in CPU_SECONDS under its path."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init_file(folder)
@@ -90,9 +97,11 @@ def run(deck, folder, name, timeout=3600):
         process.returncode = os.waitstatus_to_exitcode(status)
     if stopped.is_set():
         raise SimulationError(f"{name}: ngspice had not finished after {timeout} s")
-    CPU_SECONDS[str(path)] = usage.ru_utime + usage.ru_stime
+    CPU_SECONDS[str(path)] = CPU_SECONDS.get(str(path), 0.0) + usage.ru_utime + usage.ru_stime
     log = (folder / f"{name}.log").read_text(errors="replace")
     bad = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
+    if any(OPERATING_POINT_FAILED.search(line) for line in bad):
+        raise OperatingPointError(f"{name}: no operating point ({bad[0]}); see {folder}/{name}.log")
     if process.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {folder}/{name}.log")
     return log

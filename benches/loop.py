@@ -19,9 +19,9 @@ START_CYCLES = 4
 # the pump's preset codes stepped to find the start voltage, and the cycles each is held
 PRESET_CODES = (3, 2, 1)
 CYCLES_A_PRESET = 5
-# Band whose middle control gives the span nearest T = 625 ps at each corner, from the line bench; a
-# preset code like the others, which the logic's band search will supply.
-BANDS = {"tt": 4, "ss": 3, "ff": 5}
+# Band that holds T = 625 ps nearest the middle of its control range at each corner (lock_band of the
+# line bench); a preset code like the others, which the logic's band search will supply.
+BANDS = {"tt": 2, "ss": 2, "ff": 4}
 # the pump's common-mode loop holds capn at vctrl, near VDD - 0.4 V
 CM_LEVEL = 0.30
 # The pump's switched-capacitor reference has a zero-current state while ck is static, as at the
@@ -29,6 +29,9 @@ CM_LEVEL = 0.30
 # close at every corner, and let go before the PFD is enabled. An .ic there made the operating point fail.
 REFERENCE_SEED = 0.25
 SEED_RELEASE = 1.5e-9
+# Node shunts tried in turn until the operating point converges. Which one does varies with the corner
+# and the deck, and each changes the figures by far less than their limits.
+SHUNTS = (1e9, 5e8, 2e9)
 BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
 TAPS = [f"xcore.t{k}{side}" for k in range(17) for side in "pn"]
 
@@ -53,7 +56,20 @@ def circuits():
 
 # DECK
 
-def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None):
+def simulate(folder, name, make):
+    """Run the deck that make(shunt) writes, with each shunt in turn until one finds the operating point.
+    Returns the shunt used."""
+    for shunt in SHUNTS:
+        try:
+            spice.run(make(shunt), folder, name)
+            return shunt
+        except spice.OperatingPointError as error:
+            print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
+            failure = error
+    raise failure
+
+
+def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None, shunt=SHUNTS[0]):
     """The whole core from its operating point with Cf set to vd. The PFD is enabled at enable_at, or
     never if it is None. presets holds source lines for ps0 to ps2, which are otherwise low (released)."""
     control = {**decks.band_bits(band),
@@ -67,11 +83,11 @@ def deck(header, netlist, rises, stop, band, vd, enable_at, name, presets=None):
     return f"""* areastrobe closed loop: {name}
 {header}
 {netlist}
-* The MOS capacitors' internal nodes leave the operating point near singular. A 1 GOhm shunt on every
-* node (0.7 nA at most) lets it converge; it moves the slowest node, the DDA's 0.17 uA reference, by 0.4 %.
-* KLU factors this matrix several times faster than the default solver; no deck here runs .noise,
-* which KLU breaks.
-.options method=trap rshunt=1e9 klu
+* The MOS capacitors' internal nodes leave the operating point near singular. A shunt of 0.5 to 2 GOhm
+* on every node (1.4 nA at most) lets it converge; 1 GOhm moves the slowest node, the DDA's 0.17 uA
+* reference, by 0.4 %. KLU factors this matrix several times faster than the default solver; no deck
+* here runs .noise, which KLU breaks.
+.options method=trap rshunt={shunt:.0e} klu
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -115,7 +131,8 @@ def start_error(header, netlist, folder, band, vd):
     """Mean span error of a short run with Cf set to vd and the PFD held."""
     cycles = START_CYCLES + 3
     rises = decks.clock_edges(PERIOD, cycles)
-    spice.run(deck(header, netlist, rises, rises[cycles] + PERIOD, band, vd, None, "check"), folder, "check")
+    simulate(folder, "check", lambda shunt: deck(header, netlist, rises, rises[cycles] + PERIOD, band, vd, None, "check",
+                                                 shunt=shunt))
     _, starts, errors = spans(folder, "check")
     chosen = errors[starts > rises[START_CYCLES] - 0.3 * PERIOD]
     if chosen.size < 2:
@@ -132,7 +149,8 @@ def preset(header, netlist, folder, band):
     rises = decks.clock_edges(PERIOD, cycles)
     changes = [0.0] + [rises[START_CYCLES + CYCLES_A_PRESET * index] - 0.3 * PERIOD for index in range(1, len(PRESET_CODES))]
     presets = decks.code_steps(list(PRESET_CODES), changes, 3, net="ps")
-    spice.run(deck(header, netlist, rises, rises[cycles] + PERIOD, band, 0.0, None, "preset", presets), folder, "preset")
+    simulate(folder, "preset", lambda shunt: deck(header, netlist, rises, rises[cycles] + PERIOD, band, 0.0, None, "preset",
+                                                  presets, shunt))
     data, starts, errors = spans(folder, "preset")
     vd_wave = data["v(xcore.capp)"] - data["v(xcore.capn)"]
     points = []
@@ -176,7 +194,7 @@ def main():
     rises = decks.clock_edges(PERIOD, cycles, step_at=step_at, step=STEP)
     stop = rises[cycles] + 0.6 * PERIOD
     enable_at = rises[START_CYCLES] - 0.3 * PERIOD
-    spice.run(deck(header, netlist, rises, stop, band, vd, enable_at, "loop"), folder, "loop")
+    shunt = simulate(folder, "loop", lambda shunt: deck(header, netlist, rises, stop, band, vd, enable_at, "loop", shunt=shunt))
     cpu = spice.CPU_SECONDS[str(folder / "loop.sp")]
 
     data, starts, errors = spans(folder, "loop")
@@ -196,6 +214,7 @@ def main():
     print(f"spe_ps = {np.mean(held) * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"vdd_v = {vdd}")
+    print(f"shunt_gohm = {shunt / 1e9:g}")
     print(f"cycles = {cycles}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"preset_cpu_s = {sum(spice.CPU_SECONDS.values()) - cpu:.1f}")

@@ -75,7 +75,8 @@ the test or run that covers it. A cover marked *not built* names the part it com
    * - R9
      - At 48 uA and 200 mV the line alone gives 1.13 ps of random jitter, 1.42 ps in all at tt.
      - major
-     - About 400 mV swing at about 60 uA a cell, 1.67 mW in all.
+     - About 400 mV swing at 67.5 uA a cell (linecore bench, tt); the whole loop takes 1.17 mW (loop
+       bench, tt).
      - ``loop`` bench (power); ``line`` bench (cell current); ``model`` bench (random_jitter) *not built*.
    * - R10
      - The mismatch bench as first planned needs some 80 CPU-minutes, and the loop command runs past its

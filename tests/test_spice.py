@@ -1,3 +1,5 @@
+import os
+
 import numpy as np
 import pytest
 
@@ -29,3 +31,31 @@ def test_cut_short_and_text_files_raise(tmp_path):
     (tmp_path / "text.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nValues:\n 0 0 0\n")
     with pytest.raises(spice.SimulationError):
         spice.read_raw(tmp_path / "text.raw")
+
+
+def fake_ngspice(tmp_path, monkeypatch, lines):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + "".join(f"echo '{line}'\n" for line in lines))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+def test_a_failed_operating_point_is_told_apart(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, ["Warning: source stepping failed", "Note: Transient op started",
+                                         "Error: Transient op failed, timestep too small"])
+    with pytest.raises(spice.OperatingPointError):
+        spice.run("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_other_errors_are_not_taken_for_the_operating_point(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, ["Error: unknown subckt: xcore"])
+    with pytest.raises(spice.SimulationError) as caught:
+        spice.run("* deck\n.end\n", tmp_path / "run", "deck")
+    assert not isinstance(caught.value, spice.OperatingPointError)
+
+
+def test_gmin_stepping_warnings_alone_pass(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, ["Warning: Dynamic gmin stepping failed", "Note: Source stepping completed"])
+    spice.run("* deck\n.end\n", tmp_path / "run", "deck")

@@ -1,6 +1,6 @@
 # areastrobe
 
-areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY, on ASAP7 LVT FinFETs at 0.7 V. Sixteen differential cells span one period of the 1.6 GHz forwarded clock (1.2 to 2.0 GHz), and a 4-bit register picks the tap that times each read strobe. The cell's swing is referred to the supply and held there by a replica bias, so the supply noise of the neighbouring data flops moves the delay little. Every analog block is a hand-written transistor netlist; the logic, the model and a layout come later.
+areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY, on ASAP7 LVT FinFETs at 0.7 V. Sixteen differential cells span one period of the 1.6 GHz forwarded clock (1.2 to 2.0 GHz), and a 4-bit register picks the tap that times each read strobe. The cell's swing is referred to the supply and held there by a replica bias, so the supply noise of the neighbouring data flops moves the delay little. Every analog block is a hand-written transistor netlist. The logic, the model and a layout are not built yet.
 
 ## Block diagram
 
@@ -18,7 +18,57 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
 
 ## Results
 
-RESULTS
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models, and comes from a bench in `benches/` run at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). The loop figures come from `benches/loop.py` run on its own at each corner (`AREASTROBE_CORNER=tt python3 benches/loop.py`, the first step of `make sim`); the others come from `signoff run signoff/areastrobe.toml` on a clean clone. The rows that are still open are listed in `signoff/pending`.
+
+### Closed loop
+
+The whole core in transistors (line, bias, DDA, pump, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32.
+
+LOOP_TABLE
+
+### Line and bias
+
+The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band 0 span at the fast rail trip, span_fast (ps) | 440.5 | 418.2 | 371.6 | ≤ 500 |
+| Band 7 span at the slow rail trip, span_slow (ps) | 1141.1 | 1010.6 | 1055.4 | ≥ 833.3 |
+| Least overlap of adjacent bands (%) | 89.9 | 92.4 | 87.5 | ≥ 10 |
+| Widest step between band mid-points (%) | 7.6 | 5.9 | 9.6 | |
+| capp − capn where `rail` trips, slow / fast (mV) | −44 / +31 | −46 / +62 | −47 / +24 | |
+| Lock band (T nearest the middle of its range) | 2 | 2 | 4 | |
+| Span slope against vctrl at the lock band (ps/mV) | 5.12 | 3.30 | 5.51 | |
+| Span move as the multiplexer code steps, span_code_move (ps) | 0.06 | 0.12 | 0.48 | ≤ 0.5 (design review R8) |
+| Line, bias and DDA power at the lock band (mW) | 0.80 | 0.69 | 1.14 | |
+
+The tuning curves of `doc/plots/tuning_curves.png` and the lock transient of `doc/plots/lock_transient.png` come from `make sim` at tt.
+
+### Blocks
+
+| Bench | Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| pfd | Pairing errors at 0.9 T and 1.1 T, both edge orders | 0 | 0 | 0 | 0 (R2) |
+| pfd | `early` errors at T ∓ 20 ps | 0 | 0 | 0 | 0 (R3) |
+| pfd | Reset pulse (ps) | 48.0 | 65.3 | 38.1 | |
+| pfd | UP − DN at zero phase error (ps) | 0.21 | 0.32 | 0.16 | |
+| timing | Sampling instant after t0, latest over 1.2 to 2.0 GHz (% of T) | 13.5 | 18.3 | 10.5 | ≤ 20 (R5) |
+| timing | Sampling instant after t0, earliest (% of T) | 8.3 | 11.3 | 6.6 | ≥ 5 (R5) |
+| timing | d2s delay, rise (ps) | 32.1 | 42.5 | 25.6 | |
+| output | Clock to strobe delay at sel 0 (ps) | 351.3 | 405.9 | 311.2 | |
+| output | Shortest strobe pulse as oe and sel change (ps) | 312.3 | 302.4 | 307.5 | ≥ 281.25 (R7) |
+| output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 | |
+| output | Duty range about code 16 (% of T) | −9.9 / +9.3 | −7.4 / +6.7 | −11.7 / +10.9 | ±9 (R14, open at ss) |
+| output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
+| output | Comparator offset sigma, 4 seeds (mV) | 2.17 | 2.10 | 1.65 | |
+| cp | Pump current, static (uA) | 6.58 | 7.76 | 5.59 | |
+| cp | Worst preset level error (% of the control range) | 3.7 | 4.7 | 3.0 | ≤ 5 (R12) |
+| cp | Preset settling to 1 % (ns) | 2.96 | 4.35 | 1.73 | |
+| cp | UP and DN both 45 ps, equivalent phase error (ps) | 0.08 | 0.71 | 0.08 | |
+
+### Simulator rate and bench cost
+
+RATE_TABLE
 
 ## Running it
 
@@ -26,10 +76,12 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: the typical-corner closed loop on transistors and the line's tuning curves, with their plots in `doc/plots/` |
-| `make test` | What CI runs (`.ci/run` installs the Python packages and calls it): the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
+| `make sim` | The main job: the typical-corner closed loop on transistors and the line's tuning curves, with their figures printed and their plots in `doc/plots/` |
+| `make test` | What CI runs (`.ci/run` installs the packages and calls it): the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
 
 The project needs these tools, all on PATH: ngspice 45 with OSDI (the kit's BSIM-CMG is loaded from `$PDK_ROOT/asap7/models/osdi`), Python 3.11 with NumPy, SciPy, numba, matplotlib, pytest and cocotb, and `signoff`, the project's sign-off tool. signoff runs the benches listed in `signoff/areastrobe.toml` at each corner of the locked limits and holds every figure to the areastrobe specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of open rows and unbuilt parts, which CI prints.
+
+Every transient deck starts from its operating point, solved with KLU and a shunt of 0.5 to 2 GOhm on every node (`rshunt`). Without the shunt the MOS capacitors' internal nodes leave the operating point near singular. The loop bench tries 1, 0.5 and 2 GOhm in turn and prints the one that converged (`shunt_gohm`). The pump's current reference has no start-up circuit yet, so the loop decks pull its gate to 0.25 V through 200 Ohm for the first 1.5 ns.
 
 ## Repository
 
@@ -37,8 +89,8 @@ The project needs these tools, all on PATH: ngspice 45 with OSDI (the kit's BSIM
 |---|---|
 | `circuits/` | One block a file; `line.sp` and `core.sp` are the parents |
 | `benches/` | Python benches that write and run ngspice decks; `behavioural/` holds the bench-only stand-ins used to close the loop first |
-| `areastrobe/` | ngspice runner, deck pieces, measurement and mismatch code |
+| `areastrobe/` | ngspice runner, deck pieces, measurement, mismatch and plotting code |
 | `sizing/` | Scripts that sweep the kit, and the tables they write |
 | `signoff/` | The locked limits, the configuration and the pending list |
-| `doc/` | Design description, design review, notes of failures met, plots |
-| `tests/` | Unit tests of the measurement code |
+| `doc/` | Design description (`design.md`), design review (`design_review.rst`), notes of the failures met (`notes.md`), plots |
+| `tests/` | Unit tests of the measurement and runner code |

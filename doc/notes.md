@@ -13,6 +13,8 @@ Each entry records a failure met while building areastrobe: what failed, its cau
 - **First mixed loop.** With the transistor line, bias, PFD, d2s, multiplexer and output path, and dda, cp, sampler and div4 still behavioural, the loop started 61.8 ps short, took a 30 ps step with a 5.8 ps peak, and held +1.8 ps over the last 32 cycles at 1.11 mW (loop run, tt). Its cost was 11.1 CPU-seconds a cycle.
 - **Operating point of the whole core.** With every block in transistors the operating point failed after gmin and source stepping (loop preset run, tt). Removing the multiplexer made it converge, and so did a 1 GOhm shunt on every node (rshunt, at most 0.7 nA a node), while 10 GOhm did not. The MOS capacitors, whose source and drain are tied, leave BSIM-CMG's internal nodes nearly singular, and the multiplexer's 34 matching capacitors tip the balance. Starting from rest instead (uic) was no way out, because the DDA's reference divider charges a 1.5 pF gate capacitor from 0.17 uA and takes microseconds. The loop and line decks use the shunt, which moves that divider by 0.4 %.
 - **Operating point failed with the reference gate held.** After the multiplexer's matching capacitors grew from 23 to 25 fins, the loop's preset run failed its operating point at tt (gmin stepping, source stepping and the transient operating point all failed), as the check run had at ff in CI before. The same deck converged without the `.ic` on the pump reference's gate. An `.ic` holds its node through a very large conductance, and at DC, with ck static, the reference wants that node at zero. The loop decks now pull the gate to 0.25 V through 200 Ohm until 1.5 ns and then let it go, and the operating point converges by source stepping.
+- **Lock close to the rail zone.** The loop first took its bands from the linecore bench (4, 3 and 5 at tt, ss and ff), whose taps carried a 1 fF stand-in load. With every tap load of the core in place the line is slower, and at tt band 4 held T at about +22 mV of capp - capn, 9 mV inside the point where `rail` trips (+31 mV), while the loop still locked (1.45 ps, signoff run before this change). The loop now starts in the line bench's lock band (2, 2 and 4), which holds T nearest the middle of its control range; at tt the middle preset then sits 5 ps from T (loop run, tt).
+- **Operating point at ff.** With the soft reference seed, the ff preset run still failed its operating point with a 1 GOhm shunt, and converged with 0.5 GOhm (preset deck, ff). No single shunt converged every deck we ran, so the loop bench tries 1, 0.5 and 2 GOhm in turn and prints the shunt it used.
 
 ## Line and bias
 
@@ -63,7 +65,7 @@ The trial runs were single-corner transients of one block with its real load; th
 
 - **Selected tap 3.8 ps slower.** With the bare tree (single-fin PMOS pass devices) the selected tap was 3.8 ps slower than an unselected one and a tap whose first-stage device was on but whose group was deselected 2.5 ps slower (mux trial, tt, 6 kOhm taps). The on device hands the tap the group net and, through the second stage, the output net and the d2s input. We added an NMOS capacitor on every tap and on every group net, switched by the active-high select line, sized so that each tap sees the same load in all three states.
 - **PMOS matching capacitors did not switch.** Our first matching device was a PMOS with source and drain on the tap. Both junctions then load the tap in either state, and 13 extra fins moved the on and off loads by almost the same amount (0.085 ps a fin of difference). We turned the device round: gate on the tap, source and drain on the select line, so the junctions hang on the select line and only the channel switches.
-- **Matching tracks the corners only to about 0.5 ps.** The NMOS capacitor gains more at ff than the PMOS path it replaces. With 23 fins the span moved 0.20 ps at tt and ss and 0.49 ps at ff in the output bench (sel 0, 5 and 15, 6 kOhm tap sources). On the real line the same capacitors left the on state heavier: codes whose first stage selects taps 3, 7, 11 and 15 gave a span 0.55 ps longer than codes on taps 0, 4, 8 and 12 at tt, 0.44 ps at ss and 0.07 ps shorter at ff (line and bias deck, control held, lock band of each corner). With 27 fins ff went to -0.73 ps. 25 fins give +0.25, +0.19 and -0.39 ps at tt, ss and ff (same deck), inside the 0.5 ps target with little margin at ff.
+- **Matching tracks the corners only to about 0.5 ps.** The NMOS capacitor gains more at ff than the PMOS path it replaces. With 23 fins the span moved 0.20 ps at tt and ss and 0.49 ps at ff in the output bench (sel 0, 5 and 15, 6 kOhm tap sources). On the real line the same capacitors left the on state heavier: codes whose first stage selects taps 3, 7, 11 and 15 gave a span 0.55 ps longer than codes on taps 0, 4, 8 and 12 at tt, 0.44 ps at ss and 0.07 ps shorter at ff (line and bias deck, control held, lock band of each corner). With 27 fins ff went to -0.73 ps. 25 fins give +0.25, +0.19 and -0.39 ps at tt, ss and ff (same deck), inside the 0.5 ps target with little margin at ff. The line bench, at each corner's lock band, prints 0.06, 0.12 and 0.48 ps (signoff run). The output bench's 6 kOhm tap sources now give 0.17, 0.12 and 0.94 ps; we hold the line bench, whose taps are driven by the cells, to the target.
 - **Span measured across a code change.** The line bench first held each code for six cycles and averaged four spans, the last of which ended after the next change. Switching the select lines kicks the taps by 2 to 3.5 ps for one cycle, so span_code_move read 1.4 to 1.9 ps (CI run, all corners). Each code now holds for seven cycles and a span that ends after the next change is refused.
 - **The matching costs devices.** The 40 matching capacitors and the 8 active-high select inverters they need bring tgmux to 136 devices, against about 120 planned. Each tap carries about 2 fF of multiplexer load in every state, which the line's fixed load can give back.
 - **Operating point fails with many tied capacitors.** Decks holding the matching capacitors often report "Dynamic gmin stepping failed", after which source stepping converges. The runner first read that message as an error; it now fails a run only when the operating point itself fails. The output bench sets `gminsteps=0`, which sends the operating point straight to source stepping. With the whole core, even source stepping failed (see the loop notes below).
