@@ -24,7 +24,17 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 
 The whole core in transistors (line, bias, DDA, pump, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32.
 
-LOOP_TABLE
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band (preset code) | 2 | 2 | 4 | |
+| Span error of the first cycle after the PFD is enabled (ps) | −65.2 | −57.6 | −67.6 | about −62 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 5.08 | 3.93 | 6.23 | |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.914 | 0.936 | 0.113 | ≤ 10 |
+| Mean span error over the last 32 cycles, spe_ps (ps) | 0.682 | 0.641 | −0.003 | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | 1.171 | 0.971 | 1.657 | ≤ 2 at tt |
+| CPU time, preset runs and main run (s) | 361 + 1143 | 375 + 1062 | 463 + 1180 | 30 minutes a corner |
+
+The start point comes from the pump's own preset codes: the middle, the fast quarter point and the fast end are stepped with the PFD held, capp − capn is interpolated to a span 62 ps short, checked in a 7-cycle run and corrected once, so the first cycle lands within 6 ps of the target. The static phase error here has no mismatch in it; the mismatch bench is not built yet.
 
 ### Line and bias
 
@@ -68,7 +78,18 @@ The tuning curves of `doc/plots/tuning_curves.png` and the lock transient of `do
 
 ### Simulator rate and bench cost
 
-RATE_TABLE
+The whole loop costs 12.3 CPU-seconds a simulated cycle at tt (11.5 at ss, 12.7 at ff), and the 18-cell line with its bias, DDA and every tap load 9.95 (line bench band runs, tt). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner; the loop's come from the runs above and the others from the signoff run.
+
+| Bench | tt | ss | ff | Time-out (minutes) |
+|---|---|---|---|---|
+| loop | 1504 | 1437 | 1643 | 45 |
+| line (two decks at a time) | 1821 | 1776 | 1927 | 40 |
+| output | 576 | 576 | 552 | 30 |
+| cp | 323 | 317 | 315 | 20 |
+| pfd | 307 | 313 | 303 | 20 |
+| timing | 285 | 258 | 314 | 20 |
+
+The whole `signoff run` on a clean clone took 41 minutes on 8 cores, while a two-process line run shared the machine.
 
 ## Running it
 
@@ -76,8 +97,8 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: the typical-corner closed loop on transistors and the line's tuning curves, with their figures printed and their plots in `doc/plots/` |
-| `make test` | What CI runs (`.ci/run` installs the packages and calls it): the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
+| `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (about 25 minutes for the loop and 25 for the line) |
+| `make test` | What CI runs (`.ci/run` installs make and ngspice where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
 
 The project needs these tools, all on PATH: ngspice 45 with OSDI (the kit's BSIM-CMG is loaded from `$PDK_ROOT/asap7/models/osdi`), Python 3.11 with NumPy, SciPy, numba, matplotlib, pytest and cocotb, and `signoff`, the project's sign-off tool. signoff runs the benches listed in `signoff/areastrobe.toml` at each corner of the locked limits and holds every figure to the areastrobe specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of open rows and unbuilt parts, which CI prints.
 
