@@ -11,7 +11,8 @@ from areastrobe import decks, measure, spice  # noqa: E402
 ROOT = spice.ROOT
 PERIOD = 625e-12
 BLOCKS = ["dcell", "rbias", "dda", "tgmux", "d2s", "sampler"]
-CYCLES_A_LEVEL = 4
+# A span of up to 1.9 T launched two cycles into a level must end before the next level, so six cycles
+CYCLES_A_LEVEL = 6
 # cycles from power-up before the first control level is measured
 START_CYCLES = 3
 SWEEP_LIMIT = 0.15
@@ -119,13 +120,9 @@ def band_spans(header, netlist, folder, band, levels):
     time = data["time"]
     edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
-    spans = []
-    for start in starts:
-        # the last two edges launched on each level, well after the step of control
-        chosen = errors[(times > start + (CYCLES_A_LEVEL - 2) * PERIOD) & (times < start + CYCLES_A_LEVEL * PERIOD - 50e-12)]
-        if chosen.size < 1:
-            raise spice.SimulationError(f"{name}: no settled span at a control level")
-        spans.append(float(np.mean(chosen)) + PERIOD)
+    # two edges a level, launched two cycles after the step of control; each ramp starts 30 ps early
+    changes = [start - 30e-12 for start in starts]
+    spans = list(measure.held_means(times, errors, changes, PERIOD, 2, 2) + PERIOD)
     window = (starts[0] + 2 * PERIOD, starts[0] + CYCLES_A_LEVEL * PERIOD - 50e-12)
     power = measure.average_power(time, data["v(vdd)"], data["i(vip)"], *window)
     return spans, power

@@ -18,7 +18,7 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models, and comes from a bench in `benches/` run at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). The loop figures come from `benches/loop.py` run on its own at each corner (`AREASTROBE_CORNER=tt python3 benches/loop.py`, the first step of `make sim`); the others come from `signoff run signoff/areastrobe.toml` on a clean clone. The rows that are still open are listed in `signoff/pending`.
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models, and comes from a bench in `benches/` run at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). The loop figures come from `benches/loop.py` run on its own at each corner (`AREASTROBE_CORNER=tt python3 benches/loop.py`, the first step of `make sim`); the signoff run on a clean clone printed the same loop figures. The others come from `signoff run signoff/areastrobe.toml` on a clean clone. The rows that are still open are listed in `signoff/pending`.
 
 ### Closed loop
 
@@ -52,7 +52,11 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 | Span move as the multiplexer code steps, span_code_move (ps) | 0.06 | 0.12 | 0.48 | ≤ 0.5 (design review R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.69 | 1.14 | |
 
-The tuning curves of `doc/plots/tuning_curves.png` and the lock transient of `doc/plots/lock_transient.png` come from `make sim` at tt.
+The plots come from the steps of `make sim` at tt: the loop run above and the line bench with five extra control points a band (same figures as the table's tt column).
+
+![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
+
+![Lock transient at tt](doc/plots/lock_transient.png)
 
 ### Blocks
 
