@@ -43,16 +43,16 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band 0 span at the fast rail trip, span_fast (ps) | 440.5 | 418.2 | 371.6 | ≤ 500 |
-| Band 7 span at the slow rail trip, span_slow (ps) | 1141.1 | 1010.6 | 1055.4 | ≥ 833.3 |
-| Least overlap of adjacent bands (%) | 89.9 | 92.4 | 87.5 | ≥ 10 |
-| Widest step between band mid-points (%) | 7.6 | 5.9 | 9.6 | |
+| Band 7 span at the slow rail trip, span_slow (ps) | 1173.5 | 1023.3 | 1085.1 | ≥ 833.3 |
+| Least overlap of adjacent bands (%) | 90.0 | 92.5 | 87.5 | ≥ 10 |
+| Widest step between band mid-points (%) | 7.6 | 6.0 | 9.6 | |
 | capp − capn where `rail` trips, slow / fast (mV) | −44 / +31 | −46 / +62 | −47 / +24 | |
 | Lock band (T nearest the middle of its range) | 2 | 2 | 4 | |
-| Span slope against vctrl at the lock band (ps/mV) | 5.12 | 3.30 | 5.51 | |
+| Span slope against vctrl at the lock band (ps/mV) | 5.21 | 3.33 | 5.68 | |
 | Span move as the multiplexer code steps, span_code_move (ps) | 0.06 | 0.12 | 0.48 | ≤ 0.5 (design review R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.69 | 1.14 | |
 
-The plots come from the steps of `make sim` at tt: the loop run above and the line bench with five extra control points a band (same figures as the table's tt column).
+The plots come from the steps of `make sim` at tt: the loop run above and the line bench with five extra control points a band, whose band-end spans lie within 0.9 ps of the table's tt column (its span slope, fitted over more points, is 5.14 ps/mV).
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
 
@@ -82,18 +82,18 @@ The plots come from the steps of `make sim` at tt: the loop run above and the li
 
 ### Simulator rate and bench cost
 
-The whole loop costs 12.3 CPU-seconds a simulated cycle at tt (11.5 at ss, 12.7 at ff), and the 18-cell line with its bias, DDA and every tap load 9.95 (line bench band runs, tt). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner; the loop's come from the runs above and the others from the signoff run.
+The whole loop costs 12.3 CPU-seconds a simulated cycle at tt (11.5 at ss, 12.7 at ff), and the 18-cell line with its bias, DDA and every tap load 9.67 (line bench band runs, tt). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner; the loop's come from the runs above and the others from the signoff run.
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
 | loop | 1504 | 1437 | 1643 | 45 |
-| line (two decks at a time) | 1821 | 1776 | 1927 | 40 |
-| output | 576 | 576 | 552 | 30 |
-| cp | 323 | 317 | 315 | 20 |
-| pfd | 307 | 313 | 303 | 20 |
-| timing | 285 | 258 | 314 | 20 |
+| line (two decks at a time) | 2290 | 2180 | 2389 | 40 |
+| output | 573 | 597 | 575 | 30 |
+| cp | 317 | 338 | 343 | 20 |
+| pfd | 309 | 311 | 334 | 20 |
+| timing | 332 | 228 | 236 | 20 |
 
-The whole `signoff run` on a clean clone took 41 minutes on 8 cores, while a two-process line run shared the machine.
+The whole `signoff run` on a clean clone took 43 minutes on 8 cores, while a two-process line run shared the machine, and `.ci/run` 45 minutes in all.
 
 ## Running it
 

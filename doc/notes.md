@@ -28,6 +28,7 @@ Figures in this section come from the linecore bench or from seven-cell chains w
 - **Delay sweep stopped at an extreme bias.** A vbn step of 0.51 V at 0.47 V swing stopped the tt sweep with a time step too small. The vbn steps now bracket the replica point more tightly.
 - **Cell delay sigma 1.46 ps.** With the pair at m=8, loads at m=4 and the tail at m=4, the cell delay sigma was 1.46 ps (same mismatch run as above). Splitting the draws by device group gave loads 1.05 ps, pair 0.76 ps, tail 0.68 ps and band capacitors 0.1 ps. The load current at a given swing is fixed, so more load devices had to come as stacks. We moved to stacked loads at m=9, the pair to m=16 and the tail to nfin=2 m=8, which gave 0.84 ps. The extra gate and junction capacitance took the place of the fixed load.
 - **Band step over 12 % at ff.** With a 14-fin unit and the fixed load, band 0 to band 1 moved the mid-range span by 12.4 % at ff. The present cell has 11.3 % with the same unit, because the larger devices add capacitance that does not switch.
+- **Spans measured across a control step.** The line bench held each control level four cycles and averaged the spans launched in the last two. A span longer than T then ends after the next level begins, so band 7's slow end read 1141 ps in the signoff run and 1161 ps in a run with smaller steps between levels (line bench, tt). Each level now lasts six cycles, and the two spans launched two cycles after the step must end before the next one, as for the code steps (see tgmux below). Band 7 then reads 1173 ps at tt (signoff run).
 
 ## Timing blocks
 
@@ -66,7 +67,6 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Selected tap 3.8 ps slower.** With the bare tree (single-fin PMOS pass devices) the selected tap was 3.8 ps slower than an unselected one and a tap whose first-stage device was on but whose group was deselected 2.5 ps slower (mux trial, tt, 6 kOhm taps). The on device hands the tap the group net and, through the second stage, the output net and the d2s input. We added an NMOS capacitor on every tap and on every group net, switched by the active-high select line, sized so that each tap sees the same load in all three states.
 - **PMOS matching capacitors did not switch.** Our first matching device was a PMOS with source and drain on the tap. Both junctions then load the tap in either state, and 13 extra fins moved the on and off loads by almost the same amount (0.085 ps a fin of difference). We turned the device round: gate on the tap, source and drain on the select line, so the junctions hang on the select line and only the channel switches.
 - **Matching tracks the corners only to about 0.5 ps.** The NMOS capacitor gains more at ff than the PMOS path it replaces. With 23 fins the span moved 0.20 ps at tt and ss and 0.49 ps at ff in the output bench (sel 0, 5 and 15, 6 kOhm tap sources). On the real line the same capacitors left the on state heavier: codes whose first stage selects taps 3, 7, 11 and 15 gave a span 0.55 ps longer than codes on taps 0, 4, 8 and 12 at tt, 0.44 ps at ss and 0.07 ps shorter at ff (line and bias deck, control held, lock band of each corner). With 27 fins ff went to -0.73 ps. 25 fins give +0.25, +0.19 and -0.39 ps at tt, ss and ff (same deck), inside the 0.5 ps target with little margin at ff. The line bench, at each corner's lock band, prints 0.06, 0.12 and 0.48 ps (signoff run). The output bench's 6 kOhm tap sources now give 0.17, 0.12 and 0.94 ps; we hold the line bench, whose taps are driven by the cells, to the target.
-- **Spans measured across a control step.** The line bench held each control level four cycles and averaged the spans launched in the last two. A span longer than T then ends after the next level begins, so band 7's slow end read 1141 ps in the signoff run and 1161 ps in a run with smaller steps between levels (line bench, tt). Each level now lasts six cycles, and the two spans launched two cycles after the step must end before the next one, as for the code steps below.
 - **Span measured across a code change.** The line bench first held each code for six cycles and averaged four spans, the last of which ended after the next change. Switching the select lines kicks the taps by 2 to 3.5 ps for one cycle, so span_code_move read 1.4 to 1.9 ps (CI run, all corners). Each code now holds for seven cycles and a span that ends after the next change is refused.
 - **The matching costs devices.** The 40 matching capacitors and the 8 active-high select inverters they need bring tgmux to 136 devices, against about 120 planned. Each tap carries about 2 fF of multiplexer load in every state, which the line's fixed load can give back.
 - **Operating point fails with many tied capacitors.** Decks holding the matching capacitors often report "Dynamic gmin stepping failed", after which source stepping converges. The runner first read that message as an error; it now fails a run only when the operating point itself fails. The output bench sets `gminsteps=0`, which sends the operating point straight to source stepping. With the whole core, even source stepping failed (see the loop notes below).
