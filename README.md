@@ -106,7 +106,7 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 
 The project needs these tools, all on PATH: ngspice 45 with OSDI (the kit's BSIM-CMG is loaded from `$PDK_ROOT/asap7/models/osdi`), Python 3.11 with NumPy, SciPy, numba, matplotlib, pytest and cocotb, and `signoff`, the project's sign-off tool. signoff runs the benches listed in `signoff/areastrobe.toml` at each corner of the locked limits and holds every figure to the areastrobe specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of open rows and unbuilt parts, which CI prints.
 
-Every transient deck starts from its operating point, solved with KLU and a shunt of 0.5 to 2 GOhm on every node (`rshunt`). Without the shunt the MOS capacitors' internal nodes leave the operating point near singular. The loop bench tries 1, 0.5 and 2 GOhm in turn and prints the one that converged (`shunt_gohm`). The pump's current reference has no start-up circuit yet, so the loop decks pull its gate to 0.25 V through 200 Ohm for the first 1.5 ns.
+The loop and line decks start from their operating point, solved with KLU and a shunt of 0.5 to 2 GOhm on every node (`rshunt`). Without the shunt the MOS capacitors' internal nodes leave the operating point near singular. The line bench uses 1 GOhm, and the loop bench tries 1, 0.5 and 2 GOhm in turn and prints the one that converged (`shunt_gohm`). The pump's current reference has no start-up circuit yet, so the loop decks pull its gate to 0.25 V through 200 Ohm for the first 1.5 ns.
 
 ## Repository
 
