@@ -29,8 +29,8 @@ CM_LEVEL = 0.30
 # close at every corner, and let go before the PFD is enabled. An .ic there made the operating point fail.
 REFERENCE_SEED = 0.25
 SEED_RELEASE = 1.5e-9
-# Node shunts tried in turn until the operating point converges. Which one does varies with the corner
-# and the deck, and each changes the figures by far less than their limits.
+# Node shunts tried in turn until the operating point converges; which one does varies with the corner
+# and the deck. The one used for the main run is printed with the figures.
 SHUNTS = (1e9, 5e8, 2e9)
 BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
 TAPS = [f"xcore.t{k}{side}" for k in range(17) for side in "pn"]

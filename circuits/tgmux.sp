@@ -40,7 +40,7 @@ Na15n g3n a3b t15n vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.
 * TAP LOAD MATCHING
 * Source and drain sit on the active-high select line, so each capacitor is on exactly while its
 * tap's pass device is off and stands in for the group net that the selected tap drives.
-Nd0p a0 t0p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ balances the group net seen through Na0p on a line tap, span moves 0.25, 0.19 and -0.39 ps at tt, ss, ff
+Nd0p a0 t0p a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ balances the group net seen through Na0p on a line tap, span moves 0.06, 0.12 and 0.48 ps at tt, ss, ff (line bench)
 Nd0n a0 t0n a0 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
 Nd1p a1 t1p a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p
 Nd1n a1 t1n a1 vss nmos_lvt l=20n nfin=25 asej=2.975e-14 adej=2.975e-14 psej=7.63e-07 pdej=7.63e-07 $ as Nd0p

@@ -49,7 +49,7 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - Samplers clocked 0.07 T after t0 leave 2 ps at 1.2 GHz and 55 % duty, so lock never asserts.
      - major
      - Divider and samplers clocked from a tap through a d2s. From t1 they fired 22.7 % of T after t0 at ss
-       and 2.0 GHz, past the window, so the divider now takes t0 through its own d2s (5.9 to 16.4 % of T).
+       and 2.0 GHz, past the window, so the divider now takes t0 through its own d2s (6.6 to 18.3 % of T, timing bench).
      - ``timing`` bench, sampling instant at 1.2, 1.6 and 2.0 GHz (rows sampling_latest and
        sampling_earliest); logic bench at 45 and 55 % *not built*.
    * - R6
@@ -111,7 +111,7 @@ the test or run that covers it. A cover marked *not built* names the part it com
        45 % input leaves 1.2 sigma of trim range, and the duty bench starts at the multiplexer output.
      - major
      - Trim range +-9 % of T in steps of about 0.58 %; the duty bench input is widened by the line's
-       3-sigma distortion from the mismatch bench. The range reached is -7.6 / +7.0 % at ss, short of 9 %.
+       3-sigma distortion from the mismatch bench. The range reached is -7.4 / +6.7 % at ss (output bench), short of 9 %.
      - ``output`` bench prints the range; ``dcc`` bench with widened input *not built*.
    * - R15
      - A ``sel`` write keeps a duty code trimmed at another tap, and a write during a trim blanks the strobe

@@ -55,7 +55,7 @@ Figures come from the pfd and timing benches (schematic) unless a note names ano
 
 ### Divider and sampling instant
 
-- **Sampling instant late with the divider on t1 (open).** The d2s (32 ps), the divider (19 ps into 4 samplers) and the sampler aperture (10 ps) add 61 ps at tt, against the T/16 (39 ps at 1.6 GHz) that t1 leaves. The instant falls at 18.4 % of T at 2.0 GHz tt and at 19.5 % (1.6 GHz) and 22.7 % (2.0 GHz) at ss, against the 20 % edge of the lock window. The d2s delay follows from the 35 ps tap edges and its 11 uA tail, so 39 ps is out of reach. A divider on t0 samples at 7.5 to 12.1 % of T at tt and 5.9 to 16.4 % over tt, ss and ff, inside the 5 to 20 % window at 1.2, 1.6 and 2.0 GHz.
+- **Sampling instant late with the divider on t1.** The d2s (32 ps), the divider (19 ps into 4 samplers) and the sampler aperture (10 ps) add 61 ps at tt, against the T/16 (39 ps at 1.6 GHz) that t1 leaves. The instant falls at 18.4 % of T at 2.0 GHz tt and at 19.5 % (1.6 GHz) and 22.7 % (2.0 GHz) at ss, against the 20 % edge of the lock window. The d2s delay follows from the 35 ps tap edges and its 11 uA tail, so 39 ps is out of reach. With the divider on t0 and all 17 samplers on clk_div4 the instant falls at 8.3 to 13.5 % of T at tt and 6.6 to 18.3 % over tt, ss and ff, inside the 5 to 20 % window at 1.2, 1.6 and 2.0 GHz (timing bench, signoff run).
 - **Divider slowed by 17 samplers.** The core hangs all 17 samplers on clk_div4, not 4, and clock-to-q grew from 24 to 35 ps with a 6-fin driver. A 10/8-fin driver with a 3-fin output stage in flop B gives 19 ps with 4 samplers and 26 ps with 17 at tt (35 ps at ss).
 
 ## Output path
@@ -75,7 +75,7 @@ The trial runs were single-corner transients of one block with its real load; th
 
 - **One starved inverter ran out of half period.** The first design starved both edges of one node, with NMOS code capacitors for the fall and PMOS code capacitors for the rise. MOS capacitors switch only about half of their capacitance (the overlap stays), so the fixed delay came to about 45 steps. At 0.6 % of T a step the starved node no longer reached the rails within half a period and the duty went non-monotonic (dcc trial, tt, unit of 2 fins). A conditional keeper restored the swing, but see the next note.
 - **Centre moved with the corner.** With the keeper the code-16 duty sat 1.1 % above the input at tt, 4.8 % at ss and 0.3 % below at ff (dcc trials with vbn from rbias at a 0.40 V swing). The PMOS capacitors are worth 1.5 times the NMOS ones at ss and 1.15 times at ff, so the two edges drift apart. We rebuilt the corrector as four inverters whose falling edges are all starved from vbn. x and z carry the code capacitors, y and out carry a fixed copy of the code-16 load, and every timed edge is an NMOS current into NMOS capacitance. The centre then stays within 1 % over corners.
-- **Step share of T still varies.** With vbn from rbias at a fixed 0.40 V swing the step is 0.47 % of T at ss, 0.63 % at tt and 0.83 % at ff (output bench). The capacitors sit close to threshold near the trip point, so their value follows Vth and temperature more than the tail current does. At ss the codes reach -7.6 % and +7.0 % from code 16, short of the ±9 % target but enough for a 45 to 55 % input with 1.3 % of line distortion. The true share at lock depends on the swing and band that the loop picks at each corner, which the output bench does not reproduce.
+- **Step share of T still varies.** With vbn from rbias at a fixed 0.40 V swing the step is 0.46 % of T at ss, 0.62 % at tt and 0.73 % at ff (output bench, signoff run). The capacitors sit close to threshold near the trip point, so their value follows Vth and temperature more than the tail current does. At ss the codes reach -7.4 % and +6.7 % from code 16 (same run), short of the ±9 % target but enough for a 45 to 55 % input with 1.3 % of line distortion. The true share at lock depends on the swing and band that the loop picks at each corner, which the output bench does not reproduce.
 - **Centre pulled down by the input shaping.** Squaring up the obuf input (see obuf) moved code 16 to 0.85 % below the input duty at ss and left +6.1 % of range above it. We raised the fixed load on y and out from 58 to 62 fins, which puts code 16 at 49.96 % for a 50 % input at ss (output bench).
 
 ### obuf
