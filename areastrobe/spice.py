@@ -66,7 +66,10 @@ def init_file(folder):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     text = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
                       f"osdi {root}/asap7/models/osdi/bsimcmg.osdi", ""])
-    (Path(folder) / ".spiceinit").write_text(text)
+    # Benches run several decks at once in one folder, and a reader must never see a half-written file.
+    temporary = Path(folder) / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    temporary.write_text(text)
+    os.replace(temporary, Path(folder) / ".spiceinit")
 
 
 CPU_SECONDS = {}

@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -5,32 +7,49 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from areastrobe import spice  # noqa: E402
+from areastrobe import measure, mismatch, spice  # noqa: E402
 
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 EDGE = 20e-12
 PERIOD = 625e-12
 CK_PERIOD = 4 * PERIOD
 CF = 300e-15
-CREF = 6.2e-15
+CREF = 6.9e-15
 V0 = 0.405
 VDMAX = 0.067
 CELLS = 20
 
 CK_FREQUENCIES = [300e6, 400e6, 500e6]
-STATIC_SETTLE = 150e-9
+STATIC_SETTLE = 40e-9
 STATIC_WINDOW = 10e-9
 
-PULSE_SETTLE = 4e-9
-PULSE_CYCLES = 8
+PULSE_SETTLE = 14e-9
+PULSE_CYCLES = 4
 PULSE_WINDOWS = [("up", 40e-12), ("dn", 40e-12), ("up", 60e-12), ("dn", 60e-12), ("both", 45e-12), ("off", 60e-12)]
 OFF_SETTLE = 2
-BOTH_CYCLES = 16
+BOTH_CYCLES = 8
 
 PRESETS = [5, 1, 5, 2, 4, 3, 6, 7]
 PRESET_TIME = 6e-9
 RELEASE_WATCH = 3e-9
 IDEAL = {1: VDMAX, 2: VDMAX / 2, 3: 0.0, 4: -VDMAX / 2, 5: -VDMAX, 6: 0.0, 7: 0.0}
+
+RAMP_START = 0.1e-9
+RAMP_EDGE = 2e-9
+RAMP_STOP = 100e-9
+RAMP_TOLERANCE = 0.02
+FAST_PRESET = 1
+OP_START = 1e-9
+OP_STOP = 60e-9
+OP_TOLERANCE = 0.01
+SETTLED_CYCLES = 8
+
+SEEDS = list(range(1, 17))
+SEED_SETTLE = 12e-9
+SEED_CYCLES = 3
+SEED_WINDOWS = [("up", 40e-12), ("up", 60e-12), ("dn", 40e-12), ("dn", 60e-12), ("both", 45e-12)]
+SEED_STEP = 10e-12
+SEED_PROBES = ["nxcp_nsink_m0", "nxcp_nsink_m1", "nxcp_nupsource_m0", "nxcp_ndnsource_m0"]
 
 
 def driver(node, source):
@@ -100,10 +119,9 @@ vps2 ps2 0 0
 {chr(10).join(sources)}
 {chr(10).join(drivers)}
 xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
-.ic v(xcp.refgate)=0.25 v(xcp.sense)={{vdd-{V0}}}
 .options method=trap
 .control
-save i(vcapp) i(vcapn) i(vdd) v(xcp.refgate) @n.xcp.nsink[ids]
+save i(vcapp) i(vcapn) i(vdd) v(xcp.gatehold) @n.xcp.nsink[ids]
 tran 10p {stop:.6e} 0 10p
 write static{frequency / 1e6:.0f}.raw
 .endc
@@ -111,7 +129,7 @@ write static{frequency / 1e6:.0f}.raw
 """
 
 
-def static_figures(folder, frequency):
+def static_figures(folder, frequency, sinks):
     period = 1 / frequency
     cycles = round(STATIC_WINDOW / period)
     up_on = STATIC_SETTLE
@@ -126,7 +144,7 @@ def static_figures(folder, frequency):
         return np.trapezoid(vector[window], time[window]) / (time[window][-1] - time[window][0])
 
     # settled only when the reference current of the last two idle ck cycles agrees
-    sink = data["i(@n.xcp.nsink[ids])"]
+    sink = sinks * data["i(@n.xcp.nsink[ids])"]
     early = mean(sink, up_on - 4 * period, up_on - 2 * period)
     late = mean(sink, up_on - 2 * period, up_on)
     if abs(early - late) > 0.01 * abs(late):
@@ -143,25 +161,43 @@ def static_figures(folder, frequency):
             "dn_sink": dn_sink, "idle": idle}
 
 
-def pulse_deck(header, netlist, refgate):
+def pulse_plan(plan, settle, cycles, both_cycles):
+    """Windows (start, cycles, kind, width) of a pulse run, one after another from settle on."""
     windows = []
-    t = PULSE_SETTLE
-    for kind, width in PULSE_WINDOWS:
-        cycles = BOTH_CYCLES if kind == "both" else PULSE_CYCLES
-        windows.append((t, cycles, kind, width))
-        t += cycles * PERIOD
-    stop = t + PERIOD
+    t = settle
+    for kind, width in plan:
+        count = both_cycles if kind == "both" else cycles
+        windows.append((t, count, kind, width))
+        t += count * PERIOD
+    return windows
+
+
+def pulse_deck(header, netlist, windows, pump=None, title="pulses", step=2e-12, held=False):
+    """The pump pulsed window by window into Cf and the dda, ck at 400 MHz from the operating point on.
+    pump replaces the cp instance (a flattened copy under mismatch); en drops for an "off" window. With
+    held, a source holds vctrl, and the dda, its loads and the kit drivers are left out."""
+    stop = windows[-1][0] + windows[-1][1] * PERIOD + PERIOD
     up = [(s, c, w if k in ("up", "both", "off") else None) for s, c, k, w in windows]
-    off = windows[-1][0] - PERIOD
     dn = [(s, c, w if k in ("dn", "both") else None) for s, c, k, w in windows]
+    off = [s for s, c, k, w in windows if k == "off"]
+    enable = [(0, "{vdd}")] + ([(off[0] - PERIOD, "{vdd}"), (off[0] - PERIOD + EDGE, 0)] if off else [])
     sources = [f"vcks cks 0 {pwl(square(0.1e-9, stop, CK_PERIOD, '{vdd}', 0))}",
                f"vups ups 0 {pwl(pulses(up, '{vdd}', 0))}",
                f"vupbs upbs 0 {pwl(pulses(up, 0, '{vdd}'))}",
                f"vdns dns 0 {pwl(pulses(dn, '{vdd}', 0))}",
                f"vdnbs dnbs 0 {pwl(pulses(dn, 0, '{vdd}'))}",
-               f"vens ens 0 {pwl([(0, '{vdd}'), (off, '{vdd}'), (off + EDGE, 0)])}"]
+               f"vens ens 0 {pwl(enable)}"]
     drivers = [driver(node, f"{node}s") for node in ("ck", "up", "upb", "dn", "dnb", "en")]
-    deck = f"""* areastrobe cp: pulses
+    if held:
+        # the kit drivers' parasitic networks cost more than the pump itself under mismatch
+        drivers = [f"e{node} {node} 0 {node}s 0 1" for node in ("ck", "up", "upb", "dn", "dnb", "en")]
+    if pump is None:
+        pump = "xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vddcp 0 cp"
+        probes = "@n.xcp.nupswitch[ids] @n.xcp.nupswitchn[ids] @n.xcp.ndnswitch[ids] @n.xcp.ndnswitchn[ids]"
+    else:
+        probes = ""
+    control = f"vctrl vctrl 0 {{vdd-{V0}}}" if held else f"xdda capp capn vctrl rail vdd 0 dda\n{loads()}"
+    return f"""* areastrobe cp: {title}
 {header}
 {netlist}
 vddcp vddcp 0 {{vdd}}
@@ -172,19 +208,61 @@ vps1 ps1 0 0
 vps2 ps2 0 0
 {chr(10).join(sources)}
 {chr(10).join(drivers)}
-xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vddcp 0 cp
-xdda capp capn vctrl rail vdd 0 dda
-{loads()}
-.ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}} v(xcp.refgate)={refgate:.5f} v(xcp.sense)={{vdd-{V0}}}
+{pump}
+{control}
+.ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}
 .options method=trap
 .control
-save v(capp) v(capn) v(vctrl) v(up) v(dn) i(vddcp) i(vdd) @n.xcp.nupswitch[ids] @n.xcp.nupswitchn[ids] @n.xcp.ndnswitch[ids] @n.xcp.ndnswitchn[ids]
-tran 2p {stop:.6e} 0 2p
-write pulses.raw
+save v(capp) v(capn) v(vctrl) v(up) v(dn) i(vddcp) i(vdd) {probes}
+tran {step:.3e} {stop:.6e} 0 {step:.3e}
+write {title}.raw
 .endc
 .end
 """
-    return deck, windows
+
+
+def width(time, signal, level, start, cycles):
+    """Mean width of the pulses on a pump input in a window of cycles, at level."""
+    window = (time >= start) & (time < start + cycles * PERIOD)
+    t, s = time[window], signal[window] - level
+    rises = t[1:][(s[:-1] < 0) & (s[1:] >= 0)]
+    falls = t[1:][(s[:-1] > 0) & (s[1:] <= 0)]
+    if rises.size != cycles or falls.size != cycles or np.any(falls <= rises):
+        raise spice.SimulationError(f"{rises.size} pulses where {cycles} were sent")
+    return float(np.mean(falls - rises))
+
+
+def step_per_cycle(time, vd, start, cycles):
+    """Change of capp - capn a cycle, fitted over the cycle boundaries of a window."""
+    edges = start + np.arange(cycles + 1) * PERIOD
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise measure.MeasureError("a pulse window runs outside the run")
+    return float(np.polyfit(np.arange(cycles + 1), np.interp(edges, time, vd), 1)[0])
+
+
+def pump_gain(slopes, widths):
+    """Gain of the pump in V/s of pulse (UP and DN averaged), UP-to-DN gain ratio, and the phase error
+    that UP and DN both on would be taken for (s), from the window slopes and widths by tag."""
+    up = (slopes["up60"] - slopes["up40"]) / (widths["up60"] - widths["up40"])
+    dn = (slopes["dn60"] - slopes["dn40"]) / (widths["dn60"] - widths["dn40"])
+    if up <= 0 or dn >= 0:
+        raise measure.MeasureError("UP must raise capp - capn and DN lower it")
+    gain = (up - dn) / 2
+    return gain, up / -dn, slopes["both45"] / gain
+
+
+def window_slopes(data, windows, vdd):
+    time = data["time"]
+    vd = data["v(capp)"] - data["v(capn)"]
+    slopes, widths = {}, {}
+    for start, cycles, kind, pulse in windows:
+        if kind == "off":
+            continue
+        tag = f"{kind}{pulse * 1e12:.0f}"
+        slopes[tag] = step_per_cycle(time, vd, start, cycles)
+        if kind in ("up", "dn"):
+            widths[tag] = width(time, data[f"v({kind})"], vdd / 2, start, cycles)
+    return slopes, widths
 
 
 def pulse_figures(folder, windows, vdd, cap_scale):
@@ -193,49 +271,31 @@ def pulse_figures(folder, windows, vdd, cap_scale):
     vd = data["v(capp)"] - data["v(capn)"]
     figures = {}
 
-    def at(t):
-        return np.interp(t, time, vd)
-
-    def width(node, start, cycles):
-        """Mean width of the pulses on a pump input, at half supply."""
-        signal = data[f"v({node})"]
-        window = (time >= start) & (time < start + cycles * PERIOD)
-        t, s = time[window], signal[window] - vdd / 2
-        rises = t[1:][(s[:-1] < 0) & (s[1:] >= 0)]
-        falls = t[1:][(s[:-1] > 0) & (s[1:] <= 0)]
-        if rises.size != cycles or falls.size != cycles:
-            raise spice.SimulationError(f"{node}: {rises.size} pulses where {cycles} were sent")
-        return np.mean(falls - rises)
-
     def charge(devices, start, cycles):
         window = (time >= start) & (time <= start + cycles * PERIOD)
         total = sum(np.abs(np.trapezoid(data[f"i(@n.xcp.{d}[ids])"][window], time[window])) for d in devices)
         return total / 2 / cycles
 
-    slopes = {}
+    slopes, widths = window_slopes(data, windows, vdd)
     for start, cycles, kind, pulse in windows:
+        tag = f"{kind}{pulse * 1e12:.0f}"
         if kind == "off":
             # en low: the pump must stay off while UP keeps pulsing
             edges = start + np.arange(OFF_SETTLE, cycles + 1) * PERIOD
-            figures["dvd_disabled_mv"] = 1e3 * np.polyfit(np.arange(edges.size), at(edges), 1)[0]
+            figures["dvd_disabled_mv"] = 1e3 * np.polyfit(np.arange(edges.size), np.interp(edges, time, vd), 1)[0]
             continue
-        # change of capp - capn a cycle, from the cycle boundaries of the window
-        edges = start + np.arange(cycles + 1) * PERIOD
-        step = np.polyfit(np.arange(cycles + 1), at(edges), 1)[0]
-        tag = f"{kind}{pulse * 1e12:.0f}"
-        slopes[tag] = step
         if kind == "up":
             figures[f"q_{tag}_fc"] = 1e15 * charge(["nupswitch", "nupswitchn"], start, cycles)
-            figures[f"w_{tag}_ps"] = 1e12 * width("up", start, cycles)
         elif kind == "dn":
             figures[f"q_{tag}_fc"] = 1e15 * charge(["ndnswitch", "ndnswitchn"], start, cycles)
-            figures[f"w_{tag}_ps"] = 1e12 * width("dn", start, cycles)
-        figures[f"dvd_{tag}_mv"] = 1e3 * step
-    up_gain = (slopes["up60"] - slopes["up40"]) / (figures["w_up60_ps"] - figures["w_up40_ps"])
-    dn_gain = (slopes["dn60"] - slopes["dn40"]) / (figures["w_dn60_ps"] - figures["w_dn40_ps"])
-    figures["icp_eff_ua"] = 1e6 * CF * cap_scale * (up_gain - dn_gain) / 2 / 1e-12
-    figures["up_dn_gain_ratio"] = up_gain / -dn_gain
-    figures["static_error_ps"] = slopes["both45"] / ((up_gain - dn_gain) / 2)
+        if kind in ("up", "dn"):
+            figures[f"w_{tag}_ps"] = 1e12 * widths[tag]
+        figures[f"dvd_{tag}_mv"] = 1e3 * slopes[tag]
+    gain, ratio, error = pump_gain(slopes, widths)
+    figures["gain_mv_per_ps"] = 1e3 * gain * 1e-12
+    figures["icp_eff_ua"] = 1e6 * CF * cap_scale * gain
+    figures["up_dn_gain_ratio"] = ratio
+    figures["static_error_ps"] = 1e12 * error
 
     last = windows[-2]
     end = last[0] + last[1] * PERIOD
@@ -250,7 +310,7 @@ def pulse_figures(folder, windows, vdd, cap_scale):
     return figures
 
 
-def preset_deck(header, netlist, refgate, vdd):
+def preset_deck(header, netlist, vdd):
     """Presets in turn with UP held on, then release; en stays high throughout."""
     release = len(PRESETS) * PRESET_TIME
     stop = release + RELEASE_WATCH + PRESET_TIME / 2
@@ -281,7 +341,6 @@ ven en 0 {{vdd}}
 xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 xdda capp capn vctrl rail vdd 0 dda
 {loads()}
-.ic v(xcp.refgate)={refgate:.5f} v(xcp.sense)={{vdd-{V0}}}
 .options method=trap
 .control
 save v(capp) v(capn) v(vctrl) i(vdd)
@@ -319,28 +378,206 @@ def preset_figures(folder, release):
     return figures
 
 
+def multiplier(netlist, cell, device):
+    """The m of a device line in a subcircuit (1 where none is given)."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist)
+    if not body:
+        raise spice.SimulationError(f"the netlist has no subcircuit {cell}")
+    line = re.search(rf"(?im)^{device}\s[^$\n]*", body[0])
+    if not line:
+        raise spice.SimulationError(f"{cell} has no device {device}")
+    count = re.search(r"(?i)\sm\s*=\s*(\d+)", line[0])
+    return int(count[1]) if count else 1
+
+
+def running_mean(time, signal, period):
+    """Mean of signal over the period ending at each time point from time[0] + period on:
+    (times, means)."""
+    time, (signal,) = measure._checked(time, signal)
+    if time[-1] - time[0] < period:
+        raise measure.MeasureError("the run is shorter than one averaging period")
+    integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (signal[1:] + signal[:-1]) / 2)])
+    ends = time[time >= time[0] + period]
+    return ends, (integral[time >= time[0] + period] - np.interp(ends - period, time, integral)) / period
+
+
+def settled_mean(times, means, span, drift=0.002):
+    """Mean of the running mean over the last span, which must not drift by more than drift between
+    its halves."""
+    tail = times >= times[-1] - span
+    if tail.sum() < 4:
+        raise measure.MeasureError("too few points to judge the settled value")
+    half = times[tail][0] + span / 2
+    early = np.mean(means[tail & (times < half)])
+    late = np.mean(means[tail & (times >= half)])
+    if not np.isfinite(late) or late == 0 or abs(early / late - 1) > drift:
+        raise measure.MeasureError("the value had not settled by the end of the run")
+    return float(np.mean(means[tail]))
+
+
+def settle_time(times, means, start, final, tolerance):
+    """Time from start until the running mean last leaves final by more than tolerance (relative)."""
+    if final <= 0:
+        raise measure.MeasureError("the settled value must be positive")
+    after = times >= start
+    outside = np.nonzero(after & (np.abs(means / final - 1) > tolerance))[0]
+    if outside.size and outside[-1] == times.size - 1:
+        raise measure.MeasureError("the value is still outside the tolerance at the end of the run")
+    return float(times[outside[-1] + 1] - start) if outside.size else 0.0
+
+
+def spread(values, nominal=None):
+    """Sigma and the deviation of greatest magnitude (signed), from nominal or from the mean, for a set
+    of seeded values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a spread needs at least two finite values")
+    centre = np.mean(values) if nominal is None else nominal
+    return float(np.std(values, ddof=1)), measure.worst_abs(values - centre)
+
+
+def ramp_deck(header, netlist, vdd):
+    """Power-up: the supply rises from 0 with ck running, en low and the fast preset held, as after reset.
+    A source holds vctrl V0 below the supply, because the dda's own reference takes microseconds."""
+    supply = pwl([(0, 0), (RAMP_START, 0), (RAMP_START + RAMP_EDGE, "{vdd}")])
+    control = pwl([(0, 0), (RAMP_START, 0), (RAMP_START + RAMP_EDGE, f"{{vdd-{V0}}}")])
+    bits = [f"vps{bit}s ps{bit}s 0 {0 if FAST_PRESET >> bit & 1 else vdd}" for bit in range(3)]
+    return f"""* areastrobe cp: supply ramp
+{header}
+{netlist}
+vdd vdd 0 {supply}
+vbench vbench 0 {supply}
+ven en 0 0
+vcks cks 0 {pwl(square(RAMP_START, RAMP_STOP, CK_PERIOD, '{vdd}', 0))}
+{driver("ck", "cks")}
+{chr(10).join(bits)}
+{chr(10).join(f"xp{bit} 0 vbench ps{bit}s ps{bit} INVx2_ASAP7_75t_L" for bit in range(3))}
+vup up 0 0
+vupb upb 0 {supply}
+vdn dn 0 0
+vdnb dnb 0 {supply}
+vctrl vctrl 0 {control}
+xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
+.options method=trap
+.control
+save v(ck) v(vctrl) v(capp) v(capn) @n.xcp.nmirror[ids]
+tran 10p {RAMP_STOP:.6e} 0 10p
+write ramp.raw
+.endc
+.end
+"""
+
+
+def op_deck(header, netlist):
+    """From the operating point with ck static, ck then running at 400 MHz; pump enabled, outputs held."""
+    return f"""* areastrobe cp: start from the operating point
+{header}
+{netlist}
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vctrl vctrl 0 {{vdd-{V0}}}
+vcapp capp 0 {{vdd-{V0}}}
+vcapn capn 0 {{vdd-{V0}}}
+ven en 0 {{vdd}}
+vps0 ps0 0 0
+vps1 ps1 0 0
+vps2 ps2 0 0
+vup up 0 0
+vupb upb 0 {{vdd}}
+vdn dn 0 0
+vdnb dnb 0 {{vdd}}
+vcks cks 0 {pwl(square(OP_START, OP_STOP, CK_PERIOD, '{vdd}', 0))}
+{driver("ck", "cks")}
+xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
+.options method=trap
+.control
+save v(ck) @n.xcp.nmirror[ids] @n.xcp.nsink[ids] @n.xcp.nprebias[ids]
+tran 10p {OP_STOP:.6e} 0 10p
+write op.raw
+.endc
+.end
+"""
+
+
+def reference_figures(folder, netlist):
+    mirrors = multiplier(netlist, "cp", "Nmirror")
+    sinks = multiplier(netlist, "cp", "Nsink")
+    figures = {}
+
+    ramp = spice.read_raw(folder / "ramp.raw")
+    times, means = running_mean(ramp["time"], mirrors * ramp["i(@n.xcp.nmirror[ids])"], CK_PERIOD)
+    final = settled_mean(times, means, SETTLED_CYCLES * CK_PERIOD)
+    up = RAMP_START + RAMP_EDGE
+    figures["ref_settle_cycles"] = math.ceil(settle_time(times, means, up, final, RAMP_TOLERANCE) / CK_PERIOD)
+    figures["ramp_icp_ua"] = 1e6 * final
+
+    op = spice.read_raw(folder / "op.raw")
+    mirror = mirrors * op["i(@n.xcp.nmirror[ids])"]
+    times, means = running_mean(op["time"], mirror, CK_PERIOD)
+    final = settled_mean(times, means, SETTLED_CYCLES * CK_PERIOD)
+    figures["ref_settle_op_ns"] = 1e9 * settle_time(times, means, OP_START, final, OP_TOLERANCE)
+    figures["ref_op_error_pct"] = 100 * (np.mean(mirror[op["time"] < OP_START / 2]) / final - 1)
+    times, sink = running_mean(op["time"], sinks * op["i(@n.xcp.nsink[ids])"], CK_PERIOD)
+    reference = settled_mean(times, sink, SETTLED_CYCLES * CK_PERIOD)
+    times, leak = running_mean(op["time"], op["i(@n.xcp.nprebias[ids])"], CK_PERIOD)
+    figures["prebias_leak_pct"] = 100 * float(np.mean(leak[times >= times[-1] - SETTLED_CYCLES * CK_PERIOD])) / reference
+    return figures
+
+
+def seeded_decks(header, netlist):
+    windows = pulse_plan(SEED_WINDOWS, SEED_SETTLE, SEED_CYCLES, SEED_CYCLES)
+    instance = "xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vddcp 0 cp"
+    lines, transistors = mismatch.flatten(netlist, [instance])
+    decks = {}
+    for seed in SEEDS:
+        pump = "\n".join(mismatch.with_offsets(lines, transistors, seed)[0])
+        deck = pulse_deck(header, netlist, windows, pump, f"seed{seed}", SEED_STEP, held=True)
+        probes = " ".join(f"@{name}[delvtrand]" for name in SEED_PROBES)
+        decks[seed] = deck.replace(".endc\n", f"print {probes}\n.endc\n", 1)
+    return decks, windows
+
+
+def seeded_figures(folder, logs, windows, vdd):
+    gains, errors = [], []
+    for seed in SEEDS:
+        offsets = [float(v) for name in SEED_PROBES
+                   for v in re.findall(rf"(?im)^@{name}\[delvtrand\]\s*=\s*(\S+)", logs[seed])]
+        if len(offsets) != len(SEED_PROBES) or len(set(offsets)) != len(offsets):
+            raise spice.SimulationError(f"seed {seed}: the offsets were not drawn device by device")
+        slopes, widths = window_slopes(spice.read_raw(folder / f"seed{seed}.raw"), windows, vdd)
+        gain, _, error = pump_gain(slopes, widths)
+        gains.append(gain)
+        errors.append(error)
+    gains = np.array(gains)
+    sigma, worst = spread(100 * (gains / np.mean(gains) - 1), 0.0)
+    both_sigma, both_worst = spread(1e12 * np.array(errors), 0.0)
+    return {"gain_sigma_pct": sigma, "gain_worst_pct": worst, "both45_sigma_ps": both_sigma,
+            "both45_worst_ps": both_worst}
+
+
+def run_all(jobs, folder):
+    """Run (deck, name) jobs two at a time; their logs by name."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(spice.run, deck, folder, name) for deck, name in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def main():
     header = spice.header_text()
     netlist = spice.netlist_text(["cp", "dda"], kit=KIT)
     folder = spice.work_folder("cp")
     vdd = spice.corner_value(header, "vdd")
     cap_scale = spice.corner_value(header, "cap_scale")
+    typical = vdd == 0.7 and spice.corner_value(header, "temp") == 25 and cap_scale == 1.0
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(spice.run, static_deck(header, netlist, f), folder, f"static{f / 1e6:.0f}")
-                for f in CK_FREQUENCIES]
-        for job in jobs:
-            job.result()
-    static = {f: static_figures(folder, f) for f in CK_FREQUENCIES}
-    refgate = float(np.mean(spice.read_raw(folder / "static400.raw")["v(xcp.refgate)"][-200:]))
+    run_all([(static_deck(header, netlist, f), f"static{f / 1e6:.0f}") for f in CK_FREQUENCIES], folder)
+    sinks = multiplier(netlist, "cp", "Nsink")
+    static = {f: static_figures(folder, f, sinks) for f in CK_FREQUENCIES}
 
-    pulse_text, windows = pulse_deck(header, netlist, refgate)
-    preset_text, release = preset_deck(header, netlist, refgate, vdd)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(spice.run, pulse_text, folder, "pulses"),
-                pool.submit(spice.run, preset_text, folder, "presets")]
-        for job in jobs:
-            job.result()
+    windows = pulse_plan(PULSE_WINDOWS, PULSE_SETTLE, PULSE_CYCLES, BOTH_CYCLES)
+    preset_text, release = preset_deck(header, netlist, vdd)
+    run_all([(pulse_deck(header, netlist, windows), "pulses"), (preset_text, "presets"),
+             (ramp_deck(header, netlist, vdd), "ramp"), (op_deck(header, netlist), "op")], folder)
 
     at400 = static[400e6]
     up = (at400["up_source"] + at400["up_sink"]) / 2
@@ -359,6 +596,13 @@ def main():
     figures["cp_idle_ua"] = 1e6 * at400["idle"]
     figures.update(pulse_figures(folder, windows, vdd, cap_scale))
     figures.update(preset_figures(folder, release))
+    figures.update(reference_figures(folder, netlist))
+
+    if typical:
+        decks, seed_windows = seeded_decks(header, netlist)
+        logs = run_all([(deck, f"seed{seed}") for seed, deck in decks.items()], folder)
+        figures.update(seeded_figures(folder, {seed: logs[f"seed{seed}"] for seed in SEEDS}, seed_windows, vdd))
+
     figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for key, value in figures.items():
         print(f"{key} = {value:.4g}")

@@ -5,56 +5,92 @@ Cf capp capn {300f*cap_scale}
 
 * SWITCHED-CAPACITOR REFERENCE
 * Each ck cycle Cref is reset with both plates at vdd, then connected to sense, which the amplifier holds at
-* vctrl; the sink therefore carries Cref*(vdd - vctrl)*f_ck on average. The amplifier tail comes from pbias,
-* so the loop freezes with refgate held on its capacitor whenever the pump is disabled.
-Cref vdd plate {6.2f*cap_scale}
-Nplatereset plate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps its charge small against the 2.5 fC packet
+* vctrl; the sink therefore carries Cref*(vdd - vctrl)*f_ck on average. Rzero puts a zero in the loop, so it
+* settles in about 10 ns, and the mirror takes its gate from gatehold, where the packet ripple is filtered.
+Cref vdd plate {6.9f*cap_scale}
+Nplatereset plate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps its charge small against the 2.8 fC packet
 Nplatetransfer plate ck sense vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ on only above sense + vth, so it never overlaps the reset switch
-Nsensecap vss sense vss vss nmos_lvt l=20n nfin=800 asej=9.52e-13 adej=9.52e-13 psej=2.169e-05 pdej=2.169e-05 $ about 36 fF, 6x Cref, limits the packet step on sense
-Notatail otatail pbias vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 0.5 uA, half the reference current, keeps the amplifier slow
-Notasense otadiode sense otatail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 0.25 uA on 2 fins, gm/ID above 20 (devices_summary tt)
-Notactrl refgate vctrl otatail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ matched to the sense input
-Notadiode otadiode otadiode vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ mirror load, high gain for a small sense offset
-Notaout refgate otadiode vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ mirror load output
-Nsink sense refgate vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 1 uA reference at tt, 0.5 uA a fin, gm/ID above 20 (devices_summary tt)
-Ngatecap vss refgate vss vss nmos_lvt l=20n nfin=32000 asej=3.808e-11 adej=3.808e-11 psej=8.641e-04 pdej=8.641e-04 $ about 1.2 pF, dominant pole, holds the reference while disabled
+Csense sense vss {36f*cap_scale}
+Notatail otatail obias vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ twice the bias leg
+Notasense otadiode sense otatail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ m=16 for the offset on sense, which sets Icp
+Notactrl refgate vctrl otatail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to the sense input
+Notadiode otadiode otadiode vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load, m=16 as the pair
+Notaout refgate otadiode vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load output
+Nsink sense refgate vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1.1 uA reference at tt, m=32 because its ratio to the mirror sets Icp
+Rzero refgate gatehold {17k*res_scale}
+Cgate gatehold vss {0.2p*cap_scale}
 Cplate plate vss 0.15f
-Csense sense vss 0.15f
 Cotatail otatail vss 0.15f
 Cotadiode otadiode vss 0.15f
-Crefgate refgate vss 0.15f
+Crefgate refgate vss {40f*cap_scale} $ with Rzero, cuts the ripple that the sink would rectify against the mirror
+
+* AMPLIFIER BIAS
+* The amplifier has its own bias, so the reference runs whatever en and the preset do, and it starts on
+* its own as soon as ck runs.
+Nobias obias obias vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ about 1 uA from Robias
+Robias obias vss {390k*res_scale}
+Cobias obias vss 0.15f
+
+* REFERENCE PRE-BIAS
+* With ck static there is no packet, so the reference would carry no current at a DC operating point. While
+* ck is static, quiet sits at vdd and Rprebias feeds sense with about the current of the running reference;
+* the first ck cycles pump quiet to vss and cut the leg off.
+Nckinvp ckb ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nckinvn ckb ck vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nbucketreset bucket ckb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ empties the bucket while ck is low
+Nbucketpump quiet ck bucket vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ shares it with quiet while ck is high
+Cbucket bucket vss {2f*cap_scale}
+Rquiet vdd quiet {10meg*res_scale}
+Cquiet quiet vss {1f*cap_scale}
+Nprebias sense quiet prebias vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ off by about 0.2 V of Vgs once ck runs
+Rprebias vdd prebias {350k*res_scale}
+Cckb ckb vss 0.15f
 
 * PUMP BIAS
 * The NMOS sinks take their gate from the common-mode amplifier, whose branch into nbias carries the
-* reference current when capn equals vctrl. With pbias at vdd the amplifier tail is off and nbias
-* drains to vss through its own diode, so one pull-up disables both halves of the pump.
-Nmirror pbias refgate vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ copy of the sink, 1:1
-Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ reference for the 12-fin sources, 1:6
-Ncmtail cmtail pbias vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ twice the reference, half of it reaches nbias in balance
-Ncmsense vss capn cmtail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ holds capn at vctrl, so the dda input pairs share one common mode
-Ncmref nbias vctrl cmtail vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ matched to the sense input
-Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ reference for the 12-fin sinks, 1:6
-Noffen pbias en vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ en low: pbias to vdd, which also starves nbias
-Noffpreset pbias idle vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ preset active: pump off whatever up and dn do
+* pump current when capn equals vctrl. With pbias at vdd that amplifier's tail is off and nbias drains to vss
+* through its own diode, so one pull-up disables both halves of the pump during a preset.
+Nmirror pbias gatehold vss vss nmos_lvt l=20n nfin=7 m=32 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ 1:7 copy of the sink at about the same fin current, m=32 as the sink
+Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ reference for the sources, 1:1, m=16
+Ncmtail cmtail pbias vdd vdd pmos_lvt l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=9.52e-07 pdej=9.52e-07 $ twice the pump current, half of it reaches nbias in balance
+Ncmsense vss capn cmtail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ holds capn at vctrl, so the dda input pairs share one common mode
+Ncmref nbias vctrl cmtail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to the sense input
+Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ reference for the sinks, 1:1, m=16
+Noffpreset pbias idle vdd vdd pmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07 $ preset active: pump off whatever up and dn do, strong against the 10 uA of the mirror
 Cpbias pbias vss 0.15f
 Cnbias nbias vss 0.15f
 Ccmtail cmtail vss 0.15f
 
+* PUMP ENABLE
+* en low opens a switch between every source or sink and its drain switch, so the reference and the bias
+* lines keep running while the pump is off.
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Cenb enb vss 0.15f
+
 * PUMP
 * Drain switches: each of UP and DN turns on one source and one sink, one on each side of Cf, so a common
 * PMOS-to-NMOS error adds equally to both directions.
-Nupsource upsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA at tt, 0.55 uA a fin, gm/ID above 20 (devices_summary tt)
-Nupswitch capp upb upsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ small for little injection, fully on within 20 ps
-Nupsink upsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA from capn during UP
-Nupswitchn capn up upsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the PMOS switch
-Ndnsource dnsrc pbias vdd vdd pmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA into capn during DN
-Ndnswitch capn dnb dnsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
-Ndnsink dnsnk nbias vss vss nmos_lvt l=20n nfin=12 asej=1.428e-14 adej=1.428e-14 psej=4.12e-07 pdej=4.12e-07 $ 6.5 uA from capp during DN
-Ndnswitchn capp dn dnsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
+Nupsource upsrc pbias vdd vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ about 9 uA at tt, m=16 for the UP/DN balance and the gain
+Nupenable upon enb upsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ pump enable, fully on
+Nupswitch capp upb upon vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ small for little injection, fully on within 20 ps
+Nupsink upsnk nbias vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ from capn during UP, m=16 as the sources
+Nupenablen upsnkon en upsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ pump enable
+Nupswitchn capn up upsnkon vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the PMOS switch
+Ndnsource dnsrc pbias vdd vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ into capn during DN
+Ndnenable dnon enb dnsrc vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ pump enable
+Ndnswitch capn dnb dnon vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
+Ndnsink dnsnk nbias vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ from capp during DN
+Ndnenablen dnsnkon en dnsnk vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ pump enable
+Ndnswitchn capp dn dnsnkon vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as the UP switch
 Cupsrc upsrc vss 0.15f
+Cupon upon vss 0.15f
 Cupsnk upsnk vss 0.15f
+Cupsnkon upsnkon vss 0.15f
 Cdnsrc dnsrc vss 0.15f
+Cdnon dnon vss 0.15f
 Cdnsnk dnsnk vss 0.15f
+Cdnsnkon dnsnkon vss 0.15f
 
 * COMMON-MODE CAPACITANCE
 * Returned to vdd, so that the common mode of capp and capn follows supply ripple like the dda's
