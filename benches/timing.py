@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from areastrobe import measure, spice  # noqa: E402
+from areastrobe import measure, mismatch, spice  # noqa: E402
 
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 PERIOD = 625e-12
@@ -39,6 +39,12 @@ KICK_CYCLES = 30
 KICK_FIRST = 60e-12
 # the two kit inverters of a bench clock
 DRIVER_DELAY = 20e-12
+
+# mismatch runs: a ref and an fb copy of the d2s per seed, and one sampler per seed whose decision is
+# walked across the tap edge in finer steps around the nominal aperture
+SEEDS = tuple(range(201, 217))
+SEEDED_STEP = 0.6e-12
+SEEDED_CYCLES = 16
 
 # initial node voltages of the divider, as fractions of vdd: ax ay am2 am3 u bx by bm2 bm3 v q
 START_STATES = [
@@ -178,6 +184,44 @@ def kick_deck(header, netlist):
     return deck(header, netlist, "kick", "\n".join(body), transient(stop, FINE_STEP), saved)
 
 
+def seeded(netlist, instances, seed):
+    """Flat lines of the instances with a threshold offset on every transistor, drawn from seed."""
+    lines, transistors = mismatch.flatten(netlist, instances)
+    return "\n".join(mismatch.with_offsets(lines, transistors, seed)[0])
+
+
+def d2s_mismatch_deck(header, netlist):
+    body, saved = [], []
+    for seed in SEEDS:
+        instances = []
+        for role in ("ref", "fb"):
+            name = f"{role}{seed}"
+            body.append(tap(name, PERIOD, START))
+            body.append(f"xl{name} 0 vdd o{name} l{name} INVx2_ASAP7_75t_L")
+            instances.append(f"x{name} {name}p {name}n o{name} vdd 0 d2s")
+            saved += [f"v({name}p)", f"v({name}n)", f"v(o{name})"]
+        body.append(seeded(netlist, instances, seed))
+    stop = START + D2S_CYCLES * PERIOD
+    return deck(header, netlist, "d2smismatch", "\n".join(body), transient(stop), " ".join(saved))
+
+
+def sampler_mismatch_deck(header, netlist, aperture):
+    """Every seed's sampler on its own tap and clock driver, the clock walking by
+    SEEDED_STEP a cycle from half the window before the nominal aperture to half the window after it."""
+    clock_period = 2 * PERIOD + SEEDED_STEP
+    first_offset = aperture + SEEDED_STEP * SEEDED_CYCLES / 2
+    first_clock = first_crossing(PERIOD) + 2 * PERIOD - first_offset - DRIVER_DELAY
+    body, saved = [], []
+    for seed in SEEDS:
+        name = f"s{seed}"
+        # each sampler has its own clock driver, so its clock edge is the one the nominal aperture saw
+        body += [tap(name, PERIOD, START), cmos(f"ck{name}", clock_period, first_clock), f"cq{name} q{name} 0 {SYNC_INPUT}",
+                 seeded(netlist, [f"x{name} {name}p {name}n ck{name} q{name} vdd 0 sampler"], seed)]
+        saved += [f"v({name}p)", f"v({name}n)", f"v(ck{name})", f"v(x{name}_o1)", f"v(x{name}_o2)"]
+    stop = first_clock + (SEEDED_CYCLES + 1) * clock_period
+    return deck(header, netlist, "samplermismatch", "\n".join(body), transient(stop, FINE_STEP), " ".join(saved))
+
+
 def startup_deck(header, netlist, vdd):
     body = [cmos("ck", PERIOD, START)]
     saved = ["v(ck)"]
@@ -260,33 +304,119 @@ def cin_figures(log):
     return figures
 
 
-def aperture_figures(folder):
-    data = spice.read_raw(folder / "aperture.raw")
-    time = data["time"]
-    vdd = float(np.max(data["v(ck)"]))
-    taps = measure.differential_edges(time, data["v(tp)"], data["v(tn)"], True)
-    clocks = measure.crossings(time, data["v(ck)"], vdd / 2, True)[1:]
+def decision_flip(time, positive, negative, clock, first, second, vdd):
+    """Tap edge minus clock edge at which the sampler's decision changes over a walking-clock run,
+    and the fastest resolve time. first and second are the sense nodes (o1, o2)."""
+    taps = measure.differential_edges(time, positive, negative, True)
+    clocks = measure.crossings(time, clock, vdd / 2, True)[1:]
+    if taps.size == 0 or clocks.size < 3:
+        raise spice.SimulationError("the walking-clock run has too few edges")
     offsets, decisions, resolves = [], [], []
-    for clock in clocks:
-        nearest = taps[np.argmin(np.abs(taps - clock))]
-        window = (time > clock) & (time < clock + PERIOD)
-        split = np.abs(data["v(xs.o1)"][window] - data["v(xs.o2)"][window])
+    for edge in clocks:
+        nearest = taps[np.argmin(np.abs(taps - edge))]
+        window = (time > edge) & (time < edge + PERIOD)
+        split = np.abs(first[window] - second[window])
         if not np.any(split > vdd / 2):
-            raise spice.SimulationError(f"the sampler did not resolve the edge at {clock:g} s")
-        offsets.append(nearest - clock)
-        resolves.append(time[window][np.argmax(split > vdd / 2)] - clock)
-        low_side = data["v(xs.o1)"][window][np.argmax(split > vdd / 2)] < vdd / 2
-        decisions.append(1 if low_side else 0)
+            raise spice.SimulationError(f"the sampler did not resolve the edge at {edge:g} s")
+        offsets.append(nearest - edge)
+        resolves.append(time[window][np.argmax(split > vdd / 2)] - edge)
+        decisions.append(1 if first[window][np.argmax(split > vdd / 2)] < vdd / 2 else 0)
     offsets, decisions, resolves = np.array(offsets), np.array(decisions), np.array(resolves)
     flips = np.nonzero(np.diff(decisions))[0]
     if flips.size != 1:
         raise spice.SimulationError(f"the sampler decision changed {flips.size} times over the sweep")
-    aperture = (offsets[flips[0]] + offsets[flips[0] + 1]) / 2
+    return (offsets[flips[0]] + offsets[flips[0] + 1]) / 2, offsets, resolves
+
+
+def aperture_figures(folder):
+    data = spice.read_raw(folder / "aperture.raw")
+    vdd = float(np.max(data["v(ck)"]))
+    aperture, offsets, resolves = decision_flip(data["time"], data["v(tp)"], data["v(tn)"], data["v(ck)"],
+                                                data["v(xs.o1)"], data["v(xs.o2)"], vdd)
     slow = offsets[resolves > 2 * resolves.min()]
     if slow.size == 0:
         raise spice.SimulationError("the sweep did not reach the metastable region")
     return {"sampler_aperture_ps": aperture * 1e12, "sampler_resolve_ps": resolves.min() * 1e12,
             "sampler_window_ps": (slow.max() - slow.min() + APERTURE_STEP) * 1e12}, aperture
+
+
+def tap_slope(time, positive, negative):
+    """Mean slope of the differential tap at its rising zero crossings (V/s)."""
+    difference = np.asarray(positive) - np.asarray(negative)
+    edges = measure.differential_edges(time, positive, negative, True)
+    if edges.size == 0:
+        raise spice.SimulationError("the tap has no rising edge")
+    slope = np.gradient(difference, time)
+    return float(np.mean(np.interp(edges, time, slope)))
+
+
+def mismatch_summary(values, pairs=None):
+    """Mean, sample sigma and the worst distance from a reference (pairs of values give their worst
+    difference, the first of each pair minus the second)."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a mismatch figure needs at least two finite values")
+    result = {"mean": float(values.mean()), "sigma": float(values.std(ddof=1))}
+    if pairs is not None:
+        pairs = np.asarray(pairs, dtype=float).reshape(-1, 2)
+        if pairs.shape[0] == 0 or not np.all(np.isfinite(pairs)):
+            raise measure.MeasureError("no pairs to compare")
+        differences = pairs[:, 0] - pairs[:, 1]
+        result["worst_pair"] = float(differences[np.argmax(np.abs(differences))])
+    return result
+
+
+def window_edges(instants, late_ps, early_ps):
+    """Latest and earliest sampling instant in % of T over (instant in ps, period in s) pairs, with the
+    worst seeded sampler shifts added: the latest sampler decides late_ps later than nominal and the
+    earliest early_ps earlier. The nominal edges are printed as well."""
+    if not instants or late_ps < 0 or early_ps < 0:
+        raise measure.MeasureError("no sampling instants, or a negative sampler shift")
+    nominal = [instant * 1e-12 / period * 100 for instant, period in instants]
+    latest = [(instant + late_ps) * 1e-12 / period * 100 for instant, period in instants]
+    earliest = [(instant - early_ps) * 1e-12 / period * 100 for instant, period in instants]
+    return {"sample_instant_latest_pct": max(latest), "sample_instant_earliest_pct": min(earliest),
+            "sample_instant_latest_nominal_pct": max(nominal), "sample_instant_earliest_nominal_pct": min(nominal)}
+
+
+def d2s_mismatch_figures(folder):
+    data = spice.read_raw(folder / "d2smismatch.raw")
+    time = data["time"]
+    vdd = spice.corner_value(spice.header_text(), "vdd")
+    first = START + 3 * PERIOD
+    pairs = []
+    for seed in SEEDS:
+        pair = []
+        for role in ("ref", "fb"):
+            name = f"{role}{seed}"
+            rises_in = measure.differential_edges(time, data[f"v({name}p)"], data[f"v({name}n)"], True)
+            rises_out = measure.crossings(time, data[f"v(o{name})"], vdd / 2, True)
+            rises_in = rises_in[rises_in > first][:-1]
+            pair.append(float(np.mean(measure.delays(rises_in, rises_out))) * 1e12)
+        pairs.append(pair)
+    summary = mismatch_summary(np.ravel(pairs), pairs)
+    return {"d2s_mismatch_rise_mean_ps": summary["mean"], "d2s_mismatch_rise_sigma_ps": summary["sigma"],
+            "d2s_mismatch_pair_worst_ps": summary["worst_pair"]}
+
+
+def sampler_mismatch_figures(folder, aperture):
+    data = spice.read_raw(folder / "samplermismatch.raw")
+    time = data["time"]
+    shifts, slopes = [], []
+    for seed in SEEDS:
+        name = f"s{seed}"
+        vdd = float(np.max(data[f"v(ck{name})"]))
+        flip, _, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
+                                   data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd)
+        shifts.append(flip - aperture)
+        slopes.append(tap_slope(time, data[f"v({name}p)"], data[f"v({name}n)"]))
+    shifts = np.array(shifts)
+    summary = mismatch_summary(shifts)
+    slope = float(np.mean(slopes))
+    # a later flip is a later sampling instant, as the nominal instant is the clock edge plus the aperture
+    return {"sampler_shift_sigma_ps": summary["sigma"] * 1e12, "sampler_shift_late_ps": max(shifts.max(), 0.0) * 1e12,
+            "sampler_shift_early_ps": max(-shifts.min(), 0.0) * 1e12,
+            "sampler_offset_sigma_mv": summary["sigma"] * slope * 1e3}
 
 
 def kick_figures(folder, instant):
@@ -390,29 +520,32 @@ def main():
     folder = spice.work_folder("timing")
     vdd = spice.corner_value(header, "vdd")
     decks = {"d2s": d2s_deck(header, netlist), "aperture": aperture_deck(header, netlist), "kick": kick_deck(header, netlist),
-             "startup": startup_deck(header, netlist, vdd)}
+             "startup": startup_deck(header, netlist, vdd), "d2smismatch": d2s_mismatch_deck(header, netlist)}
     for frequency in FREQUENCIES:
         decks[chain_title(frequency, CLOCKED_SAMPLERS)] = chain_deck(header, netlist, frequency)
     with ThreadPoolExecutor(max_workers=2) as pool:
         for job in [pool.submit(spice.run, text, folder, title) for title, text in decks.items()]:
             job.result()
     cin_log = spice.run(cin_deck(header, netlist), folder, "cin")
+    found, aperture = aperture_figures(folder)
+    spice.run(sampler_mismatch_deck(header, netlist, aperture), folder, "samplermismatch")
 
     figures = d2s_figures(folder)
     figures.update(cin_figures(cin_log))
-    found, aperture = aperture_figures(folder)
     figures.update(found)
+    figures.update(d2s_mismatch_figures(folder))
+    figures.update(sampler_mismatch_figures(folder, aperture))
     instant = None
     instants = []
     for frequency in FREQUENCIES:
         found, nominal = chain_figures(folder, frequency, aperture)
         figures.update(found)
-        instants += [value for name, value in found.items() if name.startswith("sample_instant") and name.endswith("_pct")]
+        instants += [(value, 1 / frequency) for name, value in found.items()
+                     if name.startswith("sample_instant") and name.endswith("_ps")]
         instant = nominal if nominal is not None else instant
     if len(instants) != len(FREQUENCIES):
         raise measure.MeasureError(f"{len(instants)} sampling instants for {len(FREQUENCIES)} frequencies")
-    figures["sample_instant_latest_pct"] = max(instants)
-    figures["sample_instant_earliest_pct"] = min(instants)
+    figures.update(window_edges(instants, figures["sampler_shift_late_ps"], figures["sampler_shift_early_ps"]))
     figures.update(kick_figures(folder, instant))
     figures["kick_spe_ps"] = (figures["kick_span_rise_ps"] + figures["kick_span_fall_ps"]) / 4
     figures.update(startup_figures(folder))

@@ -1,7 +1,7 @@
 .subckt d2s inp inn out vdd vss
 
 * INPUT PAIR
-Nin1 amp inn src vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 0.1 fF a side at the tap, m=2 halves the offset variance
+Nin1 amp inn src vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 0.1 fF a side at the tap, m=2 halves the offset variance; more fins would load every tap
 Nin2 mir inp src vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nin1
 
 * TAIL
@@ -11,7 +11,7 @@ Ntail1 src vdd stack vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=
 Ntail2 stack vdd vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ lower half of the stack
 
 * MIRROR LOAD
-Nmir1 mir mir vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ slews amp at the full tail current both ways
+Nmir1 mir mir vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ slews amp at the full tail current both ways; a split stack of two at m=4 made the d2s 6 ps slower
 Nmir2 amp mir vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nmir1
 
 * OUTPUT INVERTERS

@@ -2,16 +2,18 @@
 
 * INPUT INVERTERS
 * The core takes falling edges, so ref and fb are inverted first.
-NRinvp refb ref vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 2 fins, equal load on both d2s copies
-NRinvn refb ref vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Rinvp
-NFinvp fbb fb vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Rinvp
-NFinvn fbb fb vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Rinvp
+NRinvp refb ref vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 2 fins, equal load on both d2s copies
+NRinvn refb ref vss vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Rinvp
+NFinvp fbb fb vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Rinvp
+NFinvn fbb fb vss vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Rinvp
 
 * UP HALF
+* Devices of two fins or more are written as single fins with m, so that each fin draws its own offset
+* under mismatch. The one-fin latch devices stay single: doubling them would move the reset pulse.
 NAup1 au refb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ input gate, arms on a falling input
 NAup2 au upn vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Aup1
-NAun1 au refb Aus1 vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 2 fins, stack of two on the fast edge
-NAun2 Aus1 upn vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Aun1
+NAun1 au refb Aus1 vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 2 fins, stack of two on the fast edge
+NAun2 Aus1 upn vss vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Aun1
 NBup1 bu au vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
 NBup2 bu cu vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Bup1
 NBun1 bu au Bus1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
@@ -20,18 +22,18 @@ NCup1 cu bu vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e
 NCup2 cu rstb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Cup1
 NCun1 cu bu Cus1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
 NCun2 Cus1 rstb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
-NOup1 upn au vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ output gate, drives the inverter, the pass gate and a flop
-NOup2 upn bu vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Oup1
-NOup3 upn rstb vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Oup1
-NOun1 upn au Ous1 vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ 3 fins in a stack of three
-NOun2 Ous1 bu Ous2 vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ as Oun1
-NOun3 Ous2 rstb vss vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ as Oun1
+NOup1 upn au vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, output gate, drives the inverter, the pass gate and a flop
+NOup2 upn bu vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oup1
+NOup3 upn rstb vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oup1
+NOun1 upn au Ous1 vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 3 fins in a stack of three
+NOun2 Ous1 bu Ous2 vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oun1
+NOun3 Ous2 rstb vss vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oun1
 
 * DN HALF
 NAdp1 ad fbb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ input gate, arms on a falling input
 NAdp2 ad dnn vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Aup1
-NAdn1 ad fbb Ads1 vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ 2 fins, stack of two on the fast edge
-NAdn2 Ads1 dnn vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Aun1
+NAdn1 ad fbb Ads1 vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 2 fins, stack of two on the fast edge
+NAdn2 Ads1 dnn vss vss nmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Aun1
 NBdp1 bd ad vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
 NBdp2 bd cd vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Bup1
 NBdn1 bd ad Bds1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
@@ -40,20 +42,20 @@ NCdp1 cd bd vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e
 NCdp2 cd rstb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Cup1
 NCdn1 cd bd Cds1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
 NCdn2 Cds1 rstb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ latch, minimum
-NOdp1 dnn ad vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ output gate, drives the inverter, the pass gate and a flop
-NOdp2 dnn bd vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Oup1
-NOdp3 dnn rstb vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Oup1
-NOdn1 dnn ad Ods1 vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ 3 fins in a stack of three
-NOdn2 Ods1 bd Ods2 vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ as Oun1
-NOdn3 Ods2 rstb vss vss nmos_lvt l=20n nfin=3 asej=3.57e-15 adej=3.57e-15 psej=1.69e-07 pdej=1.69e-07 $ as Oun1
+NOdp1 dnn ad vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, output gate, drives the inverter, the pass gate and a flop
+NOdp2 dnn bd vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oup1
+NOdp3 dnn rstb vdd vdd pmos_lvt l=20n nfin=1 m=2 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oup1
+NOdn1 dnn ad Ods1 vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 3 fins in a stack of three
+NOdn2 Ods1 bd Ods2 vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oun1
+NOdn3 Ods2 rstb vss vss nmos_lvt l=20n nfin=1 m=3 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Oun1
 
 * OUTPUTS
 * up and dn go through one inverter, upb and dnb through an always-on pass gate that matches
 * its delay. Each pair then crosses within 2 ps.
-NUinvp up upn vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ 4 fins into the 0.5 fF pump gate, fast enough to cross with upb
-NUinvn up upn vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ as Uinvp
-NDinvp dn dnn vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ as Uinvp
-NDinvn dn dnn vss vss nmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ as Uinvp
+NUinvp up upn vdd vdd pmos_lvt l=20n nfin=1 m=4 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ split for UP-DN matching, 4 fins into the 0.5 fF pump gate, fast enough to cross with upb
+NUinvn up upn vss vss nmos_lvt l=20n nfin=1 m=4 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Uinvp
+NDinvp dn dnn vdd vdd pmos_lvt l=20n nfin=1 m=4 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Uinvp
+NDinvn dn dnn vss vss nmos_lvt l=20n nfin=1 m=4 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Uinvp
 NUpassn upb vdd upn vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin with Upassp lags upn by about the Uinv delay
 NUpassp upb vss upn vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Upassn
 NDpassn dnb vdd dnn vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Upassn

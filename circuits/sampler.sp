@@ -2,9 +2,9 @@
 
 * SENSE STAGE
 Ntail cs ck vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ decides about 10 ps after ck at tt
-Nin1 x1 inp cs vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps the tap load near 0.06 fF and the kickback small
+Nin1 x1 inp cs vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps the tap load near 0.06 fF and the kickback small, so it cannot be split
 Nin2 x2 inn cs vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nin1
-Ncross1 o1 o2 x1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum, regenerates within 20 ps at tt
+Ncross1 o1 o2 x1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum, regenerates within 20 ps at tt; at m=2 the latch made the aperture 2 ps later
 Ncross2 o2 o1 x2 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Ncross1
 Nhold1 o1 o2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ holds the losing side high
 Nhold2 o2 o1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nhold1

@@ -269,3 +269,107 @@ def test_chain_refuses_a_sampler_that_reads_zero(tmp_path):
     chain_raw(tmp_path, 1.6e9, s0=0.0)
     with pytest.raises(spice.SimulationError):
         timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS)
+
+
+# MISMATCH RUNS
+
+def test_mismatch_summary_of_known_values_in_both_orders():
+    pairs = [(30.0, 31.5), (32.0, 29.0), (31.0, 31.0)]
+    for order in (pairs, pairs[::-1]):
+        summary = timing.mismatch_summary(np.ravel(order), order)
+        assert summary["mean"] == pytest.approx(np.mean(np.ravel(pairs)))
+        assert summary["sigma"] == pytest.approx(np.std(np.ravel(pairs), ddof=1))
+        assert summary["worst_pair"] == pytest.approx(3.0)
+    assert timing.mismatch_summary([1.0, 2.0], [(1.0, 4.0)])["worst_pair"] == pytest.approx(-3.0)
+
+
+def test_mismatch_summary_refuses_missing_values():
+    with pytest.raises(measure.MeasureError):
+        timing.mismatch_summary([1.0])
+    with pytest.raises(measure.MeasureError):
+        timing.mismatch_summary([1.0, np.nan])
+    with pytest.raises(measure.MeasureError):
+        timing.mismatch_summary([1.0, 2.0], [])
+
+
+def test_window_edges_add_the_sampler_shifts():
+    instants = [(100.0, 1 / 1.2e9), (60.0, 1 / 1.6e9), (70.0, 1 / 2.0e9)]
+    figures = timing.window_edges(instants, 2.0, 3.0)
+    assert figures["sample_instant_latest_nominal_pct"] == pytest.approx(70 / 500 * 100)
+    assert figures["sample_instant_latest_pct"] == pytest.approx(72 / 500 * 100)
+    assert figures["sample_instant_earliest_nominal_pct"] == pytest.approx(60 / 625 * 100)
+    assert figures["sample_instant_earliest_pct"] == pytest.approx(57 / 625 * 100)
+    with pytest.raises(measure.MeasureError):
+        timing.window_edges(instants, -1.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        timing.window_edges([], 1.0, 1.0)
+
+
+def d2s_mismatch_raw(folder, delays_ps, stuck=None):
+    time = np.arange(0, timing.START + timing.D2S_CYCLES * T, PS)
+    vectors = {"time": time}
+    taps = periodic(timing.START + 50 * PS, T, timing.D2S_CYCLES)
+    for index, seed in enumerate(timing.SEEDS):
+        for role, delay in zip(("ref", "fb"), delays_ps[index]):
+            name = f"{role}{seed}"
+            vectors[f"v({name}p)"], vectors[f"v({name}n)"] = pair(time, taps)
+            edges = [] if (seed, role) == stuck else [(rise + delay * PS, fall + 30 * PS) for rise, fall in taps]
+            vectors[f"v(o{name})"] = logic(time, edges)
+    write_raw(folder / "d2smismatch.raw", vectors)
+
+
+def test_d2s_mismatch_figures_of_known_delays(tmp_path):
+    delays = [(30.0, 30.0)] * len(timing.SEEDS)
+    delays[3] = (31.0, 33.5)
+    d2s_mismatch_raw(tmp_path, delays)
+    figures = timing.d2s_mismatch_figures(tmp_path)
+    flat = np.ravel(delays)
+    assert figures["d2s_mismatch_rise_mean_ps"] == pytest.approx(flat.mean(), abs=1e-3)
+    assert figures["d2s_mismatch_rise_sigma_ps"] == pytest.approx(flat.std(ddof=1), abs=1e-3)
+    assert figures["d2s_mismatch_pair_worst_ps"] == pytest.approx(-2.5, abs=1e-3)
+
+
+def test_d2s_mismatch_refuses_a_copy_that_never_switches(tmp_path):
+    d2s_mismatch_raw(tmp_path, [(30.0, 30.0)] * len(timing.SEEDS), stuck=(timing.SEEDS[0], "fb"))
+    with pytest.raises(measure.MeasureError):
+        timing.d2s_mismatch_figures(tmp_path)
+
+
+def sampler_mismatch_raw(folder, apertures_ps):
+    """Samplers on equal clocks that decide 1 when their tap edge comes less than their aperture after it."""
+    step = 0.5 * PS
+    offsets = np.arange(8, -8.5, -0.5)
+    taps = [300 * PS + index * T for index in range(2 * offsets.size + 4)]
+    clocks = [100 * PS] + [taps[2 * index + 2] - offset * PS for index, offset in enumerate(offsets)]
+    time = np.arange(0, clocks[-1] + 2 * T, step)
+    vectors = {"time": time}
+    for seed, aperture in zip(timing.SEEDS, apertures_ps):
+        vectors[f"v(cks{seed})"] = logic(time, [(clock, clock + 300 * PS) for clock in clocks])
+        o1, o2 = [], []
+        for clock, offset in zip(clocks[1:], offsets):
+            (o1 if offset < aperture else o2).append((clock + 15 * PS, clock + 500 * PS))
+        name = f"s{seed}"
+        vectors[f"v({name}p)"], vectors[f"v({name}n)"] = pair(time, [(tap, tap + T / 2) for tap in taps])
+        vectors[f"v(x{name}_o1)"] = VDD - logic(time, o1, ramp=2 * PS)
+        vectors[f"v(x{name}_o2)"] = VDD - logic(time, o2, ramp=2 * PS)
+    write_raw(folder / "samplermismatch.raw", vectors)
+
+
+def test_sampler_mismatch_figures_of_known_apertures(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.25)
+    apertures[2], apertures[5] = 3.75, -0.75
+    sampler_mismatch_raw(tmp_path, apertures)
+    figures = timing.sampler_mismatch_figures(tmp_path, 1.25 * PS)
+    assert figures["sampler_shift_late_ps"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["sampler_shift_early_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["sampler_shift_sigma_ps"] == pytest.approx(np.std(apertures, ddof=1), abs=1e-3)
+    # 0.4 V of swing on each side in 20 ps edges: 40 mV/ps across the pair
+    assert figures["sampler_offset_sigma_mv"] == pytest.approx(np.std(apertures, ddof=1) * 40, rel=0.02)
+
+
+def test_sampler_mismatch_refuses_a_seed_that_never_flips(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.25)
+    apertures[7] = 20.0
+    sampler_mismatch_raw(tmp_path, apertures)
+    with pytest.raises(spice.SimulationError):
+        timing.sampler_mismatch_figures(tmp_path, 1.25 * PS)
