@@ -1,0 +1,617 @@
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from areastrobe import decks, measure, spice
+
+PERIOD = 625e-12
+CK_DIV4 = 4 * PERIOD
+EDGE = 20e-12
+BLOCKS = ["dcell", "rbias", "dda", "cp", "pfd", "d2s", "tgmux", "sampler", "div4", "dcc", "obuf", "dcsense", "cmp"]
+WORKERS = 3
+
+# capp - capn grid of the span table, past the pump's end presets
+VD_GRID_MV = np.arange(-80.0, 80.1, 10.0)
+RAMP_MV = 95.0
+# cycles before the ramp, then up and back down; a lag of the bias behind vctrl cancels between the two
+RAMP_START = 3
+RAMP_CYCLES = 5
+SPAN_FIT_DEGREE = 4
+FIT_MARGIN = 5e-3
+VDMAX = 0.067
+
+# Pump: presets, then pulses with the presets released. UP and DN both pulse every cycle, as in lock,
+# because the first pulses after a long pause move less charge (20 % less at tt). The pump current
+# ripples with the reference's ck, so every pair of widths is held for whole ck periods; a trend over
+# the window shows a drifting reference.
+V0 = 0.405
+PRESETS = [5, 1, 5, 2, 4, 3]
+PRESET_TIME = 5e-9
+HOLD = 15e-9
+IDLE_CYCLES = 8
+BLOCK = 4
+WARM_CYCLES = 16
+PAIRS = [(45e-12, 45e-12), (65e-12, 45e-12), (45e-12, 65e-12), (65e-12, 65e-12)] * 2
+DRIFT_LIMIT_PCT = 5.0
+LOAD_GATES = 20
+# gate capacitance of the line's triode loads on vctrl, in place of the devices in the pump run
+VCTRL_LOAD = "20f"
+
+PFD_CYCLES = 9
+PFD_ENABLE = 1.3e-9
+
+TAP_RESISTANCE = 6e3
+TAP_NODE = "2f"
+TAP_RAMP = 35e-12 / 0.6
+TAP_SWING = 0.40
+PROBE_DELAYS = np.arange(36e-12, 133e-12, 6e-12)
+
+DCC_CODES = [16, 0, 8, 24, 31]
+DCC_CYCLES = 4
+AVERAGER_STEP = 1.5e-7
+CMP_SPAN = 6e-3
+CMP_DECISIONS = 24
+
+
+def netlist():
+    return spice.netlist_text(BLOCKS, kit=decks.KIT) + (spice.ROOT / "circuits" / "line.sp").read_text()
+
+
+def deck(header, text, title, body, analysis, saved, options=".options method=trap"):
+    return f"""* areastrobe model block run: {title}
+{header}
+{text}
+{options}
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+{body}
+.control
+save {saved}
+{analysis}
+write {title}.raw
+.endc
+.end
+"""
+
+
+def gate_loads(node="vctrl", tag=""):
+    """The triode-load gates of the line, the replica and the pump's sense on vctrl."""
+    lines = [f"vcell{tag} vdd cell{tag} 0.2"]
+    lines += [f"Nload{tag}{k} cell{tag} {node} vdd vdd pmos_lvt l=20n nfin=1 m=8 asej=1.19e-15 adej=1.19e-15 "
+              f"psej=1.15e-07 pdej=1.15e-07" for k in range(LOAD_GATES)]
+    return "\n".join(lines)
+
+
+def tap_source(name, delay, swing=TAP_SWING, duty=0.5, period=PERIOD):
+    """A differential tap from VDD down by swing, through a cell's output resistance into its node."""
+    width = duty * period - TAP_RAMP
+    low = f"{{vdd-{swing}}}"
+    lines = []
+    for side, (first, second) in (("p", (low, "{vdd}")), ("n", ("{vdd}", low))):
+        lines.append(f"vs{name}{side} s{name}{side} 0 pulse({first} {second} {delay:.6e} {TAP_RAMP:.6e} "
+                     f"{TAP_RAMP:.6e} {width:.6e} {period:.6e})")
+        lines.append(f"rs{name}{side} s{name}{side} {name}{side} {TAP_RESISTANCE:g}")
+        lines.append(f"cs{name}{side} {name}{side} 0 {TAP_NODE}")
+    return "\n".join(lines)
+
+
+# DDA: TRANSFER, RAIL TRIPS AND POLE
+
+def dda_deck(header, text):
+    """Two copies on one vd source: capn held at vctrl by B sources as the line bench does (DC), and
+    capn held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC)."""
+    body = f"""vd vd 0 0 ac 1
+bcapn capn 0 v=v(vctrl)
+bcapp capp 0 v=v(vctrl)+v(vd)
+xdda capp capn vctrl rail vdd 0 dda
+{gate_loads()}
+eswing swing 0 vdd actrl 1
+rhold swing held 1e9
+chold held 0 1e-6
+ecapn acapn vdd held 0 -1
+ecapp acapp acapn vd 0 1
+xdda2 acapp acapn actrl arail vdd 0 dda
+{gate_loads("actrl", "a")}
+.nodeset v(vctrl)={{vdd-0.4}} v(actrl)={{vdd-0.4}}"""
+    analysis = f"""dc vd -0.12 0.12 0.001
+write dda_dc.raw
+ac dec 40 1e6 2e10
+let gain = mag(v(actrl))/mag(v(actrl)[0])
+write dda_ac.raw gain"""
+    return deck(header, text, "dda", body, analysis, "v(vd) v(vctrl) v(rail) v(vdd) v(actrl)").replace(
+        "write dda.raw\n", "")
+
+
+def dda_figures(folder):
+    data = spice.read_raw(folder / "dda_dc.raw")
+    vd = data["v(vd)"] if "v(vd)" in data else data["v(v-sweep)"]
+    swing = data["v(vdd)"] - data["v(vctrl)"]
+    vdd = float(np.median(data["v(vdd)"]))
+    fit = np.abs(vd) <= 0.05 + 1e-9
+    rail = data["v(rail)"] > vdd / 2
+    middle = int(np.argmin(np.abs(vd)))
+    if rail[middle]:
+        raise spice.SimulationError("rail is high with capp - capn at zero")
+    slow = np.nonzero(rail[:middle])[0]
+    fast = np.nonzero(rail[middle:])[0]
+    if slow.size == 0 or fast.size == 0:
+        raise spice.SimulationError("rail never trips inside the sweep")
+    figures = {"dda_gain": float(np.polyfit(vd[fit], swing[fit], 1)[0]),
+               "dda_v0_mv": 1e3 * float(np.interp(0.0, vd, swing)),
+               "rail_slow_mv": 1e3 * float(vd[slow[-1] + 1]),
+               "rail_fast_mv": 1e3 * float(vd[middle + fast[0] - 1])}
+
+    raw = (folder / "dda_ac.raw").read_bytes()
+    marker = raw.find(b"Binary:\n")
+    head = raw[:marker].decode(errors="replace")
+    points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
+    count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
+    values = np.frombuffer(raw[marker + 8:], dtype=np.complex128)[: points * count].reshape(points, count)
+    frequency, gain = values[:, 0].real, np.abs(values[:, 1])
+    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0:
+        raise spice.SimulationError("the DDA's gain never falls 3 dB inside the AC sweep")
+    k = below[0]
+    share = (gain[k - 1] - 1 / math.sqrt(2)) / (gain[k - 1] - gain[k])
+    figures["dda_pole_hz"] = float(10 ** (np.log10(frequency[k - 1]) + share * np.log10(frequency[k] / frequency[k - 1])))
+    return figures, (vd, data["v(vctrl)"])
+
+
+# LINE: ONE LOADED CELL A BAND
+
+def chain_deck(header, text, bands, title):
+    """For each band, the receiver, a driving cell, the cell under test and the next cell. The driving
+    cell's tap and the tested cell's tap carry what core.sp hangs on a tap: a sampler, a d2s, a
+    multiplexer input and the wire. The receiver's output edge is not the line's, so it drives no tested
+    cell. One multiplexer takes the taps of every chain; its selected input carries the same load as the
+    others."""
+    cycles = RAMP_START + 2 * RAMP_CYCLES + 1
+    rises = decks.clock_edges(PERIOD, cycles)
+    start = rises[RAMP_START] - 0.25 * PERIOD
+    top = start + RAMP_CYCLES * PERIOD
+    # The run starts at mid-range and dwells at the slow end before the ramp, so that vctrl, which lags
+    # through the DDA's pole, reaches the table's slow end.
+    low, high = f"{-RAMP_MV * 1e-3:.4f}", f"{RAMP_MV * 1e-3:.4f}"
+    ramp = (f"pwl(0 0 {rises[0]:.6e} 0 {rises[1]:.6e} {low} {start:.6e} {low} {top:.6e} {high} "
+            f"{top + RAMP_CYCLES * PERIOD:.6e} {low})")
+    lines = [decks.clock_drivers(rises, PERIOD),
+             decks.clock_drivers(rises[::4], CK_DIV4, positive="sampleck", negative="sampleckb"),
+             # The pump's common-mode loop holds capn at vctrl. An ideal source here lost its time step at
+             # 17 ps in a deck of bands 4 to 7 (tt), so each drives its node through 1 kOhm.
+             f"vdiff diff 0 {ramp}", "bcapn capnsource 0 v=v(vctrl)", "bcapp cappsource 0 v=v(vctrl)+v(diff)",
+             "rcapn capnsource capn 1k", "rcapp cappsource capp 1k", "ccapn capn 0 2f", "ccapp capp 0 2f",
+             "xrbias vctrl vbn vdd 0 rbias", "xdda capp capn vctrl rail vdd 0 dda"]
+    mux_inputs = []
+    for band in bands:
+        bits = decks.band_bits(band)
+        for bit, level in bits.items():
+            lines.append(f"v{bit}_{band} {bit}_{band} 0 {{vdd*{level}}}")
+        b = f"b0_{band} b1_{band} b2_{band}"
+        lines += [f"xrx{band} ckp ckn r{band}p r{band}n vctrl vbn {b} vdd 0 dcell",
+                  f"xdrive{band} r{band}p r{band}n a{band}p a{band}n vctrl vbn {b} vdd 0 dcell",
+                  f"xdut{band} a{band}p a{band}n c{band}p c{band}n vctrl vbn {b} vdd 0 dcell",
+                  f"xnext{band} c{band}p c{band}n e{band}p e{band}n vctrl vbn {b} vdd 0 dcell",
+                  f"Nloade{band}p 0 e{band}p 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07",
+                  f"Nloade{band}n 0 e{band}n 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07"]
+        for tap in (f"a{band}", f"c{band}"):
+            lines += [f"xs{tap} {tap}p {tap}n sampleck q{tap} vdd 0 sampler",
+                      f"xd{tap} {tap}p {tap}n d{tap} vdd 0 d2s"]
+            mux_inputs.append(tap)
+        for node in (f"{tap}{band}{side}" for tap in "race" for side in "pn"):
+            lines.append(f"cw{node} {node} 0 {{0.15f*wire_scale}}")
+    # unused multiplexer inputs sit at the tap levels of a settled line
+    while len(mux_inputs) < 17:
+        index = len(mux_inputs)
+        lines += [f"vidle{index}p idle{index}p 0 {{vdd}}", f"vidle{index}n idle{index}n 0 {{vdd-0.4}}"]
+        mux_inputs.append(f"idle{index}")
+    positive = " ".join(f"{tap}p" for tap in mux_inputs)
+    negative = " ".join(f"{tap}n" for tap in mux_inputs)
+    lines += [decks.controls({f"s{bit}": 0 for bit in range(4)}),
+              f"xmux {positive}\n+ {negative}\n+ s0 s1 s2 s3 muxp muxn vdd 0 tgmux",
+              "xout muxp muxn outck vdd 0 d2s"]
+    saved = " ".join(f"v({tap}{side})" for band in bands for tap in (f"a{band}", f"c{band}") for side in "pn")
+    saved += " v(vctrl) v(diff)"
+    stop = rises[cycles - 1] + 0.5 * PERIOD
+    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
+    options = ".options method=trap rshunt=1e9 klu"
+    return deck(header, text, title, "\n".join(lines), analysis, saved, options), rises
+
+
+def chain_points(folder, title, bands, rises):
+    """(vctrl, span) of every edge through the cell under test, rising and falling, span = 16 delays."""
+    data = spice.read_raw(folder / f"{title}.raw")
+    time = data["time"]
+    points = {}
+    for band in bands:
+        vctrl, span = [], []
+        for rising in (True, False):
+            starts = measure.differential_edges(time, data[f"v(a{band}p)"], data[f"v(a{band}n)"], rising)
+            starts = starts[starts > rises[RAMP_START] - 0.5 * PERIOD]
+            ends = measure.next_edges(measure.differential_edges(time, data[f"v(c{band}p)"], data[f"v(c{band}n)"],
+                                                                 rising), starts)
+            keep = np.isfinite(ends)
+            delay = ends[keep] - starts[keep]
+            if delay.size < RAMP_CYCLES or np.any(delay > PERIOD / 4):
+                raise spice.SimulationError(f"{title}: band {band} gave no clean cell delays")
+            vctrl += list(np.interp((starts[keep] + ends[keep]) / 2, time, data["v(vctrl)"]))
+            span += list(16 * delay)
+        points[band] = (np.array(vctrl), np.array(span))
+    return points
+
+
+def span_table(points, dda_curve):
+    """span(band, capp - capn) on VD_GRID_MV, from a fit of log(span) against vctrl over the control
+    range of the table, and the DDA's DC curve. Also the largest distance of a point from the fit,
+    mostly the bias lagging the ramp, which has opposite signs on the way up and down."""
+    vd, vctrl = dda_curve
+    vctrl_at = np.interp(VD_GRID_MV * 1e-3, vd, vctrl)
+    table, scatter = [], []
+    for band in range(8):
+        x, y = points[band]
+        if vctrl_at.min() < x.min() - 2e-3 or vctrl_at.max() > x.max() + 2e-3:
+            raise spice.SimulationError(f"band {band}: the ramp did not cover the table's control range")
+        keep = (x > vctrl_at.min() - FIT_MARGIN) & (x < vctrl_at.max() + FIT_MARGIN)
+        fit = np.polyfit(x[keep], np.log(y[keep]), SPAN_FIT_DEGREE)
+        scatter.append(float(np.max(np.abs(np.exp(np.polyval(fit, x[keep])) - y[keep]))))
+        table.append(np.exp(np.polyval(fit, vctrl_at)) * 1e12)
+    return np.array(table), max(scatter) * 1e12
+
+
+# PUMP
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def driver(node, source):
+    return (f"xa{node} 0 vbench {source} {node}_i INVx2_ASAP7_75t_L\n"
+            f"xb{node} 0 vbench {node}_i {node} INVx4_ASAP7_75t_L")
+
+
+def pump_schedule():
+    """Release time, the pulses as (start of cycle, UP width, DN width), the start of the measured
+    window, and the end of the run."""
+    release = len(PRESETS) * PRESET_TIME + HOLD
+    t = release + IDLE_CYCLES * PERIOD
+    pulses = []
+    for _ in range(WARM_CYCLES):
+        pulses.append((t, 45e-12, 45e-12))
+        t += PERIOD
+    measured = t
+    for up, dn in PAIRS:
+        for _ in range(BLOCK):
+            pulses.append((t, up, dn))
+            t += PERIOD
+    return release, pulses, measured, t + PERIOD
+
+
+def pump_deck(header, text, vdd):
+    release, schedule, _, stop = pump_schedule()
+    clock = [(0.0, 0)]
+    t = 0.1e-9
+    while t < stop:
+        clock += [(t, 0), (t + EDGE, "{vdd}"), (t + CK_DIV4 / 2, "{vdd}"), (t + CK_DIV4 / 2 + EDGE, 0)]
+        t += CK_DIV4
+    pulses = {"up": [(0.0, 0)], "dn": [(0.0, 0)]}
+    for start, up, dn in schedule:
+        t = start + 100e-12
+        for side, width in (("up", up), ("dn", dn)):
+            if width > 0:
+                pulses[side] += [(t, 0), (t + EDGE, "{vdd}"), (t + width, "{vdd}"), (t + width + EDGE, 0)]
+    inverted = {kind: [(t, "{vdd}" if v == 0 else 0) for t, v in points] for kind, points in pulses.items()}
+    bits = []
+    for bit in range(3):
+        points = [(0.0, round(vdd - ((PRESETS[0] >> bit) & 1) * vdd, 4))]
+        for index, code in enumerate(PRESETS[1:] + [3], start=1):
+            t = index * PRESET_TIME
+            points += [(t, points[-1][1]), (t + EDGE, round(vdd - ((code >> bit) & 1) * vdd, 4))]
+        points += [(release, points[-1][1]), (release + EDGE, vdd)]
+        bits.append(f"vps{bit}s ps{bit}s 0 {pwl(points)}")
+        bits.append(f"xp{bit} 0 vbench ps{bit}s ps{bit} INVx2_ASAP7_75t_L")
+    body = [f"vcks cks 0 {pwl(clock)}", f"vups ups 0 {pwl(pulses['up'])}", f"vupbs upbs 0 {pwl(inverted['up'])}",
+            f"vdns dns 0 {pwl(pulses['dn'])}", f"vdnbs dnbs 0 {pwl(inverted['dn'])}", "ven en 0 {vdd}"] + bits
+    body += [driver(node, f"{node}s") for node in ("ck", "up", "upb", "dn", "dnb")]
+    body += ["xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp",
+             "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}"]
+    # Cf has no DC path, so its plates start from .ic; nothing inside the pump is seeded.
+    body.append(f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}")
+    analysis = f"tran 5p {stop:.6e} 0 20p"
+    return deck(header, text, "pump", "\n".join(body), analysis, "v(capp) v(capn) v(up) v(dn)")
+
+
+def pulse_widths(time, signal, starts):
+    """Width of the pulse in each cycle from starts on, zero where there is none, in ps."""
+    rises = measure.crossings(time, signal, 0.0, True)
+    falls = measure.crossings(time, signal, 0.0, False)
+    widths = []
+    for start in starts:
+        rise = rises[(rises > start) & (rises < start + PERIOD)]
+        fall = falls[(falls > start) & (falls < start + PERIOD)]
+        if rise.size != fall.size or rise.size > 1:
+            raise spice.SimulationError(f"no single pulse in the cycle from {start:g} s")
+        widths.append(1e12 * (fall[0] - rise[0]) if rise.size else 0.0)
+    return np.array(widths)
+
+
+def pump_figures(folder, vdd):
+    data = spice.read_raw(folder / "pump.raw")
+    time = data["time"]
+    vd = 1e3 * (data["v(capp)"] - data["v(capn)"])
+    release, schedule, measured, _ = pump_schedule()
+    figures = {}
+
+    levels = {}
+    for index, code in enumerate(PRESETS):
+        levels[code] = float(np.interp((index + 1) * PRESET_TIME - 0.1e-9, time, vd))
+    levels[3] = float(np.interp(release - 0.1e-9, time, vd))
+    # settling of the full step from the slow end to the fast end, to 1 % of the control range
+    start, stop = PRESET_TIME, 2 * PRESET_TIME
+    window = (time > start) & (time <= stop)
+    outside = np.nonzero(np.abs(vd[window] - levels[1]) > 0.01 * 2e3 * VDMAX)[0]
+    if outside.size == 0 or outside[-1] == window.sum() - 1:
+        raise spice.SimulationError("the preset from the slow to the fast end did not settle")
+    settle = time[window][outside[-1]] - start
+    step = abs(levels[1] - levels[5])
+    figures["preset_tau_ns"] = 1e9 * settle / math.log(step / (0.01 * 2e3 * VDMAX))
+    figures["preset_mv"] = [0.0, levels[1], levels[2], levels[3], levels[4], levels[5], levels[3], levels[3]]
+
+    # step of capp - capn each cycle against the UP and DN widths, with a trend over the window
+    starts = np.array([start for start, _, _ in schedule])
+    steps = np.diff(np.interp(np.append(starts, starts[-1] + PERIOD), time, vd))
+    up = pulse_widths(time, data["v(up)"] - vdd / 2, starts)
+    dn = pulse_widths(time, data["v(dn)"] - vdd / 2, starts)
+    window = starts >= measured
+    design = np.column_stack([np.ones(up.size), up, dn, np.arange(up.size)])[window]
+    fit = np.linalg.lstsq(design, steps[window], rcond=None)[0]
+    gains = {"up": fit[1], "dn": -fit[2]}
+    drift = 100 * fit[3] * window.sum() / np.mean(fit[1] * up[window])
+    figures["pump_offset_mv"] = float(fit[0] + fit[3] * np.mean(np.arange(up.size)[window]))
+    if gains["up"] <= 0 or gains["dn"] <= 0:
+        raise spice.SimulationError(f"the pump moves capp - capn the wrong way (UP {gains['up']:.4g}, "
+                                    f"DN {gains['dn']:.4g} mV/ps)")
+    figures["pump_up_mv_per_ps"] = float(gains["up"])
+    figures["pump_dn_mv_per_ps"] = float(gains["dn"])
+    figures["pump_drift_pct"] = float(drift)
+    if abs(figures["pump_drift_pct"]) > DRIFT_LIMIT_PCT:
+        raise spice.SimulationError(f"the pump's charge a pulse moved {figures['pump_drift_pct']:.1f} % over a "
+                                    "window, so its reference had not settled")
+    return figures
+
+
+# PFD
+
+def pfd_deck(header, text):
+    sources = []
+    for node, delay in (("ref", 300e-12), ("fb", 300e-12 + PERIOD)):
+        sources += [f"vs{node} s{node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6e} {PERIOD:g})",
+                    f"xd1{node} 0 vbench s{node} d{node} INVx2_ASAP7_75t_L",
+                    f"xd2{node} 0 vbench d{node} {node} INVx4_ASAP7_75t_L"]
+    sources += [f"vens sen 0 pwl(0 0 {PFD_ENABLE:.6e} 0 {PFD_ENABLE + EDGE:.6e} {{vdd}})",
+                "xe1 0 vbench sen een INVx2_ASAP7_75t_L", "xe2 0 vbench een en INVx2_ASAP7_75t_L",
+                "xpfd ref fb en up upb dn dnb early vdd 0 pfd"]
+    sources += [f"c{net} {net} 0 0.5f" for net in ("up", "upb", "dn", "dnb")] + ["cearly early 0 0.3f"]
+    stop = 300e-12 + (PFD_CYCLES + 1) * PERIOD
+    analysis = f"tran 2p {stop:.6e} 0 2p uic"
+    return deck(header, text, "pfd", "\n".join(sources), analysis, "v(ref) v(en) v(up) v(dn) v(xpfd.rstb) v(vdd)")
+
+
+def pfd_figures(folder):
+    data = spice.read_raw(folder / "pfd.raw")
+    time = data["time"]
+    level = float(np.median(data["v(vdd)"])) / 2
+    refs = measure.crossings(time, data["v(ref)"], level, True)
+    # the run starts from rest, so en and the reset glitch at time zero
+    enabled = measure.crossings(time, data["v(en)"], level, True)
+    enabled = enabled[enabled > PFD_ENABLE / 2]
+    released = measure.crossings(time, data["v(xpfd.rstb)"], level, True)
+    released = released[released > enabled[0]] if enabled.size else released[:0]
+    if released.size == 0:
+        raise spice.SimulationError("the PFD's reset is never released")
+    release = released[0] - refs[refs < released[0]][-1]
+    ups = np.array(list(zip(measure.crossings(time, data["v(up)"], level, True),
+                            measure.crossings(time, data["v(up)"], level, False))))
+    dns = np.array(list(zip(measure.crossings(time, data["v(dn)"], level, True),
+                            measure.crossings(time, data["v(dn)"], level, False))))
+    settled = refs[-5:-1]
+    up_width, dn_width = [], []
+    for edge in settled:
+        up = ups[(ups[:, 0] > edge - PERIOD / 2) & (ups[:, 0] < edge + PERIOD / 2)] if ups.size else ups
+        dn = dns[(dns[:, 0] > edge - PERIOD / 2) & (dns[:, 0] < edge + PERIOD / 2)] if dns.size else dns
+        if len(up) != 1 or len(dn) != 1:
+            raise spice.SimulationError("the PFD did not give one UP and one DN pulse a cycle")
+        up_width.append(up[0, 1] - up[0, 0])
+        dn_width.append(dn[0, 1] - dn[0, 0])
+    up_width, dn_width = np.array(up_width), np.array(dn_width)
+    return {"pfd_reset_ps": 1e12 * float(np.mean((up_width + dn_width) / 2)),
+            "pfd_offset_ps": 1e12 * float(np.mean(up_width - dn_width)),
+            "pfd_release_ps": 1e12 * float(release)}
+
+
+# SAMPLING INSTANT
+
+def timing_deck(header, text):
+    """t0 through the divider's d2s and div4 onto 17 samplers, each reading its own tap that crosses a
+    known time after t0; the first sampler that reads 0 marks the sampling instant."""
+    start = 200e-12
+    body = [tap_source("t0", start), "xd2s t0p t0n divck vdd 0 d2s", "xdiv divck clk_div4 vdd 0 div4",
+            "cck clk_div4 0 2f"]
+    saved = ["v(t0p)", "v(t0n)", "v(divck)", "v(clk_div4)", "v(vdd)"]
+    for index, delay in enumerate(PROBE_DELAYS):
+        body += [tap_source(f"p{index}", start + delay), f"xs{index} p{index}p p{index}n clk_div4 q{index} vdd 0 sampler",
+                 f"cq{index} q{index} 0 0.3f"]
+        saved += [f"v(p{index}p)", f"v(p{index}n)", f"v(q{index})"]
+    stop = start + 9.5 * PERIOD
+    return deck(header, text, "timing", "\n".join(body), f"tran 2p {stop:.6e} 0 2p uic", " ".join(saved))
+
+
+def timing_figures(folder):
+    data = spice.read_raw(folder / "timing.raw")
+    time = data["time"]
+    level = float(np.median(data["v(vdd)"])) / 2
+    t0 = measure.differential_edges(time, data["v(t0p)"], data["v(t0n)"])
+    clocks = measure.crossings(time, data["v(clk_div4)"], level, True)
+    clocks = clocks[clocks > time[-1] - 2.2 * CK_DIV4]
+    if clocks.size < 2:
+        raise spice.SimulationError("clk_div4 did not run")
+    last = clocks[-2]
+    before = t0[t0 < last][-1]
+    ck_delay = last - before
+    d2s = measure.crossings(time, data["v(divck)"], level, True)
+    d2s_delay = d2s[d2s > before][0] - before
+    offsets, readings = [], []
+    for index in range(len(PROBE_DELAYS)):
+        crossing = measure.differential_edges(time, data[f"v(p{index}p)"], data[f"v(p{index}n)"])
+        offsets.append(crossing[crossing > before - 10e-12][0] - before)
+        readings.append(np.interp(last + 0.45 * CK_DIV4, time, data[f"v(q{index})"]) > level)
+    offsets, readings = np.array(offsets), np.array(readings)
+    flips = np.nonzero(readings[:-1] & ~readings[1:])[0]
+    if flips.size != 1 or np.any(readings[flips[0] + 1:]) or not np.all(readings[:flips[0] + 1]):
+        raise spice.SimulationError(f"the samplers read {readings.astype(int)} along the probe taps")
+    instant = (offsets[flips[0]] + offsets[flips[0] + 1]) / 2
+    return {"sample_delay_ps": 1e12 * float(instant), "clk_div4_after_t0_ps": 1e12 * float(ck_delay),
+            "d2s_delay_ps": 1e12 * float(d2s_delay)}
+
+
+# OUTPUT PATH
+
+def output_deck(header, text):
+    start = 200e-12
+    changes = [start + index * DCC_CYCLES * PERIOD - 0.3 * PERIOD for index in range(len(DCC_CODES))]
+    changes[0] = 0.0
+    fanout = "\n".join(f"xfan{k} 0 vbench strobe fan{k} INVx2_ASAP7_75t_L" for k in range(16))
+    body = [tap_source("tap", start), "xd2s tapp tapn dccin vdd 0 d2s",
+            decks.code_steps(DCC_CODES, changes, 5, net="c"),
+            f"vvctrl vctrl 0 {{vdd-{TAP_SWING}}}", "xbias vctrl vbn vdd 0 rbias",
+            "xdcc dccin dccout c0 c1 c2 c3 c4 vbn vdd 0 dcc", "voe oe 0 {vdd}",
+            "xobuf dccout oe strobe strobe_b vdd 0 obuf", "xsense strobe strobe_b avgp avgn 0 dcsense",
+            fanout, "cfanwire strobe 0 10f", ".ic v(avgp)={vdd/2} v(avgn)={vdd/2}"]
+    stop = start + len(DCC_CODES) * DCC_CYCLES * PERIOD
+    # With a 1 ps ceiling this run took 23 to 32 CPU-seconds, with 2 ps 45 to 47 (tt and ss).
+    return deck(header, text, "output", "\n".join(body), f"tran 1p {stop:.6e} 0 3p",
+                "v(tapp) v(tapn) v(strobe) v(vdd)", ".options method=trap gminsteps=0")
+
+
+def output_figures(folder):
+    data = spice.read_raw(folder / "output.raw")
+    time = data["time"]
+    level = float(np.median(data["v(vdd)"])) / 2
+    start = 200e-12
+    tap = data["v(tapp)"] - data["v(tapn)"]
+    shift = {}
+    for index, code in enumerate(DCC_CODES):
+        first = start + (index * DCC_CYCLES + 1.6) * PERIOD
+        last = start + ((index + 1) * DCC_CYCLES - 0.4) * PERIOD
+        strobe = measure.duty_cycle(time, data["v(strobe)"], level, first, last)
+        tap_duty = measure.duty_cycle(time, tap, 0.0, first - 0.3 * PERIOD, last - 0.3 * PERIOD)
+        shift[code] = 100 * (strobe - tap_duty)
+    codes = sorted(shift)
+    return {"dcc_codes": codes, "dcc_shift_pct": [float(shift[code]) for code in codes]}
+
+
+def averager_deck(header, text):
+    body = "vstrobe strobe 0 pwl(0 0 10p {vdd})\nvstrobeb strobe_b 0 0\nxsense strobe strobe_b avgp avgn 0 dcsense"
+    return deck(header, text, "averager", body, f"tran 0.1n {AVERAGER_STEP:.4e} 0 0.5n", "v(avgp) v(vdd)")
+
+
+def averager_figures(folder):
+    data = spice.read_raw(folder / "averager.raw")
+    vdd = float(np.median(data["v(vdd)"]))
+    rises = measure.crossings(data["time"], data["v(avgp)"], vdd * (1 - math.exp(-1)), True)
+    if rises.size == 0:
+        raise spice.SimulationError("the averager did not reach 63 % within the run")
+    return {"averager_tau_ns": 1e9 * float(rises[0])}
+
+
+def comparator_deck(header, text):
+    half = CMP_DECISIONS * CK_DIV4 / 2
+    level = [-CMP_SPAN, CMP_SPAN, -CMP_SPAN]
+    times = [0, half, 2 * half]
+    plus = " ".join(f"{when:.6g} {{vdd/2+{value / 2:.6g}}}" for when, value in zip(times, level))
+    minus = " ".join(f"{when:.6g} {{vdd/2-{value / 2:.6g}}}" for when, value in zip(times, level))
+    body = f"""vck cks 0 pulse(0 {{vdd}} 0.3n {EDGE:g} {EDGE:g} {CK_DIV4 / 2 - EDGE:.4e} {CK_DIV4:.4e})
+xd1ck 0 vbench cks dck INVx2_ASAP7_75t_L
+xd2ck 0 vbench dck ck INVx4_ASAP7_75t_L
+vswap swap 0 0
+vinp avgp 0 pwl({plus})
+vinn avgn 0 pwl({minus})
+xcmp avgp avgn swap ck q vdd 0 cmp
+cq q 0 1f"""
+    return deck(header, text, "cmp", body, f"tran 2p {2 * half:.6g} 0 5p", "v(ck) v(q) v(avgp) v(avgn) v(vdd)",
+                ".options method=trap gminsteps=0")
+
+
+def comparator_figures(folder):
+    data = spice.read_raw(folder / "cmp.raw")
+    time = data["time"]
+    vdd = float(np.median(data["v(vdd)"]))
+    edges = measure.crossings(time, data["v(ck)"], vdd / 2, True)
+    difference = data["v(avgp)"] - data["v(avgn)"]
+    inputs, decided = [], []
+    for edge in edges[edges < time[-1] - CK_DIV4]:
+        inputs.append(float(np.interp(edge - 5e-12, time, difference)))
+        decided.append(float(np.interp(edge + 0.9 * CK_DIV4, time, data["v(q)"])) > vdd / 2)
+    inputs, decided = np.array(inputs), np.array(decided)
+    flips = [0.5 * (inputs[k] + inputs[k - 1]) for k in range(1, len(inputs)) if decided[k] != decided[k - 1]]
+    if len(flips) != 2 or decided[0] or not decided[np.argmax(inputs)]:
+        raise spice.SimulationError(f"the comparator did not flip once on each ramp ({len(flips)} flips)")
+    return {"cmp_offset_mv": 1e3 * float(np.mean(flips))}
+
+
+# ALL RUNS
+
+GROUPS = [[0, 1], [2, 3], [4, 5], [6, 7]]
+
+
+def run_all(folder, header=None, text=None):
+    """Every block run at the corner of the header, at most WORKERS ngspice processes at once.
+    Returns the model's parameters as a dict, and the figures used to check the line against its bench."""
+    header = header or spice.header_text()
+    text = text or netlist()
+    vdd = spice.corner_value(header, "vdd")
+    # Two bands a deck: with bands 4 to 7 in one deck the transient crawled from its first time point
+    # (tt), while each pair of them ran.
+    jobs = {f"chain{index}": chain_deck(header, text, bands, f"chain{index}")[0] for index, bands in enumerate(GROUPS)}
+    jobs.update({"pump": pump_deck(header, text, vdd), "dda": dda_deck(header, text), "pfd": pfd_deck(header, text),
+                 "timing": timing_deck(header, text), "output": output_deck(header, text),
+                 "averager": averager_deck(header, text), "cmp": comparator_deck(header, text)})
+    with ThreadPoolExecutor(WORKERS) as pool:
+        running = {name: pool.submit(spice.run, body, folder, name) for name, body in jobs.items()}
+        for job in running.values():
+            job.result()
+    return analyse(folder, vdd)
+
+
+def analyse(folder, vdd):
+    figures, dda_curve = dda_figures(folder)
+    rises = decks.clock_edges(PERIOD, RAMP_START + 2 * RAMP_CYCLES + 1)
+    points = {}
+    for index, bands in enumerate(GROUPS):
+        points.update(chain_points(folder, f"chain{index}", bands, rises))
+    table, fit_error = span_table(points, dda_curve)
+    figures.update(pump_figures(folder, vdd))
+    figures.update(pfd_figures(folder))
+    figures.update(timing_figures(folder))
+    figures.update(output_figures(folder))
+    figures.update(averager_figures(folder))
+    figures.update(comparator_figures(folder))
+    figures["vd_mv"] = [float(value) for value in VD_GRID_MV]
+    figures["span_ps"] = [[float(value) for value in row] for row in table]
+    figures["vdd"] = vdd
+    checks = line_check(table, figures, dda_curve)
+    checks["span_scatter_ps"] = fit_error
+    return figures, checks
+
+
+def line_check(table, figures, dda_curve):
+    """The figures that the line bench prints, from the table, to hold the short chain against it."""
+    vd, vctrl = dda_curve
+    slow, fast = figures["rail_slow_mv"], figures["rail_fast_mv"]
+    levels = np.linspace(slow, fast, 3)
+    spans = [np.interp(levels, VD_GRID_MV, row) for row in table]
+    middle = [np.interp(0.0, VD_GRID_MV, row) for row in table]
+    band = int(np.argmin([abs(value - PERIOD * 1e12) for value in middle]))
+    slope = np.polyfit(1e3 * np.interp(levels * 1e-3, vd, vctrl), spans[band], 1)[0]
+    return {"span_fast_ps": float(spans[0][-1]), "span_slow_ps": float(spans[7][0]), "line_lock_band": band,
+            "kdl_ps_per_mv": float(abs(slope)), "overlap_pct": measure.least_overlap(spans)}

@@ -1,0 +1,225 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import analysis, compare
+from model.loop import Loop
+from model.params import Params, ParamsError
+
+LOCKED = {"pfd_en": 1, "cp_en": 1, "band": 0, "oe": 1, "dcc": 16}
+
+
+def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, pole_hz=1e12, **changes):
+    """Every band the same straight span line, a fast DDA and an ideal PFD."""
+    vd = np.linspace(-100.0, 100.0, 9)
+    row = span_at_zero - slope_ps_per_mv * vd
+    table = dict(corner="synthetic", generated_by="tests", vdd=0.7, vd_mv=list(vd), span_ps=[list(row)] * 8,
+                 rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_pole_hz=pole_hz,
+                 pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps, pump_offset_mv=0.0,
+                 preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0], preset_tau_ns=0.5, pfd_reset_ps=48.0,
+                 pfd_offset_ps=0.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
+                 dcc_shift_pct=[-10.0, 0.0, 9.4], averager_tau_ns=97.0, cmp_offset_mv=0.0, sources={})
+    table.update(changes)
+    return Params(**table).check()
+
+
+# ANALYSIS
+
+@pytest.mark.parametrize("gain", [0.1, 0.145, 0.2])
+def test_first_order_bandwidth(gain):
+    expected = -math.log(1 - gain) * 1.6e9 / (2 * math.pi) / 1e6
+    assert analysis.bandwidth_mhz(gain, None, 1.6e9) == pytest.approx(expected, rel=0.01)
+
+
+def test_bandwidth_catches_a_factor_of_two_in_gain():
+    expected = -math.log(1 - 0.145) * 1.6e9 / (2 * math.pi) / 1e6
+    assert analysis.bandwidth_mhz(0.29, None, 1.6e9) != pytest.approx(expected, rel=0.2)
+    assert analysis.bandwidth_mhz(0.0725, None, 1.6e9) != pytest.approx(expected, rel=0.2)
+
+
+def test_transfer_is_one_at_dc_and_falls():
+    h = analysis.closed_loop(0.145, 400e6, 1.6e9, [1e3, 40e6, 400e6])
+    assert abs(h[0]) == pytest.approx(1, abs=1e-4)
+    assert abs(h[2]) < abs(h[1]) < 1.2
+
+
+def test_far_pole_changes_nothing():
+    assert analysis.bandwidth_mhz(0.145, 1e15, 1.6e9) == pytest.approx(analysis.bandwidth_mhz(0.145, None, 1.6e9),
+                                                                      rel=1e-3)
+
+
+def test_unstable_gain_refused():
+    with pytest.raises(ValueError):
+        analysis.closed_loop(2.5, None, 1.6e9, [1e6])
+
+
+# KERNEL
+
+@pytest.mark.parametrize("slope, pump", [(5.0, 0.03), (4.0, 0.025), (4.0, 0.03)])
+def test_span_error_falls_by_one_minus_gain(slope, pump):
+    """The ratio is constant, and within 1 % of 1 - G: the correction of a cycle reaches the edge
+    already in the line from its third cell on, and the receiver's delay moves with it."""
+    params = linear_params(slope_ps_per_mv=slope, pump_mv_per_ps=pump)
+    loop = Loop(params, 1.6e9)
+    loop.set_control(8.0)
+    for _ in range(10):
+        loop.step(LOCKED)
+    errors = loop.span_errors()[4:30]
+    ratios = errors[1:] / errors[:-1]
+    assert np.ptp(ratios) < 1e-6
+    assert ratios[0] == pytest.approx(1 - slope * pump, rel=0.01)
+    assert errors[0] < -5
+
+
+def test_gain_of_params_matches_kernel():
+    params = linear_params(slope_ps_per_mv=4.0, pump_mv_per_ps=0.025)
+    assert params.gain(0, 1.6e9) == pytest.approx(0.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("vd, early", [(10.0, 1), (-10.0, 0)])
+def test_early_polarity(vd, early):
+    """Early is high when tap 16 comes before the next tap 0, a span below T (capp - capn above lock)."""
+    params = linear_params()
+    loop = Loop(params, 1.6e9)
+    loop.set_control(vd)
+    held = dict(LOCKED, cp_en=0)
+    outputs = [loop.step(held) for _ in range(6)]
+    assert outputs[-1]["early"] == early
+    assert (outputs[-1]["span_err_ps"] < 0) == bool(early)
+
+
+def test_up_raises_capacitor_and_shortens_span():
+    params = linear_params()
+    loop = Loop(params, 1.6e9)
+    loop.set_control(-10.0)
+    before = loop.step(LOCKED)
+    after = loop.step(LOCKED)
+    assert after["vd_mv"] > before["vd_mv"]
+    assert after["span_err_ps"] < before["span_err_ps"]
+
+
+def test_pattern_in_lock_and_at_twice_the_period():
+    params = linear_params()
+    loop = Loop(params, 1.6e9)
+    for _ in range(40):
+        out = loop.step(LOCKED)
+    assert abs(out["span_err_ps"]) < 0.1
+    assert (out["q0"], out["q4"], out["q8"], out["q12"]) == (1, 0, 0, 1)
+
+    # twice the period, pump and PFD off
+    slow = linear_params(span_at_zero=1250.0)
+    loop = Loop(slow, 1.6e9)
+    loop.set_control(0.0)
+    for _ in range(4):
+        out = loop.step({"band": 0})
+    assert abs(out["span_err_ps"] - 625.0) < 0.1
+    assert (out["q0"], out["q4"], out["q8"], out["q12"]) == (1, 0, 1, 0)
+
+
+def test_preset_and_pfd_hold():
+    params = linear_params()
+    loop = Loop(params, 1.6e9)
+    for _ in range(20):
+        out = loop.step({"preset": 5, "pfd_en": 1, "cp_en": 1})
+    assert out["vd_mv"] == pytest.approx(-67.0, abs=0.01)
+    assert out["rail"] == 1
+    loop.set_control(5.0)
+    for _ in range(5):
+        out = loop.step({"cp_en": 1})
+    assert out["vd_mv"] == pytest.approx(5.0) and out["early"] == 0
+
+
+def test_duty_and_comparator():
+    params = linear_params(cmp_offset_mv=3.0)
+    loop = Loop(params, 1.6e9, duty=0.5)
+    for _ in range(400):
+        out = loop.step(dict(LOCKED, dcc=31))
+    assert out["duty_pct"] == pytest.approx(59.4, abs=0.1)
+    assert out["cmp_q"] == 1
+    out = loop.step(dict(LOCKED, dcc=31, swap=1))
+    assert out["cmp_q"] == 0
+    # at 50 % the average is zero and the offset decides, the other way with the inputs swapped
+    for _ in range(400):
+        out = loop.step(dict(LOCKED, dcc=16))
+    assert out["duty_pct"] == pytest.approx(50.0, abs=0.01)
+    assert out["cmp_q"] == 0
+    assert loop.step(dict(LOCKED, dcc=16, swap=1))["cmp_q"] == 0
+
+
+def test_inputs_out_of_range_refused():
+    loop = Loop(linear_params(), 1.6e9)
+    with pytest.raises(ValueError):
+        loop.step({"band": 8})
+
+
+# COMPARISON
+
+def test_step_response_and_error_share():
+    params = linear_params()
+    errors = compare.step_errors(params, 1.6e9, 0.0, 30.0, 24)
+    assert errors.size == 24
+    assert 3.0 < np.max(errors) < 4.6
+    assert np.allclose(errors[3:] / errors[2:-1], 0.85, rtol=0.01)
+    transistor = errors * 1.1
+    assert compare.model_err_pct(errors, transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+    assert compare.model_err_pct(transistor, errors) == pytest.approx(10.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        compare.model_err_pct(errors[:10], errors)
+    with pytest.raises(ValueError):
+        compare.model_err_pct(errors, np.zeros(24))
+
+
+# PARAMETER FILES
+
+def test_round_trip(tmp_path):
+    params = linear_params()
+    params.save(tmp_path / "p.json")
+    assert Params.load(tmp_path / "p.json") == params
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ParamsError):
+        Params.load(tmp_path / "absent.json")
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "p.json"
+    path.write_text('{"corner": "tt", ')
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+@pytest.mark.parametrize("change", [{"drop": "pump_up_mv_per_ps"}, {"pump_up_mv_per_ps": "fast"},
+                                    {"pump_dn_mv_per_ps": -0.03}, {"span_ps": [[600.0] * 9] * 8},
+                                    {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0}])
+def test_bad_field_fails(tmp_path, change):
+    params = linear_params()
+    path = tmp_path / "p.json"
+    params.save(path)
+    table = json.loads(path.read_text())
+    for key, value in change.items():
+        if key == "drop":
+            del table[value]
+        else:
+            table[key] = value
+    path.write_text(json.dumps(table))
+    with pytest.raises(ParamsError):
+        Params.load(path)
+
+
+def test_committed_case_locks():
+    """The tt parameters that the logic bench reads load, and the loop locks with them from the fast end."""
+    params = Params.load(Path(__file__).parent / "cases" / "model_tt.json")
+    assert params.generated_by.startswith("python3 benches/model.py --write-case")
+    band = params.lock_band(1.6e9)
+    loop = Loop(params, 1.6e9)
+    for _ in range(10):
+        loop.step({"preset": 1, "band": band})
+    for _ in range(100):
+        out = loop.step({"pfd_en": 1, "cp_en": 1, "band": band, "oe": 1, "dcc": 16})
+    assert abs(out["span_err_ps"]) < 2
+    assert (out["q0"], out["q4"], out["q8"], out["q12"]) == (1, 0, 0, 1)
+    assert out["rail"] == 0
