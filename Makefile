@@ -22,6 +22,13 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
+# Whole loop at tt with the worst detector-path seed of the last tt loop run on the detector path's
+# devices; prints its mean span error against the sum that the loop bench gave for that seed and records
+# both in build/loop_seed/loop_seed_result.json (about 20 CPU-minutes)
+.PHONY: loop-seed
+loop-seed: deps
+	AREASTROBE_CORNER=tt $(PYTHON) benches/loop.py seeded
+
 tables:
 	$(PYTHON) sizing/devices.py
 	$(PYTHON) sizing/delay.py

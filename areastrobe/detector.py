@@ -1,0 +1,355 @@
+"""Detector path under mismatch: both d2s, pfd, cp with Cf, and dda, driven like the line's taps."""
+
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from areastrobe import mismatch, spice
+
+PERIOD = 625e-12
+KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
+CELLS = ["d2s", "pfd", "cp", "dda"]
+SEEDS = tuple(range(1, 17))
+
+# the detector path as core.sp wires it, with the core's node names, so that a device has one name here
+# and in the core deck
+INSTANCES = ["xref t0p t0n ref vdd vss d2s",
+             "xfb t16p t16n fb vdd vss d2s",
+             "xpfd ref fb pfd_en up upb dn dnb early vdd vss pfd",
+             "xcp up upb dn dnb clk_div4 cp_en ps0 ps1 ps2 vctrl capp capn vdd vss cp",
+             "xdda capp capn vctrl rail vdd vss dda"]
+
+# TAP DRIVE
+# a delay cell's output as the output bench drives taps: tanh of a sine, 35 ps from 20 to 80 %, through
+# 6 kOhm into the tap's other loads
+TAP_SWING = 0.40
+TAP_EDGE = 35e-12
+TAP_RESISTANCE = 6e3
+TAP_LOAD = 2e-15
+START = 100e-12
+# clk_div4 rises about 58 ps after t0 in the core (d2s 32 ps, divider 26 ps with 17 samplers, tt); the
+# bench clock's kit inverters add about 20 ps to its source
+CLOCK_DELAY = 38e-12
+SYNC_INPUT = "0.3f"
+# vctrl's load: the triode-load gates of 20 cells of m=8, as the dda bench hangs them, in one device
+VCTRL_LOADS = 20
+
+# SCHEDULE (in reference cycles)
+# vd is read half a period after each edge, so the pulse of cycle c lies between the readings of c - 1
+# and c. The span error is zero, then ERROR, then zero again, each for STRETCH_CYCLES pulses; the drift at
+# zero is the mean of the two zero stretches, which cancels a slow drift of the pump current over the run.
+ENABLE_CYCLE = 1
+FIRST_READING = 2
+STRETCH_CYCLES = 4
+ERROR = 10e-12
+# The error ramps in and out over 100 ps a quarter period before an fb edge, where the source is flat.
+RAMP = 100e-12
+SHUNTS = (1e9, 5e8, 2e9)
+# capn at the operating points, as in the loop decks; the runs then start capn at the nominal vctrl,
+# where the pump's common-mode loop holds it
+CM_LEVEL = 0.30
+# Instances whose m=N devices stay N devices; the dda's are lumped (see lumped()), here and in the seeded
+# core alike.
+KEPT = ("xref", "xfb", "xpfd", "xcp")
+# vd step of the operating points that give the dda's gain
+GAIN_STEP = 0.01
+
+
+class DetectorError(ValueError):
+    pass
+
+
+# NETLIST
+
+def flat_path(netlist):
+    """The detector path flattened, each m=N device written as N devices: (lines, transistor names)."""
+    return mismatch.flatten(netlist, INSTANCES)
+
+
+def draws(transistors, seed):
+    """Threshold offsets of every device for seed, by the name of each of the N devices of an m=N line."""
+    return mismatch.with_offsets([], transistors, seed)[1]
+
+
+def lumped(lines, offsets, kept=()):
+    """The flat lines with the N devices of each m=N line merged back into one instance with m=N, which
+    carries the mean of their N offsets; the devices of the kept instances stay apart.
+
+    The N devices share every node, so their summed current follows the mean offset to first order. The
+    second-order term is not small in the pump, whose m=16 sources and sinks run near subthreshold, so
+    d2s, pfd and cp are kept. The dda reaches the detector only through vctrl, where lumping moved
+    vctrl by about 2 mV (seed 1, tt), and keeping its 900 devices would double the cost.
+    """
+    groups, order = {}, []
+    for line in lines:
+        words = line.split()
+        name = words[0]
+        match = re.fullmatch(r"(N.+)_m(\d+)", name)
+        if match and any(match[1].startswith(f"N{instance}_") for instance in kept):
+            match = None
+        key = match[1] if match else name
+        if key not in groups:
+            groups[key] = []
+            order.append(key)
+        groups[key].append((int(match[2]) if match else None, " ".join(words[1:]), name))
+    result = []
+    for key in order:
+        members = groups[key]
+        rest = {body for _, body, _ in members}
+        if len(rest) != 1:
+            raise DetectorError(f"the copies of {key} differ")
+        indices = [index for index, _, _ in members]
+        if len(members) > 1 and sorted(indices) != list(range(len(members))):
+            raise DetectorError(f"the copies of {key} are not numbered 0 to {len(members) - 1}")
+        line = f"{key} {rest.pop()}" + (f" m={len(members)}" if len(members) > 1 else "")
+        names = [name for _, _, name in members]
+        drawn = [offsets[name] for name in names if name in offsets]
+        if drawn and len(drawn) != len(names):
+            raise DetectorError(f"only some copies of {key} have an offset")
+        if drawn:
+            line += f" delvtrand={np.mean(drawn):.6e}"
+        result.append(line)
+    missing = set(offsets) - {name for members in groups.values() for _, _, name in members}
+    if missing:
+        raise DetectorError(f"{len(missing)} devices with an offset are not in the netlist, first {sorted(missing)[0]}")
+    return result
+
+
+def core_with_draws(core_text, netlist, offsets):
+    """core.sp with the detector path's instances replaced by their flat devices carrying the given
+    offsets. The other blocks stay hierarchical, so their cost does not change."""
+    lines, _ = flat_path(netlist)
+    flat = lumped(lines, offsets, KEPT)
+    text = core_text
+    for instance in INSTANCES:
+        name = instance.split()[0]
+        pattern = re.compile(rf"(?im)^{re.escape(name)}\s.*\n")
+        if len(pattern.findall(text)) != 1:
+            raise DetectorError(f"core.sp holds no single instance {name}")
+        text = pattern.sub("", text)
+    ends = re.search(r"(?im)^\.ends\b", text)
+    if not ends:
+        raise DetectorError("core.sp has no .ends")
+    block = "* DETECTOR PATH, FLAT WITH THRESHOLD OFFSETS\n" + "\n".join(flat) + "\n"
+    return text[:ends.start()] + block + text[ends.start():]
+
+
+# DECK
+
+def tap(name, delay):
+    """A differential tap whose rising crossings fall at delay(time) + k T; delay is an expression."""
+    sharpness = math.atanh(0.6) * 2 / (2 * math.pi / PERIOD * TAP_EDGE)
+    phase = f"sin({2 * math.pi / PERIOD:.8e}*(time-{delay}))"
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        lines.append(f"b{name}{side} {name}{side}_s 0 v={{vdd-{TAP_SWING / 2}}}+{sign * TAP_SWING / 2}"
+                     f"*tanh({sharpness:.4f}*{phase})")
+        lines.append(f"r{name}{side} {name}{side}_s {name}{side} {TAP_RESISTANCE:g}")
+        lines.append(f"c{name}{side} {name}{side} 0 {TAP_LOAD:g}")
+    return "\n".join(lines)
+
+
+def schedule():
+    """Cycles of the first errored pulse, the first pulse back at zero, and the last reading."""
+    on = FIRST_READING + STRETCH_CYCLES + 1
+    off = on + STRETCH_CYCLES
+    return on, off, off - 1 + STRETCH_CYCLES
+
+
+def edge(cycle):
+    """Rising crossing of the tap sources in a cycle."""
+    return START + cycle * PERIOD
+
+
+def error_expression():
+    on, off, _ = schedule()
+    rise = edge(on) - PERIOD / 4 - RAMP / 2
+    fall = edge(off) - PERIOD / 4 - RAMP / 2
+    return (f"({ERROR:.4e}*(min(max((time-{rise:.6e})/{RAMP:.3e},0),1)"
+            f"-min(max((time-{fall:.6e})/{RAMP:.3e},0),1)))")
+
+
+def deck(header, netlist, flat, name, vd, common, shunt=SHUNTS[0], operating_point=False):
+    """The path with Cf set to vd and capn to common; a transient, or only the operating point."""
+    _, _, cycles = schedule()
+    stop = edge(cycles) + 0.6 * PERIOD
+    clock_period = 4 * PERIOD
+    enable = edge(ENABLE_CYCLE) - 0.3 * PERIOD
+    if operating_point:
+        # a plain op would ignore the .ic that sets Cf, so a transient's own operating point is read
+        analysis = "tran 1p 1p\nlet vctrl_op = v(vctrl)[0]\nprint vctrl_op"
+    else:
+        analysis = (f"save v(capp) v(capn) v(vctrl) v(up) v(dn) v(ref) v(fb) v(xcp_refgate)\n"
+                    f"tran {PERIOD / 200:.4e} {stop:.6e} 0 {PERIOD / 200:.4e}\nwrite {name}.raw")
+    return f"""* areastrobe detector path: {name}
+{header}
+{netlist}
+.options method=trap rshunt={shunt:.0e} klu
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+vss vss 0 0
+
+* TAPS
+{tap("t0", f"{START:.6e}")}
+{tap("t16", f"({START + PERIOD:.6e}+{error_expression()})")}
+
+* LOGIC CLOCK
+vsck ck_s 0 pulse(0 {{vdd}} {START + CLOCK_DELAY:.6e} 20p 20p {clock_period / 2 - 20e-12:.6e} {clock_period:.6e})
+xck1 0 vbench ck_s ck_m INVx2_ASAP7_75t_L
+xck2 0 vbench ck_m clk_div4 INVx4_ASAP7_75t_L
+
+* CONTROLS
+vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + 20e-12:.6e} {{vdd}})
+vcp_en cp_en 0 {{vdd}}
+vps0 ps0 0 0
+vps1 ps1 0 0
+vps2 ps2 0 0
+
+* DETECTOR PATH
+{chr(10).join(flat)}
+
+* LOADS
+cearly early 0 {SYNC_INPUT}
+crail rail 0 {SYNC_INPUT}
+vcell vdd cell 0.2
+Nvctrlload cell vctrl vdd vdd pmos_lvt l=20n nfin=1 m={8 * VCTRL_LOADS} asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+
+.ic v(capp)={common + vd:.5f} v(capn)={common:.5f}
+.control
+{analysis}
+.endc
+.end
+"""
+
+
+# MEASUREMENT
+
+def drift(time, vd, first, last):
+    """Mean change of vd a cycle from cycle first to cycle last, read half a period after each edge,
+    where the pump is idle. Whole clk_div4 periods are spanned, so the reference's packets cancel."""
+    if last - first < 4 or (last - first) % 4:
+        raise DetectorError("a drift must span whole clk_div4 periods")
+    time, vd = np.asarray(time, dtype=float), np.asarray(vd, dtype=float)
+    if time.shape != vd.shape or time.size < 2 or not np.all(np.isfinite(vd)) or np.any(np.diff(time) <= 0):
+        raise DetectorError("vd must be a finite waveform on increasing time")
+    cycles = np.arange(first, last + 1)
+    instants = edge(cycles) + PERIOD / 2
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise DetectorError("the run does not cover the drift window")
+    samples = np.interp(instants, time, vd)
+    return float((samples[-1] - samples[0]) / (last - first))
+
+
+def offset(zero_before, with_error, zero_after, error):
+    """Span error at which the pump holds still: the drift at zero error (mean of the stretches before
+    and after) over the gain that the known error shows. UP raises vd and shortens the span, so a path
+    that drifts up at zero error settles with the span short of T."""
+    values = [zero_before, with_error, zero_after, error]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise DetectorError("drifts and error must be finite numbers")
+    if error == 0:
+        raise DetectorError("the known error must not be zero")
+    zero = (zero_before + zero_after) / 2
+    gain = (with_error - zero) / error
+    if gain <= 0:
+        raise DetectorError("the pump's gain is not positive: the known error moved vd the wrong way")
+    return -zero / gain, gain
+
+
+def worst(mean, offsets):
+    """The seed whose offset, added to the loop's mean span error, gives the largest magnitude:
+    (seed, offset)."""
+    if not offsets:
+        raise DetectorError("there are no seeds")
+    values = list(offsets.values())
+    if not math.isfinite(mean) or not all(math.isfinite(value) for value in values):
+        raise DetectorError("the mean and every offset must be finite")
+    seed = max(offsets, key=lambda key: abs(mean + offsets[key]))
+    return seed, offsets[seed]
+
+
+def figures(folder, name):
+    """(offset in s, gain in V a cycle per s of error, refgate at the end) of one run."""
+    data = spice.read_raw(folder / f"{name}.raw")
+    time, vd = data["time"], data["v(capp)"] - data["v(capn)"]
+    on, off, end = schedule()
+    zero_before = drift(time, vd, on - 1 - STRETCH_CYCLES, on - 1)
+    with_error = drift(time, vd, on - 1, off - 1)
+    zero_after = drift(time, vd, off - 1, end)
+    value, gain = offset(zero_before, with_error, zero_after, ERROR)
+    return value, gain, float(data["v(xcp_refgate)"][-1])
+
+
+# RUN
+
+def simulate(folder, name, make):
+    """Run the deck that make(shunt) writes with each shunt in turn; returns the log."""
+    for shunt in SHUNTS:
+        try:
+            return spice.run(make(shunt), folder, name)
+        except spice.OperatingPointError:
+            print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
+    raise spice.OperatingPointError(f"{name}: no operating point with any shunt")
+
+
+def cases(seeds=SEEDS):
+    """The nominal path (no draws) first, then each seed."""
+    return [("nominal", None)] + [(f"seed{seed}", seed) for seed in seeds]
+
+
+def start_points(vctrl, nominal_step, vd, step=GAIN_STEP):
+    """Cf voltage of each case that puts its vctrl where the nominal path's is at vd. In the loop the
+    line fixes vctrl at lock, so a seed whose dda sits off by some mV holds a different vd, and the pump's
+    balance moves with vd. vctrl holds each case's operating point at vd, nominal_step the nominal's at
+    vd + step."""
+    if "nominal" not in vctrl:
+        raise DetectorError("the nominal operating point is missing")
+    gain = (vctrl["nominal"] - nominal_step) / step
+    if not 0.5 < gain < 2:
+        raise DetectorError(f"the dda's gain comes out at {gain:.3f}")
+    return {name: vd + (level - vctrl["nominal"]) / gain for name, level in vctrl.items()}, gain
+
+
+def run(header, netlist, folder, vd, processes=3, seeds=SEEDS):
+    """Offset of every seed against the nominal path's own offset, which the loop run already holds, with
+    the nominal path at Cf voltage vd (the loop's lock point). Returns offsets (s) and gains (V a cycle
+    per s) by seed, the nominal offset and gain, the dda's gain, the device count and the CPU seconds."""
+    folder = Path(folder)
+    lines, transistors = flat_path(netlist)
+    flats = {name: lumped(lines, {} if seed is None else draws(transistors, seed), KEPT) for name, seed in cases(seeds)}
+    flats["nominal_step"] = flats["nominal"]
+
+    def level(job):
+        name, start = job
+        log = simulate(folder, f"{name}_op", lambda shunt: deck(header, netlist, flats[name], f"{name}_op", start,
+                                                                 CM_LEVEL, shunt, operating_point=True))
+        return spice.measures(log, ["vctrl_op"])["vctrl_op"]
+
+    def transient(job):
+        name, start, level = job
+        simulate(folder, name, lambda shunt: deck(header, netlist, flats[name], name, start, level, shunt))
+        return figures(folder, name)
+
+    with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
+        jobs = [(name, vd) for name, _ in cases(seeds)] + [("nominal_step", vd + GAIN_STEP)]
+        levels = dict(zip([name for name, _ in jobs], pool.map(level, jobs)))
+        nominal_step = levels.pop("nominal_step")
+        starts, dda_gain = start_points(levels, nominal_step, vd)
+        jobs = [(name, starts[name], levels["nominal"]) for name, _ in cases(seeds)]
+        results = dict(zip([name for name, _ in cases(seeds)], pool.map(transient, jobs)))
+    nominal = results.pop("nominal")
+    cpu = sum(seconds for path, seconds in spice.CPU_SECONDS.items() if Path(path).parent == folder)
+    return {"offsets": {seed: results[f"seed{seed}"][0] - nominal[0] for seed in seeds},
+            "gains": {seed: results[f"seed{seed}"][1] for seed in seeds},
+            "vd": {seed: starts[f"seed{seed}"] for seed in seeds},
+            "nominal": nominal[0], "nominal_gain": nominal[1], "dda_gain": dda_gain,
+            "vctrl": levels["nominal"], "devices": len(transistors), "cpu": cpu}
+
+
+def seed_offsets(netlist, seed):
+    """The offsets that the detector bench gives each device for seed, by device name."""
+    return draws(flat_path(netlist)[1], seed)
