@@ -43,8 +43,8 @@ DRIVER_DELAY = 20e-12
 # mismatch runs: a ref and an fb copy of the d2s per seed, and one sampler per seed whose decision is
 # walked across the tap edge in finer steps around the nominal aperture
 SEEDS = tuple(range(201, 217))
-SEEDED_STEP = 0.6e-12
-SEEDED_CYCLES = 16
+SEEDED_STEP = 0.8e-12
+SEEDED_CYCLES = 24
 
 # initial node voltages of the divider, as fractions of vdd: ax ay am2 am3 u bx by bm2 bm3 v q
 START_STATES = [

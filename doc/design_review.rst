@@ -4,7 +4,8 @@ Design review
 The plan was read against the areastrobe specification before any circuit was drawn, by working concrete
 cases through it: headroom, range, stability and start-up at the worst corner, the logic's sequences, the
 budgets and the CPU time of the longest run. Findings R1 to R11 came from the first reading and R12 to R16
-from a second one. Each line gives the failing case, its severity, the fix (or the reason for none) and
+from a second one. R17 to R23 came from a reading of the first closed loop in transistors, its
+netlists, benches and figures, with arithmetic on the measured pieces. Each line gives the failing case, its severity, the fix (or the reason for none) and
 the test or run that covers it. A cover marked *not built* names the part it comes with; that part is on
 ``signoff/pending`` until it exists.
 
@@ -32,33 +33,33 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - blocker
      - The PFD is enabled only at band 0 with the fast preset (span at most 500 ps) and then stays
        enabled; every preset before the pump starts leaves the span below T.
-     - ``pfd`` bench at 0.9 T and 1.1 T in both edge orders (row pfd_order); logic bench cases at 1.6 and
-       2.0 GHz *not built*.
+     - ``pfd`` bench at 0.9 T and 1.1 T in both edge orders (row pfd_order); logic bench cases lock_1g6 and
+       lock_2g0.
    * - R3
      - A flop on fb sampling UP means "late", so a search that reads it as "early" runs to an end band.
      - blocker
      - ``early`` is DN sampled by a flop on ref, high when tap 16 came first.
-     - ``pfd`` bench at T - 20 ps and T + 20 ps (row pfd_early); logic bench on the model *not built*.
+     - ``pfd`` bench at T - 20 ps and T + 20 ps (row pfd_early); logic bench on the model (every lock case).
    * - R4
      - The sampled first-order loop's -3 dB point is near -ln(1 - G) f/2pi, so G centred at 0.17 gives
        61 MHz at ff from cap_scale alone, 68 MHz with the DDA pole.
      - blocker
      - G centred at 0.145; Icp from a switched-capacitor reference whose Cref shares cap_scale with Cf.
-     - ``model`` bench (loop_bandwidth) *not built*; pump bench prints Icp against the ck frequency.
+     - ``model`` bench (loop_bandwidth); pump bench prints Icp against the ck frequency.
    * - R5
      - Samplers clocked 0.07 T after t0 leave 2 ps at 1.2 GHz and 55 % duty, so lock never asserts.
      - major
      - Divider and samplers clocked from a tap through a d2s. From t1 they fired 22.7 % of T after t0 at ss
        and 2.0 GHz, past the window, so the divider now takes t0 through its own d2s (6.6 to 18.3 % of T, timing bench).
      - ``timing`` bench, sampling instant at 1.2, 1.6 and 2.0 GHz (rows sampling_latest and
-       sampling_earliest); logic bench at 45 and 55 % *not built*.
+       sampling_earliest); logic bench cases duty_45 and duty_55.
    * - R6
      - The fastest band whose mid-range span reaches T can leave 22 ps of control, and the loads lose 32 %
        of mobility from 0 to 105 C, so the control rails while ``locked`` stays high.
      - major
      - Search for the band that holds T in the middle half of its control range; bands sized against the
        line's drift; ``rail`` sets ``lost``.
-     - Drift make target and logic bench case *not built*.
+     - Logic bench case rail_stuck; drift make target *not built*.
    * - R7
      - A ``sel`` change on clk_div4 can cut a strobe pulse short or add one.
      - major
@@ -77,7 +78,7 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - major
      - About 400 mV swing at 67.5 uA a cell (linecore bench, tt); the whole loop takes 1.17 mW (loop
        bench, tt).
-     - ``loop`` bench (power); ``line`` bench (cell current); ``model`` bench (random_jitter) *not built*.
+     - ``loop`` bench (power); ``line`` bench (cell current); ``model`` bench (random_jitter).
    * - R10
      - The mismatch bench as first planned needs some 80 CPU-minutes, and the loop command runs past its
        time-out.
@@ -98,14 +99,14 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - blocker
      - The pump takes a 3-bit preset code with five levels (fast end, both quarter points, middle, slow
        end).
-     - ``cp`` bench (row cp_preset); the model's preset levels from the pump bench *not built*.
+     - ``cp`` bench (row cp_preset); the model's preset levels and settling from its own pump run at each corner.
    * - R13
      - A band 0 fast end of 490 ps passes band_fast at ss and 2.0 GHz, but T then lies in the 20 mV rail
        zone, so ``rail`` sets ``lost`` and auto_relock restarts the sequence without end.
      - major
      - band_fast and band_slow are measured at the control values where ``rail`` trips; the logic's
        cal_fail test uses the same values.
-     - ``line`` bench (band_fast, band_slow at the rail-trip points); logic *not built*.
+     - ``line`` bench (band_fast, band_slow at the rail-trip points); logic bench case cal_fail_rail_zone.
    * - R14
      - The line's own mismatch widens the pulse by about 2 ps sigma a cell, 8 ps at tap 15, which with a
        45 % input leaves 1.2 sigma of trim range, and the duty bench starts at the multiplexer output.
@@ -119,11 +120,69 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - major
      - A ``sel`` change aborts any trim and starts a new one once the strobe is back and the averager has
        settled.
-     - Logic bench cases *not built*.
+     - Logic bench cases sel_during_trim and sel_after_trim.
    * - R16
      - A 60 ns averager read as the nominal value is 135 ns at ss, so a 300 ns wait leaves 11 % of the first
        error and the first decision can be wrong.
      - major
      - The largest time constant over corners and the least wait in clk_div4 cycles are stated with
        dcsense; the model carries the averager at each corner.
-     - ``output`` bench, time constant and wait (row averager_tau); model and logic bench *not built*.
+     - ``output`` bench, time constant and wait (row averager_tau); the model's averager at each corner; logic bench case sel_during_trim.
+   * - R17
+     - The pump's reference powers up with its gate at 0 V, so the mirror, the bias and the amplifier's
+       tail are all off; while ``en`` is low nothing can start it, and every loop deck seeded its gate.
+     - blocker
+     - A start-up leg in ``cp`` that works with ``en`` low and ck running or static; the pump is
+       disabled at its switches so the reference keeps running. No deck seeds a node inside the IP.
+     - ``cp`` bench, supply ramp with no seed at every corner (row cp_reference_startup, 14 / 15 / 13
+       clk_div4 cycles at tt / ss / ff); no deck seeds a node inside the IP.
+   * - R18
+     - The seeded reference settles in about 150 ns while the loop run ends at 57.5 ns, so the step
+       response was taken with a pump current still moving (G 1.2 to 1.3 times the settled estimate).
+     - serious
+     - The reference settles from the deck's operating point well before the PFD is enabled.
+     - ``cp`` bench, start from the operating point (row cp_reference_settle, 10.7 / 10.7 / 12.8 ns);
+       ``loop`` bench prints refgate at the step and at the end.
+   * - R19
+     - UP and DN overlap for the reset pulse, so a current error between single 12-fin sources and
+       sinks moves charge every cycle: about 12 ps sigma of static phase error, and the d2s copies on
+       ref and fb add 1.8 ps sigma each.
+     - blocker
+     - Pump sources, sinks and mirrors and the d2s input pairs split, each device drawn on its own
+       under mismatch; the static phase error includes the worst seed of the detector path.
+     - ``loop`` bench, seeded detector path (both d2s, pfd, cp, Cf and dda, 16 seeds) at every corner,
+       spe_ps with the worst seed; ``make loop-seed`` has not yet confirmed the sum; the d2s pair is not
+       split (d2s-mismatch-spread on ``signoff/pending``).
+   * - R20
+     - G is 0.163, 0.100 and 0.213 at tt, ss and ff (45, 27 and 61 MHz), and under mismatch the pump
+       current passes two mirrors of 2-fin devices.
+     - blocker
+     - Mirror devices split; G must track over corners and bands in the circuit.
+     - ``model`` bench (loop_bandwidth, also at 1.2 and 2.0 GHz), open at ss; ``cp`` bench prints the gain
+       spread over 16 seeds. The tracking fix is *not built*.
+   * - R21
+     - The 1-fin rail sensors trip with 22 to 39 mV sigma against trips 24 to 31 mV from the lock
+       point, so ``rail`` can sit high in lock and the loop relocks into the same band without end.
+     - serious
+     - Two comparators of split PMOS pairs hold capp - capn against a fixed share of the swing from a
+       resistor string, so the trips sit near +-50 mV with 3 to 4 mV sigma; the logic arms ``rail`` only
+       after the pump release, and a second rail trip in the same band sets ``cal_fail``.
+     - ``dda`` bench, trips over 16 seeds at every corner (rows rail_trip_inner and rail_trip_outer);
+       logic bench cases rail_stuck and cal_fail_rail_zone.
+   * - R22
+     - The DDA's output noise above the loop bandwidth (0.60 mV rms at tt) times the line gain of
+       5.21 ps/mV gives about 2.9 ps rms at tap 15, twice the random jitter row.
+     - blocker
+     - A shallower line gain (bands stepping 8 to 9 % with about 1.25:1 a band) with the pump current
+       raised to keep G, and a quieter DDA, within 2 mW.
+     - ``model`` bench (random_jitter) by source, open; the shallower line gain and a quieter DDA are
+       *not built*.
+   * - R23
+     - Mismatch was drawn only on the line; the pump, rail sensors, d2s, samplers and PFD had single
+       devices in matching paths and no seeded bench.
+     - serious
+     - Every device of a matching path split with its reason beside it, and a seeded bench at tt for
+       each block with such a path.
+     - ``cp``, ``dda``, ``timing`` (d2s delay, sampler decision) and ``loop`` (detector path) benches at tt
+       with 16 seeds; the sampler and the PFD latch are not split and the PFD has no seeded bench
+       (sampler-pfd-split on ``signoff/pending``).

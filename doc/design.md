@@ -52,12 +52,136 @@ Per reference cycle the span error e = t16 − t0 − T changes by −G·e with 
 
 UP (ref before fb, span longer than T) raises capp − capn, which widens the swing and shortens the span.
 
-## Logic (not built yet)
+## Model
 
-The logic runs on clk_div4 and passes every analog output into it (samplers, early, rail, cmp) through a two-flop synchroniser. The rules below come from the design review and must hold when it is written.
+The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's pole, so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
+
+`Loop(params, frequency_hz, duty, seed, start_phase).step(inputs)` runs to the next clk_div4 edge, which falls every fourth reference cycle, and returns what the logic's synchronisers see there (start_phase, in clk_div4 cycles, places the first reference edge on the divider's count).
+
+| Output | Meaning |
+|---|---|
+| early, rail, q0, q4, q8, q12, cmp_q | Levels at the clk_div4 edge; rail is high while the line's control lies beyond either trip |
+| span_err_ps | t16 − t0 − T of the last edge that reached tap 16 |
+| vd_mv | capp − capn |
+| duty_pct | Strobe duty |
+
+### Parameters
+
+Every parameter is measured at the corner by `model/blocks.py`, which the `model` bench runs through the corner's header and netlist (460 to 540 CPU-seconds at tt, depending on the machine's load, and 3.5 minutes with three runs at a time). `python3 benches/model.py --write-case tests/cases/model_tt.json` writes the tt file that the logic bench reads.
+
+| Parameter | Run |
+|---|---|
+| span(band, capp − capn) | Two bands a deck, each a receiver, a driving cell, the cell under test and the next cell, with rbias and dda. The driving cell's and the tested cell's taps carry a sampler, a d2s, a multiplexer input and the wire, as in core.sp. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
+| A, V0, rail trips | DC sweep of the dda with capn held at vctrl |
+| DDA pole | −3 dB point of vctrl against capp − capn (AC), with the line's gate load and capn held as the pump's common-mode loop holds it |
+| UP and DN gain, step a pair | Pump with dda, UP and DN pulsing every cycle (45 and 65 ps, each pair held for whole ck periods), fitted with a trend; the run fails when the trend exceeds 5 % over the window |
+| Preset levels and time constant | The same run, codes 5, 1, 5, 2, 4, 3 held 5 ns each; the time constant comes from the 1 % settling of the step from code 5 to 1 |
+| Reset pulse, UP − DN, release | PFD with ref and fb together, enabled mid-run |
+| Sampling delay | t0 through the divider's d2s and div4 onto 17 samplers, each reading a tap that crosses 6 ps later than the one before |
+| dcc shift, averager, comparator | d2s, dcc, obuf with its fanout at codes 0, 8, 16, 24 and 31; a step into dcsense; cmp on a ±6 mV ramp |
+
+### Loop figures
+
+G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's pole, sampled at the reference rate (`model/analysis.py`). Without the pole it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2.
+
+In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
+
+The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles from the transistor loop's start point. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles.
+
+## Logic
+
+The logic (`rtl/`, top `areastrobe_logic`) is synthesisable SystemVerilog on one clock, clk_div4 (300 to 500 MHz). Reset is asserted at once and released through a two-flop synchroniser, and every analog output into it (samplers, early, rail, cmp) passes a two-flop synchroniser. Every control pin comes straight from a flop (the band bits through an inverter). The rules below come from the design review. The RTL keeps them as described under Sequence.
 
 - After reset the pump is off, the PFD held, band 0 selected and Cf preset to the fast end. The PFD is enabled only there, where the span is below T at every frequency, and then stays enabled.
-- The band search runs on `early`, eight samples a decision, for the band whose control range holds T in its middle half. The cal_fail test of a search that ends at band 0 or 7 uses the control values at which `rail` trips, the same points at which the line bench measures band_fast and band_slow, so that a loop that locks never sits in the rail zone.
+- The band search runs on `early`, eight samples a decision, for the band whose control range holds T in its middle half. A T that an end band reaches only inside its rail zone (beyond the control values at which `rail` trips, where the line bench measures band_fast and band_slow) must end in cal_fail, never in lock.
 - Lock is the sampler pattern (t0, t4, t8, t12) = (1, 0, 0, 1) for 16 consecutive cycles. A span of 2T gives (1, 0, 1, 0), which sets `harmonic` and restarts the sequence. A broken pattern or `rail` high for 4 cycles sets `lost`.
 - A `sel` write drops `oe`, switches the multiplexer while the strobe is low, and raises `oe`. It also aborts any duty trim in progress and starts a new one once the strobe is back and the averager has settled, so no code trimmed at another tap stays in use.
 - The duty trim waits at least 305 clk_div4 cycles at 500 MHz after each code step. That settles the averager to 0.1 % of duty after a 16-code step at the slowest corner, where its time constant is 141 ns (output bench, ss).
+
+### Sequence
+
+The sequencer holds band 0 at the fast preset for 2 cycles and then enables the PFD there. Each search decision sets a band and a preset, waits 4 cycles (2 for the preset to settle, 2 for the synchroniser) and takes the majority of the next 8 samples of `early`, a tie reading as not early. It stops sampling as soon as the remaining samples cannot change the majority, so a clear decision takes 8 or 9 cycles. `early` high means that the span is below T.
+
+| Step | Band | Preset | Next |
+|---|---|---|---|
+| Fast end test | 0 | fast end (1) | not early sets cal_fail; the PFD starts during its wait |
+| Binary search, three decisions | found plus the trial bit (4, 2, 1) | middle (3) | the bit is kept when early, so found ends as the highest band whose middle lies below T |
+| Upper test | found + 1 | fast quarter (2) | early: found + 1 is chosen; otherwise the lower test, or band 0 when found is 0 |
+| Lower test | found | slow quarter (4) | not early: found is chosen; early: T lies between the two bands' middle halves and found + 1 is chosen, whose fast end is still below T |
+| Slow end test, band 7 chosen | 7 | slow end (5) | early sets cal_fail |
+
+The fast end test comes first because a T below band 0's reach would otherwise meet trial spans above 2T, where the PFD pairs tap 16 with a later tap 0 edge and `early` reads wrong. Once T lies above band 0's fastest span, every trial stays below 2T. No search takes more than six decisions. With `band_force` the search is skipped and `band_set` is used after 2 cycles of PFD start. Cf is then preset to the fast end of the chosen band for 2 cycles, and the pump is released (cp_en high, preset 0), so the span climbs to T from below. From reset release the budget is 2 cycles of reset synchroniser, 2 of preset, at most 6 × 12 of search, 2 of preset, the climb, 2 of synchroniser and 16 of lock count.
+
+The presets have no level at the rail trips, so the end tests use the preset ends, and a T between a band's rail trip and its preset end passes the search. The rail zone is caught at the end of the lock count instead. `rail` counts from the pump release, and a lock count that ends with `rail` high for 4 cycles does not set `locked`. It restarts the sequence, remembering the band, and a second such count in the same band sets cal_fail, so a loop in the rail zone never reports lock.
+
+In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss, and a restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
+
+### Strobe and duty trim
+
+`oe` follows `locked`. A `sel` write drops `oe` on the next edge, the multiplexer code `s` changes 2 cycles later and `oe` returns 3 cycles after that. Any stop of the strobe (a `sel` write or a loss of lock) drops the trimmed code back to 16 and starts a new trim once `oe` is back.
+
+The trim runs with dcc_en set and dcc_force clear. Each search is five decisions, from code 16 down to bit 0, each the majority of 8 comparator samples taken after the averager has settled. `cmp_q` high means a duty above 50 % with swap low and below it with swap high. The code is the mean of the two results rounded to nearest, and a result of 0 or 31 sets dcc_fail. The first decision of a trim waits 488 cycles after `oe` rises, because the averager then starts from a stopped strobe, a full-swing step that takes ln(1000) time constants to settle to 0.1 % (141 ns at ss). Later decisions wait 305 cycles after each code step. A whole trim takes about 3,300 cycles. dcc_force puts `dcc_set` on the pins, and with neither the code is 16.
+
+### Ports
+
+| Port | Direction | Bits | Function |
+|---|---|---|---|
+| clk_div4 | in | 1 | Clock, a quarter of the reference |
+| rst_n | in | 1 | Asynchronous reset, active low |
+| q0, q4, q8, q12 | in | 1 each | Samplers on taps 0, 4, 8 and 12 |
+| early | in | 1 | PFD: tap 16 came before the next tap 0 |
+| rail | in | 1 | DDA: control within reach of either end of its range |
+| cmp_q | in | 1 | Duty comparator |
+| reg_addr | in | 3 | Register address |
+| reg_wdata | in | 5 | Write data |
+| reg_we | in | 1 | Write enable, taken at the clock edge |
+| pfd_en | out | 1 | PFD enable |
+| cp_en | out | 1 | Pump enable |
+| ps | out | 3 | Pump preset code |
+| b | out | 3 | Band bits, active low (not band) |
+| s | out | 4 | Multiplexer code |
+| oe | out | 1 | Strobe enable |
+| c | out | 5 | Duty corrector code |
+| swap | out | 1 | Comparator input swap |
+| reg_rdata | out | 16 | Read data of reg_addr, one cycle after it |
+
+### Registers
+
+| Address | Register | Field | Bits | Reset | Access |
+|---|---|---|---|---|---|
+| 0 | sel | sel | 3:0 | 0 | read and write; every write starts a tap switch |
+| 1 | ctrl | en | 0 | 1 | read and write; clearing it idles the loop and clears the flags |
+| 1 | ctrl | auto_relock | 1 | 1 | read and write |
+| 1 | ctrl | dcc_en | 2 | 1 | read and write |
+| 1 | ctrl | band_force | 3 | 0 | read and write |
+| 1 | ctrl | dcc_force | 4 | 0 | read and write |
+| 2 | band_set | band_set | 2:0 | 0 | read and write |
+| 3 | dcc_set | dcc_set | 4:0 | 16 | read and write |
+| 4 | status | locked | 0 | 0 | read only |
+| 4 | status | harmonic | 1 | 0 | read only, held until `en` is cleared |
+| 4 | status | lost | 2 | 0 | read only, held until `en` is cleared |
+| 4 | status | cal_fail | 3 | 0 | read only, held until `en` is cleared |
+| 4 | status | dcc_fail | 4 | 0 | read only, from the last finished trim |
+| 4 | status | band | 7:5 | 0 | read only |
+| 4 | status | dcc | 12:8 | 16 | read only, the code on `c` |
+
+Unused bits and addresses read as 0.
+
+### Testbenches
+
+`benches/logic.py` builds the RTL from source and runs two benches in Icarus. The reset test (`tests/logic/reset_tb.sv`) drives every input, asserts reset before the first clock edge and counts the output bits that are X or Z at reset, with the clock running in reset and for 12 cycles after the release. The cocotb bench (`tests/logic/cases.py`) closes the loops around the model with the typical parameters of `tests/cases/model_tt.json`. At each clk_div4 edge the model steps one period on the RTL's pins, and its outputs reach the RTL's inputs before the next edge, with clk_div4's period following the reference. Every case checks these rules at every cycle: no unknown output, `s` changes only with `oe` low for 2 cycles on either side, the PFD is enabled only after 2 cycles of band 0 at the fast preset, the pump runs only with preset 0 after 2 cycles of its band's fast preset, nothing runs after cal_fail, `locked` rises exactly at the 16th lock pattern in a row since the pump release (and within the lock window of the span error), and with `oe` high each code step comes at least 305 cycles after the last.
+
+| Case | Run | Expected |
+|---|---|---|
+| lock_1g2, lock_1g6, lock_2g0 | Reset at 1.2, 1.6 and 2.0 GHz, four start phases of the divider each | Lock within 400 reference cycles of the release, no flag, lock held 48 cycles within 5 % of T, a band that holds T in its middle half; the status and ctrl words read back through the port (1.6 GHz) |
+| duty_45, duty_55 | The same at 45 and 55 % input duty, then the trim at 1.6 GHz | Lock at each frequency; trimmed code within 1 of the code nearest 50 % and duty within 1.5 % of 50, no dcc_fail |
+| harmonic_start | The model locked at 2T in band 7 at 2.0 GHz, the RTL released into band 7 by band_force | harmonic, then a lock at T within 400 reference cycles of the restart |
+| frequency_jump | Lock at 1.2 GHz (or 2.0 GHz), then a jump to the other end of the range that the lock band cannot reach between its rail trips | lost within 40 cycles, a new lock within 432 reference cycles in a band that holds T in its middle half |
+| cal_fail_fast, cal_fail_slow | T at 0.9 of band 0's span at the fast preset, and 1.1 of band 7's at the slow preset | cal_fail within 400 reference cycles, never locked, nothing moves for 200 cycles |
+| cal_fail_rail_zone | T halfway between each end band's span at its rail trip and at its preset end | The same within 1600 reference cycles |
+| rail_stuck | `rail` held high at 1.6 GHz | Two pump releases in one band, cal_fail, never locked |
+| sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 305 cycles later, trimmed code right for the new duty |
+| sel_after_trim | A `sel` write after a finished trim, the input duty moved with it | A new trim whose code differs from the old one and is right for the new duty |
+| reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
+
+A failing case that stays in is listed with its reason in `tests/logic/known_misses.txt`, and only unlisted failures count in logic.failures. The bench moves the input duty with a `sel` write because every tap of the model has the same duty, and a code trimmed at the old tap would otherwise look right at the new one.

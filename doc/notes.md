@@ -105,23 +105,137 @@ Figures come from the dda and cp benches (schematic) unless a note names another
 - **An off PMOS is no resistor.** Filtering vref through an off PMOS (about 250 MOhm) let the gate tunnelling of the devices on vref shift V0 by 7 to 13 mV. vref now comes straight from a 0.17 uA divider of two diode pairs, and a 1.5 pF gate capacitor to vdd makes it follow vdd above about 2 MHz.
 - **A stacked output driver unbalanced the first stage.** With the driver at a higher current density than the mirror, the first-stage output sat above the mirror node and A fell to 0.84 at ss. The driver now runs at the mirror's density (20 fins, stacked).
 - **The first rail comparator never tripped.** Its loads sank less than half the tail current, so the tail starved and both outputs sat high until the extreme. rail now compares two vctrl-gated sensors against copies of the tail current (both PMOS near vsg = V0).
-- **The reference loop had two integrators.** The amplifier output (refgate) and the sense node both integrate, and with 0.3 pF on refgate the loop rang with a period of 80 ns at ff. refgate now carries 1.2 pF and sense 36 fF (six times Cref); the loop settles in about 150 ns from a seeded start.
+- **The reference loop had two integrators.** The amplifier output (refgate) and the sense node both integrate, and with 0.3 pF on refgate the loop rang with a period of 80 ns at ff. refgate now carries 1.2 pF and sense 36 fF (six times Cref); the loop settles in about 150 ns from a seeded start. The loop was later given a zero (see below).
 - **Switch charge against a small Cref.** With Cref at 3 fF the reference current came out 16 % high from switch injection. Cref is 6.2 fF with single-fin switches.
 - **Pseudo-NMOS idle sat at mid-rail.** With 1-fin inputs against the 1-fin load, idle stayed near 0.3 V and the divider tops were half on. The inputs are now four times the load (16 fins against 4).
 - **Divider taps are not linear in resistance.** A tap moves as 1/R, so equal segments cannot give steps of 33.5 mV around 0.3 V. Each tap has bit-controlled segments at the vdd end whose sizes were fitted over the three corners; capp - capn is the difference of two taps, so the irregular code map needs no decoder.
 - **The static Icp is not the loop's Icp.** With capp and capn held by sources, the NMOS sinks run 15 to 25 % below the PMOS sources; in the loop the common-mode amplifier raises them to match, so a pulse carries the PMOS current. The gain is therefore taken from the change of capp - capn per ps of pulse width, and Cref is set on that figure.
 - **A capacitor across the bias lines made disabling fail.** It cancelled the drain kicks of the switching sources and sinks, but pulling pbias to vdd then kicked nbias up and left the sinks on; with en low and UP still pulsing, capn ran down by 1 mV a cycle. We removed it: nbias now drains through its own diode when pbias goes high, and the pulse gain spread over the corners came out smaller without it once the common-mode capacitors were in.
 - **A preset release pulled the common mode to vss.** The divider bottoms switch off one inverter delay after the tops, and in that time they pulled capp and capn from 0.29 V to 0 V; nothing restores the common mode until the pump pulses again. A faster decode (4-fin load, 16-fin inputs, 8-fin inverter) and 20 fF from each node to vdd leave a drop to about 0.14 V, which the common-mode loop removes within a few reference cycles once the pump runs.
-- **The reference has a zero-current state.** With ck static there is no charge packet, so the DC operating point has no reference current. Every testbench seeds refgate with `.ic` (0.25 V is close at every corner); a deck that starts from its own operating point must do the same.
+- **The reference has a zero-current state.** With ck static there is no charge packet, so the DC operating point has no reference current, and every testbench seeded refgate with `.ic`. The pump now has a start-up bias and a pre-bias leg (see Pump reference and pump matching below), and no deck seeds it.
 
 ### Open points of the control path
 
-- DDA output noise from 40 MHz to 2 GHz is 0.7 to 1.1 mV rms (schematic, .noise, dda testbench at tt, ss, ff). At 4.8 ps/mV this is several ps of span jitter, far beyond the 0.5 ps allotted to the control path in the areastrobe architecture, Loop budget. The closed-loop bandwidth must stay above 300 MHz, so only more DDA current lowers it.
-- The pump's change of capp - capn per ps of pulse, at a fixed swing of 0.405 V, is 0.0322 mV/ps at tt, 4 % lower at ss and 20 % higher at ff. Cref/Cf removes the capacitor spread, but the PMOS mirror ratio and the reference's sense ripple do not track; with the line's Kdl still to come, G may leave the +-15 % window at ff.
+- DDA output noise from 45 to 800 MHz is 0.60 / 0.78 / 0.50 mV rms at tt / ss / ff (dda bench, .noise, schematic), 2.5 to 2.7 ps rms at tap 15 in the model's random jitter estimate, against the 0.5 ps allotted to the control path in the areastrobe architecture, Loop budget.
+- The pump's change of capp - capn per ps of pulse is 0.0325 / 0.0316 / 0.0351 mV/ps at tt / ss / ff (cp bench, after the repairs below), so it now tracks within 8 %. G still falls to 0.094 at ss in the model, because the line's gain at the lock point falls with temperature (model bench), and loop_bandwidth misses at ss.
 - Icp/f_ck drops by 4 to 8 % from 300 to 500 MHz (largest at ff), because the sense node's ripple and the DIBL of the mirror change with the packet rate.
-- en low with the PFD still pulsing moves capp - capn by up to about 0.16 mV a cycle at ss while nbias drains (0.07 mV at tt); with UP and DN low nothing moves. A preset holds against the pump in every case.
-- cp has 51 devices against the budget of 50; the two common-mode capacitors are the additions.
+- en low with the PFD still pulsing moves capp - capn by 0.028 mV a cycle at ss and under 0.002 mV at tt and ff, now that en opens switches at the drain switches (cp bench).
 - While a preset is active the dividers and the decode draw about 1 mA at tt (0.76 mA at ss, 1.5 mA at ff), the price of 5 ns settling onto 300 fF with steps fitted to 3 % (cp testbench, schematic). The settling has 40 % margin at tt and 13 % at ss, so the dividers could be made somewhat weaker.
 - At a preset release the common mode drops to about 0.14 V until the pump pulses again; capp - capn moves by less than 0.4 mV.
 - V0 is 404 mV at tt and ss but 418 mV at ff; the reference divider follows half of the supply step.
-- The rail high trip sits 5 mV inside the fast end at ss (35 mV at tt).
+
+## Pump reference and pump matching
+
+Figures come from the cp bench (schematic) unless a note names another run. The exploration runs were the reference alone with capp, capn and vctrl held, ck static at the operating point and then running at 400 MHz.
+
+- **No start-up (design review R17).** With refgate at 0 V the mirror was off, pbias sat at vdd and the reference amplifier, whose tail came from pbias, was off as well. With en low, Noffen held it there. The amplifier now has its own bias (a diode on 390 kOhm, 2 uA of tail), and en opens a switch between each source or sink and its drain switch instead of pulling pbias up, so the reference runs whatever en does. From a 2 ns supply ramp with ck running, en low and the fast preset held, the pump current stays within 2 % after 14 clk_div4 cycles at tt.
+- **No current at a DC operating point (R18).** With ck static there is no charge packet, so a deck that starts from its operating point started the reference from nothing. A pre-bias leg feeds sense through 350 kOhm while ck is static, and a switched-capacitor detector on ck turns it off within the first cycles. At tt the operating point lies 0.5 % below the running current, and the leg leaks about 1e-7 of the reference once ck runs.
+- **Reference loop too slow (R18).** With 1.2 pF on refgate the loop settled in about 150 ns. An ideal 17 kOhm in series with the gate capacitor gives the loop a zero. With 0.4 pF it still took 30 ns at ss (exploration run), because the closed-loop pole that pairs with the zero stayed slow at 105 C. With 0.2 pF it settles from the operating point to 1 % in 10.7 ns at tt.
+- **Ripple rectified by the sink.** Through Rzero the packet ripple on sense reaches the sink's gate, and its exponential characteristic rectifies it, while the mirror sits on the filtered node. With 34 kOhm the mirror carried 5.0 times the sink's current at ff against 6.2 times with 17 kOhm (exploration run). 40 fF on refgate brings the ratio to 6.54 at ff and 6.70 at ss with 17 kOhm.
+- **Split devices lowered the gain.** Sixteen one-fin sources and sinks carry 4.5 times the drain perimeter of one 12-fin device, and with the enable switches the pulse gain fell from 0.0322 to 0.0267 mV/ps at tt. A 1:7 mirror and Cref of 6.9 fF bring it to 0.0325 mV/ps.
+- **Enable at the rail end.** We tried the enable switches between the rails and the sources and sinks, with an always-on copy in each diode leg. The gain fell a further 4 %, and with en low and UP pulsing capp − capn moved by 0.029 mV a cycle against 0.0017 mV with the switches next to the drain switches, because the source's drain node then discharges through the pulsing switch. The enable switches sit next to the drain switches.
+- **UP-to-DN gain ratio of 0.86 in long windows.** With eight-cycle pulse windows the ratio came out 0.86 at tt, against 0.99 before. The reference now follows vctrl within a window, and the common-mode loop holds capn rather than the mean, so a window's charge depends on the direction in which vd moves. With vctrl held by a source the ratio was 0.91, and the old pump gave 0.93 in that deck. The bench now uses windows of one ck period (four cycles), where the ratio is 0.97 at tt.
+- **Presets moved at ss.** The worst preset level error rose to 6.6 % at ss (cp_preset allows 5 %), with the negative levels short by 6 to 9 mV. The single-fin Noffpreset could no longer hold pbias at vdd against the mirror, which now carries about 10 uA at ss, so the UP source leaked into capp during the preset. With 8 fins the error is 4.7 % at ss, as before the change.
+- **Seeded runs cost 145 CPU-seconds a seed.** With the dda, its loads and the kit drivers at a 2 ps step, the flattened pump took 145 s a seed. The seeded decks hold vctrl with a source, drive the pump's inputs from ideal sources and step at 10 ps, which takes about 22 s a seed.
+- **Gain spread under mismatch.** Over 16 seeds at tt with a 10 mV draw on every pump device, the gain spread was 9.5 % sigma with the sink and its mirror copy at m=16, and 8.1 % (worst −13.4 %) at m=32. Both mirror ratios sit deep below threshold (gm/ID about 30), so more devices help only as a square root. UP and DN both 45 ps read as 1.9 ps sigma (worst −5.1 ps), against 9.2 ps before the split.
+- **vctrl at power-up (open, dda).** In a ramp run with the dda, vctrl still moved by 0.3 mV/ns 140 ns after the supply was up, because the dda's vref charges its 1.5 pF from 0.17 uA, and the pump current follows vctrl. The ramp case holds vctrl with a source.
+
+## Rail detector, d2s, sampler and PFD matching
+
+Figures come from the dda and timing benches (schematic, 16 fixed seeds where a note says seeds) unless a note names another run. Trips are in mV of capp - capn.
+
+- **Rail trips spread over the lock range.** The first detector compared 1-fin PMOS sensors on vctrl against NMOS copies of the DDA tail current. Its trips moved with the PMOS slope over the corners (-44 / +31 mV at tt, -46 / +62 at ss, -47 / +24 at ff) and the NMOS copies, at three times the sensors' gm/ID, gave a trip sigma of 22 to 39 mV. We replaced it with two comparators that weigh capp - capn against a share of the swing taken from a resistor string between vdd and vctrl, so the trips follow V0 and A instead of a device slope. The nominal trips are -48.3 / +50.3 mV at tt, -53.3 / +50.2 at ss and -47.3 / +51.8 at ff, and over 16 seeds every trip lies between 41 and 59 mV from the middle at tt, 43 and 59 at ss and 40 and 61 at ff (dda bench).
+- **Mirror load set the trip sigma.** The first comparator summed both PMOS pairs into one NMOS mirror, and the trips spread by up to 15 mV from the mirror alone (two seeds, mirror devices drawn alone, tt). The mirror carries both pairs' current at gm/ID near 25, and at this common mode (vctrl down to 0.21 V at ss) there is no headroom to degenerate it. The first two stages now have resistor loads (gain about 3 and 5) and the mirror is in the third stage.
+- **Slow trip 9 mV short.** With equal taps the slow trip came out at -41 mV against +51 on the fast side. At the slow trip pair B sits 50 mV above pair A, and its six-fin tail stack, in triode at that drop, gives it less current. The slow tap was moved from 0.141 to 0.178 of the swing.
+- **Supply ripple through the string.** With the pair B gates on vctrl and the string taps unloaded, the swing ripple at 300 MHz rose from 0.38 to 0.61 mV (tt): the pair gates couple the taps to nodes that do not follow vdd, and the string feeds that back into vctrl. The pair B gates now take vctrl through 600 kOhm, the string is 3 MOhm, and 16 fF gate capacitors hold the taps and that node to vdd. The swing ripple at 300 MHz is now 0.40, 0.61 and 0.33 mV at tt, ss and ff, against 0.38, 0.60 and 0.31 before the change.
+- **Halving the spread of V0 cost supply rejection.** V0 reaches both trips divided by about 8, so we tried the reference divider at m=4. The divider's corner moved from 2 to 8 MHz and the swing ripple at 50 MHz rose from 0.12 to 0.51 mV (tt). We went back to single devices.
+- **Seeded DC sweeps stopped at the comparator steps.** Most seeds stopped with a time step too small where rail flips. A 1 GOhm shunt on every node cured most of them, but it also pulled the bench's 1 GOhm hold so that capn sat half way between vctrl and vdd, and every seed read no trip; the trip decks use a 1 kOhm hold. A few seeds still stop on a point that lands on a step; the bench sweeps such a seed again on a grid moved by half a step. A deck with no offsets found no operating point at all with the shunt, so the nominal trips come from the transfer deck's own 0.5 mV sweep.
+- **Seeded sweep cost.** One DC sweep a seed over both sides, with the middle skipped so that it solves one operating point, costs about 10 CPU-seconds with 2 mV steps (so a trip is known to within 1 mV). Finer steps or a second operating point doubled it. At ff three seeds needed the moved grid and one retry hung in gmin stepping, so that corner took 1108 CPU-seconds against 126 at ss and 198 at tt (open).
+- **Splitting the d2s mirror slowed the d2s.** The tap load fixes the input pair at two single fins, so the mirror and the tail were the parts left to split. A mirror of two series fins at m=4 and a tail of four series fins at m=2 brought the rise delay sigma to 1.20 ps and the worst ref-fb pair to 5.0 ps (16 seeds, tt), but the rise delay grew from 32 to 38 ps. The sampling instant at 2.0 GHz then moved from 13.5 to 15.1 % of T at tt; at ss, where it was 18.3 %, the same 6 ps (1.2 % of T) would leave almost nothing for the sampler's mismatch shift. We went back to the single-level mirror and tail. Even the inverters split into single fins at equal fin count added 1.6 ps (33.8 ps, tt), through their larger junction perimeter, so the d2s is back to its first devices. With them the rise delay sigma is 1.64 ps and the worst ref-fb pair 5.0 ps (16 seeds, tt); that is about 2.3 ps of static phase error sigma from the two copies, over the detector path's 2 ps share (open).
+- **Splitting the sampler latch moved the aperture.** With the cross-coupled pair and the hold devices at m=2 the aperture grew from about 10 to 12.1 ps and the resolve time to 22 ps (tt). The input devices cannot be split without loading the tap, so the latch split bought little; we kept single devices. With them the decision moves by 1.23 ps sigma (16 mV at the tap), at worst 1.4 ps later and 2.2 ps earlier (16 seeds, tt). The timing bench adds these worst shifts to the latest and earliest sampling instants, which are 13.75 and 8.08 % of T at tt.
+- **Seeded samplers on one clock missed their window.** With all 16 seeded samplers on one clock driver the clock edge was about 9 ps slower than in the aperture run, and no sampler's decision flipped inside the ±4.8 ps window placed around the nominal aperture (tt). Each seeded sampler now has its own clock driver, as in the aperture run.
+- **The seeded sampler run was too long.** Sixteen samplers walked over 40 clock cycles in 0.4 ps steps took more than 8 CPU-minutes at tt. The run now walks 16 cycles in 0.6 ps steps around the nominal aperture.
+- **PFD split.** Every UP and DN device of two fins or more is written as single fins with m. The pfd rows hold at tt (no pairing or early errors); the reset pulse moved from 48.0 to 50.1 ps and the up/upb skew from 1.9 to 3.6 ps, from the larger junction perimeter of the split output inverters.
+- **DDA noise (R22, measured only).** The output noise from 45 to 800 MHz is 0.60, 0.78 and 0.50 mV rms at tt, ss and ff, and 0.62, 0.82 and 0.52 mV from 10 kHz to 800 MHz (.noise, no KLU), within 2 % of the figures before the rail change. Halving it needs four times the gm of the devices that set it and four times the dominant-pole capacitor to hold the -3 dB point, about 150 uA more at tt (0.1 mW, inside the 2 mW budget). We have not made that change.
+
+## Logic
+
+The first runs below were scratch runs of the cocotb bench on the model with synthetic parameters (eight bands of 10 % steps, made only to exercise the bench while the typical parameter file was not yet written). Figures from `tests/cases/model_tt.json` name it.
+
+- **Search confused by a trial span beyond 2T.** With T below the reach of band 0 (2.94 GHz in the scratch run), the first trial, band 4 at the middle preset, gave a span of 2.15T. The PFD then paired tap 16 with the tap 0 edge three periods on, `early` read high, the search climbed, and the loop went round harmonic restarts without end instead of setting cal_fail. The search now starts with a decision at band 0 on the fast preset, where the PFD has just been enabled, and sets cal_fail at once when that span is not below T. Any T that passes lies above band 0's fastest span, which keeps the later trials below 2T. It costs one decision, about 32 reference cycles of lock time.
+- **No preset at the rail trips.** The pump's presets stop at ±Vdmax, beyond both rail trips, so the end tests cannot measure a band's reach at the trip as the design rule asks. A T between the trip and the preset end passes the search. We check `rail` at the end of the lock count instead: a count that ends with `rail` high for 4 cycles does not set `locked` and restarts, and a second one in the same band sets cal_fail, so such a loop never reports lock.
+- **cocotb could not import the cases.** The runner of cocotb 2.1 hands its own `sys.path` to the simulator's Python as PYTHONPATH and overrides one given in its environment, so `tests/logic/cases.py` was not found. `areastrobe/logic.py` puts `tests/logic` and the project root on `sys.path` for the call.
+- **Register writes lost after reset release.** The register block runs on the synchronised reset, so writes in the first two cycles after the release are dropped. The bench waits two cycles before its first write.
+- **Lock count check blind to a short count.** A lock count of 15 (the planted fault) passed the 1.2 GHz case, because the samplers already showed the lock pattern before the pump release and the 16 patterns before `locked` included one from before the count. The bench now asks for 16 patterns since the release, and a count of 15 fails in every lock case.
+- **Frequency jump that the loop simply followed.** The first jump case locked at 1.6 GHz and looked for a jump to 1.2 or 2.0 GHz beyond the band's reach. With `tests/cases/model_tt.json` the lock band at 1.6 GHz is band 2, which spans 456 to 914 ps between its rail trips, so it reaches both, and the case stopped without a jump. The case now locks at 1.2 GHz, in band 7 (588 to 1196 ps), and jumps to 2.0 GHz: `lost` is set 9 cycles after the jump and the loop relocks in band 1 after 264 reference cycles.
+
+## Model
+
+Figures come from the model bench's block runs (`model/blocks.py`, schematic) unless a note names another run.
+
+- **Receiver-driven chain read long.** The first line deck had the receiver drive the cell under test directly. Its band 0 span at +31 mV read 467.6 ps against the line bench's 440.5 ps (tt), about 6 % long, because the receiver's output edge comes from a full-swing CMOS input and is not the line's. A driving cell now sits between them, and the chain reads 444.7 ps there, 1157.0 ps for band 7 at −44 mV (line bench 1173.5) and 5.15 ps/mV of span against vctrl at band 2 (line bench 5.21, its five-point fit 5.14), with band 2 holding T at −1.1 mV (tt). The line bench figures are from before the dda's rail detector changed, so we compared at the line bench's trip points, not at the new ones.
+- **Slow bands crawled in one deck.** With bands 4 to 7 in one deck the transient first stopped with a time step too small at 17 ps on the capacitor source, and then, with the sources through 1 kOhm, crawled at under 1 ps of simulated time a second. Each of those bands alone, and each pair, ran in seconds, and so did bands 0 to 3 together. We did not find the cause. The decks hold two bands each, which costs about 10 % more CPU time than four.
+- **Ramp short of the slow end.** The DDA's pole (about 500 MHz) made vctrl lag the capacitor ramp, so the points stopped 4 mV of vctrl short of the table's slow end and the fit refused to extend. The ramp now dwells at the slow end for a cycle and a half and runs to ±95 mV for a table of ±80 mV. The bias still lags vctrl, by about 2 mV at the ramp's rate, which puts the points of the way up and the way down up to 45 ps of span apart at band 7. Fitting both together cancels it to first order.
+- **Pump gain drifted within its window.** With UP or DN alone in windows of 40 and 60 ps pulses after a 100 ns hold, the charge a pulse grew by 20 to 35 % across each window, and a later repeat of the first window read 9.4 % higher. The first pulses after a pause move less charge, and the current ripples with the reference's ck, so alternate widths aliased with the ck phase. UP and DN now pulse every cycle as in lock, each pair of widths is held for whole ck periods, and the fit carries a trend that must stay under 5 % (0.13 % at tt). The gain is 0.0292 mV/ps each way at tt, against 0.030 to 0.036 from single pulses.
+- **PFD release read 6.6 ps.** The PFD run starts from rest, and en and the reset both glitch at time zero, so the first crossing of each was taken. Crossings now count from half the enable time, which gives 139.5 ps (tt, pfd bench figure about 141 ps).
+- **Span error ratio not exactly 1 − G.** The span error of a constant-slope table falls by 0.8448 a cycle for G = 0.15 and 0.7900 for G = 0.2 (model, synthetic parameters), not 0.85 and 0.8. The correction of a cycle lands during the reset pulse after t0, so the edge already in the line takes it from its third cell on, and the receiver's delay, which moves t0, follows it. The tests hold the ratio constant and within 1 % of 1 − G for G up to 0.15.
+- **Block runs over their CPU budget.** The first full set took 517 CPU-seconds at tt, over the 480 planned. The ramp went from six to five cycles each way and the pump's presets and hold were shortened, which gave 464 CPU-seconds on a quiet machine. The same set reads 523 to 541 CPU-seconds while the other benches load the machine (tt and ff), so the budget holds only roughly.
+- **Sampling instant past the probes at ss.** The probe taps covered 36 to 100 ps after t0, and at ss every sampler read 1. The d2s had become slower since the timing bench's figures (51.4 ps at ss against 42.5), and the instant fell at 110.8 ps. The probes now cover 36 to 132 ps in 6 ps steps.
+- **G read from a straight segment.** The first bench read the span's slope from the 10 mV table by linear interpolation, which gives the slope of the whole segment: at tt it gave G = 0.123 where the kernel's PCHIP curve gives 0.129 at the same lock point (34.3 against 36.0 MHz). The slope, the span and the lock point now come from the PCHIP curve.
+
+## Loop bench and detector mismatch
+
+The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) beside the loop deck, 16 seeds and the nominal path at each corner. Each seed's offset is the span error at which capp - capn holds still, from its drift at zero error and the gain shown by a 10 ps error in the same run, less the nominal path's own offset, which the loop run already holds. spe_ps is the loop's own mean plus the offset of the seed that adds most to it. Runs 1 and 2 below are `benches/loop.py` at tt (schematic) with the cp and dda of that time: run 1 from the tree at 02:06, run 2 from a copy of the cells taken at 02:44 (`SIGNOFF_NETLIST`), which the seeded run also used.
+
+- **Detector path four times the first estimate.** After the splits of d2s, cp and dda the flat path has 804 devices (202 before), and one seed cost 70 CPU-s at tt. Merging the N devices of each m=N line back into one instance with the mean of their N draws cost 25 CPU-s, but moved seed 1 from 1.17 to 0.93 ps: the pump's m=16 sources and sinks run near subthreshold, where the spread of 16 draws changes the summed current by about 1 %, and not alike on UP and DN. We keep d2s, pfd and cp as drawn and merge only the dda's devices, which gave 1.171 against 1.174 ps at 50 CPU-s a seed. The detector part took 1011 and 932 CPU-s (runs 1 and 2), well over the few CPU-minutes we planned; it runs beside the loop deck, so the bench takes no longer.
+- **The offset follows the Cf voltage.** The nominal path gave -3.62, -0.91 and +1.43 ps at capp - capn of -30, 0 and +30 mV (tt), about 0.08 ps/mV from the pump's output conductance. In the loop the line fixes vctrl at lock, so a seed whose dda is off holds another vd. Each seed now runs at the vd that puts its vctrl where the nominal path's is at the lock point, from one operating point a seed and the dda's gain. A plain `op` ignored the .ic that sets Cf (every case read the same vctrl and the gain came out 0), so these are the operating points of a 1 ps transient.
+- **Detector seeds at zero error drift with the reference.** With the seeded reference of the old cp, the drift at zero error fell from 32 to 17 uV a cycle over 30 cycles (nominal path, tt) as refgate and the common mode settled. The error stretch therefore sits between two zero stretches of one clk_div4 period each, vd is read at the same ck phase, and each offset is taken against the nominal path's.
+- **The dda's offset sets the worst seed (open).** The vd that holds vctrl at the nominal lock spread from -46 to +59 mV over the 16 seeds (run 2), about 30 mV sigma. Seed 12 needs +59 mV, beyond the +50 mV rail trip, and it is the worst seed (+5.98 ps), so spe_ps = 0.42 + 5.98 = 6.41 ps describes a part that band 2 could hold only with `rail` high; with the band search such a part would move band. In run 1 seed 6 needed +101 mV and gave +11.74 ps, so spe_ps was 12.14 ps, over the 10 ps row. An operating point of seed 6 with the dda of 02:44 showed the dda's mirror and output devices moving vctrl by 17.5 mV on their own.
+- **Reference settled from the operating point.** With the pump's pre-bias leg the loop decks no longer pull refgate for 1.5 ns. refgate averaged over four clk_div4 periods was 0.17302 V at the step and 0.17299 V at the end (run 1, -0.015 %), and 0.15697 and 0.15692 V (run 2, -0.036 %), inside the 1 % of the review with START_CYCLES still 4.
+- **Seeded loop locked at twice the period.** The first whole-loop run with seed 12's draws on the detector path (`make loop-seed`, tt, cells of run 2) started from the nominal start voltage, 12.85 mV. The seed's dda moves vctrl so far that the first span was 236 ps long instead of 62 ps short, the PFD was enabled above T and paired the wrong edges (review R2), and the loop held the span at 2T (+620 ps, about 27 CPU-minutes lost). The seeded run now starts at the seed's own lock point, the nominal lock vd plus the shift that the detector's operating points give (+60.5 mV for seed 12), settles and holds 32 cycles, with no step. From there the operating point failed with every shunt of the loop bench (1, 0.5 and 2 GOhm) and converged with 0.3 GOhm, which the seeded run tries first.
+- **Seeded loop not settled (open).** With 12 settling cycles the seeded run (seed 12, tt, cells of run 2, 780 CPU-s) started 24.4 ps short, because the detector's operating points put the seed's lock at +59.3 mV where the loop held +52.7 mV. It then climbed through the held cycles (mean 2.63 ps, last 8 cycles 5.12 ps, last cycle 5.10 ps and still rising by about 0.1 ps a cycle), against the sum of 0.42 + 5.98 = 6.41 ps. The sum is therefore not confirmed within 1 ps: the held mean misses it by 3.77 ps, and the last cycles are 1 to 1.3 ps short and still moving. The seeded run now settles 36 cycles, as the loop run does before its step, and `make loop-seed` must be run again.
+- **Loop deck slower.** The main run cost 1493 and 1373 CPU-s (14.8 to 16.1 CPU-s a cycle, runs 1 and 2) against 1143 before, with the split pump and dda on a busy machine; the presets cost 509 and 594 CPU-s. The bench's time-out is now 50 minutes.
+
+## Random jitter estimate
+
+`model/noise.py` estimates the random jitter that the loop adds at tap 15, against t0, from 10 kHz to 800 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate: device noise comes from .noise at the lock bias points and timing sensitivities from noiseless transients. The model bench passes the band, capp − capn at lock, G and the DDA pole.
+
+| Source | Noise | Sensitivity | Loop shaping |
+|---|---|---|---|
+| Line cells | One cell, inputs balanced at the crossing's common mode, vctrl and vbn at lock, referred to a current between the outputs | 21 kicks of 0.05 fC on t2 of a five-cell chain with the tap loads of core.sp, one a cycle, timed at t4 against a clean run | 15 cells, less 15/16 of the loop's correction of the 16-cell span |
+| DDA | vctrl, vbn and their sum, DDA at lock, rbias and the 18 cells as load | delay slopes against vctrl and vbn, control stepped by 5 mV in the clean run | one sample a cell, aliases folded, 1 − H |
+| Replica bias | vbn with vctrl from a quiet source | as the DDA | 1 − H |
+| Pump and its reference | differential output current, UP and DN held on | UP and DN overlap at zero phase error over the UP current | 15/16 of H |
+
+The white part of a noise current gives (S/2)·∫h² a cycle and the excess over its 2 to 20 GHz level (flicker) passes with (∫h)². The DDA's share is the control deck less the replica deck. The pump's reference and bias noise is common to both halves and cancels in the differential current.
+
+Figures at G = 0.145, DDA pole 500 MHz and capp − capn of −0.9, −0.13 and −5.0 mV (from each corner's cell delay and slope), schematic noise and model shaping. The DDA and cp netlists were being reworked by other changes at the time of these runs.
+
+| rms at tap 15 (ps) | tt | ss | ff |
+|---|---|---|---|
+| Line cells | 0.97 | 1.04 | 0.86 |
+| DDA | 2.82 | 2.62 | 2.61 |
+| Replica bias | 1.00 | 0.92 | 0.95 |
+| Pump and its reference | 0.21 | 0.26 | 0.17 |
+| Total (rss), limit 1.5 | 3.15 | 2.97 | 2.91 |
+| Span slope against vctrl with rbias following (ps/mV) | 4.68 | 3.46 | 5.01 |
+| vctrl noise, 45 to 800 MHz (mV rms) | 0.67 | 0.84 | 0.57 |
+| CPU seconds, two decks at a time | 180 | 171 | 194 |
+
+- The DDA dominates, as the design review found (2.9 ps from arithmetic). The replica bias is the second source: vbn carries about 12 nV/√Hz of its own from 10 to 300 MHz at tt, and the span's slope against vbn at fixed vctrl is −3.3 ps/mV, steeper than the 1.8 ps/mV against vctrl at fixed vbn. Line and replica alone come to 1.4 ps at tt.
+- The line is mostly thermal noise, 0.24 ps a cell and edge at tt. With the pair steered by the input at the output's crossing (0.25 V) instead of balanced, the line reads 5 to 8 % lower.
+- The kicks are small enough to be linear: at 0.1 fC instead of 0.05 fC, ∫h moved by 0.9 % and ∫h² by 1.8 % (tt). Kicks far from the edge read under 0.02 ps at every corner, the runs' numerical floor.
+- **DDA held at the wrong common mode.** The first bias deck read A = 0.13 instead of 0.97 (tt). The decks' 1 GOhm node shunts sat across the 1 GOhm resistor that holds capn at vctrl, so capn settled at VDD − swing/2 and the input pairs left their range. The hold is now 1 Ohm into 1 kF.
+- **Pump reference without a DC current.** With ck static the committed pump has no reference current at its operating point, and with ck at a DC level between the rails its one-fin switches passed at most 0.16 uA against the 1.0 uA the switched capacitor draws in lock (tt). We first widened the switches with `alter` to bias the pump (6.3 uA of UP current). The pump now has a pre-bias leg that feeds its reference while ck is static, and the deck uses the block's own operating point (7.1 to 10.4 uA of UP current over the corners); a pump that carries under 0.5 uA there fails the estimate.
+- **Sensitivity cut short one cell on.** Timed at t3, one cell after the kicked tap, the sensitivity fell from −2.7 to 0 ps/fC between +32 and +40 ps after t2's crossing (tt): a kick after t3 has crossed does not move that crossing, but it still moves the rest of t3's edge and so t4. Timed at t4, the tail falls smoothly to zero by +56 ps.
+- **Over the CPU share.** The first runs at 28 kicks and two cycles a control level took 188 to 195 CPU-seconds a corner (committed netlists, kick run 107 to 119 s). The slopes from the first cycle of each level lie within 2 % of those from two cycles (tt, ss), so a level now lasts one cycle, and the kicks are 21, spaced 16 ps where the sensitivity changes slowly.
+
+## Logic in the transistor decks
+
+The logic runs in Icarus inside ngspice through the d_cosim code model. `areastrobe/cosim.py` compiles `benches/cosim/logic_cosim.sv`, a wrapper that flattens `areastrobe_logic` to one input and one output vector, into the run folder and writes the bridges and the d_cosim instance. The cosim bench checks every pin through the bridges (`benches/cosim/check.py`).
+
+- **d_cosim hung on a 35-bit output vector.** With the whole 16-bit read port in the wrapper's output vector, ngspice spun at full CPU without end at the first output change after reset (8.5 ns into the check deck), while the same wrapper in a plain Icarus testbench ran. The Icarus shim keeps each port in one 32-bit word and walks the changed bits with a mask of 1 << (width − 1), which is out of range above 32 bits, so its loop never clears the high bits. The wrapper now brings out only the low byte of the read port (locked, harmonic, lost, cal_fail, dcc_fail and the band), 27 bits in all, and `cosim.port_map` refuses a vector wider than 32 bits.
+- **Pins low at the operating point.** d_cosim gives no output until the first time step, so every pin starts at 0 V at the operating point. That is band 7 with the preset released, where the logic's reset asks for band 0 at the fast end and trim code 16. The wrapper sends the bits that are high in reset (ps0, b0 to b2, c4) inverted and the deck inverts them back at the d_cosim instance, so the operating point sees every pin at its reset level (check deck log, tt).
+- **PWL times out of order.** Back-to-back register writes computed the end of one slot and the start of the next as different sums, which did not compare equal, so the address returned to its rest value and left it again at the same instant and the source's PWL went back in time (ngspice warning on reg_addr2, check deck). Slots that meet within 1 fs are now joined.
+- **Whole core with the logic.** The core deck (`benches/cosim/core.py`, every control pin from the logic, reset released at 0.2 ns, no register write) found its operating point with the 1 GOhm shunt after gmin stepping failed and source stepping converged, as the loop decks do. It ran 18 reference cycles, and the sequencer raised pfd_en on the fourth clk_div4 rise after the release, 42 ps after that edge at 8.997 ns, with every other pin at its reset level (tt, hand run, 320 CPU-seconds with the operating point on a loaded machine). The samplers' outputs sit near vdd/2 at the operating point, which the bridges pass as either level; the logic is in reset there and synchronises them, so no pin moves.
+- **Cost of the logic.** The check deck (logic, bridges and sources, 805 ns at a 50 ps step, 21,737 time points, before the harmonic phase was added) took 1.49 s of analysis against 0.29 s for the same deck without d_cosim and the output bridges, so the logic adds about 55 us a time point (tt, hand run). At the loop's step of T/200 that is about 0.01 CPU-seconds a reference cycle, against 12.3 for the transistors.
