@@ -16,8 +16,23 @@ CYCLES_A_LEVEL = 6
 # cycles from power-up before the first control level is measured
 START_CYCLES = 3
 SWEEP_LIMIT = 0.15
+# node shunts tried in turn, the smaller first
+SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9)
 # extra control points between the rail-trip points, for the tuning curves of make sim
 EXTRA_POINTS = int(os.environ.get("AREASTROBE_LINE_POINTS", "1"))
+
+
+def run(text, folder, name):
+    """Run a deck with each node shunt in turn until one finds the operating point. Since the rail
+    detector came in, 1 GOhm has failed at tt and ff, while 0.3 and 0.4 GOhm converged."""
+    for shunt in SHUNTS:
+        try:
+            spice.run(text.replace("rshunt=1e9", f"rshunt={shunt:.0e}"), folder, name)
+            return shunt
+        except spice.OperatingPointError as error:
+            print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
+            failure = error
+    raise failure
 
 
 def circuits():
@@ -31,8 +46,8 @@ def top(header, netlist, band, difference, rises, analysis, name, saved="", sele
     return f"""* areastrobe line and bias: {name}
 {header}
 {netlist}
-* The MOS capacitors' internal nodes leave the operating point near singular. A 1 GOhm shunt on every
-* node (0.7 nA at most) lets it converge.
+* The MOS capacitors' internal nodes leave the operating point near singular. A shunt of 0.3 to 2 GOhm
+* on every node (2.3 nA at most) lets it converge.
 * KLU factors this matrix several times faster than the default solver; no deck here runs .noise,
 * which KLU breaks.
 .options method=trap rshunt=1e9 klu
@@ -85,7 +100,7 @@ write rail.raw
 .endc
 .end
 """
-    spice.run(text, folder, "rail")
+    run(text, folder, "rail")
     data = spice.read_raw(folder / "rail.raw")
     vd = data["v(v-sweep)"]
     rail = data["v(rail)"] > data["v(vdd)"] / 2
@@ -115,7 +130,7 @@ def band_spans(header, netlist, folder, band, levels):
     stop = rises[cycles - 1] + 0.8 * PERIOD
     analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
     text = top(header, netlist, band, staircase, rises, analysis, name, saved)
-    spice.run(text, folder, name)
+    run(text, folder, name)
     data = spice.read_raw(folder / f"{name}.raw")
     time = data["time"]
     edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
@@ -146,7 +161,7 @@ def code_move(header, netlist, folder, band, vd):
     analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
     text = top(header, netlist, band, f"dc {vd}", rises, analysis, "codes",
                saved, select)
-    spice.run(text, folder, "codes")
+    run(text, folder, "codes")
     data = spice.read_raw(folder / "codes.raw")
     edges = [measure.differential_edges(data["time"], data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])

@@ -30,9 +30,9 @@ BANDS = {"tt": 2, "ss": 2, "ff": 4}
 # the pump's common-mode loop holds capn at vctrl, near VDD - 0.4 V
 CM_LEVEL = 0.30
 # Node shunts tried in turn until the operating point converges; which one does varies with the corner
-# and the deck (the ff check deck converged only with 0.3 GOhm once the rail detector was in). The one
-# used for the main run is printed with the figures.
-SHUNTS = (1e9, 5e8, 2e9, 3e8)
+# and the deck. Since the rail detector came in, the ff decks have converged only with 0.3 or 0.4 GOhm, so
+# the smaller shunts go first. The one used for the main run is printed with the figures.
+SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
 # the seeded core at seed 12's start (tt) converged only with 0.3 GOhm
 SEEDED_SHUNTS = (3e8, 5e8, 1e9, 2e9)
 # ngspice processes at once: the loop deck, and beside it the detector path's seeds, then the model's block runs

@@ -10,7 +10,9 @@ We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schema
 
 ## Control path
 
-The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference: Cref (about 6.2 fF) is charged to the swing once a clk_div4 cycle, so Icp/Cf follows Cref/Cf. With ck static the reference has a second state with no current, so every deck seeds its gate node with `.ic`.
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference: Cref (6.9 fF) is charged to the swing once a clk_div4 cycle, and the sink that carries that charge is mirrored 1:7 into the pump, so Icp/Cf follows Cref/Cf. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles to 1 % within 13 ns (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
+
+The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
 ## Blocks and ports
 
@@ -18,7 +20,7 @@ The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the co
 |---|---|---|
 | `dcell` | inp inn outp outn vctrl vbn b0 b1 b2 vdd vss | Delay cell; b0 to b2 active low |
 | `rbias` | vctrl vbn vdd vss | Half-cell replica and amplifier that set vbn, with a start-up path |
-| `dda` | capp capn vctrl rail vdd vss | vctrl = VDD − (V0 + A·(capp − capn)); rail high within 20 mV of either end of the control range |
+| `dda` | capp capn vctrl rail vdd vss | vctrl = VDD − (V0 + A·(capp − capn)); rail high beyond about ±50 mV of capp − capn |
 | `cp` | up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd vss | Differential pump onto Cf with common-mode feedback, Icp from a switched-capacitor reference charged to the cell swing once a ck cycle, and a coded preset |
 | `pfd` | ref fb en up upb dn dnb early vdd vss | NAND-latch PFD; en retimed on ref; early is DN sampled on ref |
 | `d2s` | inp inn out vdd vss | Tap levels to CMOS; one design for t0, t1, t16, the output path and the dummies |

@@ -140,6 +140,13 @@ Figures come from the cp bench (schematic) unless a note names another run. The 
 - **Gain spread under mismatch.** Over 16 seeds at tt with a 10 mV draw on every pump device, the gain spread was 9.5 % sigma with the sink and its mirror copy at m=16, and 8.1 % (worst −13.4 %) at m=32. Both mirror ratios sit deep below threshold (gm/ID about 30), so more devices help only as a square root. UP and DN both 45 ps read as 1.9 ps sigma (worst −5.1 ps), against 9.2 ps before the split.
 - **vctrl at power-up (open, dda).** In a ramp run with the dda, vctrl still moved by 0.3 mV/ns 140 ns after the supply was up, because the dda's vref charges its 1.5 pF from 0.17 uA, and the pump current follows vctrl. The ramp case holds vctrl with a source.
 
+### Loop bandwidth over corners
+
+The model puts G at 0.129 / 0.094 / 0.144 at tt / ss / ff (model bench), so loop_bandwidth misses at ss. The pump's gain now tracks within 8 %, and the spread comes from the line's gain at the lock point, which falls at 105 C. Each attempt below was a model bench run on a copy of the tree with only the pump's mirror changed.
+
+- **Attempt 1, mirror 1:9.** ss reached 29.7 MHz (G 0.107), short of 30. The gain rose by 16 % for 29 % more mirror.
+- **Attempt 2, mirror 1:11.** ss reached 33.2 MHz and ff 56.8 MHz (67.6 MHz at 1.2 GHz). Both sit inside the window at 1.6 GHz, but ff keeps only 5 % of margin, and the pump gain's 8 % sigma under mismatch takes part of the parts out. We kept 1:7, because a larger ratio only trades the ss miss for an ff one. The fix must make the pump current follow the line's gain over temperature (a reference charge that follows the cell's gain), which is not built.
+
 ## Rail detector, d2s, sampler and PFD matching
 
 Figures come from the dda and timing benches (schematic, 16 fixed seeds where a note says seeds) unless a note names another run. Trips are in mV of capp - capn.
@@ -239,3 +246,9 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **PWL times out of order.** Back-to-back register writes computed the end of one slot and the start of the next as different sums, which did not compare equal, so the address returned to its rest value and left it again at the same instant and the source's PWL went back in time (ngspice warning on reg_addr2, check deck). Slots that meet within 1 fs are now joined.
 - **Whole core with the logic.** The core deck (`benches/cosim/core.py`, every control pin from the logic, reset released at 0.2 ns, no register write) found its operating point with the 1 GOhm shunt after gmin stepping failed and source stepping converged, as the loop decks do. It ran 18 reference cycles, and the sequencer raised pfd_en on the fourth clk_div4 rise after the release, 42 ps after that edge at 8.997 ns, with every other pin at its reset level (tt, hand run, 320 CPU-seconds with the operating point on a loaded machine). The samplers' outputs sit near vdd/2 at the operating point, which the bridges pass as either level; the logic is in reset there and synchronises them, so no pin moves.
 - **Cost of the logic.** The check deck (logic, bridges and sources, 805 ns at a 50 ps step, 21,737 time points, before the harmonic phase was added) took 1.49 s of analysis against 0.29 s for the same deck without d_cosim and the output bridges, so the logic adds about 55 us a time point (tt, hand run). At the loop's step of T/200 that is about 0.01 CPU-seconds a reference cycle, against 12.3 for the transistors.
+
+## Sign-off runs
+
+- **Half-written start-up file.** Under load a model block run stopped with the kit's models unknown (chain deck, ss, hand run). Several decks of one bench start at once in one folder, and each run rewrote `.spiceinit` while another ngspice was reading it. The file is now written under a private name and renamed into place.
+- **Seeded sampler sweep too narrow at ss.** The timing bench stopped at ss with no decision flip for one seed, because the sweep walked only ±4.8 ps about the nominal aperture. It now walks ±9.6 ps in 0.8 ps steps (latest sampling instant 18.7 % of T at ss with the worst shift, timing bench by hand).
+- **Operating point of the ff check deck.** With the new rail detector in the dda, the loop bench's check run at ff found no operating point with 1, 0.5 or 2 GOhm of node shunt (loop bench by hand, ff). 0.3 GOhm converged by source stepping, and raising the iteration or source-step limits did not help, so 0.3 GOhm is the last shunt the bench tries.
