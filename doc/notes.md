@@ -176,6 +176,8 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 - **Lock count check blind to a short count.** A lock count of 15 (the planted fault) passed the 1.2 GHz case, because the samplers already showed the lock pattern before the pump release and the 16 patterns before `locked` included one from before the count. The bench now asks for 16 patterns since the release, and a count of 15 fails in every lock case.
 - **Frequency jump that the loop simply followed.** The first jump case locked at 1.6 GHz and looked for a jump to 1.2 or 2.0 GHz beyond the band's reach. With `tests/cases/model_tt.json` the lock band at 1.6 GHz is band 2, which spans 456 to 914 ps between its rail trips, so it reaches both, and the case stopped without a jump. The case now locks at 1.2 GHz, in band 7 (588 to 1196 ps), and jumps to 2.0 GHz: `lost` is set 9 cycles after the jump and the loop relocks in band 1 after 264 reference cycles.
 
+- **Rail-zone input above the range.** With the typical parameters measured after the rail detector moved to ±50 mV (model bench, tt), the fast rail-zone case runs at 2.6 GHz. The fast end test passes there, but the binary search's trials at the middle preset give spans between T and 2T, the PFD pairs tap 16 with a later tap 0 edge, and the search ends in band 6, where the loop locks at 2T, sets `harmonic` and restarts without end. It never reports lock, but it never sets cal_fail either. The case stays in as a listed miss (tests/logic/known_misses.txt). The fix belongs in the search (a decision that tells a span beyond T from one beyond 2T before the trials), which is not built.
+
 ## Model
 
 Figures come from the model bench's block runs (`model/blocks.py`, schematic) unless a note names another run.
