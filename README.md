@@ -16,7 +16,128 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
  t0 ─► d2s ─► div4 ─► clk_div4 ─► logic, samplers on t0 t4 t8 t12
 ```
 
-@@RESULTS@@
+## Results
+
+Every transistor figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). Model figures come from the model with parameters that its bench measured on the schematic at the same corner. Each table names the run that made it. The rows that are still open are listed in `signoff/pending`. A cell that reads "not finished" belongs to a hand run that had not finished when the tables were last written; no figure stands in for it.
+
+### Closed loop
+
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32. No node inside the IP is seeded. Beside the loop deck, the bench runs the detector path (both d2s, pfd, cp, Cf and dda) with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures from `benches/loop.py` run by hand at each corner (`AREASTROBE_CORNER=tt python3 benches/loop.py`) on the committed netlists.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band (preset code) | 2 | 2 | 4 |  |
+| Span error of the first cycle after the PFD is enabled (ps) | not finished | not finished | not finished | about −62 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | not finished | not finished | not finished |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | not finished | not finished | not finished | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | not finished | not finished | not finished |  |
+| Detector offset sigma over 16 seeds (ps) | not finished | not finished | not finished |  |
+| Worst seed's offset (ps) | not finished | not finished | not finished |  |
+| Static phase error with the worst seed, spe_ps (ps) | not finished | not finished | not finished | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | not finished | not finished | not finished | ≤ 2 at tt |
+| refgate from the step to the end (%) | not finished | not finished | not finished | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | not finished | not finished | not finished | ≤ 20 |
+| Node shunt of the main run (GOhm) | not finished | not finished | not finished |  |
+
+### Model
+
+Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer with the fitted DDA pole, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Loop gain G a cycle at 1.6 GHz | 0.129 | 0.094 | 0.144 | |
+| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 36.0 | 25.7 | 40.5 | 30 to 60 (open at ss) |
+| Bandwidth at 1.2 / 2.0 GHz (MHz) | 38.7 / 32.1 | 27.4 / 23.2 | 47.2 / 40.0 | |
+| Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 308 | 276 | 276 | ≤ 400 |
+| Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.05 | 2.82 | 2.74 | ≤ 1.5 (open) |
+| of it: line cells / DDA / replica bias / pump (ps rms) | 0.95 / 2.73 / 0.96 / 0.20 | 0.99 / 2.48 / 0.87 / 0.21 | 0.82 / 2.46 / 0.88 / 0.17 | |
+| Peak span error after a 30 ps step (ps) | 3.18 | 1.60 | 3.84 | |
+| Rail trips, slow / fast side (mV of capp − capn) | −48 / +50 | −53 / +49 | −47 / +51 | |
+
+The model runs 1000 reference cycles in about 0.012 s. The DDA's output noise above the loop bandwidth dominates the jitter estimate, as design review R22 found; the shallower line gain that it calls for is not built.
+
+### Logic
+
+Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb 2.1 against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`), in the sign-off run on a clean clone.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Cases | 14 | |
+| Failing cases not listed as known misses, logic.failures | 0 | 0 |
+| Listed known misses | 1 (cal_fail_rail_zone) | |
+| Outputs unknown after reset, logic.unknown_outputs | 0 | 0 |
+| Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 308 worst | ≤ 400 |
+| Pins at a wrong level through d_cosim, cosim.pin_errors | 0 of 165 checks | 0 |
+
+The rail-zone case failed in that run against parameters regenerated after the rail detector moved, and is listed with its cause in `tests/logic/known_misses.txt`. The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) raised logic.failures from 0 to 10 when applied by hand to a copy.
+
+### Line and bias
+
+The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` run by hand at each corner on the committed netlists.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band 0 span at the fast rail trip, span_fast (ps) | not finished | not finished | not finished | ≤ 500 |
+| Band 7 span at the slow rail trip, span_slow (ps) | not finished | not finished | not finished | ≥ 833.3 |
+| Least overlap of adjacent bands (%) | not finished | not finished | not finished | ≥ 10 |
+| Widest step between band mid-points (%) | not finished | not finished | not finished |  |
+| capp − capn where `rail` trips, slow (mV) | not finished | not finished | not finished |  |
+| capp − capn where `rail` trips, fast (mV) | not finished | not finished | not finished |  |
+| Lock band (T nearest the middle of its range) | not finished | not finished | not finished |  |
+| Span slope against vctrl at the lock band (ps/mV) | not finished | not finished | not finished |  |
+| Span move as the multiplexer code steps, span_code_move (ps) | not finished | not finished | not finished | ≤ 0.5 (R8) |
+| Line, bias and DDA power at the lock band (mW) | not finished | not finished | not finished |  |
+
+![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
+
+![Lock transient at tt](doc/plots/lock_transient.png)
+
+The two plots are from the previous design (the pump reference seeded, the old rail detector) and are redrawn by `make sim`.
+
+### Blocks
+
+Figures from the sign-off run on a clean clone, except the timing bench, run by hand at each corner (the sign-off run was stopped before it finished; ff was run before its seeded sampler sweep was widened).
+
+| Bench | Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|---|
+| cp | Clock cycles from a supply ramp until Icp holds within 2 %, no seed | 14 | 15 | 13 | ≤ 40 (R17) |
+| cp | Settling to 1 % from the deck's operating point (ns) | 10.71 | 10.72 | 12.82 | ≤ 20 (R18) |
+| cp | Change of capp − capn a ps of pulse (mV/ps) | 0.0322 | 0.0316 | 0.0346 | |
+| cp | Worst preset level error (% of the control range) | 3.7 | 4.7 | 3.0 | ≤ 5 (R12) |
+| cp | Gain sigma / worst over 16 seeds (%) | 8.1 / −13.4 | | | |
+| cp | UP and DN both 45 ps, sigma / worst over 16 seeds (ps) | 1.93 / −5.07 | | | |
+| dda | Least and largest trip over 16 seeds (mV of capp − capn) | 41 / 59 | 43 / 59 | 40 / 61 | ≥ 37 / ≤ 63.5 (R21) |
+| dda | Trip sigma, slow / fast side (mV) | 3.3 / 4.0 | 4.3 / 4.0 | 3.2 / 3.8 | |
+| dda | Output noise 45 to 800 MHz (mV rms) | 0.60 | 0.78 | 0.50 | |
+| pfd | Pairing errors at 0.9 T and 1.1 T, both edge orders | 0 | 0 | 0 | 0 (R2) |
+| pfd | `early` errors at T ∓ 20 ps | 0 | 0 | 0 | 0 (R3) |
+| pfd | Reset pulse (ps) | 50.1 | 68.3 | 39.6 | |
+| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | not finished | 18.7 | 10.8 | ≤ 20 (R5) |
+| timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | not finished | 11.0 | 6.3 | ≥ 5 (R5) |
+| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | not finished | 1.79 / 5.39 | 1.43 / 4.13 | |
+| output | Shortest strobe pulse as oe and sel change (ps) | 312.3 | 302.4 | 307.5 | ≥ 281.25 (R7) |
+| output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 | |
+| output | Duty range about code 16 (% of T) | −9.9 / +9.3 | −7.4 / +6.7 | −11.7 / +10.9 | ±9 (R14, open at ss) |
+| output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
+
+### Simulator rate and bench cost
+
+The whole loop costs 14.8 to 16.1 CPU-seconds a simulated cycle at tt since the rail detector and the pump repairs (12.3 before), and the 18-cell line with its bias, DDA and every tap load 9.67 (line bench band runs, tt, before those changes). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner, from the sign-off run on a clean clone where it finished and otherwise from the hand runs named above.
+
+| Bench | tt | ss | ff | Time-out (minutes) |
+|---|---|---|---|---|
+| loop (presets, main run, 16 detector seeds, model block runs) | not finished | not finished | not finished | 70 |
+| line (two decks at a time) | not finished | not finished | not finished | 40 |
+| model (block runs, noise estimate, cocotb lock) | 707 | 657 | 712 | 20 |
+| cp | 787 | 384 | 382 | 20 |
+| dda (16 seeds at every corner) | 235 | 118 | 1117 | 30 |
+| pfd | 368 | 366 | 354 | 20 |
+| timing (16 seeds) | not finished | 915 | 858 | 20 |
+| output | 699 | 695 | 653 | 30 |
+| logic, cosim | 18, 2 | | | 20, 5 |
+
+The benches add up to about 500 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run on a clean clone was heading for about 85 minutes on 8 cores when it was stopped, over the 60-minute target. The loop bench's detector seeds (about 15 CPU-minutes a corner) and its own model block runs (about 8) are the first places to cut.
+
 ## Running it
 
 Two commands do all the set-up and work on a fresh machine of this kind (Debian with ngspice 45, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and the `signoff` tool installed):
