@@ -27,17 +27,17 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band (preset code) | 2 | 2 | 4 |  |
-| Span error of the first cycle after the PFD is enabled (ps) | not finished | not finished | not finished | about −62 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | not finished | not finished | not finished |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | not finished | not finished | not finished | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | not finished | not finished | not finished |  |
-| Detector offset sigma over 16 seeds (ps) | not finished | not finished | not finished |  |
-| Worst seed's offset (ps) | not finished | not finished | not finished |  |
-| Static phase error with the worst seed, spe_ps (ps) | not finished | not finished | not finished | ≤ 10 (stretch ≤ 5) |
-| Supply power over the last 32 cycles, power_mw (mW) | not finished | not finished | not finished | ≤ 2 at tt |
-| refgate from the step to the end (%) | not finished | not finished | not finished | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | not finished | not finished | not finished | ≤ 20 |
-| Node shunt of the main run (GOhm) | not finished | not finished | not finished |  |
+| Span error of the first cycle after the PFD is enabled (ps) | -64.9 | -61.6 | not finished | about −62 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.83 | 2.32 | not finished |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.698 | 0.655 | not finished | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.433 | 0.378 | not finished |  |
+| Detector offset sigma over 16 seeds (ps) | 3.15 | 3.58 | not finished |  |
+| Worst seed's offset (ps) | 6.32 | 6.91 | not finished |  |
+| Static phase error with the worst seed, spe_ps (ps) | 6.75 | 7.29 | not finished | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | 1.217 | 1.012 | not finished | ≤ 2 at tt |
+| refgate from the step to the end (%) | -0.036 | 0.312 | not finished | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 34.8 | 49.2 | not finished | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | not finished |  |
 
 ### Model
 
@@ -77,16 +77,16 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 span at the fast rail trip, span_fast (ps) | not finished | not finished | not finished | ≤ 500 |
-| Band 7 span at the slow rail trip, span_slow (ps) | not finished | not finished | not finished | ≥ 833.3 |
-| Least overlap of adjacent bands (%) | not finished | not finished | not finished | ≥ 10 |
-| Widest step between band mid-points (%) | not finished | not finished | not finished |  |
-| capp − capn where `rail` trips, slow (mV) | not finished | not finished | not finished |  |
-| capp − capn where `rail` trips, fast (mV) | not finished | not finished | not finished |  |
-| Lock band (T nearest the middle of its range) | not finished | not finished | not finished |  |
-| Span slope against vctrl at the lock band (ps/mV) | not finished | not finished | not finished |  |
+| Band 0 span at the fast rail trip, span_fast (ps) | 394.5 | 440.8 | 316.5 | ≤ 500 |
+| Band 7 span at the slow rail trip, span_slow (ps) | 1210.1 | 1066.6 | 1081.9 | ≥ 833.3 |
+| Least overlap of adjacent bands (%) | 92.9 | 92.1 | 91.4 | ≥ 10 |
+| Widest step between band mid-points (%) | 7.6 | 5.9 | 9.6 |  |
+| capp − capn where `rail` trips, slow (mV) | -48 | -53 | -47 |  |
+| capp − capn where `rail` trips, fast (mV) | 50 | 49 | 51 |  |
+| Lock band (T nearest the middle of its range) | 2 | 2 | 5 |  |
+| Span slope against vctrl at the lock band (ps/mV) | 4.87 | 3.61 | 5.29 |  |
 | Span move as the multiplexer code steps, span_code_move (ps) | not finished | not finished | not finished | ≤ 0.5 (R8) |
-| Line, bias and DDA power at the lock band (mW) | not finished | not finished | not finished |  |
+| Line, bias and DDA power at the lock band (mW) | 0.80 | 0.68 | 1.17 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
 
@@ -112,9 +112,9 @@ Figures from the sign-off run on a clean clone, except the timing bench, run by 
 | pfd | Pairing errors at 0.9 T and 1.1 T, both edge orders | 0 | 0 | 0 | 0 (R2) |
 | pfd | `early` errors at T ∓ 20 ps | 0 | 0 | 0 | 0 (R3) |
 | pfd | Reset pulse (ps) | 50.1 | 68.3 | 39.6 | |
-| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | not finished | 18.7 | 10.8 | ≤ 20 (R5) |
-| timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | not finished | 11.0 | 6.3 | ≥ 5 (R5) |
-| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | not finished | 1.79 / 5.39 | 1.43 / 4.13 | |
+| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.8 | 18.7 | 10.8 | ≤ 20 (R5) |
+| timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | 8.0 | 11.0 | 6.3 | ≥ 5 (R5) |
+| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.64 / 4.96 | 1.79 / 5.39 | 1.43 / 4.13 | |
 | output | Shortest strobe pulse as oe and sel change (ps) | 312.3 | 302.4 | 307.5 | ≥ 281.25 (R7) |
 | output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 | |
 | output | Duty range about code 16 (% of T) | −9.9 / +9.3 | −7.4 / +6.7 | −11.7 / +10.9 | ±9 (R14, open at ss) |
@@ -126,13 +126,13 @@ The whole loop costs 14.8 to 16.1 CPU-seconds a simulated cycle at tt since the 
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (presets, main run, 16 detector seeds, model block runs) | not finished | not finished | not finished | 70 |
+| loop (presets, main run, 16 detector seeds, model block runs) | 495 + 1515 + 1234 + 512 | 462 + 1383 + 1264 + 475 | not finished | 70 |
 | line (two decks at a time) | not finished | not finished | not finished | 40 |
 | model (block runs, noise estimate, cocotb lock) | 707 | 657 | 712 | 20 |
 | cp | 787 | 384 | 382 | 20 |
 | dda (16 seeds at every corner) | 235 | 118 | 1117 | 30 |
 | pfd | 368 | 366 | 354 | 20 |
-| timing (16 seeds) | not finished | 915 | 858 | 20 |
+| timing (16 seeds) | 1116 | 915 | 858 | 20 |
 | output | 699 | 695 | 653 | 30 |
 | logic, cosim | 18, 2 | | | 20, 5 |
 
