@@ -27,17 +27,17 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band (preset code) | 2 | 2 | 4 |  |
-| Span error of the first cycle after the PFD is enabled (ps) | -64.9 | -61.6 | not finished | about −62 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.83 | 2.32 | not finished |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.698 | 0.655 | not finished | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.433 | 0.378 | not finished |  |
-| Detector offset sigma over 16 seeds (ps) | 3.15 | 3.58 | not finished |  |
-| Worst seed's offset (ps) | 6.32 | 6.91 | not finished |  |
-| Static phase error with the worst seed, spe_ps (ps) | 6.75 | 7.29 | not finished | ≤ 10 (stretch ≤ 5) |
-| Supply power over the last 32 cycles, power_mw (mW) | 1.217 | 1.012 | not finished | ≤ 2 at tt |
-| refgate from the step to the end (%) | -0.036 | 0.312 | not finished | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 34.8 | 49.2 | not finished | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.4 | 0.4 | not finished |  |
+| Span error of the first cycle after the PFD is enabled (ps) | -64.9 | -61.6 | -67.7 | about −62 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.83 | 2.32 | 4.69 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.698 | 0.655 | 0.510 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.433 | 0.378 | -0.374 |  |
+| Detector offset sigma over 16 seeds (ps) | 3.15 | 3.58 | 3.18 |  |
+| Worst seed's offset (ps) | 6.32 | 6.91 | 6.09 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 6.75 | 7.29 | 5.71 | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | 1.217 | 1.012 | 1.713 | ≤ 2 at tt |
+| refgate from the step to the end (%) | -0.036 | 0.312 | -0.017 | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 34.8 | 49.2 | 20.9 | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
 
 ### Model
 
@@ -85,7 +85,7 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 | capp − capn where `rail` trips, fast (mV) | 50 | 49 | 51 |  |
 | Lock band (T nearest the middle of its range) | 2 | 2 | 5 |  |
 | Span slope against vctrl at the lock band (ps/mV) | 4.87 | 3.61 | 5.29 |  |
-| Span move as the multiplexer code steps, span_code_move (ps) | not finished | not finished | not finished | ≤ 0.5 (R8) |
+| Span move as the multiplexer code steps, span_code_move (ps) | not finished | 0.11 | not finished | ≤ 0.5 (R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.68 | 1.17 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
@@ -126,8 +126,8 @@ The whole loop costs 14.8 to 16.1 CPU-seconds a simulated cycle at tt since the 
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (presets, main run, 16 detector seeds, model block runs) | 495 + 1515 + 1234 + 512 | 462 + 1383 + 1264 + 475 | not finished | 70 |
-| line (two decks at a time) | not finished | not finished | not finished | 40 |
+| loop (presets, main run, 16 detector seeds, model block runs) | 495 + 1515 + 1234 + 512 | 462 + 1383 + 1264 + 475 | 564 + 1534 + 1204 + 500 | 70 |
+| line (two decks at a time) | not finished | 2801 | not finished | 40 |
 | model (block runs, noise estimate, cocotb lock) | 707 | 657 | 712 | 20 |
 | cp | 787 | 384 | 382 | 20 |
 | dda (16 seeds at every corner) | 235 | 118 | 1117 | 30 |
