@@ -85,7 +85,7 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 | capp − capn where `rail` trips, fast (mV) | 50 | 49 | 51 |  |
 | Lock band (T nearest the middle of its range) | 2 | 2 | 5 |  |
 | Span slope against vctrl at the lock band (ps/mV) | 4.87 | 3.61 | 5.29 |  |
-| Span move as the multiplexer code steps, span_code_move (ps) | not finished | 0.11 | not finished | ≤ 0.5 (R8) |
+| Span move as the multiplexer code steps, span_code_move (ps) | 0.05 | 0.11 | 0.40 | ≤ 0.5 (R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.68 | 1.17 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
@@ -127,7 +127,7 @@ The whole loop costs 14.8 to 16.1 CPU-seconds a simulated cycle at tt since the 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
 | loop (presets, main run, 16 detector seeds, model block runs) | 495 + 1515 + 1234 + 512 | 462 + 1383 + 1264 + 475 | 564 + 1534 + 1204 + 500 | 70 |
-| line (two decks at a time) | not finished | 2801 | not finished | 40 |
+| line (two decks at a time) | 2991 | 2801 | 3108 | 40 |
 | model (block runs, noise estimate, cocotb lock) | 707 | 657 | 712 | 20 |
 | cp | 787 | 384 | 382 | 20 |
 | dda (16 seeds at every corner) | 235 | 118 | 1117 | 30 |
