@@ -18,7 +18,7 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
 
 ## Results
 
-Every transistor figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). Model figures come from the model with parameters that its bench measured on the schematic at the same corner. Each table names the run that made it. The rows that are still open are listed in `signoff/pending`. A cell that reads "not finished" belongs to a hand run that had not finished when the tables were last written; no figure stands in for it.
+Every transistor figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). Model figures come from the model with parameters that its bench measured on the schematic at the same corner. Each table names the run that made it. The rows that are still open are listed in `signoff/pending`.
 
 ### Closed loop
 
