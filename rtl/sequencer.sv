@@ -1,11 +1,12 @@
 // Start-up sequence, band search and lock detection of the delay line.
 module sequencer #(
-    parameter int PRESET_WAIT   = 2,   // preset settling, cycles
-    parameter int PFD_WAIT      = 2,   // PFD start before a forced band
-    parameter int DECISION_WAIT = 4,   // preset settling and the early synchroniser
-    parameter int VOTES         = 8,   // early samples a decision
-    parameter int LOCK_COUNT    = 16,
-    parameter int LOSS_COUNT    = 4
+    parameter int PRESET_WAIT    = 2,   // preset settling, cycles
+    parameter int PFD_WAIT       = 2,   // PFD start before a forced band
+    parameter int DECISION_WAIT  = 4,   // preset settling and the early synchroniser
+    parameter int VOTES          = 8,   // early samples a decision
+    parameter int LOCK_COUNT     = 16,
+    parameter int LOSS_COUNT     = 4,
+    parameter int HARMONIC_LIMIT = 3    // harmonic restarts without a lock before cal_fail
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -42,7 +43,7 @@ module sequencer #(
     localparam logic [3:0] EARLY_VOTES = 4'(VOTES / 2 + 1);
     localparam logic [3:0] LATE_VOTES  = 4'(VOTES - VOTES / 2);
 
-    typedef enum logic [2:0] {IDLE, HOLD, START, SETTLE, VOTE, CLIMB, ACQUIRE, LOCK} state_t;
+    typedef enum logic [3:0] {IDLE, HOLD, START, DETOUR, SETTLE, VOTE, CLIMB, ACQUIRE, LOCK} state_t;
     typedef enum logic [2:0] {FAST_END_TEST, SAR, UPPER, LOWER, SLOW_END_TEST} step_t;
 
     state_t     state;
@@ -51,20 +52,31 @@ module sequencer #(
     logic [2:0] found;                 // highest band whose middle span lies below T
     logic [2:0] trial_bit;
     logic [3:0] early_votes, late_votes;
+    logic       beyond_seen;           // tap 8 showed a span above T during this decision
+    logic [2:0] trial_band, trial_preset;
     logic [4:0] good_count;
     logic [2:0] bad_count, harmonic_count, rail_count;
     logic [2:0] last_band;
+    logic [1:0] harmonic_restarts;
     logic       rail_relock;           // the restart in progress follows a rail trip
     logic       same_band;             // and its search came back to the band that tripped
 
     // VOTE COUNT
+    // A trial span within the PFD's reset pulse below 2T makes the PFD drop a tap 0 edge and pair tap 16
+    // with the tap 0 edge two periods on, so early reads high. Tap 8 lags tap 0 by half the span and is
+    // high at the sampling instant only for spans from above T to a little beyond 2T, so such a sample
+    // votes late. The slow end test follows trials below T and is left to early alone, because at a slow
+    // input with a long duty tap 8 is also high for spans just below T.
     logic [3:0] early_next, late_next;
-    logic       decided, is_early;
+    logic       beyond, early_vote, beyond_next, decided, is_early;
 
-    assign early_next = early_votes + {3'd0, early};
-    assign late_next  = late_votes + {3'd0, !early};
-    assign decided    = early_next == EARLY_VOTES || late_next == LATE_VOTES;
-    assign is_early   = early_next == EARLY_VOTES;
+    assign beyond      = taps[1] && step != SLOW_END_TEST;
+    assign early_vote  = early && !beyond;
+    assign beyond_next = beyond_seen || beyond;
+    assign early_next  = early_votes + {3'd0, early_vote};
+    assign late_next   = late_votes + {3'd0, !early_vote};
+    assign decided     = early_next == EARLY_VOTES || late_next == LATE_VOTES;
+    assign is_early    = early_next == EARLY_VOTES;
 
     // SEARCH STEP
     // early means the span is below T at the band and preset under test.
@@ -134,10 +146,11 @@ module sequencer #(
     end
 
     // LOCK PATTERNS
-    logic lock_pattern, harmonic_hit, bad_hit, rail_hit;
+    logic lock_pattern, harmonic_hit, harmonic_end, bad_hit, rail_hit;
 
     assign lock_pattern = taps == LOCK_PATTERN;
     assign harmonic_hit = taps == HARMONIC_PATTERN && harmonic_count == 3'(LOSS_COUNT - 1);
+    assign harmonic_end = harmonic_restarts == 2'(HARMONIC_LIMIT - 1);
     assign bad_hit      = !lock_pattern && bad_count == 3'(LOSS_COUNT - 1);
     assign rail_hit     = rail && rail_count == 3'(LOSS_COUNT - 1);
 
@@ -169,6 +182,17 @@ module sequencer #(
         cal_fail <= 1'b1;
     endtask
 
+    // Neither the PFD nor the samplers can tell T from 2T or 3T for an input far above the range, so the
+    // search can lead to the same harmonic lock over and over. A bounded count ends that in cal_fail.
+    task automatic harmonic_restart();
+        if (harmonic_end) begin
+            fail();
+        end else begin
+            restart(1'b0);
+            harmonic_restarts <= harmonic_restarts + 2'd1;
+        end
+    endtask
+
     task automatic chosen_check(input logic [2:0] band_chosen);
         same_band <= rail_relock && band_chosen == last_band;
     endtask
@@ -176,40 +200,45 @@ module sequencer #(
     // SEQUENCE
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= HOLD;
-            step           <= SAR;
-            timer          <= 4'(PRESET_WAIT - 1);
-            pfd_en         <= 1'b0;
-            cp_en          <= 1'b0;
-            preset         <= FAST_END;
-            band           <= 3'd0;
-            found          <= 3'd0;
-            trial_bit      <= 3'b100;
-            early_votes    <= 4'd0;
-            late_votes     <= 4'd0;
-            good_count     <= 5'd0;
-            bad_count      <= 3'd0;
-            harmonic_count <= 3'd0;
-            rail_count     <= 3'd0;
-            last_band      <= 3'd0;
-            rail_relock    <= 1'b0;
-            same_band      <= 1'b0;
-            locked         <= 1'b0;
-            harmonic       <= 1'b0;
-            lost           <= 1'b0;
-            cal_fail       <= 1'b0;
+            state             <= HOLD;
+            step              <= SAR;
+            timer             <= 4'(PRESET_WAIT - 1);
+            pfd_en            <= 1'b0;
+            cp_en             <= 1'b0;
+            preset            <= FAST_END;
+            band              <= 3'd0;
+            found             <= 3'd0;
+            trial_bit         <= 3'b100;
+            early_votes       <= 4'd0;
+            late_votes        <= 4'd0;
+            beyond_seen       <= 1'b0;
+            trial_band        <= 3'd0;
+            trial_preset      <= MIDDLE;
+            good_count        <= 5'd0;
+            bad_count         <= 3'd0;
+            harmonic_count    <= 3'd0;
+            rail_count        <= 3'd0;
+            last_band         <= 3'd0;
+            harmonic_restarts <= 2'd0;
+            rail_relock       <= 1'b0;
+            same_band         <= 1'b0;
+            locked            <= 1'b0;
+            harmonic          <= 1'b0;
+            lost              <= 1'b0;
+            cal_fail          <= 1'b0;
         end else if (!en) begin
-            state       <= IDLE;
-            pfd_en      <= 1'b0;
-            cp_en       <= 1'b0;
-            preset      <= FAST_END;
-            band        <= 3'd0;
-            rail_relock <= 1'b0;
-            same_band   <= 1'b0;
-            locked      <= 1'b0;
-            harmonic    <= 1'b0;
-            lost        <= 1'b0;
-            cal_fail    <= 1'b0;
+            state             <= IDLE;
+            pfd_en            <= 1'b0;
+            cp_en             <= 1'b0;
+            preset            <= FAST_END;
+            band              <= 3'd0;
+            rail_relock       <= 1'b0;
+            same_band         <= 1'b0;
+            harmonic_restarts <= 2'd0;
+            locked            <= 1'b0;
+            harmonic          <= 1'b0;
+            lost              <= 1'b0;
+            cal_fail          <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
@@ -221,7 +250,7 @@ module sequencer #(
 
                 // Pump off, PFD held, band 0 at the fast end. The PFD is then enabled there, and the
                 // first decision checks that this span lies below T, which also keeps every later
-                // trial span below 2T for any T in reach.
+                // trial span below about 2T for any T in reach.
                 HOLD: begin
                     if (timer != 4'd0) begin
                         timer <= timer - 4'd1;
@@ -255,6 +284,7 @@ module sequencer #(
                         state       <= VOTE;
                         early_votes <= 4'd0;
                         late_votes  <= 4'd0;
+                        beyond_seen <= 1'b0;
                     end else begin
                         timer <= timer - 4'd1;
                     end
@@ -263,6 +293,7 @@ module sequencer #(
                 VOTE: begin
                     early_votes <= early_next;
                     late_votes  <= late_next;
+                    beyond_seen <= beyond_next;
                     if (decided) begin
                         found     <= found_next;
                         trial_bit <= step == SAR ? trial_bit >> 1 : trial_bit;
@@ -275,12 +306,32 @@ module sequencer #(
                             band   <= chosen;
                             preset <= FAST_END;
                             chosen_check(chosen);
+                        end else if (beyond_next) begin
+                            state        <= DETOUR;
+                            timer        <= 4'(DECISION_WAIT - 1);
+                            band         <= 3'd0;
+                            preset       <= FAST_END;
+                            trial_band   <= band_next;
+                            trial_preset <= preset_next;
                         end else begin
                             state  <= SETTLE;
                             timer  <= 4'(DECISION_WAIT - 1);
                             band   <= band_next;
                             preset <= preset_next;
                         end
+                    end
+                end
+
+                // The PFD may still pair the wrong edges after a span near 2T. Band 0 at the fast end lies
+                // below T, and a span that falls below T brings the pairing back.
+                DETOUR: begin
+                    if (timer == 4'd0) begin
+                        state  <= SETTLE;
+                        timer  <= 4'(DECISION_WAIT - 1);
+                        band   <= trial_band;
+                        preset <= trial_preset;
+                    end else begin
+                        timer <= timer - 4'd1;
                     end
                 end
 
@@ -306,12 +357,13 @@ module sequencer #(
                     rail_count     <= rail_next;
                     if (harmonic_hit) begin
                         harmonic <= 1'b1;
-                        restart(1'b0);
+                        harmonic_restart();
                     end else if (lock_pattern && good_count == 5'(LOCK_COUNT - 1)) begin
                         if (!rail_hit) begin
-                            state     <= LOCK;
-                            locked    <= 1'b1;
-                            bad_count <= 3'd0;
+                            state             <= LOCK;
+                            locked            <= 1'b1;
+                            bad_count         <= 3'd0;
+                            harmonic_restarts <= 2'd0;
                         end else if (same_band) begin
                             fail();
                         end else if (auto_relock) begin
@@ -332,7 +384,7 @@ module sequencer #(
                     end
                     if (harmonic_hit) begin
                         harmonic <= 1'b1;
-                        restart(1'b0);
+                        harmonic_restart();
                     end else if (rail_hit && same_band) begin
                         fail();
                     end else if ((rail_hit || bad_hit) && auto_relock) begin

@@ -85,7 +85,7 @@ def plan():
         checks.append((f"pattern{phase}", start + PHASE_LENGTH - 10e-9,
                        pins(1, 1, 0, FORCED_BAND, s, 1, c) | status_levels(1, 0, FORCED_BAND)))
     harmonic_start = LOCK_END + 10e-9 + PHASE_LENGTH * PATTERN_PHASES
-    # the sequencer restarts over and over, so only the status flags hold still
+    # the sequencer restarts on each harmonic until its bound sets cal_fail, so only these flags hold still
     flags = {f"reg_rdata{cosim.STATUS_BITS[name]}": level for name, level in (("locked", 0), ("harmonic", 1), ("lost", 1))}
     checks.append(("harmonic", harmonic_start + PHASE_LENGTH, flags))
     return writes, checks, harmonic_start

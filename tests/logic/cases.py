@@ -25,6 +25,7 @@ OE_HOLD = 2
 CODE_SETTLE = 305
 RESET_CYCLES = 3
 RESET_SYNC = 2              # registers held after the release
+HARMONIC_LIMIT = 3          # harmonic restarts without a lock before cal_fail
 
 # PUMP PRESET CODES
 RELEASED, FAST_END, FAST_QUARTER, MIDDLE, SLOW_QUARTER, SLOW_END = range(6)
@@ -535,8 +536,8 @@ async def frequency_jump(dut):
     await run_case(dut, "frequency_jump", body)
 
 
-async def unreachable(dut, case, bench_list, frequency, limit=LOCK_LIMIT):
-    bench = new_bench(dut, case, bench_list, frequency)
+async def unreachable(dut, case, bench_list, frequency, limit=LOCK_LIMIT, duty=0.5):
+    bench = new_bench(dut, case, bench_list, frequency, duty)
     await bench.start()
     failed = await bench.run_until(lambda sample: sample.flags["cal_fail"], limit)
     if failed is None:
@@ -548,6 +549,7 @@ async def unreachable(dut, case, bench_list, frequency, limit=LOCK_LIMIT):
     case.expect(all(not sample.out["cp_en"] for sample in after), "pump enabled after cal_fail")
     case.expect(len({(sample.out["ps"], sample.band, sample.out["pfd_en"]) for sample in after}) == 1,
                 "the sequence moved after cal_fail")
+    return bench
 
 
 @cocotb.test()
@@ -574,17 +576,40 @@ async def cal_fail_slow(dut):
 
 @cocotb.test()
 async def cal_fail_rail_zone(dut):
-    """An input period between band 0's span at the fast rail trip and at the fast preset, then the same
-    between band 7's slow rail trip and slow preset: the presets reach T but rail is high there, so
-    cal_fail and never locked."""
+    """Input periods a quarter, a half and three quarters of the way across band 0's fast rail zone
+    (between its span at the fast preset and at the fast rail trip), then the same across band 7's slow
+    rail zone: the presets reach T but rail is high there, so cal_fail and never locked. Near band 0's
+    fast preset the middle-preset trials lie close to 2T, where the PFD can pair the wrong edges."""
     async def body(dut, case, bench_list):
         params = Params.load(PARAMS)
-        fast = (params.span_at(0, params.preset_mv[FAST_END]) + params.span_at(0, params.rail_fast_mv)) / 2
-        slow = (params.span_at(7, params.preset_mv[SLOW_END]) + params.span_at(7, params.rail_slow_mv)) / 2
-        for period in (fast, slow):
-            case.figures.setdefault("frequency_ghz", []).append(1e3 / period)
-            await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT)
+        zones = ((params.span_at(0, params.preset_mv[FAST_END]), params.span_at(0, params.rail_fast_mv)),
+                 (params.span_at(7, params.rail_slow_mv), params.span_at(7, params.preset_mv[SLOW_END])))
+        for low, high in zones:
+            for share in (0.25, 0.5, 0.75):
+                period = low + share * (high - low)
+                case.figures.setdefault("frequency_ghz", []).append(round(1e3 / period, 4))
+                await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT)
     await run_case(dut, "cal_fail_rail_zone", body)
+
+
+@cocotb.test()
+async def cal_fail_harmonic(dut):
+    """An input period of 0.59 of band 0's span at the fast preset, at 45 % duty. The fast end test
+    passes on a wrong PFD pairing and the search leads to a harmonic lock every time, so the bound on
+    harmonic restarts must end it: harmonic, cal_fail after that many pump releases, never locked."""
+    async def body(dut, case, bench_list):
+        params = Params.load(PARAMS)
+        frequency = 1e12 / (0.59 * params.span_at(0, params.preset_mv[FAST_END]))
+        case.figures["frequency_ghz"] = round(frequency / 1e9, 4)
+        bench = await unreachable(dut, case, bench_list, frequency, limit=4 * LOCK_LIMIT, duty=0.45)
+        released = [sample.cycle for sample, previous in zip(bench.samples[1:], bench.samples)
+                    if sample.out["cp_en"] and not previous.out["cp_en"]]
+        case.figures["pump_releases"] = len(released)
+        if not bench.ever("harmonic"):
+            raise CaseFailure("harmonic never set, so this input no longer exercises the bound; pick another")
+        case.expect(len(released) == HARMONIC_LIMIT,
+                    f"the pump was released {len(released)} times, not {HARMONIC_LIMIT}")
+    await run_case(dut, "cal_fail_harmonic", body)
 
 
 @cocotb.test()

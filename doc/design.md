@@ -102,7 +102,7 @@ The logic (`rtl/`, top `areastrobe_logic`) is synthesisable SystemVerilog on one
 
 ### Sequence
 
-The sequencer holds band 0 at the fast preset for 2 cycles and then enables the PFD there. Each search decision sets a band and a preset, waits 4 cycles (2 for the preset to settle, 2 for the synchroniser) and takes the majority of the next 8 samples of `early`, a tie reading as not early. It stops sampling as soon as the remaining samples cannot change the majority, so a clear decision takes 8 or 9 cycles. `early` high means that the span is below T.
+The sequencer holds band 0 at the fast preset for 2 cycles and then enables the PFD there. Each search decision sets a band and a preset, waits 4 cycles (2 for the preset to settle, 2 for the synchroniser) and takes the majority of the next 8 samples of `early`, a tie reading as not early. It stops sampling as soon as the remaining samples cannot change the majority, so a clear decision takes 8 or 9 cycles. `early` high means that the span is below T. A sample with q8 high counts as not early in every decision but the slow end test, for the reason given below.
 
 | Step | Band | Preset | Next |
 |---|---|---|---|
@@ -112,11 +112,22 @@ The sequencer holds band 0 at the fast preset for 2 cycles and then enables the 
 | Lower test | found | slow quarter (4) | not early: found is chosen; early: T lies between the two bands' middle halves and found + 1 is chosen, whose fast end is still below T |
 | Slow end test, band 7 chosen | 7 | slow end (5) | early sets cal_fail |
 
-The fast end test comes first because a T below band 0's reach would otherwise meet trial spans above 2T, where the PFD pairs tap 16 with a later tap 0 edge and `early` reads wrong. Once T lies above band 0's fastest span, every trial stays below 2T. No search takes more than six decisions. With `band_force` the search is skipped and `band_set` is used after 2 cycles of PFD start. Cf is then preset to the fast end of the chosen band for 2 cycles, and the pump is released (cp_en high, preset 0), so the span climbs to T from below. From reset release the budget is 2 cycles of reset synchroniser, 2 of preset, at most 6 × 12 of search, 2 of preset, the climb, 2 of synchroniser and 16 of lock count.
+The fast end test comes first because a T below band 0's reach would otherwise meet trial spans above 2T, where the PFD pairs tap 16 with a later tap 0 edge and `early` reads wrong. Once T lies above band 0's fastest span, the trials stay below about 2T (band 4's middle lies 1.97 times band 0's fast end at tt). No search takes more than six decisions. With `band_force` the search is skipped and `band_set` is used after 2 cycles of PFD start. Cf is then preset to the fast end of the chosen band for 2 cycles, and the pump is released (cp_en high, preset 0), so the span climbs to T from below.
+
+A trial span between T and 2T is read right as long as the PFD keeps the pairing that it took at band 0's fast end. The span crosses T on the way up, UP then leads and `early` stays low. Within one PFD reset pulse (50 ps at tt) below 2T, the tap 0 edge that follows a tap 16 edge arrives during the reset and is lost. The PFD then pairs each tap 16 edge with the tap 0 edge two periods on, DN leads and `early` reads high. That pairing stays until the span falls back below T. The samplers tell such a span apart. Tap 8 lags tap 0 by half the span, so with the sampling instant d after t0 and the input duty D, q8 is high for spans from 2d + 2(1 − D)·T to 2d + 2T. With d = 68.7 ps (tt), this range starts above T and covers the lost-edge zone for D from 45 to 55 % and T up to 1.37 ns. The search uses this in two ways:
+
+- A sample with q8 high votes not early.
+- A decision in which q8 was high, and which does not end the search, is followed by a detour. Band 0 at the fast end is held for 4 cycles before the next trial is set, because that span lies below T and restores the pairing.
+
+The slow end test is exempt, since it follows trials below T and its spans stay below 1.9T. Below 0.73 GHz at 55 % duty tap 8 is also high for spans just below T, which would turn a slow-end cal_fail into a choice of band 7.
+
+We chose a robust decision over a bound on harmonic restarts alone, because a bound only stops a wrong choice after several harmonic locks (about 700 reference cycles at 2.6 GHz) and reports it as a harmonic failure, while the robust search gets the band right and lets the rail rule below report a rail-zone input. For an input far above the range (4.6 GHz at tt), the fast end test can itself pass on a wrong pairing, and neither the PFD nor the samplers can tell T from 2T or 3T. A bound covers that case. The third harmonic restart without a lock between them sets cal_fail instead of restarting.
+
+From reset release the budget is 2 cycles of reset synchroniser, 2 of preset, at most 6 × 12 of search and 4 for each detour, 2 of preset, the climb, 2 of synchroniser and 16 of lock count. At 2.0 GHz and 55 % duty three decisions see q8 high, which adds 48 reference cycles (312 in all).
 
 The presets have no level at the rail trips, so the end tests use the preset ends, and a T between a band's rail trip and its preset end passes the search. The rail zone is caught at the end of the lock count instead. `rail` counts from the pump release, and a lock count that ends with `rail` high for 4 cycles does not set `locked`. It restarts the sequence, remembering the band, and a second such count in the same band sets cal_fail, so a loop in the rail zone never reports lock.
 
-In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss, and a restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
+In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss, and a restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not, and the third such restart since the last lock sets cal_fail. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
 
 ### Strobe and duty trim
 
@@ -180,7 +191,8 @@ Unused bits and addresses read as 0.
 | harmonic_start | The model locked at 2T in band 7 at 2.0 GHz, the RTL released into band 7 by band_force | harmonic, then a lock at T within 400 reference cycles of the restart |
 | frequency_jump | Lock at 1.2 GHz (or 2.0 GHz), then a jump to the other end of the range that the lock band cannot reach between its rail trips | lost within 40 cycles, a new lock within 432 reference cycles in a band that holds T in its middle half |
 | cal_fail_fast, cal_fail_slow | T at 0.9 of band 0's span at the fast preset, and 1.1 of band 7's at the slow preset | cal_fail within 400 reference cycles, never locked, nothing moves for 200 cycles |
-| cal_fail_rail_zone | T halfway between each end band's span at its rail trip and at its preset end | The same within 1600 reference cycles |
+| cal_fail_rail_zone | T a quarter, a half and three quarters of the way across each end band's rail zone, between its span at the rail trip and at its preset end | The same within 1600 reference cycles |
+| cal_fail_harmonic | T at 0.59 of band 0's span at the fast preset, 45 % duty, where the search leads to a harmonic lock | harmonic, then cal_fail within 1600 reference cycles after exactly 3 pump releases, never locked, nothing moves for 200 cycles |
 | rail_stuck | `rail` held high at 1.6 GHz | Two pump releases in one band, cal_fail, never locked |
 | sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 305 cycles later, trimmed code right for the new duty |
 | sel_after_trim | A `sel` write after a finished trim, the input duty moved with it | A new trim whose code differs from the old one and is right for the new duty |

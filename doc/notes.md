@@ -176,7 +176,10 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 - **Lock count check blind to a short count.** A lock count of 15 (the planted fault) passed the 1.2 GHz case, because the samplers already showed the lock pattern before the pump release and the 16 patterns before `locked` included one from before the count. The bench now asks for 16 patterns since the release, and a count of 15 fails in every lock case.
 - **Frequency jump that the loop simply followed.** The first jump case locked at 1.6 GHz and looked for a jump to 1.2 or 2.0 GHz beyond the band's reach. With `tests/cases/model_tt.json` the lock band at 1.6 GHz is band 2, which spans 456 to 914 ps between its rail trips, so it reaches both, and the case stopped without a jump. The case now locks at 1.2 GHz, in band 7 (588 to 1196 ps), and jumps to 2.0 GHz: `lost` is set 9 cycles after the jump and the loop relocks in band 1 after 264 reference cycles.
 
-- **Rail-zone input above the range.** With the typical parameters measured after the rail detector moved to ±50 mV (model bench, tt), the fast rail-zone case runs at 2.6 GHz. The fast end test passes there, but the binary search's trials at the middle preset give spans between T and 2T, the PFD pairs tap 16 with a later tap 0 edge, and the search ends in band 6, where the loop locks at 2T, sets `harmonic` and restarts without end. It never reports lock, but it never sets cal_fail either. The case stays in as a listed miss (tests/logic/known_misses.txt). The fix belongs in the search (a decision that tells a span beyond T from one beyond 2T before the trials), which is not built.
+- **Rail-zone input above the range.** With the typical parameters measured after the rail detector moved to ±50 mV (model bench, tt), the fast rail-zone case ran at 2.6 GHz (T = 385 ps). The fast end test passed there, and the first trial, band 4 at the middle preset, gave 720 ps, 1.87T. That lies within the PFD's reset pulse (50 ps) of 2T, so the tap 0 edge after each tap 16 edge fell into the reset and was lost. The PFD then paired tap 16 with the tap 0 edge two periods on, and `early` read high from the fifth sample on. The search ended in band 6, where the loop locked at 2T, set `harmonic` and restarted without end. It never reported lock and never set cal_fail, and the case was a listed miss.
+- **Rail-zone fix, first attempt (passed).** A search sample with q8 high now votes not early, and a decision that saw q8 high is followed by 4 cycles of band 0 at the fast end before the next trial, which restores the PFD's pairing (design, Logic, Sequence). At 2.6 GHz the search reads bands 4, 2 and 1 at the middle and band 1 at the fast quarter as above T and chooses band 0. The loop settles beyond the fast rail trip, restarts at the end of the lock count and sets cal_fail at the second, 592 reference cycles after reset release. The case now runs a quarter, a half and three quarters of the way across each rail zone, and all six end in cal_fail (592 and 544 reference cycles). The detours cost lock time only where a trial lies above about 1.2T. At 2.0 GHz and 55 % duty three decisions see q8 high and lock takes 312 reference cycles (264 before).
+- **Search sweep (scratch).** A cocotb module outside the bench ran the RTL against the model with the typical parameters: 1.2 to 2.0 GHz in 50 MHz steps at 45, 50 and 55 % duty and four start phases (204 locks), nine periods across each rail zone at each duty, periods just beyond band 7's slow end, and periods from 0.3 to 0.65 of band 0's span at the fast end (4.2 to 9.1 GHz). Every in-range run locked without a flag, in at most 312 reference cycles. With the old logic the fast rail zone looped on harmonic for T from 370 to 385 ps at every duty, inputs at 0.53 to 0.61 of band 0's fast span looped as well, at 0.51 the loop reported lock (5.4 GHz), and at 0.34 to 0.38 it waited without a flag. With the new logic every one of these ends in cal_fail, most of them at the fast end test because q8 is high there. The exception is 0.57 to 0.61 at 45 % duty, where the fast end test passes on a wrong pairing and the search leads to a harmonic lock. For that case a bound was added (the third harmonic restart without a lock sets cal_fail), and the bench runs 0.59 as cal_fail_harmonic (764 reference cycles, three pump releases).
+- **Slow rail zone blind at 55 % duty (open).** The same sweep shows that at 55 % duty and T above 1.37 ns (the upper part of band 7's slow rail zone, 0.67 to 0.73 GHz) the loop settles in band 7 with `rail` high and sets neither lock nor cal_fail. At that period the sampling instant is only 0.05T after t0, so at the lock point tap 8 is still high with 55 % duty and the samplers show (1, 0, 1, 1). No lock count ends, and `rail` acts only at the end of a lock count and in lock. The old logic behaves the same. A fix needs a lock pattern check that holds at long periods, or `rail` acting before lock, which the design rules out. No bench case covers this input yet.
 
 ## Model
 
