@@ -65,7 +65,8 @@ def main():
     for suffix, frequency in FREQUENCIES.items():
         band = params.lock_band(frequency)
         gain = params.gain(band, frequency)
-        results[f"bw{suffix}_mhz"] = analysis.bandwidth_mhz(gain, params.dda_pole_hz, frequency)
+        dda = (params.dda_natural_hz, params.dda_damping)
+        results[f"bw{suffix}_mhz"] = analysis.bandwidth_mhz(gain, dda, frequency)
         results[f"band{suffix}"] = band
         results[f"gain{suffix}"] = gain
         results[f"lock_vd{suffix}_mv"] = params.lock_vd(band, frequency)
@@ -75,11 +76,13 @@ def main():
     results["step_peak_ps"] = float(step[np.argmax(np.abs(step))])
     results["step_settle_cycles"] = int(np.nonzero(np.abs(step) > 1.0)[0][-1] + 1)
     results["static_error_ps"] = compare.static_error(params, 1.6e9)
+    results["pump_sense_offset_mv"] = params.sense_offset_mv()
     results["model_s_per_1000_cycles"] = model_seconds(params)
 
-    for name in ("dda_gain", "dda_v0_mv", "dda_pole_hz", "rail_slow_mv", "rail_fast_mv", "pump_up_mv_per_ps",
-                 "pump_dn_mv_per_ps", "pump_offset_mv", "preset_tau_ns", "pfd_reset_ps", "pfd_offset_ps",
-                 "pfd_release_ps", "sample_delay_ps", "averager_tau_ns", "cmp_offset_mv"):
+    for name in ("dda_gain", "dda_v0_mv", "dda_natural_hz", "dda_damping", "rail_slow_mv", "rail_fast_mv",
+                 "pump_up_mv_per_ps", "pump_dn_mv_per_ps", "pump_offset_mv", "pump_sense_mv", "pump_vd_mv",
+                 "preset_tau_ns", "pfd_reset_ps", "pfd_offset_ps", "ref_lag_ps", "pfd_release_ps", "sample_delay_ps",
+                 "averager_tau_ns", "cmp_offset_mv"):
         results[name] = getattr(params, name)
     for code, level in enumerate(params.preset_mv[1:6], start=1):
         results[f"preset{code}_mv"] = level
@@ -107,7 +110,7 @@ def main():
         from model.noise import random_jitter
         band = results["band"]
         jitter = random_jitter(header, text, folder, 1.6e9, band, results["lock_vd_mv"], results["gain_g"],
-                               params.dda_pole_hz)
+                               params.dda_natural_hz, params.dda_damping)
         results["rj_ps"] = jitter["total"]
         results.update({f"rj_{name}_ps": value for name, value in jitter.items() if name != "total"})
     except Exception as error:  # noqa: BLE001

@@ -3,6 +3,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from areastrobe import decks, measure, spice
 
@@ -22,22 +23,31 @@ SPAN_FIT_DEGREE = 4
 FIT_MARGIN = 5e-3
 VDMAX = 0.067
 
-# Pump: presets, then pulses with the presets released. UP and DN both pulse every cycle, as in lock,
-# because the first pulses after a long pause move less charge (20 % less at tt). The pump current
-# ripples with the reference's ck, so every pair of widths is held for whole ck periods; a trend over
-# the window shows a drifting reference.
+# Pump: the presets in one run; in another the PFD drives the pump from two d2s on taps at set span
+# errors, as in the core. Driven by ideal UP and DN pulses the pump held its common mode at vctrl, where
+# in the loop the PFD's drive holds it 34 mV lower and the pump's charge at zero error differs (tt).
+# The common mode settles from vctrl within about 30 cycles. The pump current ripples with the
+# reference's ck, so every error is held for whole ck periods; a trend over the window shows a drifting
+# reference.
 V0 = 0.405
 PRESETS = [5, 1, 5, 2, 4, 3]
 PRESET_TIME = 5e-9
-HOLD = 15e-9
-IDLE_CYCLES = 8
+PUMP_START = 100e-12
+SETTLE_CYCLES = 32
 BLOCK = 4
-WARM_CYCLES = 16
-PAIRS = [(45e-12, 45e-12), (65e-12, 45e-12), (45e-12, 65e-12), (65e-12, 65e-12)] * 2
+PUMP_ERRORS = [0.0, 10e-12, -10e-12, 0.0] * 2
+# clk_div4 after the t0 crossing (timing run, tt)
+CK_AFTER_T0 = 60e-12
 DRIFT_LIMIT_PCT = 5.0
 LOAD_GATES = 20
 # gate capacitance of the line's triode loads on vctrl, in place of the devices in the pump run
 VCTRL_LOAD = "20f"
+LINE_CELLS = 18
+# the pump's two vctrl-gated pairs, the reference amplifier's and the common-mode amplifier's, 16 fins each
+PUMP_VCTRL_FINS = 32
+# the DDA's response is fitted where |H| is above this share of its DC value
+DDA_FIT_FLOOR = 0.2
+DDA_FIT_LIMIT = 0.03
 
 PFD_CYCLES = 9
 PFD_ENABLE = 1.3e-9
@@ -97,11 +107,29 @@ def tap_source(name, delay, swing=TAP_SWING, duty=0.5, period=PERIOD):
     return "\n".join(lines)
 
 
-# DDA: TRANSFER, RAIL TRIPS AND POLE
+def line_load(node, tag):
+    """What hangs on vctrl in the core: the replica bias, the line's cells, held in one state at the tap
+    levels, and the pump's vctrl-gated pairs."""
+    lines = [f"xrbias{tag} {node} vbn{tag} vdd 0 rbias", f"vhigh{tag} high{tag} 0 {{vdd}}",
+             f"vlow{tag} low{tag} 0 {{vdd-{TAP_SWING}}}"]
+    levels = decks.band_bits(3).values()
+    lines += [f"vband{tag}{bit} band{tag}{bit} 0 {{vdd*{level}}}" for bit, level in enumerate(levels)]
+    bits = " ".join(f"band{tag}{bit}" for bit in range(3))
+    lines += [f"xcell{tag}{k} high{tag} low{tag} out{tag}{k}p out{tag}{k}n {node} vbn{tag} {bits} vdd 0 dcell"
+              for k in range(LINE_CELLS)]
+    lines += [f"vpump{tag} vdd pump{tag} 0.2",
+              f"Npump{tag} pump{tag} {node} vdd vdd pmos_lvt l=20n nfin=1 m={PUMP_VCTRL_FINS} asej=1.19e-15 "
+              f"adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07"]
+    return "\n".join(lines)
+
+
+# DDA: TRANSFER, RAIL TRIPS AND RESPONSE
 
 def dda_deck(header, text):
     """Two copies on one vd source: capn held at vctrl by B sources as the line bench does (DC), and
-    capn held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC)."""
+    capn held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC).
+    The AC copy carries the core's load on vctrl; with a quarter of it the response came out first order,
+    where the full load gives it a second pole close to the first."""
     body = f"""vd vd 0 0 ac 1
 bcapn capn 0 v=v(vctrl)
 bcapp capp 0 v=v(vctrl)+v(vd)
@@ -113,12 +141,12 @@ chold held 0 1e-6
 ecapn acapn vdd held 0 -1
 ecapp acapp acapn vd 0 1
 xdda2 acapp acapn actrl arail vdd 0 dda
-{gate_loads("actrl", "a")}
+{line_load("actrl", "a")}
 .nodeset v(vctrl)={{vdd-0.4}} v(actrl)={{vdd-0.4}}"""
     analysis = f"""dc vd -0.12 0.12 0.001
 write dda_dc.raw
 ac dec 40 1e6 2e10
-let gain = mag(v(actrl))/mag(v(actrl)[0])
+let gain = v(actrl)/v(actrl)[0]
 write dda_ac.raw gain"""
     return deck(header, text, "dda", body, analysis, "v(vd) v(vctrl) v(rail) v(vdd) v(actrl)").replace(
         "write dda.raw\n", "")
@@ -146,27 +174,52 @@ def dda_figures(folder):
     raw = (folder / "dda_ac.raw").read_bytes()
     marker = raw.find(b"Binary:\n")
     head = raw[:marker].decode(errors="replace")
+    if marker < 0 or "complex" not in re.search(r"Flags:\s*(.*)", head)[1].lower():
+        raise spice.SimulationError("dda_ac.raw holds no complex AC data")
     points = int(re.search(r"No\. Points:\s*(\d+)", head)[1])
     count = int(re.search(r"No\. Variables:\s*(\d+)", head)[1])
     values = np.frombuffer(raw[marker + 8:], dtype=np.complex128)[: points * count].reshape(points, count)
-    frequency, gain = values[:, 0].real, np.abs(values[:, 1])
-    below = np.nonzero(gain < 1 / math.sqrt(2))[0]
-    if below.size == 0 or below[0] == 0:
-        raise spice.SimulationError("the DDA's gain never falls 3 dB inside the AC sweep")
-    k = below[0]
-    share = (gain[k - 1] - 1 / math.sqrt(2)) / (gain[k - 1] - gain[k])
-    figures["dda_pole_hz"] = float(10 ** (np.log10(frequency[k - 1]) + share * np.log10(frequency[k] / frequency[k - 1])))
+    figures.update(second_order_fit(values[:, 0].real, values[:, 1]))
     return figures, (vd, data["v(vctrl)"])
+
+
+def second_order_fit(frequency, response):
+    """Natural frequency and damping of w^2 / (s^2 + 2 zeta w s + w^2) fitted to a response normalised to
+    1 at DC, where its magnitude is above DDA_FIT_FLOOR, and the -3 dB point of the response itself."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if frequency.shape != response.shape or not np.all(np.isfinite(response)) or np.any(np.diff(frequency) <= 0):
+        raise spice.SimulationError("the DDA's response is not a finite sweep on rising frequencies")
+    keep = np.abs(response) > DDA_FIT_FLOOR
+    below = np.nonzero(np.abs(response) < 1 / math.sqrt(2))[0]
+    if below.size == 0 or below[0] == 0 or keep.sum() < 10 or keep.all():
+        raise spice.SimulationError("the DDA's response does not fall through the fitted range inside the sweep")
+    s = 2j * np.pi * frequency[keep]
+
+    def misfit(x):
+        omega, damping = 2 * np.pi * x[0] * 1e9, x[1]
+        error = omega ** 2 / (s * s + 2 * damping * omega * s + omega ** 2) - response[keep]
+        return np.concatenate([error.real, error.imag])
+
+    k = below[0]
+    share = (abs(response[k - 1]) - 1 / math.sqrt(2)) / (abs(response[k - 1]) - abs(response[k]))
+    corner = 10 ** (np.log10(frequency[k - 1]) + share * np.log10(frequency[k] / frequency[k - 1]))
+    fit = least_squares(misfit, [corner / 1e9, 0.7], bounds=([1e-3, 0.05], [1e3, 20.0]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if worst > DDA_FIT_LIMIT:
+        raise spice.SimulationError(f"the DDA's response is {worst:.3f} from the second-order fit")
+    return {"dda_natural_hz": float(fit.x[0] * 1e9), "dda_damping": float(fit.x[1]), "dda_3db_hz": float(corner),
+            "dda_fit_error": worst}
 
 
 # LINE: ONE LOADED CELL A BAND
 
 def chain_deck(header, text, bands, title):
-    """For each band, the receiver, a driving cell, the cell under test and the next cell. The driving
-    cell's tap and the tested cell's tap carry what core.sp hangs on a tap: a sampler, a d2s, a
-    multiplexer input and the wire. The receiver's output edge is not the line's, so it drives no tested
-    cell. One multiplexer takes the taps of every chain; its selected input carries the same load as the
-    others."""
+    """For each band, the receiver, a driving cell, the cell under test and the next cell. Every tap
+    carries what core.sp hangs on its own: a sampler, a d2s, a multiplexer input and the wire, and the
+    receiver's tap, which stands for t0, a second d2s for the divider. The receiver's output edge is not
+    the line's, so it drives no tested cell, but its d2s against the tested cell's gives the lag of ref
+    behind fb. One multiplexer takes the taps of every chain; its selected input carries the same load as
+    the others."""
     cycles = RAMP_START + 2 * RAMP_CYCLES + 1
     rises = decks.clock_edges(PERIOD, cycles)
     start = rises[RAMP_START] - 0.25 * PERIOD
@@ -195,10 +248,11 @@ def chain_deck(header, text, bands, title):
                   f"xnext{band} c{band}p c{band}n e{band}p e{band}n vctrl vbn {b} vdd 0 dcell",
                   f"Nloade{band}p 0 e{band}p 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07",
                   f"Nloade{band}n 0 e{band}n 0 0 nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07"]
-        for tap in (f"a{band}", f"c{band}"):
+        for tap in (f"r{band}", f"a{band}", f"c{band}"):
             lines += [f"xs{tap} {tap}p {tap}n sampleck q{tap} vdd 0 sampler",
                       f"xd{tap} {tap}p {tap}n d{tap} vdd 0 d2s"]
             mux_inputs.append(tap)
+        lines.append(f"xdivider{band} r{band}p r{band}n divck{band} vdd 0 d2s")
         for node in (f"{tap}{band}{side}" for tap in "race" for side in "pn"):
             lines.append(f"cw{node} {node} 0 {{0.15f*wire_scale}}")
     # unused multiplexer inputs sit at the tap levels of a settled line
@@ -211,8 +265,8 @@ def chain_deck(header, text, bands, title):
     lines += [decks.controls({f"s{bit}": 0 for bit in range(4)}),
               f"xmux {positive}\n+ {negative}\n+ s0 s1 s2 s3 muxp muxn vdd 0 tgmux",
               "xout muxp muxn outck vdd 0 d2s"]
-    saved = " ".join(f"v({tap}{side})" for band in bands for tap in (f"a{band}", f"c{band}") for side in "pn")
-    saved += " v(vctrl) v(diff)"
+    saved = " ".join(f"v({tap}{band}{side})" for band in bands for tap in "rac" for side in "pn")
+    saved += " " + " ".join(f"v(d{tap}{band})" for band in bands for tap in "rc") + " v(vctrl) v(diff) v(vdd)"
     stop = rises[cycles - 1] + 0.5 * PERIOD
     analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
     options = ".options method=trap rshunt=1e9 klu"
@@ -239,6 +293,48 @@ def chain_points(folder, title, bands, rises):
             span += list(16 * delay)
         points[band] = (np.array(vctrl), np.array(span))
     return points
+
+
+def chain_lags(folder, title, bands, rises):
+    """(span, lag) of every rising edge: the receiver's d2s delay less the tested cell's, each from its
+    tap's crossing to its output at vdd/2, with the span from the tested cell's delay."""
+    data = spice.read_raw(folder / f"{title}.raw")
+    time = data["time"]
+    level = float(np.median(data["v(vdd)"])) / 2
+    lags = {}
+    for band in bands:
+        edges = {tap: measure.differential_edges(time, data[f"v({tap}{band}p)"], data[f"v({tap}{band}n)"])
+                 for tap in "rac"}
+        outputs = {tap: measure.crossings(time, data[f"v(d{tap}{band})"], level, True) for tap in "rc"}
+        receiver = edges["r"][edges["r"] > rises[RAMP_START] - 0.5 * PERIOD]
+        drive = measure.next_edges(edges["a"], receiver)
+        tested = measure.next_edges(edges["c"], drive)
+        lag = ((measure.next_edges(outputs["r"], receiver) - receiver)
+               - (measure.next_edges(outputs["c"], tested) - tested))
+        keep = np.isfinite(lag)
+        lags[band] = (16 * (tested - drive)[keep], lag[keep])
+    return lags
+
+
+def ref_lag(lags, table, frequency_hz=1 / PERIOD):
+    """The lag in ps where the lock band's span passes one period, read between the two edges around it
+    on the ramp's way up and on its way down and averaged; it moves with the ramp's direction (1.6 and
+    1.8 ps in band 2, tt)."""
+    period = 1e12 / frequency_hz
+    bands = [band for band in range(len(table)) if table[band][-1] <= period <= table[band][0]]
+    if not bands:
+        raise spice.SimulationError("no band reaches one period")
+    band = min(bands, key=lambda index: abs(np.interp(period, table[index][::-1], VD_GRID_MV[::-1])))
+    spans, values = lags[band]
+    spans = 1e12 * np.asarray(spans)
+    readings = []
+    for k in range(spans.size - 1):
+        if (spans[k] - period) * (spans[k + 1] - period) <= 0 and spans[k] != spans[k + 1]:
+            share = (period - spans[k]) / (spans[k + 1] - spans[k])
+            readings.append(values[k] + share * (values[k + 1] - values[k]))
+    if len(readings) != 2:
+        raise spice.SimulationError(f"band {band}'s span passes one period {len(readings)} times, not twice")
+    return 1e12 * float(np.mean(readings))
 
 
 def span_table(points, dda_curve):
@@ -271,54 +367,75 @@ def driver(node, source):
 
 
 def pump_schedule():
-    """Release time, the pulses as (start of cycle, UP width, DN width), the start of the measured
-    window, and the end of the run."""
-    release = len(PRESETS) * PRESET_TIME + HOLD
-    t = release + IDLE_CYCLES * PERIOD
-    pulses = []
-    for _ in range(WARM_CYCLES):
-        pulses.append((t, 45e-12, 45e-12))
-        t += PERIOD
-    measured = t
-    for up, dn in PAIRS:
-        for _ in range(BLOCK):
-            pulses.append((t, up, dn))
-            t += PERIOD
-    return release, pulses, measured, t + PERIOD
+    """The span error of every cycle from PUMP_START on, and the first cycle of the measured window."""
+    errors = [0.0] * SETTLE_CYCLES
+    for error in PUMP_ERRORS:
+        errors += [error] * BLOCK
+    return np.array(errors), SETTLE_CYCLES
 
 
-def pump_deck(header, text, vdd):
-    release, schedule, _, stop = pump_schedule()
+def tap_edges(name, rises, swing=TAP_SWING):
+    """A differential tap from VDD down by swing that rises at the given times and falls half a period
+    later, through a cell's output resistance into its node."""
+    lines = []
+    for side, (first, second) in (("p", (f"{{vdd-{swing}}}", "{vdd}")), ("n", ("{vdd}", f"{{vdd-{swing}}}"))):
+        points = [(0.0, first)]
+        for rise in rises:
+            fall = rise + PERIOD / 2
+            points += [(rise - TAP_RAMP / 2, first), (rise + TAP_RAMP / 2, second), (fall - TAP_RAMP / 2, second),
+                       (fall + TAP_RAMP / 2, first)]
+        lines += [f"vs{name}{side} s{name}{side} 0 {pwl(points)}",
+                  f"rs{name}{side} s{name}{side} {name}{side} {TAP_RESISTANCE:g}",
+                  f"cs{name}{side} {name}{side} 0 {TAP_NODE}"]
+    return "\n".join(lines)
+
+
+def preset_deck(header, text, vdd):
+    """The preset codes in turn, PRESET_TIME each, with the pump idle."""
+    stop = len(PRESETS) * PRESET_TIME
     clock = [(0.0, 0)]
     t = 0.1e-9
     while t < stop:
         clock += [(t, 0), (t + EDGE, "{vdd}"), (t + CK_DIV4 / 2, "{vdd}"), (t + CK_DIV4 / 2 + EDGE, 0)]
         t += CK_DIV4
-    pulses = {"up": [(0.0, 0)], "dn": [(0.0, 0)]}
-    for start, up, dn in schedule:
-        t = start + 100e-12
-        for side, width in (("up", up), ("dn", dn)):
-            if width > 0:
-                pulses[side] += [(t, 0), (t + EDGE, "{vdd}"), (t + width, "{vdd}"), (t + width + EDGE, 0)]
-    inverted = {kind: [(t, "{vdd}" if v == 0 else 0) for t, v in points] for kind, points in pulses.items()}
     bits = []
     for bit in range(3):
         points = [(0.0, round(vdd - ((PRESETS[0] >> bit) & 1) * vdd, 4))]
-        for index, code in enumerate(PRESETS[1:] + [3], start=1):
+        for index, code in enumerate(PRESETS[1:], start=1):
             t = index * PRESET_TIME
             points += [(t, points[-1][1]), (t + EDGE, round(vdd - ((code >> bit) & 1) * vdd, 4))]
-        points += [(release, points[-1][1]), (release + EDGE, vdd)]
         bits.append(f"vps{bit}s ps{bit}s 0 {pwl(points)}")
         bits.append(f"xp{bit} 0 vbench ps{bit}s ps{bit} INVx2_ASAP7_75t_L")
-    body = [f"vcks cks 0 {pwl(clock)}", f"vups ups 0 {pwl(pulses['up'])}", f"vupbs upbs 0 {pwl(inverted['up'])}",
-            f"vdns dns 0 {pwl(pulses['dn'])}", f"vdnbs dnbs 0 {pwl(inverted['dn'])}", "ven en 0 {vdd}"] + bits
-    body += [driver(node, f"{node}s") for node in ("ck", "up", "upb", "dn", "dnb")]
+    body = [f"vcks cks 0 {pwl(clock)}", driver("ck", "cks"), "ven en 0 {vdd}",
+            decks.controls({"up": 0, "upb": 1, "dn": 0, "dnb": 1})] + bits
     body += ["xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp",
              "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}"]
     # Cf has no DC path, so its plates start from .ic; nothing inside the pump is seeded.
     body.append(f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}")
-    analysis = f"tran 5p {stop:.6e} 0 20p"
-    return deck(header, text, "pump", "\n".join(body), analysis, "v(capp) v(capn) v(up) v(dn)")
+    return deck(header, text, "preset", "\n".join(body), f"tran 5p {stop:.6e} 0 20p", "v(capp) v(capn)")
+
+
+def pump_deck(header, text, vdd):
+    """The pump driven by the PFD and two d2s, as in the core, from taps that cross SCHEDULE's span
+    errors apart; clk_div4 follows every fourth t0 crossing."""
+    errors, _ = pump_schedule()
+    rises = PUMP_START + PERIOD * np.arange(errors.size + 1)
+    clock = [(0.0, 0)]
+    for t in rises[::4] + CK_AFTER_T0:
+        clock += [(t, 0), (t + EDGE, "{vdd}"), (t + CK_DIV4 / 2, "{vdd}"), (t + CK_DIV4 / 2 + EDGE, 0)]
+    enable = PUMP_START - PERIOD / 2
+    body = [tap_edges("t0", rises), tap_edges("t16", rises + np.append(errors, 0.0)),
+            f"vcks cks 0 {pwl(clock)}", driver("ck", "cks"), "ven en 0 {vdd}",
+            f"vpfd_en pfd_en 0 pwl(0 0 {enable:.6e} 0 {enable + EDGE:.6e} {{vdd}})",
+            decks.controls({"ps0": 0, "ps1": 0, "ps2": 0}),
+            "xref t0p t0n ref vdd 0 d2s", "xfb t16p t16n fb vdd 0 d2s",
+            "xpfd ref fb pfd_en up upb dn dnb early vdd 0 pfd", "cearly early 0 0.3f",
+            "xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp",
+            "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}",
+            f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}"]
+    stop = rises[-1]
+    return deck(header, text, "pump", "\n".join(body), f"tran 2p {stop:.6e} 0 5p",
+                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(vdd)", ".options method=trap rshunt=1e9 klu")
 
 
 def pulse_widths(time, signal, starts):
@@ -335,17 +452,13 @@ def pulse_widths(time, signal, starts):
     return np.array(widths)
 
 
-def pump_figures(folder, vdd):
-    data = spice.read_raw(folder / "pump.raw")
+def preset_figures(folder):
+    data = spice.read_raw(folder / "preset.raw")
     time = data["time"]
     vd = 1e3 * (data["v(capp)"] - data["v(capn)"])
-    release, schedule, measured, _ = pump_schedule()
-    figures = {}
+    levels = {code: float(np.interp((index + 1) * PRESET_TIME - 0.1e-9, time, vd))
+              for index, code in enumerate(PRESETS)}
 
-    levels = {}
-    for index, code in enumerate(PRESETS):
-        levels[code] = float(np.interp((index + 1) * PRESET_TIME - 0.1e-9, time, vd))
-    levels[3] = float(np.interp(release - 0.1e-9, time, vd))
     # settling of the full step from the slow end to the fast end, to 1 % of the control range
     start, stop = PRESET_TIME, 2 * PRESET_TIME
     window = (time > start) & (time <= stop)
@@ -354,26 +467,65 @@ def pump_figures(folder, vdd):
         raise spice.SimulationError("the preset from the slow to the fast end did not settle")
     settle = time[window][outside[-1]] - start
     step = abs(levels[1] - levels[5])
-    figures["preset_tau_ns"] = 1e9 * settle / math.log(step / (0.01 * 2e3 * VDMAX))
-    figures["preset_mv"] = [0.0, levels[1], levels[2], levels[3], levels[4], levels[5], levels[3], levels[3]]
+    return {"preset_tau_ns": 1e9 * settle / math.log(step / (0.01 * 2e3 * VDMAX)),
+            "preset_mv": [0.0, levels[1], levels[2], levels[3], levels[4], levels[5], levels[3], levels[3]]}
 
-    # step of capp - capn each cycle against the UP and DN widths, with a trend over the window
-    starts = np.array([start for start, _, _ in schedule])
+
+def pump_figures(folder, vdd):
+    """Step of capp - capn each cycle against the span error, early (UP) and late (DN) apart, with a trend
+    over the window; the PFD's widths at zero error; the voltage across Cref and capp - capn over the
+    window. The PFD shortens the later pulse as the error grows (by 3.6 ps at 20 ps, tt), so the gains
+    are taken per ps of error, as the model's PFD makes its widths, and not per ps of width."""
+    data = spice.read_raw(folder / "pump.raw")
+    time = data["time"]
+    vd = 1e3 * (data["v(capp)"] - data["v(capn)"])
+    errors, first = pump_schedule()
+    # cycles run from half a period before each t0 crossing, where the pump is idle
+    starts = PUMP_START - PERIOD / 2 + PERIOD * np.arange(errors.size)
     steps = np.diff(np.interp(np.append(starts, starts[-1] + PERIOD), time, vd))
     up = pulse_widths(time, data["v(up)"] - vdd / 2, starts)
     dn = pulse_widths(time, data["v(dn)"] - vdd / 2, starts)
-    window = starts >= measured
-    design = np.column_stack([np.ones(up.size), up, dn, np.arange(up.size)])[window]
+    window = np.arange(errors.size) >= first
+    figures = pump_gains(errors, steps, up, dn, window)
+
+    first_time, last_time = starts[window][0], starts[-1] + PERIOD
+    figures["pump_sense_mv"] = 1e3 * measure.window_mean(time, data["v(vdd)"] - data["v(xcp.sense)"], first_time,
+                                                         last_time)
+    figures["pump_vd_mv"] = measure.window_mean(time, vd, first_time, last_time)
+    figures["pump_common_mv"] = 1e3 * measure.window_mean(time, (data["v(capp)"] + data["v(capn)"]) / 2, first_time,
+                                                          last_time)
+    return figures
+
+
+def pump_gains(errors, steps, up, dn, window):
+    """UP and DN gains (mV per ps of span error), the step of a pulse pair beyond them as the model forms
+    it from the PFD's widths at zero error, and the trend over the window, from the step of capp - capn
+    (mV), the span error (s) and the UP and DN widths (ps) of every cycle."""
+    errors, steps, up, dn = (np.asarray(values, dtype=float) for values in (errors, steps, up, dn))
+    if not errors.shape == steps.shape == up.shape == dn.shape or not np.all(np.isfinite(steps)):
+        raise spice.SimulationError("the pump's steps, errors and widths do not pair up")
+    if np.any(up[window] == 0) or np.any(dn[window] == 0):
+        raise spice.SimulationError("the PFD skipped a pulse inside the measured window")
+    if not (np.any(errors[window] > 0) and np.any(errors[window] < 0) and np.any(errors[window] == 0)):
+        raise spice.SimulationError("the window needs cycles late, early and at zero error")
+    late = 1e12 * np.maximum(errors, 0.0)
+    early = 1e12 * np.maximum(-errors, 0.0)
+    cycles = np.arange(errors.size)
+    design = np.column_stack([np.ones(errors.size), late, early, cycles])[window]
     fit = np.linalg.lstsq(design, steps[window], rcond=None)[0]
     gains = {"up": fit[1], "dn": -fit[2]}
-    drift = 100 * fit[3] * window.sum() / np.mean(fit[1] * up[window])
-    figures["pump_offset_mv"] = float(fit[0] + fit[3] * np.mean(np.arange(up.size)[window]))
     if gains["up"] <= 0 or gains["dn"] <= 0:
         raise spice.SimulationError(f"the pump moves capp - capn the wrong way (UP {gains['up']:.4g}, "
                                     f"DN {gains['dn']:.4g} mV/ps)")
-    figures["pump_up_mv_per_ps"] = float(gains["up"])
-    figures["pump_dn_mv_per_ps"] = float(gains["dn"])
-    figures["pump_drift_pct"] = float(drift)
+
+    # the model's pulse pair at zero error, reset + offset against reset, moves what the run moved there
+    zero = window & (errors == 0)
+    reset, offset = float(np.mean(dn[zero])), float(np.mean(up[zero] - dn[zero]))
+    at_zero = fit[0] + fit[3] * np.mean(cycles[window])
+    figures = {"pump_up_mv_per_ps": float(gains["up"]), "pump_dn_mv_per_ps": float(gains["dn"]),
+               "pump_offset_mv": float(at_zero - gains["up"] * (reset + offset) + gains["dn"] * reset),
+               "pump_drift_pct": float(100 * fit[3] * window.sum() / (gains["up"] * np.max(late))),
+               "pfd_reset_ps": reset, "pfd_offset_ps": offset}
     if abs(figures["pump_drift_pct"]) > DRIFT_LIMIT_PCT:
         raise spice.SimulationError(f"the pump's charge a pulse moved {figures['pump_drift_pct']:.1f} % over a "
                                     "window, so its reference had not settled")
@@ -424,8 +576,10 @@ def pfd_figures(folder):
         up_width.append(up[0, 1] - up[0, 0])
         dn_width.append(dn[0, 1] - dn[0, 0])
     up_width, dn_width = np.array(up_width), np.array(dn_width)
-    return {"pfd_reset_ps": 1e12 * float(np.mean((up_width + dn_width) / 2)),
-            "pfd_offset_ps": 1e12 * float(np.mean(up_width - dn_width)),
+    # The pump run reads the widths that the model uses, with the PFD driven as in the core; these are
+    # kept to compare.
+    return {"pfd_run_reset_ps": 1e12 * float(np.mean((up_width + dn_width) / 2)),
+            "pfd_run_offset_ps": 1e12 * float(np.mean(up_width - dn_width)),
             "pfd_release_ps": 1e12 * float(release)}
 
 
@@ -572,8 +726,10 @@ def run_all(folder, header=None, text=None):
     vdd = spice.corner_value(header, "vdd")
     # Two bands a deck: with bands 4 to 7 in one deck the transient crawled from its first time point
     # (tt), while each pair of them ran.
-    jobs = {f"chain{index}": chain_deck(header, text, bands, f"chain{index}")[0] for index, bands in enumerate(GROUPS)}
-    jobs.update({"pump": pump_deck(header, text, vdd), "dda": dda_deck(header, text), "pfd": pfd_deck(header, text),
+    jobs = {"pump": pump_deck(header, text, vdd)}
+    jobs.update({f"chain{index}": chain_deck(header, text, bands, f"chain{index}")[0]
+                 for index, bands in enumerate(GROUPS)})
+    jobs.update({"preset": preset_deck(header, text, vdd), "dda": dda_deck(header, text), "pfd": pfd_deck(header, text),
                  "timing": timing_deck(header, text), "output": output_deck(header, text),
                  "averager": averager_deck(header, text), "cmp": comparator_deck(header, text)})
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -586,11 +742,14 @@ def run_all(folder, header=None, text=None):
 def analyse(folder, vdd):
     figures, dda_curve = dda_figures(folder)
     rises = decks.clock_edges(PERIOD, RAMP_START + 2 * RAMP_CYCLES + 1)
-    points = {}
+    points, lags = {}, {}
     for index, bands in enumerate(GROUPS):
         points.update(chain_points(folder, f"chain{index}", bands, rises))
+        lags.update(chain_lags(folder, f"chain{index}", bands, rises))
     table, fit_error = span_table(points, dda_curve)
+    figures["ref_lag_ps"] = ref_lag(lags, table)
     figures.update(pump_figures(folder, vdd))
+    figures.update(preset_figures(folder))
     figures.update(pfd_figures(folder))
     figures.update(timing_figures(folder))
     figures.update(output_figures(folder))

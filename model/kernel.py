@@ -3,16 +3,17 @@ import math
 import numba
 
 # REAL STATE
-T_NOW, VD, VL, PERIOD, DUTY, NEXT_RISE, NEXT_FALL, UP_T, DN_T, RESET_END, ENABLE_AT, T0_LAST, \
-    RISE_SEL, DUTY_SEL, AVERAGE, SPAN_ERR, SAMPLE_AT = range(17)
-REALS = 17
+T_NOW, VD, VL, VL_RATE, PERIOD, DUTY, NEXT_RISE, NEXT_FALL, UP_T, DN_T, RESET_END, ENABLE_AT, T0_LAST, \
+    RISE_SEL, DUTY_SEL, AVERAGE, SPAN_ERR, SAMPLE_AT = range(18)
+REALS = 18
 # INTEGER STATE
 UP, DN, RESETTING, ENABLED, PENDING, EARLY, DIVIDER, SAMPLING, REF_COUNT, T0_COUNT, LOGGED = range(11)
 INTEGERS = 11
 # PARAMETERS
-P_TAU_LINE, P_TAU_PRESET, P_UP, P_DN, P_RESET, P_OFFSET, P_RELEASE, P_SAMPLE, P_RAIL_SLOW, P_RAIL_FAST, \
-    P_TAU_AVERAGE, P_CMP_OFFSET, P_VDD_MV, P_PUMP_OFFSET = range(14)
-PARAMETERS = 14
+P_OMEGA, P_DAMPING, P_TAU_PRESET, P_UP, P_DN, P_RESET, P_OFFSET, P_RELEASE, P_SAMPLE, P_RAIL_SLOW, \
+    P_RAIL_FAST, P_TAU_AVERAGE, P_CMP_OFFSET, P_VDD_MV, P_PUMP_OFFSET, P_SWING_V0, P_SWING_GAIN, P_SENSE_OFFSET, \
+    P_SENSE_SWING, P_REF_LAG = range(20)
+PARAMETERS = 20
 # INPUTS
 I_PFD_EN, I_CP_EN, I_PRESET, I_BAND, I_SEL, I_OE, I_DCC, I_SWAP = range(8)
 # OUTPUTS
@@ -39,35 +40,71 @@ def _span(table_vd, table_span, band, vd):
 
 
 @numba.njit(cache=True)
+def _free_response(sigma, omega, t):
+    """e^(-sigma t) C(t) and e^(-sigma t) S(t) of x'' + 2 sigma x' + omega^2 x = 0, where
+    x(t) = e^(-sigma t) (x0 C(t) + (v0 + sigma x0) S(t)). Written with decaying exponentials only, so that
+    a heavily damped or very fast DDA cannot overflow."""
+    beta_squared = sigma * sigma - omega * omega
+    if beta_squared < -1e-12 * omega * omega:
+        damped = math.sqrt(-beta_squared)
+        decay = math.exp(-sigma * t)
+        return decay * math.cos(damped * t), decay * math.sin(damped * t) / damped
+    if beta_squared > 1e-12 * omega * omega:
+        beta = math.sqrt(beta_squared)
+        slow = math.exp((beta - sigma) * t)
+        fast = math.exp(-(beta + sigma) * t)
+        return (slow + fast) / 2, (slow - fast) / (2 * beta)
+    decay = math.exp(-sigma * t)
+    return decay, decay * t
+
+
+@numba.njit(cache=True)
 def _advance(real, param, levels, preset, until):
-    """Bring the capacitor (VD) and the line's control (VL) forward to time until."""
+    """Bring the capacitor (VD) and the line's control (VL, rising at VL_RATE) forward to time until.
+    VL follows VD through the DDA's second-order response, VL'' + 2 zeta omega VL' + omega^2 VL =
+    omega^2 VD. VD holds between pump pulses, and under a preset it decays to the level with tau_preset."""
     dt = until - real[T_NOW]
     if dt <= 0.0:
         return
-    tau_line = param[P_TAU_LINE]
-    line_keep = math.exp(-dt / tau_line)
+    omega = param[P_OMEGA]
+    sigma = param[P_DAMPING] * omega
     if preset == 0:
-        real[VL] = real[VD] + (real[VL] - real[VD]) * line_keep
+        level = real[VD]
+        start = 0.0
+        rate = 0.0
     else:
         level = levels[preset]
-        tau_preset = param[P_TAU_PRESET]
         start = real[VD] - level
-        preset_keep = math.exp(-dt / tau_preset)
-        if abs(tau_preset - tau_line) < 1e-3 * tau_line:
-            driven = start * dt / tau_line * line_keep
-        else:
-            driven = start * tau_preset / (tau_preset - tau_line) * (preset_keep - line_keep)
-        real[VL] = level + driven + (real[VL] - level) * line_keep
-        real[VD] = level + start * preset_keep
+        rate = 1.0 / param[P_TAU_PRESET]
+        # A preset time constant equal to one of an overdamped DDA's would divide by zero below; a 0.1 %
+        # longer one changes nothing that the model resolves.
+        if abs((rate - sigma) ** 2 + omega * omega - sigma * sigma) < 1e-9 * omega * omega:
+            rate *= 0.999
+
+    # forced part, level + driven e^(-rate t), then the free part from what is left
+    driven = omega * omega * start / ((rate - sigma) ** 2 + omega * omega - sigma * sigma)
+    offset = real[VL] - level - driven
+    slope = real[VL_RATE] + driven * rate
+    c, s = _free_response(sigma, omega, dt)
+    decay = math.exp(-rate * dt)
+    real[VL] = level + driven * decay + offset * c + (slope + sigma * offset) * s
+    real[VL_RATE] = -driven * rate * decay + slope * c - (sigma * slope + omega * omega * offset) * s
+    if preset != 0:
+        real[VD] = level + start * decay
     real[T_NOW] = until
 
 
 @numba.njit(cache=True)
 def _reset_pulse(real, integer, param, preset, cp_en):
-    width_up = real[RESET_END] - real[UP_T] + param[P_OFFSET]
+    # ref reaches the PFD P_REF_LAG later than fb after their taps cross, which narrows UP
+    width_up = real[RESET_END] - real[UP_T] - param[P_REF_LAG] + param[P_OFFSET]
     width_dn = real[RESET_END] - real[DN_T]
     if cp_en != 0 and preset == 0:
-        real[VD] += param[P_UP] * width_up - param[P_DN] * width_dn + param[P_PUMP_OFFSET]
+        # The pump current is Cref (vdd - v(sense)) f_ck, and sense sits a fixed offset from vctrl, so the
+        # charge scales with the voltage across Cref against its value in the pump run.
+        swing = param[P_SWING_V0] + param[P_SWING_GAIN] * real[VD]
+        scale = (swing - param[P_SENSE_OFFSET]) / param[P_SENSE_SWING]
+        real[VD] += scale * (param[P_UP] * width_up - param[P_DN] * width_dn + param[P_PUMP_OFFSET])
     integer[UP] = 0
     integer[DN] = 0
     integer[RESETTING] = 0

@@ -26,13 +26,19 @@ class Loop:
         self.params = params
         self.table_vd, self.table_span, self.dcc_shift = tables(params)
         self.param = np.zeros(k.PARAMETERS)
-        self.param[k.P_TAU_LINE] = 1e12 / (2 * np.pi * params.dda_pole_hz)
+        self.param[k.P_OMEGA] = 2 * np.pi * params.dda_natural_hz * 1e-12
+        self.param[k.P_DAMPING] = params.dda_damping
         self.param[k.P_TAU_PRESET] = 1e3 * params.preset_tau_ns
         self.param[k.P_UP] = params.pump_up_mv_per_ps
         self.param[k.P_DN] = params.pump_dn_mv_per_ps
         self.param[k.P_PUMP_OFFSET] = params.pump_offset_mv
+        self.param[k.P_SWING_V0] = params.dda_v0_mv
+        self.param[k.P_SWING_GAIN] = params.dda_gain
+        self.param[k.P_SENSE_OFFSET] = params.sense_offset_mv()
+        self.param[k.P_SENSE_SWING] = params.pump_sense_mv
         self.param[k.P_RESET] = params.pfd_reset_ps
         self.param[k.P_OFFSET] = params.pfd_offset_ps
+        self.param[k.P_REF_LAG] = params.ref_lag_ps
         self.param[k.P_RELEASE] = params.pfd_release_ps
         self.param[k.P_SAMPLE] = params.sample_delay_ps
         self.param[k.P_RAIL_SLOW] = params.rail_slow_mv
@@ -82,6 +88,7 @@ class Loop:
     def set_control(self, vd_mv):
         """Place capp - capn, and the line's control with it, as a settled preset would."""
         self.real[k.VD] = self.real[k.VL] = vd_mv
+        self.real[k.VL_RATE] = 0.0
 
     @property
     def time_ps(self):

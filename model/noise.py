@@ -494,24 +494,26 @@ def line_shaping(loop):
     return TAP * np.abs(1 - share) ** 2 + np.abs(share) ** 2
 
 
-def checked_inputs(frequency_hz, band, vd_mv, gain, pole_hz):
-    for name, value in (("frequency_hz", frequency_hz), ("vd_mv", vd_mv), ("gain", gain), ("pole_hz", pole_hz)):
+def checked_inputs(frequency_hz, band, vd_mv, gain, natural_hz, damping):
+    for name, value in (("frequency_hz", frequency_hz), ("vd_mv", vd_mv), ("gain", gain), ("natural_hz", natural_hz),
+                        ("damping", damping)):
         if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) or not np.isfinite(value):
             raise NoiseError(f"{name} must be a finite number, not {value!r}")
     if isinstance(band, bool) or not isinstance(band, (int, float, np.integer, np.floating)) \
             or not float(band).is_integer() or not 0 <= band <= 7:
         raise NoiseError(f"band must be an integer from 0 to 7, not {band!r}")
-    if frequency_hz <= 0 or pole_hz <= 0 or not 0 < gain < 1:
-        raise NoiseError("the frequency and the pole must be positive and the gain between 0 and 1")
+    if frequency_hz <= 0 or natural_hz <= 0 or damping <= 0 or not 0 < gain < 1:
+        raise NoiseError("the frequency and the DDA's natural frequency and damping must be positive and the "
+                         "gain between 0 and 1")
     if abs(vd_mv) > 150:
         raise NoiseError(f"capp - capn of {vd_mv} mV lies outside the pump's range")
 
 
-def random_jitter(header, netlist, folder, frequency_hz, band, vd_mv, gain, pole_hz):
+def random_jitter(header, netlist, folder, frequency_hz, band, vd_mv, gain, natural_hz, damping):
     """rms jitter (ps) added at tap 15 against t0 from BAND[0] to BAND[1], by source and in total, at the
     lock point (band, capp - capn = vd_mv). An estimate from device noise (.noise at bias points) and
     simulated timing sensitivities; no transient here carries noise."""
-    checked_inputs(frequency_hz, band, vd_mv, gain, pole_hz)
+    checked_inputs(frequency_hz, band, vd_mv, gain, natural_hz, damping)
     if not isinstance(header, str) or not re.search(r"(?im)^\.param\s+vdd\s*=", header):
         raise NoiseError("the header must be text that sets vdd")
     netlist = checked_netlist(netlist)
@@ -554,16 +556,16 @@ def random_jitter(header, netlist, folder, frequency_hz, band, vd_mv, gain, pole
         phase, sensitivity = timing_job.result()
         on_time, (pump_frequency, pump_density, pump_current) = sources_job.result()
     clean = clean_ready.result()
-    return combine(folder, frequency_hz, gain, pole_hz, follow, clean, phase, sensitivity, on_time,
+    return combine(folder, frequency_hz, gain, (natural_hz, damping), follow, clean, phase, sensitivity, on_time,
                    pump_frequency, pump_density, pump_current, vctrl, vbn)
 
 
-def combine(folder, frequency_hz, gain, pole_hz, follow, clean, phase, sensitivity, on_time,
+def combine(folder, frequency_hz, gain, dda, follow, clean, phase, sensitivity, on_time,
             pump_frequency, pump_density, pump_current, vctrl, vbn):
     period = 1 / frequency_hz
     high = min(BAND[1], frequency_hz / 2)
     grid = np.geomspace(BAND[0], high, 3000)
-    loop = closed_loop(gain, pole_hz, frequency_hz, grid)
+    loop = closed_loop(gain, dda, frequency_hz, grid)
     densities = {}
 
     # LINE CELLS

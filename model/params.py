@@ -26,15 +26,19 @@ class Params:
     rail_fast_mv: float
     dda_gain: float                 # A, swing per capp - capn
     dda_v0_mv: float                # swing at capp - capn = 0
-    dda_pole_hz: float
+    dda_natural_hz: float           # vctrl against capp - capn, second order, with the line's load on vctrl
+    dda_damping: float
     pump_up_mv_per_ps: float        # capp - capn a ps of UP width
     pump_dn_mv_per_ps: float        # capp - capn a ps of DN width, positive
     pump_offset_mv: float           # capp - capn step of a pulse pair beyond the two gains
+    pump_sense_mv: float            # vdd - v(sense), the voltage across Cref, in the pump run
+    pump_vd_mv: float               # capp - capn at which the pump run measured its gains
     preset_mv: list                 # level of each preset code; code 0 is unused
     preset_tau_ns: float
     pfd_reset_ps: float             # UP and DN overlap
     pfd_offset_ps: float            # UP - DN at zero phase error
     pfd_release_ps: float           # reset released after the ref edge that retimes en
+    ref_lag_ps: float               # d2s delay on t0 less the d2s delay on t16
     sample_delay_ps: float          # clk_div4 after t0 (d2s and div4)
     dcc_codes: list
     dcc_shift_pct: list             # strobe duty minus tap duty at each of dcc_codes
@@ -59,13 +63,15 @@ class Params:
             raise ParamsError("dcc_codes and dcc_shift_pct must pair up, two points at least")
         if list(self.dcc_codes) != sorted(self.dcc_codes) or self.dcc_codes[0] != 0 or self.dcc_codes[-1] != 31:
             raise ParamsError("dcc_codes must rise from 0 to 31")
-        positive = ["vdd", "dda_gain", "dda_pole_hz", "pump_up_mv_per_ps", "pump_dn_mv_per_ps", "preset_tau_ns",
-                    "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps", "averager_tau_ns"]
+        positive = ["vdd", "dda_gain", "dda_natural_hz", "dda_damping", "pump_up_mv_per_ps", "pump_dn_mv_per_ps",
+                    "pump_sense_mv", "preset_tau_ns", "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps",
+                    "averager_tau_ns"]
         for name in positive:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ParamsError(f"{name} must be a positive number, not {value!r}")
-        finite = ["rail_slow_mv", "rail_fast_mv", "dda_v0_mv", "pump_offset_mv", "pfd_offset_ps", "cmp_offset_mv"]
+        finite = ["rail_slow_mv", "rail_fast_mv", "dda_v0_mv", "pump_offset_mv", "pump_vd_mv", "pfd_offset_ps",
+                  "ref_lag_ps", "cmp_offset_mv"]
         for name in finite:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -134,6 +140,15 @@ class Params:
             raise ParamsError(f"no band reaches one period at {frequency_hz / 1e9:g} GHz")
         return best
 
+    def sense_offset_mv(self):
+        """v(sense) - vctrl in mV, from the pump run, with vctrl on the DDA's line."""
+        return self.dda_v0_mv + self.dda_gain * self.pump_vd_mv - self.pump_sense_mv
+
+    def pump_scale(self, vd_mv):
+        """The pump's charge at capp - capn = vd_mv against its charge in the pump run: the voltage across
+        Cref, vdd - vctrl(vd) - (v(sense) - vctrl), against the same in the pump run."""
+        return (self.dda_v0_mv + self.dda_gain * vd_mv - self.sense_offset_mv()) / self.pump_sense_mv
+
     def pump_mv_per_ps(self):
         return (self.pump_up_mv_per_ps + self.pump_dn_mv_per_ps) / 2
 
@@ -142,4 +157,4 @@ class Params:
         vd = self.lock_vd(band, frequency_hz)
         if vd is None:
             raise ParamsError(f"band {band} does not reach one period at {frequency_hz / 1e9:g} GHz")
-        return -self.slope_at(band, vd) * self.pump_mv_per_ps()
+        return -self.slope_at(band, vd) * self.pump_mv_per_ps() * self.pump_scale(vd)

@@ -6,19 +6,22 @@ import numpy as np
 import pytest
 
 from model import analysis, compare
+from model import kernel as k
 from model.loop import Loop
 from model.params import Params, ParamsError
 
 LOCKED = {"pfd_en": 1, "cp_en": 1, "band": 0, "oe": 1, "dcc": 16}
 
 
-def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, pole_hz=1e12, **changes):
-    """Every band the same straight span line, a fast DDA and an ideal PFD."""
+def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, natural_hz=1e12, **changes):
+    """Every band the same straight span line, a fast DDA, an ideal PFD, and a pump whose current does not
+    follow the control (a voltage across Cref far above any change of the swing)."""
     vd = np.linspace(-100.0, 100.0, 9)
     row = span_at_zero - slope_ps_per_mv * vd
     table = dict(corner="synthetic", generated_by="tests", vdd=0.7, vd_mv=list(vd), span_ps=[list(row)] * 8,
-                 rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_pole_hz=pole_hz,
-                 pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps, pump_offset_mv=0.0,
+                 rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_natural_hz=natural_hz,
+                 dda_damping=0.7, pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps,
+                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, ref_lag_ps=0.0,
                  preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0], preset_tau_ns=0.5, pfd_reset_ps=48.0,
                  pfd_offset_ps=0.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
                  dcc_shift_pct=[-10.0, 0.0, 9.4], averager_tau_ns=97.0, cmp_offset_mv=0.0, sources={})
@@ -41,14 +44,38 @@ def test_bandwidth_catches_a_factor_of_two_in_gain():
 
 
 def test_transfer_is_one_at_dc_and_falls():
-    h = analysis.closed_loop(0.145, 400e6, 1.6e9, [1e3, 40e6, 400e6])
+    h = analysis.closed_loop(0.145, (400e6, 0.7), 1.6e9, [1e3, 40e6, 400e6])
     assert abs(h[0]) == pytest.approx(1, abs=1e-4)
     assert abs(h[2]) < abs(h[1]) < 1.2
 
 
-def test_far_pole_changes_nothing():
-    assert analysis.bandwidth_mhz(0.145, 1e15, 1.6e9) == pytest.approx(analysis.bandwidth_mhz(0.145, None, 1.6e9),
-                                                                      rel=1e-3)
+def test_far_dda_changes_nothing():
+    assert analysis.bandwidth_mhz(0.145, (1e15, 0.7), 1.6e9) == pytest.approx(
+        analysis.bandwidth_mhz(0.145, None, 1.6e9), rel=1e-3)
+
+
+def test_sampled_dda_matches_its_step_response():
+    """One sample ahead, the step-invariant DDA's impulse response at n holds the continuous step response
+    at (n + 1) T less that at n T."""
+    natural, damping, rate = 500e6, 0.6, 1.6e9
+    z = np.exp(2j * np.pi * np.arange(1, 64) / 128)
+    lag = analysis.dda_lag((natural, damping), rate, z)
+    w, s = 2 * np.pi * natural, damping * 2 * np.pi * natural
+    d = np.sqrt(w * w - s * s)
+    t = np.arange(200) / rate
+    step = 1 - np.exp(-s * t) * (np.cos(d * t) + s / d * np.sin(d * t))
+    impulse = np.diff(np.append(step, 1.0))
+    expected = np.array([np.sum(impulse * zk ** -np.arange(200)) for zk in z])
+    assert lag == pytest.approx(expected, abs=1e-9)
+
+
+def test_dda_lag_raises_the_bandwidth():
+    """The lag holds |H| up near the -3 dB point, the more the slower the DDA."""
+    plain = analysis.bandwidth_mhz(0.145, None, 1.6e9)
+    slow = analysis.bandwidth_mhz(0.145, (300e6, 0.6), 1.6e9)
+    assert plain < analysis.bandwidth_mhz(0.145, (500e6, 0.6), 1.6e9) < slow
+    with pytest.raises(ValueError):
+        analysis.closed_loop(0.145, (500e6, -0.6), 1.6e9, [1e6])
 
 
 def test_unstable_gain_refused():
@@ -72,6 +99,109 @@ def test_span_error_falls_by_one_minus_gain(slope, pump):
     assert np.ptp(ratios) < 1e-6
     assert ratios[0] == pytest.approx(1 - slope * pump, rel=0.01)
     assert errors[0] < -5
+
+
+def dda_state(natural_hz, damping, tau_preset_ns=0.5):
+    param = np.zeros(k.PARAMETERS)
+    param[k.P_OMEGA] = 2 * math.pi * natural_hz * 1e-12
+    param[k.P_DAMPING] = damping
+    param[k.P_TAU_PRESET] = 1e3 * tau_preset_ns
+    return np.zeros(k.REALS), param
+
+
+@pytest.mark.parametrize("damping", [0.5, 1.0, 2.0])
+def test_dda_step_response(damping):
+    """VL after a 1 mV step of VD against the second-order step response, advanced in uneven pieces."""
+    real, param = dda_state(500e6, damping)
+    real[k.VD] = 1.0
+    levels = np.zeros(8)
+    w = 2 * math.pi * 500e6 * 1e-12
+    sigma = damping * w
+    times = np.cumsum([37.0, 120.0, 3.0, 400.0, 900.0, 2000.0])
+    for t in times:
+        k._advance(real, param, levels, 0, t)
+        if damping < 1:
+            d = w * math.sqrt(1 - damping ** 2)
+            expected = 1 - math.exp(-sigma * t) * (math.cos(d * t) + sigma / d * math.sin(d * t))
+        elif damping == 1:
+            expected = 1 - math.exp(-w * t) * (1 + w * t)
+        else:
+            b = w * math.sqrt(damping ** 2 - 1)
+            expected = 1 - math.exp(-sigma * t) * (math.cosh(b * t) + sigma / b * math.sinh(b * t))
+        assert real[k.VL] == pytest.approx(expected, abs=1e-9)
+
+
+def test_dda_overshoot_and_peak_time():
+    """Damping 0.5 overshoots by e^(-pi zeta / sqrt(1 - zeta^2)) = 16.3 %, at pi / w_d."""
+    real, param = dda_state(500e6, 0.5)
+    real[k.VD] = 1.0
+    levels = np.zeros(8)
+    samples = []
+    for t in np.arange(1.0, 3000.0, 1.0):
+        k._advance(real, param, levels, 0, t)
+        samples.append(real[k.VL])
+    peak = int(np.argmax(samples))
+    assert samples[peak] - 1 == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+    assert peak + 1.0 == pytest.approx(math.pi / (2 * math.pi * 500e6 * 1e-12 * math.sqrt(0.75)), abs=1.0)
+
+
+@pytest.mark.parametrize("damping", [0.6, 3.0])
+def test_dda_under_a_preset(damping):
+    """VD decays to the preset level; VL follows it as an integration of the same equations does."""
+    from scipy.integrate import solve_ivp
+
+    real, param = dda_state(400e6, damping, tau_preset_ns=0.3)
+    levels = np.array([0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0])
+    real[k.VD], real[k.VL], real[k.VL_RATE] = -20.0, -25.0, 0.01
+    w, tau = 2 * math.pi * 400e6 * 1e-12, 300.0
+
+    def equations(t, y):
+        vd = 67.0 + (-20.0 - 67.0) * math.exp(-t / tau)
+        return [y[1], w * w * (vd - y[0]) - 2 * damping * w * y[1]]
+
+    times = [50.0, 400.0, 1500.0]
+    exact = solve_ivp(equations, (0, times[-1]), [-25.0, 0.01], t_eval=times, rtol=1e-10, atol=1e-10).y[0]
+    for t, expected in zip(times, exact):
+        k._advance(real, param, levels, 1, t)
+        assert real[k.VL] == pytest.approx(expected, abs=1e-5)
+    assert real[k.VD] == pytest.approx(67.0 + (-87.0) * math.exp(-1500.0 / tau), abs=1e-9)
+
+
+def pulse_step(params, vd_mv, error_ps):
+    """capp - capn moved by one pulse pair with the span error_ps long, from vd_mv."""
+    loop = Loop(params, 1.6e9)
+    real, integer, param = loop.real, loop.integer, loop.param
+    real[k.VD] = real[k.VL] = vd_mv
+    real[k.UP_T], real[k.DN_T] = 0.0, error_ps
+    real[k.RESET_END] = error_ps + params.pfd_reset_ps
+    integer[k.UP] = integer[k.DN] = integer[k.RESETTING] = 1
+    k._reset_pulse(real, integer, param, 0, 1)
+    return real[k.VD] - vd_mv
+
+
+def test_pump_follows_the_voltage_across_cref():
+    """With A = 0.97 and 400 mV across Cref at capp - capn = 0, the charge at +50 mV is (400 + 48.5) / 400
+    of that at 0, and at -50 mV (400 - 48.5) / 400."""
+    params = linear_params(pump_sense_mv=400.0, pump_vd_mv=0.0)
+    assert params.sense_offset_mv() == pytest.approx(5.0)
+    at_zero = pulse_step(params, 0.0, 10.0)
+    assert at_zero == pytest.approx(0.03 * 10.0)
+    assert pulse_step(params, 50.0, 10.0) / at_zero == pytest.approx(448.5 / 400, rel=1e-9)
+    assert pulse_step(params, -50.0, 10.0) / at_zero == pytest.approx(351.5 / 400, rel=1e-9)
+    # the pump run's own point scales by one wherever it lies
+    moved = linear_params(pump_sense_mv=400.0, pump_vd_mv=-30.0)
+    assert pulse_step(moved, -30.0, 10.0) == pytest.approx(0.3)
+    assert params.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03, rel=1e-6)
+    shifted = linear_params(pump_sense_mv=400.0, pump_vd_mv=0.0, span_at_zero=625.0 + 5.0 * 40.0)
+    assert shifted.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03 * (400 + 0.97 * 40) / 400, rel=1e-6)
+
+
+@pytest.mark.parametrize("lag", [2.0, -1.0])
+def test_ref_lag_lengthens_the_span_at_lock(lag):
+    """ref late at the PFD by lag makes the loop hold t16 that much later."""
+    plain = compare.static_error(linear_params(), 1.6e9)
+    lagging = compare.static_error(linear_params(ref_lag_ps=lag), 1.6e9)
+    assert lagging - plain == pytest.approx(lag, abs=0.02)
 
 
 def test_gain_of_params_matches_kernel():
@@ -194,7 +324,10 @@ def test_garbled_file_fails(tmp_path):
 
 @pytest.mark.parametrize("change", [{"drop": "pump_up_mv_per_ps"}, {"pump_up_mv_per_ps": "fast"},
                                     {"pump_dn_mv_per_ps": -0.03}, {"span_ps": [[600.0] * 9] * 8},
-                                    {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0}])
+                                    {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0},
+                                    {"drop": "dda_damping"}, {"dda_damping": 0.0}, {"dda_natural_hz": "fast"},
+                                    {"drop": "pump_sense_mv"}, {"pump_sense_mv": -400.0}, {"drop": "pump_vd_mv"},
+                                    {"pump_vd_mv": None}, {"drop": "ref_lag_ps"}, {"ref_lag_ps": "late"}])
 def test_bad_field_fails(tmp_path, change):
     params = linear_params()
     path = tmp_path / "p.json"

@@ -70,3 +70,84 @@ def test_pulse_widths():
     signal[(time > 1370e-12) & (time < 1375e-12)] = -1.0
     with pytest.raises(spice.SimulationError):
         blocks.pulse_widths(time, signal, np.arange(4) * blocks.PERIOD)
+
+
+# DDA RESPONSE
+
+@pytest.mark.parametrize("natural, damping", [(550e6, 0.66), (300e6, 1.5)])
+def test_second_order_fit_known_answer(natural, damping):
+    frequency = np.geomspace(1e6, 2e10, 173)
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * natural
+    figures = blocks.second_order_fit(frequency, w * w / (s * s + 2 * damping * w * s + w * w))
+    assert figures["dda_natural_hz"] == pytest.approx(natural, rel=1e-3)
+    assert figures["dda_damping"] == pytest.approx(damping, rel=1e-3)
+    assert figures["dda_fit_error"] < 1e-6
+
+
+def test_second_order_fit_refuses_other_shapes():
+    frequency = np.geomspace(1e6, 2e10, 173)
+    s = 2j * np.pi * frequency
+    # two poles a decade apart and a delay of 300 ps are no second-order response of one natural frequency
+    delayed = np.exp(-s * 300e-12) / (1 + s / (2 * np.pi * 3e8))
+    with pytest.raises(spice.SimulationError):
+        blocks.second_order_fit(frequency, delayed)
+    with pytest.raises(spice.SimulationError):
+        blocks.second_order_fit(frequency, np.full(frequency.size, np.nan))
+    with pytest.raises(spice.SimulationError):
+        blocks.second_order_fit(frequency, np.ones(frequency.size))
+
+
+# PUMP
+
+def pump_cycles(up_gain=0.031, dn_gain=0.034, step_at_zero=0.028, trend=0.0):
+    errors = np.array([0.0] * 8 + [10e-12] * 4 + [-10e-12] * 4 + [0.0] * 4)
+    late, early = 1e12 * np.maximum(errors, 0), 1e12 * np.maximum(-errors, 0)
+    steps = step_at_zero + up_gain * late - dn_gain * early + trend * np.arange(errors.size)
+    up = 48.0 + 0.9 * late - 0.2 * early
+    dn = 47.5 + 0.9 * early - 0.2 * late
+    return errors, steps, up, dn, np.arange(errors.size) >= 4
+
+
+def test_pump_gains_known_answer():
+    """The gains come per ps of span error, and the model's pair at zero error (reset + offset against
+    reset) moves what the run moved there."""
+    errors, steps, up, dn, window = pump_cycles()
+    figures = blocks.pump_gains(errors, steps, up, dn, window)
+    assert figures["pump_up_mv_per_ps"] == pytest.approx(0.031, rel=1e-9)
+    assert figures["pump_dn_mv_per_ps"] == pytest.approx(0.034, rel=1e-9)
+    assert figures["pfd_reset_ps"] == pytest.approx(47.5) and figures["pfd_offset_ps"] == pytest.approx(0.5)
+    pair = 0.031 * (47.5 + 0.5) - 0.034 * 47.5 + figures["pump_offset_mv"]
+    assert pair == pytest.approx(0.028, rel=1e-9)
+    assert abs(figures["pump_drift_pct"]) < 1e-9
+
+
+def test_pump_gains_refuse_bad_runs():
+    errors, steps, up, dn, window = pump_cycles()
+    with pytest.raises(spice.SimulationError, match="wrong way"):
+        blocks.pump_gains(errors, -steps, up, dn, window)
+    with pytest.raises(spice.SimulationError, match="settled"):
+        blocks.pump_gains(*pump_cycles(trend=0.01))
+    skipped = up.copy()
+    skipped[10] = 0.0
+    with pytest.raises(spice.SimulationError, match="skipped"):
+        blocks.pump_gains(errors, steps, skipped, dn, window)
+    with pytest.raises(spice.SimulationError):
+        blocks.pump_gains(np.abs(errors), steps, up, dn, window)
+    with pytest.raises(spice.SimulationError):
+        blocks.pump_gains(errors, steps[:-1], up, dn, window)
+
+
+# REF LAG
+
+def test_ref_lag_reads_the_lock_band_at_one_period():
+    table, _ = blocks.span_table(exponential_points(), (VD, VCTRL))
+    spans = np.array([1400.0, 900.0, 700.0, 560.0, 450.0, 500.0, 600.0, 650.0, 1000.0]) * 1e-12
+    lags = {band: (spans, np.full(spans.size, 9e-12)) for band in range(8)}
+    band = int(np.argmin([abs(np.interp(625.0, row[::-1], blocks.VD_GRID_MV[::-1])) for row in table]))
+    lags[band] = (spans, np.array([3.0, 2.0, 1.0, 2.0, 3.0, 2.5, 1.5, 1.0, 0.5]) * 1e-12)
+    # way down: 700 -> 560 at 1.0 -> 2.0 gives 1.5385; way up: 600 -> 650 at 1.5 -> 1.0 gives 1.25
+    assert blocks.ref_lag(lags, table) == pytest.approx((1.0 + 75 / 140 + 1.25) / 2, rel=1e-9)
+    lags[band] = (spans[:5], lags[band][1][:5])
+    with pytest.raises(spice.SimulationError, match="not twice"):
+        blocks.ref_lag(lags, table)

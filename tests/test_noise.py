@@ -21,8 +21,8 @@ def test_white_noise_through_one_minus_h():
     # 1 - H = (z - 1)/(z - 1 + G) has a noise gain of 2/(2 - G) over the Nyquist band
     gain, level = 0.145, 1e-30
     grid = np.geomspace(noise.BAND[0], RATE / 2, 3000)
-    assert noise.closed_loop(gain, np.inf, RATE, grid) == pytest.approx(first_order(gain, grid))
-    density = np.full(grid.size, level) * np.abs(1 - noise.closed_loop(gain, np.inf, RATE, grid)) ** 2
+    assert noise.closed_loop(gain, None, RATE, grid) == pytest.approx(first_order(gain, grid))
+    density = np.full(grid.size, level) * np.abs(1 - noise.closed_loop(gain, None, RATE, grid)) ** 2
     expected = np.sqrt(level * RATE / 2 * 2 / (2 - gain))
     assert noise.band_rms(grid, density) == pytest.approx(expected, rel=0.02)
     assert noise.band_rms(grid, 2 * density) == pytest.approx(np.sqrt(2) * expected, rel=0.02)
@@ -175,17 +175,18 @@ def test_white_level_needs_points():
 
 @pytest.mark.parametrize("change", [
     {"frequency_hz": 0.0}, {"frequency_hz": float("nan")}, {"band": 8}, {"band": 2.5}, {"gain": 1.2},
-    {"gain": "0.1"}, {"pole_hz": -1.0}, {"vd_mv": 400.0}, {"vd_mv": None},
+    {"gain": "0.1"}, {"natural_hz": -1.0}, {"damping": 0.0}, {"damping": None}, {"vd_mv": 400.0},
+    {"vd_mv": None},
 ])
 def test_bad_lock_point_fails_before_any_run(tmp_path, change):
-    arguments = dict(frequency_hz=RATE, band=2, vd_mv=1.0, gain=0.145, pole_hz=5e8) | change
+    arguments = dict(frequency_hz=RATE, band=2, vd_mv=1.0, gain=0.145, natural_hz=5.5e8, damping=0.66) | change
     with pytest.raises(noise.NoiseError):
         noise.random_jitter(HEADER, NETLIST, tmp_path, **arguments)
     assert not (tmp_path / "noise").exists()
 
 
 def test_bad_header_or_netlist_fails(tmp_path):
-    arguments = dict(frequency_hz=RATE, band=2, vd_mv=1.0, gain=0.145, pole_hz=5e8)
+    arguments = dict(frequency_hz=RATE, band=2, vd_mv=1.0, gain=0.145, natural_hz=5.5e8, damping=0.66)
     with pytest.raises(noise.NoiseError):
         noise.random_jitter(".temp 25\n", NETLIST, tmp_path, **arguments)
     with pytest.raises(noise.NoiseError, match="dcell"):

@@ -56,7 +56,7 @@ UP (ref before fb, span longer than T) raises capp − capn, which widens the sw
 
 ## Model
 
-The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's pole, so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
+The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's second-order response (natural frequency and damping), so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. The UP width is shortened by the ref lag, the time by which the d2s on t0 is slower than the d2s on t16. The pump's charge is scaled by the voltage across Cref, vdd − vctrl(vd) − (v(sense) − vctrl), against the same voltage in the pump run, with vctrl(vd) = VDD − (V0 + A·vd) from the DDA's line, because Icp = Cref·(vdd − v(sense))·f_ck. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
 
 `Loop(params, frequency_hz, duty, seed, start_phase).step(inputs)` runs to the next clk_div4 edge, which falls every fourth reference cycle, and returns what the logic's synchronisers see there (start_phase, in clk_div4 cycles, places the first reference edge on the divider's count).
 
@@ -69,26 +69,28 @@ The model in `model/` follows every reference edge, rising and falling, through 
 
 ### Parameters
 
-Every parameter is measured at the corner by `model/blocks.py`, which the `model` bench runs through the corner's header and netlist (460 to 540 CPU-seconds at tt, depending on the machine's load, and 3.5 minutes with three runs at a time). `python3 benches/model.py --write-case tests/cases/model_tt.json` writes the tt file that the logic bench reads.
+Every parameter is measured at the corner by `model/blocks.py`, which the `model` bench runs through the corner's header and netlist (500 to 600 CPU-seconds at tt, depending on the machine's load). `python3 benches/model.py --write-case tests/cases/model_tt.json` writes the tt file that the logic bench reads.
 
 | Parameter | Run |
 |---|---|
-| span(band, capp − capn) | Two bands a deck, each a receiver, a driving cell, the cell under test and the next cell, with rbias and dda. The driving cell's and the tested cell's taps carry a sampler, a d2s, a multiplexer input and the wire, as in core.sp. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
+| span(band, capp − capn) | Two bands a deck, each a receiver, a driving cell, the cell under test and the next cell, with rbias and dda. Every tap carries a sampler, a d2s, a multiplexer input and the wire, as in core.sp, and the receiver's tap a second d2s, as t0 carries the divider's. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
+| Ref lag | The same runs: the receiver's d2s delay less the tested cell's, each from its tap's crossing, read where the lock band's span passes one period on the way up and on the way down, and averaged |
 | A, V0, rail trips | DC sweep of the dda with capn held at vctrl |
-| DDA pole | −3 dB point of vctrl against capp − capn (AC), with the line's gate load and capn held as the pump's common-mode loop holds it |
-| UP and DN gain, step a pair | Pump with dda, UP and DN pulsing every cycle (45 and 65 ps, each pair held for whole ck periods), fitted with a trend; the run fails when the trend exceeds 5 % over the window |
-| Preset levels and time constant | The same run, codes 5, 1, 5, 2, 4, 3 held 5 ns each; the time constant comes from the 1 % settling of the step from code 5 to 1 |
-| Reset pulse, UP − DN, release | PFD with ref and fb together, enabled mid-run |
+| DDA natural frequency and damping | vctrl against capp − capn (AC) with capn held as the pump's common-mode loop holds it and the core's load on vctrl (rbias, 18 cells held in one state, the pump's two vctrl pairs), fitted as ω²/(s² + 2ζωs + ω²) where the response is above 0.2; the run fails when a point lies more than 0.03 from the fit |
+| UP and DN gain, step a pair, reset pulse, UP − DN | Pump with dda, driven by the PFD through two d2s from taps whose crossings lie 0, +10 and −10 ps apart, each held for whole ck periods after 32 cycles at zero error, in which the common mode settles. The gains are the step of capp − capn per ps of span error, late (UP) and early (DN), fitted with a trend; the run fails when the trend exceeds 5 % over the window. The reset pulse is the DN width and UP − DN the difference of the widths at zero error, and the step a pair makes the model's pulses at zero error move what the run moved |
+| Voltage across Cref | vdd − v(sense) and capp − capn over the same window |
+| Preset levels and time constant | Pump with dda, codes 5, 1, 5, 2, 4, 3 held 5 ns each; the time constant comes from the 1 % settling of the step from code 5 to 1 |
+| Release | PFD with ref and fb together, enabled mid-run |
 | Sampling delay | t0 through the divider's d2s and div4 onto 17 samplers, each reading a tap that crosses 6 ps later than the one before |
 | dcc shift, averager, comparator | d2s, dcc, obuf with its fanout at codes 0, 8, 16, 24 and 31; a step into dcsense; cmp on a ±6 mV ramp |
 
 ### Loop figures
 
-G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's pole, sampled at the reference rate (`model/analysis.py`). Without the pole it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2.
+G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. G includes the pump's scale at the lock point. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 
-The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles from the transistor loop's start point. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles.
+The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles from the transistor loop's start point. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static span error lies 0.6 to 0.9 ps above the loop's at tt, which holds model_err_pct above 20 % there (see the design notes).
 
 ## Logic
 

@@ -195,6 +195,15 @@ Figures come from the model bench's block runs (`model/blocks.py`, schematic) un
 - **Sampling instant past the probes at ss.** The probe taps covered 36 to 100 ps after t0, and at ss every sampler read 1. The d2s had become slower since the timing bench's figures (51.4 ps at ss against 42.5), and the instant fell at 110.8 ps. The probes now cover 36 to 132 ps in 6 ps steps.
 - **G read from a straight segment.** The first bench read the span's slope from the 10 mV table by linear interpolation, which gives the slope of the whole segment: at tt it gave G = 0.123 where the kernel's PCHIP curve gives 0.129 at the same lock point (34.3 against 36.0 MHz). The slope, the span and the lock point now come from the PCHIP curve.
 
+- **Model against the loop's step response.** The loop bench first gave model_err_pct = 34.8, 49.3 and 20.9 % (tt, ss, ff): the transistor response peaked at 4.8 ps (tt) against the model's 3.2 ps. We checked the alignment first. Both responses start with the span of the edge that the delayed reference edge launches (in the transistor run the t0 crossing 60 ps after the stepped source edge, in the model the first edge to leave t0 after the shifted reference), and that edge reads 1.46 ps in the transistors and 1.50 ps in the model, so there is no off-by-one. The figures below are `model/compare.py` against the saved tt loop run, with parameters from block runs of the same netlists.
+- **Replay of the loop's own capp − capn.** Fed with vd(t) of the saved loop run, the model's line gave the transistor span errors within 0.1 ps from the fifth cycle on, but 0.75 ps too much in the step's cycle and 0.7 ps too little two cycles later: the control reaches the line later than the model's first-order DDA and overshoots. Short runs at tt placed it. A 1 mV step into the dda, rbias and the whole line (band 2, no tap loads, 93 CPU-s) moved the span by 8, 83, 104 and 100.7 % of its step over four cycles, with vbn within a cycle of vctrl, so the replica bias is not the lag. The pump with the dda under ideal UP and DN pulses held vctrl on A·vd after a 30 ps longer DN pulse, so the pump's common mode is not it either. The dda with rbias and 18 held cells on vctrl is second order (509 MHz, damping 0.61, 4.7 % overshoot), where the model's DDA run, with 20 gates of 8 fins on vctrl (160 fins against about 700 in the core), read first order at 490 MHz. The missing pole is the DDA's output pole with the line's load on vctrl.
+- **Attempt 1: second-order DDA (25.1 %).** The DDA's AC run now carries rbias, 18 held cells and the pump's two vctrl pairs on vctrl and fits natural frequency and damping (551 MHz and 0.66 at tt, 3.5 CPU-s), and the kernel carries vctrl's rate. model_err_pct at tt came to 25.1 %, against 34 % with the first-order DDA on the same block runs. With each response's static level taken off it would be 17 %. The rest is the static span error, −0.24 ps in the model against 0.1 to 0.4 ps in the loop around the step (still settling), and a 0.3 ps rise of every fourth span in the loop, which the pump's ck puts on vctrl (0.08 mV in that cycle) and the model does not carry.
+- **The PFD's drive sets the pump's common mode.** Driven by the PFD through two d2s, as in the core, the pump holds capn 34 mV below vctrl (tt), as the loop does; under ideal complementary UP and DN pulses it held capn at vctrl. The step of capp − capn per ps of span error is then 0.031 (late) and 0.034 mV/ps (early) at ±10 ps, against 0.029 per ps of width under ideal pulses and 0.031 to 0.033 in the loop after the step. The PFD shortens the later pulse by 3.6 ps at a 20 ps error, so the gain per ps of error falls as the error grows, and a 30 ps early error moved 0.87 mV in the loop where 30 × 0.034 gives 1.02 mV.
+- **ref lags fb by 1.7 to 1.9 ps.** The receiver's output edge, which comes from the CMOS clock, and the divider's second d2s on t0 make the d2s on t0 slower than the one on t16: 34.11 against 32.43 ps on the whole line with the core's tap loads (tt, 199 CPU-s), and 1.6 and 1.8 ps on the chain's way up and down (band 2, tt).
+- **Attempt 2: pump driven by the PFD, and the ref lag (31.7 %).** The pump run now drives the pump from taps through two d2s and the PFD, and the chain gives the ref lag (1.88 ps). The model's response above its static level then matches the loop's better than in attempt 1 (peak 4.5 against 4.4 ps, a decay of 0.82 to 0.84 a cycle as in the loop, 15 % with the static levels taken off), because G rose from 0.129 to 0.145 with the pump's gain in the loop's common mode. But the static span error came to +0.99 ps, and model_err_pct at tt to 31.7 %. The parts that we measured, +1.9 ps of ref lag and −0.9 ps of pump and PFD in the loop's common mode, do not add up to the loop's level; we have not found the missing −0.6 to −0.9 ps. The 30 ps pulse also moves 17 % too much (above). We keep attempt 2, whose loop gain and response shape follow the transistors, over attempt 1, whose static level came closer.
+- **Attempt 3: pump run nearer the loop's capp − capn (27.7 %).** The pump run's window sits where its zero-error drift takes capp − capn, +1.6 mV at tt, while the loop holds −1.4 mV. Started 2.6 mV lower (window at −0.7 mV), the static span error came to +0.80 ps and model_err_pct to 27.7 %, in line with the 0.08 ps/mV of the detector runs. The lock point is not known when the pump run starts, so the bench keeps the start at 0 mV. The tt figure stays over the 20 % of the specification after three attempts; the best is attempt 1's 25.1 %.
+- **Block runs of the model bench.** On the saved netlists the DDA's AC load added 3.5 CPU-s, the PFD-driven pump run took 57.6 to 89.5 CPU-s against 41 for the pump run with ideal pulses, the preset run 8.1 CPU-s, and the chain decks with the receiver's tap loads 68.5 to 80.5 CPU-s against 60.7 to 69.3 before (tt, loaded machine), about 60 CPU-s more in all. The saved netlists' dda needed the 1 GOhm node shunts in the pump run to find an operating point, and with a 20 ps step ceiling the pump run lost its time step on a tap source, so it keeps 5 ps. The model bench at tt on the current netlists (two cores, loaded machine) took 601.7 CPU-s of block runs (pump 100.8, chains 84.4 to 96.3, dda 25.3, preset 12.0) and gave G = 0.146, bw_mhz = 41.2, a static span error of +0.96 ps, lock_cycles = 308 and rj_ps = 3.12.
+
 ## Loop bench and detector mismatch
 
 The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) beside the loop deck, 16 seeds and the nominal path at each corner. Each seed's offset is the span error at which capp - capn holds still, from its drift at zero error and the gain shown by a 10 ps error in the same run, less the nominal path's own offset, which the loop run already holds. spe_ps is the loop's own mean plus the offset of the seed that adds most to it. Runs 1 and 2 below are `benches/loop.py` at tt (schematic) with the cp and dda of that time: run 1 from the tree at 02:06, run 2 from a copy of the cells taken at 02:44 (`SIGNOFF_NETLIST`), which the seeded run also used.
