@@ -14,7 +14,7 @@ EDGE = 20e-12
 PERIOD = 625e-12
 CK_PERIOD = 4 * PERIOD
 CF = 300e-15
-CREF = 6.9e-15
+CREF = 34e-15
 V0 = 0.405
 VDMAX = 0.067
 CELLS = 20
@@ -49,7 +49,7 @@ SEED_SETTLE = 12e-9
 SEED_CYCLES = 3
 SEED_WINDOWS = [("up", 40e-12), ("up", 60e-12), ("dn", 40e-12), ("dn", 60e-12), ("both", 45e-12)]
 SEED_STEP = 10e-12
-SEED_PROBES = ["nxcp_nsink_m0", "nxcp_nsink_m1", "nxcp_nupsource_m0", "nxcp_ndnsource_m0"]
+SEED_PROBES = ["nxcp_nsink1_m0", "nxcp_nsink2_m0", "nxcp_nupsource_m0", "nxcp_ndnsource_m0"]
 
 
 def driver(node, source):
@@ -121,7 +121,7 @@ vps2 ps2 0 0
 xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
-save i(vcapp) i(vcapn) i(vdd) v(xcp.gatehold) @n.xcp.nsink[ids]
+save i(vcapp) i(vcapn) i(vdd) v(vdd) v(xcp.sense) v(xcp.gatehold) @n.xcp.nsink2[ids]
 tran 10p {stop:.6e} 0 10p
 write static{frequency / 1e6:.0f}.raw
 .endc
@@ -144,7 +144,7 @@ def static_figures(folder, frequency, sinks):
         return np.trapezoid(vector[window], time[window]) / (time[window][-1] - time[window][0])
 
     # settled only when the reference current of the last two idle ck cycles agrees
-    sink = sinks * data["i(@n.xcp.nsink[ids])"]
+    sink = sinks * data["i(@n.xcp.nsink2[ids])"]
     early = mean(sink, up_on - 4 * period, up_on - 2 * period)
     late = mean(sink, up_on - 2 * period, up_on)
     if abs(early - late) > 0.01 * abs(late):
@@ -157,7 +157,8 @@ def static_figures(folder, frequency, sinks):
     dn_source = mean(data["i(vcapn)"], start_dn, stop_dn)
     dn_sink = -mean(data["i(vcapp)"], start_dn, stop_dn)
     idle = -mean(data["i(vdd)"], up_on - 2 * period, up_on)
-    return {"reference": late, "up_source": up_source, "up_sink": up_sink, "dn_source": dn_source,
+    packet_volts = mean(data["v(vdd)"] - data["v(xcp.sense)"], up_on - 2 * period, up_on)
+    return {"reference": late, "packet_volts": packet_volts, "up_source": up_source, "up_sink": up_sink, "dn_source": dn_source,
             "dn_sink": dn_sink, "idle": idle}
 
 
@@ -460,7 +461,7 @@ vctrl vctrl 0 {control}
 xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
-save v(ck) v(vctrl) v(capp) v(capn) @n.xcp.nmirror[ids]
+save v(ck) v(vctrl) v(capp) v(capn) @n.xcp.nmirror2[ids]
 tran 10p {RAMP_STOP:.6e} 0 10p
 write ramp.raw
 .endc
@@ -491,7 +492,7 @@ vcks cks 0 {pwl(square(OP_START, OP_STOP, CK_PERIOD, '{vdd}', 0))}
 xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
-save v(ck) @n.xcp.nmirror[ids] @n.xcp.nsink[ids] @n.xcp.nprebias[ids]
+save v(ck) @n.xcp.nmirror2[ids] @n.xcp.nsink2[ids] @n.xcp.nprebias[ids]
 tran 10p {OP_STOP:.6e} 0 10p
 write op.raw
 .endc
@@ -500,24 +501,24 @@ write op.raw
 
 
 def reference_figures(folder, netlist):
-    mirrors = multiplier(netlist, "cp", "Nmirror")
-    sinks = multiplier(netlist, "cp", "Nsink")
+    mirrors = multiplier(netlist, "cp", "Nmirror2")
+    sinks = multiplier(netlist, "cp", "Nsink2")
     figures = {}
 
     ramp = spice.read_raw(folder / "ramp.raw")
-    times, means = running_mean(ramp["time"], mirrors * ramp["i(@n.xcp.nmirror[ids])"], CK_PERIOD)
+    times, means = running_mean(ramp["time"], mirrors * ramp["i(@n.xcp.nmirror2[ids])"], CK_PERIOD)
     final = settled_mean(times, means, SETTLED_CYCLES * CK_PERIOD)
     up = RAMP_START + RAMP_EDGE
     figures["ref_settle_cycles"] = math.ceil(settle_time(times, means, up, final, RAMP_TOLERANCE) / CK_PERIOD)
     figures["ramp_icp_ua"] = 1e6 * final
 
     op = spice.read_raw(folder / "op.raw")
-    mirror = mirrors * op["i(@n.xcp.nmirror[ids])"]
+    mirror = mirrors * op["i(@n.xcp.nmirror2[ids])"]
     times, means = running_mean(op["time"], mirror, CK_PERIOD)
     final = settled_mean(times, means, SETTLED_CYCLES * CK_PERIOD)
     figures["ref_settle_op_ns"] = 1e9 * settle_time(times, means, OP_START, final, OP_TOLERANCE)
     figures["ref_op_error_pct"] = 100 * (np.mean(mirror[op["time"] < OP_START / 2]) / final - 1)
-    times, sink = running_mean(op["time"], sinks * op["i(@n.xcp.nsink[ids])"], CK_PERIOD)
+    times, sink = running_mean(op["time"], sinks * op["i(@n.xcp.nsink2[ids])"], CK_PERIOD)
     reference = settled_mean(times, sink, SETTLED_CYCLES * CK_PERIOD)
     times, leak = running_mean(op["time"], op["i(@n.xcp.nprebias[ids])"], CK_PERIOD)
     figures["prebias_leak_pct"] = 100 * float(np.mean(leak[times >= times[-1] - SETTLED_CYCLES * CK_PERIOD])) / reference
@@ -571,7 +572,7 @@ def main():
     typical = vdd == 0.7 and spice.corner_value(header, "temp") == 25 and cap_scale == 1.0
 
     run_all([(static_deck(header, netlist, f), f"static{f / 1e6:.0f}") for f in CK_FREQUENCIES], folder)
-    sinks = multiplier(netlist, "cp", "Nsink")
+    sinks = multiplier(netlist, "cp", "Nsink2")
     static = {f: static_figures(folder, f, sinks) for f in CK_FREQUENCIES}
 
     windows = pulse_plan(PULSE_WINDOWS, PULSE_SETTLE, PULSE_CYCLES, BOTH_CYCLES)
@@ -587,11 +588,12 @@ def main():
                "pn_mismatch_pct": 100 * ((at400["up_source"] + at400["dn_source"]) - (at400["up_sink"] + at400["dn_sink"]))
                / (up + dn),
                "iref_ua": 1e6 * at400["reference"],
-               "iref_ideal_ua": 1e6 * CREF * cap_scale * V0 * 400e6}
+               "packet_mv": 1e3 * at400["packet_volts"],
+               "iref_ideal_ua": 1e6 * CREF * cap_scale * at400["packet_volts"] * 400e6}
     for f in CK_FREQUENCIES:
         current = (static[f]["up_source"] + static[f]["up_sink"]) / 2
         figures[f"icp_{f / 1e6:.0f}_ua"] = 1e6 * current
-        figures[f"k_{f / 1e6:.0f}"] = current / (CREF * cap_scale * V0 * f)
+        figures[f"k_{f / 1e6:.0f}"] = current / (CREF * cap_scale * static[f]["packet_volts"] * f)
     figures["icp_per_f_dev_pct"] = 100 * max(abs(figures[f"k_{f / 1e6:.0f}"] / figures["k_400"] - 1) for f in CK_FREQUENCIES)
     figures["cp_idle_ua"] = 1e6 * at400["idle"]
     figures.update(pulse_figures(folder, windows, vdd, cap_scale))

@@ -4,19 +4,25 @@
 Cf capp capn {300f*cap_scale}
 
 * SWITCHED-CAPACITOR REFERENCE
-* Each ck cycle Cref is reset with both plates at vdd, then connected to sense, which the amplifier holds at
-* vctrl; the sink therefore carries Cref*(vdd - vctrl)*f_ck on average. Rzero puts a zero in the loop, so it
-* settles in about 10 ns, and the mirror takes its gate from gatehold, where the packet ripple is filtered.
-Cref vdd plate {6.9f*cap_scale}
-Nplatereset plate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin keeps its charge small against the 2.8 fC packet
-Nplatetransfer plate ck sense vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ on only above sense + vth, so it never overlaps the reset switch
+* Each ck cycle Cref is reset with both plates at vdd, then connected to sense, which the amplifier holds
+* at shifttop, a load threshold and a fixed 60 mV above vctrl. The sink therefore carries
+* Cref*(vdd - vctrl - Vsg - 60 mV)*f_ck on average, where Vsg is that of a stacked load-like PMOS at a low
+* current. The line's gain at lock goes as one over the load's overdrive, so the pump current follows it
+* over temperature and process; Vsg alone covers 1.24 of the 1.34 that ss needs against tt, and the 60 mV
+* the rest. Rzero puts a zero in
+* the loop, so it settles in about 10 ns, and the mirror takes its gate from gatehold, where the packet
+* ripple is filtered.
+Cref vdd plate {34f*cap_scale}
+Nplatereset plate resetgate vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ resets 25 fF well within half a ck cycle
+Nplatetransfer sense transfergate plate vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ PMOS, because sense sits only 0.15 V below vdd; 4 fins settle the packet to under 1 % in half a ck cycle at ss
 Csense sense vss {36f*cap_scale}
-Notatail otatail obias vdd vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ twice the bias leg
-Notasense otadiode sense otatail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ m=16 for the offset on sense, which sets Icp
-Notactrl refgate vctrl otatail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to the sense input
-Notadiode otadiode otadiode vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load, m=16 as the pair
-Notaout refgate otadiode vss vss nmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load output
-Nsink sense refgate vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1.1 uA reference at tt, m=32 because its ratio to the mirror sets Icp
+Notatail otatail obias vdd vdd pmos_lvt l=20n nfin=1 m=64 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ twice the bias leg
+Notasense otadiode lsense otatail vdd pmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ m=32 for the offset on sense, which sets Icp
+Notactrl refgate lshift otatail vdd pmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to the sense input
+Notadiode otadiode otadiode vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load, m=32 as the pair
+Notaout refgate otadiode vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ mirror load output
+Nsink1 sense refgate sinkmid vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1.8 uA reference at tt; stacked and m=32 because its ratio to the mirror sets Icp
+Nsink2 sinkmid refgate vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ lower half
 Rzero refgate gatehold {17k*res_scale}
 Cgate gatehold vss {0.2p*cap_scale}
 Cplate plate vss 0.15f
@@ -24,33 +30,80 @@ Cotatail otatail vss 0.15f
 Cotadiode otadiode vss 0.15f
 Crefgate refgate vss {40f*cap_scale} $ with Rzero, cuts the ripple that the sink would rectify against the mirror
 
+* THRESHOLD SHIFT
+* shift sits one load Vsg above vctrl, and shifttop 60 mV higher, the bias leg's current in Rshift. Two
+* matched NMOS followers bring shifttop and sense down to the amplifier's input range, so their Vgs cancel.
+Nshiftsource shifttop obias vdd vdd pmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1 uA, a copy of the bias leg; m=32 because its current sets the 60 mV
+Nshift1 shift vctrl shiftmid vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ stacked as the cell's loads, 75 nA a fin so Vsg falls with the load's threshold; m=16 for its offset
+Nshift2 shiftmid vctrl vss vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ lower half of the stack
+Rshift shifttop shift {46k*res_scale} $ 60 mV at every corner, since the bias current goes as one over res_scale
+Nlsshift vdd shifttop lshift vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ level shift, m=32 for its offset
+Nlsshiftsink lshift nobias vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1 uA, m=32 because it sets the follower's Vgs
+Nlssense vdd sense lsense vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nlsshift
+Nlssensesink lsense nobias vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ matched to Nlsshiftsink
+Cshift shift vss 0.15f
+Cshifttop shifttop vss 0.15f
+Csinkmid sinkmid vss 0.15f
+Cmirrormid mirrormid vss 0.15f
+Cshiftmid shiftmid vss 0.15f
+Clshift lshift vss 0.15f
+Clsense lsense vss 0.15f
+
+* SWITCH PHASES
+* Reset and transfer never overlap: transfer needs ck and its delayed copy high, reset needs both low.
+Nckinvp ckb ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nckinvn ckb ck vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nckdelp ckd ckb vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nckdeln ckd ckb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Ntransferp1 transfergate ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Ntransferp2 transfergate ckd vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Ntransfern1 transfergate ck transferstack vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07
+Ntransfern2 transferstack ckd vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07
+Nidlep1 idlestack ck vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07
+Nidlep2 idlephase ckd idlestack vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07
+Nidlen1 idlephase ck vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nidlen2 idlephase ckd vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nresetinvp resetgate idlephase vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nresetinvn resetgate idlephase vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Cckb ckb vss 0.15f
+Cckd ckd vss 0.15f
+Ctransfergate transfergate vss 0.15f
+Ctransferstack transferstack vss 0.15f
+Cidlestack idlestack vss 0.15f
+Cidlephase idlephase vss 0.15f
+Cresetgate resetgate vss 0.15f
+
 * AMPLIFIER BIAS
 * The amplifier has its own bias, so the reference runs whatever en and the preset do, and it starts on
 * its own as soon as ck runs.
-Nobias obias obias vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ about 1 uA from Robias
+Nobias obias obias vdd vdd pmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ about 1 uA from Robias; m=32 for the copy into Rshift
 Robias obias vss {390k*res_scale}
+Nnobiassource nobias obias vdd vdd pmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ copy of the bias leg for the level-shift sinks
+Nnobias nobias nobias vss vss nmos_lvt l=20n nfin=1 m=32 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ 1:1 with each sink
 Cobias obias vss 0.15f
+Cnobias nobias vss 0.15f
 
 * REFERENCE PRE-BIAS
 * With ck static there is no packet, so the reference would carry no current at a DC operating point. While
-* ck is static, quiet sits at vdd and Rprebias feeds sense with about the current of the running reference;
-* the first ck cycles pump quiet to vss and cut the leg off.
-Nckinvp ckb ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
-Nckinvn ckb ck vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+* ck is static, quiet sits at vdd, loud at vss, and Rprebias feeds sense with about the current of the
+* running reference; the first ck cycles pump quiet to vss and cut the leg off.
 Nbucketreset bucket ckb vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ empties the bucket while ck is low
 Nbucketpump quiet ck bucket vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ shares it with quiet while ck is high
 Cbucket bucket vss {2f*cap_scale}
 Rquiet vdd quiet {10meg*res_scale}
 Cquiet quiet vss {1f*cap_scale}
-Nprebias sense quiet prebias vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ off by about 0.2 V of Vgs once ck runs
-Rprebias vdd prebias {350k*res_scale}
-Cckb ckb vss 0.15f
+Nloudp loud quiet vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nloudn loud quiet vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07
+Nprebias sense loud prebias vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ fully off once loud is high
+Rprebias vdd prebias {70k*res_scale}
+Cloud loud vss 0.15f
 
 * PUMP BIAS
 * The NMOS sinks take their gate from the common-mode amplifier, whose branch into nbias carries the
 * pump current when capn equals vctrl. With pbias at vdd that amplifier's tail is off and nbias drains to vss
 * through its own diode, so one pull-up disables both halves of the pump during a preset.
-Nmirror pbias gatehold vss vss nmos_lvt l=20n nfin=7 m=32 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ 1:7 copy of the sink at about the same fin current, m=32 as the sink
+Nmirror1 pbias gatehold mirrormid vss nmos_lvt l=20n nfin=7 m=32 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ 1:7 copy of the sink at about the same fin current, stacked and m=32 as the sink
+Nmirror2 mirrormid gatehold vss vss nmos_lvt l=20n nfin=7 m=32 asej=8.33e-15 adej=8.33e-15 psej=2.77e-07 pdej=2.77e-07 $ lower half
 Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ reference for the sources, 1:1, m=16
 Ncmtail cmtail pbias vdd vdd pmos_lvt l=20n nfin=32 asej=3.808e-14 adej=3.808e-14 psej=9.52e-07 pdej=9.52e-07 $ twice the pump current, half of it reaches nbias in balance
 Ncmsense vss capn cmtail vdd pmos_lvt l=20n nfin=1 m=16 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ holds capn at vctrl, so the dda input pairs share one common mode

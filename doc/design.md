@@ -10,7 +10,7 @@ We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schema
 
 ## Control path
 
-The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference: Cref (6.9 fF) is charged to the swing once a clk_div4 cycle, and the sink that carries that charge is mirrored 1:7 into the pump, so Icp/Cf follows Cref/Cf. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles to 1 % within 13 ns (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (34 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
 
 The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
@@ -21,7 +21,7 @@ The rail detector compares capp − capn with a fixed share of the swing taken f
 | `dcell` | inp inn outp outn vctrl vbn b0 b1 b2 vdd vss | Delay cell; b0 to b2 active low |
 | `rbias` | vctrl vbn vdd vss | Half-cell replica and amplifier that set vbn, with a start-up path |
 | `dda` | capp capn vctrl rail vdd vss | vctrl = VDD − (V0 + A·(capp − capn)); rail high beyond about ±50 mV of capp − capn |
-| `cp` | up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd vss | Differential pump onto Cf with common-mode feedback, Icp from a switched-capacitor reference charged to the cell swing once a ck cycle, and a coded preset |
+| `cp` | up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd vss | Differential pump onto Cf with common-mode feedback, Icp from a switched-capacitor reference that follows the loads' overdrive, and a coded preset |
 | `pfd` | ref fb en up upb dn dnb early vdd vss | NAND-latch PFD; en retimed on ref; early is DN sampled on ref |
 | `d2s` | inp inn out vdd vss | Tap levels to CMOS; one design for t0, t1, t16, the output path and the dummies |
 | `tgmux` | t0p…t16p t0n…t16n s0 s1 s2 s3 outp outn vdd vss | PMOS pass tree, 4:1 then 4:1, with its decoder and a switched load that keeps every tap's load equal; t16 carries a load-only input |
@@ -50,7 +50,7 @@ The band search needs all five levels: the binary search runs at the middle, the
 
 ## Loop
 
-Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it at 0.145. Icp follows Cref·Vsw·f_ck and Cref shares cap_scale with Cf, so the capacitor spread cancels in G.
+Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.3 from tt to ss, so G holds its window over the corners.
 
 UP (ref before fb, span longer than T) raises capp − capn, which widens the swing and shortens the span.
 
