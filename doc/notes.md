@@ -142,10 +142,18 @@ Figures come from the cp bench (schematic) unless a note names another run. The 
 
 ### Loop bandwidth over corners
 
-The model puts G at 0.129 / 0.094 / 0.144 at tt / ss / ff (model bench), so loop_bandwidth misses at ss. The pump's gain now tracks within 8 %, and the spread comes from the line's gain at the lock point, which falls at 105 C. Each attempt below was a model bench run on a copy of the tree with only the pump's mirror changed.
+The model put G at 0.129 / 0.094 / 0.144 at tt / ss / ff (model bench), so loop_bandwidth missed at ss. The pump's gain tracked within 8 %, and the spread came from the line's gain at the lock point, which falls at 105 C. Attempts 1 and 2 were model bench runs on a copy of the tree with only the pump's mirror changed.
 
 - **Attempt 1, mirror 1:9.** ss reached 29.7 MHz (G 0.107), short of 30. The gain rose by 16 % for 29 % more mirror.
-- **Attempt 2, mirror 1:11.** ss reached 33.2 MHz and ff 56.8 MHz (67.6 MHz at 1.2 GHz). Both sit inside the window at 1.6 GHz, but ff keeps only 5 % of margin, and the pump gain's 8 % sigma under mismatch takes part of the parts out. We kept 1:7, because a larger ratio only trades the ss miss for an ff one. The fix must make the pump current follow the line's gain over temperature (a reference charge that follows the cell's gain), which is not built.
+- **Attempt 2, mirror 1:11.** ss reached 33.2 MHz and ff 56.8 MHz (67.6 MHz at 1.2 GHz). Both sit inside the window at 1.6 GHz, but ff keeps only 5 % of margin, and the pump gain's 8 % sigma under mismatch takes part of the parts out. We kept 1:7, because a larger ratio only trades the ss miss for an ff one.
+- **Attempt 3, a reference that follows the loads' overdrive.** The lock point holds the swing near V0 (404 mV at tt and ss, 418 mV at ff), so a reference charged to the swing gave almost the same Icp at every corner while Kdl fell from 4.94 to 3.70 ps/mV at ss. Cref is now charged to the swing less the Vsg of a stacked PMOS like the loads, biased at about 75 nA a fin, and less 60 mV that the bias current drops in a resistor. With the Vsg alone the charge voltage rose by 1.24 from tt to ss (static cp deck, vctrl held); the 60 mV brings it to 1.31. With Cref at 34 fF the model bench gave 43.6 / 34.1 / 46.2 MHz at tt / ss / ff, with 30.7 MHz at ss and 2.0 GHz and 54.2 MHz at ff and 1.2 GHz (model bench before the second-order DDA, schematic). Adopted.
+
+Attempt 3 met these failures on the way:
+
+- **NMOS transfer switch.** sense now sits only 0.13 to 0.18 V below vdd, so an NMOS switch driven from ck had 0.2 V of gate drive and moved a fraction of the packet in half a ck cycle. The reset and transfer switches are PMOS, on non-overlapping phases made from ck and a two-inverter delay of it.
+- **Packet left on the plate.** With a one-fin transfer switch the reference ran 9 % (tt) to 11 % (ss) below Cref times the charge voltage times f_ck (static deck), because the switch's resistance against 25 fF left half a ck cycle too short at ss. Four fins bring it to 4 % at tt and 6 % at ss.
+- **Mismatch of the new bias copies.** The first version took the 60 mV, the followers' sinks and the shift source from two-fin single devices. The pump gain spread over 16 seeds was 16.7 % sigma, worst −41.6 % (cp bench, tt), because a 10 mV draw on a subthreshold copy moves its current by about 30 % and the 60 mV with it. Every bias copy, follower and amplifier device is now m=32, and the sink and its mirror copy are stacks of two. The spread is 4.8 % sigma, worst −11.0 %, against 8.1 % and −13.4 % before the change.
+- **Pre-bias off at ss and ff.** The pre-bias leg's current goes as one over res_scale and the running reference as cap_scale, so the operating point sits 28 % below the running current at ss and 67 % above at ff. The reference still settles from its operating point in 13.9 / 18.2 / 8.5 ns (cp bench, row cp_reference_settle, at most 20 ns); ss keeps little margin.
 
 ## Rail detector, d2s, sampler and PFD matching
 
