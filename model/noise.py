@@ -189,8 +189,9 @@ bsum sum 0 v=v(vctrl)+v(vbn)
 
 
 def bias_analysis(vd):
+    # The stop lies a hundredth of a step past the third point, so that rounding cannot drop it.
     return f"""save v(vctrl) v(vbn)
-dc vd {vd - CONTROL_STEP:.6g} {vd + CONTROL_STEP:.6g} {CONTROL_STEP:.6g}
+dc vd {vd - CONTROL_STEP:.6g} {vd + 1.01 * CONTROL_STEP:.6g} {CONTROL_STEP:.6g}
 write bias.raw"""
 
 
