@@ -10,7 +10,7 @@ We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schema
 
 ## Control path
 
-The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (30 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (25 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
 
 The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
