@@ -159,9 +159,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - blocker
      - Mirror devices split; the pump reference charges Cref to the swing less a load-like Vsg and
        60 mV, so Icp follows the loads' overdrive, which sets Kdl at the lock point.
-     - ``model`` bench (loop_bandwidth, also at 1.2 and 2.0 GHz): 43.6 / 34.1 / 46.2 MHz at tt / ss / ff
-       before the second-order DDA entered the model; ``cp`` bench prints the gain spread over 16 seeds
-       (4.8 % sigma, worst −11.0 %, tt).
+     - ``model`` bench (loop_bandwidth, also at 1.2 and 2.0 GHz): 41.4 / 32.9 / 55.1 MHz at tt / ss / ff,
+       within 30 to 60 MHz at 1.2 and 2.0 GHz too; ``cp`` bench prints the gain spread over 16 seeds
+       (4.8 % sigma, worst −11.0 %, tt, with Cref at 31 fF).
    * - R21
      - The 1-fin rail sensors trip with 22 to 39 mV sigma against trips 24 to 31 mV from the lock
        point, so ``rail`` can sit high in lock and the loop relocks into the same band without end.

@@ -146,7 +146,7 @@ The model put G at 0.129 / 0.094 / 0.144 at tt / ss / ff (model bench), so loop_
 
 - **Attempt 1, mirror 1:9.** ss reached 29.7 MHz (G 0.107), short of 30. The gain rose by 16 % for 29 % more mirror.
 - **Attempt 2, mirror 1:11.** ss reached 33.2 MHz and ff 56.8 MHz (67.6 MHz at 1.2 GHz). Both sit inside the window at 1.6 GHz, but ff keeps only 5 % of margin, and the pump gain's 8 % sigma under mismatch takes part of the parts out. We kept 1:7, because a larger ratio only trades the ss miss for an ff one.
-- **Attempt 3, a reference that follows the loads' overdrive.** The lock point holds the swing near V0 (404 mV at tt and ss, 418 mV at ff), so a reference charged to the swing gave almost the same Icp at every corner while Kdl fell from 4.94 to 3.70 ps/mV at ss. Cref is now charged to the swing less the Vsg of a stacked PMOS like the loads, biased at about 75 nA a fin, and less 60 mV that the bias current drops in a resistor. With the Vsg alone the charge voltage rose by 1.24 from tt to ss (static cp deck, vctrl held); the 60 mV brings it to 1.31. With Cref at 34 fF the model bench gave 43.6 / 34.1 / 46.2 MHz at tt / ss / ff, with 30.7 MHz at ss and 2.0 GHz and 54.2 MHz at ff and 1.2 GHz (model bench before the second-order DDA, schematic). Adopted.
+- **Attempt 3, a reference that follows the loads' overdrive.** The lock point holds the swing near V0 (404 mV at tt and ss, 418 mV at ff), so a reference charged to the swing gave almost the same Icp at every corner while Kdl fell from 4.94 to 3.70 ps/mV at ss. Cref is now charged to the swing less the Vsg of a stacked PMOS like the loads, biased at about 75 nA a fin, and less 60 mV that the bias current drops in a resistor. With the Vsg alone the charge voltage rose by 1.24 from tt to ss (static cp deck, vctrl held); the 60 mV brings it to 1.31. With Cref at 34 fF the model bench gave 43.6 / 34.1 / 46.2 MHz at tt / ss / ff (model before its second-order DDA and PFD-driven pump run). The model with those gave 49.2 / 37.4 / 63.3 MHz, because its pump gain through the PFD reads 26 % higher at ff than with ideal pulses, so Cref came down to 25 fF: 41.4 / 32.9 / 55.1 MHz at 1.6 GHz, 32.2 and 33.7 MHz at ss and 1.2 and 2.0 GHz, 54.3 and 51.7 MHz at ff (model bench, schematic). The pump gain is not proportional to Cref in that run (12 % less Cref gave 6 % less gain), so the steps were run, not scaled. Adopted.
 
 Attempt 3 met these failures on the way:
 
