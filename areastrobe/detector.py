@@ -55,6 +55,9 @@ CM_LEVEL = 0.30
 # Instances whose m=N devices stay N devices; the dda's are lumped (see lumped()), here and in the seeded
 # core alike.
 KEPT = ("xref", "xfb", "xpfd", "xcp")
+# The pump's reference devices are lumped although xcp is kept. They set Icp for UP and DN alike, so their
+# draws scale the pump's gain and leave the offset between UP and DN, which the detector reads, alone.
+REFERENCE = ("Nxcp_Nota", "Nxcp_Nsink", "Nxcp_Nmirror", "Nxcp_Nshift", "Nxcp_Nls", "Nxcp_Nobias", "Nxcp_Nnobias")
 # vd step of the operating points that give the dda's gain
 GAIN_STEP = 0.01
 
@@ -75,9 +78,10 @@ def draws(transistors, seed):
     return mismatch.with_offsets([], transistors, seed)[1]
 
 
-def lumped(lines, offsets, kept=()):
+def lumped(lines, offsets, kept=(), merged=()):
     """The flat lines with the N devices of each m=N line merged back into one instance with m=N, which
-    carries the mean of their N offsets; the devices of the kept instances stay apart.
+    carries the mean of their N offsets; the devices of the kept instances stay apart, except those whose
+    names start with one of merged.
 
     The N devices share every node, so their summed current follows the mean offset to first order. The
     second-order term is not small in the pump, whose m=16 sources and sinks run near subthreshold, so
@@ -89,7 +93,8 @@ def lumped(lines, offsets, kept=()):
         words = line.split()
         name = words[0]
         match = re.fullmatch(r"(N.+)_m(\d+)", name)
-        if match and any(match[1].startswith(f"N{instance}_") for instance in kept):
+        if match and any(match[1].startswith(f"N{instance}_") for instance in kept) \
+                and not match[1].startswith(merged):
             match = None
         key = match[1] if match else name
         if key not in groups:
@@ -123,7 +128,7 @@ def core_with_draws(core_text, netlist, offsets):
     """core.sp with the detector path's instances replaced by their flat devices carrying the given
     offsets. The other blocks stay hierarchical, so their cost does not change."""
     lines, _ = flat_path(netlist)
-    flat = lumped(lines, offsets, KEPT)
+    flat = lumped(lines, offsets, KEPT, REFERENCE)
     text = core_text
     for instance in INSTANCES:
         name = instance.split()[0]
@@ -320,7 +325,7 @@ def run(header, netlist, folder, vd, processes=3, seeds=SEEDS):
     per s) by seed, the nominal offset and gain, the dda's gain, the device count and the CPU seconds."""
     folder = Path(folder)
     lines, transistors = flat_path(netlist)
-    flats = {name: lumped(lines, {} if seed is None else draws(transistors, seed), KEPT) for name, seed in cases(seeds)}
+    flats = {name: lumped(lines, {} if seed is None else draws(transistors, seed), KEPT, REFERENCE) for name, seed in cases(seeds)}
     flats["nominal_step"] = flats["nominal"]
 
     def level(job):

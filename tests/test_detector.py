@@ -155,6 +155,12 @@ def test_lumped_merges_copies_with_the_mean_offset():
     assert float(source[0].split("delvtrand=")[1]) == pytest.approx(expected, rel=1e-5)
     kept = detector.lumped(lines, offsets, kept=("xcp",))
     assert len([line for line in kept if line.startswith("Nxcp_Nsource_m")]) == 16
+    reference = detector.lumped(lines, offsets, kept=("xcp",), merged=("Nxcp_Nsource",))
+    source = [line for line in reference if line.startswith("Nxcp_Nsource")]
+    assert len(source) == 1 and " m=16 " in source[0]
+    assert float(source[0].split("delvtrand=")[1]) == pytest.approx(expected, rel=1e-5)
+    other = detector.lumped(lines, offsets, kept=("xcp",), merged=("Nxcp_Nother",))
+    assert len([line for line in other if line.startswith("Nxcp_Nsource_m")]) == 16
     single = [line for line in merged if line.startswith("Nxref_Ntail ")][0]
     assert float(single.split("delvtrand=")[1]) == pytest.approx(offsets["Nxref_Ntail"], rel=1e-5)
 

@@ -224,6 +224,7 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Seeded loop locked at twice the period.** The first whole-loop run with seed 12's draws on the detector path (`make loop-seed`, tt, cells of run 2) started from the nominal start voltage, 12.85 mV. The seed's dda moves vctrl so far that the first span was 236 ps long instead of 62 ps short, the PFD was enabled above T and paired the wrong edges (review R2), and the loop held the span at 2T (+620 ps, about 27 CPU-minutes lost). The seeded run now starts at the seed's own lock point, the nominal lock vd plus the shift that the detector's operating points give (+60.5 mV for seed 12), settles and holds 32 cycles, with no step. From there the operating point failed with every shunt of the loop bench (1, 0.5 and 2 GOhm) and converged with 0.3 GOhm, which the seeded run tries first.
 - **Seeded loop not settled (open).** With 12 settling cycles the seeded run (seed 12, tt, cells of run 2, 780 CPU-s) started 24.4 ps short, because the detector's operating points put the seed's lock at +59.3 mV where the loop held +52.7 mV. It then climbed through the held cycles (mean 2.63 ps, last 8 cycles 5.12 ps, last cycle 5.10 ps and still rising by about 0.1 ps a cycle), against the sum of 0.42 + 5.98 = 6.41 ps. The sum is therefore not confirmed within 1 ps: the held mean misses it by 3.77 ps, and the last cycles are 1 to 1.3 ps short and still moving. The seeded run now settles 36 cycles, as the loop run does before its step, and `make loop-seed` must be run again.
 - **Loop deck slower.** The main run cost 1493 and 1373 CPU-s (14.8 to 16.1 CPU-s a cycle, runs 1 and 2) against 1143 before, with the split pump and dda on a busy machine; the presets cost 509 and 594 CPU-s. The bench's time-out is now 50 minutes.
+- **Detector cost with the new pump reference.** The reference that follows the loads' overdrive brought 544 more split devices into the detector path, and its 16 seeds took 1858 CPU-seconds at tt against 1234 before (loop bench, tt, Cref at 34 fF). The reference's devices set Icp for UP and DN alike, so their draws move the pump's gain and not the UP-to-DN offset that the detector reads; they are now lumped with their mean draw, as the dda's are, which takes the flat path from 1216 to 627 lines.
 
 ## Random jitter estimate
 
