@@ -41,17 +41,18 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 
 ### Model
 
-Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer with the fitted DDA pole, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+Figures from the model bench (`benches/model.py`) run by hand at each corner on commit f8e95fa (pump reference at 25 fF). The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Loop gain G a cycle at 1.6 GHz | 0.129 | 0.094 | 0.144 | |
-| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 36.0 | 25.7 | 40.5 | 30 to 60 (open at ss) |
-| Bandwidth at 1.2 / 2.0 GHz (MHz) | 38.7 / 32.1 | 27.4 / 23.2 | 47.2 / 40.0 | |
-| Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 308 | 276 | 276 | ≤ 400 |
-| Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.05 | 2.82 | 2.74 | ≤ 1.5 (open) |
-| of it: line cells / DDA / replica bias / pump (ps rms) | 0.95 / 2.73 / 0.96 / 0.20 | 0.99 / 2.48 / 0.87 / 0.21 | 0.82 / 2.46 / 0.88 / 0.17 | |
-| Peak span error after a 30 ps step (ps) | 3.18 | 1.60 | 3.84 | |
+| Loop gain G a cycle at 1.6 GHz | 0.147 | 0.117 | 0.192 | |
+| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 41.4 | 32.9 | 55.1 | 30 to 60 |
+| Bandwidth at 1.2 / 2.0 GHz (MHz) | 42.6 / 40.6 | 32.2 / 33.7 | 54.3 / 51.7 | |
+| Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 304 | 276 | 288 | ≤ 400 |
+| Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.12 | 2.94 | 2.90 | ≤ 1.5 (open) |
+| of it: line cells / DDA / replica bias / pump (ps rms) | 0.96 / 2.79 / 0.99 / 0.18 | 1.02 / 2.60 / 0.91 / 0.18 | 0.86 / 2.59 / 0.94 / 0.17 | |
+| Peak span error after a 30 ps step (ps) | 5.46 | 4.78 | 6.22 | |
+| Static span error in lock (ps) | 0.96 | 1.14 | 0.32 | |
 | Rail trips, slow / fast side (mV of capp − capn) | −48 / +50 | −53 / +49 | −47 / +51 | |
 
 The model runs 1000 reference cycles in about 0.012 s. The DDA's output noise above the loop bandwidth dominates the jitter estimate, as design review R22 found; the shallower line gain that it calls for is not built.
