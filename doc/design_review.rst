@@ -177,8 +177,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - blocker
      - A shallower line gain (bands stepping 8 to 9 % with about 1.25:1 a band) with the pump current
        raised to keep G, and a quieter DDA, within 2 mW.
-     - ``model`` bench (random_jitter) by source, open; the shallower line gain and a quieter DDA are
-       *not built*.
+     - ``model`` bench (random_jitter) by source, open. Three attempts on the DDA's output stage and the
+       replica amplifier (notes, Control-path noise) reached 2.69 ps at tt at best, and are not in the
+       netlists yet; the shallower line gain and a quieter DDA first stage are *not built*.
    * - R23
      - Mismatch was drawn only on the line; the pump, rail sensors, d2s, samplers and PFD had single
        devices in matching paths and no seeded bench.

@@ -260,6 +260,48 @@ Figures at G = 0.145, DDA pole 500 MHz and capp − capn of −0.9, −0.13 and 
 - **Sensitivity cut short one cell on.** Timed at t3, one cell after the kicked tap, the sensitivity fell from −2.7 to 0 ps/fC between +32 and +40 ps after t2's crossing (tt): a kick after t3 has crossed does not move that crossing, but it still moves the rest of t3's edge and so t4. Timed at t4, the tail falls smoothly to zero by +56 ps.
 - **Over the CPU share.** The first runs at 28 kicks and two cycles a control level took 188 to 195 CPU-seconds a corner (committed netlists, kick run 107 to 119 s). The slopes from the first cycle of each level lie within 2 % of those from two cycles (tt, ss), so a level now lasts one cycle, and the kicks are 21, spaced 16 ps where the sensitivity changes slowly.
 
+### Control-path noise (design review R22)
+
+The DDA and the replica bias carry most of the estimate. To find where the DDA's part comes from, we ran the control deck at tt with a noise summary for every device (committed netlists, by hand) and weighted each device's vctrl spectrum as the estimate weights vctrl. The first stage carries three quarters of it:
+
+| DDA devices | Share of the DDA's part at tt (%) |
+|---|---|
+| Mirror (Nmirror, Nmirrorout) | 43 |
+| Input pair halves (capp, capn, ref, fb) | 34 |
+| Output stage (Nout1, Nout2, Nload) | 23 |
+
+The DDA's noise above the loop bandwidth is therefore the first stage's input-referred noise, about 24 nV/√Hz, over the DDA's closed-loop bandwidth, and not kT/C at vctrl. It falls with a narrower DDA or with more current in the first stage. We changed only the output stage, its load on vctrl and rbias, in three attempts, each run through the model bench at tt (schematic). The added power comes from the block currents at tt (dda bench and the control deck's operating point), against the 1.217 mW of the committed loop run, and the loop bench was not rerun.
+
+| Attempt | Change | rj_ps at tt | Line / DDA / replica / pump (ps) | bw_mhz | lock_cycles | Added power | Adopted |
+|---|---|---|---|---|---|---|---|
+| Committed | | 3.05 | 0.95 / 2.73 / 0.96 / 0.20 | 36.0 | 308 | | |
+| 1 | Output stage at 4 times its current, 910 Ohm and 4 pF in series from vctrl to vdd | bench stopped | by hand: DDA 1.61, replica 0.97 | about 40 by hand | not run | 33 uW | no |
+| 2 | Output stage at 4 times; rbias amplifier at 4 times with 100 fF on vbn | 2.57 | 0.95 / 2.30 / 0.62 / 0.20 | 36.7 | 308 | 84 uW | no |
+| 3 | Output stage at 2 times; rbias as in attempt 2 | 2.69 | 0.93 / 2.44 / 0.61 / 0.20 | 36.3 | 308 | 62 uW | not yet |
+
+The committed figures are those of the sign-off run in the README. "By hand" figures are the estimate's control and replica decks run alone and combined as `model/noise.py` combines them, with the line's slopes and G (0.129) of the committed run; on the committed netlists this reproduces the DDA and replica parts of the model bench to three digits.
+
+- **A bare capacitor on vctrl peaked.** The DDA's dominant pole sits on drive (Ndrivecap), so a capacitor from vctrl to vdd made a second pole under the amplifier's crossover: 6000 and 20000 fins of PMOS capacitance (about 0.3 and 1 pF) gave 6.0 and 7.7 dB of peaking (the model's DDA deck, tt), while the DDA's part fell only to 2.5 and 2.1 ps. Attempt 1 used a lag network instead, a resistor in series with the capacitor, which cuts the loop gain by about 3 above its zero at 44 MHz. The dda bench (tt) read a 171 MHz bandwidth with 0.23 dB of peaking, 0.35 mV rms of vctrl noise from 45 to 800 MHz against 0.60 mV, and rail trips of 41 / 59 mV over 16 seeds.
+- **Attempt 1 stopped in the model's span runs.** capp − capn ramps by 190 mV in five cycles, and the span table needs vctrl to reach its value at ±80 mV within 2 mV. With the DDA at 171 MHz, vctrl reached 0.240 to 0.348 V against the 0.218 to 0.373 V needed, and the bench stopped ("band 0: the ramp did not cover the table's control range", tt). By hand the estimate gave the DDA 1.61 ps and the replica 0.97 ps; with rbias's amplifier at four times its current and 500 fF on vbn as well, 1.45 and 0.45 ps.
+- **A floating resistor moved the operating point search.** With 900 Ohm in the lag network the model's DDA deck found no operating point at tt, where its DC sweep steps onto the fast rail trip at +50 mV, and 910 Ohm converged at every corner. The resistor carries no DC current, so this is the solver at the comparators' steep step, and any change to the DDA can meet it.
+- **Attempt 2 slowed the ramp response.** Four times the output stage puts four times Nout's gate capacitance on drive, and the DDA's pole fell from 490 to 431 MHz (tt) and from 416 to 364 MHz (ss). It met the adoption rule at tt, but the span runs at ss, run by hand with the bench's deck and its coverage check, missed the table's slow end by 0.6 to 1.3 mV beyond the 2 mV allowed (bands 0, 1, 6 and 7), so the model bench would stop at ss. The committed DDA leaves 7.0 mV there (bands 0 and 1). Attempt 3 uses twice the output stage, which leaves 1.8 mV (bands 6 and 7) and 3.1 mV (bands 0 and 1).
+- **Replica amplifier.** rbias's amplifier at four times its current, at the same densities, would widen the replica loop from 1.7 to 10 GHz (vbn against vctrl, tt). 100 fF on vbn holds it at 1.7 GHz and lowers vbn's own noise from 0.31 to 0.20 mV rms (45 to 800 MHz), and the replica's part fell from 0.96 to 0.61 ps. 500 fF gave 0.45 ps with the loop at 350 MHz, but vbn then lags vctrl in the span runs, where the bias lag already sets a 45 ps scatter of the span fit, and in the loop, whose model holds only the DDA's pole. We kept the bandwidth.
+- **Supply ripple and power.** With attempt 3 the dda bench (tt) reads 0.12 / 0.43 mV of swing ripple at 50 / 300 MHz against 0.12 / 0.40 mV for the committed DDA (its transfer and ripple decks by hand), 0.55 mV rms of vctrl noise (45 to 800 MHz, against 0.60) and a 456 MHz bandwidth. The DDA draws 116.6 uA against 100.8 uA, and rbias 73 uA more than before.
+- **Attempt 3 at every corner.** The model bench by hand on attempt 3's netlists, with the pump reference and the model as they were before the reference that follows the loads' overdrive:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps, limit 1.5 (ps rms, estimate) | 2.69 | 2.49 | 2.47 |
+| Line / DDA / replica / pump (ps) | 0.93 / 2.44 / 0.61 / 0.20 | 0.99 / 2.22 / 0.52 / 0.21 | 0.82 / 2.25 / 0.59 / 0.17 |
+| DDA pole (MHz) | 457 | 387 | 555 |
+| bw_mhz | 36.3 | 26.1 | 40.7 |
+| lock_cycles | 308 | 288 | 292 |
+| Peak span error after a 30 ps step (ps) | 3.17 | 1.63 | 3.82 |
+| CPU seconds | 483 | 359 | 503 |
+
+- **Attempt 3 is not in the netlists yet.** It was made on a tree without the new pump reference and the model's second-order DDA, it leaves only 1.8 mV of the span runs' slack at ss, and the line and loop benches have not been run with it. It goes in with a run of the line, loop and model benches at every corner.
+- **What the row still needs (open).** By hand, the DDA's first stage at four times its current with its output stage at sixteen times, Ndrivecap sixteen times and 32000 fins of PMOS capacitance from vctrl to vdd (pole 149 MHz), with the committed rbias and 3000 fins of NMOS capacitance on vbn (replica loop at 230 MHz), give the DDA 0.64 ps and the replica 0.60 ps, about 1.3 ps in all with the line and pump at tt, for about 0.2 mW more. That needs the model's span runs to ramp several times slower, and a first stage that this change does not touch. The shallower line gain of the design review is not built.
+
 ## Logic in the transistor decks
 
 The logic runs in Icarus inside ngspice through the d_cosim code model. `areastrobe/cosim.py` compiles `benches/cosim/logic_cosim.sv`, a wrapper that flattens `areastrobe_logic` to one input and one output vector, into the run folder and writes the bridges and the d_cosim instance. The cosim bench checks every pin through the bridges (`benches/cosim/check.py`).
