@@ -59,18 +59,18 @@ The model runs 1000 reference cycles in about 0.012 s. The DDA's output noise ab
 
 ### Logic
 
-Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb 2.1 against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`), in the sign-off run on a clean clone.
+Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb 2.1 against the model with the typical parameters of `tests/cases/model_tt.json`, regenerated with the pump reference that follows the loads' overdrive) and the d_cosim check (`benches/cosim/check.py`), run by hand on commit df07afa.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cases | 14 | |
+| Cases | 15 | |
 | Failing cases not listed as known misses, logic.failures | 0 | 0 |
-| Listed known misses | 1 (cal_fail_rail_zone) | |
+| Listed known misses | 0 | |
 | Outputs unknown after reset, logic.unknown_outputs | 0 | 0 |
-| Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 308 worst | ≤ 400 |
+| Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 304 worst | ≤ 400 |
 | Pins at a wrong level through d_cosim, cosim.pin_errors | 0 of 165 checks | 0 |
 
-The rail-zone case failed in that run against parameters regenerated after the rail detector moved, and is listed with its cause in `tests/logic/known_misses.txt`. The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) raised logic.failures from 0 to 10 when applied by hand to a copy.
+The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone (2.6 GHz) ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). At 55 % duty and 0.67 to 0.73 GHz, in band 7's slow rail zone, the loop still sets neither locked nor cal_fail; that case is on the pending list. The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) raised logic.failures from 0 to 10 when applied to a copy.
 
 ### Line and bias
 
