@@ -22,26 +22,26 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32. No node inside the IP is seeded. Beside the loop deck, the bench runs the detector path (both d2s, pfd, cp, Cf and dda) with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures from `benches/loop.py` run by hand at each corner (`AREASTROBE_CORNER=tt python3 benches/loop.py`) on the committed netlists.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32. No node inside the IP is seeded. Beside the loop deck, the bench runs the detector path (both d2s, pfd, cp, Cf and dda) with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures from `benches/loop.py` in the sign-off run on a clean clone of commit 7989109 (a dash marks a corner whose run did not finish).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band (preset code) | 2 | 2 | 4 |  |
-| Span error of the first cycle after the PFD is enabled (ps) | -64.9 | -61.6 | -67.7 | about −62 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.83 | 2.32 | 4.69 |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.698 | 0.655 | 0.510 | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.433 | 0.378 | -0.374 |  |
-| Detector offset sigma over 16 seeds (ps) | 3.15 | 3.58 | 3.18 |  |
-| Worst seed's offset (ps) | 6.32 | 6.91 | 6.09 |  |
-| Static phase error with the worst seed, spe_ps (ps) | 6.75 | 7.29 | 5.71 | ≤ 10 (stretch ≤ 5) |
-| Supply power over the last 32 cycles, power_mw (mW) | 1.217 | 1.012 | 1.713 | ≤ 2 at tt |
-| refgate from the step to the end (%) | -0.036 | 0.312 | -0.017 | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 34.8 | 49.2 | 20.9 | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
+| Span error of the first cycle after the PFD is enabled (ps) | -65.3 | -62.3 | -7.3 | about −62 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.57 | 3.93 | 4.45 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.603 | 0.676 | 0.460 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.467 | -0.394 |  |
+| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | 4.40 |  |
+| Worst seed's offset (ps) | 7.32 | 8.08 | -8.48 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 7.75 | 8.55 | 8.88 | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | 1.224 | 1.024 | 1.721 | ≤ 2 at tt |
+| refgate from the step to the end (%) | 0.012 | 0.024 | -0.003 | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 29.4 | 45.3 | 39.7 | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.5 |  |
 
 ### Model
 
-Figures from the model bench (`benches/model.py`) run by hand at each corner on commit f8e95fa (pump reference at 25 fF). The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone of commit 7989109, the same as hand runs on commit f8e95fa. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The band search counts a sample with q8 high as not early and takes a detour thr
 
 ### Line and bias
 
-The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` run by hand at each corner on the committed netlists.
+The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` in the sign-off run on a clean clone of commit 7989109.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -97,16 +97,17 @@ The two plots are from the previous design (the pump reference seeded, the old r
 
 ### Blocks
 
-Figures from the sign-off run on a clean clone, except the timing bench, run by hand at each corner (the sign-off run was stopped before it finished; ff was run before its seeded sampler sweep was widened).
+Figures for cp, pfd, output and the dda's trips at tt and ss from the sign-off run on a clean clone of commit 7989109, with the pump reference that follows the loads' overdrive; the other dda rows and the timing bench from the earlier sign-off run and hand runs, whose netlists for those blocks are unchanged.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| cp | Clock cycles from a supply ramp until Icp holds within 2 %, no seed | 14 | 15 | 13 | ≤ 40 (R17) |
-| cp | Settling to 1 % from the deck's operating point (ns) | 10.71 | 10.72 | 12.82 | ≤ 20 (R18) |
-| cp | Change of capp − capn a ps of pulse (mV/ps) | 0.0322 | 0.0316 | 0.0346 | |
+| cp | Clock cycles from a supply ramp until Icp holds within 2 %, no seed | 14 | 17 | 11 | ≤ 40 (R17) |
+| cp | Settling to 1 % from the deck's operating point (ns) | 14.67 | 13.55 | 12.41 | ≤ 20 (R18) |
+| cp | Change of capp − capn a ps of pulse (mV/ps) | 0.0328 | 0.0358 | 0.0345 | |
+| cp | Voltage across Cref at a transfer, vdd − sense (mV) | 142.2 | 177.3 | 128.9 | |
 | cp | Worst preset level error (% of the control range) | 3.7 | 4.7 | 3.0 | ≤ 5 (R12) |
-| cp | Gain sigma / worst over 16 seeds (%) | 8.1 / −13.4 | | | |
-| cp | UP and DN both 45 ps, sigma / worst over 16 seeds (ps) | 1.93 / −5.07 | | | |
+| cp | Gain sigma / worst over 16 seeds (%) | 4.6 / −10.7 | | | |
+| cp | UP and DN both 45 ps, sigma / worst over 16 seeds (ps) | 1.56 / −2.59 | | | |
 | dda | Least and largest trip over 16 seeds (mV of capp − capn) | 41 / 59 | 43 / 59 | 40 / 61 | ≥ 37 / ≤ 63.5 (R21) |
 | dda | Trip sigma, slow / fast side (mV) | 3.3 / 4.0 | 4.3 / 4.0 | 3.2 / 3.8 | |
 | dda | Output noise 45 to 800 MHz (mV rms) | 0.60 | 0.78 | 0.50 | |
@@ -123,21 +124,21 @@ Figures from the sign-off run on a clean clone, except the timing bench, run by 
 
 ### Simulator rate and bench cost
 
-The whole loop costs 14.8 to 16.1 CPU-seconds a simulated cycle at tt since the rail detector and the pump repairs (12.3 before), and the 18-cell line with its bias, DDA and every tap load 9.67 (line bench band runs, tt, before those changes). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner, from the sign-off run on a clean clone where it finished and otherwise from the hand runs named above.
+The whole loop costs 11.7 to 14 CPU-seconds a simulated cycle (loop bench, sign-off run of commit 7989109), and the 18-cell line with its bias, DDA and every tap load 9.67 (line bench band runs, tt, before those changes). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner, from the sign-off run on a clean clone of commit 7989109.
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (presets, main run, 16 detector seeds, model block runs) | 495 + 1515 + 1234 + 512 | 462 + 1383 + 1264 + 475 | 564 + 1534 + 1204 + 500 | 70 |
-| line (two decks at a time) | 2991 | 2801 | 3108 | 40 |
-| model (block runs, noise estimate, cocotb lock) | 707 | 657 | 712 | 20 |
-| cp | 787 | 384 | 382 | 20 |
-| dda (16 seeds at every corner) | 235 | 118 | 1117 | 30 |
-| pfd | 368 | 366 | 354 | 20 |
-| timing (16 seeds) | 1116 | 915 | 858 | 20 |
-| output | 699 | 695 | 653 | 30 |
-| logic, cosim | 18, 2 | | | 20, 5 |
+| loop (presets, main run, 16 detector seeds, model block runs) | 421 + 1123 + 799 + 474 | 387 + 1079 + 797 + 457 | 476 + 1286 + 764 + 473 | 70 |
+| line (two decks at a time) | 2326 | 2155 | 2446 | 55 |
+| model (block runs, noise estimate, cocotb lock) | 696 | 678 | 749 | 40 |
+| cp | 1223 | 337 | 346 | 40 |
+| dda (16 seeds at every corner) | 176 | 77 | 862 | 40 |
+| pfd | 293 | 251 | 286 | 40 |
+| timing (16 seeds) | 801 | 740 | 871 | 45 |
+| output | 520 | 506 | 508 | 45 |
+| logic, cosim | 19, 2 | | | 20, 5 |
 
-The benches add up to about 500 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run on a clean clone was heading for about 85 minutes on 8 cores when it was stopped, over the 60-minute target. The loop bench's detector seeds (about 15 CPU-minutes a corner) and its own model block runs (about 8) are the first places to cut.
+The benches add up to about 460 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows. In the sign-off run on a clean clone of commit 7989109 the spec check took 67 minutes on 8 cores and the whole of CI about 80, over the 60-minute target; every bench and corner runs at once there, so the line and loop benches set the length. The line bench's band runs, the loop bench's main run and the pump fault's model reruns are the next places to cut.
 
 ## Running it
 

@@ -225,6 +225,7 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Seeded loop not settled (open).** With 12 settling cycles the seeded run (seed 12, tt, cells of run 2, 780 CPU-s) started 24.4 ps short, because the detector's operating points put the seed's lock at +59.3 mV where the loop held +52.7 mV. It then climbed through the held cycles (mean 2.63 ps, last 8 cycles 5.12 ps, last cycle 5.10 ps and still rising by about 0.1 ps a cycle), against the sum of 0.42 + 5.98 = 6.41 ps. The sum is therefore not confirmed within 1 ps: the held mean misses it by 3.77 ps, and the last cycles are 1 to 1.3 ps short and still moving. The seeded run now settles 36 cycles, as the loop run does before its step, and `make loop-seed` must be run again.
 - **Loop deck slower.** The main run cost 1493 and 1373 CPU-s (14.8 to 16.1 CPU-s a cycle, runs 1 and 2) against 1143 before, with the split pump and dda on a busy machine; the presets cost 509 and 594 CPU-s. The bench's time-out is now 50 minutes.
 - **Detector cost with the new pump reference.** The reference that follows the loads' overdrive brought 544 more split devices into the detector path, and its 16 seeds took 1858 CPU-seconds at tt against 1234 before (loop bench, tt, Cref at 34 fF). The reference's devices set Icp for UP and DN alike, so their draws move the pump's gain and not the UP-to-DN offset that the detector reads; they are now lumped with their mean draw, as the dda's are, which takes the flat path from 1216 to 627 lines.
+- **Detector spread with the new pump reference.** The detector's offset sigma rose from 3.15 / 3.58 / 3.18 ps to 4.36 / 4.65 / 4.40 ps at tt / ss / ff, and spe_ps from 6.75 / 7.29 / 5.71 to 7.75 / 8.55 / 8.88 ps against 10 (sign-off run on a clean clone of commit 7989109). The cause is not yet isolated; the pump's own UP-to-DN spread fell (both pulses at 45 ps: 1.56 ps sigma against 1.93, cp bench, tt), and the rise is the first thing to look at for the stretch row.
 
 ## Random jitter estimate
 
