@@ -138,7 +138,7 @@ The whole loop costs 11.7 to 14 CPU-seconds a simulated cycle (loop bench, sign-
 | output | 520 | 506 | 508 | 45 |
 | logic, cosim | 19, 2 | | | 20, 5 |
 
-The benches add up to about 460 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows. In the sign-off run on a clean clone of commit 7989109 the spec check took 67 minutes on 8 cores and the whole of CI about 80, over the 60-minute target; every bench and corner runs at once there, so the line and loop benches set the length. The line bench's band runs, the loop bench's main run and the pump fault's model reruns are the next places to cut.
+The benches add up to about 460 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows. In the sign-off run on a clean clone of commit 7989109 the spec check took 67 minutes on 8 cores and the whole of CI 74 minutes (460 CPU-minutes), over the 60-minute target; every bench and corner runs at once there, so the line and loop benches set the length. The line bench's band runs, the loop bench's main run and the pump fault's model reruns are the next places to cut.
 
 ## Running it
 
