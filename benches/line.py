@@ -11,10 +11,25 @@ from areastrobe import decks, measure, spice  # noqa: E402
 ROOT = spice.ROOT
 PERIOD = 625e-12
 BLOCKS = ["dcell", "rbias", "dda", "tgmux", "d2s", "sampler"]
-# A span of up to 1.9 T launched two cycles into a level must end before the next level, so six cycles
-CYCLES_A_LEVEL = 6
-# cycles from power-up before the first control level is measured
-START_CYCLES = 3
+# A span of up to 1.9 T launched two cycles into a level must end before the next level, so six cycles.
+# From the middle of the control range to the fast end the longest span is 1.31 T (band 7 at tt), and
+# five cycles take up to 1.7 T.
+SLOW_LEVEL_CYCLES = 6
+FAST_LEVEL_CYCLES = 5
+# The last level is the fast end, where no span is over 0.95 T (band 7 at tt), so the run stops
+# once its held spans have ended.
+LAST_LEVEL_CYCLES = 4.5
+# cycles from power-up before the first control level; the operating point is already at that level
+START_CYCLES = 1
+# The first code follows no switching step, so its held spans must wait for the line's own start-up,
+# which moved the span by 4 ps in the second cycle, 0.2 ps in the fourth and under 0.05 ps from the
+# fifth on (tt, ff).
+CODE_START_CYCLES = 2
+STEP = PERIOD / 200
+# Against T/200, T/150 moved the code figure by 0.002 ps at tt and ff with a quarter fewer time points.
+# The band runs keep T/200: at ff bands 4 and 5 hold T at vd = 0 within 0.2 ps of a tie, which the
+# longer spans at T/100 tipped.
+CODE_STEP = PERIOD / 150
 SWEEP_LIMIT = 0.15
 # node shunts tried in turn, the smaller first
 SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9)
@@ -24,14 +39,17 @@ EXTRA_POINTS = int(os.environ.get("AREASTROBE_LINE_POINTS", "1"))
 
 def run(text, folder, name):
     """Run a deck with each node shunt in turn until one finds the operating point. Since the rail
-    detector came in, 1 GOhm has failed at tt and ff, while 0.3 and 0.4 GOhm converged."""
+    detector came in, 1 GOhm has failed at tt and ff, while 0.3 and 0.4 GOhm converged.
+    Each shunt is tried first with source stepping alone: it found the operating point of every deck
+    at tt and ff after gmin stepping had failed for 11 to 13 CPU-s. Gmin stepping comes back if it fails."""
     for shunt in SHUNTS:
-        try:
-            spice.run(text.replace("rshunt=1e9", f"rshunt={shunt:.0e}"), folder, name)
-            return shunt
-        except spice.OperatingPointError as error:
-            print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
-            failure = error
+        for options in (" gminsteps=0", ""):
+            try:
+                spice.run(text.replace("rshunt=1e9", f"rshunt={shunt:.0e}{options}"), folder, name)
+                return shunt
+            except spice.OperatingPointError as error:
+                failure = error
+        print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise failure
 
 
@@ -39,10 +57,12 @@ def circuits():
     return spice.netlist_text(BLOCKS, kit=decks.KIT) + (ROOT / "circuits" / "line.sp").read_text()
 
 
-def top(header, netlist, band, difference, rises, analysis, name, saved="", select=8):
+def top(header, netlist, band, difference, rises, analysis, name, saved="", select=8, start=START_CYCLES):
     """Line, bias and DDA with every tap load of core.sp, the capacitor driven by bench sources."""
     taps = " ".join(f"t{k}p t{k}n" for k in range(17))
-    quarter = rises[::4]
+    # The samplers' kickback moves a span by up to 5 ps with the phase of their clock, which rises one
+    # cycle into the first control step whatever the number of start cycles.
+    quarter = rises[(start + 1) % 4::4]
     return f"""* areastrobe line and bias: {name}
 {header}
 {netlist}
@@ -114,33 +134,52 @@ write rail.raw
     return float(vd[slow[-1] + 1]), float(vd[middle + fast[0] - 1]), data["v(vctrl)"], vd
 
 
+def staircase(levels):
+    """Start times and lengths in cycles of the control levels, which must rise from the slow end to the
+    fast end. Each level's ramp starts 30 ps before its start, and the run ends where a next level would."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2 or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
+        raise measure.MeasureError("the control levels must rise from the slow end to the fast end")
+    middle = (levels[0] + levels[-1]) / 2
+    lengths = [SLOW_LEVEL_CYCLES if level < middle - 1e-6 else FAST_LEVEL_CYCLES for level in levels[:-1]]
+    lengths.append(LAST_LEVEL_CYCLES)
+    first = decks.clock_edges(PERIOD, START_CYCLES)[START_CYCLES] - 50e-12
+    starts = first + PERIOD * np.concatenate([[0], np.cumsum(lengths[:-1])])
+    return list(starts), lengths
+
+
+def level_figures(data, starts, lengths):
+    """Mean span of the two edges launched two cycles into each level, and the supply power over the
+    first level once it has settled."""
+    time = data["time"]
+    edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
+    times, errors = measure.span_errors(edges, PERIOD, start=decks.clock_edges(PERIOD, 2)[2])
+    changes = [start - 30e-12 for start in starts]
+    if time[-1] < changes[-1] + lengths[-1] * PERIOD - 1e-12:
+        raise measure.MeasureError("the run ends before its last level")
+    spans = list(measure.held_means(times, errors, changes, PERIOD, 2, 2) + PERIOD)
+    window = (starts[0] + 2 * PERIOD, starts[0] + lengths[0] * PERIOD - 50e-12)
+    power = measure.average_power(time, data["v(vdd)"], data["i(vip)"], *window)
+    return spans, power
+
+
 def band_spans(header, netlist, folder, band, levels):
     """Span against capacitor voltage for one band: a staircase of levels, a few cycles each."""
-    cycles = START_CYCLES + CYCLES_A_LEVEL * len(levels) + 1
-    rises = decks.clock_edges(PERIOD, cycles)
-    starts = [rises[START_CYCLES] - 50e-12 + CYCLES_A_LEVEL * PERIOD * index for index in range(len(levels))]
+    starts, lengths = staircase(levels)
+    rises = decks.clock_edges(PERIOD, START_CYCLES + sum(lengths))
+    stop = starts[-1] - 30e-12 + lengths[-1] * PERIOD
 
     points = []
-    for start, level in zip(starts, levels):
-        points += [f"{start if points else 0:.6e} {level:.5f}", f"{start + CYCLES_A_LEVEL * PERIOD - 30e-12:.6e} {level:.5f}"]
-    staircase = "pwl(" + " ".join(points) + ")"
+    for start, length, level in zip(starts, lengths, levels):
+        points += [f"{start if points else 0:.6e} {level:.5f}", f"{start + length * PERIOD - 30e-12:.6e} {level:.5f}"]
+    control = "pwl(" + " ".join(points) + ")"
 
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn") + " v(vdd) i(vip)"
     name = f"band{band}"
-    stop = rises[cycles - 1] + 0.8 * PERIOD
-    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
-    text = top(header, netlist, band, staircase, rises, analysis, name, saved)
-    run(text, folder, name)
-    data = spice.read_raw(folder / f"{name}.raw")
-    time = data["time"]
-    edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
-    times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
-    # two edges a level, launched two cycles after the step of control; each ramp starts 30 ps early
-    changes = [start - 30e-12 for start in starts]
-    spans = list(measure.held_means(times, errors, changes, PERIOD, 2, 2) + PERIOD)
-    window = (starts[0] + 2 * PERIOD, starts[0] + CYCLES_A_LEVEL * PERIOD - 50e-12)
-    power = measure.average_power(time, data["v(vdd)"], data["i(vip)"], *window)
-    return spans, power
+    analysis = f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}"
+    run(top(header, netlist, band, control, rises, analysis, name, saved), folder, name)
+    spans, power = level_figures(spice.read_raw(folder / f"{name}.raw"), starts, lengths)
+    return spans, power, stop / PERIOD
 
 
 def code_move(header, netlist, folder, band, vd):
@@ -152,15 +191,15 @@ def code_move(header, netlist, folder, band, vd):
     # The span that starts in the last held cycle ends one period later; the next change waits for it,
     # because switching the select lines kicks the taps by a few ps for one cycle.
     spacing = settle + held + 1
-    cycles = START_CYCLES + len(codes) * spacing + 1
+    cycles = CODE_START_CYCLES + len(codes) * spacing
     rises = decks.clock_edges(PERIOD, cycles)
-    changes = [rises[START_CYCLES] - 0.3 * PERIOD + spacing * PERIOD * index for index in range(len(codes))]
+    changes = [rises[CODE_START_CYCLES] - 0.3 * PERIOD + spacing * PERIOD * index for index in range(len(codes))]
     select = decks.code_steps(codes, changes, 4)
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
-    stop = rises[cycles - 1] + 0.8 * PERIOD
-    analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
+    stop = changes[-1] + spacing * PERIOD
+    analysis = f"tran {CODE_STEP:.4e} {stop:.4e} 0 {CODE_STEP:.4e}"
     text = top(header, netlist, band, f"dc {vd}", rises, analysis, "codes",
-               saved, select)
+               saved, select, CODE_START_CYCLES)
     run(text, folder, "codes")
     data = spice.read_raw(folder / "codes.raw")
     edges = [measure.differential_edges(data["time"], data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
@@ -178,6 +217,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda band: band_spans(header, netlist, folder, band, levels), range(8)))
     spans = [result[0] for result in results]
+    band_cycles = results[0][2]
 
     print(f"rail_slow_vd_mv = {slow_trip * 1e3:.1f}")
     print(f"rail_fast_vd_mv = {fast_trip * 1e3:.1f}")
@@ -200,7 +240,7 @@ def main():
     moves = code_move(header, netlist, folder, band, 0.0)
     print(f"span_code_move_ps = {(moves.max() - moves.min()) * 1e12:.3f}")
     band_runs = [seconds for path, seconds in spice.CPU_SECONDS.items() if Path(path).stem.startswith("band")]
-    print(f"cpu_s_per_cycle = {sum(band_runs) / (len(band_runs) * (START_CYCLES + CYCLES_A_LEVEL * len(levels) + 1)):.2f}")
+    print(f"cpu_s_per_cycle = {sum(band_runs) / (len(band_runs) * band_cycles):.2f}")
     print(f"cpu_s = {sum(spice.CPU_SECONDS.values()):.1f}")
     np.savez(folder / "tuning.npz", levels=np.array(levels), spans=np.array(spans), vd=vd, vctrl=vctrl)
 

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from areastrobe import measure
+from synthetic import VDD, pair, script
+
+line = script("benches/line.py")
+T = line.PERIOD
+PS = 1e-12
+LEVELS = [-0.048, 0.001, 0.050]
+
+
+def test_staircase_of_three_levels():
+    starts, lengths = line.staircase(LEVELS)
+    assert lengths == [line.SLOW_LEVEL_CYCLES, line.FAST_LEVEL_CYCLES, line.LAST_LEVEL_CYCLES]
+    first = 100 * PS + line.START_CYCLES * T - 50 * PS
+    assert np.array(starts) == pytest.approx(first + T * np.array([0, lengths[0], lengths[0] + lengths[1]]))
+
+
+@pytest.mark.parametrize("levels", [LEVELS[::-1], [0.0], [-0.048, np.nan, 0.05], [-0.048, 0.001, 0.001]])
+def test_staircase_refuses_levels_out_of_order(levels):
+    with pytest.raises(measure.MeasureError):
+        line.staircase(levels)
+
+
+def band_data(spans, power=0.8e-3):
+    """Every tap of a line whose span is spans[level] for edges launched in that level, and a supply of
+    VDD delivering power."""
+    starts, lengths = line.staircase(LEVELS)
+    changes = [start - 30 * PS for start in starts]
+    stop = changes[-1] + lengths[-1] * T
+    time = np.linspace(0, stop, int(round(stop / PS)) + 1)
+    launches = 170 * PS + T * np.arange(int(stop / T) + 1)
+    level = np.clip(np.searchsorted(changes, launches, side="right") - 1, 0, None)
+    data = {"time": time, "v(vdd)": np.full_like(time, VDD), "i(vip)": np.full_like(time, -power / VDD)}
+    for k in range(17):
+        edges = launches + np.array(spans)[level] * k / 16
+        data[f"v(t{k}p)"], data[f"v(t{k}n)"] = pair(time, [(edge, edge + T / 2) for edge in edges])
+    return data, starts, lengths
+
+
+def test_level_figures_of_a_known_line():
+    spans = [1180 * PS, 810 * PS, 590 * PS]
+    data, starts, lengths = band_data(spans)
+    found, power = line.level_figures(data, starts, lengths)
+    assert found == pytest.approx(spans, abs=1e-3 * PS)
+    assert power == pytest.approx(0.8e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("spans", [[1180 * PS, 1150 * PS, 590 * PS], [1180 * PS, 810 * PS, 820 * PS]])
+def test_level_figures_refuse_a_span_past_the_end_of_its_level(spans):
+    data, starts, lengths = band_data(spans)
+    with pytest.raises(measure.MeasureError):
+        line.level_figures(data, starts, lengths)
+
+
+def test_level_figures_refuse_a_run_cut_short():
+    data, starts, lengths = band_data([1180 * PS, 810 * PS, 590 * PS])
+    short = data["time"] < data["time"][-1] - T
+    with pytest.raises(measure.MeasureError):
+        line.level_figures({name: values[short] for name, values in data.items()}, starts, lengths)
