@@ -593,6 +593,26 @@ async def cal_fail_rail_zone(dut):
 
 
 @cocotb.test()
+async def cal_fail_rail_zone_duty(dut):
+    """55 % input duty at periods a quarter, a half and three quarters of the way across the upper part
+    of band 7's slow rail zone, from the period at which tap 8 is still high at the sampling instant of a
+    span of T, 2d / (2D - 1), to band 7's span at the slow preset. The samplers read (1, 0, 1, 1) there
+    and no lock count ends, so only a bound on the acquisition can end it: cal_fail, never locked."""
+    async def body(dut, case, bench_list):
+        params = Params.load(PARAMS)
+        duty = 0.55
+        low = 2 * params.sample_delay_ps / (2 * duty - 1)
+        high = params.span_at(7, params.preset_mv[SLOW_END])
+        if not params.span_at(7, params.rail_slow_mv) < low < high:
+            raise CaseFailure(f"tap 8 stays high from {low:.0f} ps, outside band 7's slow rail zone")
+        for share in (0.25, 0.5, 0.75):
+            period = low + share * (high - low)
+            case.figures.setdefault("frequency_ghz", []).append(round(1e3 / period, 4))
+            await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT, duty=duty)
+    await run_case(dut, "cal_fail_rail_zone_duty", body)
+
+
+@cocotb.test()
 async def cal_fail_harmonic(dut):
     """An input period of 0.59 of band 0's span at the fast preset, at 45 % duty. The fast end test
     passes on a wrong PFD pairing and the search leads to a harmonic lock every time, so the bound on
