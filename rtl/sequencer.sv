@@ -6,7 +6,8 @@ module sequencer #(
     parameter int VOTES          = 8,   // early samples a decision
     parameter int LOCK_COUNT     = 16,
     parameter int LOSS_COUNT     = 4,
-    parameter int HARMONIC_LIMIT = 3    // harmonic restarts without a lock before cal_fail
+    parameter int HARMONIC_LIMIT = 3,   // harmonic restarts without a lock before cal_fail
+    parameter int ACQUIRE_LIMIT  = 64   // cycles from the pump release for a lock count to end
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -43,6 +44,8 @@ module sequencer #(
     localparam logic [3:0] EARLY_VOTES = 4'(VOTES / 2 + 1);
     localparam logic [3:0] LATE_VOTES  = 4'(VOTES - VOTES / 2);
 
+    localparam int ACQUIRE_BITS = $clog2(ACQUIRE_LIMIT);
+
     typedef enum logic [3:0] {IDLE, HOLD, START, DETOUR, SETTLE, VOTE, CLIMB, ACQUIRE, LOCK} state_t;
     typedef enum logic [2:0] {FAST_END_TEST, SAR, UPPER, LOWER, SLOW_END_TEST} step_t;
 
@@ -60,6 +63,9 @@ module sequencer #(
     logic [1:0] harmonic_restarts;
     logic       rail_relock;           // the restart in progress follows a rail trip
     logic       same_band;             // and its search came back to the band that tripped
+    logic [ACQUIRE_BITS-1:0] acquire_timer;  // cycles left for the lock count to end
+    logic       timeout_armed;         // the acquisition in progress follows a pump release
+    logic       timed_out;             // a time-out since the last lock
 
     // VOTE COUNT
     // A trial span within the PFD's reset pulse below 2T makes the PFD drop a tap 0 edge and pair tap 16
@@ -159,6 +165,11 @@ module sequencer #(
 
     assign rail_next = !rail ? 3'd0 : rail_hit ? rail_count : rail_count + 3'd1;
 
+    // ACQUISITION TIME-OUT
+    logic timeout;
+
+    assign timeout = timeout_armed && acquire_timer == '0;
+
     // RESTART
     // A restart that follows a rail trip remembers the band, so that a relock into the same band
     // with rail high again ends in cal_fail instead of looping.
@@ -222,6 +233,9 @@ module sequencer #(
             harmonic_restarts <= 2'd0;
             rail_relock       <= 1'b0;
             same_band         <= 1'b0;
+            acquire_timer     <= '0;
+            timeout_armed     <= 1'b0;
+            timed_out         <= 1'b0;
             locked            <= 1'b0;
             harmonic          <= 1'b0;
             lost              <= 1'b0;
@@ -235,6 +249,7 @@ module sequencer #(
             rail_relock       <= 1'b0;
             same_band         <= 1'b0;
             harmonic_restarts <= 2'd0;
+            timed_out         <= 1'b0;
             locked            <= 1'b0;
             harmonic          <= 1'b0;
             lost              <= 1'b0;
@@ -344,17 +359,22 @@ module sequencer #(
                         good_count     <= 5'd0;
                         harmonic_count <= 3'd0;
                         rail_count     <= 3'd0;
+                        acquire_timer  <= ACQUIRE_BITS'(ACQUIRE_LIMIT - 1);
+                        timeout_armed  <= 1'b1;
                     end else begin
                         timer <= timer - 4'd1;
                     end
                 end
 
                 // rail counts from here on, but acts only at the end of the lock count and in lock,
-                // because the fast preset and the climb sit beyond its trip
+                // because the fast preset and the climb sit beyond its trip. A lock count that has not
+                // ended ACQUIRE_LIMIT cycles after the pump release times out, which catches an input whose
+                // samplers never show the lock pattern (band 7's slow rail zone at a long input duty).
                 ACQUIRE: begin
                     good_count     <= lock_pattern ? good_count + 5'd1 : 5'd0;
                     harmonic_count <= taps == HARMONIC_PATTERN ? harmonic_count + 3'd1 : 3'd0;
                     rail_count     <= rail_next;
+                    if (acquire_timer != '0) acquire_timer <= acquire_timer - 1'b1;
                     if (harmonic_hit) begin
                         harmonic <= 1'b1;
                         harmonic_restart();
@@ -364,6 +384,8 @@ module sequencer #(
                             locked            <= 1'b1;
                             bad_count         <= 3'd0;
                             harmonic_restarts <= 2'd0;
+                            timeout_armed     <= 1'b0;
+                            timed_out         <= 1'b0;
                         end else if (same_band) begin
                             fail();
                         end else if (auto_relock) begin
@@ -371,6 +393,11 @@ module sequencer #(
                         end else begin
                             good_count <= 5'd0;
                         end
+                    end else if (timeout && timed_out) begin
+                        fail();
+                    end else if (timeout) begin
+                        restart(1'b0);
+                        timed_out <= 1'b1;
                     end
                 end
 

@@ -26,6 +26,7 @@ CODE_SETTLE = 305
 RESET_CYCLES = 3
 RESET_SYNC = 2              # registers held after the release
 HARMONIC_LIMIT = 3          # harmonic restarts without a lock before cal_fail
+ACQUIRE_LIMIT = 64          # cycles from the pump release for a lock count to end
 
 # PUMP PRESET CODES
 RELEASED, FAST_END, FAST_QUARTER, MIDDLE, SLOW_QUARTER, SLOW_END = range(6)
@@ -597,7 +598,8 @@ async def cal_fail_rail_zone_duty(dut):
     """55 % input duty at periods a quarter, a half and three quarters of the way across the upper part
     of band 7's slow rail zone, from the period at which tap 8 is still high at the sampling instant of a
     span of T, 2d / (2D - 1), to band 7's span at the slow preset. The samplers read (1, 0, 1, 1) there
-    and no lock count ends, so only a bound on the acquisition can end it: cal_fail, never locked."""
+    and no lock count ends, so only the time-out can end it: two pump releases, each ended ACQUIRE_LIMIT
+    cycles on, then cal_fail, never locked."""
     async def body(dut, case, bench_list):
         params = Params.load(PARAMS)
         duty = 0.55
@@ -608,7 +610,17 @@ async def cal_fail_rail_zone_duty(dut):
         for share in (0.25, 0.5, 0.75):
             period = low + share * (high - low)
             case.figures.setdefault("frequency_ghz", []).append(round(1e3 / period, 4))
-            await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT, duty=duty)
+            bench = await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT, duty=duty)
+            runs, length = [], 0
+            for sample in bench.since(bench.release_cycle):
+                if sample.out["cp_en"]:
+                    length += 1
+                elif length:
+                    runs.append(length)
+                    length = 0
+            case.figures.setdefault("pump_runs", []).append(runs)
+            case.expect(runs == [ACQUIRE_LIMIT] * 2,
+                        f"{1e3 / period:.4g} GHz: pump runs of {runs} cycles, not two of {ACQUIRE_LIMIT}")
     await run_case(dut, "cal_fail_rail_zone_duty", body)
 
 

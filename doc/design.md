@@ -129,6 +129,8 @@ From reset release the budget is 2 cycles of reset synchroniser, 2 of preset, at
 
 The presets have no level at the rail trips, so the end tests use the preset ends, and a T between a band's rail trip and its preset end passes the search. The rail zone is caught at the end of the lock count instead. `rail` counts from the pump release, and a lock count that ends with `rail` high for 4 cycles does not set `locked`. It restarts the sequence, remembering the band, and a second such count in the same band sets cal_fail, so a loop in the rail zone never reports lock.
 
+A lock count must end within 64 cycles of the pump release. In-range inputs end it at most 20 cycles after the release (1.2 to 2.0 GHz, 45 to 55 % duty, typical model parameters), so the bound leaves more than three times that. A count that has not ended by then is a time-out, which restarts the sequence, and a second time-out without a lock in between sets cal_fail. The time-out does not depend on auto_relock. Only a pump release arms it, so the lock count that follows a loss without auto_relock runs unbounded. It covers inputs whose samplers never show the lock pattern, where `rail` cannot act because no lock count ends. In the upper part of band 7's slow rail zone at a long input duty, q8 is still high at a span of T once T exceeds 2d/(2D − 1) (1.37 ns at 55 % duty and tt), and the samplers read (1, 0, 1, 1).
+
 In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss, and a restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not, and the third such restart since the last lock sets cal_fail. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
 
 ### Strobe and duty trim
@@ -194,6 +196,7 @@ Unused bits and addresses read as 0.
 | frequency_jump | Lock at 1.2 GHz (or 2.0 GHz), then a jump to the other end of the range that the lock band cannot reach between its rail trips | lost within 40 cycles, a new lock within 432 reference cycles in a band that holds T in its middle half |
 | cal_fail_fast, cal_fail_slow | T at 0.9 of band 0's span at the fast preset, and 1.1 of band 7's at the slow preset | cal_fail within 400 reference cycles, never locked, nothing moves for 200 cycles |
 | cal_fail_rail_zone | T a quarter, a half and three quarters of the way across each end band's rail zone, between its span at the rail trip and at its preset end | The same within 1600 reference cycles |
+| cal_fail_rail_zone_duty | T a quarter, a half and three quarters of the way from 2d/(2D − 1) to band 7's span at the slow preset, at 55 % duty, where no lock count ends | Two pump releases, each ended by the time-out, then cal_fail within 1600 reference cycles, never locked, nothing moves for 200 cycles |
 | cal_fail_harmonic | T at 0.59 of band 0's span at the fast preset, 45 % duty, where the search leads to a harmonic lock | harmonic, then cal_fail within 1600 reference cycles after exactly 3 pump releases, never locked, nothing moves for 200 cycles |
 | rail_stuck | `rail` held high at 1.6 GHz | Two pump releases in one band, cal_fail, never locked |
 | sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 305 cycles later, trimmed code right for the new duty |
