@@ -22,9 +22,10 @@ unit:
 signoff:
 	signoff run $(CONFIG)
 
-# Whole loop at tt with the worst detector-path seed of the last tt loop run on the detector path's
-# devices; prints its mean span error against the sum that the loop bench gave for that seed and records
-# both in build/loop_seed/loop_seed_result.json (about 20 CPU-minutes)
+# Whole loop at tt with the worst detector-path seed of the last tt loop run drawn on the detector path's
+# devices, started by the logic as in the loop bench; prints its mean span error against the sum that the
+# loop bench gave for that seed and records both in build/loop_seed/loop_seed_result.json (about 30
+# CPU-minutes)
 .PHONY: loop-seed
 loop-seed: deps
 	AREASTROBE_CORNER=tt $(PYTHON) benches/loop.py seeded

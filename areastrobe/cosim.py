@@ -27,7 +27,9 @@ DATA_BITS = 5
 LOGIC_DELAY = 30e-12
 BRIDGE_DELAY = 1e-12
 EDGE = 20e-12
-WRITE_SLOT = 2
+WRITE_SLOT = 1.5
+# reg_we is high over 1.1 clk_div4 periods of the slot, so it holds one or two rises with the data settled
+WRITE_ENABLE = (0.2, 1.3)
 PORT_LIMIT = 32
 
 
@@ -136,15 +138,15 @@ def _pwl(net_name, levels, times, edge):
 
 
 def sequence(start, period, pairs):
-    """Back-to-back (time, address, data) writes from start on, one slot of two clk_div4 periods each."""
+    """Back-to-back (time, address, data) writes from start on, one slot of WRITE_SLOT clk_div4 periods each."""
     return [(start + WRITE_SLOT * period * index, address, data) for index, (address, data) in enumerate(pairs)]
 
 
 def stimulus(release, writes, period, read=STATUS, edge=EDGE):
     """Sources for rst_n, released at release, and for the register port. Each (time, address, data)
-    write holds its address and data for two clk_div4 periods from its time on, with reg_we high from
-    a quarter to one and a half periods, so it is taken once or twice whatever the clock's phase
-    (every write here may repeat). Between writes the address rests on read."""
+    write holds its address and data for its slot from its time on, with reg_we high over the
+    WRITE_ENABLE part of it, so it is taken once or twice whatever the clock's phase (every write here
+    may repeat). Between writes the address rests on read."""
     if release <= 0 or period <= 0:
         raise SimulationError("the reset release and the clock period must be positive")
     times, we, addresses, data_words = [0.0], [0], [read], [0]
@@ -156,7 +158,7 @@ def stimulus(release, writes, period, read=STATUS, edge=EDGE):
             raise SimulationError(f"register write {address}, {data} does not fit the port")
         if len(times) > 1 and time < last_end + 1e-15:
             del times[-1], we[-1], addresses[-1], data_words[-1]
-        times += [time, time + 0.25 * period, time + 1.5 * period, time + WRITE_SLOT * period]
+        times += [time, time + WRITE_ENABLE[0] * period, time + WRITE_ENABLE[1] * period, time + WRITE_SLOT * period]
         we += [0, 1, 0, 0]
         addresses += [address, address, address, read]
         data_words += [data, data, data, 0]

@@ -135,14 +135,16 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - A start-up leg in ``cp`` that works with ``en`` low and ck running or static; the pump is
        disabled at its switches so the reference keeps running. No deck seeds a node inside the IP.
      - ``cp`` bench, supply ramp with no seed at every corner (row cp_reference_startup, 14 / 15 / 13
-       clk_div4 cycles at tt / ss / ff); no deck seeds a node inside the IP.
+       clk_div4 cycles at tt / ss / ff); no deck seeds a node inside the IP, and the loop decks start Cf
+       from the pump's preset, which the logic holds at the operating point.
    * - R18
      - The seeded reference settles in about 150 ns while the loop run ends at 57.5 ns, so the step
        response was taken with a pump current still moving (G 1.2 to 1.3 times the settled estimate).
      - serious
      - The reference settles from the deck's operating point well before the PFD is enabled.
      - ``cp`` bench, start from the operating point (row cp_reference_settle, 10.7 / 10.7 / 12.8 ns);
-       ``loop`` bench prints refgate at the step and at the end.
+       ``loop`` bench prints refgate at the step and at the end, 90 cycles after the operating point
+       (0.000 % apart at tt, loop bench by hand).
    * - R19
      - UP and DN overlap for the reset pulse, so a current error between single 12-fin sources and
        sinks moves charge every cycle: about 12 ps sigma of static phase error, and the d2s copies on

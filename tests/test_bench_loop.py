@@ -1,24 +1,63 @@
+import math
+
+import numpy as np
 import pytest
 
-from areastrobe import spice
-from synthetic import script
+from areastrobe import cosim, measure
+from synthetic import VDD, script
 
 loop = script("benches/loop.py")
 PS = 1e-12
+NS = 1e-9
 
 
-def test_lock_point_on_the_two_nearest_presets():
-    # middle +5 ps at 0 mV, fast quarter -20 ps at 33 mV, fast end -45 ps at 66 mV
-    points = [(0.0, 5 * PS), (0.033, -20 * PS), (0.066, -45 * PS)]
-    assert loop.lock_point(points) == pytest.approx(0.0066)
-    assert loop.lock_point(points[::-1]) == pytest.approx(0.0066)
+def test_plan_forces_the_band_then_selects_the_tap():
+    writes, latest = loop.plan(2)
+    assert [address for _, address, _ in writes] == [cosim.CTRL, cosim.BAND_SET, cosim.CTRL, cosim.SEL]
+    assert writes[1][2] == 2 and writes[3][2] == loop.SELECT
+    assert writes[0][2] & cosim.CTRL_EN == 0 and writes[2][2] & cosim.CTRL_EN
+    assert writes[2][2] & cosim.CTRL_BAND_FORCE and writes[2][2] & cosim.CTRL_AUTO_RELOCK
+    assert writes[0][0] == pytest.approx(loop.FIRST_WRITE)
+    assert latest == pytest.approx(writes[2][0] + 8.2 * loop.DIV4)
+    assert writes[2][0] == pytest.approx(loop.FIRST_WRITE + 2 * cosim.WRITE_SLOT * loop.DIV4)
 
 
-def test_lock_point_beyond_the_presets_is_extrapolated():
-    points = [(0.0, -5 * PS), (0.033, -30 * PS), (0.066, -55 * PS)]
-    assert loop.lock_point(points) == pytest.approx(-0.0066)
+def test_plan_without_relock():
+    writes, _ = loop.plan(5, relock=False)
+    assert writes[1][2] == 5
+    assert writes[2][2] & cosim.CTRL_AUTO_RELOCK == 0
 
 
-def test_lock_point_refuses_flat_presets():
-    with pytest.raises(spice.SimulationError):
-        loop.lock_point([(0.0, 5 * PS), (0.033, 5 * PS), (0.066, 20 * PS)])
+def test_plan_refuses_a_band_out_of_range():
+    with pytest.raises(cosim.SimulationError):
+        loop.plan(8)
+
+
+def test_logic_events_first_rise_and_end_level():
+    time = np.linspace(0, 10 * NS, 10001)
+    rising = np.where(time < 3 * NS, 0.0, VDD)
+    pulse = np.where((time > 2 * NS) & (time < 4 * NS), VDD, 0.0)
+    events = loop.logic_events(time, {"cp_en": rising, "oe": pulse, "lost": np.zeros_like(time)}, VDD)
+    assert events["cp_en"][0] == pytest.approx(3 * NS, abs=1e-3 * NS)
+    assert events["cp_en"][2] == 1
+    assert events["oe"][0] == pytest.approx(2 * NS, abs=1e-3 * NS)
+    assert events["oe"][2] == 0
+    assert math.isnan(events["lost"][0]) and math.isnan(events["lost"][1]) and events["lost"][2] == 0
+
+
+def test_logic_events_first_and_last_of_two_rises():
+    time = np.linspace(0, 10 * NS, 10001)
+    wave = np.where(((time > 6 * NS) & (time < 7 * NS)) | (time > 8 * NS), VDD, 0.0)
+    first, last, level = loop.logic_events(time, {"locked": wave}, VDD)["locked"]
+    assert first == pytest.approx(6 * NS, abs=1e-3 * NS)
+    assert last == pytest.approx(8 * NS, abs=1e-3 * NS) and level == 1
+
+
+def test_logic_events_refuses_a_short_or_broken_wave():
+    time = np.linspace(0, 1 * NS, 11)
+    with pytest.raises(measure.MeasureError):
+        loop.logic_events(time, {"oe": np.zeros(10)}, VDD)
+    broken = np.zeros(11)
+    broken[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.logic_events(time, {"oe": broken}, VDD)

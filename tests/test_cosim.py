@@ -84,7 +84,7 @@ def test_lines_follow_the_wrapper_order_and_invert_around_d_cosim():
 def test_writes_hold_data_around_a_strobe_wider_than_a_period():
     period = 2.5e-9
     writes = cosim.sequence(20e-9, period, [(cosim.BAND_SET, 5), (cosim.CTRL, 0b01001)])
-    assert [time for time, _, _ in writes] == pytest.approx([20e-9, 25e-9])
+    assert [time for time, _, _ in writes] == pytest.approx([20e-9, 23.75e-9])
     text = cosim.stimulus(3e-9, writes, period)
     we = pwl_points(text, "reg_we")
     addresses = [pwl_points(text, f"reg_addr{bit}") for bit in range(3)]
@@ -95,10 +95,10 @@ def test_writes_hold_data_around_a_strobe_wider_than_a_period():
 
     rises = [time for (time, level), (_, after) in zip(we, we[1:]) if level == 0 and after == 1]
     falls = [time for (time, level), (_, after) in zip(we, we[1:]) if level == 1 and after == 0]
-    assert rises == pytest.approx([20e-9 + 0.25 * period, 25e-9 + 0.25 * period])
-    assert [fall - rise for rise, fall in zip(rises, falls)] == pytest.approx([1.25 * period] * 2, rel=0.02)
-    for start, (address, value) in zip((20e-9, 25e-9), ((cosim.BAND_SET, 5), (cosim.CTRL, 0b01001))):
-        for time in (start + 0.1e-9, start + 1.9 * period):
+    assert rises == pytest.approx([20e-9 + 0.2 * period, 23.75e-9 + 0.2 * period])
+    assert [fall - rise for rise, fall in zip(rises, falls)] == pytest.approx([1.1 * period] * 2, rel=0.02)
+    for start, (address, value) in zip((20e-9, 23.75e-9), ((cosim.BAND_SET, 5), (cosim.CTRL, 0b01001))):
+        for time in (start + 0.1e-9, start + 1.45 * period):
             assert word(addresses, time) == address and word(data, time) == value
     assert word(addresses, 35e-9) == cosim.STATUS and word(data, 35e-9) == 0
     assert level_at(pwl_points(text, "rst_n"), 2.9e-9) == 0 and level_at(pwl_points(text, "rst_n"), 3.1e-9) == 1

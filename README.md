@@ -22,22 +22,24 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters), started from the pump's preset codes with the span 62 ps short of one period, settled for 36 cycles, given a 30 ps input phase step, settled for 20 cycles and held for 32. No node inside the IP is seeded. Beside the loop deck, the bench runs the detector path (both d2s, pfd, cp, Cf and dda) with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures from `benches/loop.py` in the sign-off run on a clean clone of commit 7989109 (a dash marks a corner whose run did not finish).
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 76 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held with the strobe running. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on the tree of this change (the commit after fd0db62); at ss from the main run alone, by hand, on the same tree; a dash marks a figure that these runs did not make.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band (preset code) | 2 | 2 | 4 |  |
-| Span error of the first cycle after the PFD is enabled (ps) | -65.3 | -62.3 | -7.3 | about −62 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.57 | 3.93 | 4.45 |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.603 | 0.676 | 0.460 | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.467 | -0.394 |  |
-| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | 4.40 |  |
-| Worst seed's offset (ps) | 7.32 | 8.08 | -8.48 |  |
-| Static phase error with the worst seed, spe_ps (ps) | 7.75 | 8.55 | 8.88 | ≤ 10 (stretch ≤ 5) |
-| Supply power over the last 32 cycles, power_mw (mW) | 1.224 | 1.024 | 1.721 | ≤ 2 at tt |
-| refgate from the step to the end (%) | 0.012 | 0.024 | -0.003 | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 29.4 | 45.3 | 39.7 | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.5 |  |
+| Band, forced through the register block | 2 | 2 | 4 |  |
+| Pump release (ns) | 31.50 | 32.78 | – |  |
+| Span error of the first cycle after the pump release (ps) | -218.0 | – | – |  |
+| The logic's `locked` at the end of the run | 1 | 1 | – | 1 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | – | – |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.708 | – | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.469 | – |  |
+| Detector offset sigma over 16 seeds (ps) | 4.36 | – | – |  |
+| Worst seed's offset (ps) | 7.31 | – | – |  |
+| Static phase error with the worst seed, spe_ps (ps) | 7.74 | – | – | ≤ 10 (stretch ≤ 5) |
+| Supply power over the last 32 cycles, power_mw (mW) | 1.224 | 1.024 | – | ≤ 2 at tt |
+| refgate from the step to the end (%) | 0.000 | 0.000 | – | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 24.9 | – | – | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | – |  |
 
 ### Model
 
@@ -59,18 +61,18 @@ The model runs 1000 reference cycles in about 0.012 s. The DDA's output noise ab
 
 ### Logic
 
-Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb 2.1 against the model with the typical parameters of `tests/cases/model_tt.json`, regenerated with the pump reference that follows the loads' overdrive) and the d_cosim check (`benches/cosim/check.py`), run by hand on commit df07afa.
+Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb 2.1 against the model with the typical parameters of `tests/cases/model_tt.json`, regenerated with the pump reference that follows the loads' overdrive) and the d_cosim check (`benches/cosim/check.py`), run by hand on commit 5459cb9.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cases | 15 | |
+| Cases | 16 | |
 | Failing cases not listed as known misses, logic.failures | 0 | 0 |
 | Listed known misses | 0 | |
 | Outputs unknown after reset, logic.unknown_outputs | 0 | 0 |
 | Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 304 worst | ≤ 400 |
 | Pins at a wrong level through d_cosim, cosim.pin_errors | 0 of 165 checks | 0 |
 
-The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone (2.6 GHz) ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). At 55 % duty and 0.67 to 0.73 GHz, in band 7's slow rail zone, the loop still sets neither locked nor cal_fail; that case is on the pending list. The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) raised logic.failures from 0 to 10 when applied to a copy.
+The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone (2.6 GHz) ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). A lock count that has not ended 64 clk_div4 cycles after the pump release restarts the sequence, and a second such time-out without a lock sets cal_fail, so an input at 55 % duty in the upper part of band 7's slow rail zone (0.67 to 0.73 GHz), where the samplers never show the lock pattern, ends in cal_fail after 904 reference cycles. The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) raised logic.failures from 0 to 10 when applied to a copy.
 
 ### Line and bias
 
@@ -146,14 +148,14 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (about 35 minutes for the loop and 25 for the line) |
+| `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (about 50 minutes for the loop and 25 for the line) |
 | `make test` | What CI runs (`.ci/run` installs make, ngspice and iverilog where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
 
-`make loop-seed` runs the whole loop at tt with the detector's worst seed drawn on the detector path, after a tt loop run by hand, and prints its mean span error against the sum that the loop bench gives.
+`make loop-seed` runs the whole loop at tt with the detector's worst seed drawn on the detector path, after a tt loop run by hand (`AREASTROBE_CORNER=tt python3 benches/loop.py`), started by the logic with no step, and prints its mean span error against the sum that the loop bench gave for that seed.
 
 The project needs these tools, all on PATH: ngspice 45 with OSDI (the kit's BSIM-CMG is loaded from `$PDK_ROOT/asap7/models/osdi`) and its Icarus link for d_cosim, Icarus Verilog, Python 3.11 with NumPy, SciPy, numba, matplotlib, pytest and cocotb, and `signoff`, the project's sign-off tool. signoff runs the benches listed in `signoff/areastrobe.toml` at each corner of the locked limits and holds every figure to the areastrobe specification. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of open rows and unbuilt parts, which CI prints.
 
-The loop and line decks start from their operating point, solved with KLU and a shunt of 0.3 to 2 GOhm on every node (`rshunt`). Without the shunt the MOS capacitors' internal nodes leave the operating point near singular. The line bench uses 1 GOhm, and the loop bench tries 1, 0.5, 2 and 0.3 GOhm in turn and prints the one that converged (`shunt_gohm`). No deck seeds or forces a node inside the IP. The only initial condition is the voltage on the floating capacitor Cf, which has no DC path, as the pump's preset would leave it.
+The loop and line decks start from their operating point, solved with KLU and a shunt of 0.3 to 2 GOhm on every node (`rshunt`). Without the shunt the MOS capacitors' internal nodes leave the operating point near singular. The line and loop benches try 0.4, 0.3, 0.5, 1 and 2 GOhm in turn, and the loop bench prints the one that converged (`shunt_gohm`). No deck seeds or forces a node inside the IP. In the loop decks the logic holds the pump's preset at the operating point, which sets the floating capacitor Cf; block benches that hold Cf as a bench part start its plates from an initial condition, because it has no DC path.
 
 ## Repository
 

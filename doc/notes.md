@@ -314,6 +314,12 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Whole core with the logic.** The core deck (`benches/cosim/core.py`, every control pin from the logic, reset released at 0.2 ns, no register write) found its operating point with the 1 GOhm shunt after gmin stepping failed and source stepping converged, as the loop decks do. It ran 18 reference cycles, and the sequencer raised pfd_en on the fourth clk_div4 rise after the release, 42 ps after that edge at 8.997 ns, with every other pin at its reset level (tt, hand run, 320 CPU-seconds with the operating point on a loaded machine). The samplers' outputs sit near vdd/2 at the operating point, which the bridges pass as either level; the logic is in reset there and synchronises them, so no pin moves.
 - **Cost of the logic.** The check deck (logic, bridges and sources, 805 ns at a 50 ps step, 21,737 time points, before the harmonic phase was added) took 1.49 s of analysis against 0.29 s for the same deck without d_cosim and the output bridges, so the logic adds about 55 us a time point (tt, hand run). At the loop's step of T/200 that is about 0.01 CPU-seconds a reference cycle, against 12.3 for the transistors.
 
+- **Loop run started by the logic.** The loop bench's main run now takes every control pin from the RTL through d_cosim. The logic leaves reset 0.2 ns into the run, the bench writes CTRL with `en` clear, BAND_SET, CTRL with `en` and `band_force`, and SEL, and the sequencer enables the PFD at band 0's fast end, presets the forced band's fast end and releases the pump. Cf starts from the pump's preset at the operating point, so the loop decks carry no initial condition inside the core any more. The first runs (main run only, by hand, with the step 68 cycles after the latest planned release) locked at every corner: the pump was released at 36.50, 37.78 and 36.49 ns, the loop climbed from −156 to −234 ps, and `locked` was 1 at the end at tt and ff with harmonic, lost and cal_fail low. lock_err_ps was 0.583 and 0.535 ps and the held mean 0.436 and −0.464 ps at tt and ff, against 0.603 / 0.436 and 0.460 / −0.394 ps in the sign-off run of commit 7989109, which started 62 ps short from an initial condition on Cf.
+- **oe late at ss.** At ss the lock pattern comes last, because the sampling instant lies at 18 % of T and the pattern needs a span above 0.91T, and oe rose at 92.81 ns, 1.1 ns before the held cycles began, so the strobe did not run through them (the bench stopped with its oe check). The step now comes 76 cycles after the latest planned release, which leaves about 8 cycles.
+- **Register writes shortened.** A write held its slot for two clk_div4 periods with reg_we high from a quarter to one and a half. Since reg_we over any 1.1 periods holds one or two rises, the slot is now 1.5 periods with reg_we from 0.2 to 1.3, and the first write comes two periods after the reset release, after the register block's synchroniser has let go in every clock phase. The pump release moves about 8 cycles earlier, about 100 CPU-s a corner. The cosim check passed unchanged (165 checks).
+- **A coarser time step moved the static error.** The same tt main run with a largest step of T/150 instead of T/200 took 2362 against 2873 CPU-s on a loaded machine, but its held mean came out 0.299 against 0.436 ps and its step response about 0.13 ps lower throughout. We kept T/200.
+- **Cost of the logic in the loop run.** The forced start costs about 60 cycles before the pump release (reset synchroniser, four writes, the sequencer's seven clk_div4 cycles) and the lock count 64 more before oe, so the main run is 181 cycles against 92. The pump preset runs that found a 62 ps start are gone (about 420 CPU-s a corner), and the detector path now runs at the lock point of the model's span table from the loop bench's own block runs, which it waits for.
+
 ## Sign-off runs
 
 - **Half-written start-up file.** Under load a model block run stopped with the kit's models unknown (chain deck, ss, hand run). Several decks of one bench start at once in one folder, and each run rewrote `.spiceinit` while another ngspice was reading it. The file is now written under a private name and renamed into place.
