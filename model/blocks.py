@@ -57,6 +57,9 @@ TAP_NODE = "2f"
 TAP_RAMP = 35e-12 / 0.6
 TAP_SWING = 0.40
 PROBE_DELAYS = np.arange(36e-12, 133e-12, 6e-12)
+# The second clk_div4 rise decides 5.8 T after the start, and the first comes out of the divider's
+# start-up, so the run ends there.
+TIMING_CYCLES = 6.5
 
 DCC_CODES = [16, 0, 8, 24, 31]
 DCC_CYCLES = 4
@@ -67,6 +70,11 @@ CMP_DECISIONS = 24
 
 def netlist():
     return spice.netlist_text(BLOCKS, kit=decks.KIT) + (spice.ROOT / "circuits" / "line.sp").read_text()
+
+
+# Source stepping alone found the operating point of the chain, pump, preset and DDA decks in 0.5 to 0.8
+# CPU-s, where gmin stepping took 3 to 5 (tt).
+SOURCE_STEPPING = " gminsteps=0"
 
 
 def deck(header, text, title, body, analysis, saved, options=".options method=trap"):
@@ -125,16 +133,18 @@ def line_load(node, tag):
 
 # DDA: TRANSFER, RAIL TRIPS AND RESPONSE
 
-def dda_deck(header, text):
-    """Two copies on one vd source: capn held at vctrl by B sources as the line bench does (DC), and
-    capn held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC).
-    The AC copy carries the core's load on vctrl; with a quarter of it the response came out first order,
-    where the full load gives it a second pole close to the first."""
-    body = f"""vd vd 0 0 ac 1
+def dda_decks(header, text):
+    """Two decks on a vd source: capn held at vctrl by B sources as the line bench does (DC), and capn
+    held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC). The AC
+    copy carries the core's load on vctrl; with a quarter of it the response came out first order, where
+    the full load gives it a second pole close to the first."""
+    dc = f"""vd vd 0 0
 bcapn capn 0 v=v(vctrl)
 bcapp capp 0 v=v(vctrl)+v(vd)
 xdda capp capn vctrl rail vdd 0 dda
 {gate_loads()}
+.nodeset v(vctrl)={{vdd-0.4}}"""
+    ac = f"""vd vd 0 0 ac 1
 eswing swing 0 vdd actrl 1
 rhold swing held 1e9
 chold held 0 1e-6
@@ -142,14 +152,14 @@ ecapn acapn vdd held 0 -1
 ecapp acapp acapn vd 0 1
 xdda2 acapp acapn actrl arail vdd 0 dda
 {line_load("actrl", "a")}
-.nodeset v(vctrl)={{vdd-0.4}} v(actrl)={{vdd-0.4}}"""
-    analysis = f"""dc vd -0.12 0.12 0.001
-write dda_dc.raw
-ac dec 40 1e6 2e10
-let gain = v(actrl)/v(actrl)[0]
-write dda_ac.raw gain"""
-    return deck(header, text, "dda", body, analysis, "v(vd) v(vctrl) v(rail) v(vdd) v(actrl)").replace(
-        "write dda.raw\n", "")
+.nodeset v(actrl)={{vdd-0.4}}"""
+    sweep = "dc vd -0.12 0.12 0.001\nwrite dda_dc.raw"
+    response = "ac dec 40 1e6 2e10\nlet gain = v(actrl)/v(actrl)[0]\nwrite dda_ac.raw gain"
+    options = f".options method=trap{SOURCE_STEPPING}"
+    return {"dda": deck(header, text, "dda", dc, sweep, "v(vd) v(vctrl) v(rail) v(vdd)", options).replace(
+                "write dda.raw\n", ""),
+            "dda_ac": deck(header, text, "dda_ac", ac, response, "v(vd) v(actrl)", options).replace(
+                "write dda_ac.raw\n", "")}
 
 
 def dda_figures(folder):
@@ -269,7 +279,7 @@ def chain_deck(header, text, bands, title):
     saved += " " + " ".join(f"v(d{tap}{band})" for band in bands for tap in "rc") + " v(vctrl) v(diff) v(vdd)"
     stop = rises[cycles - 1] + 0.5 * PERIOD
     analysis = f"tran {PERIOD / 200:.4e} {stop:.4e} 0 {PERIOD / 200:.4e}"
-    options = ".options method=trap rshunt=1e9 klu"
+    options = f".options method=trap rshunt=1e9 klu{SOURCE_STEPPING}"
     return deck(header, text, title, "\n".join(lines), analysis, saved, options), rises
 
 
@@ -412,7 +422,8 @@ def preset_deck(header, text, vdd):
              "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}"]
     # Cf has no DC path, so its plates start from .ic; nothing inside the pump is seeded.
     body.append(f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}")
-    return deck(header, text, "preset", "\n".join(body), f"tran 5p {stop:.6e} 0 20p", "v(capp) v(capn)")
+    return deck(header, text, "preset", "\n".join(body), f"tran 5p {stop:.6e} 0 20p", "v(capp) v(capn)",
+                f".options method=trap{SOURCE_STEPPING}")
 
 
 def pump_deck(header, text, vdd):
@@ -435,7 +446,8 @@ def pump_deck(header, text, vdd):
             f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}"]
     stop = rises[-1]
     return deck(header, text, "pump", "\n".join(body), f"tran 2p {stop:.6e} 0 5p",
-                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(vdd)", ".options method=trap rshunt=1e9 klu")
+                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(vdd)",
+                f".options method=trap rshunt=1e9 klu{SOURCE_STEPPING}")
 
 
 def pulse_widths(time, signal, starts):
@@ -596,20 +608,25 @@ def timing_deck(header, text):
         body += [tap_source(f"p{index}", start + delay), f"xs{index} p{index}p p{index}n clk_div4 q{index} vdd 0 sampler",
                  f"cq{index} q{index} 0 0.3f"]
         saved += [f"v(p{index}p)", f"v(p{index}n)", f"v(q{index})"]
-    stop = start + 9.5 * PERIOD
+    stop = start + TIMING_CYCLES * PERIOD
     return deck(header, text, "timing", "\n".join(body), f"tran 2p {stop:.6e} 0 2p uic", " ".join(saved))
 
 
 def timing_figures(folder):
-    data = spice.read_raw(folder / "timing.raw")
+    return sampling_instant(spice.read_raw(folder / "timing.raw"))
+
+
+def sampling_instant(data):
+    """The sampling instant, clk_div4 after t0 and the divider's d2s delay, read at the last clk_div4
+    rise after the first whose samplers have decided within the run."""
     time = data["time"]
     level = float(np.median(data["v(vdd)"])) / 2
     t0 = measure.differential_edges(time, data["v(t0p)"], data["v(t0n)"])
-    clocks = measure.crossings(time, data["v(clk_div4)"], level, True)
-    clocks = clocks[clocks > time[-1] - 2.2 * CK_DIV4]
-    if clocks.size < 2:
-        raise spice.SimulationError("clk_div4 did not run")
-    last = clocks[-2]
+    clocks = measure.crossings(time, data["v(clk_div4)"], level, True)[1:]
+    clocks = clocks[clocks + 0.45 * CK_DIV4 < time[-1]]
+    if clocks.size == 0:
+        raise spice.SimulationError("clk_div4 did not rise twice within the run")
+    last = clocks[-1]
     before = t0[t0 < last][-1]
     ck_delay = last - before
     d2s = measure.crossings(time, data["v(divck)"], level, True)
@@ -692,7 +709,8 @@ vinp avgp 0 pwl({plus})
 vinn avgn 0 pwl({minus})
 xcmp avgp avgn swap ck q vdd 0 cmp
 cq q 0 1f"""
-    return deck(header, text, "cmp", body, f"tran 2p {2 * half:.6g} 0 5p", "v(ck) v(q) v(avgp) v(avgn) v(vdd)",
+    # A 10 ps ceiling gave the same 23 decisions as 5 ps in half the CPU time (tt).
+    return deck(header, text, "cmp", body, f"tran 2p {2 * half:.6g} 0 10p", "v(ck) v(q) v(avgp) v(avgn) v(vdd)",
                 ".options method=trap gminsteps=0")
 
 
@@ -718,6 +736,16 @@ def comparator_figures(folder):
 GROUPS = [[0, 1], [2, 3], [4, 5], [6, 7]]
 
 
+def run_deck(body, folder, name):
+    """A deck that fails after source stepping alone is run again with gmin stepping first."""
+    try:
+        return spice.run(body, folder, name)
+    except spice.SimulationError:
+        if SOURCE_STEPPING not in body:
+            raise
+        return spice.run(body.replace(SOURCE_STEPPING, ""), folder, name)
+
+
 def run_all(folder, header=None, text=None):
     """Every block run at the corner of the header, at most WORKERS ngspice processes at once.
     Returns the model's parameters as a dict, and the figures used to check the line against its bench."""
@@ -727,13 +755,14 @@ def run_all(folder, header=None, text=None):
     # Two bands a deck: with bands 4 to 7 in one deck the transient crawled from its first time point
     # (tt), while each pair of them ran.
     jobs = {"pump": pump_deck(header, text, vdd)}
+    jobs.update(dda_decks(header, text))
     jobs.update({f"chain{index}": chain_deck(header, text, bands, f"chain{index}")[0]
                  for index, bands in enumerate(GROUPS)})
-    jobs.update({"preset": preset_deck(header, text, vdd), "dda": dda_deck(header, text), "pfd": pfd_deck(header, text),
+    jobs.update({"preset": preset_deck(header, text, vdd), "pfd": pfd_deck(header, text),
                  "timing": timing_deck(header, text), "output": output_deck(header, text),
                  "averager": averager_deck(header, text), "cmp": comparator_deck(header, text)})
     with ThreadPoolExecutor(WORKERS) as pool:
-        running = {name: pool.submit(spice.run, body, folder, name) for name, body in jobs.items()}
+        running = {name: pool.submit(run_deck, body, folder, name) for name, body in jobs.items()}
         for job in running.values():
             job.result()
     return analyse(folder, vdd)

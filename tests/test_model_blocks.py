@@ -151,3 +151,69 @@ def test_ref_lag_reads_the_lock_band_at_one_period():
     lags[band] = (spans[:5], lags[band][1][:5])
     with pytest.raises(spice.SimulationError, match="not twice"):
         blocks.ref_lag(lags, table)
+
+
+# SAMPLING INSTANT
+
+def timing_run(instant=70e-12, first_instant=58e-12, ck_delay=58e-12, d2s=32e-12, cycles=blocks.TIMING_CYCLES):
+    """The timing deck's vectors: each sampler reads 1 while its tap crosses before the instant, and the
+    first clk_div4 rise, out of the divider's start-up, decides at another instant."""
+    start, period, vdd = 200e-12, blocks.PERIOD, 0.7
+    time = np.arange(0.0, start + cycles * period, 0.25e-12)
+    data = {"time": time, "v(vdd)": np.full(time.size, vdd)}
+    wave = np.sin(2 * np.pi * (time - start) / period)
+    data["v(t0p)"], data["v(t0n)"] = vdd - 0.2 + 0.1 * wave, vdd - 0.2 - 0.1 * wave
+    data["v(divck)"] = vdd / 2 + 0.3 * np.sin(2 * np.pi * (time - start - d2s) / period)
+    data["v(clk_div4)"] = vdd / 2 + 0.3 * np.sin(2 * np.pi * (time - start - ck_delay) / blocks.CK_DIV4)
+    second = start + blocks.CK_DIV4 + ck_delay
+    for index, delay in enumerate(blocks.PROBE_DELAYS):
+        wave = np.sin(2 * np.pi * (time - start - delay) / period)
+        data[f"v(p{index}p)"], data[f"v(p{index}n)"] = vdd - 0.2 + 0.1 * wave, vdd - 0.2 - 0.1 * wave
+        data[f"v(q{index})"] = vdd * np.where(time < second, delay < first_instant, delay < instant)
+    return data
+
+
+def test_sampling_instant_known_answer():
+    figures = blocks.sampling_instant(timing_run())
+    # taps at 66 and 72 ps after t0 bracket the instant; the first rise would give 57 ps
+    assert figures["sample_delay_ps"] == pytest.approx(69.0, abs=0.05)
+    assert figures["clk_div4_after_t0_ps"] == pytest.approx(58.0, abs=0.05)
+    assert figures["d2s_delay_ps"] == pytest.approx(32.0, abs=0.05)
+
+
+def test_sampling_instant_refuses_bad_runs():
+    with pytest.raises(spice.SimulationError, match="twice"):
+        blocks.sampling_instant(timing_run(cycles=5.5))
+    garbled = timing_run()
+    garbled["v(q14)"] = np.full(garbled["time"].size, 0.7)
+    with pytest.raises(spice.SimulationError, match="samplers read"):
+        blocks.sampling_instant(garbled)
+    vectors = timing_run()
+    del vectors["v(clk_div4)"]
+    missing = spice.Vectors("timing.raw", vectors)
+    with pytest.raises(spice.SimulationError, match="no vector"):
+        blocks.sampling_instant(missing)
+
+
+def test_dda_decks_hold_one_copy_each():
+    decks = blocks.dda_decks(".param vdd=0.7", "")
+    assert "xdda capp capn" in decks["dda"] and "xdda2" not in decks["dda"] and "dc vd" in decks["dda"]
+    assert "xdda2" in decks["dda_ac"] and "xdda capp capn" not in decks["dda_ac"] and "ac 1" in decks["dda_ac"]
+    assert "write dda_dc.raw" in decks["dda"] and "write dda_ac.raw gain" in decks["dda_ac"]
+
+
+def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
+    bodies = []
+
+    def run(body, folder, name):
+        bodies.append(body)
+        if blocks.SOURCE_STEPPING in body:
+            raise spice.OperatingPointError("no operating point")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert blocks.run_deck(f".options method=trap{blocks.SOURCE_STEPPING}\n", ".", "deck") == "log"
+    assert bodies == [f".options method=trap{blocks.SOURCE_STEPPING}\n", ".options method=trap\n"]
+    monkeypatch.setattr(spice, "run", lambda body, folder, name: run(body + blocks.SOURCE_STEPPING, folder, name))
+    with pytest.raises(spice.OperatingPointError):
+        blocks.run_deck(".options method=trap\n", ".", "deck")
