@@ -212,31 +212,32 @@ Figures come from the model bench's block runs (`model/blocks.py`, schematic) un
 - **Attempt 2: pump driven by the PFD, and the ref lag (31.7 %).** The pump run now drives the pump from taps through two d2s and the PFD, and the chain gives the ref lag (1.88 ps). The model's response above its static level then matches the loop's better than in attempt 1 (peak 4.5 against 4.4 ps, a decay of 0.82 to 0.84 a cycle as in the loop, 15 % with the static levels taken off), because G rose from 0.129 to 0.145 with the pump's gain in the loop's common mode. But the static span error came to +0.99 ps, and model_err_pct at tt to 31.7 %. The parts that we measured, +1.9 ps of ref lag and −0.9 ps of pump and PFD in the loop's common mode, do not add up to the loop's level; we have not found the missing −0.6 to −0.9 ps. The 30 ps pulse also moves 17 % too much (above). We keep attempt 2, whose loop gain and response shape follow the transistors, over attempt 1, whose static level came closer.
 - **Attempt 3: pump run nearer the loop's capp − capn (27.7 %).** The pump run's window sits where its zero-error drift takes capp − capn, +1.6 mV at tt, while the loop holds −1.4 mV. Started 2.6 mV lower (window at −0.7 mV), the static span error came to +0.80 ps and model_err_pct to 27.7 %, in line with the 0.08 ps/mV of the detector runs. The lock point is not known when the pump run starts, so the bench keeps the start at 0 mV. The tt figure stays over the 20 % of the specification after three attempts; the best is attempt 1's 25.1 %.
 - **Block runs of the model bench.** On the saved netlists the DDA's AC load added 3.5 CPU-s, the PFD-driven pump run took 57.6 to 89.5 CPU-s against 41 for the pump run with ideal pulses, the preset run 8.1 CPU-s, and the chain decks with the receiver's tap loads 68.5 to 80.5 CPU-s against 60.7 to 69.3 before (tt, loaded machine), about 60 CPU-s more in all. The saved netlists' dda needed the 1 GOhm node shunts in the pump run to find an operating point, and with a 20 ps step ceiling the pump run lost its time step on a tap source, so it keeps 5 ps. The model bench at tt on the current netlists (two cores, loaded machine) took 601.7 CPU-s of block runs (pump 100.8, chains 84.4 to 96.3, dda 25.3, preset 12.0) and gave G = 0.146, bw_mhz = 41.2, a static span error of +0.96 ps, lock_cycles = 308 and rj_ps = 3.12.
-- **Cheaper block runs.** We looked for simulated time and solver work in the block runs that carries no information and kept the four cuts below. Each was checked against the unchanged decks on the same netlists at tt, ss and ff. No parameter in params.json moved by more than 1e-5 of its value (the comparator's offset, 1e-10 mV, aside). The figures that follow from them (bw_mhz at 1.2, 1.6 and 2.0 GHz, G, the static span error, the peak span error after a 30 ps step and the rail trips) moved by under 1e-5 at every corner, and at tt, where the whole bench ran before and after, lock_cycles, rj_ps and its sources came out the same to their printed digits. A deck's CPU time varies by up to half with the rest of the machine's load (the unchanged output run read 20.4 and 29.3 CPU-s at ff in two sets started together), so the savings of each cut come from time points and from the old and new decks run side by side.
+- **Cheaper block runs.** We looked for simulated time and solver work in the block runs that carries no information and kept the cuts below. Each was checked against the unchanged decks on the same netlists at tt, ss and ff. No parameter in params.json moved by more than 1e-5 of its value, except the comparator's offset, which stays at 1e-10 mV, and the sampling instant, which moved by under 0.003 ps with the timing run's step ceiling below. The figures that follow from them (bw_mhz at 1.2, 1.6 and 2.0 GHz, G, the static span error, the peak span error after a 30 ps step and the rail trips) moved by under 1e-5 at every corner, and at tt, where the whole bench ran before and after, lock_cycles, rj_ps and its sources came out the same to their printed digits. A deck's CPU time varies by up to half with the rest of the machine's load (the unchanged output run read 20.4 and 29.3 CPU-s at ff in two sets started together), so the savings of each cut come from time points and from the old and new decks run side by side.
 - **Operating points by source stepping.** Dynamic gmin stepping took 4.9 CPU-s for a chain deck's operating point and 3.0 for the pump's and the preset's, where source stepping alone took 0.5 to 0.8 (operating point only, side by side, tt). The node voltages agree within 50 uV in the pump and preset decks and within 0.24 mV (a cell's diode node) in the chain decks, except that source stepping leaves the chain decks' samplers at their metastable point (0.34 V). They resolve at the first sampler clock, at the start of the run, and chain1 gave the same span table and ref lag to 0.001 ps. A deck whose source stepping fails is run again with gmin stepping.
 - **The DDA's two copies in two decks.** The DC sweep solved the AC copy, with rbias, the 18 cells and the pump's pairs, at every one of its 241 points. In two decks, with source stepping, the run takes 2.0 to 2.8 CPU-s against 11 to 48 for the one deck (tt, ss, ff), and its figures agree to seven digits.
-- **Timing run cut after its decision.** The sampling instant is read at the second clk_div4 rise, because the first comes out of the divider's start-up. Its samplers have decided 5.8 T after the start, so the run now stops at 6.5 T instead of 9.5 T. It reads the same edge as before, and its three figures are identical at every corner. It has 3634 time points against 5260 (tt) and saves 5 to 19 CPU-s.
+- **Timing run cut after its decision.** The sampling instant is read at the second clk_div4 rise, because the first comes out of the divider's start-up. Its samplers have decided 5.8 T after the start, so the run now stops at 6.5 T instead of 9.5 T. It reads the same edge as before, and its three figures are identical at every corner. It has 3634 time points against 5260 (tt) and saves 5 to 19 CPU-s. A 4 ps step ceiling against 2 ps then took it to 2825 time points (26 to 28 CPU-s at a corner) and moved the sampling instant by at most 0.003 ps, clk_div4 after t0 by at most 0.10 ps (0.2 %, ff) and the d2s delay by at most 0.08 ps (0.3 %, tt).
 - **Comparator run at a 10 ps ceiling.** The run makes 23 decisions on a ramp of 1 mV a decision, so its offset moves only if a decision does. With a 10 ps ceiling against 5 ps every decision and output level matched (tt), with 6303 time points against 12300, which saves 2 to 7 CPU-s.
 - **Attempt: chain decks at T/150.** The chain decks' step sits at its ceiling (2911 points in 14 cycles), and 90 % of their time goes into device evaluation, with KLU and Sparse alike. At T/150 they took a fifth less CPU time (chain0 88.4 against 70.4 CPU-s) and the span table moved by at most 0.12 % (0.44 ps, band 1). But the ref lag, read from band 2's d2s edges, moved from 1.880 to 1.918 ps, 2 % of it and about 4 % of the static span error, which follows it. The decks keep T/200.
 - **Attempt: pump run at a 10 ps ceiling.** It took 59 CPU-s against 105, but the UP gain rose by 4 %, the DN gain by 11 %, the pump offset from 0.16 to 0.29 mV and the PFD's reset by 1.4 ps (tt). The pump run keeps 5 ps. We have not checked how far the 5 ps figures lie from a finer step.
+- **Attempt: output run at a 5 ps ceiling.** Against 3 ps it had 2833 time points against 4496, but the duty shift moved from 4.99 to 5.08 % at code 24 (1.8 %) and from 0.17 to 0.22 % at code 16, which is 0.3 ps of the strobe's high time (tt). The run keeps 3 ps.
 - **Left as they were.** The pump's common mode comes within 0.1 mV of its level only after about 32 cycles, so its settling was kept. The chain points before the ramp set the coverage check at the slow end, and the last edges, 13.3 T into the run, lie in the fit of bands 0 and 1. The PFD's widths hold to 1e-4 ps from the second pulse on, and ending that run one cycle earlier would save about 1 CPU-s.
 
 | Block runs (CPU-s) | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
-| pump | 104.6 | 111.2 | 73.5 | 79.5 | 94.0 | 89.6 |
-| chain0 | 88.4 | 82.4 | 68.5 | 68.5 | 68.1 | 70.9 |
-| chain1 | 93.7 | 90.5 | 73.4 | 69.5 | 83.3 | 78.4 |
-| chain2 | 98.7 | 97.6 | 80.8 | 79.1 | 93.7 | 84.8 |
-| chain3 | 85.2 | 90.8 | 81.1 | 74.0 | 78.2 | 84.2 |
-| timing | 51.4 | 36.8 | 48.6 | 29.8 | 42.9 | 34.6 |
-| dda (both decks) | 26.2 | 2.1 | 11.3 | 2.0 | 48.2 | 2.4 |
-| output | 20.6 | 31.3 | 20.0 | 19.5 | 20.4 | 29.3 |
-| cmp | 13.2 | 6.9 | 11.4 | 4.8 | 7.8 | 5.7 |
-| preset | 12.3 | 13.8 | 12.8 | 8.7 | 15.1 | 14.8 |
-| pfd | 9.9 | 13.1 | 12.5 | 10.6 | 13.2 | 10.7 |
-| All, with the averager | 604.1 | 576.5 | 494.1 | 446.0 | 564.8 | 505.5 |
+| pump | 104.6 | 80.2 | 73.5 | 79.5 | 94.0 | 89.6 |
+| chain0 | 88.4 | 72.7 | 68.5 | 68.5 | 68.1 | 70.9 |
+| chain1 | 93.7 | 76.6 | 73.4 | 69.5 | 83.3 | 78.4 |
+| chain2 | 98.7 | 85.4 | 80.8 | 79.1 | 93.7 | 84.8 |
+| chain3 | 85.2 | 74.8 | 81.1 | 74.0 | 78.2 | 84.2 |
+| timing | 51.4 | 24.9 | 48.6 | 29.8 | 42.9 | 34.6 |
+| dda (both decks) | 26.2 | 1.9 | 11.3 | 2.0 | 48.2 | 2.4 |
+| output | 20.6 | 23.4 | 20.0 | 19.5 | 20.4 | 29.3 |
+| cmp | 13.2 | 6.0 | 11.4 | 4.8 | 7.8 | 5.7 |
+| preset | 12.3 | 9.8 | 12.8 | 8.7 | 15.1 | 14.8 |
+| pfd | 9.9 | 9.4 | 12.5 | 10.6 | 13.2 | 10.7 |
+| All, with the averager | 604.1 | 465.1 | 494.1 | 446.0 | 564.8 | 505.5 |
 
-The tt columns are the model bench before and after (two cores each, 15 minutes apart), and the ss and ff columns the block runs alone, old and new started together on one core each. The loop bench's model comparison runs the same decks and was not rerun.
+The tt columns are the model bench before and after (two cores each, 70 minutes apart, the timing run at its 4 ps ceiling). The machine was quieter for the second run, so the pump and chain decks, whose only change is the operating point (3 to 4 CPU-s), ran 13 to 23 % faster. The ss and ff columns are the block runs alone, old and new started together on one core each, before the timing run's ceiling changed. The loop bench's model comparison runs the same decks and was not rerun.
 
 ## Loop bench and detector mismatch
 
