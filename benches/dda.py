@@ -84,7 +84,11 @@ def trip_deck(header, netlist, seed, shift=0.0):
     lines, transistors = mismatch.flatten(netlist, ["xdda capp capn vctrl rail vdd 0 dda"])
     drawn = "\n".join(mismatch.with_offsets(lines, transistors, seed)[0])
     span = TRIP_TO - TRIP_FROM
-    control = f"""save v(vd) v(rail)
+    # A sweep point that gmin and source stepping cannot solve would go on to ngspice's transient
+    # operating point, where the seeds that failed at ff spent most of the bench's 862 CPU-s. A step of 0
+    # turns it off, so the sweep fails at once and is run again on a moved grid.
+    control = f"""optran 1 1 1 0 10u 0
+save v(vd) v(rail)
 dc vu {-span + shift:.5f} {span + TRIP_STEP / 2:.5f} {TRIP_STEP}
 write trip{seed}.raw"""
     source = f"vu vu 0 0\nbvd vd 0 v=v(vu) < 0 ? v(vu) - {TRIP_FROM} : v(vu) + {TRIP_FROM}\n.options klu rshunt=1e9"
@@ -106,7 +110,8 @@ def split_trip(vd, rail, vdd):
 def ripple_deck(header, netlist, frequency):
     period = 1 / frequency
     stop = (RIPPLE_CYCLES + 1) * period
-    step = min(period / 200, 10e-12)
+    # against a 10 ps limit, the 50 MHz ripple moved by 0.0002 mV (ff)
+    step = period / 200
     control = f"""save v(vdd) v(vctrl)
 tran {step:.4g} {stop:.6e} 0 {step:.4g}
 write ripple{frequency / 1e6:.0f}.raw"""

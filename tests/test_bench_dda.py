@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from areastrobe import spice
-from synthetic import VDD, script
+from synthetic import ROOT, VDD, script
 
 dda = script("benches/dda.py")
 
@@ -94,3 +94,18 @@ def test_band_rms_refuses_a_short_or_garbled_spectrum():
         dda.band_rms(frequency[::-1], density, 1e5, 1e6)
     with pytest.raises(spice.SimulationError):
         dda.band_rms(frequency, density[:-1], 1e5, 1e6)
+
+
+def test_trip_deck_turns_off_the_transient_operating_point_before_its_sweep():
+    netlist = (ROOT / "circuits" / "dda.sp").read_text()
+    control = dda.trip_deck("", netlist, 101).split(".control\n")[1].split("\n")
+    assert control[0].split() == ["optran", "1", "1", "1", "0", "10u", "0"]
+    assert any(line.startswith("dc vu ") for line in control[1:])
+
+
+@pytest.mark.parametrize("frequency", [50e6, 300e6])
+def test_ripple_deck_steps_at_200_points_a_period(frequency):
+    analysis = [line for line in dda.ripple_deck("", "", frequency).split("\n") if line.startswith("tran")][0]
+    step, stop, _, largest = analysis.split()[1:]
+    assert float(largest) == pytest.approx(1 / frequency / 200, rel=1e-3)
+    assert float(stop) == pytest.approx((dda.RIPPLE_CYCLES + 1) / frequency)
