@@ -28,7 +28,9 @@ D2S_CYCLES = 10
 DIVIDER_TAP = 0
 CLOCKED_SAMPLERS = 17
 LOGIC_LOAD = "2f"
-CHAIN_CYCLES = 13
+# From the zero start clk_div4 first rises on the first ck edge, and the sampling instant of the second
+# edge and of every later one agreed to 0.001 ps (tt), so the runs end after two settled edges.
+CHAIN_CYCLES = 9
 SYNC_INPUT = "0.3f"
 
 APERTURE_STEP = 0.75e-12
@@ -45,6 +47,13 @@ DRIVER_DELAY = 20e-12
 SEEDS = tuple(range(201, 217))
 SEEDED_STEP = 0.8e-12
 SEEDED_CYCLES = 24
+# The walk first takes every fourth point of the grid, and then every point across the coarse step
+# where each seed's decision changes, so a seed decides 13 times instead of 25, with the fine walk's
+# lead-in.
+COARSE_STEPS = 4
+# The seeded d2s copies carry an inverter and no divider, and their delay was the same to 0.001 ps from
+# the first edge on (tt).
+D2S_MISMATCH_CYCLES = 5
 
 # initial node voltages of the divider, as fractions of vdd: ax ay am2 am3 u bx by bm2 bm3 v q
 START_STATES = [
@@ -201,25 +210,75 @@ def d2s_mismatch_deck(header, netlist):
             instances.append(f"x{name} {name}p {name}n o{name} vdd 0 d2s")
             saved += [f"v({name}p)", f"v({name}n)", f"v(o{name})"]
         body.append(seeded(netlist, instances, seed))
-    stop = START + D2S_CYCLES * PERIOD
+    stop = START + D2S_MISMATCH_CYCLES * PERIOD
     return deck(header, netlist, "d2smismatch", "\n".join(body), transient(stop), " ".join(saved))
 
 
-def sampler_mismatch_deck(header, netlist, aperture):
-    """Every seed's sampler on its own tap and clock driver, the clock walking by
-    SEEDED_STEP a cycle from half the window before the nominal aperture to half the window after it."""
-    clock_period = 2 * PERIOD + SEEDED_STEP
-    first_offset = aperture + SEEDED_STEP * SEEDED_CYCLES / 2
-    first_clock = first_crossing(PERIOD) + 2 * PERIOD - first_offset - DRIVER_DELAY
+def grid_offset(point):
+    """Tap edge minus clock edge at a point of the seeded walk, counted from its start half the window
+    before the nominal aperture; the nominal aperture itself is added by the caller."""
+    return SEEDED_STEP * (SEEDED_CYCLES / 2 - point)
+
+
+def lead_in(node, offset):
+    """A single clock pulse in series with the walk's source of a cmos clock, the second tap edge
+    coming offset after its edge."""
+    delay = first_crossing(PERIOD) + 2 * PERIOD - offset - DRIVER_DELAY
+    return f"vl{node} l{node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {PERIOD - EDGE:.6e} 1)"
+
+
+def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=None):
+    """Every seed's sampler on its own tap and clock driver, deciding decisions times with its clock
+    walking by step a cycle from its own start, the tap edge starts[seed] after the clock edge. With
+    lead, one decision at that offset comes first and the walk starts a clock cycle later."""
+    clock_period = 2 * PERIOD + step
+    shift = 0.0 if lead is None else 2 * PERIOD
+    first_clocks = {seed: first_crossing(PERIOD) + 2 * PERIOD + shift - starts[seed] - DRIVER_DELAY for seed in SEEDS}
     body, saved = [], []
     for seed in SEEDS:
         name = f"s{seed}"
+        clock = cmos(f"ck{name}", clock_period, first_clocks[seed])
+        if lead is not None:
+            clock = clock.replace(f"vsck{name} sck{name} 0 ", f"vsck{name} sck{name} lck{name} ", 1)
+            clock += "\n" + lead_in(f"ck{name}", lead)
         # each sampler has its own clock driver, so its clock edge is the one the nominal aperture saw
-        body += [tap(name, PERIOD, START), cmos(f"ck{name}", clock_period, first_clock), f"cq{name} q{name} 0 {SYNC_INPUT}",
+        body += [tap(name, PERIOD, START), clock, f"cq{name} q{name} 0 {SYNC_INPUT}",
                  seeded(netlist, [f"x{name} {name}p {name}n ck{name} q{name} vdd 0 sampler"], seed)]
         saved += [f"v({name}p)", f"v({name}n)", f"v(ck{name})", f"v(x{name}_o1)", f"v(x{name}_o2)"]
-    stop = first_clock + (SEEDED_CYCLES + 1) * clock_period
-    return deck(header, netlist, "samplermismatch", "\n".join(body), transient(stop, FINE_STEP), " ".join(saved))
+    # The run ends before the earliest clock's next edge, so no seed makes an extra decision.
+    stop = min(first_clocks.values()) + decisions * clock_period
+    return deck(header, netlist, title, "\n".join(body), transient(stop, FINE_STEP), " ".join(saved))
+
+
+def coarse_deck(header, netlist, aperture):
+    starts = {seed: aperture + grid_offset(0) for seed in SEEDS}
+    return sampler_sweep_deck(header, netlist, "samplercoarse", starts, COARSE_STEPS * SEEDED_STEP,
+                              SEEDED_CYCLES // COARSE_STEPS + 1)
+
+
+def fine_starts(folder, aperture):
+    """For each seed, the grid offset of the coarse point just before its decision changed in the
+    coarse walk, where its fine walk starts."""
+    data = spice.read_raw(folder / "samplercoarse.raw")
+    time = data["time"]
+    starts = {}
+    for seed in SEEDS:
+        name = f"s{seed}"
+        vdd = float(np.max(data[f"v(ck{name})"]))
+        flip, offsets, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
+                                         data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd)
+        if offsets.size != SEEDED_CYCLES // COARSE_STEPS + 1:
+            raise spice.SimulationError(f"seed {seed} made {offsets.size} coarse decisions")
+        before = int(np.count_nonzero(offsets > flip)) - 1
+        starts[seed] = aperture + grid_offset(before * COARSE_STEPS)
+    return starts
+
+
+def fine_deck(header, netlist, starts, aperture):
+    # The first decision of a run leaned to 1, by up to 3 ps (5 of 16 seeds at tt), so the fine walk
+    # opens with one decision that is not counted, at the first point of the grid as the coarse walk does.
+    return sampler_sweep_deck(header, netlist, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS + 1,
+                              aperture + grid_offset(0))
 
 
 def startup_deck(header, netlist, vdd):
@@ -304,11 +363,12 @@ def cin_figures(log):
     return figures
 
 
-def decision_flip(time, positive, negative, clock, first, second, vdd):
+def decision_flip(time, positive, negative, clock, first, second, vdd, skip=1):
     """Tap edge minus clock edge at which the sampler's decision changes over a walking-clock run,
-    and the fastest resolve time. first and second are the sense nodes (o1, o2)."""
+    and the fastest resolve time. first and second are the sense nodes (o1, o2). The first skip clock
+    edges are not counted: the driver's own edge at the start and any lead-in decision."""
     taps = measure.differential_edges(time, positive, negative, True)
-    clocks = measure.crossings(time, clock, vdd / 2, True)[1:]
+    clocks = measure.crossings(time, clock, vdd / 2, True)[skip:]
     if taps.size == 0 or clocks.size < 3:
         raise spice.SimulationError("the walking-clock run has too few edges")
     offsets, decisions, resolves = [], [], []
@@ -383,7 +443,7 @@ def d2s_mismatch_figures(folder):
     data = spice.read_raw(folder / "d2smismatch.raw")
     time = data["time"]
     vdd = spice.corner_value(spice.header_text(), "vdd")
-    first = START + 3 * PERIOD
+    first = START + PERIOD
     pairs = []
     for seed in SEEDS:
         pair = []
@@ -406,8 +466,10 @@ def sampler_mismatch_figures(folder, aperture):
     for seed in SEEDS:
         name = f"s{seed}"
         vdd = float(np.max(data[f"v(ck{name})"]))
-        flip, _, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
-                                   data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd)
+        flip, offsets, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
+                                         data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd, skip=2)
+        if offsets.size != COARSE_STEPS + 1:
+            raise spice.SimulationError(f"seed {seed} made {offsets.size} fine decisions")
         shifts.append(flip - aperture)
         slopes.append(tap_slope(time, data[f"v({name}p)"], data[f"v({name}n)"]))
     shifts = np.array(shifts)
@@ -528,7 +590,8 @@ def main():
             job.result()
     cin_log = spice.run(cin_deck(header, netlist), folder, "cin")
     found, aperture = aperture_figures(folder)
-    spice.run(sampler_mismatch_deck(header, netlist, aperture), folder, "samplermismatch")
+    spice.run(coarse_deck(header, netlist, aperture), folder, "samplercoarse")
+    spice.run(fine_deck(header, netlist, fine_starts(folder, aperture), aperture), folder, "samplermismatch")
 
     figures = d2s_figures(folder)
     figures.update(cin_figures(cin_log))

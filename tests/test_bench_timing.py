@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from areastrobe import measure, spice
-from synthetic import VDD, logic, pair, periodic, script, write_raw
+from synthetic import ROOT, VDD, logic, pair, periodic, script, write_raw
 
 timing = script("benches/timing.py")
 T = timing.PERIOD
@@ -306,9 +306,9 @@ def test_window_edges_add_the_sampler_shifts():
 
 
 def d2s_mismatch_raw(folder, delays_ps, stuck=None):
-    time = np.arange(0, timing.START + timing.D2S_CYCLES * T, PS)
+    time = np.arange(0, timing.START + timing.D2S_MISMATCH_CYCLES * T, PS)
     vectors = {"time": time}
-    taps = periodic(timing.START + 50 * PS, T, timing.D2S_CYCLES)
+    taps = periodic(timing.START + 50 * PS, T, timing.D2S_MISMATCH_CYCLES)
     for index, seed in enumerate(timing.SEEDS):
         for role, delay in zip(("ref", "fb"), delays_ps[index]):
             name = f"{role}{seed}"
@@ -335,41 +335,116 @@ def test_d2s_mismatch_refuses_a_copy_that_never_switches(tmp_path):
         timing.d2s_mismatch_figures(tmp_path)
 
 
-def sampler_mismatch_raw(folder, apertures_ps):
-    """Samplers on equal clocks that decide 1 when their tap edge comes less than their aperture after it."""
+def sampler_walk_raw(folder, title, apertures_ps, offsets_ps, lead_ps=None):
+    """Samplers on equal clocks that decide 1 when their tap edge comes less than their aperture after
+    the clock edge, walked over offsets_ps[seed], after a lead-in decision at lead_ps where one is given."""
     step = 0.5 * PS
-    offsets = np.arange(8, -8.5, -0.5)
-    taps = [300 * PS + index * T for index in range(2 * offsets.size + 4)]
-    clocks = [100 * PS] + [taps[2 * index + 2] - offset * PS for index, offset in enumerate(offsets)]
-    time = np.arange(0, clocks[-1] + 2 * T, step)
+    count = len(next(iter(offsets_ps.values())))
+    taps = [300 * PS + index * T for index in range(2 * count + 6)]
+    time = np.arange(0, taps[-1] + T, step)
     vectors = {"time": time}
     for seed, aperture in zip(timing.SEEDS, apertures_ps):
-        vectors[f"v(cks{seed})"] = logic(time, [(clock, clock + 300 * PS) for clock in clocks])
+        offsets = list(offsets_ps[seed]) if lead_ps is None else [lead_ps] + list(offsets_ps[seed])
+        clocks = [taps[2 * index + 2] - offset * PS for index, offset in enumerate(offsets)]
+        vectors[f"v(cks{seed})"] = logic(time, [(clock, clock + 300 * PS) for clock in [100 * PS] + clocks])
         o1, o2 = [], []
-        for clock, offset in zip(clocks[1:], offsets):
+        for clock, offset in zip(clocks, offsets):
             (o1 if offset < aperture else o2).append((clock + 15 * PS, clock + 500 * PS))
         name = f"s{seed}"
         vectors[f"v({name}p)"], vectors[f"v({name}n)"] = pair(time, [(tap, tap + T / 2) for tap in taps])
         vectors[f"v(x{name}_o1)"] = VDD - logic(time, o1, ramp=2 * PS)
         vectors[f"v(x{name}_o2)"] = VDD - logic(time, o2, ramp=2 * PS)
-    write_raw(folder / "samplermismatch.raw", vectors)
+    write_raw(folder / f"{title}.raw", vectors)
+
+
+def grid(point, count, step):
+    return [timing.grid_offset(point + step * index) / PS for index in range(count)]
+
+
+def coarse_raw(folder, apertures_ps):
+    walk = grid(0, timing.SEEDED_CYCLES // timing.COARSE_STEPS + 1, timing.COARSE_STEPS)
+    sampler_walk_raw(folder, "samplercoarse", apertures_ps, {seed: walk for seed in timing.SEEDS})
+
+
+def fine_raw(folder, apertures_ps, lead_ps=timing.grid_offset(0) / PS):
+    """Each seed's fine walk across the coarse step that holds its aperture (the nominal aperture at 0)."""
+    walks = {}
+    for seed, aperture in zip(timing.SEEDS, apertures_ps):
+        before = max(point for point in range(0, timing.SEEDED_CYCLES, timing.COARSE_STEPS)
+                     if timing.grid_offset(point) / PS > aperture)
+        walks[seed] = grid(before, timing.COARSE_STEPS + 1, 1)
+    sampler_walk_raw(folder, "samplermismatch", apertures_ps, walks, lead_ps)
+
+
+def test_fine_starts_at_the_coarse_point_before_each_flip(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    apertures[2], apertures[5], apertures[9] = 7.0, -3.0, -8.0
+    coarse_raw(tmp_path, apertures)
+    starts = timing.fine_starts(tmp_path, 2 * PS)
+    # coarse points at +9.6, +6.4, +3.2, 0, -3.2, -6.4 and -9.6 ps
+    expected = {seed: 3.2 for seed in timing.SEEDS}
+    expected.update({timing.SEEDS[2]: 9.6, timing.SEEDS[5]: 0.0, timing.SEEDS[9]: -6.4})
+    for seed in timing.SEEDS:
+        assert starts[seed] == pytest.approx((expected[seed] + 2) * PS, abs=1e-4 * PS)
+
+
+def test_fine_starts_refuse_a_seed_that_never_flips(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    apertures[4] = 12.0
+    coarse_raw(tmp_path, apertures)
+    with pytest.raises(spice.SimulationError):
+        timing.fine_starts(tmp_path, 0.0)
+
+
+def test_fine_deck_leads_with_one_pulse_in_series_with_each_walking_clock():
+    starts = {seed: 3.2 * PS for seed in timing.SEEDS}
+    netlist = (ROOT / "circuits" / "sampler.sp").read_text()
+    text = timing.fine_deck("", netlist, starts, 1.0 * PS)
+    seed = timing.SEEDS[0]
+    walk = [line for line in text.split("\n") if line.startswith(f"vscks{seed} ")][0].split()
+    lead = [line for line in text.split("\n") if line.startswith(f"vlcks{seed} ")][0].split()
+    assert walk[1:3] == [f"scks{seed}", f"lcks{seed}"] and lead[1:3] == [f"lcks{seed}", "0"]
+    lead_delay, walk_delay = float(lead[5]), float(walk[5])
+    # the lead-in sees the second tap edge 9.6 ps + aperture after it, the walk the fourth 3.2 ps after
+    assert walk_delay - lead_delay == pytest.approx(2 * T - (3.2 - 10.6) * PS, abs=1e-3 * PS)
+    assert float(walk[-1].rstrip(")")) == pytest.approx(2 * T + timing.SEEDED_STEP)
 
 
 def test_sampler_mismatch_figures_of_known_apertures(tmp_path):
-    apertures = np.full(len(timing.SEEDS), 1.25)
-    apertures[2], apertures[5] = 3.75, -0.75
-    sampler_mismatch_raw(tmp_path, apertures)
-    figures = timing.sampler_mismatch_figures(tmp_path, 1.25 * PS)
-    assert figures["sampler_shift_late_ps"] == pytest.approx(2.5, abs=1e-3)
-    assert figures["sampler_shift_early_ps"] == pytest.approx(2.0, abs=1e-3)
-    assert figures["sampler_shift_sigma_ps"] == pytest.approx(np.std(apertures, ddof=1), abs=1e-3)
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    apertures[2], apertures[5] = 3.8, -1.4
+    fine_raw(tmp_path, apertures)
+    figures = timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+    # every flip falls half way between the grid points on either side of its aperture
+    flips = np.full(len(timing.SEEDS), 1.2)
+    flips[2], flips[5] = 3.6, -1.2
+    assert figures["sampler_shift_late_ps"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["sampler_shift_early_ps"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["sampler_shift_sigma_ps"] == pytest.approx(np.std(flips, ddof=1), abs=1e-3)
     # 0.4 V of swing on each side in 20 ps edges: 40 mV/ps across the pair
-    assert figures["sampler_offset_sigma_mv"] == pytest.approx(np.std(apertures, ddof=1) * 40, rel=0.02)
+    assert figures["sampler_offset_sigma_mv"] == pytest.approx(np.std(flips, ddof=1) * 40, rel=0.02)
+
+
+def test_sampler_mismatch_does_not_count_the_lead_in(tmp_path):
+    # a lead-in decision of 1 before a walk that stays at 0 until its flip would be a second flip
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    fine_raw(tmp_path, apertures, lead_ps=-9.6)
+    figures = timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+    assert figures["sampler_shift_late_ps"] == pytest.approx(0.2, abs=1e-3)
 
 
 def test_sampler_mismatch_refuses_a_seed_that_never_flips(tmp_path):
-    apertures = np.full(len(timing.SEEDS), 1.25)
+    apertures = np.full(len(timing.SEEDS), 1.0)
     apertures[7] = 20.0
-    sampler_mismatch_raw(tmp_path, apertures)
+    walks = {seed: grid(8, timing.COARSE_STEPS + 1, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
     with pytest.raises(spice.SimulationError):
-        timing.sampler_mismatch_figures(tmp_path, 1.25 * PS)
+        timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+
+
+def test_sampler_mismatch_refuses_a_walk_of_the_wrong_length(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    walks = {seed: grid(4, timing.COARSE_STEPS + 3, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
+    with pytest.raises(spice.SimulationError):
+        timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
