@@ -166,10 +166,12 @@ Figures come from the dda and timing benches (schematic, 16 fixed seeds where a 
 - **Halving the spread of V0 cost supply rejection.** V0 reaches both trips divided by about 8, so we tried the reference divider at m=4. The divider's corner moved from 2 to 8 MHz and the swing ripple at 50 MHz rose from 0.12 to 0.51 mV (tt). We went back to single devices.
 - **Seeded DC sweeps stopped at the comparator steps.** Most seeds stopped with a time step too small where rail flips. A 1 GOhm shunt on every node cured most of them, but it also pulled the bench's 1 GOhm hold so that capn sat half way between vctrl and vdd, and every seed read no trip; the trip decks use a 1 kOhm hold. A few seeds still stop on a point that lands on a step; the bench sweeps such a seed again on a grid moved by half a step. A deck with no offsets found no operating point at all with the shunt, so the nominal trips come from the transfer deck's own 0.5 mV sweep.
 - **Seeded sweep cost.** One DC sweep a seed over both sides, with the middle skipped so that it solves one operating point, costs about 10 CPU-seconds with 2 mV steps (so a trip is known to within 1 mV). Finer steps or a second operating point doubled it. At ff three seeds needed the moved grid and one retry hung in gmin stepping, so that corner took 1108 CPU-seconds against 126 at ss and 198 at tt (open).
+- **Failing seeds ran into the transient operating point.** The dda bench took 862 CPU-seconds at ff against 77 at ss (sign-off run of commit 7989109), because a seeded trip sweep whose point neither gmin nor source stepping could solve went on to ngspice's transient operating point before it failed. The trip decks now set `optran` with a step of 0, so such a point fails at once and the seed is swept again on the moved grid. The dda bench then took 341 CPU-seconds at ff with the same trips (40 / 61 mV, sigma 3.2 / 3.8 mV) and the same noise (hand run). The ripple decks step at a 200th of the ripple period instead of at most 10 ps, which moved the 50 MHz ripple from 0.1655 to 0.1653 mV at ff.
 - **Splitting the d2s mirror slowed the d2s.** The tap load fixes the input pair at two single fins, so the mirror and the tail were the parts left to split. A mirror of two series fins at m=4 and a tail of four series fins at m=2 brought the rise delay sigma to 1.20 ps and the worst ref-fb pair to 5.0 ps (16 seeds, tt), but the rise delay grew from 32 to 38 ps. The sampling instant at 2.0 GHz then moved from 13.5 to 15.1 % of T at tt; at ss, where it was 18.3 %, the same 6 ps (1.2 % of T) would leave almost nothing for the sampler's mismatch shift. We went back to the single-level mirror and tail. Even the inverters split into single fins at equal fin count added 1.6 ps (33.8 ps, tt), through their larger junction perimeter, so the d2s is back to its first devices. With them the rise delay sigma is 1.64 ps and the worst ref-fb pair 5.0 ps (16 seeds, tt); that is about 2.3 ps of static phase error sigma from the two copies, over the detector path's 2 ps share (open).
 - **Splitting the sampler latch moved the aperture.** With the cross-coupled pair and the hold devices at m=2 the aperture grew from about 10 to 12.1 ps and the resolve time to 22 ps (tt). The input devices cannot be split without loading the tap, so the latch split bought little; we kept single devices. With them the decision moves by 1.23 ps sigma (16 mV at the tap), at worst 1.4 ps later and 2.2 ps earlier (16 seeds, tt). The timing bench adds these worst shifts to the latest and earliest sampling instants, which are 13.75 and 8.08 % of T at tt.
 - **Seeded samplers on one clock missed their window.** With all 16 seeded samplers on one clock driver the clock edge was about 9 ps slower than in the aperture run, and no sampler's decision flipped inside the ±4.8 ps window placed around the nominal aperture (tt). Each seeded sampler now has its own clock driver, as in the aperture run.
 - **The seeded sampler run was too long.** Sixteen samplers walked over 40 clock cycles in 0.4 ps steps took more than 8 CPU-minutes at tt. The run now walks 16 cycles in 0.6 ps steps around the nominal aperture.
+- **Fine sampler walk leaned to 1 on its first decision.** The seeded samplers now walk every fourth grid point first and then every point across the coarse step where each seed's decision changes. The first try stopped at tt with no change in one seed's fine walk, because the first decision of a run came out 1 at offsets where the coarse walk read 0 (5 of 16 seeds, up to 3 ps past the flip). The fine walk now opens with one decision that is not counted, at the grid's first point, as the coarse and the whole walk do. Every flip then agreed with the 25-point walk to 0.004 ps except one seed, whose decision at one grid point was metastable (109 ps to resolve) and fell the other way, so its flip moved by one 0.8 ps grid step and the shift sigma from 1.28 to 1.25 ps. The sampling instants with the worst shifts stayed at 13.77 and 8.05 % of T at tt (18.72 and 11.03 % at ss), and the timing bench took 672 instead of 1085 CPU-seconds at tt (hand runs on one machine).
 - **PFD split.** Every UP and DN device of two fins or more is written as single fins with m. The pfd rows hold at tt (no pairing or early errors); the reset pulse moved from 48.0 to 50.1 ps and the up/upb skew from 1.9 to 3.6 ps, from the larger junction perimeter of the split output inverters.
 - **DDA noise (R22, measured only).** The output noise from 45 to 800 MHz is 0.60, 0.78 and 0.50 mV rms at tt, ss and ff, and 0.62, 0.82 and 0.52 mV from 10 kHz to 800 MHz (.noise, no KLU), within 2 % of the figures before the rail change. Halving it needs four times the gm of the devices that set it and four times the dominant-pole capacitor to hold the -3 dB point, about 150 uA more at tt (0.1 mW, inside the 2 mW budget). We have not made that change.
 
