@@ -171,7 +171,7 @@ Figures come from the dda and timing benches (schematic, 16 fixed seeds where a 
 - **Splitting the sampler latch moved the aperture.** With the cross-coupled pair and the hold devices at m=2 the aperture grew from about 10 to 12.1 ps and the resolve time to 22 ps (tt). The input devices cannot be split without loading the tap, so the latch split bought little; we kept single devices. With them the decision moves by 1.23 ps sigma (16 mV at the tap), at worst 1.4 ps later and 2.2 ps earlier (16 seeds, tt). The timing bench adds these worst shifts to the latest and earliest sampling instants, which are 13.75 and 8.08 % of T at tt.
 - **Seeded samplers on one clock missed their window.** With all 16 seeded samplers on one clock driver the clock edge was about 9 ps slower than in the aperture run, and no sampler's decision flipped inside the ±4.8 ps window placed around the nominal aperture (tt). Each seeded sampler now has its own clock driver, as in the aperture run.
 - **The seeded sampler run was too long.** Sixteen samplers walked over 40 clock cycles in 0.4 ps steps took more than 8 CPU-minutes at tt. The run now walks 16 cycles in 0.6 ps steps around the nominal aperture.
-- **Fine sampler walk leaned to 1 on its first decision.** The seeded samplers now walk every fourth grid point first and then every point across the coarse step where each seed's decision changes. The first try stopped at tt with no change in one seed's fine walk, because the first decision of a run came out 1 at offsets where the coarse walk read 0 (5 of 16 seeds, up to 3 ps past the flip). The fine walk now opens with one decision that is not counted, at the grid's first point, as the coarse and the whole walk do. Every flip then agreed with the 25-point walk to 0.004 ps except one seed, whose decision at one grid point was metastable (109 ps to resolve) and fell the other way, so its flip moved by one 0.8 ps grid step and the shift sigma from 1.28 to 1.25 ps. The sampling instants with the worst shifts stayed at 13.77 and 8.05 % of T at tt (18.72 and 11.03 % at ss), and the timing bench took 672 instead of 1085 CPU-seconds at tt (hand runs on one machine).
+- **Fine sampler walk leaned to 1 on its first decision.** The seeded samplers now walk every fourth grid point first and then every point across the coarse step where each seed's decision changes. The first try stopped at tt with no change in one seed's fine walk, because the first decision of a run came out 1 at offsets where the coarse walk read 0 (5 of 16 seeds, up to 3 ps past the flip). The fine walk now opens with one decision that is not counted, at the grid's first point, as the coarse and the whole walk do. Every flip then agreed with the 25-point walk to 0.004 ps except one seed, whose decision at one grid point was metastable (109 ps to resolve) and fell the other way, so its flip moved by one 0.8 ps grid step and the shift sigma from 1.28 to 1.25 ps. The sampling instants with the worst shifts stayed at 13.77 and 8.05 % of T at tt (18.72 and 11.03 % at ss), and the timing bench took 672 instead of 1085 CPU-seconds at tt (hand runs on one machine). At ff the whole walk and the new one differed only in the shift sigma (1.031 and 1.032 ps) and the earliest shift (2.209 and 2.211 ps), with 675 instead of 1280 CPU-seconds.
 - **PFD split.** Every UP and DN device of two fins or more is written as single fins with m. The pfd rows hold at tt (no pairing or early errors); the reset pulse moved from 48.0 to 50.1 ps and the up/upb skew from 1.9 to 3.6 ps, from the larger junction perimeter of the split output inverters.
 - **DDA noise (R22, measured only).** The output noise from 45 to 800 MHz is 0.60, 0.78 and 0.50 mV rms at tt, ss and ff, and 0.62, 0.82 and 0.52 mV from 10 kHz to 800 MHz (.noise, no KLU), within 2 % of the figures before the rail change. Halving it needs four times the gm of the devices that set it and four times the dominant-pole capacitor to hold the -3 dB point, about 150 uA more at tt (0.1 mW, inside the 2 mW budget). We have not made that change.
 
