@@ -140,6 +140,8 @@ Figures come from the cp bench (schematic) unless a note names another run. The 
 - **Gain spread under mismatch.** Over 16 seeds at tt with a 10 mV draw on every pump device, the gain spread was 9.5 % sigma with the sink and its mirror copy at m=16, and 8.1 % (worst −13.4 %) at m=32. Both mirror ratios sit deep below threshold (gm/ID about 30), so more devices help only as a square root. UP and DN both 45 ps read as 1.9 ps sigma (worst −5.1 ps), against 9.2 ps before the split.
 - **vctrl at power-up (open, dda).** In a ramp run with the dda, vctrl still moved by 0.3 mV/ns 140 ns after the supply was up, because the dda's vref charges its 1.5 pF from 0.17 uA, and the pump current follows vctrl. The ramp case holds vctrl with a source.
 
+- **Seeded pump decks kept at their cost.** The 16 seeded pump runs at tt cost about 1030 CPU-s (cp bench, by hand), most of the bench there. With KLU seed 1 stopped with a time step too small at capp 0.13 ns into the run, so they keep the default solver. A 20 ps step ceiling saved a third (696 CPU-s) but raised every seed's gain by about 40 % and moved the UP-to-DN spread with both pulses at 45 ps from 1.561 / −2.586 to 1.165 / −1.946 ps (sigma / worst), so they keep 10 ps.
+
 ### Loop bandwidth over corners
 
 The model put G at 0.129 / 0.094 / 0.144 at tt / ss / ff (model bench), so loop_bandwidth missed at ss. The pump's gain tracked within 8 %, and the spread came from the line's gain at the lock point, which falls at 105 C. Attempts 1 and 2 were model bench runs on a copy of the tree with only the pump's mirror changed.
