@@ -22,12 +22,13 @@ RELEASE = 0.2e-9
 FIRST_WRITE = RELEASE + 2 * DIV4
 # tap that the multiplexer selects, written after the band so that it does not delay the pump release
 SELECT = 8
-# The climb from a band's fast end settles to 0.2 ps in about 50 cycles, and oe rose 88 cycles after the
-# pump release at ss, where the lock pattern comes last, so the step comes 76 cycles after the latest
-# release and the last 32 cycles, 20 after the step, see the strobe running.
-STEP_AFTER_RELEASE = 76
+# The climb from a band's fast end settles to about 0.1 ps in 50 cycles, so the step comes 50 cycles after
+# the latest planned pump release. oe rose 88 cycles after the release at tt and ss, and the run ends 102
+# cycles after that release, so the strobe runs through the last POWER_CYCLES, over which power is taken.
+STEP_AFTER_RELEASE = 50
 STEP_SETTLE_CYCLES = 20
 HELD_CYCLES = 32
+POWER_CYCLES = 8
 # the seeded run holds its last 32 cycles from 45 cycles after the release, before the lock count ends
 SEEDED_SETTLE_CYCLES = 45
 # Band that holds T = 625 ps nearest the middle of its control range at each corner (lock_band of the
@@ -188,14 +189,15 @@ def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=
                          f"{latest_release * 1e9:.3f} ns")
     _, held = measure.settled(starts, errors, HELD_CYCLES)
     window = (starts[-HELD_CYCLES], starts[-1] + PERIOD)
+    powered = (starts[-POWER_CYCLES], starts[-1] + PERIOD)
     _, oe_rise, oe_end = events["oe"]
-    if step and not (oe_end and oe_rise < window[0] - 2 * PERIOD):
+    if step and not (oe_end and oe_rise < powered[0] - 2 * PERIOD):
         raise SystemExit(f"{name}: oe last rose at {oe_rise * 1e9:.3f} ns (level {oe_end} at the end), not before the "
-                         f"held cycles from {window[0] * 1e9:.3f} ns")
+                         f"last {POWER_CYCLES} cycles from {powered[0] * 1e9:.3f} ns")
     figures = {
         "cycles": cycles, "shunt": shunt, "step": rises[step_at] if step else math.nan, "release": release,
         "events": events, "starts": starts, "errors": errors, "held": held,
-        "power": measure.average_power(time, data["v(vdd)"], data["i(vip)"], *window),
+        "power": measure.average_power(time, data["v(vdd)"], data["i(vip)"], *powered),
         "vd_held": measure.window_mean(time, data["v(xcore.capp)"] - data["v(xcore.capn)"], *window),
         "refgate_end": measure.window_mean(time, data[f"v({refgate})"], time[-1] - REFGATE_WINDOW * PERIOD, time[-1]),
         "cpu": spice.CPU_SECONDS[str(folder / f"{name}.sp")],

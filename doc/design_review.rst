@@ -153,8 +153,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - Pump sources, sinks and mirrors and the d2s input pairs split, each device drawn on its own
        under mismatch; the static phase error includes the worst seed of the detector path.
      - ``loop`` bench, seeded detector path (both d2s, pfd, cp, Cf and dda, 16 seeds) at every corner,
-       spe_ps with the worst seed; ``make loop-seed`` has not yet confirmed the sum; the d2s pair is not
-       split (d2s-mismatch-spread on ``signoff/pending``).
+       spe_ps with the worst seed; ``make loop-seed`` did not confirm the sum (seed 6 held 11.40 ps in the
+       whole loop against 7.74 ps, tt, open on ``signoff/pending``); the d2s pair is not split
+       (d2s-mismatch-spread on ``signoff/pending``).
    * - R20
      - G is 0.163, 0.100 and 0.213 at tt, ss and ff (45, 27 and 61 MHz), and under mismatch the pump
        current passes two mirrors of 2-fin devices.

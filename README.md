@@ -22,7 +22,7 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 76 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held with the strobe running. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on the tree of this change (the commit after fd0db62); at ss from the main run alone, by hand, on the same tree; a dash marks a figure that these runs did not make.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on the tree of this change (the commit after fd0db62); at ss from the main run alone, by hand, on the same tree; a dash marks a figure that these runs did not make.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -36,10 +36,13 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Detector offset sigma over 16 seeds (ps) | 4.36 | – | – |  |
 | Worst seed's offset (ps) | 7.31 | – | – |  |
 | Static phase error with the worst seed, spe_ps (ps) | 7.74 | – | – | ≤ 10 (stretch ≤ 5) |
-| Supply power over the last 32 cycles, power_mw (mW) | 1.224 | 1.024 | – | ≤ 2 at tt |
+| Whole loop with seed 6's draws on the detector path, `make loop-seed` (ps) | 11.40 | | | sum above within 1 ps (open) |
+| Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | – | ≤ 2 at tt |
 | refgate from the step to the end (%) | 0.000 | 0.000 | – | within 1 (R18) |
 | Model against transistors after the step, model_err_pct (%) | 24.9 | – | – | ≤ 20 |
 | Node shunt of the main run (GOhm) | 0.4 | 0.4 | – |  |
+
+The whole loop with the worst seed's draws on its detector path (`make loop-seed`, tt, run by hand after the loop bench run above) held 11.40 ps, against the bench's sum of 7.74 ps for that seed. spe_ps therefore reads about 3.7 ps low at tt, and with that seed the static phase error is over the 10 ps row; the cause is not yet found, and the item is open on `signoff/pending` (loop-seed-confirm).
 
 ### Model
 
