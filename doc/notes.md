@@ -349,7 +349,7 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Loop run started by the logic.** The loop bench's main run now takes every control pin from the RTL through d_cosim. The logic leaves reset 0.2 ns into the run, the bench writes CTRL with `en` clear, BAND_SET, CTRL with `en` and `band_force`, and SEL, and the sequencer enables the PFD at band 0's fast end, presets the forced band's fast end and releases the pump. Cf starts from the pump's preset at the operating point, so the loop decks carry no initial condition inside the core any more. The first runs (main run only, by hand, with the step 68 cycles after the latest planned release) locked at every corner: the pump was released at 36.50, 37.78 and 36.49 ns, the loop climbed from −156 to −234 ps, and `locked` was 1 at the end at tt and ff with harmonic, lost and cal_fail low. lock_err_ps was 0.583 and 0.535 ps and the held mean 0.436 and −0.464 ps at tt and ff, against 0.603 / 0.436 and 0.460 / −0.394 ps in the sign-off run of commit 7989109, which started 62 ps short from an initial condition on Cf.
 - **oe late at ss.** At ss the lock pattern comes last, because the sampling instant lies at 18 % of T and the pattern needs a span above 0.91T, and oe rose at 92.81 ns, 1.1 ns before the held cycles began, so the strobe did not run through them (the bench stopped with its oe check). The step now comes 76 cycles after the latest planned release, which leaves about 8 cycles.
 - **Register writes shortened.** A write held its slot for two clk_div4 periods with reg_we high from a quarter to one and a half. Since reg_we over any 1.1 periods holds one or two rises, the slot is now 1.5 periods with reg_we from 0.2 to 1.3, and the first write comes two periods after the reset release, after the register block's synchroniser has let go in every clock phase. The pump release moves about 8 cycles earlier, about 100 CPU-s a corner. The cosim check passed unchanged (165 checks).
-- **Schedule cut to the lock count.** The run is as long as the pump release plus the lock count and oe, about 88 cycles after the release at tt and ss, and with the step 76 cycles after the release and 32 held cycles after oe it came to 181 cycles, the longest single run of the sign-off (2503 CPU-s at tt on a loaded machine). The step now comes 50 cycles after the latest planned release, when the climb has settled to about 0.1 ps (ss, where G is least), the 32 held cycles still start 20 cycles after it, and the supply power is taken over the last 8 cycles, two clk_div4 periods with the strobe running. The run is 155 cycles.
+- **Schedule cut to the lock count.** The run is as long as the pump release plus the lock count and oe, about 88 cycles after the release at tt and ss, and with the step 76 cycles after the release and 32 held cycles after oe it came to 181 cycles, the longest single run of the sign-off (2503 CPU-s at tt on a loaded machine). The step now comes 50 cycles after the latest planned release, when the climb has settled to about 0.1 ps (ss, where G is least), the 32 held cycles still start 20 cycles after it, and the supply power is taken over the last 8 cycles, two clk_div4 periods with the strobe running. The run is 155 cycles. Main runs by hand on commit aec5997 (loaded machine): at tt the held mean was 0.437 ps (0.436 with the longer schedule), the worst 0.591 ps, the power 1.2238 mW and `locked` 1, 2600 CPU-s; at ss 0.470 ps, 0.665 ps, 1.0236 mW and `locked` 1, 2380 CPU-s, with oe 7 cycles before the power window.
 - **A coarser time step moved the static error.** The same tt main run with a largest step of T/150 instead of T/200 took 2362 against 2873 CPU-s on a loaded machine, but its held mean came out 0.299 against 0.436 ps and its step response about 0.13 ps lower throughout. We kept T/200.
 - **Cost of the logic in the loop run.** The forced start costs about 60 cycles before the pump release (reset synchroniser, four writes, the sequencer's seven clk_div4 cycles) and the lock count 64 more before oe, so the main run is 181 cycles against 92. The pump preset runs that found a 62 ps start are gone (about 420 CPU-s a corner), and the detector path now runs at the lock point of the model's span table from the loop bench's own block runs, which it waits for.
 
