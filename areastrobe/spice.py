@@ -75,7 +75,13 @@ def init_file(folder):
 CPU_SECONDS = {}
 
 
-def run(deck, folder, name, timeout=3600):
+# Every run yields to a run that passes niceness=0. A sign-off run starts every bench and corner at once,
+# and the loop bench's main run, the longest single deck, would otherwise take a share of one core and
+# reach its time-out.
+BACKGROUND = 5
+
+
+def run(deck, folder, name, timeout=3600, niceness=BACKGROUND):
     """Run a deck in folder and return its log. Any error, or a run that stops short, raises.
     The CPU time of every run of a deck is added up in CPU_SECONDS under its path."""
     folder = Path(folder)
@@ -91,7 +97,7 @@ def run(deck, folder, name, timeout=3600):
         process.kill()
 
     with open(folder / f"{name}.log", "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+        process = subprocess.Popen(["nice", "-n", str(niceness), "ngspice", "-b", path.name], cwd=folder, env=environment,
                                    stdout=log_file, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, stop)
         timer.start()

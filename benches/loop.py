@@ -81,7 +81,7 @@ def simulate(folder, name, make, shunts=SHUNTS):
     Returns the shunt used and the log."""
     for shunt in shunts:
         try:
-            log = spice.run(make(shunt), folder, name, timeout=RUN_LIMIT)
+            log = spice.run(make(shunt), folder, name, timeout=RUN_LIMIT, niceness=0)
             return shunt, log
         except spice.OperatingPointError as error:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
