@@ -22,31 +22,31 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on the tree of this change (the commit after fd0db62); at ss from the main run alone, by hand, on the same tree; a dash marks a figure that these runs did not make.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on commit 9621e38 (step 76 cycles after the release, power over the last 32 cycles); at ss from the sign-off run on a clean clone of commit aec5997 (the committed schedule); a dash marks a figure that these runs did not make.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band, forced through the register block | 2 | 2 | 4 |  |
 | Pump release (ns) | 31.50 | 32.78 | – |  |
-| Span error of the first cycle after the pump release (ps) | -218.0 | – | – |  |
+| Span error of the first cycle after the pump release (ps) | -218.0 | -156.7 | – |  |
 | The logic's `locked` at the end of the run | 1 | 1 | – | 1 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | – | – |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.708 | – | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.469 | – |  |
-| Detector offset sigma over 16 seeds (ps) | 4.36 | – | – |  |
-| Worst seed's offset (ps) | 7.31 | – | – |  |
-| Static phase error with the worst seed, spe_ps (ps) | 7.74 | – | – | ≤ 10 (stretch ≤ 5) |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | 4.01 | – |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.665 | – | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.470 | – |  |
+| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | – |  |
+| Worst seed's offset (ps) | 7.31 | 8.07 | – |  |
+| Static phase error with the worst seed, spe_ps (ps) | 7.74 | 8.54 | – | ≤ 10 (stretch ≤ 5) |
 | Whole loop with seed 6's draws on the detector path, `make loop-seed` (ps) | 11.40 | | | sum above within 1 ps (open) |
 | Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | – | ≤ 2 at tt |
-| refgate from the step to the end (%) | 0.000 | 0.000 | – | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 24.9 | – | – | ≤ 20 |
+| refgate from the step to the end (%) | 0.000 | 0.010 | – | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 24.9 | 38.1 | – | ≤ 20 |
 | Node shunt of the main run (GOhm) | 0.4 | 0.4 | – |  |
 
 The whole loop with the worst seed's draws on its detector path (`make loop-seed`, tt, run by hand after the loop bench run above) held 11.40 ps, against the bench's sum of 7.74 ps for that seed. spe_ps therefore reads about 3.7 ps low at tt, and with that seed the static phase error is over the 10 ps row; the cause is not yet found, and the item is open on `signoff/pending` (loop-seed-confirm).
 
 ### Model
 
-Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone of commit 7989109, the same as hand runs on commit f8e95fa. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone of commit aec5997, the same to three digits as in that of commit 7989109 before the block runs were made cheaper. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -79,19 +79,19 @@ The band search counts a sample with q8 high as not early and takes a detour thr
 
 ### Line and bias
 
-The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` in the sign-off run on a clean clone of commit 7989109.
+The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` in the sign-off run on a clean clone of commit aec5997.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 span at the fast rail trip, span_fast (ps) | 394.5 | 440.8 | 316.5 | ≤ 500 |
-| Band 7 span at the slow rail trip, span_slow (ps) | 1210.1 | 1066.6 | 1081.9 | ≥ 833.3 |
+| Band 0 span at the fast rail trip, span_fast (ps) | 394.6 | 440.9 | 316.6 | ≤ 500 |
+| Band 7 span at the slow rail trip, span_slow (ps) | 1209.9 | 1067.3 | 1081.6 | ≥ 833.3 |
 | Least overlap of adjacent bands (%) | 92.9 | 92.1 | 91.4 | ≥ 10 |
 | Widest step between band mid-points (%) | 7.6 | 5.9 | 9.6 |  |
 | capp − capn where `rail` trips, slow (mV) | -48 | -53 | -47 |  |
 | capp − capn where `rail` trips, fast (mV) | 50 | 49 | 51 |  |
 | Lock band (T nearest the middle of its range) | 2 | 2 | 5 |  |
 | Span slope against vctrl at the lock band (ps/mV) | 4.87 | 3.61 | 5.29 |  |
-| Span move as the multiplexer code steps, span_code_move (ps) | 0.05 | 0.11 | 0.40 | ≤ 0.5 (R8) |
+| Span move as the multiplexer code steps, span_code_move (ps) | 0.05 | 0.16 | 0.40 | ≤ 0.5 (R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.68 | 1.17 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
@@ -129,21 +129,21 @@ Figures for cp, pfd, output and the dda's trips at tt and ss from the sign-off r
 
 ### Simulator rate and bench cost
 
-The whole loop costs 11.7 to 14 CPU-seconds a simulated cycle (loop bench, sign-off run of commit 7989109), and the 18-cell line with its bias, DDA and every tap load 9.67 (line bench band runs, tt, before those changes). Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner, from the sign-off run on a clean clone of commit 7989109.
+The whole loop with the logic costs 13.8 to 16.8 CPU-seconds a simulated cycle (loop bench and its main runs by hand, tt and ss, loaded machine), and the 18-cell line with its bias, DDA and every tap load about 9.7. Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner from the sign-off run on a clean clone of commit aec5997, except the loop bench, whose tt and ss runs reached the bench's 70-minute time-out there; its row gives the tt run by hand on the same netlists with a schedule 26 cycles longer (181 cycles), and the main runs alone by hand with the committed schedule (155 cycles) took 2600 CPU-s at tt and 2380 at ss.
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (presets, main run, 16 detector seeds, model block runs) | 421 + 1123 + 799 + 474 | 387 + 1079 + 797 + 457 | 476 + 1286 + 764 + 473 | 70 |
-| line (two decks at a time) | 2326 | 2155 | 2446 | 55 |
-| model (block runs, noise estimate, cocotb lock) | 696 | 678 | 749 | 40 |
-| cp | 1223 | 337 | 346 | 40 |
-| dda (16 seeds at every corner) | 176 | 77 | 862 | 40 |
-| pfd | 293 | 251 | 286 | 40 |
-| timing (16 seeds) | 801 | 740 | 871 | 45 |
-| output | 520 | 506 | 508 | 45 |
-| logic, cosim | 19, 2 | | | 20, 5 |
+| loop (main run, model block runs, 16 detector seeds) | 2503 + 519 + 954 (hand run) | 2265 + 551 + 1070 | | 100 |
+| line (two decks at a time) | 2210 | 2054 | 2339 | 90 |
+| model (block runs, noise estimate, cocotb lock) | 752 | 724 | 782 | 75 |
+| cp | 1627 | 451 | 460 | 75 |
+| dda (16 seeds at every corner) | 217 | 101 | 351 | 75 |
+| pfd | 401 | 390 | 391 | 75 |
+| timing (16 seeds) | 708 | 650 | 743 | 75 |
+| output | 665 | 669 | 539 | 75 |
+| logic, cosim | 21, 2 | | | 20, 5 |
 
-The benches add up to about 460 CPU-minutes with the two planted faults (the pump fault reruns the model bench at every corner), over the 400 that the plan allows. In the sign-off run on a clean clone of commit 7989109 the spec check took 67 minutes on 8 cores and the whole of CI 74 minutes (460 CPU-minutes), over the 60-minute target; every bench and corner runs at once there, so the line and loop benches set the length. The line bench's band runs, the loop bench's main run and the pump fault's model reruns are the next places to cut.
+The benches add up to about 510 CPU-minutes with the two planted faults on this loaded machine (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run takes more than 60 minutes on 8 cores. The logic's start adds about 60 cycles before the pump release and the 64-cycle lock count to the loop's main run. Every ngspice run now yields to the loop's main runs (niceness 5), which are the longest decks, and the time-outs allow for the longer run; that change has not been through a whole sign-off run yet. The loop bench's detector seeds and model block runs and the line bench's band runs are the next places to cut.
 
 ## Running it
 
