@@ -22,25 +22,25 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on commit 9621e38 (step 76 cycles after the release, power over the last 32 cycles); at ss from the sign-off run on a clean clone of commit aec5997 (the committed schedule); a dash marks a figure that these runs did not make.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on commit 9621e38 (step 76 cycles after the release, power over the last 32 cycles); at ss and ff from the sign-off run on a clean clone of commit aec5997 (the committed schedule; the tt run there reached its time-out); a dash marks a figure that these runs did not make.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band, forced through the register block | 2 | 2 | 4 |  |
-| Pump release (ns) | 31.50 | 32.78 | – |  |
-| Span error of the first cycle after the pump release (ps) | -218.0 | -156.7 | – |  |
-| The logic's `locked` at the end of the run | 1 | 1 | – | 1 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | 4.01 | – |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.665 | – | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.470 | – |  |
-| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | – |  |
-| Worst seed's offset (ps) | 7.31 | 8.07 | – |  |
-| Static phase error with the worst seed, spe_ps (ps) | 7.74 | 8.54 | – | ≤ 10 (stretch ≤ 5) |
+| Pump release (ns) | 31.50 | 32.78 | 31.49 |  |
+| Span error of the first cycle after the pump release (ps) | -218.0 | -156.7 | -234.0 |  |
+| The logic's `locked` at the end of the run | 1 | 1 | 1 | 1 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | 4.01 | 4.27 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.665 | 0.531 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.470 | -0.464 |  |
+| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | 4.40 |  |
+| Worst seed's offset (ps) | 7.31 | 8.07 | -8.49 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 7.74 | 8.54 | 8.95 | ≤ 10 (stretch ≤ 5) |
 | Whole loop with seed 6's draws on the detector path, `make loop-seed` (ps) | 11.40 | | | sum above within 1 ps (open) |
-| Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | – | ≤ 2 at tt |
-| refgate from the step to the end (%) | 0.000 | 0.010 | – | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 24.9 | 38.1 | – | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.4 | 0.4 | – |  |
+| Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | 1.722 | ≤ 2 at tt |
+| refgate from the step to the end (%) | 0.000 | 0.010 | -0.001 | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 24.9 | 38.1 | 45.6 | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
 
 The whole loop with the worst seed's draws on its detector path (`make loop-seed`, tt, run by hand after the loop bench run above) held 11.40 ps, against the bench's sum of 7.74 ps for that seed. spe_ps therefore reads about 3.7 ps low at tt, and with that seed the static phase error is over the 10 ps row; the cause is not yet found, and the item is open on `signoff/pending` (loop-seed-confirm).
 
@@ -133,7 +133,7 @@ The whole loop with the logic costs 13.8 to 16.8 CPU-seconds a simulated cycle (
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (main run, model block runs, 16 detector seeds) | 2503 + 519 + 954 (hand run) | 2265 + 551 + 1070 | | 100 |
+| loop (main run, model block runs, 16 detector seeds) | 2503 + 519 + 954 (hand run) | 2265 + 551 + 1070 | 2610 + 586 + 1026 | 100 |
 | line (two decks at a time) | 2210 | 2054 | 2339 | 90 |
 | model (block runs, noise estimate, cocotb lock) | 752 | 724 | 782 | 75 |
 | cp | 1627 | 451 | 460 | 75 |
