@@ -143,7 +143,7 @@ The whole loop with the logic costs 13.8 to 16.8 CPU-seconds a simulated cycle (
 | output | 665 | 669 | 539 | 75 |
 | logic, cosim | 21, 2 | | | 20, 5 |
 
-The benches add up to about 510 CPU-minutes with the two planted faults on this loaded machine (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run takes more than 60 minutes on 8 cores. The logic's start adds about 60 cycles before the pump release and the 64-cycle lock count to the loop's main run. Every ngspice run now yields to the loop's main runs (niceness 5), which are the longest decks, and the time-outs allow for the longer run; that change has not been through a whole sign-off run yet. The loop bench's detector seeds and model block runs and the line bench's band runs are the next places to cut.
+The sign-off run on a clean clone of commit aec5997 took 89 minutes and 489 CPU-minutes on 8 cores, with the two planted faults caught (the pump fault reruns the model bench at every corner) and the loop bench at tt stopped at its 70-minute time-out, so it ended SIGNOFF FAIL. The benches add up to about 500 CPU-minutes (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run takes more than 60 minutes on 8 cores. The logic's start adds about 60 cycles before the pump release and the 64-cycle lock count to the loop's main run. Every ngspice run now yields to the loop's main runs (niceness 5), which are the longest decks, and the time-outs allow for the longer run; that change has not been through a whole sign-off run yet. The loop bench's detector seeds and model block runs and the line bench's band runs are the next places to cut.
 
 ## Running it
 
