@@ -358,4 +358,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Half-written start-up file.** Under load a model block run stopped with the kit's models unknown (chain deck, ss, hand run). Several decks of one bench start at once in one folder, and each run rewrote `.spiceinit` while another ngspice was reading it. The file is now written under a private name and renamed into place.
 - **Seeded sampler sweep too narrow at ss.** The timing bench stopped at ss with no decision flip for one seed, because the sweep walked only ±4.8 ps about the nominal aperture. It now walks ±9.6 ps in 0.8 ps steps (latest sampling instant 18.7 % of T at ss with the worst shift, timing bench by hand).
 - **Operating point of the ff check deck.** With the new rail detector in the dda, the loop bench's check run at ff found no operating point with 1, 0.5 or 2 GOhm of node shunt (loop bench by hand, ff). 0.3 GOhm converged by source stepping, and raising the iteration or source-step limits did not help. In the sign-off run that followed, the line bench at tt and ff and the loop's main deck at ff failed in the same way, while 0.4 GOhm converged in op-only runs of those decks. Both benches now try 0.4, 0.3, 0.5, 1 and 2 GOhm in turn, and the hand runs of line and loop at every corner converged at 0.4 GOhm.
-- **Loop runs starved in the sign-off run.** In the sign-off run on a clean clone of commit aec5997 every bench and corner ran at once with a load of 15 to 19 on 8 cores, and the loop bench's main runs, which need about 2600 CPU-s, had taken 23 CPU-minutes after 52 minutes on the clock, so they would reach the bench's 70-minute time-out. Every ngspice run now starts at niceness 5 except the loop bench's main and seeded runs, the longest decks, and the bench time-outs allow 75 to 100 minutes. The sum of the benches, about 510 CPU-minutes on that loaded machine, still needs more than 60 minutes on 8 cores.
+- **Loop runs starved in the sign-off run.** In the sign-off run on a clean clone of commit aec5997 every bench and corner ran at once with a load of 15 to 19 on 8 cores, and the loop bench's main runs, which need about 2600 CPU-s, had taken 23 CPU-minutes after 52 minutes on the clock, so they would reach the bench's 70-minute time-out. Every ngspice run now starts at niceness 5 except the loop bench's main and seeded runs, the longest decks, and the bench time-outs allow 75 to 100 minutes. That run took 89 minutes and 489 CPU-minutes and ended SIGNOFF FAIL on the tt loop time-out; the sum of the benches still needs more than 60 minutes on 8 cores.
