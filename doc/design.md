@@ -90,7 +90,7 @@ G is the span error removed a cycle at the lock point, the mean of the UP and DN
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 
-The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles from the transistor loop's start point. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static span error lies 0.6 to 0.9 ps above the loop's at tt, which holds model_err_pct above 20 % there (see the design notes).
+The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static span error lies 0.6 to 0.9 ps above the loop's at tt, which holds model_err_pct above 20 % there (see the design notes).
 
 ## Logic
 
