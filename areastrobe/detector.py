@@ -1,4 +1,4 @@
-"""Detector path under mismatch: both d2s, pfd, cp with Cf, and dda, driven like the line's taps."""
+"""Detector path under mismatch: both d2s, pfd, cp with Cf, and dda, driven by the line's own tap edges."""
 
 import math
 import re
@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from areastrobe import mismatch, spice
+from areastrobe import decks, measure, mismatch, spice
 
 PERIOD = 625e-12
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
-CELLS = ["d2s", "pfd", "cp", "dda"]
+CELLS = ["d2s", "pfd", "cp", "dda", "dcell", "rbias", "sampler", "tgmux"]
 SEEDS = tuple(range(1, 17))
 
 # the detector path as core.sp wires it, with the core's node names, so that a device has one name here
@@ -24,13 +24,19 @@ INSTANCES = ["xref t0p t0n ref vdd vss d2s",
              "xdda capp capn vctrl rail vdd vss dda"]
 
 # TAP DRIVE
-# a delay cell's output as the output bench drives taps: tanh of a sine, 35 ps from 20 to 80 %, through
-# 6 kOhm into the tap's other loads
+# One drive run of the nominal path has line cells drive t0 and t16 with the core's tap loads, and every
+# path run (nominal and seeds) then replays its recorded tap waveforms. Ideal tanh ramps of 35 ps crossed
+# at 13.6 mV/ps where the line's cells give 6.9 (t0) and 7.9 (t16), so the d2s offsets came out at about
+# half their delay, and seed 6 read 7.3 ps where the whole loop held 11.0 (tt).
 TAP_SWING = 0.40
-TAP_EDGE = 35e-12
-TAP_RESISTANCE = 6e3
-TAP_LOAD = 2e-15
 START = 100e-12
+# The clock source leads t0's crossing by the kit inverters and cell 0 (about 60 ps, tt), and the t16
+# path's clock leads that by one cell, so that the two give a span near T at the lock point.
+DRIVER_LEAD = 60e-12
+CELL_DELAY = PERIOD / 16
+# taps that carry what core.sp hangs on them, and the multiplexer code
+TAPS = (0, 15, 16)
+SELECT = 8
 # clk_div4 rises about 58 ps after t0 in the core (d2s 32 ps, divider 26 ps with 17 samplers, tt); the
 # bench clock's kit inverters add about 20 ps to its source
 CLOCK_DELAY = 38e-12
@@ -46,8 +52,6 @@ ENABLE_CYCLE = 1
 FIRST_READING = 2
 STRETCH_CYCLES = 4
 ERROR = 10e-12
-# The error ramps in and out over 100 ps a quarter period before an fb edge, where the source is flat.
-RAMP = 100e-12
 SHUNTS = (1e9, 5e8, 2e9)
 # capn at the operating points, as in the loop decks; the runs then start capn at the nominal vctrl,
 # where the pump's common-mode loop holds it
@@ -145,17 +149,65 @@ def core_with_draws(core_text, netlist, offsets):
 
 # DECK
 
-def tap(name, delay):
-    """A differential tap whose rising crossings fall at delay(time) + k T; delay is an expression."""
-    sharpness = math.atanh(0.6) * 2 / (2 * math.pi / PERIOD * TAP_EDGE)
-    phase = f"sin({2 * math.pi / PERIOD:.8e}*(time-{delay}))"
-    lines = []
-    for side, sign in (("p", 1), ("n", -1)):
-        lines.append(f"b{name}{side} {name}{side}_s 0 v={{vdd-{TAP_SWING / 2}}}+{sign * TAP_SWING / 2}"
-                     f"*tanh({sharpness:.4f}*{phase})")
-        lines.append(f"r{name}{side} {name}{side}_s {name}{side} {TAP_RESISTANCE:g}")
-        lines.append(f"c{name}{side} {name}{side} 0 {TAP_LOAD:g}")
+def clock_rises(error=True):
+    """Rising edges of the clock sources of the t0 path and of the t16 path; the t16 path's edges carry the
+    known error from cycle on to cycle off."""
+    on, off, cycles = schedule()
+    t0 = [edge(cycle) - DRIVER_LEAD for cycle in range(cycles + 2)]
+    t16 = [rise - CELL_DELAY + (ERROR if error and on <= cycle < off else 0.0) for cycle, rise in enumerate(t0)]
+    return t0, t16
+
+
+def drivers(band, vtap):
+    """Line cells on a fixed control that drive t0 from the clock and t16 through a cell, each tap with
+    its next cell and what core.sp hangs on it. The multiplexer's other inputs sit at the tap levels."""
+    t0, t16 = clock_rises()
+    lines = [decks.clock_drivers(t0, PERIOD), decks.clock_drivers(t16, PERIOD, positive="ck16p", negative="ck16n"),
+             f"vtap vtap 0 {vtap:.5f}", "xtaprbias vtap tapvbn vdd vss rbias",
+             decks.controls({f"tap{bit}": level for bit, level in decks.band_bits(band).items()})]
+    bits = "vtap tapvbn tapb0 tapb1 tapb2 vdd vss dcell"
+    lines += [f"xcell0 ckp ckn t0p t0n {bits}", f"xcell1 t0p t0n t1p t1n {bits}",
+              f"xcell15 ck16p ck16n t15p t15n {bits}", f"xcell16 t15p t15n t16p t16n {bits}",
+              f"xcell17 t16p t16n t17p t17n {bits}"]
+    for tap in (1, 17):
+        for side in "pn":
+            lines.append(f"Nload{tap}{side} vss t{tap}{side} vss vss nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 "
+                         f"psej=3.04e-07 pdej=3.04e-07")
+    lines += ["xdivck t0p t0n divck vdd vss d2s", "xload15 t15p t15n load15 vdd vss d2s"]
+    for tap in TAPS:
+        lines.append(f"xsample{tap} t{tap}p t{tap}n clk_div4 q{tap} vdd vss sampler")
+        lines += [f"cwire{tap}{side} t{tap}{side} vss {{0.15f*wire_scale}}" for side in "pn"]
+    inputs = []
+    for tap in range(17):
+        if tap in TAPS:
+            inputs.append(f"t{tap}")
+        else:
+            lines += [f"vidle{tap}p idle{tap}p 0 {{vdd}}", f"vidle{tap}n idle{tap}n 0 {{vdd-{TAP_SWING}}}"]
+            inputs.append(f"idle{tap}")
+    lines += [decks.controls({f"s{bit}": SELECT >> bit & 1 for bit in range(4)}),
+              "xmux " + " ".join(f"{tap}p" for tap in inputs) + "\n+ " + " ".join(f"{tap}n" for tap in inputs)
+              + "\n+ s0 s1 s2 s3 muxp muxn vdd vss tgmux",
+              "xout muxp muxn outck vdd vss d2s"]
     return "\n".join(lines)
+
+
+def replay(data):
+    """Sources that put the drive run's tap waveforms back on t0 and t16. A B-source's pwl sets no
+    breakpoints: a V-source pwl of the same 3000 points cut the time step at each of them, and the run
+    cost 3.5 times as much (tt)."""
+    time = data["time"]
+    lines = []
+    for node in ("t0p", "t0n", "t16p", "t16n"):
+        points = ", ".join(f"{moment:.5e}, {value:.5f}" for moment, value in zip(time, data[f"v({node})"]))
+        lines.append(f"breplay{node} {node} 0 v=pwl(time, {points})")
+    return "\n".join(lines)
+
+
+def static_taps():
+    """t0 and t16 held at the levels they start from, for the operating points."""
+    low, high = f"{{vdd-{TAP_SWING}}}", "{vdd}"
+    return "\n".join(f"vstatic{node} {node} 0 {level}"
+                     for node, level in (("t0p", low), ("t0n", high), ("t16p", low), ("t16n", high)))
 
 
 def schedule():
@@ -170,16 +222,9 @@ def edge(cycle):
     return START + cycle * PERIOD
 
 
-def error_expression():
-    on, off, _ = schedule()
-    rise = edge(on) - PERIOD / 4 - RAMP / 2
-    fall = edge(off) - PERIOD / 4 - RAMP / 2
-    return (f"({ERROR:.4e}*(min(max((time-{rise:.6e})/{RAMP:.3e},0),1)"
-            f"-min(max((time-{fall:.6e})/{RAMP:.3e},0),1)))")
-
-
-def deck(header, netlist, flat, name, vd, common, shunt=SHUNTS[0], operating_point=False):
-    """The path with Cf set to vd and capn to common; a transient, or only the operating point."""
+def deck(header, netlist, flat, name, vd, common, taps, shunt=SHUNTS[0], operating_point=False, saved=""):
+    """The path with Cf set to vd, capn to common and the taps given; a transient, or only the operating
+    point."""
     _, _, cycles = schedule()
     stop = edge(cycles) + 0.6 * PERIOD
     clock_period = 4 * PERIOD
@@ -188,7 +233,7 @@ def deck(header, netlist, flat, name, vd, common, shunt=SHUNTS[0], operating_poi
         # a plain op would ignore the .ic that sets Cf, so a transient's own operating point is read
         analysis = "tran 1p 1p\nlet vctrl_op = v(vctrl)[0]\nprint vctrl_op"
     else:
-        analysis = (f"save v(capp) v(capn) v(vctrl) v(up) v(dn) v(ref) v(fb) v(xcp_refgate)\n"
+        analysis = (f"save v(capp) v(capn) v(vctrl) v(up) v(dn) v(ref) v(fb) v(xcp_refgate) {saved}\n"
                     f"tran {PERIOD / 200:.4e} {stop:.6e} 0 {PERIOD / 200:.4e}\nwrite {name}.raw")
     return f"""* areastrobe detector path: {name}
 {header}
@@ -199,8 +244,7 @@ vbench vbench 0 {{vdd}}
 vss vss 0 0
 
 * TAPS
-{tap("t0", f"{START:.6e}")}
-{tap("t16", f"({START + PERIOD:.6e}+{error_expression()})")}
+{taps}
 
 * LOGIC CLOCK
 vsck ck_s 0 pulse(0 {{vdd}} {START + CLOCK_DELAY:.6e} 20p 20p {clock_period / 2 - 20e-12:.6e} {clock_period:.6e})
@@ -249,20 +293,44 @@ def drift(time, vd, first, last):
     return float((samples[-1] - samples[0]) / (last - first))
 
 
-def offset(zero_before, with_error, zero_after, error):
-    """Span error at which the pump holds still: the drift at zero error (mean of the stretches before
-    and after) over the gain that the known error shows. UP raises vd and shortens the span, so a path
-    that drifts up at zero error settles with the span short of T."""
-    values = [zero_before, with_error, zero_after, error]
+def offset(zero_before, with_error, zero_after, error_zero, error_on):
+    """Span error at which the pump holds still: the drift at the zero stretches' error (mean of the
+    stretches before and after) over the gain that the known error step shows. UP raises vd and shortens
+    the span, so a path that drifts up at a span error of zero settles with the span short of T."""
+    values = [zero_before, with_error, zero_after, error_zero, error_on]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise DetectorError("drifts and error must be finite numbers")
-    if error == 0:
+        raise DetectorError("drifts and errors must be finite numbers")
+    if error_on == error_zero:
         raise DetectorError("the known error must not be zero")
     zero = (zero_before + zero_after) / 2
-    gain = (with_error - zero) / error
+    gain = (with_error - zero) / (error_on - error_zero)
     if gain <= 0:
         raise DetectorError("the pump's gain is not positive: the known error moved vd the wrong way")
-    return -zero / gain, gain
+    return error_zero - zero / gain, gain
+
+
+def tap_errors(time, t0p, t0n, t16p, t16n):
+    """Arrival of t16 behind t0 (s) at each cycle's edge from the first reading to the last, by cycle."""
+    t0 = measure.differential_edges(time, t0p, t0n)
+    t16 = measure.differential_edges(time, t16p, t16n)
+    _, _, end = schedule()
+    errors = {}
+    for cycle in range(FIRST_READING, end + 1):
+        near = [edges[np.abs(edges - edge(cycle)) < PERIOD / 4] for edges in (t0, t16)]
+        if any(found.size != 1 for found in near):
+            raise DetectorError(f"cycle {cycle}: t0 and t16 do not each cross once near the edge")
+        errors[cycle] = float(near[1][0] - near[0][0])
+    return errors
+
+
+def stretch_errors(errors):
+    """Mean tap error of the pulses in the two zero stretches, and in the errored stretch."""
+    on, off, _ = schedule()
+    zero = list(range(on - STRETCH_CYCLES, on)) + list(range(off, off + STRETCH_CYCLES))
+    missing = [cycle for cycle in zero + list(range(on, off)) if cycle not in errors]
+    if missing:
+        raise DetectorError(f"no tap error for cycle {missing[0]}")
+    return float(np.mean([errors[cycle] for cycle in zero])), float(np.mean([errors[cycle] for cycle in range(on, off)]))
 
 
 def worst(mean, offsets):
@@ -277,15 +345,16 @@ def worst(mean, offsets):
     return seed, offsets[seed]
 
 
-def figures(folder, name):
-    """(offset in s, gain in V a cycle per s of error, refgate at the end) of one run."""
+def figures(folder, name, errors):
+    """(offset in s, gain in V a cycle per s of error, refgate at the end) of one run whose taps carried
+    the stretch errors given."""
     data = spice.read_raw(folder / f"{name}.raw")
     time, vd = data["time"], data["v(capp)"] - data["v(capn)"]
     on, off, end = schedule()
     zero_before = drift(time, vd, on - 1 - STRETCH_CYCLES, on - 1)
     with_error = drift(time, vd, on - 1, off - 1)
     zero_after = drift(time, vd, off - 1, end)
-    value, gain = offset(zero_before, with_error, zero_after, ERROR)
+    value, gain = offset(zero_before, with_error, zero_after, *errors)
     return value, gain, float(data["v(xcp_refgate)"][-1])
 
 
@@ -319,31 +388,43 @@ def start_points(vctrl, nominal_step, vd, step=GAIN_STEP):
     return {name: vd + (level - vctrl["nominal"]) / gain for name, level in vctrl.items()}, gain
 
 
-def run(header, netlist, folder, vd, processes=3, seeds=SEEDS):
+def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
     """Offset of every seed against the nominal path's own offset, which the loop run already holds, with
-    the nominal path at Cf voltage vd (the loop's lock point). Returns offsets (s) and gains (V a cycle
-    per s) by seed, the nominal offset and gain, the dda's gain, the device count and the CPU seconds."""
+    the nominal path at Cf voltage vd (the loop's lock point) and the tap cells in band. Returns offsets
+    (s) and gains (V a cycle per s) by seed, the nominal offset and gain, the drive run's own offset, the
+    tap errors of the zero stretches, the dda's gain, the device count and the CPU seconds."""
     folder = Path(folder)
     lines, transistors = flat_path(netlist)
     flats = {name: lumped(lines, {} if seed is None else draws(transistors, seed), KEPT, REFERENCE) for name, seed in cases(seeds)}
     flats["nominal_step"] = flats["nominal"]
+    taps = {"static": static_taps()}
+    saved = "v(t0p) v(t0n) v(t16p) v(t16n)"
 
     def level(job):
         name, start = job
         log = simulate(folder, f"{name}_op", lambda shunt: deck(header, netlist, flats[name], f"{name}_op", start,
-                                                                 CM_LEVEL, shunt, operating_point=True))
+                                                                 CM_LEVEL, taps["static"], shunt, operating_point=True))
         return spice.measures(log, ["vctrl_op"])["vctrl_op"]
 
     def transient(job):
         name, start, level = job
-        simulate(folder, name, lambda shunt: deck(header, netlist, flats[name], name, start, level, shunt))
-        return figures(folder, name)
+        simulate(folder, name, lambda shunt: deck(header, netlist, flats[name], name, start, level, taps["replay"], shunt))
+        return figures(folder, name, taps["errors"])
 
     with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
         jobs = [(name, vd) for name, _ in cases(seeds)] + [("nominal_step", vd + GAIN_STEP)]
         levels = dict(zip([name for name, _ in jobs], pool.map(level, jobs)))
         nominal_step = levels.pop("nominal_step")
         starts, dda_gain = start_points(levels, nominal_step, vd)
+
+        drive = drivers(band, levels["nominal"])
+        simulate(folder, "drive", lambda shunt: deck(header, netlist, flats["nominal"], "drive", starts["nominal"],
+                                                     levels["nominal"], drive, shunt, saved=saved))
+        data = spice.read_raw(folder / "drive.raw")
+        taps["replay"] = replay(data)
+        taps["errors"] = stretch_errors(tap_errors(data["time"], *(data[f"v({node})"] for node in saved[2:-1].split(") v("))))
+        driven = figures(folder, "drive", taps["errors"])
+
         jobs = [(name, starts[name], levels["nominal"]) for name, _ in cases(seeds)]
         results = dict(zip([name for name, _ in cases(seeds)], pool.map(transient, jobs)))
     nominal = results.pop("nominal")
@@ -351,8 +432,8 @@ def run(header, netlist, folder, vd, processes=3, seeds=SEEDS):
     return {"offsets": {seed: results[f"seed{seed}"][0] - nominal[0] for seed in seeds},
             "gains": {seed: results[f"seed{seed}"][1] for seed in seeds},
             "vd": {seed: starts[f"seed{seed}"] for seed in seeds},
-            "nominal": nominal[0], "nominal_gain": nominal[1], "dda_gain": dda_gain,
-            "vctrl": levels["nominal"], "devices": len(transistors), "cpu": cpu}
+            "nominal": nominal[0], "nominal_gain": nominal[1], "drive": driven[0], "tap_errors": taps["errors"],
+            "dda_gain": dda_gain, "vctrl": levels["nominal"], "devices": len(transistors), "cpu": cpu}
 
 
 def seed_offsets(netlist, seed):

@@ -318,7 +318,7 @@ def main():
         level = lock_vd(params, band)
         write_record(folder, lock_vd=level)
         path = detector.run(header, spice.netlist_text(detector.CELLS, kit=detector.KIT), folder / "detector", level,
-                            max(1, PROCESSES - 1))
+                            band, max(1, PROCESSES - 1))
         write_record(folder, offsets={str(seed): value for seed, value in path["offsets"].items()},
                      vd_shifts={str(seed): value - level for seed, value in path["vd"].items()})
         return params, level, path
@@ -370,6 +370,9 @@ def main():
         print(f"detector_seed{seed}_vd_mv = {value * 1e3:.2f}")
     print(f"detector_sigma_ps = {np.std(values, ddof=1) * 1e12:.3f}")
     print(f"detector_nominal_ps = {path['nominal'] * 1e12:.3f}")
+    print(f"detector_drive_ps = {path['drive'] * 1e12:.3f}")
+    print(f"detector_tap_zero_ps = {path['tap_errors'][0] * 1e12:.3f}")
+    print(f"detector_tap_step_ps = {(path['tap_errors'][1] - path['tap_errors'][0]) * 1e12:.3f}")
     print(f"detector_lock_vd_mv = {level * 1e3:.2f}")
     print(f"detector_dda_gain = {path['dda_gain']:.4f}")
     print(f"detector_cpu_s = {path['cpu']:.1f}")

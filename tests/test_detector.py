@@ -42,36 +42,50 @@ xother a b c dcell
 
 def test_offset_of_a_path_that_drifts_up():
     # 3 uV a cycle at zero error, 330 uV a cycle with 10 ps: gain 32.7 uV a cycle per ps
-    value, gain = detector.offset(2e-6, 330e-6, 4e-6, 10 * PS)
+    value, gain = detector.offset(2e-6, 330e-6, 4e-6, 0.0, 10 * PS)
     assert gain == pytest.approx(327e-6 / (10 * PS))
     assert value == pytest.approx(-3e-6 / 32.7e-6 * PS, rel=1e-9)
     assert value < 0
 
 
 def test_offset_of_a_path_that_drifts_down():
-    value, _ = detector.offset(-30e-6, 300e-6, -30e-6, 10 * PS)
+    value, _ = detector.offset(-30e-6, 300e-6, -30e-6, 0.0, 10 * PS)
     assert value == pytest.approx(30 / 330 * 10 * PS)
     assert value > 0
 
 
 def test_offset_takes_the_mean_of_both_zero_stretches():
-    value, _ = detector.offset(0.0, 300e-6, 20e-6, 10 * PS)
+    value, _ = detector.offset(0.0, 300e-6, 20e-6, 0.0, 10 * PS)
     assert value == pytest.approx(-10e-6 / 290e-6 * 10 * PS)
 
 
 def test_offset_scales_with_the_known_error():
-    one, _ = detector.offset(10e-6, 160e-6, 10e-6, 5 * PS)
-    two, _ = detector.offset(10e-6, 310e-6, 10e-6, 10 * PS)
+    one, _ = detector.offset(10e-6, 160e-6, 10e-6, 0.0, 5 * PS)
+    two, _ = detector.offset(10e-6, 310e-6, 10e-6, 0.0, 10 * PS)
     assert one == pytest.approx(two)
 
 
+def test_offset_counts_from_the_zero_stretches_own_error():
+    # the same drifts with the taps 1 ps late in every stretch: the balance moves 1 ps with them
+    base, gain = detector.offset(10e-6, 310e-6, 10e-6, 0.0, 10 * PS)
+    late, late_gain = detector.offset(10e-6, 310e-6, 10e-6, 1 * PS, 11 * PS)
+    assert late == pytest.approx(base + 1 * PS)
+    assert late_gain == pytest.approx(gain)
+    # a 5 ps step from -1 ps gives twice the gain of a 10 ps step for the same drifts
+    _, steep = detector.offset(10e-6, 310e-6, 10e-6, -1 * PS, 4 * PS)
+    assert steep == pytest.approx(2 * gain)
+
+
 @pytest.mark.parametrize("arguments", [
-    (1e-6, 1e-6, 1e-6, 10 * PS),          # no gain
-    (1e-6, -300e-6, 1e-6, 10 * PS),       # the error moved vd the wrong way
-    (1e-6, 300e-6, 1e-6, 0.0),            # no known error
-    (float("nan"), 300e-6, 1e-6, 10 * PS),
-    (None, 300e-6, 1e-6, 10 * PS),
-    (1e-6, math.inf, 1e-6, 10 * PS),
+    (1e-6, 1e-6, 1e-6, 0.0, 10 * PS),          # no gain
+    (1e-6, -300e-6, 1e-6, 0.0, 10 * PS),       # the error moved vd the wrong way
+    (1e-6, 300e-6, 1e-6, 0.0, 0.0),            # no known error
+    (1e-6, 300e-6, 1e-6, 2 * PS, 2 * PS),      # no step between the stretches
+    (1e-6, 300e-6, 1e-6, 10 * PS, 0.0),        # the step went the wrong way
+    (float("nan"), 300e-6, 1e-6, 0.0, 10 * PS),
+    (None, 300e-6, 1e-6, 0.0, 10 * PS),
+    (1e-6, math.inf, 1e-6, 0.0, 10 * PS),
+    (1e-6, 300e-6, 1e-6, float("nan"), 10 * PS),
 ])
 def test_offset_refuses_bad_input(arguments):
     with pytest.raises(detector.DetectorError):
@@ -217,3 +231,69 @@ def test_start_points_refuse_a_missing_nominal_or_a_dead_dda():
         detector.start_points({"seed1": 0.3}, 0.29, 0.0)
     with pytest.raises(detector.DetectorError):
         detector.start_points({"nominal": 0.3}, 0.3, 0.0)
+
+
+# TAP DRIVE
+
+def tap_waves(errors, delay=0.0):
+    """t0 crossing at each cycle's edge plus delay, t16 crossing errors[cycle] later; 0.4 V differential
+    sines."""
+    time = np.arange(0, detector.edge(detector.schedule()[2] + 1), 0.5 * PS)
+    cycles = np.floor((time - detector.START + T / 2) / T).astype(int)
+    shift = np.array([errors.get(cycle, 0.0) for cycle in cycles])
+    t0 = 0.2 * np.sin(2 * np.pi * (time - detector.START - delay) / T)
+    t16 = 0.2 * np.sin(2 * np.pi * (time - detector.START - delay - shift) / T)
+    return time, 0.5 + t0, 0.5 - t0, 0.5 + t16, 0.5 - t16
+
+
+def test_tap_errors_read_t16_behind_t0():
+    on, off, end = detector.schedule()
+    wanted = {cycle: (10 * PS if on <= cycle < off else -1 * PS) for cycle in range(end + 1)}
+    errors = detector.tap_errors(*tap_waves(wanted, delay=5 * PS))
+    assert sorted(errors) == list(range(detector.FIRST_READING, end + 1))
+    for cycle, value in errors.items():
+        assert value == pytest.approx(wanted[cycle], abs=0.05 * PS)
+    zero, step = detector.stretch_errors(errors)
+    assert zero == pytest.approx(-1 * PS, abs=0.05 * PS)
+    assert step == pytest.approx(10 * PS, abs=0.05 * PS)
+
+
+def test_tap_errors_keep_the_sign_of_an_early_t16():
+    errors = detector.tap_errors(*tap_waves({cycle: -3 * PS for cycle in range(30)}))
+    assert all(value == pytest.approx(-3 * PS, abs=0.05 * PS) for value in errors.values())
+
+
+def test_tap_errors_refuse_a_missing_edge():
+    time, t0p, t0n, t16p, t16n = tap_waves({})
+    t16p[time > detector.edge(8)] = 0.7
+    with pytest.raises(detector.DetectorError):
+        detector.tap_errors(time, t0p, t0n, t16p, t16n)
+
+
+def test_stretch_errors_refuse_a_missing_cycle():
+    on, _, end = detector.schedule()
+    errors = {cycle: 0.0 for cycle in range(detector.FIRST_READING, end + 1) if cycle != on}
+    with pytest.raises(detector.DetectorError):
+        detector.stretch_errors(errors)
+
+
+def test_clock_rises_carry_the_error_on_the_t16_path_alone():
+    on, off, _ = detector.schedule()
+    t0, t16 = detector.clock_rises()
+    lead = np.array(t0) - np.array(t16)
+    for cycle, value in enumerate(lead):
+        expected = detector.CELL_DELAY - (detector.ERROR if on <= cycle < off else 0.0)
+        assert value == pytest.approx(expected)
+    assert np.allclose(np.diff(t0), T)
+
+
+def test_replay_puts_the_recorded_waveforms_on_the_taps():
+    time = np.array([0.0, 1e-12, 2e-12])
+    data = {"time": time} | {f"v({node})": np.array([0.3, 0.5, 0.7]) + index for index, node in
+                             enumerate(("t0p", "t0n", "t16p", "t16n"))}
+    lines = detector.replay(data).split("\n")
+    assert len(lines) == 4
+    assert lines[0] == "breplayt0p t0p 0 v=pwl(time, 0.00000e+00, 0.30000, 1.00000e-12, 0.50000, 2.00000e-12, 0.70000)"
+    assert lines[3].startswith("breplayt16n t16n 0 v=pwl(time, 0.00000e+00, 3.30000,")
+    with pytest.raises(KeyError):
+        detector.replay({"time": time})
