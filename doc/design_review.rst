@@ -152,10 +152,11 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - blocker
      - Pump sources, sinks and mirrors and the d2s input pairs split, each device drawn on its own
        under mismatch; the static phase error includes the worst seed of the detector path.
-     - ``loop`` bench, seeded detector path (both d2s, pfd, cp, Cf and dda, 16 seeds) at every corner,
-       spe_ps with the worst seed; ``make loop-seed`` did not confirm the sum (seed 6 held 11.40 ps in the
-       whole loop against 7.74 ps, tt, open on ``signoff/pending``); the d2s pair is not split
-       (d2s-mismatch-spread on ``signoff/pending``).
+     - ``loop`` bench, seeded detector path (both d2s, pfd, cp, Cf and dda, 16 seeds, taps replayed from
+       line cells) at every corner, spe_ps with the worst seed; ``make loop-seed`` held 11.40 ps with
+       seed 6 against the sum of 0.44 + 10.37 = 10.80 ps (tt), inside 1 ps. spe_ps is over the 10 ps row
+       at tt, most of it from the d2s input pairs on ref and fb (static_phase_error and
+       d2s-mismatch-spread on ``signoff/pending``).
    * - R20
      - G is 0.163, 0.100 and 0.213 at tt, ss and ff (45, 27 and 61 MHz), and under mismatch the pump
        current passes two mirrors of 2-fin devices.
@@ -190,5 +191,6 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - Every device of a matching path split with its reason beside it, and a seeded bench at tt for
        each block with such a path.
      - ``cp``, ``dda``, ``timing`` (d2s delay, sampler decision) and ``loop`` (detector path) benches at tt
-       with 16 seeds; the sampler and the PFD latch are not split and the PFD has no seeded bench
-       (sampler-pfd-split on ``signoff/pending``).
+       with 16 seeds. The sampler's inputs and latch and the PFD's latch are single-fin devices, the
+       smallest unit, each drawn on its own; the PFD is drawn in the detector path at every corner, where
+       seed 6's PFD draws alone move the offset by 0.67 ps (tt).
