@@ -12,24 +12,43 @@ ROOT = spice.ROOT
 PERIOD = 625e-12
 BLOCKS = ["dcell", "rbias", "dda", "tgmux", "d2s", "sampler"]
 # A span of up to 1.9 T launched two cycles into a level must end before the next level, so six cycles.
+# Bands 0 to 3 reach 1.56 T at most (band 3 at tt), which ends 0.18 T before the end of a fifth cycle.
 # From the middle of the control range to the fast end the longest span is 1.31 T (band 7 at tt), and
 # five cycles take up to 1.7 T.
-SLOW_LEVEL_CYCLES = 6
+SLOW_LEVEL_CYCLES = (5, 5, 5, 5, 6, 6, 6, 6)
 FAST_LEVEL_CYCLES = 5
 # The last level is the fast end, where no span is over 0.95 T (band 7 at tt), so the run stops
-# once its held spans have ended.
-LAST_LEVEL_CYCLES = 4.5
+# once its held spans have ended. At 4.5 cycles the last of them ended 0.30 T before the stop (band 7
+# at ss, sign-off run), so 4.3 cycles still leave 0.1 T.
+LAST_LEVEL_CYCLES = 4.3
 # cycles from power-up before the first control level; the operating point is already at that level
 START_CYCLES = 1
 # The first code follows no switching step, so its held spans must wait for the line's own start-up,
 # which moved the span by 4 ps in the second cycle, 0.2 ps in the fourth and under 0.05 ps from the
-# fifth on (tt, ff).
-CODE_START_CYCLES = 2
-STEP = PERIOD / 200
-# Against T/200, T/150 moved the code figure by 0.002 ps at tt and ff with a quarter fewer time points.
-# The band runs keep T/200: at ff bands 4 and 5 hold T at vd = 0 within 0.2 ps of a tie, which the
-# longer spans at T/100 tipped.
-CODE_STEP = PERIOD / 150
+# fifth on (tt, ff). With one settle cycle, three start cycles put the first held span in the fifth.
+CODE_START_CYCLES = 3
+# At ff bands 4 and 5 hold T at vd = 0 within 0.23 ps of a tie, which the longer spans at T/100 and
+# T/150 tipped. Against T/200, T/150 lengthened the spans by 0.22 ps (band 4 at ff, first three cycles)
+# and T/180 by 0.06 to 0.08 ps at vd = 0 (whole bench at ff), which leaves the tie 0.12 ps.
+STEP = PERIOD / 180
+# The code figure is a difference between codes at one control level. T/75 with one settle cycle gave
+# 0.044 and 0.427 ps at tt and ff against 0.053 and 0.398 ps at T/150 with two, for 295 CPU-s at tt
+# against 540.
+CODE_STEP = PERIOD / 75
+# Looser tolerances cut the Newton iterations of a band run by 20 % and moved no tap edge by more than
+# 0.013 ps, and no span by more than 0.001 ps, over three cycles (band 4 at ff). The iterations stay
+# above three a time point however loose the tolerances. At T/75 the code run stopped at the first
+# clock edge with a time step too small under reltol=5e-3 (ff), so it keeps the default reltol.
+BAND_SOLVER = " reltol=5e-3 abstol=1e-9 vntol=1e-4"
+CODE_SOLVER = " abstol=1e-9 vntol=1e-4"
+CODES = [0, 3, 4, 7, 8, 11, 12, 15]
+# Each code is held a cycle to settle and then four, one period of the samplers' clock, whose kickback
+# moves the span from cycle to cycle. The next change waits one more cycle for the last held span to
+# end, because switching the select lines kicks the taps by a few ps for one cycle. Averaging from the
+# first cycle after the change instead of the second moved the figure by 0.005 ps at tt and 0.002 ps
+# at ff (spans of the sign-off run).
+CODE_SETTLE = 1
+CODE_HELD = 4
 SWEEP_LIMIT = 0.15
 # node shunts tried in turn, the smaller first
 SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9)
@@ -57,12 +76,14 @@ def circuits():
     return spice.netlist_text(BLOCKS, kit=decks.KIT) + (ROOT / "circuits" / "line.sp").read_text()
 
 
-def top(header, netlist, band, difference, rises, analysis, name, saved="", select=8, start=START_CYCLES):
+def top(header, netlist, band, difference, rises, analysis, name, saved="", select=8, start=START_CYCLES,
+        sampler=None, solver=BAND_SOLVER):
     """Line, bias and DDA with every tap load of core.sp, the capacitor driven by bench sources."""
     taps = " ".join(f"t{k}p t{k}n" for k in range(17))
     # The samplers' kickback moves a span by up to 5 ps with the phase of their clock, which rises one
-    # cycle into the first control step whatever the number of start cycles.
-    quarter = rises[(start + 1) % 4::4]
+    # cycle into the first control step whatever the number of start cycles, unless sampler names a
+    # clock rise that it must share.
+    quarter = rises[(start + 1) % 4 if sampler is None else sampler % 4::4]
     return f"""* areastrobe line and bias: {name}
 {header}
 {netlist}
@@ -70,7 +91,7 @@ def top(header, netlist, band, difference, rises, analysis, name, saved="", sele
 * on every node (2.3 nA at most) lets it converge.
 * KLU factors this matrix several times faster than the default solver; no deck here runs .noise,
 * which KLU breaks.
-.options method=trap rshunt=1e9 klu
+.options method=trap rshunt=1e9 klu{solver}
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -134,14 +155,14 @@ write rail.raw
     return float(vd[slow[-1] + 1]), float(vd[middle + fast[0] - 1]), data["v(vctrl)"], vd
 
 
-def staircase(levels):
+def staircase(levels, band):
     """Start times and lengths in cycles of the control levels, which must rise from the slow end to the
     fast end. Each level's ramp starts 30 ps before its start, and the run ends where a next level would."""
     levels = np.asarray(levels, dtype=float)
     if levels.size < 2 or not np.all(np.isfinite(levels)) or np.any(np.diff(levels) <= 0):
         raise measure.MeasureError("the control levels must rise from the slow end to the fast end")
     middle = (levels[0] + levels[-1]) / 2
-    lengths = [SLOW_LEVEL_CYCLES if level < middle - 1e-6 else FAST_LEVEL_CYCLES for level in levels[:-1]]
+    lengths = [SLOW_LEVEL_CYCLES[band] if level < middle - 1e-6 else FAST_LEVEL_CYCLES for level in levels[:-1]]
     lengths.append(LAST_LEVEL_CYCLES)
     first = decks.clock_edges(PERIOD, START_CYCLES)[START_CYCLES] - 50e-12
     starts = first + PERIOD * np.concatenate([[0], np.cumsum(lengths[:-1])])
@@ -165,7 +186,7 @@ def level_figures(data, starts, lengths):
 
 def band_spans(header, netlist, folder, band, levels):
     """Span against capacitor voltage for one band: a staircase of levels, a few cycles each."""
-    starts, lengths = staircase(levels)
+    starts, lengths = staircase(levels, band)
     rises = decks.clock_edges(PERIOD, START_CYCLES + sum(lengths))
     stop = starts[-1] - 30e-12 + lengths[-1] * PERIOD
 
@@ -177,34 +198,40 @@ def band_spans(header, netlist, folder, band, levels):
     saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn") + " v(vdd) i(vip)"
     name = f"band{band}"
     analysis = f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}"
-    run(top(header, netlist, band, control, rises, analysis, name, saved), folder, name)
+    # The samplers' clock keeps its phase against the second level, whose spans follow a step, whatever
+    # the length of the first.
+    sampler = START_CYCLES + lengths[0] - 1
+    run(top(header, netlist, band, control, rises, analysis, name, saved, sampler=sampler), folder, name)
     spans, power = level_figures(spice.read_raw(folder / f"{name}.raw"), starts, lengths)
     return spans, power, stop / PERIOD
 
 
-def code_move(header, netlist, folder, band, vd):
-    """Mean span at codes on both sides of every group boundary with the control held: the span must
-    not depend on which tap the multiplexer selects. Each code is held two cycles to settle and then
-    four, one period of the samplers' clock, whose kickback moves the span from cycle to cycle."""
-    codes = [0, 3, 4, 7, 8, 11, 12, 15]
-    settle, held = 2, 4
-    # The span that starts in the last held cycle ends one period later; the next change waits for it,
-    # because switching the select lines kicks the taps by a few ps for one cycle.
-    spacing = settle + held + 1
-    cycles = CODE_START_CYCLES + len(codes) * spacing
-    rises = decks.clock_edges(PERIOD, cycles)
-    changes = [rises[CODE_START_CYCLES] - 0.3 * PERIOD + spacing * PERIOD * index for index in range(len(codes))]
-    select = decks.code_steps(codes, changes, 4)
-    saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
-    stop = changes[-1] + spacing * PERIOD
-    analysis = f"tran {CODE_STEP:.4e} {stop:.4e} 0 {CODE_STEP:.4e}"
-    text = top(header, netlist, band, f"dc {vd}", rises, analysis, "codes",
-               saved, select, CODE_START_CYCLES)
-    run(text, folder, "codes")
-    data = spice.read_raw(folder / "codes.raw")
+def code_schedule(count):
+    """Clock rises, the times at which each of count codes takes effect, and the stop time of the code run."""
+    spacing = CODE_SETTLE + CODE_HELD + 1
+    rises = decks.clock_edges(PERIOD, CODE_START_CYCLES + count * spacing)
+    changes = [rises[CODE_START_CYCLES] - 0.3 * PERIOD + spacing * PERIOD * index for index in range(count)]
+    return rises, changes, changes[-1] + spacing * PERIOD
+
+
+def code_means(data, rises, changes):
+    """Mean span error under each code, from the taps of the code run."""
     edges = [measure.differential_edges(data["time"], data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
-    return measure.held_means(times, errors, changes, PERIOD, settle, held)
+    return measure.held_means(times, errors, changes, PERIOD, CODE_SETTLE, CODE_HELD)
+
+
+def code_move(header, netlist, folder, band, vd):
+    """Mean span at codes on both sides of every group boundary with the control held: the span must
+    not depend on which tap the multiplexer selects."""
+    rises, changes, stop = code_schedule(len(CODES))
+    select = decks.code_steps(CODES, changes, 4)
+    saved = "save " + " ".join(f"v(t{k}{side})" for k in range(17) for side in "pn")
+    analysis = f"tran {CODE_STEP:.4e} {stop:.4e} 0 {CODE_STEP:.4e}"
+    text = top(header, netlist, band, f"dc {vd}", rises, analysis, "codes",
+               saved, select, CODE_START_CYCLES, solver=CODE_SOLVER)
+    run(text, folder, "codes")
+    return code_means(spice.read_raw(folder / "codes.raw"), rises, changes)
 
 
 def main():
@@ -217,7 +244,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         results = list(pool.map(lambda band: band_spans(header, netlist, folder, band, levels), range(8)))
     spans = [result[0] for result in results]
-    band_cycles = results[0][2]
+    band_cycles = sum(result[2] for result in results)
 
     print(f"rail_slow_vd_mv = {slow_trip * 1e3:.1f}")
     print(f"rail_fast_vd_mv = {fast_trip * 1e3:.1f}")
@@ -240,7 +267,7 @@ def main():
     moves = code_move(header, netlist, folder, band, 0.0)
     print(f"span_code_move_ps = {(moves.max() - moves.min()) * 1e12:.3f}")
     band_runs = [seconds for path, seconds in spice.CPU_SECONDS.items() if Path(path).stem.startswith("band")]
-    print(f"cpu_s_per_cycle = {sum(band_runs) / (len(band_runs) * band_cycles):.2f}")
+    print(f"cpu_s_per_cycle = {sum(band_runs) / band_cycles:.2f}")
     print(f"cpu_s = {sum(spice.CPU_SECONDS.values()):.1f}")
     np.savez(folder / "tuning.npz", levels=np.array(levels), spans=np.array(spans), vd=vd, vctrl=vctrl)
 

@@ -10,9 +10,10 @@ PS = 1e-12
 LEVELS = [-0.048, 0.001, 0.050]
 
 
-def test_staircase_of_three_levels():
-    starts, lengths = line.staircase(LEVELS)
-    assert lengths == [line.SLOW_LEVEL_CYCLES, line.FAST_LEVEL_CYCLES, line.LAST_LEVEL_CYCLES]
+@pytest.mark.parametrize("band", [0, 7])
+def test_staircase_of_three_levels(band):
+    starts, lengths = line.staircase(LEVELS, band)
+    assert lengths == [line.SLOW_LEVEL_CYCLES[band], line.FAST_LEVEL_CYCLES, line.LAST_LEVEL_CYCLES]
     first = 100 * PS + line.START_CYCLES * T - 50 * PS
     assert np.array(starts) == pytest.approx(first + T * np.array([0, lengths[0], lengths[0] + lengths[1]]))
 
@@ -20,13 +21,13 @@ def test_staircase_of_three_levels():
 @pytest.mark.parametrize("levels", [LEVELS[::-1], [0.0], [-0.048, np.nan, 0.05], [-0.048, 0.001, 0.001]])
 def test_staircase_refuses_levels_out_of_order(levels):
     with pytest.raises(measure.MeasureError):
-        line.staircase(levels)
+        line.staircase(levels, 7)
 
 
-def band_data(spans, power=0.8e-3):
+def band_data(spans, power=0.8e-3, band=7):
     """Every tap of a line whose span is spans[level] for edges launched in that level, and a supply of
     VDD delivering power."""
-    starts, lengths = line.staircase(LEVELS)
+    starts, lengths = line.staircase(LEVELS, band)
     changes = [start - 30 * PS for start in starts]
     stop = changes[-1] + lengths[-1] * T
     time = np.linspace(0, stop, int(round(stop / PS)) + 1)
@@ -54,8 +55,52 @@ def test_level_figures_refuse_a_span_past_the_end_of_its_level(spans):
         line.level_figures(data, starts, lengths)
 
 
+def test_level_figures_refuse_a_band_7_slow_span_in_band_0():
+    data, starts, lengths = band_data([1180 * PS, 810 * PS, 590 * PS], band=0)
+    with pytest.raises(measure.MeasureError):
+        line.level_figures(data, starts, lengths)
+
+
 def test_level_figures_refuse_a_run_cut_short():
     data, starts, lengths = band_data([1180 * PS, 810 * PS, 590 * PS])
     short = data["time"] < data["time"][-1] - T
     with pytest.raises(measure.MeasureError):
         line.level_figures({name: values[short] for name, values in data.items()}, starts, lengths)
+
+
+def code_data(errors, kick=0.0, cycles=None):
+    """Every tap of a line whose span is T + errors[code] for edges launched under that code, with the
+    edge launched just after each change kicked by kick."""
+    rises, changes, stop = line.code_schedule(len(errors))
+    time = np.linspace(0, stop, int(round(stop / PS)) + 1)
+    launches = rises[rises < stop - 1.2 * T] + 70 * PS
+    code = np.clip(np.searchsorted(changes, launches, side="right") - 1, 0, None)
+    spans = T + np.array(errors)[code]
+    first = np.searchsorted(launches, changes)
+    spans[first[1:]] += kick
+    data = {"time": time}
+    for k in range(17):
+        edges = launches + spans * k / 16
+        data[f"v(t{k}p)"], data[f"v(t{k}n)"] = pair(time, [(edge, edge + T / 2) for edge in edges])
+    if cycles is not None:
+        short = time < changes[-1] + cycles * T
+        data = {name: values[short] for name, values in data.items()}
+    return data, rises, changes
+
+
+def test_code_means_of_a_known_line():
+    errors = [0.3 * PS, -0.2 * PS, 0.5 * PS, 0.0, -0.6 * PS, 0.1 * PS, 0.4 * PS, -0.3 * PS]
+    data, rises, changes = code_data(errors, kick=3 * PS)
+    assert line.code_means(data, rises, changes) == pytest.approx(errors, abs=1e-3 * PS)
+
+
+def test_code_means_refuse_a_run_cut_short():
+    data, rises, changes = code_data([0.0, 0.2 * PS, 0.4 * PS], cycles=3)
+    with pytest.raises(measure.MeasureError):
+        line.code_means(data, rises, changes)
+
+
+def test_code_means_refuse_a_span_past_the_next_change():
+    data, rises, changes = code_data([0.0, 0.65 * T, 0.0])
+    with pytest.raises(measure.MeasureError):
+        line.code_means(data, rises, changes)
