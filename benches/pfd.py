@@ -17,15 +17,23 @@ STEP = "2p"
 
 OFFSETS_PS = [-20, -2, -1, -0.5, 0, 0.5, 1, 2, 20]
 SWEEP_ENABLE = 0.5e-9
-SWEEP_CYCLES = 9
-SETTLED_CYCLES = 5
+# The detector pulses from the third ref edge on, and its net width settles to 0.002 ps by the third
+# pulse (tt, ss, ff), so the figures average pulses three to five. Against pulses five to nine they moved
+# by 0.05 % at tt and ss, and by up to 1.3 % at ff, where the sixth pulse came out 0.09 ps off the rest.
+SWEEP_CYCLES = 5
+SETTLED_CYCLES = 3
 
 SPANS = [0.9, 1.1]
 ENABLE_PHASES = [0.0, 0.25, 0.5, 0.75]
 HOLD_FROM = 0.8e-9
 ENABLE_AT = 1.6e-9
-ENABLE_CYCLES = 6
+# The reset lets go within a cycle of the ref edge that takes en, so four ref edges from en hold at
+# least three pulses at every enable phase (tt, ss, ff). The run ends half a cycle after the last.
+ENABLE_CYCLES = 5
 CHECKED_CYCLES = 3
+# The enable run only tells pulses of 60 ps or more apart by sign. At 4 ps against 2 ps the counts
+# stayed the same and the release moved by 0.6 ps (tt), for 42 % fewer CPU-s.
+ENABLE_STEP = "4p"
 
 
 def name(offset):
@@ -56,17 +64,19 @@ def instance(tag, supply="vdd"):
     return f"xpfd{tag} {nodes} {supply} 0 pfd\n{loads}\nce{tag} early{tag} 0 {SYNC_INPUT}"
 
 
-def deck(header, netlist, body, stop, saved, title):
+# KLU ran the sweep in 160 CPU-s against 182 with the default solver, with every figure the same to
+# four digits (tt).
+def deck(header, netlist, body, stop, saved, title, step=STEP):
     return f"""* areastrobe pfd: {title}
 {header}
 {netlist}
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 {body}
 .control
 save {saved}
-tran {STEP} {stop:.6e} 0 {STEP} uic
+tran {step} {stop:.6e} 0 {step} uic
 write {title}.raw
 .endc
 .end
@@ -100,8 +110,8 @@ def enable_deck(header, netlist):
             body.append(enable(f"en{tag}", first_edge + phase * PERIOD))
             body.append(instance(tag))
             saved += [f"v({net}{tag})" for net in ["ref", "en", "up", "dn"]] + [f"v(xpfd{tag}.rstb)"]
-    stop = first_edge + (ENABLE_CYCLES + 1) * PERIOD
-    return deck(header, netlist, "\n".join(body), stop, " ".join(saved), "enable")
+    stop = first_edge + (ENABLE_CYCLES - 0.5) * PERIOD
+    return deck(header, netlist, "\n".join(body), stop, " ".join(saved), "enable", ENABLE_STEP)
 
 
 def high_intervals(time, signal, level):

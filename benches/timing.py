@@ -31,13 +31,20 @@ LOGIC_LOAD = "2f"
 # From the zero start clk_div4 first rises on the first ck edge, and the sampling instant of the second
 # edge and of every later one agreed to 0.001 ps (tt), so the runs end after two settled edges.
 CHAIN_CYCLES = 9
+# At 1.2 and 2.0 GHz only the sampling instant is taken, and the first settled edge gave the same
+# instant as the mean of two to 0.0001 ps (tt, ss, ff), so those runs end after one.
+INSTANT_CYCLES = 5
 SYNC_INPUT = "0.3f"
 
 APERTURE_STEP = 0.75e-12
-APERTURE_CYCLES = 48
+# The walk runs from 34 ps to 2.5 ps, which still passes 3 ps beyond the slow decisions at ff. Against
+# the walk to -2 ps the three figures were the same to six digits (tt, ss, ff).
+APERTURE_CYCLES = 42
 APERTURE_FIRST = 34e-12
 KICK_STEP = 4e-12
-KICK_CYCLES = 30
+# The walk runs from 60 ps to about -30 ps. Below -20 ps the kick is flat to 0.001 ps, and against the
+# walk to -60 ps the spans moved by 0.6 % or less and the phase shift by 0.00003 ps (tt, ff).
+KICK_CYCLES = 22
 KICK_FIRST = 60e-12
 # the two kit inverters of a bench clock
 DRIVER_DELAY = 20e-12
@@ -46,14 +53,18 @@ DRIVER_DELAY = 20e-12
 # walked across the tap edge in finer steps around the nominal aperture
 SEEDS = tuple(range(201, 217))
 SEEDED_STEP = 0.8e-12
-SEEDED_CYCLES = 24
-# The walk first takes every fourth point of the grid, and then every point across the coarse step
-# where each seed's decision changes, so a seed decides 13 times instead of 25, with the fine walk's
-# lead-in.
+# The walk spans 6.4 ps on each side of the nominal aperture. The seeded shifts reached 2.2 ps late and
+# 2.5 ps early (tt, ss, ff), and the first decision of a run, at the late end, leaned by up to 3 ps, which
+# still leaves 1.2 ps.
+SEEDED_CYCLES = 16
+# The walk first takes every fourth point of the grid, and then the three points inside the coarse step
+# where each seed's decision changes, so a seed decides 9 times instead of 17, with the fine walk's
+# lead-in. The two ends of that step keep their coarse decisions.
 COARSE_STEPS = 4
 # The seeded d2s copies carry an inverter and no divider, and their delay was the same to 0.001 ps from
-# the first edge on (tt).
-D2S_MISMATCH_CYCLES = 5
+# the first edge on (tt). A run of three cycles, which times one edge of each copy, gave the figures of
+# five to 1e-8 ps (tt, ff).
+D2S_MISMATCH_CYCLES = 3
 
 # initial node voltages of the divider, as fractions of vdd: ax ay am2 am3 u bx by bm2 bm3 v q
 START_STATES = [
@@ -100,11 +111,13 @@ def cmos(node, period, delay):
             f"xd2{node} 0 vbench d{node} {node} INVx4_ASAP7_75t_L")
 
 
+# KLU took the chains and the seeded d2s run 13 to 18 % fewer CPU-s than the default solver, with the
+# same figures to five digits (tt).
 def deck(header, netlist, title, body, analysis, saved):
     return f"""* areastrobe timing: {title}
 {header}
 {netlist}
-.options method=trap
+.options method=trap klu
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 {body}
@@ -245,8 +258,10 @@ def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=Non
         body += [tap(name, PERIOD, START), clock, f"cq{name} q{name} 0 {SYNC_INPUT}",
                  seeded(netlist, [f"x{name} {name}p {name}n ck{name} q{name} vdd 0 sampler"], seed)]
         saved += [f"v({name}p)", f"v({name}n)", f"v(ck{name})", f"v(x{name}_o1)", f"v(x{name}_o2)"]
-    # The run ends before the earliest clock's next edge, so no seed makes an extra decision.
-    stop = min(first_clocks.values()) + decisions * clock_period
+    # The run ends half a tap period after the latest seed's last clock edge, long before the earliest
+    # seed's next one. Against a run to that next edge every shift was the same (tt, ff), and the slowest
+    # decision of the aperture walk took 95 ps (ss).
+    stop = max(first_clocks.values()) + DRIVER_DELAY + (decisions - 1) * clock_period + PERIOD / 2
     return deck(header, netlist, title, "\n".join(body), transient(stop, FINE_STEP), " ".join(saved))
 
 
@@ -256,28 +271,42 @@ def coarse_deck(header, netlist, aperture):
                               SEEDED_CYCLES // COARSE_STEPS + 1)
 
 
-def fine_starts(folder, aperture):
-    """For each seed, the grid offset of the coarse point just before its decision changed in the
-    coarse walk, where its fine walk starts."""
-    data = spice.read_raw(folder / "samplercoarse.raw")
+def walk_decisions(folder, title, count, skip):
+    """Offsets and decisions of every seed's walk in a run, which must hold count decisions each."""
+    data = spice.read_raw(folder / f"{title}.raw")
     time = data["time"]
-    starts = {}
+    walks = {}
     for seed in SEEDS:
         name = f"s{seed}"
         vdd = float(np.max(data[f"v(ck{name})"]))
-        flip, offsets, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
-                                         data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd)
-        if offsets.size != SEEDED_CYCLES // COARSE_STEPS + 1:
-            raise spice.SimulationError(f"seed {seed} made {offsets.size} coarse decisions")
-        before = int(np.count_nonzero(offsets > flip)) - 1
-        starts[seed] = aperture + grid_offset(before * COARSE_STEPS)
-    return starts
+        offsets, decisions, _ = decide(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
+                                       data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd, skip)
+        if offsets.size != count:
+            raise spice.SimulationError(f"seed {seed} made {offsets.size} decisions in {title}, not {count}")
+        walks[seed] = offsets, decisions
+    return walks
+
+
+def coarse_steps(folder):
+    """For each seed, the coarse step where its decision changed: the number of the coarse point before
+    it, and the offsets and decisions at both ends."""
+    steps = {}
+    for seed, (offsets, decisions) in walk_decisions(folder, "samplercoarse", SEEDED_CYCLES // COARSE_STEPS + 1, 1).items():
+        before = int(np.count_nonzero(offsets > flip_between(offsets, decisions))) - 1
+        steps[seed] = before, offsets[before:before + 2], decisions[before:before + 2]
+    return steps
+
+
+def fine_starts(folder, aperture):
+    """For each seed, the grid offset of the first point inside the coarse step where its decision
+    changed, where its fine walk starts."""
+    return {seed: aperture + grid_offset(before * COARSE_STEPS + 1) for seed, (before, _, _) in coarse_steps(folder).items()}
 
 
 def fine_deck(header, netlist, starts, aperture):
     # The first decision of a run leaned to 1, by up to 3 ps (5 of 16 seeds at tt), so the fine walk
     # opens with one decision that is not counted, at the first point of the grid as the coarse walk does.
-    return sampler_sweep_deck(header, netlist, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS + 1,
+    return sampler_sweep_deck(header, netlist, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS - 1,
                               aperture + grid_offset(0))
 
 
@@ -294,6 +323,10 @@ def startup_deck(header, netlist, vdd):
     return deck(header, netlist, "startup", "\n".join(body), transient(stop), " ".join(saved))
 
 
+def nominal(frequency):
+    return abs(frequency - 1 / PERIOD) < 1e6
+
+
 def chain_title(frequency, samplers, divider_tap=DIVIDER_TAP):
     return (f"chain{frequency / 1e9:.1f}".replace(".", "p") + ("" if samplers == CLOCKED_SAMPLERS else f"x{samplers}")
             + ("" if divider_tap == DIVIDER_TAP else f"t{divider_tap}"))
@@ -308,7 +341,7 @@ def chain_deck(header, netlist, frequency, samplers=CLOCKED_SAMPLERS, divider_ta
             "xs0 t0p t0n q s0 vsmp 0 sampler", f"cs0 s0 0 {SYNC_INPUT}"]
     for index in range(1, samplers):
         body.append(f"xs{index} t2p t2n q s{index} vsmp 0 sampler")
-    stop = START + CHAIN_CYCLES * period
+    stop = START + (CHAIN_CYCLES if nominal(frequency) else INSTANT_CYCLES) * period
     saved = "v(t0p) v(t0n) v(t1p) v(t1n) v(ck) v(q) v(s0) v(vdiv) i(vdiv) i(vsmp)"
     return deck(header, netlist, title, "\n".join(body), transient(stop), saved)
 
@@ -363,10 +396,10 @@ def cin_figures(log):
     return figures
 
 
-def decision_flip(time, positive, negative, clock, first, second, vdd, skip=1):
-    """Tap edge minus clock edge at which the sampler's decision changes over a walking-clock run,
-    and the fastest resolve time. first and second are the sense nodes (o1, o2). The first skip clock
-    edges are not counted: the driver's own edge at the start and any lead-in decision."""
+def decide(time, positive, negative, clock, first, second, vdd, skip=1):
+    """Tap edge minus clock edge, decision (1 for a low o1) and resolve time at each clock edge of a
+    walking-clock run. first and second are the sense nodes (o1, o2). The first skip clock edges are
+    not counted: the driver's own edge at the start and any lead-in decision."""
     taps = measure.differential_edges(time, positive, negative, True)
     clocks = measure.crossings(time, clock, vdd / 2, True)[skip:]
     if taps.size == 0 or clocks.size < 3:
@@ -381,11 +414,26 @@ def decision_flip(time, positive, negative, clock, first, second, vdd, skip=1):
         offsets.append(nearest - edge)
         resolves.append(time[window][np.argmax(split > vdd / 2)] - edge)
         decisions.append(1 if first[window][np.argmax(split > vdd / 2)] < vdd / 2 else 0)
-    offsets, decisions, resolves = np.array(offsets), np.array(decisions), np.array(resolves)
+    return np.array(offsets), np.array(decisions), np.array(resolves)
+
+
+def flip_between(offsets, decisions):
+    """The offset half way between the two walk points where the decision changes, which it must do
+    exactly once over offsets that fall from point to point."""
+    offsets, decisions = np.asarray(offsets, dtype=float), np.asarray(decisions)
+    if offsets.size != decisions.size or offsets.size < 2 or not np.all(np.diff(offsets) < 0):
+        raise spice.SimulationError("the walk's offsets do not fall from point to point")
     flips = np.nonzero(np.diff(decisions))[0]
     if flips.size != 1:
         raise spice.SimulationError(f"the sampler decision changed {flips.size} times over the sweep")
-    return (offsets[flips[0]] + offsets[flips[0] + 1]) / 2, offsets, resolves
+    return (offsets[flips[0]] + offsets[flips[0] + 1]) / 2
+
+
+def decision_flip(time, positive, negative, clock, first, second, vdd, skip=1):
+    """Tap edge minus clock edge at which the sampler's decision changes over a walking-clock run,
+    the offsets of its decisions and their resolve times."""
+    offsets, decisions, resolves = decide(time, positive, negative, clock, first, second, vdd, skip)
+    return flip_between(offsets, decisions), offsets, resolves
 
 
 def aperture_figures(folder):
@@ -460,16 +508,16 @@ def d2s_mismatch_figures(folder):
 
 
 def sampler_mismatch_figures(folder, aperture):
+    steps = coarse_steps(folder)
+    walks = walk_decisions(folder, "samplermismatch", COARSE_STEPS - 1, 2)
     data = spice.read_raw(folder / "samplermismatch.raw")
     time = data["time"]
     shifts, slopes = [], []
     for seed in SEEDS:
         name = f"s{seed}"
-        vdd = float(np.max(data[f"v(ck{name})"]))
-        flip, offsets, _ = decision_flip(time, data[f"v({name}p)"], data[f"v({name}n)"], data[f"v(ck{name})"],
-                                         data[f"v(x{name}_o1)"], data[f"v(x{name}_o2)"], vdd, skip=2)
-        if offsets.size != COARSE_STEPS + 1:
-            raise spice.SimulationError(f"seed {seed} made {offsets.size} fine decisions")
+        (_, ends, end_decisions), (offsets, decisions) = steps[seed], walks[seed]
+        offsets = np.concatenate([ends[:1], offsets, ends[1:]])
+        flip = flip_between(offsets, np.concatenate([end_decisions[:1], decisions, end_decisions[1:]]))
         shifts.append(flip - aperture)
         slopes.append(tap_slope(time, data[f"v({name}p)"], data[f"v({name}n)"]))
     shifts = np.array(shifts)
@@ -547,8 +595,9 @@ def chain_figures(folder, frequency, aperture, samplers=CLOCKED_SAMPLERS, divide
     ck = measure.crossings(time, data["v(ck)"], vdd / 2, True)
     q = measure.crossings(time, data["v(q)"], vdd / 2, True)
     q = q[q > first]
-    if q.size < 2:
-        raise spice.SimulationError(f"{title}: clk_div4 has fewer than two rising edges after settling")
+    needed = 2 if nominal(frequency) else 1
+    if q.size < needed:
+        raise spice.SimulationError(f"{title}: clk_div4 has fewer than {needed} rising edges after settling")
     instants = [edge - t0[t0 < edge][-1] for edge in q]
     instant = float(np.mean(instants))
     tag = f"{frequency / 1e9:.1f}ghz".replace(".", "p")
@@ -566,14 +615,14 @@ def chain_figures(folder, frequency, aperture, samplers=CLOCKED_SAMPLERS, divide
     if samplers != CLOCKED_SAMPLERS:
         figures[f"div4_ck_to_q_{samplers}samplers_ps"] = float(np.mean([edge - ck[ck < edge][-1] for edge in q])) * 1e12
         return figures, None
-    if abs(frequency - 1 / PERIOD) < 1e6:
+    if nominal(frequency):
         figures["div4_ck_to_q_ps"] = float(np.mean([edge - ck[ck < edge][-1] for edge in q])) * 1e12
         figures["d2s_div4_delay_ps"] = float(np.mean([edge - t1[t1 < edge][-1] for edge in q])) * 1e12
         figures["div4_duty_pct"] = measure.duty_cycle(time, data["v(q)"], vdd / 2, q[0], q[-1]) * 100
         window = (q[0], q[-1])
         figures["div4_power_uw"] = measure.average_power(time, data["v(vdiv)"], data["i(vdiv)"], *window) * 1e6
         figures["sampler_power_uw"] = measure.average_power(time, data["v(vdiv)"], data["i(vsmp)"], *window) * 1e6 / samplers
-    return figures, instant if abs(frequency - 1 / PERIOD) < 1e6 else None
+    return figures, instant if nominal(frequency) else None
 
 
 def main():

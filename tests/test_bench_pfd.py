@@ -153,7 +153,7 @@ def test_sweep_refuses_a_missing_vector_and_a_short_file(tmp_path):
 
 def enable_raw(folder, releases, wrong_sign=None, held_pulse=None, never_released=None, early_enable=None):
     first_edge = pfd.START + np.ceil((pfd.ENABLE_AT - pfd.START) / T) * T
-    time = np.arange(0, first_edge + (pfd.ENABLE_CYCLES + 1) * T, PS)
+    time = np.arange(0, first_edge + (pfd.ENABLE_CYCLES - 0.5) * T, PS)
     refs = pfd.START + T * np.arange(int((time[-1] - pfd.START) / T) + 1)
     vectors = {"time": time}
     index = 0

@@ -218,12 +218,13 @@ def test_startup_refuses_a_missing_divider(tmp_path):
 
 # DIVIDER CHAIN
 
-def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=timing.DIVIDER_TAP, s0=VDD):
+def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=timing.DIVIDER_TAP, s0=VDD,
+              cycles=timing.CHAIN_CYCLES):
     """t1 a sixteenth of a period after t0, ck 25 ps after the divider's tap, q 15 ps after every
     fourth ck edge."""
     period = 1 / frequency
-    time = np.arange(0, timing.START + timing.CHAIN_CYCLES * period, PS)
-    t0 = timing.START + 50 * PS + period * np.arange(timing.CHAIN_CYCLES)
+    time = np.arange(0, timing.START + cycles * period, PS)
+    t0 = timing.START + 50 * PS + period * np.arange(cycles)
     t1 = t0 + period / 16
     ck = (t1 if divider_tap == 1 else t0) + 25 * PS
     vectors = {"time": time, "v(vdiv)": np.full_like(time, VDD), "i(vdiv)": np.full_like(time, -4e-6),
@@ -263,6 +264,15 @@ def test_chain_figures_of_the_other_runs(tmp_path):
     assert instant is None
     assert figures["div4_ck_to_q_4samplers_ps"] == pytest.approx(15, abs=1e-4)
     assert figures["clkdiv4_instant_1p6ghz_4samplers_pct"] == pytest.approx(40 / 625 * 100, abs=1e-4)
+
+
+def test_chain_takes_one_settled_edge_away_from_the_nominal_frequency(tmp_path):
+    chain_raw(tmp_path, 2.0e9, cycles=timing.INSTANT_CYCLES)
+    figures, _ = timing.chain_figures(tmp_path, 2.0e9, 6.5 * PS)
+    assert figures["sample_instant_2p0ghz_ps"] == pytest.approx(46.5, abs=1e-4)
+    chain_raw(tmp_path, 1.6e9, cycles=timing.INSTANT_CYCLES)
+    with pytest.raises(spice.SimulationError):
+        timing.chain_figures(tmp_path, 1.6e9, 6.5 * PS)
 
 
 def test_chain_refuses_a_sampler_that_reads_zero(tmp_path):
@@ -367,23 +377,25 @@ def coarse_raw(folder, apertures_ps):
 
 
 def fine_raw(folder, apertures_ps, lead_ps=timing.grid_offset(0) / PS):
-    """Each seed's fine walk across the coarse step that holds its aperture (the nominal aperture at 0)."""
+    """Each seed's coarse walk, and its fine walk inside the coarse step that holds its aperture (the
+    nominal aperture at 0)."""
+    coarse_raw(folder, apertures_ps)
     walks = {}
     for seed, aperture in zip(timing.SEEDS, apertures_ps):
         before = max(point for point in range(0, timing.SEEDED_CYCLES, timing.COARSE_STEPS)
                      if timing.grid_offset(point) / PS > aperture)
-        walks[seed] = grid(before, timing.COARSE_STEPS + 1, 1)
+        walks[seed] = grid(before + 1, timing.COARSE_STEPS - 1, 1)
     sampler_walk_raw(folder, "samplermismatch", apertures_ps, walks, lead_ps)
 
 
-def test_fine_starts_at_the_coarse_point_before_each_flip(tmp_path):
+def test_fine_starts_inside_the_coarse_step_of_each_flip(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
-    apertures[2], apertures[5], apertures[9] = 7.0, -3.0, -8.0
+    apertures[2], apertures[5], apertures[9] = 5.0, -3.0, -5.0
     coarse_raw(tmp_path, apertures)
     starts = timing.fine_starts(tmp_path, 2 * PS)
-    # coarse points at +9.6, +6.4, +3.2, 0, -3.2, -6.4 and -9.6 ps
-    expected = {seed: 3.2 for seed in timing.SEEDS}
-    expected.update({timing.SEEDS[2]: 9.6, timing.SEEDS[5]: 0.0, timing.SEEDS[9]: -6.4})
+    # coarse points at +6.4, +3.2, 0, -3.2 and -6.4 ps, and the fine walk starts 0.8 ps after the one before the flip
+    expected = {seed: 2.4 for seed in timing.SEEDS}
+    expected.update({timing.SEEDS[2]: 5.6, timing.SEEDS[5]: -0.8, timing.SEEDS[9]: -4.0})
     for seed in timing.SEEDS:
         assert starts[seed] == pytest.approx((expected[seed] + 2) * PS, abs=1e-4 * PS)
 
@@ -397,7 +409,7 @@ def test_fine_starts_refuse_a_seed_that_never_flips(tmp_path):
 
 
 def test_fine_deck_leads_with_one_pulse_in_series_with_each_walking_clock():
-    starts = {seed: 3.2 * PS for seed in timing.SEEDS}
+    starts = {seed: 2.4 * PS for seed in timing.SEEDS}
     netlist = (ROOT / "circuits" / "sampler.sp").read_text()
     text = timing.fine_deck("", netlist, starts, 1.0 * PS)
     seed = timing.SEEDS[0]
@@ -405,9 +417,13 @@ def test_fine_deck_leads_with_one_pulse_in_series_with_each_walking_clock():
     lead = [line for line in text.split("\n") if line.startswith(f"vlcks{seed} ")][0].split()
     assert walk[1:3] == [f"scks{seed}", f"lcks{seed}"] and lead[1:3] == [f"lcks{seed}", "0"]
     lead_delay, walk_delay = float(lead[5]), float(walk[5])
-    # the lead-in sees the second tap edge 9.6 ps + aperture after it, the walk the fourth 3.2 ps after
-    assert walk_delay - lead_delay == pytest.approx(2 * T - (3.2 - 10.6) * PS, abs=1e-3 * PS)
+    # the lead-in sees the second tap edge 6.4 ps + aperture after it, the walk the fourth 2.4 ps after
+    assert walk_delay - lead_delay == pytest.approx(2 * T - (2.4 - 7.4) * PS, abs=1e-3 * PS)
     assert float(walk[-1].rstrip(")")) == pytest.approx(2 * T + timing.SEEDED_STEP)
+    # the run ends half a tap period after the last clock edge of the walk
+    stop = float([line for line in text.split("\n") if line.startswith("tran ")][0].split()[2])
+    last = walk_delay + timing.DRIVER_DELAY + (timing.COARSE_STEPS - 2) * (2 * T + timing.SEEDED_STEP)
+    assert stop == pytest.approx(last + T / 2, abs=1e-3 * PS)
 
 
 def test_sampler_mismatch_figures_of_known_apertures(tmp_path):
@@ -433,18 +449,50 @@ def test_sampler_mismatch_does_not_count_the_lead_in(tmp_path):
     assert figures["sampler_shift_late_ps"] == pytest.approx(0.2, abs=1e-3)
 
 
+def test_sampler_mismatch_takes_the_ends_of_the_coarse_step(tmp_path):
+    # flips next to either end of the coarse step, which the fine walk does not decide again
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    apertures[3], apertures[6] = 3.1, 0.1
+    fine_raw(tmp_path, apertures)
+    figures = timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+    assert figures["sampler_shift_late_ps"] == pytest.approx(1.8, abs=1e-3)
+    assert figures["sampler_shift_early_ps"] == pytest.approx(0.6, abs=1e-3)
+
+
 def test_sampler_mismatch_refuses_a_seed_that_never_flips(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
+    fine_raw(tmp_path, apertures)
     apertures[7] = 20.0
-    walks = {seed: grid(8, timing.COARSE_STEPS + 1, 1) for seed in timing.SEEDS}
-    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
+    coarse_raw(tmp_path, apertures)
+    with pytest.raises(spice.SimulationError):
+        timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+
+
+def test_sampler_mismatch_refuses_a_fine_walk_outside_its_coarse_step(tmp_path):
+    apertures = np.full(len(timing.SEEDS), 1.0)
+    fine_raw(tmp_path, apertures)
+    walks = {seed: grid(12, timing.COARSE_STEPS - 1, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 6.4)
     with pytest.raises(spice.SimulationError):
         timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
 
 
 def test_sampler_mismatch_refuses_a_walk_of_the_wrong_length(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
-    walks = {seed: grid(4, timing.COARSE_STEPS + 3, 1) for seed in timing.SEEDS}
-    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
+    fine_raw(tmp_path, apertures)
+    walks = {seed: grid(5, timing.COARSE_STEPS + 1, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 6.4)
     with pytest.raises(spice.SimulationError):
         timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
+
+
+def test_flip_between_of_known_walks():
+    assert timing.flip_between([3.2, 2.4, 1.6, 0.8], [0, 0, 1, 1]) == pytest.approx(2.0)
+    assert timing.flip_between([3.2, 2.4, 1.6, 0.8], [1, 0, 0, 0]) == pytest.approx(2.8)
+    for decisions in ([0, 0, 0, 0], [0, 1, 0, 1]):
+        with pytest.raises(spice.SimulationError):
+            timing.flip_between([3.2, 2.4, 1.6, 0.8], decisions)
+    with pytest.raises(spice.SimulationError):
+        timing.flip_between([0.8, 1.6, 2.4, 3.2], [0, 0, 1, 1])
+    with pytest.raises(spice.SimulationError):
+        timing.flip_between([3.2, 2.4, 1.6], [0, 0, 1, 1])
