@@ -53,12 +53,13 @@ DRIVER_DELAY = 20e-12
 # walked across the tap edge in finer steps around the nominal aperture
 SEEDS = tuple(range(201, 217))
 SEEDED_STEP = 0.8e-12
-# The walk spans 6.4 ps on each side of the nominal aperture. The seeded shifts reached 2.2 ps late and
-# 2.5 ps early (tt, ss, ff), and the first decision of a run, at the late end, leaned by up to 3 ps, which
-# still leaves 1.2 ps.
-SEEDED_CYCLES = 16
+# The grid reaches 9.6 ps to the late side of the nominal aperture, where the first decision of a run
+# leans, and 6.4 ps to the early side. The early end fell 5.7 ps or more before the nominal aperture
+# (ff), and the seeded shifts reached 2.5 ps early (tt, ss, ff).
+SEEDED_CYCLES = 20
+LATE_POINTS = 12
 # The walk first takes every fourth point of the grid, and then the three points inside the coarse step
-# where each seed's decision changes, so a seed decides 9 times instead of 17, with the fine walk's
+# where each seed's decision changes, so a seed decides 11 times instead of 25, with the fine walk's
 # lead-in. The two ends of that step keep their coarse decisions.
 COARSE_STEPS = 4
 # The seeded d2s copies carry an inverter and no divider, and their delay was the same to 0.001 ps from
@@ -228,25 +229,24 @@ def d2s_mismatch_deck(header, netlist):
 
 
 def grid_offset(point):
-    """Tap edge minus clock edge at a point of the seeded walk, counted from its start half the window
+    """Tap edge minus clock edge at a point of the seeded walk, counted from its start LATE_POINTS steps
     before the nominal aperture; the nominal aperture itself is added by the caller."""
-    return SEEDED_STEP * (SEEDED_CYCLES / 2 - point)
+    return SEEDED_STEP * (LATE_POINTS - point)
 
 
 def lead_in(node, offset):
-    """A single clock pulse in series with the walk's source of a cmos clock, the second tap edge
+    """A single clock pulse in series with the walk's source of a cmos clock, the first tap edge
     coming offset after its edge."""
-    delay = first_crossing(PERIOD) + 2 * PERIOD - offset - DRIVER_DELAY
+    delay = first_crossing(PERIOD) - offset - DRIVER_DELAY
     return f"vl{node} l{node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {PERIOD - EDGE:.6e} 1)"
 
 
 def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=None):
     """Every seed's sampler on its own tap and clock driver, deciding decisions times with its clock
     walking by step a cycle from its own start, the tap edge starts[seed] after the clock edge. With
-    lead, one decision at that offset comes first and the walk starts a clock cycle later."""
+    lead, one decision at that offset comes a clock cycle before the walk, on the first tap edge."""
     clock_period = 2 * PERIOD + step
-    shift = 0.0 if lead is None else 2 * PERIOD
-    first_clocks = {seed: first_crossing(PERIOD) + 2 * PERIOD + shift - starts[seed] - DRIVER_DELAY for seed in SEEDS}
+    first_clocks = {seed: first_crossing(PERIOD) + 2 * PERIOD - starts[seed] - DRIVER_DELAY for seed in SEEDS}
     body, saved = [], []
     for seed in SEEDS:
         name = f"s{seed}"
@@ -306,6 +306,7 @@ def fine_starts(folder, aperture):
 def fine_deck(header, netlist, starts, aperture):
     # The first decision of a run leaned to 1, by up to 3 ps (5 of 16 seeds at tt), so the fine walk
     # opens with one decision that is not counted, at the first point of the grid as the coarse walk does.
+    # It comes on the first tap edge, a clock cycle before the walk, where the coarse walk takes its first.
     return sampler_sweep_deck(header, netlist, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS - 1,
                               aperture + grid_offset(0))
 

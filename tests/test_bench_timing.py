@@ -390,12 +390,13 @@ def fine_raw(folder, apertures_ps, lead_ps=timing.grid_offset(0) / PS):
 
 def test_fine_starts_inside_the_coarse_step_of_each_flip(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
-    apertures[2], apertures[5], apertures[9] = 5.0, -3.0, -5.0
+    apertures[2], apertures[5], apertures[9] = 7.0, -3.0, -5.0
     coarse_raw(tmp_path, apertures)
     starts = timing.fine_starts(tmp_path, 2 * PS)
-    # coarse points at +6.4, +3.2, 0, -3.2 and -6.4 ps, and the fine walk starts 0.8 ps after the one before the flip
+    # coarse points at +9.6, +6.4, +3.2, 0, -3.2 and -6.4 ps, and the fine walk starts 0.8 ps
+    # after the one before the flip
     expected = {seed: 2.4 for seed in timing.SEEDS}
-    expected.update({timing.SEEDS[2]: 5.6, timing.SEEDS[5]: -0.8, timing.SEEDS[9]: -4.0})
+    expected.update({timing.SEEDS[2]: 8.8, timing.SEEDS[5]: -0.8, timing.SEEDS[9]: -4.0})
     for seed in timing.SEEDS:
         assert starts[seed] == pytest.approx((expected[seed] + 2) * PS, abs=1e-4 * PS)
 
@@ -417,8 +418,8 @@ def test_fine_deck_leads_with_one_pulse_in_series_with_each_walking_clock():
     lead = [line for line in text.split("\n") if line.startswith(f"vlcks{seed} ")][0].split()
     assert walk[1:3] == [f"scks{seed}", f"lcks{seed}"] and lead[1:3] == [f"lcks{seed}", "0"]
     lead_delay, walk_delay = float(lead[5]), float(walk[5])
-    # the lead-in sees the second tap edge 6.4 ps + aperture after it, the walk the fourth 2.4 ps after
-    assert walk_delay - lead_delay == pytest.approx(2 * T - (2.4 - 7.4) * PS, abs=1e-3 * PS)
+    # the lead-in sees the first tap edge 9.6 ps + aperture after it, the walk the third 2.4 ps after
+    assert walk_delay - lead_delay == pytest.approx(2 * T - (2.4 - 10.6) * PS, abs=1e-3 * PS)
     assert float(walk[-1].rstrip(")")) == pytest.approx(2 * T + timing.SEEDED_STEP)
     # the run ends half a tap period after the last clock edge of the walk
     stop = float([line for line in text.split("\n") if line.startswith("tran ")][0].split()[2])
@@ -471,8 +472,8 @@ def test_sampler_mismatch_refuses_a_seed_that_never_flips(tmp_path):
 def test_sampler_mismatch_refuses_a_fine_walk_outside_its_coarse_step(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
     fine_raw(tmp_path, apertures)
-    walks = {seed: grid(12, timing.COARSE_STEPS - 1, 1) for seed in timing.SEEDS}
-    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 6.4)
+    walks = {seed: grid(16, timing.COARSE_STEPS - 1, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
     with pytest.raises(spice.SimulationError):
         timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
 
@@ -480,8 +481,8 @@ def test_sampler_mismatch_refuses_a_fine_walk_outside_its_coarse_step(tmp_path):
 def test_sampler_mismatch_refuses_a_walk_of_the_wrong_length(tmp_path):
     apertures = np.full(len(timing.SEEDS), 1.0)
     fine_raw(tmp_path, apertures)
-    walks = {seed: grid(5, timing.COARSE_STEPS + 1, 1) for seed in timing.SEEDS}
-    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 6.4)
+    walks = {seed: grid(9, timing.COARSE_STEPS + 1, 1) for seed in timing.SEEDS}
+    sampler_walk_raw(tmp_path, "samplermismatch", apertures, walks, 9.6)
     with pytest.raises(spice.SimulationError):
         timing.sampler_mismatch_figures(tmp_path, 1.0 * PS)
 
