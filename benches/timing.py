@@ -59,7 +59,7 @@ SEEDED_STEP = 0.8e-12
 SEEDED_CYCLES = 20
 LATE_POINTS = 12
 # The walk first takes every fourth point of the grid, and then the three points inside the coarse step
-# where each seed's decision changes, so a seed decides 11 times instead of 25, with the fine walk's
+# where each seed's decision changes, so a seed decides 10 times instead of 21, with the fine walk's
 # lead-in. The two ends of that step keep their coarse decisions.
 COARSE_STEPS = 4
 # The seeded d2s copies carry an inverter and no divider, and their delay was the same to 0.001 ps from
