@@ -20,32 +20,51 @@ VDMAX = 0.067
 CELLS = 20
 
 CK_FREQUENCIES = [300e6, 400e6, 500e6]
-STATIC_SETTLE = 40e-9
-STATIC_WINDOW = 10e-9
+STATIC_STEP = 10e-12
+# The sink current of the sign-off decks was within 0.15 % of its final cycle mean by 20 ns at every
+# corner and frequency, and the held UP and DN currents repeated to 0.01 % from their second cycle on.
+# At 20 ns the settling check's earlier window (four cycles back) still fell in the start-up at 300 MHz.
+STATIC_SETTLE = 30e-9      # a whole number of cycles at every frequency, so up_on keeps its ck phase
+STATIC_CYCLES = 2
 
-PULSE_SETTLE = 14e-9
+# Started 10 ns after the operating point instead of 14 ns, the pulse run moved gain_mv_per_ps by -0.8 % at
+# tt and +0.4 % at ff. Of the small error figures, dvd_both45_mv moved by -4 %, static_error_ps by -3 %,
+# capn_minus_vctrl_mv by -6 % and dvd_disabled_mv by 0.0002 mV at tt.
+PULSE_SETTLE = 10e-9
 PULSE_CYCLES = 4
 PULSE_WINDOWS = [("up", 40e-12), ("dn", 40e-12), ("up", 60e-12), ("dn", 60e-12), ("both", 45e-12), ("off", 60e-12)]
 OFF_SETTLE = 2
+TAIL = 50e-12              # nothing after the last window is read
 BOTH_CYCLES = 8
 
 PRESETS = [5, 1, 5, 2, 4, 3, 6, 7]
 PRESET_TIME = 6e-9
+# A 12 ps step gave the preset levels of 4 ps to 0.01 mV and preset_settle_ns to 0.01 ns at tt and ff.
+# release_kick_mv moved from -0.254 to -0.228 mV at tt (8 ps: -0.223), and at 16 ps it turned positive.
+PRESET_STEP = 12e-12
 RELEASE_WATCH = 3e-9
 IDEAL = {1: VDMAX, 2: VDMAX / 2, 3: 0.0, 4: -VDMAX / 2, 5: -VDMAX, 6: 0.0, 7: 0.0}
 
 RAMP_START = 0.1e-9
 RAMP_EDGE = 2e-9
-RAMP_STOP = 100e-9
+# The sign-off ramp runs cut at 80 ns gave the same ref_settle_cycles and ramp_icp_ua at every corner, and
+# at ss the settled current failed its drift check when cut at 70 ns.
+RAMP_STOP = 80e-9
 RAMP_TOLERANCE = 0.02
 FAST_PRESET = 1
 OP_START = 1e-9
-OP_STOP = 60e-9
+OP_STOP = 45e-9            # cut at 45 ns, the sign-off op runs moved ref_settle_op_ns by 0.2 ns at ss, less elsewhere
 OP_TOLERANCE = 0.01
+# The ramp and op decks read the mirror current, which gatehold filters. At 20 ps they gave the same
+# ref_settle_cycles at tt and ff and moved ref_settle_op_ns by 0.02 ns against 10 ps.
+REFERENCE_STEP = 20e-12
 SETTLED_CYCLES = 8
 
 SEEDS = list(range(1, 17))
-SEED_SETTLE = 12e-9
+# Six seeds (2, 7, 8, 11, 14, 15) started 6 ns after the operating point instead of 12 ns moved their gains by
+# 0.1 to 1.0 % together and their both45 errors by up to 0.05 ps. Windows of one cycle instead of three
+# moved gain_sigma_pct by 16 %, since the gain is a small difference of adjacent window slopes.
+SEED_SETTLE = 6e-9
 SEED_CYCLES = 3
 SEED_WINDOWS = [("up", 40e-12), ("up", 60e-12), ("dn", 40e-12), ("dn", 60e-12), ("both", 45e-12)]
 SEED_STEP = 10e-12
@@ -94,7 +113,7 @@ def loads():
 def static_deck(header, netlist, frequency):
     """Pump alone, its outputs and vctrl held by sources at the lock point; UP then DN held on."""
     period = 1 / frequency
-    cycles = round(STATIC_WINDOW / period)
+    cycles = STATIC_CYCLES
     up_on = STATIC_SETTLE
     dn_on = up_on + cycles * period
     stop = dn_on + cycles * period
@@ -122,7 +141,7 @@ xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
 save i(vcapp) i(vcapn) i(vdd) v(vdd) v(xcp.sense) v(xcp.gatehold) @n.xcp.nsink2[ids]
-tran 10p {stop:.6e} 0 10p
+tran {STATIC_STEP:.3e} {stop:.6e} 0 {STATIC_STEP:.3e}
 write static{frequency / 1e6:.0f}.raw
 .endc
 .end
@@ -131,7 +150,7 @@ write static{frequency / 1e6:.0f}.raw
 
 def static_figures(folder, frequency, sinks):
     period = 1 / frequency
-    cycles = round(STATIC_WINDOW / period)
+    cycles = STATIC_CYCLES
     up_on = STATIC_SETTLE
     dn_on = up_on + cycles * period
     data = spice.read_raw(folder / f"static{frequency / 1e6:.0f}.raw")
@@ -177,7 +196,7 @@ def pulse_deck(header, netlist, windows, pump=None, title="pulses", step=2e-12, 
     """The pump pulsed window by window into Cf and the dda, ck at 400 MHz from the operating point on.
     pump replaces the cp instance (a flattened copy under mismatch); en drops for an "off" window. With
     held, a source holds vctrl, and the dda, its loads and the kit drivers are left out."""
-    stop = windows[-1][0] + windows[-1][1] * PERIOD + PERIOD
+    stop = windows[-1][0] + windows[-1][1] * PERIOD + TAIL
     up = [(s, c, w if k in ("up", "both", "off") else None) for s, c, k, w in windows]
     dn = [(s, c, w if k in ("dn", "both") else None) for s, c, k, w in windows]
     off = [s for s, c, k, w in windows if k == "off"]
@@ -345,7 +364,7 @@ xdda capp capn vctrl rail vdd 0 dda
 .options method=trap
 .control
 save v(capp) v(capn) v(vctrl) i(vdd)
-tran 4p {stop:.6e} 0 4p
+tran {PRESET_STEP:.3e} {stop:.6e} 0 {PRESET_STEP:.3e}
 write presets.raw
 .endc
 .end
@@ -462,7 +481,7 @@ xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
 save v(ck) v(vctrl) v(capp) v(capn) @n.xcp.nmirror2[ids]
-tran 10p {RAMP_STOP:.6e} 0 10p
+tran {REFERENCE_STEP:.3e} {RAMP_STOP:.6e} 0 {REFERENCE_STEP:.3e}
 write ramp.raw
 .endc
 .end
@@ -493,7 +512,7 @@ xcp up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd 0 cp
 .options method=trap
 .control
 save v(ck) @n.xcp.nmirror2[ids] @n.xcp.nsink2[ids] @n.xcp.nprebias[ids]
-tran 10p {OP_STOP:.6e} 0 10p
+tran {REFERENCE_STEP:.3e} {OP_STOP:.6e} 0 {REFERENCE_STEP:.3e}
 write op.raw
 .endc
 .end
@@ -534,6 +553,9 @@ def seeded_decks(header, netlist):
         pump = "\n".join(mismatch.with_offsets(lines, transistors, seed)[0])
         deck = pulse_deck(header, netlist, windows, pump, f"seed{seed}", SEED_STEP, held=True)
         probes = " ".join(f"@{name}[delvtrand]" for name in SEED_PROBES)
+        # The default gmin stepping took about 600 iterations over the flat pump for the operating point,
+        # and source stepping about 200.
+        deck = deck.replace(".options method=trap\n", ".options method=trap gminsteps=0\n", 1)
         decks[seed] = deck.replace(".endc\n", f"print {probes}\n.endc\n", 1)
     return decks, windows
 

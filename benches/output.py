@@ -22,6 +22,11 @@ TAP_RESISTANCE = 6e3       # output resistance of a delay cell
 TAP_LOAD = 2e-15           # sampler, d2s and wire on each tap
 SEEDS = (11, 12, 13, 14, 15, 16)
 CMP_SEEDS = (21, 22, 23, 24)
+# Comparator ramps, (peak of avgp - avgn, decisions on each ramp). Each keeps the slope, and so the grid of
+# decision inputs, of a ramp to twice the peak with twice the decisions. Against those, the seeded offsets
+# moved by at most 0.003 mV at tt and ff, and the resolution by 0.0003 mV.
+CMP_RAMP = (0.3e-3, 20)
+CMP_SEED_RAMP = (12e-3, 24)
 AVERAGER_R = 118e3
 AVERAGER_C = 800e-15
 SETTLE_SHARE = 0.001       # averager settled to 0.1 % of duty
@@ -40,6 +45,9 @@ OE_STEPS = [(0, 1), (4.37, 0), (6.6, 1), (10.3, 0), (12.3, 1), (12.9, 0), (14.9,
             (21.45, 0), (22.83, 1)]
 CODE_STEPS = [(0, 16), (24, 0), (27.7, 31)]
 PATH_END = 31.5
+# Against 3 ps, a 4 ps ceiling moved the three shortest pulses by up to 0.3 ps at tt and 0.8 ps at ff
+# (sel_3_4 at ff), and 5 ps moved sel_3_4 by 0.7 ps at tt.
+PATH_MAX_STEP = 4e-12
 
 
 def cmos_input(name, steps, edge=20e-12):
@@ -175,7 +183,7 @@ cfanwire strobe 0 10f
 {OPTIONS}
 .control
 save {saved} v(strobe) v(strobe_b) v(vdd) i(vdd) v(dccin)
-tran 1p {PATH_END * T:.6g} 0 3p
+tran 1p {PATH_END * T:.6g} 0 {PATH_MAX_STEP:.3g}
 write path.raw
 .endc
 .end
@@ -401,9 +409,9 @@ def main():
         return log
 
     jobs = [("path", path_deck(header, netlist)), ("tau", averager_deck(header, netlist))]
-    jobs += [(f"cmp_swap{swap}", comparator_deck(header, netlist, swap, 0.6e-3, 40)) for swap in (0, 1)]
+    jobs += [(f"cmp_swap{swap}", comparator_deck(header, netlist, swap, *CMP_RAMP)) for swap in (0, 1)]
     for seed in CMP_SEEDS:
-        deck = comparator_deck(header, netlist, 0, 24e-3, 48, seed)
+        deck = comparator_deck(header, netlist, 0, *CMP_SEED_RAMP, seed)
         jobs.append((f"cmp_seed{seed}", deck))
     jobs += [(f"mux_seed{seed}", mux_mismatch_deck(header, netlist, seed)) for seed in SEEDS]
 

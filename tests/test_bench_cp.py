@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -175,3 +177,23 @@ def test_spread_refuses_too_few_or_garbled_values():
         cp.spread([1.0])
     with pytest.raises(measure.MeasureError):
         cp.spread([1.0, np.nan, 2.0])
+
+
+def test_seeded_decks_stop_just_after_the_last_window():
+    netlist = spice.netlist_text(["cp", "dda"])
+    decks, windows = cp.seeded_decks(".param vdd=0.7\n", netlist)
+    assert sorted(decks) == cp.SEEDS
+    # 3 cycles of 625 ps in each of 5 windows from 6 ns on, then 50 ps
+    assert windows[-1][0] + windows[-1][1] * cp.PERIOD == pytest.approx(6e-9 + 15 * 625e-12)
+    for deck in decks.values():
+        stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck)[1])
+        assert stop == pytest.approx(6e-9 + 15 * 625e-12 + 50e-12)
+        assert ".options method=trap gminsteps=0\n" in deck
+        assert "print @nxcp_nsink1_m0[delvtrand]" in deck
+
+
+def test_pulse_deck_stops_just_after_the_disabled_window():
+    windows = cp.pulse_plan(cp.PULSE_WINDOWS, cp.PULSE_SETTLE, cp.PULSE_CYCLES, cp.BOTH_CYCLES)
+    deck = cp.pulse_deck(".param vdd=0.7\n", "", windows)
+    stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck)[1])
+    assert stop == pytest.approx(10e-9 + (5 * 4 + 8) * 625e-12 + 50e-12)

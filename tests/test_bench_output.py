@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -214,6 +216,28 @@ def test_comparator_threshold_on_both_ramps(tmp_path, threshold_mv, flip_mv):
     # with swap set the comparator's own inputs are crossed and q comes out inverted
     comparator_raw(tmp_path, threshold_mv, inverted=True)
     assert output.comparator_flips(tmp_path, 1) == pytest.approx([flip_mv * 1e-3] * 2, abs=1e-7)
+
+
+HEADER = ".temp 25\n.param vdd=0.7\n.param res_scale=1.0\n.param cap_scale=1.0\n"
+
+
+def ramp_step(span, decisions):
+    """avgp - avgn gained from one decision to the next on the rising ramp of a comparator deck, and its start."""
+    deck = output.comparator_deck(HEADER, "", 0, span, decisions)
+    points = re.search(r"(?m)^vsp sp 0 pwl\((.*)\)$", deck)[1]
+    times = [float(value) for value in re.findall(r"(\S+) \{vdd", points)]
+    levels = [2 * float(value) for value in re.findall(r"\{vdd/2\+(\S+?)\}", points)]
+    start = float(re.search(r"v\(avgp\)=\{vdd/2\+(\S+?)\}", deck)[1]) * 2
+    return (levels[1] - levels[0]) / (times[1] - times[0]) / output.CK_DIV4, start
+
+
+@pytest.mark.parametrize("ramp, step", [(output.CMP_RAMP, 0.03e-3), (output.CMP_SEED_RAMP, 1e-3)])
+def test_comparator_ramps_step_as_the_longer_ones_did(ramp, step):
+    rise, start = ramp_step(*ramp)
+    assert rise == pytest.approx(step, rel=1e-6)
+    assert start == pytest.approx(-ramp[0])
+    # the start a whole number of steps below zero puts every decision on the grid of a ramp twice as long
+    assert -start / step == pytest.approx(round(-start / step), abs=1e-6)
 
 
 def test_comparator_refuses_a_decision_the_wrong_way_round(tmp_path):
