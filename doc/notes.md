@@ -363,7 +363,7 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Operating point of the ff check deck.** With the new rail detector in the dda, the loop bench's check run at ff found no operating point with 1, 0.5 or 2 GOhm of node shunt (loop bench by hand, ff). 0.3 GOhm converged by source stepping, and raising the iteration or source-step limits did not help. In the sign-off run that followed, the line bench at tt and ff and the loop's main deck at ff failed in the same way, while 0.4 GOhm converged in op-only runs of those decks. Both benches now try 0.4, 0.3, 0.5, 1 and 2 GOhm in turn, and the hand runs of line and loop at every corner converged at 0.4 GOhm.
 - **Loop runs starved in the sign-off run.** In the sign-off run on a clean clone of commit aec5997 every bench and corner ran at once with a load of 15 to 19 on 8 cores, and the loop bench's main runs, which need about 2600 CPU-s, had taken 23 CPU-minutes after 52 minutes on the clock, so they would reach the bench's 70-minute time-out. Every ngspice run now starts at niceness 5 except the loop bench's main and seeded runs, the longest decks, and the bench time-outs allow 75 to 100 minutes. That run took 89 minutes and 489 CPU-minutes and ended SIGNOFF FAIL on the tt loop time-out; the sum of the benches still needs more than 60 minutes on 8 cores.
 - **Bench cost over the plan.** The benches added up to about 490 CPU-minutes in the sign-off run of commit aec5997. We cut the line, timing, pfd, output and cp benches by 33 to 65 % each, keeping every row figure within a set tolerance of the unchanged bench at tt and ff (runs by hand, old and new bench at the same corner under similar load):
-  - Line: band runs at T/180 with reltol 5e-3, abstol 1e-9 and vntol 1e-4 (20 % fewer Newton iterations, spans within 0.001 ps over three cycles at ff), a five-cycle slow level for bands 0 to 3, and the code run at T/75 with one settle cycle. 1958 to 1263 CPU-s at tt and 2019 to 1346 at ff. Spans moved 0.09 ps at most and span_code_move 0.053 to 0.044 ps (tt) and 0.398 to 0.427 ps (ff). At ff the tie between bands 4 and 5 at vd = 0 is now 0.12 ps against 0.23, so lock_band stays 5 with half its margin. T/175 and T/150 band steps moved spans by 0.09 and 0.22 ps and were dropped, and reltol 5e-3 stopped the code run at ff with too small a time step, so the code run keeps the default.
+  - Line: band runs at T/180 with reltol 5e-3, abstol 1e-9 and vntol 1e-4 (20 % fewer Newton iterations, spans within 0.001 ps over three cycles at ff), a five-cycle slow level for bands 0 to 3, and the code run at T/75 with one settle cycle. 1958 to 1263 CPU-s at tt and 2019 to 1346 at ff. Band spans moved 0.15 ps at most and span_code_move 0.053 to 0.044 ps (tt) and 0.398 to 0.427 ps (ff). At ff the tie between bands 4 and 5 at vd = 0 is now 0.12 ps against 0.23, so lock_band stays 5 with half its margin. T/175 and T/150 band steps moved spans by 0.09 and 0.22 ps and were dropped, and reltol 5e-3 stopped the code run at ff with too small a time step, so the code run keeps the default.
   - Timing: KLU in every transient, the chains at 1.2 and 2.0 GHz stopped after one settled clk_div4 edge, shorter kick and aperture walks, and a seeded sampler walk of 9.6 ps to the late side and 6.4 ps to the early side. 607 to 313 CPU-s at tt and 705 to 319 at ff; the sampling instants are unchanged to 0.01 % of T at tt, ss and ff. A walk of 6.4 ps on both sides failed at ss, where two seeds decided 1 at the first point.
   - PFD: KLU, pulse widths averaged over pulses three to five, and the enable run stopped half a cycle after its fourth ref edge at a 4 ps step. 362 to 125 CPU-s at tt and 290 to 119 at ff, with every case still run and no order or early error. A 4 ps step in the sweep moved pfd_offset_ps by 7 % and was dropped.
   - Output: the path deck at a 4 ps step and the comparator ramps halved with half the decisions at the same slope. 437 to 266 CPU-s at tt and 512 to 277 at ff, with the shortest pulses within 0.8 ps.
