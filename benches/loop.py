@@ -38,6 +38,9 @@ BANDS = {"tt": 2, "ss": 2, "ff": 4}
 # and the deck. Since the rail detector came in, the ff decks have converged only with 0.3 or 0.4 GOhm, so
 # the smaller shunts go first. The one used for the main run is printed with the figures.
 SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
+# Against ngspice's own tolerances these took the main run at tt from 2141 to 1596 CPU-s, with locked,
+# power and the held spans unchanged to 0.001 ps and every span error after the step within 0.003 ps.
+TOLERANCES = "reltol=5e-3 abstol=1e-9 vntol=1e-4"
 # the seeded core at seed 12's start (tt) converged only with 0.3 GOhm
 SEEDED_SHUNTS = (3e8, 4e8, 5e8, 1e9, 2e9)
 # ngspice processes at once: the loop deck, and beside it the model's block runs, then the detector path's seeds
@@ -77,11 +80,20 @@ def circuits(core=None):
 # DECK
 
 def simulate(folder, name, make, shunts=SHUNTS):
-    """Run the deck that make(shunt) writes, with each shunt in turn until one finds the operating point.
-    Returns the shunt used and the log."""
+    """Run the deck that make(shunt, tolerances) writes, with each shunt in turn until one finds the
+    operating point. A run whose time step collapses under the loose tolerances is run again with
+    ngspice's own. Returns the shunt used and the log."""
     for shunt in shunts:
         try:
-            log = spice.run(make(shunt), folder, name, timeout=RUN_LIMIT, niceness=0)
+            try:
+                log = spice.run(make(shunt, TOLERANCES), folder, name, timeout=RUN_LIMIT, niceness=0)
+            except spice.OperatingPointError:
+                raise
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"{name}: time step too small with {TOLERANCES}, run again without them", file=sys.stderr)
+                log = spice.run(make(shunt, ""), folder, name, timeout=RUN_LIMIT, niceness=0)
             return shunt, log
         except spice.OperatingPointError as error:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
@@ -98,7 +110,7 @@ def plan(band, relock=True):
     return writes, enable_write + (cosim.WRITE_ENABLE[0] + 1 + 7) * DIV4
 
 
-def deck(header, netlist, rises, stop, writes, name, shunt=SHUNTS[0], refgate=REFGATE):
+def deck(header, netlist, rises, stop, writes, name, shunt=SHUNTS[0], refgate=REFGATE, tolerances=""):
     """The whole core from its operating point with every control pin driven by the logic. The logic's
     reset holds band 0 and the fast preset, so the pump's presets set Cf at the operating point."""
     saved = " ".join(f"v({net})" for net in TAPS + list(PINS))
@@ -109,7 +121,7 @@ def deck(header, netlist, rises, stop, writes, name, shunt=SHUNTS[0], refgate=RE
 * on every node (2.3 nA at most) lets it converge; 1 GOhm moves the slowest node, the DDA's 0.17 uA
 * reference, by 0.4 %. KLU factors this matrix several times faster than the default solver; no deck
 * here runs .noise, which KLU breaks.
-.options method=trap rshunt={shunt:.0e} klu
+.options method=trap rshunt={shunt:.0e} klu {tolerances}
 vip vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 
@@ -171,7 +183,8 @@ def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=
     rises = decks.clock_edges(PERIOD, cycles, step_at=step_at, step=step)
     stop = rises[cycles] + 0.6 * PERIOD
     cosim.build(folder, "logic")
-    shunt, log = simulate(folder, name, lambda shunt: deck(header, netlist, rises, stop, writes, name, shunt, refgate), shunts)
+    shunt, log = simulate(folder, name, lambda shunt, tolerances: deck(header, netlist, rises, stop, writes, name, shunt, refgate, tolerances),
+                           shunts)
     problems = cosim.log_problems(log)
     if problems:
         raise SystemExit(f"{name}: d_cosim reported: {problems[0]}")

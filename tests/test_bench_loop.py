@@ -61,3 +61,47 @@ def test_logic_events_refuses_a_short_or_broken_wave():
     broken[4] = np.nan
     with pytest.raises(measure.MeasureError):
         loop.logic_events(time, {"oe": broken}, VDD)
+
+
+# RUNS
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run as a list of outcomes in turn: an exception to raise, or a log to return."""
+    calls = []
+
+    def run(text, folder, name, timeout=None, niceness=None):
+        calls.append(text)
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    return calls
+
+
+def test_simulate_runs_again_without_tolerances_when_the_step_collapses(monkeypatch):
+    calls = fake_runs(monkeypatch, [loop.spice.SimulationError("loop: ngspice failed (Timestep too small)"), "log"])
+    shunt, log = loop.simulate("folder", "loop", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}")
+    assert (shunt, log) == (loop.SHUNTS[0], "log")
+    assert calls == [f"{loop.SHUNTS[0]:.0e}|{loop.TOLERANCES}", f"{loop.SHUNTS[0]:.0e}|"]
+
+
+def test_simulate_moves_to_the_next_shunt_without_an_operating_point(monkeypatch):
+    calls = fake_runs(monkeypatch, [loop.spice.OperatingPointError("loop: no operating point"), "log"])
+    shunt, _ = loop.simulate("folder", "loop", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}")
+    assert shunt == loop.SHUNTS[1]
+    assert calls[1] == f"{loop.SHUNTS[1]:.0e}|{loop.TOLERANCES}"
+
+
+def test_simulate_passes_other_failures_on(monkeypatch):
+    fake_runs(monkeypatch, [loop.spice.SimulationError("loop: ngspice failed (no such vector)")])
+    with pytest.raises(loop.spice.SimulationError, match="no such vector"):
+        loop.simulate("folder", "loop", lambda shunt, tolerances: "deck")
+
+
+def test_loop_deck_carries_the_tolerances():
+    writes, _ = loop.plan(2)
+    rises = loop.decks.clock_edges(loop.PERIOD, 4)
+    text = loop.deck("* header", "* netlist", rises, 3e-9, writes, "loop", 4e8, tolerances=loop.TOLERANCES)
+    assert f".options method=trap rshunt=4e+08 klu {loop.TOLERANCES}\n" in text
