@@ -53,6 +53,9 @@ FIRST_READING = 2
 STRETCH_CYCLES = 4
 ERROR = 10e-12
 SHUNTS = (1e9, 5e8, 2e9)
+# Against ngspice's own tolerances these halved a path run's CPU time at tt and moved seeds 6 and 4 by
+# 0.000 and 0.009 ps and the nominal path by 0.001 ps.
+TOLERANCES = "reltol=5e-3 abstol=1e-9 vntol=1e-4"
 # capn at the operating points, as in the loop decks; the runs then start capn at the nominal vctrl,
 # where the pump's common-mode loop holds it
 CM_LEVEL = 0.30
@@ -222,7 +225,7 @@ def edge(cycle):
     return START + cycle * PERIOD
 
 
-def deck(header, netlist, flat, name, vd, common, taps, shunt=SHUNTS[0], operating_point=False, saved=""):
+def deck(header, netlist, flat, name, vd, common, taps, shunt=SHUNTS[0], operating_point=False, saved="", tolerances=""):
     """The path with Cf set to vd, capn to common and the taps given; a transient, or only the operating
     point."""
     _, _, cycles = schedule()
@@ -238,7 +241,7 @@ def deck(header, netlist, flat, name, vd, common, taps, shunt=SHUNTS[0], operati
     return f"""* areastrobe detector path: {name}
 {header}
 {netlist}
-.options method=trap rshunt={shunt:.0e} klu
+.options method=trap rshunt={shunt:.0e} klu {tolerances}
 vdd vdd 0 {{vdd}}
 vbench vbench 0 {{vdd}}
 vss vss 0 0
@@ -361,10 +364,19 @@ def figures(folder, name, errors):
 # RUN
 
 def simulate(folder, name, make):
-    """Run the deck that make(shunt) writes with each shunt in turn; returns the log."""
+    """Run the deck that make(shunt, tolerances) writes with each shunt in turn; a run whose time step
+    collapses under the loose tolerances is run again with ngspice's own. Returns the log."""
     for shunt in SHUNTS:
         try:
-            return spice.run(make(shunt), folder, name)
+            try:
+                return spice.run(make(shunt, TOLERANCES), folder, name)
+            except spice.OperatingPointError:
+                raise
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"{name}: time step too small with {TOLERANCES}, run again without them", file=sys.stderr)
+                return spice.run(make(shunt, ""), folder, name)
         except spice.OperatingPointError:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise spice.OperatingPointError(f"{name}: no operating point with any shunt")
@@ -402,13 +414,15 @@ def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
 
     def level(job):
         name, start = job
-        log = simulate(folder, f"{name}_op", lambda shunt: deck(header, netlist, flats[name], f"{name}_op", start,
-                                                                 CM_LEVEL, taps["static"], shunt, operating_point=True))
+        log = simulate(folder, f"{name}_op", lambda shunt, tolerances: deck(header, netlist, flats[name], f"{name}_op", start,
+                                                                             CM_LEVEL, taps["static"], shunt, True,
+                                                                             tolerances=tolerances))
         return spice.measures(log, ["vctrl_op"])["vctrl_op"]
 
     def transient(job):
         name, start, level = job
-        simulate(folder, name, lambda shunt: deck(header, netlist, flats[name], name, start, level, taps["replay"], shunt))
+        simulate(folder, name, lambda shunt, tolerances: deck(header, netlist, flats[name], name, start, level,
+                                                              taps["replay"], shunt, tolerances=tolerances))
         return figures(folder, name, taps["errors"])
 
     with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
@@ -418,8 +432,9 @@ def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
         starts, dda_gain = start_points(levels, nominal_step, vd)
 
         drive = drivers(band, levels["nominal"])
-        simulate(folder, "drive", lambda shunt: deck(header, netlist, flats["nominal"], "drive", starts["nominal"],
-                                                     levels["nominal"], drive, shunt, saved=saved))
+        simulate(folder, "drive", lambda shunt, tolerances: deck(header, netlist, flats["nominal"], "drive",
+                                                                 starts["nominal"], levels["nominal"], drive, shunt,
+                                                                 saved=saved, tolerances=tolerances))
         data = spice.read_raw(folder / "drive.raw")
         taps["replay"] = replay(data)
         taps["errors"] = stretch_errors(tap_errors(data["time"], *(data[f"v({node})"] for node in saved[2:-1].split(") v("))))

@@ -297,3 +297,29 @@ def test_replay_puts_the_recorded_waveforms_on_the_taps():
     assert lines[3].startswith("breplayt16n t16n 0 v=pwl(time, 0.00000e+00, 3.30000,")
     with pytest.raises(KeyError):
         detector.replay({"time": time})
+
+
+# RUNS
+
+def test_simulate_runs_again_without_tolerances_when_the_step_collapses(monkeypatch):
+    calls, outcomes = [], [detector.spice.SimulationError("drive: ngspice failed (Timestep too small)"), "log"]
+
+    def run(text, folder, name):
+        calls.append(text)
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    assert detector.simulate("folder", "drive", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}") == "log"
+    assert calls == [f"{detector.SHUNTS[0]:.0e}|{detector.TOLERANCES}", f"{detector.SHUNTS[0]:.0e}|"]
+
+
+def test_simulate_fails_when_no_shunt_finds_the_operating_point(monkeypatch):
+    def run(text, folder, name):
+        raise detector.spice.OperatingPointError("no operating point")
+
+    monkeypatch.setattr(detector.spice, "run", run)
+    with pytest.raises(detector.spice.OperatingPointError):
+        detector.simulate("folder", "drive", lambda shunt, tolerances: "deck")
