@@ -368,15 +368,7 @@ def simulate(folder, name, make):
     collapses under the loose tolerances is run again with ngspice's own. Returns the log."""
     for shunt in SHUNTS:
         try:
-            try:
-                return spice.run(make(shunt, TOLERANCES), folder, name)
-            except spice.OperatingPointError:
-                raise
-            except spice.SimulationError as error:
-                if "Timestep too small" not in str(error):
-                    raise
-                print(f"{name}: time step too small with {TOLERANCES}, run again without them", file=sys.stderr)
-                return spice.run(make(shunt, ""), folder, name)
+            return spice.run_loose(lambda tolerances: make(shunt, tolerances), folder, name, TOLERANCES)
         except spice.OperatingPointError:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise spice.OperatingPointError(f"{name}: no operating point with any shunt")

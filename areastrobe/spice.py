@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 import threading
 import tomllib
 from pathlib import Path
@@ -114,6 +115,20 @@ def run(deck, folder, name, timeout=3600, niceness=BACKGROUND):
     if process.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {folder}/{name}.log")
     return log
+
+
+def run_loose(make, folder, name, tolerances, **options):
+    """Run the deck that make(tolerances) writes. A run whose time step collapses under those
+    tolerances is run again with ngspice's own; any other failure raises."""
+    try:
+        return run(make(tolerances), folder, name, **options)
+    except OperatingPointError:
+        raise
+    except SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        print(f"{name}: time step too small with {tolerances}, run again without them", file=sys.stderr)
+        return run(make(""), folder, name, **options)
 
 
 def measures(log, names):

@@ -85,15 +85,8 @@ def simulate(folder, name, make, shunts=SHUNTS):
     ngspice's own. Returns the shunt used and the log."""
     for shunt in shunts:
         try:
-            try:
-                log = spice.run(make(shunt, TOLERANCES), folder, name, timeout=RUN_LIMIT, niceness=0)
-            except spice.OperatingPointError:
-                raise
-            except spice.SimulationError as error:
-                if "Timestep too small" not in str(error):
-                    raise
-                print(f"{name}: time step too small with {TOLERANCES}, run again without them", file=sys.stderr)
-                log = spice.run(make(shunt, ""), folder, name, timeout=RUN_LIMIT, niceness=0)
+            log = spice.run_loose(lambda tolerances: make(shunt, tolerances), folder, name, TOLERANCES,
+                                  timeout=RUN_LIMIT, niceness=0)
             return shunt, log
         except spice.OperatingPointError as error:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)

@@ -301,19 +301,11 @@ def test_replay_puts_the_recorded_waveforms_on_the_taps():
 
 # RUNS
 
-def test_simulate_runs_again_without_tolerances_when_the_step_collapses(monkeypatch):
-    calls, outcomes = [], [detector.spice.SimulationError("drive: ngspice failed (Timestep too small)"), "log"]
-
-    def run(text, folder, name):
-        calls.append(text)
-        outcome = outcomes.pop(0)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome
-
-    monkeypatch.setattr(detector.spice, "run", run)
+def test_simulate_gives_the_deck_the_loose_tolerances(monkeypatch):
+    calls = []
+    monkeypatch.setattr(detector.spice, "run", lambda text, folder, name: calls.append(text) or "log")
     assert detector.simulate("folder", "drive", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}") == "log"
-    assert calls == [f"{detector.SHUNTS[0]:.0e}|{detector.TOLERANCES}", f"{detector.SHUNTS[0]:.0e}|"]
+    assert calls == [f"{detector.SHUNTS[0]:.0e}|{detector.TOLERANCES}"]
 
 
 def test_simulate_fails_when_no_shunt_finds_the_operating_point(monkeypatch):

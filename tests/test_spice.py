@@ -59,3 +59,40 @@ def test_other_errors_are_not_taken_for_the_operating_point(tmp_path, monkeypatc
 def test_gmin_stepping_warnings_alone_pass(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, ["Warning: Dynamic gmin stepping failed", "Note: Source stepping completed"])
     spice.run("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+# LOOSE TOLERANCES
+
+def loose_runs(monkeypatch, outcomes):
+    calls = []
+
+    def run(text, folder, name, **options):
+        calls.append((text, options))
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls
+
+
+def test_run_loose_falls_back_to_ngspice_tolerances_when_the_step_collapses(monkeypatch):
+    calls = loose_runs(monkeypatch, [spice.SimulationError("deck: ngspice failed (Timestep too small)"), "log"])
+    assert spice.run_loose(lambda tolerances: f"deck {tolerances}", "folder", "deck", "reltol=5e-3", niceness=0) == "log"
+    assert calls == [("deck reltol=5e-3", {"niceness": 0}), ("deck ", {"niceness": 0})]
+
+
+def test_run_loose_keeps_the_tolerances_of_a_clean_run(monkeypatch):
+    calls = loose_runs(monkeypatch, ["log"])
+    assert spice.run_loose(lambda tolerances: tolerances, "folder", "deck", "reltol=5e-3") == "log"
+    assert calls == [("reltol=5e-3", {})]
+
+
+@pytest.mark.parametrize("error", [spice.OperatingPointError("deck: no operating point"),
+                                   spice.SimulationError("deck: ngspice failed (no such vector)")])
+def test_run_loose_passes_other_failures_on(monkeypatch, error):
+    calls = loose_runs(monkeypatch, [error, "log"])
+    with pytest.raises(type(error)):
+        spice.run_loose(lambda tolerances: tolerances, "folder", "deck", "reltol=5e-3")
+    assert len(calls) == 1
