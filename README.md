@@ -22,31 +22,32 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds, and the static phase error is the run's own mean plus the worst seed's offset. Figures at tt from `benches/loop.py` run by hand on commit 9621e38 (step 76 cycles after the release, power over the last 32 cycles); at ss and ff from the sign-off run on a clean clone of commit aec5997 (the committed schedule; the tt run there reached its time-out); a dash marks a figure that these runs did not make.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. Beside the loop deck, the bench runs the model's block runs and then the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds. Line cells of the lock band drive t0 and t16 of the detector path in one run with the core's loads on those taps, and every seed replays the recorded tap waveforms. The static phase error is the run's own mean plus the worst seed's offset. Figures from the sign-off run on a clean clone of commit 2fe8f50. The loop bench at tt by hand on commit 7cab7e1, before the looser solver tolerances of the loop and detector decks, gave lock_err 0.591 ps, spe_run 0.437 ps, 1.2238 mW, a detector sigma of 5.386 ps and spe_ps 10.803 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band, forced through the register block | 2 | 2 | 4 |  |
-| Pump release (ns) | 31.50 | 32.78 | 31.49 |  |
+| Pump release (ns) | 31.50 | 32.77 | 31.49 |  |
 | Span error of the first cycle after the pump release (ps) | -218.0 | -156.7 | -234.0 |  |
 | The logic's `locked` at the end of the run | 1 | 1 | 1 | 1 |
-| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.81 | 4.01 | 4.27 |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.575 | 0.665 | 0.531 | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.436 | 0.470 | -0.464 |  |
-| Detector offset sigma over 16 seeds (ps) | 4.36 | 4.65 | 4.40 |  |
-| Worst seed's offset (ps) | 7.31 | 8.07 | -8.49 |  |
-| Static phase error with the worst seed, spe_ps (ps) | 7.74 | 8.54 | 8.95 | ≤ 10 (stretch ≤ 5) |
-| Whole loop with seed 6's draws on the detector path, `make loop-seed` (ps) | 11.40 | | | sum above within 1 ps (open) |
-| Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | 1.722 | ≤ 2 at tt |
-| refgate from the step to the end (%) | 0.000 | 0.010 | -0.001 | within 1 (R18) |
-| Model against transistors after the step, model_err_pct (%) | 24.9 | 38.1 | 45.6 | ≤ 20 |
+| Peak span error in the 6 cycles after the 30 ps step (ps) | 4.50 | 4.01 | 4.32 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.591 | 0.662 | 0.469 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.437 | 0.467 | -0.402 |  |
+| Detector offset sigma over 16 seeds (ps) | 5.38 | 5.87 | 5.30 |  |
+| Worst seed | 6 | 6 | 4 |  |
+| Worst seed's offset (ps) | 10.37 | 12.18 | -9.07 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 10.80 | 12.64 | 9.47 | ≤ 10 (stretch ≤ 5) |
+| Whole loop with seed 6's draws on the detector path, `make loop-seed` (ps) | 11.40 | | | sum above within 1 ps (R19) |
+| Supply power over the last 8 cycles, strobe running, power_mw (mW) | 1.224 | 1.024 | 1.721 | ≤ 2 at tt |
+| refgate from the step to the end (%) | 0.002 | 0.010 | -0.001 | within 1 (R18) |
+| Model against transistors after the step, model_err_pct (%) | 26.8 | 38.3 | 44.0 | ≤ 20 |
 | Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
 
-The whole loop with the worst seed's draws on its detector path (`make loop-seed`, tt, run by hand after the loop bench run above) held 11.40 ps, against the bench's sum of 7.74 ps for that seed. spe_ps therefore reads about 3.7 ps low at tt, and with that seed the static phase error is over the 10 ps row; the cause is not yet found, and the item is open on `signoff/pending` (loop-seed-confirm).
+The whole loop with seed 6's draws on its detector path (`make loop-seed`, tt, run by hand after the loop bench run on commit 7cab7e1) held 11.405 ps, 0.601 ps over the bench's sum of 0.437 + 10.367 ps, so the sum is confirmed within the 1 ps of design review R19. The static phase error is over its 10 ps row at tt and ss: with the line's own tap edges on the detector path the d2s input pairs on ref and fb give most of the worst seed's offset (`doc/notes.md`, Loop bench and detector mismatch), and the row is open on `signoff/pending`.
 
 ### Model
 
-Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone of commit aec5997, the same to three digits as in that of commit 7989109 before the block runs were made cheaper. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+Figures from the model bench (`benches/model.py`) in the sign-off run on a clean clone of commit 2fe8f50, the same to three digits as in those of commits aec5997 and 7989109. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer, with the DDA's second-order response fitted with the core's load on vctrl and the pump's gain measured through the PFD, at the band the search picks. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -79,11 +80,11 @@ The band search counts a sample with q8 high as not early and takes a detour thr
 
 ### Line and bias
 
-The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` in the sign-off run on a clean clone of commit aec5997.
+The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources. Each band is swept between the control values where `rail` trips. Figures from `benches/line.py` in the sign-off run on a clean clone of commit 2fe8f50.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 span at the fast rail trip, span_fast (ps) | 394.6 | 440.9 | 316.6 | ≤ 500 |
+| Band 0 span at the fast rail trip, span_fast (ps) | 394.7 | 441.0 | 316.7 | ≤ 500 |
 | Band 7 span at the slow rail trip, span_slow (ps) | 1209.9 | 1067.3 | 1081.6 | ≥ 833.3 |
 | Least overlap of adjacent bands (%) | 92.9 | 92.1 | 91.4 | ≥ 10 |
 | Widest step between band mid-points (%) | 7.6 | 5.9 | 9.6 |  |
@@ -91,7 +92,7 @@ The `line` bench runs dda, rbias, the 18-cell line and every tap load of the cor
 | capp − capn where `rail` trips, fast (mV) | 50 | 49 | 51 |  |
 | Lock band (T nearest the middle of its range) | 2 | 2 | 5 |  |
 | Span slope against vctrl at the lock band (ps/mV) | 4.87 | 3.61 | 5.29 |  |
-| Span move as the multiplexer code steps, span_code_move (ps) | 0.05 | 0.16 | 0.40 | ≤ 0.5 (R8) |
+| Span move as the multiplexer code steps, span_code_move (ps) | 0.04 | 0.13 | 0.43 | ≤ 0.5 (R8) |
 | Line, bias and DDA power at the lock band (mW) | 0.80 | 0.68 | 1.17 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
@@ -102,48 +103,48 @@ The two plots are from the previous design (the pump reference seeded, the old r
 
 ### Blocks
 
-Figures for cp, pfd, output and the dda's trips at tt and ss from the sign-off run on a clean clone of commit 7989109, with the pump reference that follows the loads' overdrive; the other dda rows and the timing bench from the earlier sign-off run and hand runs, whose netlists for those blocks are unchanged.
+Figures from the sign-off run on a clean clone of commit 2fe8f50.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
 | cp | Clock cycles from a supply ramp until Icp holds within 2 %, no seed | 14 | 17 | 11 | ≤ 40 (R17) |
-| cp | Settling to 1 % from the deck's operating point (ns) | 14.67 | 13.55 | 12.41 | ≤ 20 (R18) |
-| cp | Change of capp − capn a ps of pulse (mV/ps) | 0.0328 | 0.0358 | 0.0345 | |
-| cp | Voltage across Cref at a transfer, vdd − sense (mV) | 142.2 | 177.3 | 128.9 | |
+| cp | Settling to 1 % from the deck's operating point (ns) | 14.65 | 13.38 | 12.43 | ≤ 20 (R18) |
+| cp | Change of capp − capn a ps of pulse (mV/ps) | 0.0325 | 0.0358 | 0.0347 |  |
+| cp | Voltage across Cref at a transfer, vdd − sense (mV) | 142.2 | 177.3 | 128.9 |  |
 | cp | Worst preset level error (% of the control range) | 3.7 | 4.7 | 3.0 | ≤ 5 (R12) |
 | cp | Gain sigma / worst over 16 seeds (%) | 4.6 / −10.7 | | | |
-| cp | UP and DN both 45 ps, sigma / worst over 16 seeds (ps) | 1.56 / −2.59 | | | |
+| cp | UP and DN both 45 ps, sigma / worst over 16 seeds (ps) | 1.58 / −2.63 | | | |
 | dda | Least and largest trip over 16 seeds (mV of capp − capn) | 41 / 59 | 43 / 59 | 40 / 61 | ≥ 37 / ≤ 63.5 (R21) |
-| dda | Trip sigma, slow / fast side (mV) | 3.3 / 4.0 | 4.3 / 4.0 | 3.2 / 3.8 | |
-| dda | Output noise 45 to 800 MHz (mV rms) | 0.60 | 0.78 | 0.50 | |
+| dda | Trip sigma, slow / fast side (mV) | 3.3 / 4.0 | 4.3 / 4.0 | 3.2 / 3.8 |  |
+| dda | Output noise 45 to 800 MHz (mV rms) | 0.60 | 0.78 | 0.50 |  |
 | pfd | Pairing errors at 0.9 T and 1.1 T, both edge orders | 0 | 0 | 0 | 0 (R2) |
 | pfd | `early` errors at T ∓ 20 ps | 0 | 0 | 0 | 0 (R3) |
-| pfd | Reset pulse (ps) | 50.1 | 68.3 | 39.6 | |
-| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.8 | 18.7 | 10.8 | ≤ 20 (R5) |
+| pfd | Reset pulse (ps) | 50.1 | 68.3 | 39.6 |  |
+| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.8 | 18.7 | 10.7 | ≤ 20 (R5) |
 | timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | 8.0 | 11.0 | 6.3 | ≥ 5 (R5) |
-| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.64 / 4.96 | 1.79 / 5.39 | 1.43 / 4.13 | |
-| output | Shortest strobe pulse as oe and sel change (ps) | 312.3 | 302.4 | 307.5 | ≥ 281.25 (R7) |
-| output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 | |
-| output | Duty range about code 16 (% of T) | −9.9 / +9.3 | −7.4 / +6.7 | −11.7 / +10.9 | ±9 (R14, open at ss) |
+| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.64 / 4.96 | 1.79 / 5.39 | 1.43 / 4.13 |  |
+| output | Shortest strobe pulse as oe and sel change (ps) | 312.0 | 302.2 | 307.6 | ≥ 281.25 (R7) |
+| output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 |  |
+| output | Duty range about code 16 (% of T) | −9.8 / +9.4 | −7.4 / +6.7 | −11.7 / +10.8 | ±9 (R14, open at ss) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
 ### Simulator rate and bench cost
 
-The whole loop with the logic costs 13.8 to 16.8 CPU-seconds a simulated cycle (loop bench and its main runs by hand, tt and ss, loaded machine), and the 18-cell line with its bias, DDA and every tap load about 9.7. Both run one thread a deck with KLU. Bench times below are CPU seconds at each corner from the sign-off run on a clean clone of commit aec5997, except the loop bench, whose tt and ss runs reached the bench's 70-minute time-out there; its row gives the tt run by hand on the same netlists with a schedule 26 cycles longer (181 cycles), and the main runs alone by hand with the committed schedule (155 cycles) took 2600 CPU-s at tt and 2380 at ss.
+The whole loop with the logic costs 10.6 to 12.5 CPU-seconds a simulated cycle and the 18-cell line with its bias, DDA and every tap load 7.4 to 8.2 (sign-off run below, every bench and corner at once on 8 cores). Both run one thread a deck with KLU, and the loop, detector and line band decks run with reltol 5e-3, abstol 1e-9 and vntol 1e-4. Bench times below are CPU seconds at each corner from the sign-off run on a clean clone of commit 2fe8f50.
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (main run, model block runs, 16 detector seeds) | 2503 + 519 + 954 (hand run) | 2265 + 551 + 1070 | 2610 + 586 + 1026 | 100 |
-| line (two decks at a time) | 2210 | 2054 | 2339 | 90 |
-| model (block runs, noise estimate, cocotb lock) | 752 | 724 | 782 | 75 |
-| cp | 1627 | 451 | 460 | 75 |
-| dda (16 seeds at every corner) | 217 | 101 | 351 | 75 |
-| pfd | 401 | 390 | 391 | 75 |
-| timing (16 seeds) | 708 | 650 | 743 | 75 |
-| output | 665 | 669 | 539 | 75 |
-| logic, cosim | 21, 2 | | | 20, 5 |
+| loop (main run, model block runs, detector path with 16 seeds) | 1748 + 375 + 925 | 1654 + 374 + 902 | 1939 + 467 + 961 | 100 |
+| line (two decks at a time) | 1303 | 1181 | 1431 | 90 |
+| model (block runs, noise estimate, cocotb lock) | 535 | 520 | 559 | 75 |
+| cp (16 seeds at tt) | 871 | 221 | 232 | 75 |
+| dda (16 seeds at every corner) | 179 | 84 | 330 | 75 |
+| pfd | 173 | 180 | 184 | 75 |
+| timing (16 seeds) | 476 | 428 | 468 | 75 |
+| output | 417 | 400 | 419 | 75 |
+| logic, cosim | 17, 2 | | | 20, 5 |
 
-The sign-off run on a clean clone of commit aec5997 took 89 minutes and 489 CPU-minutes on 8 cores, with the two planted faults caught (the pump fault reruns the model bench at every corner) and the loop bench at tt stopped at its 70-minute time-out, so it ended SIGNOFF FAIL. The benches add up to about 500 CPU-minutes (the pump fault reruns the model bench at every corner), over the 400 that the plan allows, and the sign-off run takes more than 60 minutes on 8 cores. The logic's start adds about 60 cycles before the pump release and the 64-cycle lock count to the loop's main run. Every ngspice run now yields to the loop's main runs (niceness 5), which are the longest decks, and the time-outs allow for the longer run; that change has not been through a whole sign-off run yet. The loop bench's detector seeds and model block runs and the line bench's band runs are the next places to cut.
+The benches add up to 19955 CPU-seconds (333 CPU-minutes). The sign-off run on a clean clone of commit 2fe8f50 with an empty HOME (`.ci/run`) took 52 minutes on the clock and 368 CPU-minutes on 8 cores, the unit tests and the two planted faults included (the pump fault reruns the model bench at every corner, 362 s), and ended SIGNOFF OPEN. signoff starts eight bench runs at once, and the loop bench at ff waited 11 minutes for a place, so its main run, the longest deck, set the end of the run. There the clone had no locked limits beside it, so the lock comparison read N/A.
 
 ## Running it
 
