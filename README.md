@@ -144,7 +144,7 @@ The whole loop with the logic costs 10.6 to 12.5 CPU-seconds a simulated cycle a
 | output | 417 | 400 | 419 | 75 |
 | logic, cosim | 17, 2 | | | 20, 5 |
 
-The benches add up to 19955 CPU-seconds (333 CPU-minutes). The sign-off run on a clean clone of commit 2fe8f50 with an empty HOME (`.ci/run`) took 52 minutes on the clock and 368 CPU-minutes on 8 cores, the unit tests and the two planted faults included (the pump fault reruns the model bench at every corner, 362 s), and ended SIGNOFF OPEN. signoff starts eight bench runs at once, and the loop bench at ff waited 11 minutes for a place, so its main run, the longest deck, set the end of the run. There the clone had no locked limits beside it, so the lock comparison read N/A.
+The benches add up to 19955 CPU-seconds (333 CPU-minutes). The sign-off run on a clean clone of commit 2fe8f50 with an empty HOME (`.ci/run`) took 52 minutes on the clock and 368 CPU-minutes on 8 cores, the unit tests and the two planted faults included (the pump fault reruns the model bench at every corner, 362 s), and ended SIGNOFF OPEN. signoff starts eight bench runs at once, and the loop bench at ff waited 11 minutes for a place, so its main run, the longest deck, set the end of the run. There the clone had no locked limits beside it, so the lock comparison read N/A. A second run on a clean clone of commit 7c45a29, with the locked limits beside it (lock 2 of 2 passed), gave the same figures and the same SIGNOFF OPEN, but took 64 minutes and 449 CPU-minutes: every deck ran 20 to 30 % slower (the loop at ff 13.9 against 11.2 CPU-s a cycle), and the benches added up to 410 CPU-minutes. The wall time on this machine therefore sits on either side of the hour with the same work.
 
 ## Running it
 
