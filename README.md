@@ -152,7 +152,7 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 
 | Command | What it does |
 |---|---|
-| `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (about 50 minutes for the loop and 25 for the line) |
+| `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (the loop bench at tt took 37 minutes by hand on commit 7cab7e1, before the looser solver tolerances; the line's run with five control points has not been timed since its cut) |
 | `make test` | What CI runs (`.ci/run` installs make, ngspice and iverilog where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
 
 `make loop-seed` runs the whole loop at tt with the detector's worst seed drawn on the detector path, after a tt loop run by hand (`AREASTROBE_CORNER=tt python3 benches/loop.py`), started by the logic with no step, and prints its mean span error against the sum that the loop bench gave for that seed.

@@ -259,7 +259,7 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Detector spread with the new pump reference.** The detector's offset sigma rose from 3.15 / 3.58 / 3.18 ps to 4.36 / 4.65 / 4.40 ps at tt / ss / ff, and spe_ps from 6.75 / 7.29 / 5.71 to 7.75 / 8.55 / 8.88 ps against 10 (sign-off run on a clean clone of commit 7989109). The cause is not yet isolated; the pump's own UP-to-DN spread fell (both pulses at 45 ps: 1.56 ps sigma against 1.93, cp bench, tt), and the rise is the first thing to look at for the stretch row.
 
 - **Seeded loop over the sum.** `make loop-seed` after the tt loop bench run by hand on commit 9621e38's tree: seed 6 (offset +7.31 ps, the worst) drawn on the detector path of the whole core, started by the logic with no step and no relock, climbed from −131 ps and held 11.40 ps over its last 32 cycles (the last 8 at 11.40, flat from 25 cycles after the pump release, 2426 CPU-s). The loop bench's sum for that seed is 0.44 + 7.31 = 7.74 ps, so the whole loop reads 3.66 ps more and the sum is not confirmed within 1 ps. The loop held capp − capn at −7.75 mV where the detector's operating points put the seed's lock at −4.67 mV, which accounts for about 0.25 ps at 0.08 ps/mV. The rest most likely comes from the detector path's taps, ideal ramps of 35 ps through 6 kOhm, where the line's own tap edges drive the d2s in the core, so the d2s pairs' offsets turn into more delay there; we have not checked this. Until the detector path is driven like the core, spe_ps reads low by about 3.7 ps at tt, and with seed 6 the static phase error is over the 10 ps row.
-- **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps).
+- **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps). The replayed taps are stiff sources, so a seed's own kickback onto t0 and t16 is not seen, only the nominal path's, which the recording holds; for seed 6 that left 10.37 ps against 10.54 ps with line cells in its own run. The timing, output and model block benches still drive their taps with the 35 ps ramps (tap-edge-benches on `signoff/pending`).
 - **Seeded loop confirms the sum.** The loop bench at tt by hand (commit 7cab7e1) gave a loop mean of 0.437 ps and seed 6 as the worst seed at +10.367 ps, so spe_ps is 10.80 ps. `make loop-seed` with seed 6, run after it, held 11.405 ps against the sum of 10.803 ps, 0.601 ps over it and inside the 1 ps of design review R19 (1735 CPU-s); its deck is the same as that of the earlier seeded run, which held the same 11.40 ps. The detector's offset sigma rose from 4.36 to 5.39 ps, and spe_ps at tt is now over the 10 ps row (open, on `signoff/pending`).
 - **The d2s pairs set the offset.** Seed 6's draws on one part of the path at a time gave 5.99 ps from the ref d2s (4.89 from its input pair, 1.22 from its mirror, 0.75 from its inverters, -0.06 from its tail), 3.39 ps from the fb d2s, 0.67 from the pfd and 1.03 from the cp (detector path, tt, Cf at the nominal lock point). The input pair of two single fins is fixed by the load it may put on a tap. A larger pair on ref and fb alone would slow cell 16 against the other cells unless the multiplexer's matching capacitor on t16 gives up the same gate area; that change is not built.
 
