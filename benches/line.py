@@ -60,11 +60,17 @@ def run(text, folder, name):
     """Run a deck with each node shunt in turn until one finds the operating point. Since the rail
     detector came in, 1 GOhm has failed at tt and ff, while 0.3 and 0.4 GOhm converged.
     Each shunt is tried first with source stepping alone: it found the operating point of every deck
-    at tt and ff after gmin stepping had failed for 11 to 13 CPU-s. Gmin stepping comes back if it fails."""
+    at tt and ff after gmin stepping had failed for 11 to 13 CPU-s. Gmin stepping comes back if it fails.
+    A band run whose time step collapses under BAND_SOLVER is run again with ngspice's own tolerances."""
+    solver = BAND_SOLVER if BAND_SOLVER in text else ""
     for shunt in SHUNTS:
         for options in (" gminsteps=0", ""):
             try:
-                spice.run(text.replace("rshunt=1e9", f"rshunt={shunt:.0e}{options}"), folder, name)
+                deck = text.replace("rshunt=1e9", f"rshunt={shunt:.0e}{options}")
+                if solver:
+                    spice.run_loose(lambda tolerances: deck.replace(solver, tolerances), folder, name, solver)
+                else:
+                    spice.run(deck, folder, name)
                 return shunt
             except spice.OperatingPointError as error:
                 failure = error
