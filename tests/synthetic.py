@@ -48,3 +48,19 @@ def pair(time, intervals, swing=0.4, ramp=20e-12):
 def periodic(first, period, count, duty=0.5):
     """(rise, fall) intervals of a clock."""
     return [(first + index * period, first + (index + duty) * period) for index in range(count)]
+
+
+def fake_runs(monkeypatch, spice, outcomes, with_options=False):
+    """spice.run as a list of outcomes in turn, an exception to raise or a log to return; returns the
+    deck texts that it was given, each with its keyword options if with_options."""
+    calls = []
+
+    def run(text, folder, name, **options):
+        calls.append((text, options) if with_options else text)
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(spice, "run", run)
+    return calls

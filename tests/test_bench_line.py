@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from areastrobe import measure
-from synthetic import VDD, pair, script
+from synthetic import VDD, fake_runs, pair, script
 
 line = script("benches/line.py")
 T = line.PERIOD
@@ -109,16 +109,7 @@ def test_code_means_refuse_a_span_past_the_next_change():
 # RUNS
 
 def test_band_run_falls_back_to_ngspice_tolerances_when_the_step_collapses(monkeypatch):
-    calls, outcomes = [], [line.spice.SimulationError("band4: ngspice failed (Timestep too small)"), "log"]
-
-    def run(text, folder, name, **options):
-        calls.append(text)
-        outcome = outcomes.pop(0)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome
-
-    monkeypatch.setattr(line.spice, "run", run)
+    calls = fake_runs(monkeypatch, line.spice, [line.spice.SimulationError("band4: ngspice failed (Timestep too small)"), "log"])
     text = f".options method=trap rshunt=1e9 klu{line.BAND_SOLVER}\n"
     assert line.run(text, "folder", "band4") == line.SHUNTS[0]
     assert calls == [f".options method=trap rshunt={line.SHUNTS[0]:.0e} gminsteps=0 klu{line.BAND_SOLVER}\n",
@@ -126,13 +117,7 @@ def test_band_run_falls_back_to_ngspice_tolerances_when_the_step_collapses(monke
 
 
 def test_code_run_is_not_run_twice_on_a_collapsed_step(monkeypatch):
-    calls = []
-
-    def run(text, folder, name, **options):
-        calls.append(text)
-        raise line.spice.SimulationError("codes: ngspice failed (Timestep too small)")
-
-    monkeypatch.setattr(line.spice, "run", run)
+    calls = fake_runs(monkeypatch, line.spice, [line.spice.SimulationError("codes: ngspice failed (Timestep too small)")])
     with pytest.raises(line.spice.SimulationError):
         line.run(".options method=trap rshunt=1e9 klu abstol=1e-9 vntol=1e-4\n", "folder", "codes")
     assert len(calls) == 1

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from areastrobe import cosim, measure
-from synthetic import VDD, script
+from synthetic import VDD, fake_runs, script
 
 loop = script("benches/loop.py")
 PS = 1e-12
@@ -65,37 +65,22 @@ def test_logic_events_refuses_a_short_or_broken_wave():
 
 # RUNS
 
-def fake_runs(monkeypatch, outcomes):
-    """spice.run as a list of outcomes in turn: an exception to raise, or a log to return."""
-    calls = []
-
-    def run(text, folder, name, timeout=None, niceness=None):
-        calls.append(text)
-        outcome = outcomes.pop(0)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome
-
-    monkeypatch.setattr(loop.spice, "run", run)
-    return calls
-
-
 def test_simulate_runs_again_without_tolerances_when_the_step_collapses(monkeypatch):
-    calls = fake_runs(monkeypatch, [loop.spice.SimulationError("loop: ngspice failed (Timestep too small)"), "log"])
+    calls = fake_runs(monkeypatch, loop.spice, [loop.spice.SimulationError("loop: ngspice failed (Timestep too small)"), "log"])
     shunt, log = loop.simulate("folder", "loop", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}")
     assert (shunt, log) == (loop.SHUNTS[0], "log")
     assert calls == [f"{loop.SHUNTS[0]:.0e}|{loop.TOLERANCES}", f"{loop.SHUNTS[0]:.0e}|"]
 
 
 def test_simulate_moves_to_the_next_shunt_without_an_operating_point(monkeypatch):
-    calls = fake_runs(monkeypatch, [loop.spice.OperatingPointError("loop: no operating point"), "log"])
+    calls = fake_runs(monkeypatch, loop.spice, [loop.spice.OperatingPointError("loop: no operating point"), "log"])
     shunt, _ = loop.simulate("folder", "loop", lambda shunt, tolerances: f"{shunt:.0e}|{tolerances}")
     assert shunt == loop.SHUNTS[1]
     assert calls[1] == f"{loop.SHUNTS[1]:.0e}|{loop.TOLERANCES}"
 
 
 def test_simulate_passes_other_failures_on(monkeypatch):
-    fake_runs(monkeypatch, [loop.spice.SimulationError("loop: ngspice failed (no such vector)")])
+    fake_runs(monkeypatch, loop.spice, [loop.spice.SimulationError("loop: ngspice failed (no such vector)")])
     with pytest.raises(loop.spice.SimulationError, match="no such vector"):
         loop.simulate("folder", "loop", lambda shunt, tolerances: "deck")
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from areastrobe import spice
-from synthetic import write_raw
+from synthetic import fake_runs, write_raw
 
 
 def test_raw_file_round_trip(tmp_path):
@@ -63,28 +63,14 @@ def test_gmin_stepping_warnings_alone_pass(tmp_path, monkeypatch):
 
 # LOOSE TOLERANCES
 
-def loose_runs(monkeypatch, outcomes):
-    calls = []
-
-    def run(text, folder, name, **options):
-        calls.append((text, options))
-        outcome = outcomes.pop(0)
-        if isinstance(outcome, Exception):
-            raise outcome
-        return outcome
-
-    monkeypatch.setattr(spice, "run", run)
-    return calls
-
-
 def test_run_loose_falls_back_to_ngspice_tolerances_when_the_step_collapses(monkeypatch):
-    calls = loose_runs(monkeypatch, [spice.SimulationError("deck: ngspice failed (Timestep too small)"), "log"])
+    calls = fake_runs(monkeypatch, spice, [spice.SimulationError("deck: ngspice failed (Timestep too small)"), "log"], True)
     assert spice.run_loose(lambda tolerances: f"deck {tolerances}", "folder", "deck", "reltol=5e-3", niceness=0) == "log"
     assert calls == [("deck reltol=5e-3", {"niceness": 0}), ("deck ", {"niceness": 0})]
 
 
 def test_run_loose_keeps_the_tolerances_of_a_clean_run(monkeypatch):
-    calls = loose_runs(monkeypatch, ["log"])
+    calls = fake_runs(monkeypatch, spice, ["log"], True)
     assert spice.run_loose(lambda tolerances: tolerances, "folder", "deck", "reltol=5e-3") == "log"
     assert calls == [("reltol=5e-3", {})]
 
@@ -92,7 +78,7 @@ def test_run_loose_keeps_the_tolerances_of_a_clean_run(monkeypatch):
 @pytest.mark.parametrize("error", [spice.OperatingPointError("deck: no operating point"),
                                    spice.SimulationError("deck: ngspice failed (no such vector)")])
 def test_run_loose_passes_other_failures_on(monkeypatch, error):
-    calls = loose_runs(monkeypatch, [error, "log"])
+    calls = fake_runs(monkeypatch, spice, [error, "log"])
     with pytest.raises(type(error)):
         spice.run_loose(lambda tolerances: tolerances, "folder", "deck", "reltol=5e-3")
     assert len(calls) == 1
