@@ -348,6 +348,16 @@ def worst(mean, offsets):
     return seed, offsets[seed]
 
 
+def three_sigma(mean, offsets):
+    """|mean| plus three sample sigmas (n - 1) of the seeds' offsets."""
+    values = list(offsets.values()) if isinstance(offsets, dict) else list(offsets)
+    if len(values) < 2:
+        raise DetectorError("a sigma needs at least two seeds")
+    if not math.isfinite(mean) or not all(math.isfinite(value) for value in values):
+        raise DetectorError("the mean and every offset must be finite")
+    return abs(mean) + 3 * float(np.std(values, ddof=1))
+
+
 def figures(folder, name, errors):
     """(offset in s, gain in V a cycle per s of error, refgate at the end) of one run whose taps carried
     the stretch errors given."""

@@ -385,6 +385,7 @@ def main():
     print(f"spe_seed = {worst_seed}")
     print(f"spe_seed_offset_ps = {worst_offset * 1e12:.3f}")
     print(f"spe_ps = {abs(mean + worst_offset) * 1e12:.3f}")
+    print(f"spe_3sigma_ps = {detector.three_sigma(mean, offsets) * 1e12:.3f}")
 
     from model import compare
     response = model_response(params, band)

@@ -120,6 +120,22 @@ def test_worst_seed_refuses_bad_input(mean, offsets):
         detector.worst(mean, offsets)
 
 
+def test_three_sigma_known_answer():
+    # offsets -2, 0, +2 ps have a sample sigma of 2 ps
+    assert detector.three_sigma(1 * PS, {1: -2 * PS, 2: 0.0, 3: 2 * PS}) == pytest.approx(7 * PS)
+    assert detector.three_sigma(-1 * PS, [2 * PS, 0.0, -2 * PS]) == pytest.approx(7 * PS)
+
+
+@pytest.mark.parametrize("mean, offsets", [
+    (0.0, {1: 1 * PS}),
+    (float("nan"), {1: 1 * PS, 2: 2 * PS}),
+    (0.0, {1: 1 * PS, 2: float("inf")}),
+])
+def test_three_sigma_refuses_bad_input(mean, offsets):
+    with pytest.raises(detector.DetectorError):
+        detector.three_sigma(mean, offsets)
+
+
 # DRIFT
 
 def vd_wave(slope, start=0.3e-3, ripple=50e-6):
