@@ -61,12 +61,15 @@ def run(text, folder, name):
     detector came in, 1 GOhm has failed at tt and ff, while 0.3 and 0.4 GOhm converged.
     Each shunt is tried first with source stepping alone: it found the operating point of every deck
     at tt and ff after gmin stepping had failed for 11 to 13 CPU-s. Gmin stepping comes back if it fails.
-    A band run whose time step collapses under BAND_SOLVER is run again with ngspice's own tolerances."""
+    A band run whose time step collapses under BAND_SOLVER is run again with ngspice's own tolerances.
+    A run whose time step still collapses goes on to the next shunt: with the larger d2s on every tap the
+    code run at ff stopped 77 ps in at 0.4 GOhm, with ngspice's own tolerances too, and ran at 0.3, 0.5
+    and 1 GOhm."""
     solver = BAND_SOLVER if BAND_SOLVER in text else ""
     for shunt in SHUNTS:
         for options in (" gminsteps=0", ""):
+            deck = text.replace("rshunt=1e9", f"rshunt={shunt:.0e}{options}")
             try:
-                deck = text.replace("rshunt=1e9", f"rshunt={shunt:.0e}{options}")
                 if solver:
                     spice.run_loose(lambda tolerances: deck.replace(solver, tolerances), folder, name, solver)
                 else:
@@ -74,7 +77,14 @@ def run(text, folder, name):
                 return shunt
             except spice.OperatingPointError as error:
                 failure = error
-        print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                failure = error
+                print(f"{name}: time step too small with a {shunt:.0e} Ohm shunt", file=sys.stderr)
+                break
+        else:
+            print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise failure
 
 

@@ -116,8 +116,31 @@ def test_band_run_falls_back_to_ngspice_tolerances_when_the_step_collapses(monke
                      f".options method=trap rshunt={line.SHUNTS[0]:.0e} gminsteps=0 klu\n"]
 
 
-def test_code_run_is_not_run_twice_on_a_collapsed_step(monkeypatch):
-    calls = fake_runs(monkeypatch, line.spice, [line.spice.SimulationError("codes: ngspice failed (Timestep too small)")])
+def test_code_run_goes_to_the_next_shunt_on_a_collapsed_step(monkeypatch):
+    calls = fake_runs(monkeypatch, line.spice, [line.spice.SimulationError("codes: ngspice failed (Timestep too small)"), "log"])
+    assert line.run(".options method=trap rshunt=1e9 klu abstol=1e-9 vntol=1e-4\n", "folder", "codes") == line.SHUNTS[1]
+    assert calls == [f".options method=trap rshunt={line.SHUNTS[0]:.0e} gminsteps=0 klu abstol=1e-9 vntol=1e-4\n",
+                     f".options method=trap rshunt={line.SHUNTS[1]:.0e} gminsteps=0 klu abstol=1e-9 vntol=1e-4\n"]
+
+
+def test_band_run_goes_to_the_next_shunt_when_both_tolerances_collapse(monkeypatch):
+    collapse = line.spice.SimulationError("band4: ngspice failed (Timestep too small)")
+    calls = fake_runs(monkeypatch, line.spice, [collapse, collapse, "log"])
+    text = f".options method=trap rshunt=1e9 klu{line.BAND_SOLVER}\n"
+    assert line.run(text, "folder", "band4") == line.SHUNTS[1]
+    assert len(calls) == 3
+
+
+def test_run_fails_when_every_shunt_collapses(monkeypatch):
+    outcomes = [line.spice.SimulationError("codes: ngspice failed (Timestep too small)") for _ in line.SHUNTS]
+    calls = fake_runs(monkeypatch, line.spice, outcomes)
     with pytest.raises(line.spice.SimulationError):
         line.run(".options method=trap rshunt=1e9 klu abstol=1e-9 vntol=1e-4\n", "folder", "codes")
+    assert len(calls) == len(line.SHUNTS)
+
+
+def test_run_raises_other_failures_at_once(monkeypatch):
+    calls = fake_runs(monkeypatch, line.spice, [line.spice.SimulationError("codes: ngspice failed (Unable to open)")])
+    with pytest.raises(line.spice.SimulationError):
+        line.run(".options method=trap rshunt=1e9 klu\n", "folder", "codes")
     assert len(calls) == 1
