@@ -7,7 +7,8 @@ module sequencer #(
     parameter int LOCK_COUNT     = 16,
     parameter int LOSS_COUNT     = 4,
     parameter int HARMONIC_LIMIT = 3,   // harmonic restarts without a lock before cal_fail
-    parameter int ACQUIRE_LIMIT  = 64   // cycles from the pump release for a lock count to end
+    parameter int ACQUIRE_LIMIT  = 64,  // cycles from the pump release for a lock count to end
+    parameter int SAME_BAND_HOLD = 1024 // lock cycles with rail low that end a rail relock's band memory
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -45,6 +46,7 @@ module sequencer #(
     localparam logic [3:0] LATE_VOTES  = 4'(VOTES - VOTES / 2);
 
     localparam int ACQUIRE_BITS = $clog2(ACQUIRE_LIMIT);
+    localparam int HOLD_BITS    = $clog2(SAME_BAND_HOLD);
 
     typedef enum logic [3:0] {IDLE, HOLD, START, DETOUR, SETTLE, VOTE, CLIMB, ACQUIRE, LOCK} state_t;
     typedef enum logic [2:0] {FAST_END_TEST, SAR, UPPER, LOWER, SLOW_END_TEST} step_t;
@@ -63,6 +65,7 @@ module sequencer #(
     logic [1:0] harmonic_restarts;
     logic       rail_relock;           // the restart in progress follows a rail trip
     logic       same_band;             // and its search came back to the band that tripped
+    logic [HOLD_BITS-1:0] hold_timer;  // lock cycles left with rail low before same_band clears
     logic [ACQUIRE_BITS-1:0] acquire_timer;  // cycles left for the lock count to end
     logic       timeout_armed;         // the acquisition in progress follows a pump release
     logic       timed_out;             // a time-out since the last lock
@@ -233,6 +236,7 @@ module sequencer #(
             harmonic_restarts <= 2'd0;
             rail_relock       <= 1'b0;
             same_band         <= 1'b0;
+            hold_timer        <= '0;
             acquire_timer     <= '0;
             timeout_armed     <= 1'b0;
             timed_out         <= 1'b0;
@@ -383,6 +387,7 @@ module sequencer #(
                             state             <= LOCK;
                             locked            <= 1'b1;
                             bad_count         <= 3'd0;
+                            hold_timer        <= HOLD_BITS'(SAME_BAND_HOLD - 1);
                             harmonic_restarts <= 2'd0;
                             timeout_armed     <= 1'b0;
                             timed_out         <= 1'b0;
@@ -401,10 +406,19 @@ module sequencer #(
                     end
                 end
 
+                // A lock that holds SAME_BAND_HOLD cycles in a row with rail low ends the memory of a
+                // rail relock's band, so that a trip long after, from a temperature drift, relocks again.
                 LOCK: begin
                     bad_count      <= lock_pattern ? 3'd0 : bad_count + 3'd1;
                     harmonic_count <= taps == HARMONIC_PATTERN ? harmonic_count + 3'd1 : 3'd0;
                     rail_count     <= rail_next;
+                    if (rail) begin
+                        hold_timer <= HOLD_BITS'(SAME_BAND_HOLD - 1);
+                    end else if (hold_timer != '0) begin
+                        hold_timer <= hold_timer - 1'b1;
+                    end else begin
+                        same_band <= 1'b0;
+                    end
                     if (harmonic_hit || rail_hit || bad_hit) begin
                         locked <= 1'b0;
                         lost   <= 1'b1;

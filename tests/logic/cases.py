@@ -27,6 +27,8 @@ RESET_CYCLES = 3
 RESET_SYNC = 2              # registers held after the release
 HARMONIC_LIMIT = 3          # harmonic restarts without a lock before cal_fail
 ACQUIRE_LIMIT = 64          # cycles from the pump release for a lock count to end
+SAME_BAND_HOLD = 1024       # lock cycles with rail low that end the memory of a rail trip's band
+RAIL_TRIP = 8               # cycles of rail forced high, the loss count and the synchroniser with margin
 
 # PUMP PRESET CODES
 RELEASED, FAST_END, FAST_QUARTER, MIDDLE, SLOW_QUARTER, SLOW_END = range(6)
@@ -88,6 +90,7 @@ class Bench:
         self.in_reset = True
         self.release_cycle = None
         self.rail_stuck = False
+        self.rail_forced = range(0)     # cycles at which the bench drives rail high
         self.override = None        # model inputs set by the bench in place of the RTL's pins
         self.model_out = {"q0": 0, "q4": 0, "q8": 0, "q12": 0, "early": 0, "rail": 0, "cmp_q": 0}
         self.writes = []
@@ -109,7 +112,8 @@ class Bench:
         dut = self.dut
         for name in ("q0", "q4", "q8", "q12", "early", "cmp_q"):
             getattr(dut, name).value = self.model_out[name]
-        dut.rail.value = 1 if self.rail_stuck else self.model_out["rail"]
+        forced = self.rail_stuck or self.cycle + 1 in self.rail_forced
+        dut.rail.value = 1 if forced else self.model_out["rail"]
         if self.writes:
             address, data = self.writes.pop(0)
             dut.reg_addr.value = address
@@ -259,6 +263,10 @@ class Bench:
         await self.tick()
         self.read_address = STATUS
         return self.samples[-1].out["reg_rdata"]
+
+    def force_rail(self, cycles):
+        """rail high on the RTL's pin for the next cycles edges, whatever the model shows."""
+        self.rail_forced = range(self.cycle + 1, self.cycle + 1 + cycles)
 
     async def run(self, cycles):
         for _ in range(cycles):
@@ -666,6 +674,75 @@ async def rail_stuck(dut):
         case.expect(not bench.ever("locked"), "locked set with rail high")
         case.expect(all(not sample.out["cp_en"] for sample in after), "the pump ran after cal_fail")
     await run_case(dut, "rail_stuck", body)
+
+
+async def rail_trip(case, bench, label):
+    """rail forced high in lock: lock drops, and the sequence restarts. Returns the cycle of the trip."""
+    tripped = bench.cycle
+    bench.force_rail(RAIL_TRIP)
+    dropped = await bench.run_until(lambda sample: not sample.flags["locked"], RAIL_TRIP + 4)
+    if dropped is None:
+        raise CaseFailure(f"{label}: lock held through {RAIL_TRIP} cycles of rail")
+    case.expect(bench.samples[-1].flags["lost"], f"{label}: lost not set by the trip")
+    return tripped
+
+
+async def relock_same_band(case, bench, band, label):
+    """A relock after a rail trip, which must come back to band. Returns the cycle at which locked rose."""
+    tripped = await rail_trip(case, bench, label)
+    relocked = await bench.run_until(lambda sample: sample.flags["locked"] or sample.flags["cal_fail"],
+                                     3 * LOCK_LIMIT)
+    if relocked is None:
+        raise CaseFailure(f"{label}: no lock and no cal_fail within {3 * LOCK_LIMIT} cycles of the trip")
+    now = bench.samples[-1]
+    if now.flags["cal_fail"]:
+        raise CaseFailure(f"{label}: cal_fail {bench.cycle - tripped} cycles after the trip")
+    if now.band != band:
+        raise CaseFailure(f"{label}: relocked in band {now.band}, not in band {band} of the trip, "
+                          "so the case no longer exercises a relock into the same band")
+    case.figures.setdefault("relock_cycles", []).append(4 * (bench.cycle - tripped))
+    return bench.cycle
+
+
+async def second_trip(dut, case, bench_list, hold):
+    """Lock at 1.6 GHz, a rail trip and a relock into the same band, a lock held hold cycles with rail
+    low, and a second rail trip."""
+    bench = await lock_from_reset(dut, case, bench_list, 1.6e9)
+    band = bench.samples[-1].band
+    label = f"second trip {hold} cycles on"
+    relocked = await relock_same_band(case, bench, band, f"{label}, first trip")
+    await bench.run(hold)
+    held = bench.since(relocked - 1)
+    case.expect(all(sample.flags["locked"] and not sample.model["rail"] for sample in held),
+                f"{label}: lock not held with rail low after the relock")
+    return bench, band, label
+
+
+@cocotb.test()
+async def rail_relock_same_band(dut):
+    """A rail trip in lock whose relock returns to the same band. A second trip while that lock is younger
+    than SAME_BAND_HOLD cycles with rail low sets cal_fail; a later one, just past the window and much
+    later, relocks without cal_fail."""
+    async def body(dut, case, bench_list):
+        bench, band, label = await second_trip(dut, case, bench_list, SAME_BAND_HOLD - 8)
+        await rail_trip(case, bench, label)
+        failed = await bench.run_until(lambda sample: sample.flags["cal_fail"], 2 * RAIL_TRIP)
+        case.expect(failed is not None, f"{label}: no cal_fail inside the window")
+        await bench.run(100)
+        after = bench.since(bench.cycle - 100)
+        case.expect(all(not sample.out["cp_en"] and not sample.flags["locked"] for sample in after),
+                    f"{label}: the pump ran or lock returned after cal_fail")
+
+        for hold in (SAME_BAND_HOLD + 8, 4 * SAME_BAND_HOLD):
+            bench, band, label = await second_trip(dut, case, bench_list, hold)
+            await relock_same_band(case, bench, band, label)
+            await bench.run(48)
+            last = bench.samples[-16:]
+            case.expect(all(sample.flags["locked"] for sample in last), f"{label}: relock not held")
+            case.expect(not bench.ever("cal_fail"), f"{label}: cal_fail set")
+            worst = max(abs(sample.model["span_err_ps"]) for sample in last)
+            case.expect(worst <= 0.05 * 1e12 / 1.6e9, f"{label}: span error {worst:.1f} ps in lock")
+    await run_case(dut, "rail_relock_same_band", body)
 
 
 async def sel_write(case, bench, sel, duty):

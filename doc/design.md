@@ -131,7 +131,7 @@ The presets have no level at the rail trips, so the end tests use the preset end
 
 A lock count must end within 64 cycles of the pump release. In-range inputs end it at most 20 cycles after the release (1.2 to 2.0 GHz, 45 to 55 % duty, typical model parameters), so the bound leaves more than three times that. A count that has not ended by then is a time-out, which restarts the sequence, and a second time-out without a lock in between sets cal_fail. The time-out does not depend on auto_relock. Only a pump release arms it, so the lock count that follows a loss without auto_relock runs unbounded. It covers inputs whose samplers never show the lock pattern, where `rail` cannot act because no lock count ends. In the upper part of band 7's slow rail zone at a long input duty, q8 is still high at a span of T once T exceeds 2d/(2D − 1) (1.37 ns at 55 % duty and tt), and the samplers read (1, 0, 1, 1).
 
-In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss, and a restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not, and the third such restart since the last lock sets cal_fail. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
+In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock the sequence restarts from the band 0 fast preset with the PFD held, since the PFD may pair wrong edges after a loss. A restart that follows a rail trip and returns to the same band ends in cal_fail at the next trip, unless the lock has first held for 1024 cycles in a row with `rail` low, which clears the memory of the band. That window is more than ten times the longest search and lock count (312 reference cycles, or 78) and far beyond the loop's settling (a lock count ends at most 20 cycles after the pump release) and the rail filter (2 cycles of synchroniser and 4 of count), so a loop that locks next to a trip and trips again as it settles is still caught. At 300 to 500 MHz it lasts 2.0 to 3.4 us, while a temperature drift moves the lock point over milliseconds and longer, so a trip that such a drift causes later is handled like the first one. Without auto_relock the pump keeps running and the lock count starts again. Four cycles of (1, 0, 1, 0) set `harmonic` and restart the sequence, whether locked or not, and the third such restart since the last lock sets cal_fail. After cal_fail the pump is off, the PFD held and the sequencer idle until `en` is cleared and set again.
 
 ### Strobe and duty trim
 
@@ -199,6 +199,7 @@ Unused bits and addresses read as 0.
 | cal_fail_rail_zone_duty | T a quarter, a half and three quarters of the way from 2d/(2D − 1) to band 7's span at the slow preset, at 55 % duty, where no lock count ends | Two pump releases, each ended by the time-out, then cal_fail within 1600 reference cycles, never locked, nothing moves for 200 cycles |
 | cal_fail_harmonic | T at 0.59 of band 0's span at the fast preset, 45 % duty, where the search leads to a harmonic lock | harmonic, then cal_fail within 1600 reference cycles after exactly 3 pump releases, never locked, nothing moves for 200 cycles |
 | rail_stuck | `rail` held high at 1.6 GHz | Two pump releases in one band, cal_fail, never locked |
+| rail_relock_same_band | Lock at 1.6 GHz, then `rail` forced high by the bench for 8 cycles, twice. The first trip must relock into the same band, and the second comes 8 cycles before the end of the window, 8 cycles after it, or at four times the window | lost at each trip. Before the end of the window cal_fail, with the pump off and no lock for 100 cycles. After it a relock into the same band without cal_fail, held 48 cycles within 5 % of T |
 | sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 305 cycles later, trimmed code right for the new duty |
 | sel_after_trim | A `sel` write after a finished trim, the input duty moved with it | A new trim whose code differs from the old one and is right for the new duty |
 | reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
