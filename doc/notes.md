@@ -193,6 +193,7 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 - **Search sweep (scratch).** A cocotb module outside the bench ran the RTL against the model with the typical parameters: 1.2 to 2.0 GHz in 50 MHz steps at 45, 50 and 55 % duty and four start phases (204 locks), nine periods across each rail zone at each duty, periods just beyond band 7's slow end, and periods from 0.3 to 0.65 of band 0's span at the fast end (4.2 to 9.1 GHz). Every in-range run locked without a flag, in at most 312 reference cycles. With the old logic the fast rail zone looped on harmonic for T from 370 to 385 ps at every duty, inputs at 0.53 to 0.61 of band 0's fast span looped as well, at 0.51 the loop reported lock (5.4 GHz), and at 0.34 to 0.38 it waited without a flag. With the new logic every one of these ends in cal_fail, most of them at the fast end test because q8 is high there. The exception is 0.57 to 0.61 at 45 % duty, where the fast end test passes on a wrong pairing and the search leads to a harmonic lock. For that case a bound was added (the third harmonic restart without a lock sets cal_fail), and the bench runs 0.59 as cal_fail_harmonic (764 reference cycles, three pump releases).
 - **Slow rail zone blind at 55 % duty.** The same sweep showed that at 55 % duty and T above 1.37 ns (the upper part of band 7's slow rail zone, 0.67 to 0.73 GHz) the loop settled in band 7 with `rail` high and set neither lock nor cal_fail. At that period the sampling instant is only 0.05T after t0, so at the lock point tap 8 is still high with 55 % duty and the samplers show (1, 0, 1, 1). No lock count ends, and `rail` acts only at the end of a lock count and in lock. The case cal_fail_rail_zone_duty now runs 55 % duty a quarter, a half and three quarters of the way from 2d/(2D − 1) (1374 ps) to band 7's span at the slow preset (1493 ps), that is at 0.7125, 0.6977 and 0.6835 GHz. On commit b9de8e9 it failed, with no cal_fail within 400 cycles at 0.7125 GHz (logic bench by hand, logic.failures = 1).
 - **Acquisition time-out.** A lock count that has not ended 64 cycles after the pump release now restarts the sequence, and a second time-out without a lock sets cal_fail (design, Logic, Sequence). The lock pattern and `rail` rules are unchanged. We took the bound from a scratch sweep of the RTL against the model with the typical parameters (1.2 to 2.0 GHz in 50 MHz steps, 45, 50 and 55 % duty, four start phases, 204 locks), in which `locked` rose 18 to 20 cycles after the pump release, so 64 leaves a factor of 3.2. Two time-outs and their searches take 904 reference cycles, inside the case's 1600. With the time-out, every one of 21 periods across band 7's slow rail zone ends in cal_fail at 45, 50 and 55 % duty, and the in-range sweep gave the same lock times and bands as before. With auto_relock clear, the old logic also waited without a flag in that zone, since a lock count that ends with `rail` high restarts only with auto_relock (scratch runs a quarter and a half of the way across at 50 % duty and three quarters at 55 %). The time-out does not depend on auto_relock, and those three runs now end in cal_fail. On commit 5459cb9 the logic bench by hand read logic.failures = 0 over 16 cases and lock_cycles_worst = 304 as before, the d_cosim check 0 pin errors in 165 checks with its plan unchanged, and the planted lock count fault, applied to a copy, logic.failures = 10.
+- **A relock into the same band was remembered for ever (R28).** After a rail trip the relock set `same_band` when the search came back to the band that tripped, and nothing cleared it while lock held, so a trip much later (from a temperature drift, say) set cal_fail and stopped the pump until `en` was toggled. The new case rail_relock_same_band forces `rail` high in lock from the bench, and on the old logic its second trip 1032 cycles after the relock gave cal_fail 7 cycles after the trip (logic bench by hand, that case and rail_stuck). A lock that holds 1024 cycles in a row with `rail` low now clears the memory, and only a trip inside that window sets cal_fail (design, Logic, Sequence). On commit 47afdaa the logic bench by hand read logic.failures = 0 over 17 cases and lock_cycles_worst = 304, each relock took 288 reference cycles, the d_cosim check read 0 pin errors in 165 checks, and the planted lock count fault, applied to a copy, logic.failures = 11.
 
 ## Model
 
