@@ -47,6 +47,19 @@ Figures come from the pfd and timing benches (schematic) unless a note names ano
 - **Static current on every tap.** With a 2-fin tail gated by vdd, one d2s drew 25 uA, and the core puts a d2s on every tap (18 copies, 0.3 mW at tt). A stack of two single-fin tail devices sets 11 uA (9.4 uW a copy at tt) and costs about 2 ps of delay.
 - **Duty distortion under the divider load.** The amplifier output falls slower than it rises, so with the 11 uA tail and the div4 clock as load the high phase grew by 0.46 % (2.8 ps at 1.6 GHz). A 3:1 first inverter moves its threshold up, to -0.06 % at tt, -0.31 % at ss and +0.09 % at ff.
 - **Delay spread under mismatch (open).** A side run of 48 copies at tt, each device with its own 10 mV draw (one seed, schematic), gives a rise delay sigma of 1.8 ps, mostly from the PMOS mirror. The ref and fb copies then add about 2.5 ps sigma to the static phase error, more than the 2 ps that the detector path has in the static phase error budget (areastrobe architecture, Loop budget). Pair m=4 with mirror m=6 brought it only to 1.5 ps in the same run, at twice the tap load, so we kept m=2.
+- **The d2s pairs set the static phase error (design review R26).** With the detector path on the line's own tap edges, the ref and fb d2s gave most of its 5.4 ps sigma, and the static phase error read 10.80 / 12.64 / 9.47 ps at tt / ss / ff against 10 (sign-off run of commit 2fe8f50). The 7 mV/ps differential slope of a tap turns every mV of a two-fin pair's offset into about 0.15 ps, and the 11 uA tail slewed the amplifier node slowly enough for the mirror's offset to count as well. A side deck of 48 seeded copies beside a nominal one, driven by a 7 mV/ps tanh edge into 1 fF (tt, schematic), gave these rise delay sigmas:
+
+| Input pair / mirror (split fins a side), tail fins | Rise delay sigma (ps) | Supply current, input steered (uA) |
+|---|---|---|
+| 2 / 2, 1 (before) | 3.09 | 17.2 |
+| 6 / 4, 2 | 1.35 | |
+| 8 / 4, 2 (built) | 1.10 | 36.9 |
+| 8 / 6, 2 | 1.13 | |
+| 8 / 8, 2 | 1.35 | |
+| 8 / 4, 3 | 1.06 | |
+
+  A mirror larger than four fins a side loads the amplifier node and gains nothing, and a third tail fin buys little for another 10 uA. Every tap's copy changed alike, so the cells stay equally loaded. The loop bench at tt by hand (commit 52acd6e) gave a detector sigma of 2.90 ps against 5.39, the worst seed 14 at −5.42 ps, a loop mean of 0.49 ps and spe_ps of 4.93 ps, with lock_err_ps 0.615 ps and 1.465 mW against 1.224. The line bench by hand (commit 626be31 with the shunt change below) gave span_fast 459.4 ps at ss (441.0 before, limit 500) and 333.9 ps at ff, and span_code_move 0.210 / 0.371 ps at ss / ff (0.133 / 0.427 before). The lock band moved to 1 at ss and 4 at ff. The timing bench at ff put the earliest sampling instant at 5.82 % of T against 6.3 %, because the divider's d2s is 5 ps faster.
+- **Code run stopped at ff.** With the larger d2s the line bench's code run at ff stopped 77 ps in with a time step too small at node xdrvckp1.n_m0_d, the bench clock's kit inverter, at 0.4 GOhm of node shunt, with ngspice's own tolerances as well. The same deck ran at 0.3, 0.5 and 1 GOhm. A run whose time step collapses now goes on to the next shunt, as one without an operating point does.
 
 ### Sampler
 
