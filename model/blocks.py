@@ -446,7 +446,7 @@ def pump_deck(header, text, vdd):
             f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}"]
     stop = rises[-1]
     return deck(header, text, "pump", "\n".join(body), f"tran 2p {stop:.6e} 0 5p",
-                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(vdd)",
+                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(ck) v(vdd)",
                 f".options method=trap rshunt=1e9 klu{SOURCE_STEPPING}")
 
 
@@ -504,9 +504,22 @@ def pump_figures(folder, vdd):
     figures["pump_sense_mv"] = 1e3 * measure.window_mean(time, data["v(vdd)"] - data["v(xcp.sense)"], first_time,
                                                          last_time)
     figures["pump_vd_mv"] = measure.window_mean(time, vd, first_time, last_time)
+    figures["pump_ck_hz"] = clock_hz(time, data["v(ck)"], vdd / 2, first_time, last_time)
     figures["pump_common_mv"] = 1e3 * measure.window_mean(time, (data["v(capp)"] + data["v(capn)"]) / 2, first_time,
                                                           last_time)
     return figures
+
+
+def clock_hz(time, wave, level, start, stop):
+    """Frequency of a clock from its rises through level between start and stop."""
+    rises = measure.crossings(time, wave, level, True)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 3:
+        raise spice.SimulationError(f"the clock rose {rises.size} times in the window, three are needed")
+    periods = np.diff(rises)
+    if np.ptp(periods) > 0.01 * np.mean(periods):
+        raise spice.SimulationError("the clock's periods differ by more than 1 % over the window")
+    return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
 def pump_gains(errors, steps, up, dn, window):

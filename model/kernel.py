@@ -12,8 +12,8 @@ INTEGERS = 11
 # PARAMETERS
 P_OMEGA, P_DAMPING, P_TAU_PRESET, P_UP, P_DN, P_RESET, P_OFFSET, P_RELEASE, P_SAMPLE, P_RAIL_SLOW, \
     P_RAIL_FAST, P_TAU_AVERAGE, P_CMP_OFFSET, P_VDD_MV, P_PUMP_OFFSET, P_SWING_V0, P_SWING_GAIN, P_SENSE_OFFSET, \
-    P_SENSE_SWING, P_REF_LAG = range(20)
-PARAMETERS = 20
+    P_SENSE_SWING, P_REF_LAG, P_PUMP_CK_PERIOD = range(21)
+PARAMETERS = 21
 # INPUTS
 I_PFD_EN, I_CP_EN, I_PRESET, I_BAND, I_SEL, I_OE, I_DCC, I_SWAP = range(8)
 # OUTPUTS
@@ -101,9 +101,11 @@ def _reset_pulse(real, integer, param, preset, cp_en):
     width_dn = real[RESET_END] - real[DN_T]
     if cp_en != 0 and preset == 0:
         # The pump current is Cref (vdd - v(sense)) f_ck, and sense sits a fixed offset from vctrl, so the
-        # charge scales with the voltage across Cref against its value in the pump run.
+        # charge scales with the voltage across Cref and with f_ck, a quarter of the reference, each against
+        # its value in the pump run.
         swing = param[P_SWING_V0] + param[P_SWING_GAIN] * real[VD]
         scale = (swing - param[P_SENSE_OFFSET]) / param[P_SENSE_SWING]
+        scale *= param[P_PUMP_CK_PERIOD] / (4.0 * real[PERIOD])
         real[VD] += scale * (param[P_UP] * width_up - param[P_DN] * width_dn + param[P_PUMP_OFFSET])
     integer[UP] = 0
     integer[DN] = 0

@@ -36,6 +36,7 @@ class Loop:
         self.param[k.P_SWING_GAIN] = params.dda_gain
         self.param[k.P_SENSE_OFFSET] = params.sense_offset_mv()
         self.param[k.P_SENSE_SWING] = params.pump_sense_mv
+        self.param[k.P_PUMP_CK_PERIOD] = 1e12 / params.pump_ck_hz
         self.param[k.P_RESET] = params.pfd_reset_ps
         self.param[k.P_OFFSET] = params.pfd_offset_ps
         self.param[k.P_REF_LAG] = params.ref_lag_ps

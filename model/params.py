@@ -9,6 +9,8 @@ from scipy.optimize import brentq
 
 BANDS = 8
 CODES = 8
+# the pump's ck is the reference divided by four
+CK_DIVIDE = 4
 
 
 class ParamsError(ValueError):
@@ -33,6 +35,7 @@ class Params:
     pump_offset_mv: float           # capp - capn step of a pulse pair beyond the two gains
     pump_sense_mv: float            # vdd - v(sense), the voltage across Cref, in the pump run
     pump_vd_mv: float               # capp - capn at which the pump run measured its gains
+    pump_ck_hz: float               # ck of the pump run, from its rises over the same window
     preset_mv: list                 # level of each preset code; code 0 is unused
     preset_tau_ns: float
     pfd_reset_ps: float             # UP and DN overlap
@@ -64,7 +67,7 @@ class Params:
         if list(self.dcc_codes) != sorted(self.dcc_codes) or self.dcc_codes[0] != 0 or self.dcc_codes[-1] != 31:
             raise ParamsError("dcc_codes must rise from 0 to 31")
         positive = ["vdd", "dda_gain", "dda_natural_hz", "dda_damping", "pump_up_mv_per_ps", "pump_dn_mv_per_ps",
-                    "pump_sense_mv", "preset_tau_ns", "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps",
+                    "pump_sense_mv", "pump_ck_hz", "preset_tau_ns", "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps",
                     "averager_tau_ns"]
         for name in positive:
             value = getattr(self, name)
@@ -144,10 +147,12 @@ class Params:
         """v(sense) - vctrl in mV, from the pump run, with vctrl on the DDA's line."""
         return self.dda_v0_mv + self.dda_gain * self.pump_vd_mv - self.pump_sense_mv
 
-    def pump_scale(self, vd_mv):
-        """The pump's charge at capp - capn = vd_mv against its charge in the pump run: the voltage across
-        Cref, vdd - vctrl(vd) - (v(sense) - vctrl), against the same in the pump run."""
-        return (self.dda_v0_mv + self.dda_gain * vd_mv - self.sense_offset_mv()) / self.pump_sense_mv
+    def pump_scale(self, vd_mv, frequency_hz):
+        """The pump's charge at capp - capn = vd_mv and a reference of frequency_hz against its charge in the
+        pump run. Icp = Cref (vdd - v(sense)) f_ck, so the charge goes with the voltage across Cref,
+        vdd - vctrl(vd) - (v(sense) - vctrl), and with f_ck = f_ref / 4, each against the pump run's."""
+        across = (self.dda_v0_mv + self.dda_gain * vd_mv - self.sense_offset_mv()) / self.pump_sense_mv
+        return across * frequency_hz / CK_DIVIDE / self.pump_ck_hz
 
     def pump_mv_per_ps(self):
         return (self.pump_up_mv_per_ps + self.pump_dn_mv_per_ps) / 2
@@ -157,4 +162,4 @@ class Params:
         vd = self.lock_vd(band, frequency_hz)
         if vd is None:
             raise ParamsError(f"band {band} does not reach one period at {frequency_hz / 1e9:g} GHz")
-        return -self.slope_at(band, vd) * self.pump_mv_per_ps() * self.pump_scale(vd)
+        return -self.slope_at(band, vd) * self.pump_mv_per_ps() * self.pump_scale(vd, frequency_hz)

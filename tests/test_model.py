@@ -21,7 +21,7 @@ def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, 
     table = dict(corner="synthetic", generated_by="tests", vdd=0.7, vd_mv=list(vd), span_ps=[list(row)] * 8,
                  rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_natural_hz=natural_hz,
                  dda_damping=0.7, pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps,
-                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, ref_lag_ps=0.0,
+                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, pump_ck_hz=400e6, ref_lag_ps=0.0,
                  preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0], preset_tau_ns=0.5, pfd_reset_ps=48.0,
                  pfd_offset_ps=0.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
                  dcc_shift_pct=[-10.0, 0.0, 9.4], averager_tau_ns=97.0, cmp_offset_mv=0.0, sources={})
@@ -167,9 +167,9 @@ def test_dda_under_a_preset(damping):
     assert real[k.VD] == pytest.approx(67.0 + (-87.0) * math.exp(-1500.0 / tau), abs=1e-9)
 
 
-def pulse_step(params, vd_mv, error_ps):
+def pulse_step(params, vd_mv, error_ps, frequency_hz=1.6e9):
     """capp - capn moved by one pulse pair with the span error_ps long, from vd_mv."""
-    loop = Loop(params, 1.6e9)
+    loop = Loop(params, frequency_hz)
     real, integer, param = loop.real, loop.integer, loop.param
     real[k.VD] = real[k.VL] = vd_mv
     real[k.UP_T], real[k.DN_T] = 0.0, error_ps
@@ -194,6 +194,44 @@ def test_pump_follows_the_voltage_across_cref():
     assert params.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03, rel=1e-6)
     shifted = linear_params(pump_sense_mv=400.0, pump_vd_mv=0.0, span_at_zero=625.0 + 5.0 * 40.0)
     assert shifted.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03 * (400 + 0.97 * 40) / 400, rel=1e-6)
+
+
+def test_pump_charge_follows_ck():
+    """Doubling the reference doubles f_ck and the charge a ps of pulse; the pump run's ck is 400 MHz, so
+    1.2 GHz gives three quarters of its charge and 2.0 GHz five quarters."""
+    params = linear_params()
+    at_run = pulse_step(params, 0.0, 10.0, 1.6e9)
+    assert at_run == pytest.approx(0.03 * 10.0, rel=1e-6)
+    assert pulse_step(params, 0.0, 10.0, 3.2e9) == pytest.approx(2 * at_run, rel=1e-9)
+    assert pulse_step(params, 0.0, 10.0, 1.2e9) == pytest.approx(0.75 * at_run, rel=1e-9)
+    assert pulse_step(params, 0.0, 10.0, 2.0e9) == pytest.approx(1.25 * at_run, rel=1e-9)
+    slower_run = linear_params(pump_ck_hz=300e6)
+    assert pulse_step(slower_run, 0.0, 10.0, 1.2e9) == pytest.approx(at_run, rel=1e-6)
+
+
+def test_gain_follows_ck():
+    """A 5 ps/mV line and 0.03 mV/ps of pump give G = 0.15 at the pump run's 1.6 GHz, 0.1125 at 1.2 GHz,
+    0.1875 at 2.0 GHz and twice 0.15 at 3.2 GHz."""
+    params = linear_params()
+    assert params.gain(0, 1.6e9) == pytest.approx(0.15, rel=1e-6)
+    assert params.gain(0, 1.2e9) == pytest.approx(0.1125, rel=1e-6)
+    assert params.gain(0, 2.0e9) == pytest.approx(0.1875, rel=1e-6)
+    assert params.gain(0, 3.2e9) == pytest.approx(2 * params.gain(0, 1.6e9), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [1.2e9, 2.0e9])
+def test_span_error_falls_by_one_minus_gain_off_the_pump_run(frequency):
+    """G = 0.1 at 1.6 GHz, so 0.075 at 1.2 GHz and 0.125 at 2.0 GHz."""
+    params = linear_params(slope_ps_per_mv=4.0, pump_mv_per_ps=0.025)
+    gain = params.gain(0, frequency)
+    assert gain == pytest.approx(0.1 * frequency / 1.6e9, rel=1e-6)
+    loop = Loop(params, frequency)
+    loop.set_control(params.lock_vd(0, frequency) + 8.0)
+    for _ in range(10):
+        loop.step(LOCKED)
+    errors = loop.span_errors()[4:30]
+    assert np.ptp(errors[1:] / errors[:-1]) < 1e-6
+    assert errors[1] / errors[0] == pytest.approx(1 - gain, rel=0.01)
 
 
 @pytest.mark.parametrize("lag", [2.0, -1.0])
@@ -327,7 +365,8 @@ def test_garbled_file_fails(tmp_path):
                                     {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0},
                                     {"drop": "dda_damping"}, {"dda_damping": 0.0}, {"dda_natural_hz": "fast"},
                                     {"drop": "pump_sense_mv"}, {"pump_sense_mv": -400.0}, {"drop": "pump_vd_mv"},
-                                    {"pump_vd_mv": None}, {"drop": "ref_lag_ps"}, {"ref_lag_ps": "late"}])
+                                    {"pump_vd_mv": None}, {"drop": "pump_ck_hz"}, {"pump_ck_hz": 0.0},
+                                    {"drop": "ref_lag_ps"}, {"ref_lag_ps": "late"}])
 def test_bad_field_fails(tmp_path, change):
     params = linear_params()
     path = tmp_path / "p.json"

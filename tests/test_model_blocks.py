@@ -59,6 +59,30 @@ def test_line_check_slope_and_lock_band():
     assert checks["line_lock_band"] == 1
 
 
+def square_clock(period, stop, start=0.1e-9, edge=20e-12):
+    time = np.linspace(0, stop, 200001)
+    phase = np.mod(time - start, period)
+    wave = np.where(time < start, 0.0, np.where(phase < period / 2, 0.7, 0.0))
+    return time, np.convolve(wave, np.ones(5) / 5, mode="same")
+
+
+def test_clock_hz_known_answer():
+    """Rises only, so a 400 MHz clock reads 400 MHz and not twice that."""
+    time, wave = square_clock(2.5e-9, 40e-9)
+    assert blocks.clock_hz(time, wave, 0.35, 5e-9, 35e-9) == pytest.approx(400e6, rel=1e-4)
+    time, wave = square_clock(1.25e-9, 40e-9)
+    assert blocks.clock_hz(time, wave, 0.35, 5e-9, 35e-9) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_clock_hz_refuses_a_short_or_uneven_clock():
+    time, wave = square_clock(2.5e-9, 40e-9)
+    with pytest.raises(spice.SimulationError):
+        blocks.clock_hz(time, wave, 0.35, 5e-9, 9e-9)
+    wave[(time > 20.3e-9) & (time < 21.0e-9)] = 0.0
+    with pytest.raises(spice.SimulationError):
+        blocks.clock_hz(time, wave, 0.35, 5e-9, 35e-9)
+
+
 def test_pulse_widths():
     time = np.linspace(0, 4 * blocks.PERIOD, 40001)
     signal = -np.ones_like(time)

@@ -56,7 +56,7 @@ UP (ref before fb, span longer than T) raises capp − capn, which widens the sw
 
 ## Model
 
-The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's second-order response (natural frequency and damping), so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. The UP width is shortened by the ref lag, the time by which the d2s on t0 is slower than the d2s on t16. The pump's charge is scaled by the voltage across Cref, vdd − vctrl(vd) − (v(sense) − vctrl), against the same voltage in the pump run, with vctrl(vd) = VDD − (V0 + A·vd) from the DDA's line, because Icp = Cref·(vdd − v(sense))·f_ck. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
+The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's second-order response (natural frequency and damping), so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. The UP width is shortened by the ref lag, the time by which the d2s on t0 is slower than the d2s on t16. The pump's charge is scaled by the voltage across Cref, vdd − vctrl(vd) − (v(sense) − vctrl), and by f_ck, a quarter of the reference frequency, each against its value in the pump run, with vctrl(vd) = VDD − (V0 + A·vd) from the DDA's line, because Icp = Cref·(vdd − v(sense))·f_ck. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
 
 `Loop(params, frequency_hz, duty, seed, start_phase).step(inputs)` runs to the next clk_div4 edge, which falls every fourth reference cycle, and returns what the logic's synchronisers see there (start_phase, in clk_div4 cycles, places the first reference edge on the divider's count).
 
@@ -78,7 +78,7 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 | A, V0, rail trips | DC sweep of the dda with capn held at vctrl |
 | DDA natural frequency and damping | vctrl against capp − capn (AC) with capn held as the pump's common-mode loop holds it and the core's load on vctrl (rbias, 18 cells held in one state, the pump's two vctrl pairs), fitted as ω²/(s² + 2ζωs + ω²) where the response is above 0.2; the run fails when a point lies more than 0.03 from the fit |
 | UP and DN gain, step a pair, reset pulse, UP − DN | Pump with dda, driven by the PFD through two d2s from taps whose crossings lie 0, +10 and −10 ps apart, each held for whole ck periods after 32 cycles at zero error, in which the common mode settles. The gains are the step of capp − capn per ps of span error, late (UP) and early (DN), fitted with a trend; the run fails when the trend exceeds 5 % over the window. The reset pulse is the DN width and UP − DN the difference of the widths at zero error, and the step a pair makes the model's pulses at zero error move what the run moved |
-| Voltage across Cref | vdd − v(sense) and capp − capn over the same window |
+| Voltage across Cref, ck frequency | vdd − v(sense) and capp − capn over the same window, and the frequency of ck from its rises there (400 MHz) |
 | Preset levels and time constant | Pump with dda, codes 5, 1, 5, 2, 4, 3 held 5 ns each; the time constant comes from the 1 % settling of the step from code 5 to 1 |
 | Release | PFD with ref and fb together, enabled mid-run |
 | Sampling delay | t0 through the divider's d2s and div4 onto 17 samplers, each reading a tap that crosses 6 ps later than the one before |
@@ -86,7 +86,7 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 
 ### Loop figures
 
-G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. G includes the pump's scale at the lock point. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
+G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (31.9, 42.1 and 55.3 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 

@@ -243,6 +243,8 @@ Figures come from the model bench's block runs (`model/blocks.py`, schematic) un
 
 The tt columns are the model bench before and after (two cores each, 70 minutes apart, the timing run at its 4 ps ceiling). The machine was quieter for the second run, so the pump and chain decks, whose only change is the operating point (3 to 4 CPU-s), ran 13 to 23 % faster. The ss and ff columns are the block runs alone, old and new started together on one core each, before the timing run's ceiling changed. The loop bench's model comparison runs the same decks and was not rerun.
 
+- **Pump charge held at the pump run's frequency.** The model scaled the pump's charge by the voltage across Cref alone, while Icp = Cref·(vdd − v(sense))·f_ck with f_ck a quarter of the reference, so its G was 1.6 GHz / f_ref times the circuit's (4/3 at 1.2 GHz, 0.8 at 2.0 GHz). The model bench at tt read G = 0.205 / 0.149 / 0.121 and bw_mhz = 44.0 / 42.1 / 42.9 at 1.2 / 1.6 / 2.0 GHz. The pump run now records the frequency of its ck, and the kernel and G scale the charge by f_ck against it. The same bench then read G = 0.154 / 0.149 / 0.152 and bw_mhz = 31.9 / 42.1 / 55.3, with lock_cycles 304 before and after (at 1.2 GHz), and the logic bench on the regenerated typical parameters passed every case with lock_cycles_worst 304.
+
 ## Loop bench and detector mismatch
 
 The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) beside the loop deck, 16 seeds and the nominal path at each corner. Each seed's offset is the span error at which capp - capn holds still, from its drift at zero error and the gain shown by a 10 ps error in the same run, less the nominal path's own offset, which the loop run already holds. spe_ps is the loop's own mean plus the offset of the seed that adds most to it. Runs 1 and 2 below are `benches/loop.py` at tt (schematic) with the cp and dda of that time: run 1 from the tree at 02:06, run 2 from a copy of the cells taken at 02:44 (`SIGNOFF_NETLIST`), which the seeded run also used.
