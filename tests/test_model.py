@@ -331,13 +331,97 @@ def test_step_response_and_error_share():
     assert errors.size == 24
     assert 3.0 < np.max(errors) < 4.6
     assert np.allclose(errors[3:] / errors[2:-1], 0.85, rtol=0.01)
-    transistor = errors * 1.1
-    assert compare.model_err_pct(errors, transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
-    assert compare.model_err_pct(transistor, errors) == pytest.approx(10.0, rel=1e-6)
+    led = compare.step_errors(params, 1.6e9, 0.0, 30.0, 24, before=8)
+    assert led.size == 32
+    assert np.allclose(led[8:], errors)
+    assert np.all(np.abs(led[:8]) < 0.05)
+
+
+def test_step_response_removes_the_level_ahead_of_the_step():
+    ahead = [0.9, 1.1, 0.9, 1.1, 0.9, 1.1, 0.9, 1.1]
+    level, response = compare.step_response(ahead + [2.0, 4.5, 3.0], before=8)
+    assert level == pytest.approx(1.0)
+    assert response == pytest.approx([1.0, 3.5, 2.0])
+
+
+@pytest.mark.parametrize("errors", [[1.0] * 8, [1.0] * 4, [[1.0] * 12], [1.0] * 8 + [float("nan"), 2.0]])
+def test_step_response_refuses_short_or_garbled_errors(errors):
     with pytest.raises(ValueError):
-        compare.model_err_pct(errors[:10], errors)
+        compare.step_response(errors, before=8)
+
+
+def rippled_decay(decay=0.2, cycles=24, peak=1, ripple=0.15):
+    """A step response that rises to its peak at cycle peak and falls by e^-decay a cycle, with a ripple
+    of period 4 on every cycle from the peak on."""
+    n = np.arange(cycles)
+    response = 4.0 * np.exp(-decay * (n - peak)) * (1 + ripple * np.cos(np.pi * (n - peak) / 2)) / (1 + ripple)
+    response[:peak] = np.linspace(0.5, 3.0, peak)
+    return response
+
+
+@pytest.mark.parametrize("decay", [0.1, 0.2, 0.3])
+def test_decay_known_answer(decay):
+    """Samples four cycles apart see the same ripple phase, so the fit gives the decay exactly."""
+    assert compare.decay_per_cycle(rippled_decay(decay)) == pytest.approx(decay, rel=1e-9)
+    assert compare.decay_gain(decay) == pytest.approx(1 - math.exp(-decay))
+
+
+def test_decay_fits_from_the_larger_peak_in_either_order():
+    early = rippled_decay(0.2, peak=2, ripple=0.0)
+    early[1] = 3.9
+    assert compare.decay_per_cycle(early) == pytest.approx(0.2, rel=1e-9)
+    late = rippled_decay(0.2, peak=2, ripple=0.0)
+    late[1] = 4.1
+    late[5] = 4.1 * math.exp(-0.8)
+    late[9] = 4.1 * math.exp(-1.6)
+    assert compare.decay_per_cycle(late) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("response", [rippled_decay()[:8], -rippled_decay(), np.append(rippled_decay()[:5], [-0.1] * 19),
+                                      np.exp(0.1 * np.arange(12)), np.array([rippled_decay()]),
+                                      np.append(rippled_decay()[:6], [float("nan")] * 18)])
+def test_decay_refuses_short_or_garbled_responses(response):
     with pytest.raises(ValueError):
-        compare.model_err_pct(errors, np.zeros(24))
+        compare.decay_per_cycle(response)
+
+
+def test_decay_bandwidth_known_answer():
+    """G = 1 - e^-decay: a decay of 0.2 at 1.6 GHz is 0.2 f / 2 pi = 50.9 MHz for the first-order loop,
+    and the DDA is taken as the model bench takes it."""
+    assert compare.decay_bandwidth_mhz(0.2, None, 1.6e9) == pytest.approx(0.2 * 1.6e9 / (2 * math.pi) / 1e6,
+                                                                          rel=0.01)
+    decay = -math.log(1 - 0.145)
+    assert compare.decay_bandwidth_mhz(decay, (550e6, 0.66), 1.6e9) == pytest.approx(
+        analysis.bandwidth_mhz(0.145, (550e6, 0.66), 1.6e9), rel=1e-9)
+
+
+def test_error_share_leaves_out_the_static_levels():
+    """Each response is taken less its own mean over the 8 cycles ahead of the step, so static levels of
+    0.96 and 0.44 ps change nothing."""
+    response = rippled_decay(0.18, cycles=20, peak=2, ripple=0.0)
+    model = np.concatenate([np.full(8, 0.96), 0.96 + response])
+    transistor = np.concatenate([np.full(8, 0.44), 0.44 + 1.1 * response])
+    assert compare.model_err_pct(model, transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+    assert compare.model_err_pct(transistor, model) == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [0, 15])
+def test_error_share_takes_the_largest_difference_wherever_it_lies(where):
+    response = rippled_decay(0.2, cycles=20, peak=2, ripple=0.0)
+    ahead = np.zeros(8)
+    model = response.copy()
+    model[where] += 0.8
+    model[15 - where] -= 0.4
+    share = compare.model_err_pct(np.concatenate([ahead, model]), np.concatenate([ahead, response]))
+    assert share == pytest.approx(100 * 0.8 / 4.0, rel=1e-6)
+
+
+def test_error_share_refuses_short_or_flat_responses():
+    response = np.concatenate([np.zeros(8), rippled_decay(0.2, cycles=20)])
+    with pytest.raises(ValueError):
+        compare.model_err_pct(response[:18], response)
+    with pytest.raises(ValueError):
+        compare.model_err_pct(response, np.full(28, 0.7))
 
 
 # PARAMETER FILES
