@@ -178,6 +178,28 @@ def worst_lock(by_frequency):
     return max(by_frequency.values())
 
 
+def chosen_band(entry, frequency_hz):
+    """The band of a lock case at frequency_hz, which every start phase must have chosen, and the mean of
+    the model's capp - capn over each phase's last 16 cycles in lock (mV)."""
+    name = f"{frequency_hz / 1e9:g}"
+    bands = entry["figures"].get(f"band_{name}")
+    levels = entry["figures"].get(f"lock_vd_{name}_mv")
+    if not bands or not levels or len(bands) != len(levels):
+        raise LogicError(f"no band recorded at {name} GHz ({entry['reason'] or 'no reason given'})")
+    if len(set(bands)) != 1:
+        raise LogicError(f"the search chose bands {bands} at {name} GHz over the start phases")
+    return int(bands[0]), sum(levels) / len(levels)
+
+
+def searched_band(params_path, folder, frequency_hz):
+    """The band that the search chooses at frequency_hz against the model with the given parameters, its
+    lock vd in mV, and whether the lock case passed with its reason."""
+    name = LOCK_CASES[frequency_hz]
+    entry = bench(folder, params_path, [name])[name]
+    band, level = chosen_band(entry, frequency_hz)
+    return band, level, entry["passed"], entry["reason"]
+
+
 def lock_cycles(params_path, folder):
     """Worst reference cycles from reset release to locked over 1.2, 1.6 and 2.0 GHz, and each of them."""
     cases = bench(folder, params_path, list(LOCK_CASES.values()))

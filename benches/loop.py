@@ -2,7 +2,9 @@ import importlib.util
 import json
 import math
 import os
+import resource
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -31,9 +33,6 @@ HELD_CYCLES = 32
 POWER_CYCLES = 8
 # the seeded run holds its last 32 cycles from 45 cycles after the release, before the lock count ends
 SEEDED_SETTLE_CYCLES = 45
-# Band that holds T = 625 ps nearest the middle of its control range at each corner (lock_band of the
-# line bench), which the bench forces through the register block.
-BANDS = {"tt": 2, "ss": 2, "ff": 4}
 # Node shunts tried in turn until the operating point converges; which one does varies with the corner
 # and the deck. Since the rail detector came in, the ff decks have converged only with 0.3 or 0.4 GOhm, so
 # the smaller shunts go first. The one used for the main run is printed with the figures.
@@ -43,7 +42,7 @@ SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
 TOLERANCES = "reltol=5e-3 abstol=1e-9 vntol=1e-4"
 # the seeded core at seed 12's start (tt) converged only with 0.3 GOhm
 SEEDED_SHUNTS = (3e8, 4e8, 5e8, 1e9, 2e9)
-# ngspice processes at once: the loop deck, and beside it the model's block runs, then the detector path's seeds
+# ngspice processes at once: the model's block runs, then the loop deck with the detector path's seeds beside it
 PROCESSES = int(os.environ.get("AREASTROBE_PROCESSES", "3"))
 # reference cycles (four clk_div4 periods) over which refgate is averaged at the step and at the end, because
 # it ripples with the packets of ck
@@ -239,11 +238,38 @@ def model_parameters(header, folder, processes):
     return bench.parameters(figures)
 
 
-def model_response(params, band):
-    """The model's span errors (ps) after the same input phase step."""
+def search(params, folder):
+    """The band that the RTL's search chooses at T against the model with these parameters, the model's
+    capp - capn in lock there (mV), and the lock case's pass and reason."""
+    from areastrobe import logic
+
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "params.json"
+    params.save(path)
+    return logic.searched_band(path, folder, round(1 / PERIOD))
+
+
+def model_errors(params, band):
+    """The model's span errors (ps) from BEFORE_CYCLES ahead of the same input phase step."""
     from model import compare
 
-    return compare.step_errors(params, 1 / PERIOD, None, STEP * 1e12, compare.COMPARED_CYCLES, band)
+    return compare.step_errors(params, 1 / PERIOD, None, STEP * 1e12, compare.COMPARED_CYCLES, band,
+                               before=compare.BEFORE_CYCLES)
+
+
+def transistor_errors(starts, errors, step, before, after):
+    """Span errors (ps) of the loop run from before edges ahead of the first edge that the stepped
+    reference launches, and at least after edges from it on."""
+    starts, errors = np.asarray(starts, dtype=float), np.asarray(errors, dtype=float)
+    if starts.shape != errors.shape or starts.ndim != 1 or starts.size == 0:
+        raise measure.MeasureError("the span starts and errors do not pair up")
+    first = int(np.argmin(np.abs(starts - step)))
+    if abs(starts[first] - step) > PERIOD / 2:
+        raise measure.MeasureError(f"no span starts within half a period of the step at {step * 1e9:.3f} ns")
+    if first < before or errors.size - first < after:
+        raise measure.MeasureError(f"the run holds {first} spans ahead of the step and {errors.size - first} from it, "
+                                   f"short of {before} and {after}")
+    return errors[first - before:] * 1e12
 
 
 def lock_vd(params, band):
@@ -304,30 +330,50 @@ def seeded(header, folder):
     print(f"cpu_s = {figures['cpu']:.1f}")
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header = spice.header_text()
     if sys.argv[1:] == ["seeded"]:
         seeded(header, spice.work_folder("loop_seed"))
         return
+    begin = time.monotonic()
     vdd = spice.corner_value(header, "vdd")
     netlist = circuits()
     folder = spice.work_folder("loop")
     corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("AREASTROBE_CORNER", "tt")
-    band = BANDS[corner]
     (folder / RECORD).unlink(missing_ok=True)
-    write_record(folder, corner=corner, band=band)
+    write_record(folder, corner=corner)
 
-    # The model's block runs, and then the detector path's seeds at the model's lock point, go beside the
-    # loop deck, so that the bench takes no longer than the loop.
+    # BAND
+    # The loop runs in the band that the search chooses against the model fitted to this corner's own
+    # block runs, so the main run waits for them and the search, which take every process meanwhile.
+    params = model_parameters(header, folder / "model", PROCESSES)
+    search_cpu = children_cpu()
+    band, search_vd, search_passed, search_reason = search(params, folder / "search")
+    search_cpu = children_cpu() - search_cpu
+    level = lock_vd(params, band)
+    write_record(folder, band=band, lock_vd=level)
+    model_cpu = sum(seconds for name, seconds in spice.CPU_SECONDS.items() if Path(name).parent == folder / "model")
+    print(f"band = {band}")
+    print(f"search_lock_vd_mv = {search_vd:.2f}")
+    print(f"search_passed = {int(search_passed)}")
+    if not search_passed:
+        print(f"loop bench: the search's lock case failed: {search_reason}", file=sys.stderr)
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"search_cpu_s = {search_cpu:.1f}")
+    print(f"band_wall_s = {time.monotonic() - begin:.1f}", flush=True)
+
+    # The detector path's seeds at the model's lock point run beside the loop deck.
     def beside():
-        params = model_parameters(header, folder / "model", max(1, PROCESSES - 1))
-        level = lock_vd(params, band)
-        write_record(folder, lock_vd=level)
         path = detector.run(header, spice.netlist_text(detector.CELLS, kit=detector.KIT), folder / "detector", level,
                             band, max(1, PROCESSES - 1))
         write_record(folder, offsets={str(seed): value for seed, value in path["offsets"].items()},
                      vd_shifts={str(seed): value - level for seed, value in path["vd"].items()})
-        return params, level, path
+        return path
 
     with ThreadPoolExecutor(max_workers=1) as pool:
         side = pool.submit(beside)
@@ -341,8 +387,7 @@ def main():
     np.savez(folder / "loop_spans.npz", starts=starts, errors=errors, step=figures["step"], enable=figures["release"],
              time=data["time"], vctrl=data["v(xcore.vctrl)"], vd=data["v(xcore.capp)"] - data["v(xcore.capn)"])
 
-    # The loop's own figures stand whatever the model and the detector path do.
-    print(f"band = {band}")
+    # The loop's own figures stand whatever the detector path does.
     print_logic(figures["events"])
     print(f"locked = {figures['events']['reg_rdata0'][2]}")
     print(f"release_ns = {figures['release'] * 1e9:.3f}")
@@ -360,12 +405,34 @@ def main():
     print(f"cycles = {cycles}")
     print(f"cpu_s = {cpu:.1f}")
     print(f"cpu_s_per_cycle = {cpu / (cycles + 0.6):.2f}")
-    model_cpu = sum(seconds for name, seconds in spice.CPU_SECONDS.items() if Path(name).parent == folder / "model")
-    print(f"model_cpu_s = {model_cpu:.1f}")
-    if failure:
-        raise SystemExit(f"loop bench: the model or the detector path failed: {type(failure).__name__}: {failure}")
 
-    params, level, path = side.result()
+    # STEP RESPONSES
+    from model import compare
+    problems = []
+    try:
+        dda = (params.dda_natural_hz, params.dda_damping)
+        fitted = compare.DECAY_SPACING * (compare.DECAY_SAMPLES - 1) + 1
+        transistor = transistor_errors(starts, errors, figures["step"], compare.BEFORE_CYCLES,
+                                       max(compare.COMPARED_CYCLES, fitted))
+        model = model_errors(params, band)
+        for name, values in (("loop", transistor), ("model", model)):
+            static, response = compare.step_response(values)
+            decay = compare.decay_per_cycle(response)
+            print(f"{name}_spe_before_step_ps = {static:.3f}")
+            print(f"{name}_decay_per_cycle = {decay:.4f}")
+            print(f"{name}_step_gain = {compare.decay_gain(decay):.4f}")
+            print(f"{name}_step_bw_mhz = {compare.decay_bandwidth_mhz(decay, dda, 1 / PERIOD):.2f}")
+        stepped = model[compare.BEFORE_CYCLES:]
+        print(f"model_step_peak_ps = {stepped[np.argmax(np.abs(stepped))]:.3f}")
+        print(f"model_err_pct = {compare.model_err_pct(model, transistor):.2f}", flush=True)
+    except (ValueError, measure.MeasureError) as error:
+        problems.append(f"the step responses: {error}")
+    if failure:
+        problems.append(f"the detector path: {type(failure).__name__}: {failure}")
+        print(f"wall_s = {time.monotonic() - begin:.1f}")
+        raise SystemExit("loop bench failed on " + "; ".join(problems))
+
+    path = side.result()
     offsets = path["offsets"]
     worst_seed, worst_offset = detector.worst(mean, offsets)
     values = np.array(list(offsets.values()))
@@ -385,11 +452,10 @@ def main():
     print(f"spe_seed = {worst_seed}")
     print(f"spe_seed_offset_ps = {worst_offset * 1e12:.3f}")
     print(f"spe_ps = {abs(mean + worst_offset) * 1e12:.3f}")
+    print(f"wall_s = {time.monotonic() - begin:.1f}")
+    if problems:
+        raise SystemExit("loop bench failed on " + "; ".join(problems))
 
-    from model import compare
-    response = model_response(params, band)
-    print(f"model_step_peak_ps = {response[np.argmax(np.abs(response))]:.3f}")
-    print(f"model_err_pct = {compare.model_err_pct(response, after_step * 1e12):.2f}")
 
 if __name__ == "__main__":
     main()

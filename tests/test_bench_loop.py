@@ -90,3 +90,33 @@ def test_loop_deck_carries_the_tolerances():
     rises = loop.decks.clock_edges(loop.PERIOD, 4)
     text = loop.deck("* header", "* netlist", rises, 3e-9, writes, "loop", 4e8, tolerances=loop.TOLERANCES)
     assert f".options method=trap rshunt=4e+08 klu {loop.TOLERANCES}\n" in text
+
+
+# STEP RESPONSE
+
+def spans_of_run(count=60):
+    starts = 0.06 * NS + loop.PERIOD * np.arange(count)
+    return starts, np.arange(count) * PS
+
+
+def test_transistor_errors_from_ahead_of_the_step():
+    starts, errors = spans_of_run()
+    picked = loop.transistor_errors(starts, errors, starts[20] - 60 * PS, 8, 20)
+    assert picked[0] == pytest.approx(12.0)
+    assert picked[8] == pytest.approx(20.0)
+    assert picked.size == 48
+
+
+@pytest.mark.parametrize("step, before, after", [(25, 8, 40), (5, 8, 20), (50, 8, 20)])
+def test_transistor_errors_refuse_a_short_run(step, before, after):
+    starts, errors = spans_of_run()
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_errors(starts, errors, starts[step] - 60 * PS, before, after)
+
+
+def test_transistor_errors_refuse_a_step_off_the_spans_or_unpaired_lists():
+    starts, errors = spans_of_run()
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_errors(starts, errors, starts[-1] + 10 * loop.PERIOD, 8, 20)
+    with pytest.raises(measure.MeasureError):
+        loop.transistor_errors(starts, errors[:-1], starts[20], 8, 20)

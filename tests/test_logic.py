@@ -104,3 +104,34 @@ def test_lock_cycles_refuses_a_run_without_lock(tmp_path, monkeypatch):
         logic.lock_cycles("params.json", tmp_path)
     figures["lock_1g6"] = {"passed": False, "reason": "slow", "figures": {"lock_cycles_1.6": 420}}
     assert logic.lock_cycles("params.json", tmp_path) == (420, {1.2e9: 300, 1.6e9: 420, 2.0e9: 280})
+
+
+# BAND SEARCH
+
+def lock_entry(bands, levels, passed=True, reason=""):
+    return {"passed": passed, "reason": reason, "figures": {"band_1.6": bands, "lock_vd_1.6_mv": levels}}
+
+
+def test_chosen_band_of_every_start_phase():
+    assert logic.chosen_band(lock_entry([5, 5, 5, 5], [3.0, 4.0, 5.0, 4.0]), 1.6e9) == (5, 4.0)
+    assert logic.chosen_band(lock_entry([1, 1], [-2.0, -3.0]), 1.6e9) == (1, -2.5)
+
+
+@pytest.mark.parametrize("entry", [lock_entry([4, 5, 5, 5], [0.0] * 4), lock_entry([5, 5, 5, 4], [0.0] * 4),
+                                   lock_entry([5, 5], [0.0]), lock_entry([], []),
+                                   {"passed": False, "reason": "no lock", "figures": {}}])
+def test_chosen_band_refuses_disagreeing_or_missing_phases(entry):
+    with pytest.raises(logic.LogicError):
+        logic.chosen_band(entry, 1.6e9)
+
+
+def test_searched_band_runs_the_lock_case_at_the_frequency(tmp_path, monkeypatch):
+    asked = []
+
+    def bench(folder, params, cases):
+        asked.append(cases)
+        return {"lock_1g6": lock_entry([2, 2, 2, 2], [1.0] * 4, False, "slow")}
+
+    monkeypatch.setattr(logic, "bench", bench)
+    assert logic.searched_band("params.json", tmp_path, round(1 / 625e-12)) == (2, 1.0, False, "slow")
+    assert asked == [["lock_1g6"]]

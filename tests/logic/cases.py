@@ -370,6 +370,9 @@ async def lock_from_reset(dut, case, bench_list, frequency, duty=0.5, tag="", st
     worst = max(abs(sample.model["span_err_ps"]) for sample in last)
     case.expect(worst <= 0.05 * 1e12 / frequency, f"{label}: span error {worst:.1f} ps in lock")
     chosen = last[-1].band
+    name = f"{frequency / 1e9:g}{tag}"
+    case.figures.setdefault(f"band_{name}", []).append(chosen)
+    case.figures.setdefault(f"lock_vd_{name}_mv", []).append(sum(sample.model["vd_mv"] for sample in last) / len(last))
     good = bench.middle_half(frequency)
     case.expect(not good or chosen in good, f"{label}: band {chosen} chosen, T lies in the middle half of {good}")
     return bench

@@ -86,11 +86,15 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 
 ### Loop figures
 
-G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV, where the loop bench starts in band 4. G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (31.9, 42.1 and 55.3 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
+G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV. The product's band is the one that the logic's search chooses, which need not be the lock band. With the typical parameters of `tests/cases/model_tt.json` the search chooses band 2 at 1.6 GHz (lock point +5.6 mV), where the lock band is 1 (−2.7 mV). G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (31.9, 42.1 and 55.3 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 
-The loop bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. model_err_pct is the largest difference between the model's and the transistor loop's span errors over the 20 cycles after the step, in percent of the largest span error of the transistor loop in those cycles. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static span error lies 0.6 to 0.9 ps above the loop's at tt, which holds model_err_pct above 20 % there (see the design notes).
+The loop bench runs the transistor loop in the band that the search chooses at 1.6 GHz. It measures the model's parameters at its corner with the model bench's block runs, runs the cocotb bench's lock_1g6 case (the RTL's search against the model, four start phases) with them, and forces that band through the register block. The detector path runs at the model's lock point in the same band.
+
+The bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. Each response is the span errors from the step on, less the response's own static level, which is the mean span error over the 8 cycles before the step. model_err_pct is the largest difference between the model's and the transistor loop's responses over the 20 cycles from the step, in percent of the largest magnitude of the transistor response in those cycles. The two static levels are printed apart. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static level has lain 0.5 to 0.9 ps above the loop's, which the design notes do not yet account for in full.
+
+The decay a cycle of each response is fitted to ln of the response at its peak and 4 and 8 cycles later, so that the ripple of the pump's ck, which repeats every fourth span, drops out. The loop gain of the response is G = 1 − e^(−decay), and its bandwidth is the −3 dB point of |H| above for that G with the DDA's response from the model's parameters. The model's own step response decays faster than its G gives. With the typical parameters in band 2 it decays by 0.194 a cycle, where the sampled loop with G = 0.153 has a dominant pole at 0.170, and with a DDA far faster than the reference it decays by 0.166. The kernel's continuous DDA therefore speeds the decay more than the step-invariant DDA of `model/analysis.py` does, and the step bandwidths of the two loops must be compared with each other, not with bw_mhz.
 
 ## Logic
 
