@@ -35,7 +35,8 @@ POWER_CYCLES = 8
 SEEDED_SETTLE_CYCLES = 45
 # Node shunts tried in turn until the operating point converges; which one does varies with the corner
 # and the deck. Since the rail detector came in, the ff decks have converged only with 0.3 or 0.4 GOhm, so
-# the smaller shunts go first. The one used for the main run is printed with the figures.
+# the smaller shunts go first, though the ff main run in band 4 has since needed 0.5 GOhm. The one used for
+# the main run is printed with the figures.
 SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
 # Against ngspice's own tolerances these took the main run at tt from 2141 to 1596 CPU-s, with locked,
 # power and the held spans unchanged to 0.001 ps and every span error after the step within 0.003 ps.

@@ -120,3 +120,19 @@ def test_transistor_errors_refuse_a_step_off_the_spans_or_unpaired_lists():
         loop.transistor_errors(starts, errors, starts[-1] + 10 * loop.PERIOD, 8, 20)
     with pytest.raises(measure.MeasureError):
         loop.transistor_errors(starts, errors[:-1], starts[20], 8, 20)
+
+
+def test_search_saves_the_parameters_and_asks_for_the_reference(tmp_path, monkeypatch):
+    from areastrobe import logic
+    from model.params import Params
+
+    params = Params.load(loop.ROOT / "tests" / "cases" / "model_tt.json")
+    asked = []
+
+    def searched_band(path, folder, frequency):
+        asked.append((Params.load(path) == params, logic.LOCK_CASES[frequency]))
+        return 2, 5.5, True, ""
+
+    monkeypatch.setattr(logic, "searched_band", searched_band)
+    assert loop.search(params, tmp_path / "search") == (2, 5.5, True, "")
+    assert asked == [(True, "lock_1g6")]

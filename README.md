@@ -22,7 +22,7 @@ Every transistor figure below is from the schematic (no layout is drawn yet), si
 
 ### Closed loop
 
-The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band that the logic's search chooses against the model fitted to the corner's own block runs through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. The block runs and the search come first, and beside the loop deck the bench runs the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds. Line cells of the lock band drive t0 and t16 of the detector path in one run with the core's loads on those taps, and every seed replays the recorded tap waveforms. The static phase error is the run's own mean plus the worst seed's offset. Figures from the sign-off run on a clean clone of commit 2fe8f50. The loop bench at tt by hand on commit 7cab7e1, before the looser solver tolerances of the loop and detector decks, gave lock_err 0.591 ps, spe_run 0.437 ps, 1.2238 mW, a detector sigma of 5.386 ps and spe_ps 10.803 ps.
+The whole core in transistors (line, bias, DDA with its rail detector, pump with its self-starting reference, PFD, d2s, multiplexer, samplers, divider and the output path into 16 inverters) with the logic's RTL driving every control pin through ngspice's d_cosim and Icarus. The logic leaves reset at 0.2 ns, the bench forces the band that the logic's search chooses against the model fitted to the corner's own block runs through the register block and selects tap 8, and the sequencer enables the PFD, presets the band's fast end and releases the pump. The loop climbs from the fast end, the input phase steps by 30 ps 50 cycles after the latest planned pump release, and the last 32 cycles, 20 after the step, are held. The lock count ends and oe rises about 88 cycles after the pump release, so the strobe drives its fanout through the last 8 cycles, over which the supply power is taken. No node inside the IP is seeded, and Cf starts from the pump's preset. The block runs and the search come first, and beside the loop deck the bench runs the detector path (both d2s, pfd, cp, Cf and dda) at the model's lock point with a 10 mV threshold draw on every device for 16 seeds. Line cells of the chosen band drive t0 and t16 of the detector path in one run with the core's loads on those taps, and every seed replays the recorded tap waveforms. The static phase error is the run's own mean plus the worst seed's offset. Figures from the sign-off run on a clean clone of commit 2fe8f50. The loop bench at tt by hand on commit 7cab7e1, before the looser solver tolerances of the loop and detector decks, gave lock_err 0.591 ps, spe_run 0.437 ps, 1.2238 mW, a detector sigma of 5.386 ps and spe_ps 10.803 ps.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|

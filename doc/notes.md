@@ -244,6 +244,7 @@ Figures come from the model bench's block runs (`model/blocks.py`, schematic) un
 The tt columns are the model bench before and after (two cores each, 70 minutes apart, the timing run at its 4 ps ceiling). The machine was quieter for the second run, so the pump and chain decks, whose only change is the operating point (3 to 4 CPU-s), ran 13 to 23 % faster. The ss and ff columns are the block runs alone, old and new started together on one core each, before the timing run's ceiling changed. The loop bench's model comparison runs the same decks and was not rerun.
 
 - **Pump charge held at the pump run's frequency.** The model scaled the pump's charge by the voltage across Cref alone, while Icp = Cref·(vdd − v(sense))·f_ck with f_ck a quarter of the reference, so its G was 1.6 GHz / f_ref times the circuit's (4/3 at 1.2 GHz, 0.8 at 2.0 GHz). The model bench at tt read G = 0.205 / 0.149 / 0.121 and bw_mhz = 44.0 / 42.1 / 42.9 at 1.2 / 1.6 / 2.0 GHz. The pump run now records the frequency of its ck, and the kernel and G scale the charge by f_ck against it. The same bench then read G = 0.154 / 0.149 / 0.152 and bw_mhz = 31.9 / 42.1 / 55.3, with lock_cycles 304 before and after (at 1.2 GHz), and the logic bench on the regenerated typical parameters passed every case with lock_cycles_worst 304.
+- **The kernel's step response decays faster than its G (open).** Fitting the model's own 30 ps step response as the loop bench now fits the transistor loop's (ln of the response at its peak and 4 and 8 cycles later) gave 0.194 a cycle in band 2 with the typical parameters of `tests/cases/model_tt.json`, 0.190 over its tail, where G = 0.153 and the sampled loop of `model/analysis.py` with the same DDA has its dominant pole at e^−0.170. With the DDA's natural frequency set to 1 THz the kernel decayed by 0.166, and with equal UP and DN gains by 0.201 (0.172 with both). So the kernel's continuous DDA, with its damping of 0.66, speeds the decay by about 15 %, which the step-invariant DDA of the analysis does not show. The same model then reads 43.6 MHz as bw_mhz and 51.0 MHz from its step response. We have not found which of the two is nearer the transistors, and the loop bench compares step bandwidths only with each other.
 
 ## Loop bench and detector mismatch
 
@@ -264,6 +265,9 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps). The replayed taps are stiff sources, so a seed's own kickback onto t0 and t16 is not seen, only the nominal path's, which the recording holds; for seed 6 that left 10.37 ps against 10.54 ps with line cells in its own run. The timing, output and model block benches still drive their taps with the 35 ps ramps (tap-edge-benches on `signoff/pending`).
 - **Seeded loop confirms the sum.** The loop bench at tt by hand (commit 7cab7e1) gave a loop mean of 0.437 ps and seed 6 as the worst seed at +10.367 ps, so spe_ps is 10.80 ps. `make loop-seed` with seed 6, run after it, held 11.405 ps against the sum of 10.803 ps, 0.601 ps over it and inside the 1 ps of design review R19 (1735 CPU-s); its deck is the same as that of the earlier seeded run, which held the same 11.40 ps. The detector's offset sigma rose from 4.36 to 5.39 ps, and spe_ps at tt is now over the 10 ps row (open, on `signoff/pending`).
 - **The d2s pairs set the offset.** Seed 6's draws on one part of the path at a time gave 5.99 ps from the ref d2s (4.89 from its input pair, 1.22 from its mirror, 0.75 from its inverters, -0.06 from its tail), 3.39 ps from the fb d2s, 0.67 from the pfd and 1.03 from the cp (detector path, tt, Cf at the nominal lock point). The input pair of two single fins is fixed by the load it may put on a tap. A larger pair on ref and fb alone would slow cell 16 against the other cells unless the multiplexer's matching capacitor on t16 gives up the same gate area; that change is not built.
+
+- **Loop band from the search, ff.** The loop bench at ff by hand on commit 38da1c6 (three processes) ran the model's block runs (186 CPU-s) and the lock_1g6 case against them (8 CPU-s) for 71.8 s before its main run. The search chose band 4 in all four start phases, with the model locked at +0.52 mV, and band 4 is also the fitted model's lock band (+0.53 mV, band 5 at +9.0 mV), so at ff the loop still runs in the band that the old table forced. The main deck found no operating point with 0.4 or 0.3 GOhm and converged with 0.5 GOhm. It locked (lock_err 0.353 ps, spe_run −0.289 ps, 2.0651 mW, 989.6 CPU-s), the detector sigma was 2.854 ps and spe_ps 5.898 ps (seed 14, −5.609 ps), and the bench took 1064 s on the clock.
+- **Step responses at ff (open).** In the same run the transistor loop's response, less its level of −0.291 ps before the step, peaked at 4.90 ps and decayed by 0.254 a cycle (G 0.224, 65.8 MHz), and the model's, less its level of +0.032 ps, peaked at 6.11 ps and decayed by 0.227 (G 0.203, 58.6 MHz). model_err_pct read 24.7 %, the difference at the peak. The transistor loop's step bandwidth lies above the 30 to 60 MHz window at ff. With the pump's charge following f_ck, the fitted model of that run gives bw_mhz = 38.9 / 54.7 / 66.9 at 1.2 / 1.6 / 2.0 GHz, also above 60 MHz at 2.0 GHz.
 
 ## Random jitter estimate
 
