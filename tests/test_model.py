@@ -21,7 +21,7 @@ def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, 
     table = dict(corner="synthetic", generated_by="tests", vdd=0.7, vd_mv=list(vd), span_ps=[list(row)] * 8,
                  rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_natural_hz=natural_hz,
                  dda_damping=0.7, pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps,
-                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, ref_lag_ps=0.0,
+                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, pump_ck_hz=400e6, ref_lag_ps=0.0,
                  preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0], preset_tau_ns=0.5, pfd_reset_ps=48.0,
                  pfd_offset_ps=0.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
                  dcc_shift_pct=[-10.0, 0.0, 9.4], averager_tau_ns=97.0, cmp_offset_mv=0.0, sources={})
@@ -167,9 +167,9 @@ def test_dda_under_a_preset(damping):
     assert real[k.VD] == pytest.approx(67.0 + (-87.0) * math.exp(-1500.0 / tau), abs=1e-9)
 
 
-def pulse_step(params, vd_mv, error_ps):
+def pulse_step(params, vd_mv, error_ps, frequency_hz=1.6e9):
     """capp - capn moved by one pulse pair with the span error_ps long, from vd_mv."""
-    loop = Loop(params, 1.6e9)
+    loop = Loop(params, frequency_hz)
     real, integer, param = loop.real, loop.integer, loop.param
     real[k.VD] = real[k.VL] = vd_mv
     real[k.UP_T], real[k.DN_T] = 0.0, error_ps
@@ -194,6 +194,44 @@ def test_pump_follows_the_voltage_across_cref():
     assert params.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03, rel=1e-6)
     shifted = linear_params(pump_sense_mv=400.0, pump_vd_mv=0.0, span_at_zero=625.0 + 5.0 * 40.0)
     assert shifted.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03 * (400 + 0.97 * 40) / 400, rel=1e-6)
+
+
+def test_pump_charge_follows_ck():
+    """Doubling the reference doubles f_ck and the charge a ps of pulse; the pump run's ck is 400 MHz, so
+    1.2 GHz gives three quarters of its charge and 2.0 GHz five quarters."""
+    params = linear_params()
+    at_run = pulse_step(params, 0.0, 10.0, 1.6e9)
+    assert at_run == pytest.approx(0.03 * 10.0, rel=1e-6)
+    assert pulse_step(params, 0.0, 10.0, 3.2e9) == pytest.approx(2 * at_run, rel=1e-9)
+    assert pulse_step(params, 0.0, 10.0, 1.2e9) == pytest.approx(0.75 * at_run, rel=1e-9)
+    assert pulse_step(params, 0.0, 10.0, 2.0e9) == pytest.approx(1.25 * at_run, rel=1e-9)
+    slower_run = linear_params(pump_ck_hz=300e6)
+    assert pulse_step(slower_run, 0.0, 10.0, 1.2e9) == pytest.approx(at_run, rel=1e-6)
+
+
+def test_gain_follows_ck():
+    """A 5 ps/mV line and 0.03 mV/ps of pump give G = 0.15 at the pump run's 1.6 GHz, 0.1125 at 1.2 GHz,
+    0.1875 at 2.0 GHz and twice 0.15 at 3.2 GHz."""
+    params = linear_params()
+    assert params.gain(0, 1.6e9) == pytest.approx(0.15, rel=1e-6)
+    assert params.gain(0, 1.2e9) == pytest.approx(0.1125, rel=1e-6)
+    assert params.gain(0, 2.0e9) == pytest.approx(0.1875, rel=1e-6)
+    assert params.gain(0, 3.2e9) == pytest.approx(2 * params.gain(0, 1.6e9), rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [1.2e9, 2.0e9])
+def test_span_error_falls_by_one_minus_gain_off_the_pump_run(frequency):
+    """G = 0.1 at 1.6 GHz, so 0.075 at 1.2 GHz and 0.125 at 2.0 GHz."""
+    params = linear_params(slope_ps_per_mv=4.0, pump_mv_per_ps=0.025)
+    gain = params.gain(0, frequency)
+    assert gain == pytest.approx(0.1 * frequency / 1.6e9, rel=1e-6)
+    loop = Loop(params, frequency)
+    loop.set_control(params.lock_vd(0, frequency) + 8.0)
+    for _ in range(10):
+        loop.step(LOCKED)
+    errors = loop.span_errors()[4:30]
+    assert np.ptp(errors[1:] / errors[:-1]) < 1e-6
+    assert errors[1] / errors[0] == pytest.approx(1 - gain, rel=0.01)
 
 
 @pytest.mark.parametrize("lag", [2.0, -1.0])
@@ -293,13 +331,97 @@ def test_step_response_and_error_share():
     assert errors.size == 24
     assert 3.0 < np.max(errors) < 4.6
     assert np.allclose(errors[3:] / errors[2:-1], 0.85, rtol=0.01)
-    transistor = errors * 1.1
-    assert compare.model_err_pct(errors, transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
-    assert compare.model_err_pct(transistor, errors) == pytest.approx(10.0, rel=1e-6)
+    led = compare.step_errors(params, 1.6e9, 0.0, 30.0, 24, before=8)
+    assert led.size == 32
+    assert np.allclose(led[8:], errors)
+    assert np.all(np.abs(led[:8]) < 0.05)
+
+
+def test_step_response_removes_the_level_ahead_of_the_step():
+    ahead = [0.9, 1.1, 0.9, 1.1, 0.9, 1.1, 0.9, 1.1]
+    level, response = compare.step_response(ahead + [2.0, 4.5, 3.0], before=8)
+    assert level == pytest.approx(1.0)
+    assert response == pytest.approx([1.0, 3.5, 2.0])
+
+
+@pytest.mark.parametrize("errors", [[1.0] * 8, [1.0] * 4, [[1.0] * 12], [1.0] * 8 + [float("nan"), 2.0]])
+def test_step_response_refuses_short_or_garbled_errors(errors):
     with pytest.raises(ValueError):
-        compare.model_err_pct(errors[:10], errors)
+        compare.step_response(errors, before=8)
+
+
+def rippled_decay(decay=0.2, cycles=24, peak=1, ripple=0.15):
+    """A step response that rises to its peak at cycle peak and falls by e^-decay a cycle, with a ripple
+    of period 4 on every cycle from the peak on."""
+    n = np.arange(cycles)
+    response = 4.0 * np.exp(-decay * (n - peak)) * (1 + ripple * np.cos(np.pi * (n - peak) / 2)) / (1 + ripple)
+    response[:peak] = np.linspace(0.5, 3.0, peak)
+    return response
+
+
+@pytest.mark.parametrize("decay", [0.1, 0.2, 0.3])
+def test_decay_known_answer(decay):
+    """Samples four cycles apart see the same ripple phase, so the fit gives the decay exactly."""
+    assert compare.decay_per_cycle(rippled_decay(decay)) == pytest.approx(decay, rel=1e-9)
+    assert compare.decay_gain(decay) == pytest.approx(1 - math.exp(-decay))
+
+
+def test_decay_fits_from_the_larger_peak_in_either_order():
+    early = rippled_decay(0.2, peak=2, ripple=0.0)
+    early[1] = 3.9
+    assert compare.decay_per_cycle(early) == pytest.approx(0.2, rel=1e-9)
+    late = rippled_decay(0.2, peak=2, ripple=0.0)
+    late[1] = 4.1
+    late[5] = 4.1 * math.exp(-0.8)
+    late[9] = 4.1 * math.exp(-1.6)
+    assert compare.decay_per_cycle(late) == pytest.approx(0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("response", [rippled_decay()[:8], -rippled_decay(), np.append(rippled_decay()[:5], [-0.1] * 19),
+                                      np.exp(0.1 * np.arange(12)), np.array([rippled_decay()]),
+                                      np.append(rippled_decay()[:6], [float("nan")] * 18)])
+def test_decay_refuses_short_or_garbled_responses(response):
     with pytest.raises(ValueError):
-        compare.model_err_pct(errors, np.zeros(24))
+        compare.decay_per_cycle(response)
+
+
+def test_decay_bandwidth_known_answer():
+    """G = 1 - e^-decay: a decay of 0.2 at 1.6 GHz is 0.2 f / 2 pi = 50.9 MHz for the first-order loop,
+    and the DDA is taken as the model bench takes it."""
+    assert compare.decay_bandwidth_mhz(0.2, None, 1.6e9) == pytest.approx(0.2 * 1.6e9 / (2 * math.pi) / 1e6,
+                                                                          rel=0.01)
+    decay = -math.log(1 - 0.145)
+    assert compare.decay_bandwidth_mhz(decay, (550e6, 0.66), 1.6e9) == pytest.approx(
+        analysis.bandwidth_mhz(0.145, (550e6, 0.66), 1.6e9), rel=1e-9)
+
+
+def test_error_share_leaves_out_the_static_levels():
+    """Each response is taken less its own mean over the 8 cycles ahead of the step, so static levels of
+    0.96 and 0.44 ps change nothing."""
+    response = rippled_decay(0.18, cycles=20, peak=2, ripple=0.0)
+    model = np.concatenate([np.full(8, 0.96), 0.96 + response])
+    transistor = np.concatenate([np.full(8, 0.44), 0.44 + 1.1 * response])
+    assert compare.model_err_pct(model, transistor) == pytest.approx(100 * 0.1 / 1.1, rel=1e-6)
+    assert compare.model_err_pct(transistor, model) == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("where", [0, 15])
+def test_error_share_takes_the_largest_difference_wherever_it_lies(where):
+    response = rippled_decay(0.2, cycles=20, peak=2, ripple=0.0)
+    ahead = np.zeros(8)
+    model = response.copy()
+    model[where] += 0.8
+    model[15 - where] -= 0.4
+    share = compare.model_err_pct(np.concatenate([ahead, model]), np.concatenate([ahead, response]))
+    assert share == pytest.approx(100 * 0.8 / 4.0, rel=1e-6)
+
+
+def test_error_share_refuses_short_or_flat_responses():
+    response = np.concatenate([np.zeros(8), rippled_decay(0.2, cycles=20)])
+    with pytest.raises(ValueError):
+        compare.model_err_pct(response[:18], response)
+    with pytest.raises(ValueError):
+        compare.model_err_pct(response, np.full(28, 0.7))
 
 
 # PARAMETER FILES
@@ -327,7 +449,8 @@ def test_garbled_file_fails(tmp_path):
                                     {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0},
                                     {"drop": "dda_damping"}, {"dda_damping": 0.0}, {"dda_natural_hz": "fast"},
                                     {"drop": "pump_sense_mv"}, {"pump_sense_mv": -400.0}, {"drop": "pump_vd_mv"},
-                                    {"pump_vd_mv": None}, {"drop": "ref_lag_ps"}, {"ref_lag_ps": "late"}])
+                                    {"pump_vd_mv": None}, {"drop": "pump_ck_hz"}, {"pump_ck_hz": 0.0},
+                                    {"drop": "ref_lag_ps"}, {"ref_lag_ps": "late"}])
 def test_bad_field_fails(tmp_path, change):
     params = linear_params()
     path = tmp_path / "p.json"
