@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CONFIG = signoff/areastrobe.toml
+CORNER ?= ss
 
 .PHONY: deps sim test unit tables plots signoff clean
 
@@ -29,6 +30,13 @@ signoff:
 .PHONY: loop-seed
 loop-seed: deps
 	AREASTROBE_CORNER=tt $(PYTHON) benches/loop.py seeded
+
+# The loop's main run and one detector seed at CORNER under the loose tolerances and under ngspice's own,
+# in the searched band; records both in build/loop_tolerances/tolerance_result.json (about 60 CPU-minutes,
+# four ngspice runs at once)
+.PHONY: loop-tolerances
+loop-tolerances: deps
+	AREASTROBE_CORNER=$(CORNER) $(PYTHON) benches/loop.py tolerances
 
 tables:
 	$(PYTHON) sizing/devices.py

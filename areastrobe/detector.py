@@ -373,12 +373,12 @@ def figures(folder, name, errors):
 
 # RUN
 
-def simulate(folder, name, make):
+def simulate(folder, name, make, tolerances=TOLERANCES):
     """Run the deck that make(shunt, tolerances) writes with each shunt in turn; a run whose time step
     collapses under the loose tolerances is run again with ngspice's own. Returns the log."""
     for shunt in SHUNTS:
         try:
-            return spice.run_loose(lambda tolerances: make(shunt, tolerances), folder, name, TOLERANCES)
+            return spice.run_loose(lambda chosen: make(shunt, chosen), folder, name, tolerances)
         except spice.OperatingPointError:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise spice.OperatingPointError(f"{name}: no operating point with any shunt")
@@ -402,7 +402,7 @@ def start_points(vctrl, nominal_step, vd, step=GAIN_STEP):
     return {name: vd + (level - vctrl["nominal"]) / gain for name, level in vctrl.items()}, gain
 
 
-def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
+def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS, tolerances=TOLERANCES):
     """Offset of every seed against the nominal path's own offset, which the loop run already holds, with
     the nominal path at Cf voltage vd (the loop's lock point) and the tap cells in band. Returns offsets
     (s) and gains (V a cycle per s) by seed, the nominal offset and gain, the drive run's own offset, the
@@ -418,13 +418,13 @@ def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
         name, start = job
         log = simulate(folder, f"{name}_op", lambda shunt, tolerances: deck(header, netlist, flats[name], f"{name}_op", start,
                                                                              CM_LEVEL, taps["static"], shunt, True,
-                                                                             tolerances=tolerances))
+                                                                             tolerances=tolerances), tolerances)
         return spice.measures(log, ["vctrl_op"])["vctrl_op"]
 
     def transient(job):
         name, start, level = job
         simulate(folder, name, lambda shunt, tolerances: deck(header, netlist, flats[name], name, start, level,
-                                                              taps["replay"], shunt, tolerances=tolerances))
+                                                              taps["replay"], shunt, tolerances=tolerances), tolerances)
         return figures(folder, name, taps["errors"])
 
     with ThreadPoolExecutor(max_workers=max(1, processes)) as pool:
@@ -436,7 +436,7 @@ def run(header, netlist, folder, vd, band, processes=3, seeds=SEEDS):
         drive = drivers(band, levels["nominal"])
         simulate(folder, "drive", lambda shunt, tolerances: deck(header, netlist, flats["nominal"], "drive",
                                                                  starts["nominal"], levels["nominal"], drive, shunt,
-                                                                 saved=saved, tolerances=tolerances))
+                                                                 saved=saved, tolerances=tolerances), tolerances)
         data = spice.read_raw(folder / "drive.raw")
         taps["replay"] = replay(data)
         taps["errors"] = stretch_errors(tap_errors(data["time"], *(data[f"v({node})"] for node in saved[2:-1].split(") v("))))

@@ -41,6 +41,8 @@ SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
 # Against ngspice's own tolerances these took the main run at tt from 2141 to 1596 CPU-s, with locked,
 # power and the held spans unchanged to 0.001 ps and every span error after the step within 0.003 ps.
 TOLERANCES = "reltol=5e-3 abstol=1e-9 vntol=1e-4"
+# detector seed of the tolerance comparison, the worst at tt in the loop bench by hand on commit 52acd6e
+TOLERANCE_SEED = 14
 # the seeded core at seed 12's start (tt) converged only with 0.3 GOhm
 SEEDED_SHUNTS = (3e8, 4e8, 5e8, 1e9, 2e9)
 # ngspice processes at once: the model's block runs, then the loop deck with the detector path's seeds beside it
@@ -79,13 +81,13 @@ def circuits(core=None):
 
 # DECK
 
-def simulate(folder, name, make, shunts=SHUNTS):
+def simulate(folder, name, make, shunts=SHUNTS, tolerances=TOLERANCES):
     """Run the deck that make(shunt, tolerances) writes, with each shunt in turn until one finds the
     operating point. A run whose time step collapses under the loose tolerances is run again with
     ngspice's own. Returns the shunt used and the log."""
     for shunt in shunts:
         try:
-            log = spice.run_loose(lambda tolerances: make(shunt, tolerances), folder, name, TOLERANCES,
+            log = spice.run_loose(lambda chosen: make(shunt, chosen), folder, name, tolerances,
                                   timeout=RUN_LIMIT, niceness=0)
             return shunt, log
         except spice.OperatingPointError as error:
@@ -161,7 +163,8 @@ def logic_events(time, pins, vdd):
     return events
 
 
-def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=STEP, relock=True, shunts=SHUNTS):
+def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=STEP, relock=True, shunts=SHUNTS,
+              tolerances=TOLERANCES):
     """The closed-loop run with the logic starting the loop in band: span errors, data and figures.
     With a step the input phase moves STEP_AFTER_RELEASE cycles after the latest pump release and the run
     holds 20 cycles later; without one it holds SEEDED_SETTLE_CYCLES after that release."""
@@ -176,8 +179,8 @@ def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=
     rises = decks.clock_edges(PERIOD, cycles, step_at=step_at, step=step)
     stop = rises[cycles] + 0.6 * PERIOD
     cosim.build(folder, "logic")
-    shunt, log = simulate(folder, name, lambda shunt, tolerances: deck(header, netlist, rises, stop, writes, name, shunt, refgate, tolerances),
-                           shunts)
+    shunt, log = simulate(folder, name, lambda shunt, chosen: deck(header, netlist, rises, stop, writes, name, shunt, refgate, chosen),
+                          shunts, tolerances)
     problems = cosim.log_problems(log)
     if problems:
         raise SystemExit(f"{name}: d_cosim reported: {problems[0]}")
@@ -211,7 +214,20 @@ def logic_run(header, netlist, folder, band, name="loop", refgate=REFGATE, step=
     if step:
         figures["refgate_step"] = measure.window_mean(time, data[f"v({refgate})"],
                                                       rises[step_at] - REFGATE_WINDOW * PERIOD, rises[step_at])
+        figures["power_preset"] = measure.average_power(time, data["v(vdd)"], data["i(vip)"],
+                                                        *preset_window(events["pfd_en"][0], release))
     return data, figures
+
+
+def preset_window(pfd_enable, release):
+    """Whole clk_div4 periods between the PFD's enable and the pump's release, which is the state of the
+    band search: the PFD runs, the pump's preset holds Cf and the strobe is off."""
+    if not (math.isfinite(pfd_enable) and math.isfinite(release)):
+        raise measure.MeasureError("the PFD enable or the pump release never came")
+    periods = math.floor((release - pfd_enable) / DIV4)
+    if periods < 1:
+        raise measure.MeasureError("the pump was released less than a clk_div4 period after the PFD's enable")
+    return release - periods * DIV4, release
 
 
 def print_logic(events):
@@ -336,10 +352,63 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def tolerance_check(header, folder, seed=TOLERANCE_SEED):
+    """The main run and one detector seed under the loose tolerances and under ngspice's own, in the band
+    that the search chooses at this corner; prints both and their differences and records them."""
+    corner = os.environ.get("AREASTROBE_CORNER", "tt")
+    params = model_parameters(header, folder / "model", PROCESSES)
+    band, _, _, _ = search(params, folder / "search")
+    level = lock_vd(params, band)
+    netlist = circuits()
+    cells = spice.netlist_text(detector.CELLS, kit=detector.KIT)
+    runs = {"loose": TOLERANCES, "own": ""}
+
+    def main_run(label):
+        return logic_run(header, netlist, folder / f"main_{label}", band, "loop", tolerances=runs[label])[1]
+
+    def detector_run(label):
+        return detector.run(header, cells, folder / f"detector_{label}", level, band, 1, seeds=(seed,), tolerances=runs[label])
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        mains = {label: pool.submit(main_run, label) for label in runs}
+        paths = {label: pool.submit(detector_run, label) for label in runs}
+        mains = {label: future.result() for label, future in mains.items()}
+        paths = {label: future.result() for label, future in paths.items()}
+
+    result = {"corner": corner, "band": band, "seed": seed}
+    for label, figures in mains.items():
+        response = transistor_errors(figures["starts"], figures["errors"], figures["step"], 0, STEP_SETTLE_CYCLES)
+        result[label] = {"spe_run_ps": float(np.mean(figures["held"])) * 1e12,
+                         "lock_err_ps": float(np.max(np.abs(figures["held"]))) * 1e12,
+                         "power_mw": figures["power"] * 1e3, "response_ps": response[:STEP_SETTLE_CYCLES].tolist(),
+                         "seed_offset_ps": paths[label]["offsets"][seed] * 1e12,
+                         "nominal_offset_ps": paths[label]["nominal"] * 1e12,
+                         "cpu_s": figures["cpu"] + paths[label]["cpu"]}
+    loose, own = result["loose"], result["own"]
+    result["differences"] = {
+        "spe_run_ps": loose["spe_run_ps"] - own["spe_run_ps"],
+        "lock_err_ps": loose["lock_err_ps"] - own["lock_err_ps"],
+        "power_mw": loose["power_mw"] - own["power_mw"],
+        "response_worst_ps": measure.worst_abs(np.subtract(loose["response_ps"], own["response_ps"])),
+        "seed_offset_ps": loose["seed_offset_ps"] - own["seed_offset_ps"],
+        "nominal_offset_ps": loose["nominal_offset_ps"] - own["nominal_offset_ps"]}
+    (folder / "tolerance_result.json").write_text(json.dumps(result, indent=1) + "\n")
+    print(f"band = {band}")
+    for label in runs:
+        for name, value in result[label].items():
+            if name != "response_ps":
+                print(f"{label}_{name} = {value:.4f}")
+    for name, value in result["differences"].items():
+        print(f"difference_{name} = {value:.4f}")
+
+
 def main():
     header = spice.header_text()
     if sys.argv[1:] == ["seeded"]:
         seeded(header, spice.work_folder("loop_seed"))
+        return
+    if sys.argv[1:] == ["tolerances"]:
+        tolerance_check(header, spice.work_folder("loop_tolerances"))
         return
     begin = time.monotonic()
     vdd = spice.corner_value(header, "vdd")
@@ -397,6 +466,7 @@ def main():
     print(f"lock_err_ps = {np.max(np.abs(held)) * 1e12:.3f}")
     print(f"spe_run_ps = {mean * 1e12:.3f}")
     print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    print(f"power_preset_mw = {figures['power_preset'] * 1e3:.4f}")
     print(f"refgate_step_v = {figures['refgate_step']:.5f}")
     print(f"refgate_end_v = {figures['refgate_end']:.5f}")
     print(f"refgate_move_pct = {100 * (figures['refgate_end'] - figures['refgate_step']) / figures['refgate_step']:.3f}")

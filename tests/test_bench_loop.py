@@ -33,6 +33,21 @@ def test_plan_refuses_a_band_out_of_range():
         loop.plan(8)
 
 
+def test_preset_window_takes_whole_clock_periods_up_to_the_release():
+    start, stop = loop.preset_window(21.5 * NS, 31.5 * NS)
+    assert stop == pytest.approx(31.5 * NS)
+    assert start == pytest.approx(31.5 * NS - 4 * loop.DIV4)
+    start, _ = loop.preset_window(29.0 * NS, 31.5 * NS)
+    assert start == pytest.approx(31.5 * NS - loop.DIV4)
+
+
+@pytest.mark.parametrize("enable, release", [(30.0 * NS, 31.5 * NS), (31.5 * NS, 21.5 * NS), (math.nan, 31.5 * NS),
+                                             (21.5 * NS, math.nan)])
+def test_preset_window_refuses_a_short_or_missing_stretch(enable, release):
+    with pytest.raises(measure.MeasureError):
+        loop.preset_window(enable, release)
+
+
 def test_logic_events_first_rise_and_end_level():
     time = np.linspace(0, 10 * NS, 10001)
     rising = np.where(time < 3 * NS, 0.0, VDD)
