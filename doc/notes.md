@@ -278,7 +278,9 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Seeded loop over the sum.** `make loop-seed` after the tt loop bench run by hand on commit 9621e38's tree: seed 6 (offset +7.31 ps, the worst) drawn on the detector path of the whole core, started by the logic with no step and no relock, climbed from −131 ps and held 11.40 ps over its last 32 cycles (the last 8 at 11.40, flat from 25 cycles after the pump release, 2426 CPU-s). The loop bench's sum for that seed is 0.44 + 7.31 = 7.74 ps, so the whole loop reads 3.66 ps more and the sum is not confirmed within 1 ps. The loop held capp − capn at −7.75 mV where the detector's operating points put the seed's lock at −4.67 mV, which accounts for about 0.25 ps at 0.08 ps/mV. The rest most likely comes from the detector path's taps, ideal ramps of 35 ps through 6 kOhm, where the line's own tap edges drive the d2s in the core, so the d2s pairs' offsets turn into more delay there; we have not checked this. Until the detector path is driven like the core, spe_ps reads low by about 3.7 ps at tt, and with seed 6 the static phase error is over the 10 ps row.
 - **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps). The replayed taps are stiff sources, so a seed's own kickback onto t0 and t16 is not seen, only the nominal path's, which the recording holds; for seed 6 that left 10.37 ps against 10.54 ps with line cells in its own run. The timing, output and model block benches still drive their taps with the 35 ps ramps (tap-edge-benches on `signoff/pending`).
 - **Seeded loop confirms the sum.** The loop bench at tt by hand (commit 7cab7e1) gave a loop mean of 0.437 ps and seed 6 as the worst seed at +10.367 ps, so spe_ps is 10.80 ps. `make loop-seed` with seed 6, run after it, held 11.405 ps against the sum of 10.803 ps, 0.601 ps over it and inside the 1 ps of design review R19 (1735 CPU-s); its deck is the same as that of the earlier seeded run, which held the same 11.40 ps. The detector's offset sigma rose from 4.36 to 5.39 ps, and spe_ps at tt is now over the 10 ps row (open, on `signoff/pending`).
-- **The d2s pairs set the offset.** Seed 6's draws on one part of the path at a time gave 5.99 ps from the ref d2s (4.89 from its input pair, 1.22 from its mirror, 0.75 from its inverters, -0.06 from its tail), 3.39 ps from the fb d2s, 0.67 from the pfd and 1.03 from the cp (detector path, tt, Cf at the nominal lock point). The input pair of two single fins is fixed by the load it may put on a tap. A larger pair on ref and fb alone would slow cell 16 against the other cells unless the multiplexer's matching capacitor on t16 gives up the same gate area; that change is not built.
+- **The d2s pairs set the offset.** Seed 6's draws on one part of the path at a time gave 5.99 ps from the ref d2s (4.89 from its input pair, 1.22 from its mirror, 0.75 from its inverters, -0.06 from its tail), 3.39 ps from the fb d2s, 0.67 from the pfd and 1.03 from the cp (detector path, tt, Cf at the nominal lock point). The input pair of two single fins is fixed by the load it may put on a tap. A larger pair on ref and fb alone would slow cell 16 against the other cells unless the multiplexer's matching capacitor on t16 gives up the same gate area, so every tap's d2s was enlarged instead (see d2s).
+- **Seeded loop on the new d2s.** `make loop-seed` after the tt loop bench by hand on commit 52acd6e drew seed 14 (−5.415 ps, the worst) on the whole core's detector path. The run held −5.119 ps over its last 32 cycles (−5.110 over the last 8) against the sum of 0.487 − 5.415 = −4.927 ps, 0.19 ps off and inside the 1 ps of R19 (1000 CPU-s).
+- **The DDA's offset moves the lock point.** In the same run vd held −34.5 mV, where the nominal loop holds +4.2 mV, and the detector path had put seed 14 at −35.7 mV. The detector's seeds place vd at lock with a sigma of about 27 mV (seeds 6 and 9 at +52.8 and +51.4 mV, tt), nearly all of it the DDA's offset, because the line fixes vctrl at lock and the DDA maps vd onto vctrl. In the product the band search absorbs this, since it tests the quarter points in capp − capn through the DDA that the part has, so a part whose offset would put lock beyond a quarter point is given the neighbouring band. The detector path and `make loop-seed` hold the nominal search's band, so two seeds at tt sit past the fast rail trip there; their pump balance at that vd is what the detector reads, which is a small error in the offset.
 
 - **Loop band from the search, ff.** The loop bench at ff by hand on commit 38da1c6 (three processes) ran the model's block runs (186 CPU-s) and the lock_1g6 case against them (8 CPU-s) for 71.8 s before its main run. The search chose band 4 in all four start phases, with the model locked at +0.52 mV, and band 4 is also the fitted model's lock band (+0.53 mV, band 5 at +9.0 mV), so at ff the loop still runs in the band that the old table forced. The main deck found no operating point with 0.4 or 0.3 GOhm and converged with 0.5 GOhm. It locked (lock_err 0.353 ps, spe_run −0.289 ps, 2.0651 mW, 989.6 CPU-s), the detector sigma was 2.854 ps and spe_ps 5.898 ps (seed 14, −5.609 ps), and the bench took 1064 s on the clock.
 - **Step responses at ff (open).** In the same run the transistor loop's response, less its level of −0.291 ps before the step, peaked at 4.90 ps and decayed by 0.254 a cycle (G 0.224, 65.8 MHz), and the model's, less its level of +0.032 ps, peaked at 6.11 ps and decayed by 0.227 (G 0.203, 58.6 MHz). model_err_pct read 24.7 %, the difference at the peak. The transistor loop's step bandwidth lies above the 30 to 60 MHz window at ff. With the pump's charge following f_ck, the fitted model of that run gives bw_mhz = 38.9 / 54.7 / 66.9 at 1.2 / 1.6 / 2.0 GHz, also above 60 MHz at 2.0 GHz.
