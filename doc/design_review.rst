@@ -5,7 +5,8 @@ The plan was read against the areastrobe specification before any circuit was dr
 cases through it: headroom, range, stability and start-up at the worst corner, the logic's sequences, the
 budgets and the CPU time of the longest run. Findings R1 to R11 came from the first reading and R12 to R16
 from a second one. R17 to R23 came from a reading of the first closed loop in transistors, its
-netlists, benches and figures, with arithmetic on the measured pieces. Each line gives the failing case, its severity, the fix (or the reason for none) and
+netlists, benches and figures, with arithmetic on the measured pieces. R24 to R30 came from a reading of
+the logic and model landing with the figures of a sign-off run on a clean clone. Each line gives the failing case, its severity, the fix (or the reason for none) and
 the test or run that covers it. A cover marked *not built* names the part it comes with; that part is on
 ``signoff/pending`` until it exists.
 
@@ -153,10 +154,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - Pump sources, sinks and mirrors and the d2s input pairs split, each device drawn on its own
        under mismatch; the static phase error includes the worst seed of the detector path.
      - ``loop`` bench, seeded detector path (both d2s, pfd, cp, Cf and dda, 16 seeds, taps replayed from
-       line cells) at every corner, spe_ps with the worst seed; ``make loop-seed`` held 11.40 ps with
-       seed 6 against the sum of 0.44 + 10.37 = 10.80 ps (tt), inside 1 ps. spe_ps is over the 10 ps row
-       at tt, most of it from the d2s input pairs on ref and fb (static_phase_error and
-       d2s-mismatch-spread on ``signoff/pending``).
+       line cells) at every corner, spe_ps with the worst seed. With the d2s of R26, ``make loop-seed``
+       held −5.12 ps with seed 14 against the sum of 0.49 − 5.42 = −4.93 ps (tt), inside 1 ps; before it,
+       11.40 ps with seed 6 against 10.80 ps.
    * - R20
      - G is 0.163, 0.100 and 0.213 at tt, ss and ff (45, 27 and 61 MHz), and under mismatch the pump
        current passes two mirrors of 2-fin devices.
@@ -194,3 +194,34 @@ the test or run that covers it. A cover marked *not built* names the part it com
        with 16 seeds. The sampler's inputs and latch and the PFD's latch are single-fin devices, the
        smallest unit, each drawn on its own; the PFD is drawn in the detector path at every corner, where
        seed 6's PFD draws alone move the offset by 0.67 ps (tt).
+   * - R24
+     - The model scaled its pump run's charge only by the voltage across Cref, while Icp goes with f_ck,
+       so its G at 1.2 GHz was 4/3 of the circuit's and at 2.0 GHz 0.8 of it.
+     - serious
+     - The kernel and ``Params.gain`` scale the charge by f_ck against the pump run's own ck, which the
+       run measures. G is then nearly the same at every frequency and the bandwidth goes with f.
+     - ``tests/test_model.py`` (doubling f_ck doubles the charge a ps); ``model`` bench, G and bandwidth at
+       1.2, 1.6 and 2.0 GHz (tt by hand: G 0.154 / 0.149 / 0.152, 32.0 / 42.1 / 55.3 MHz); lock_time and the
+       logic bench rerun (304 cycles).
+   * - R26
+     - The detector path's sigma of 5.4 to 5.9 ps, most of it from the two-fin d2s pairs on ref and fb,
+       puts 6 to 9 % of parts over the 10 ps row, and the loop mean plus 3 sigma at 16 to 18 ps.
+     - serious
+     - Every d2s, ref, fb, the divider's, the output's and every tap's dummy alike: eight split fins a
+       side on the pair, four on the mirror and a two-fin tail stack. spe_3sigma_ps is printed beside
+       spe_ps.
+     - ``loop`` bench (tt by hand): detector sigma 2.90 ps, spe_ps 4.93 ps, mean plus 3 sigma 0.49 + 8.69 = 9.17 ps; ``line``
+       bench span_fast 459.4 ps at ss (limit 500).
+   * - R27
+     - The loop bench forced bands 2, 2 and 4, so the ff loop ran in a band that the search did not pick.
+     - serious
+     - The loop bench runs its model block runs first, runs the RTL's search against that fitted model
+       and runs the loop, the detector path and the comparison in the band it chose, which it prints.
+     - ``loop`` bench at every corner (``band``, ``search_lock_vd_mv``).
+   * - R28
+     - After a relock into the band that tripped, ``same_band`` stayed set in lock, so any later trip set
+       ``cal_fail``.
+     - serious
+     - A lock that holds 1024 clk_div4 cycles with ``rail`` low clears ``same_band``.
+     - Logic bench case rail_relock_same_band (trips 1016, 1032 and 4096 cycles into the hold); rail_stuck
+       still ends in ``cal_fail``.
