@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from areastrobe import measure, mismatch, spice  # noqa: E402
+from areastrobe import decks, measure, mismatch, spice, taps  # noqa: E402
 
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
+CELLS = ["d2s", "div4", "sampler", "tgmux", *taps.CELLS]
 PERIOD = 625e-12
 FREQUENCIES = [1.2e9, 1.6e9, 2.0e9]
 EDGE = 20e-12
@@ -16,12 +17,17 @@ STEP = "2p"
 FINE_STEP = "1p"
 START = 200e-12
 
-# the delay cell's output: about 6 kOhm into its own node, 35 ps edges (20-80 %) at 1.6 GHz
+# The chains drive t0 from line cells in the band and on the control that put a cell's delay at T/16,
+# and the 1.6 GHz chain's t0 is replayed into the d2s, aperture and seeded runs, with its first rising
+# crossing at CROSSING. A replayed tap is stiff, so a copy's own kick onto it is not seen; the kick run
+# keeps the 35 ps ramps (20-80 %) through 6 kOhm into 2 fF, a cell's output, to see it.
+CROSSING = START + 40e-12
 TAP_RESISTANCE = 6e3
 TAP_NODE = "2f"
 TAP_EDGE = 35e-12 / 625e-12
 SWING = 0.40
 
+# the recorded tap, then its sides scaled to a swing or its fall moved to a duty
 D2S_CASES = [(0.40, 0.50), (0.34, 0.50), (0.47, 0.50), (0.40, 0.45), (0.40, 0.55)]
 D2S_CYCLES = 10
 # as core.sp wires them: the divider on t0 through its own d2s, and all 17 samplers on clk_div4
@@ -37,8 +43,8 @@ INSTANT_CYCLES = 5
 SYNC_INPUT = "0.3f"
 
 APERTURE_STEP = 0.75e-12
-# The walk runs from 34 ps to 2.5 ps, which still passes 3 ps beyond the slow decisions at ff. Against
-# the walk to -2 ps the three figures were the same to six digits (tt, ss, ff).
+# The walk runs from 34 ps to 2.5 ps, which still passes 2 ps beyond the slow decisions at ff. Against
+# the walk to -2 ps the three figures were the same to six digits on ramp taps (tt, ss, ff).
 APERTURE_CYCLES = 42
 APERTURE_FIRST = 34e-12
 KICK_STEP = 4e-12
@@ -54,8 +60,8 @@ DRIVER_DELAY = 20e-12
 SEEDS = tuple(range(201, 217))
 SEEDED_STEP = 0.8e-12
 # The grid reaches 9.6 ps to the late side of the nominal aperture, where the first decision of a run
-# leans, and 6.4 ps to the early side. The early end fell 5.7 ps or more before the nominal aperture
-# (ff), and the seeded shifts reached 2.5 ps early (tt, ss, ff).
+# leans, and 6.4 ps to the early side. On the line's tap edges the seeded shifts reached 3.1 ps late and
+# 4.1 ps early (ss).
 SEEDED_CYCLES = 20
 LATE_POINTS = 12
 # The walk first takes every fourth point of the grid, and then the three points inside the coarse step
@@ -86,8 +92,8 @@ STARTUP_LOAD = "4f"
 
 
 def tap(name, period, delay, swing=SWING, duty=0.5):
-    """A differential tap: VDD to VDD - swing, 20-80 % edges that scale with the period like the cell
-    delay, through the cell's output resistance into its output node."""
+    """A differential ramp tap for the kick run: VDD to VDD - swing, 20-80 % edges that scale with the
+    period like the cell delay, through the cell's output resistance into its output node."""
     ramp = TAP_EDGE * period / 0.6
     width = duty * period - ramp
     low = f"{{vdd-{swing}}}"
@@ -100,7 +106,7 @@ def tap(name, period, delay, swing=SWING, duty=0.5):
 
 
 def first_crossing(period):
-    """Where the first tap crossing falls after START: half the ramp plus the RC settling of the node."""
+    """Where the first ramp tap crossing falls after START: half the ramp plus the RC settling of the node."""
     return START + TAP_EDGE * period / 0.6 / 2 + 12e-12
 
 
@@ -137,11 +143,13 @@ def transient(stop, step=STEP):
 
 # DECKS
 
-def d2s_deck(header, netlist):
+def d2s_deck(header, netlist, window):
     body, saved = ["vd2s vd2s 0 {vdd}"], ["v(vd2s)", "i(vd2s)"]
+    nominal_swing, nominal_duty = D2S_CASES[0]
     for index, (swing, duty) in enumerate(D2S_CASES):
         supply = "vd2s" if index == 0 else "vdd"
-        body.append(tap(f"t{index}", PERIOD, START, swing, duty))
+        body.append(taps.replay(f"t{index}", window, CROSSING, PERIOD, None if swing == nominal_swing else swing,
+                                None if duty == nominal_duty else duty))
         body.append(f"xd2s{index} t{index}p t{index}n ck{index} {supply} 0 d2s")
         body.append(f"xdiv{index} ck{index} q{index} vdd 0 div4")
         body.append(f"cq{index} q{index} 0 {LOGIC_LOAD}")
@@ -185,10 +193,10 @@ ac lin 1 1e9 1e9
 """
 
 
-def aperture_deck(header, netlist):
+def aperture_deck(header, netlist, window):
     clock_period = 2 * PERIOD + APERTURE_STEP
-    first_clock = first_crossing(PERIOD) + 2 * PERIOD - APERTURE_FIRST - DRIVER_DELAY
-    body = [tap("t", PERIOD, START), cmos("ck", clock_period, first_clock),
+    first_clock = CROSSING + 2 * PERIOD - APERTURE_FIRST - DRIVER_DELAY
+    body = [taps.replay("t", window, CROSSING, PERIOD), cmos("ck", clock_period, first_clock),
             "xs tp tn ck q vdd 0 sampler", f"cq q 0 {SYNC_INPUT}"]
     stop = first_clock + (APERTURE_CYCLES + 1) * clock_period
     saved = "v(tp) v(tn) v(ck) v(xs.o1) v(xs.o2)"
@@ -213,13 +221,13 @@ def seeded(netlist, instances, seed):
     return "\n".join(mismatch.with_offsets(lines, transistors, seed)[0])
 
 
-def d2s_mismatch_deck(header, netlist):
+def d2s_mismatch_deck(header, netlist, window):
     body, saved = [], []
     for seed in SEEDS:
         instances = []
         for role in ("ref", "fb"):
             name = f"{role}{seed}"
-            body.append(tap(name, PERIOD, START))
+            body.append(taps.replay(name, window, CROSSING, PERIOD))
             body.append(f"xl{name} 0 vdd o{name} l{name} INVx2_ASAP7_75t_L")
             instances.append(f"x{name} {name}p {name}n o{name} vdd 0 d2s")
             saved += [f"v({name}p)", f"v({name}n)", f"v(o{name})"]
@@ -237,16 +245,16 @@ def grid_offset(point):
 def lead_in(node, offset):
     """A single clock pulse in series with the walk's source of a cmos clock, the first tap edge
     coming offset after its edge."""
-    delay = first_crossing(PERIOD) - offset - DRIVER_DELAY
+    delay = CROSSING - offset - DRIVER_DELAY
     return f"vl{node} l{node} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:g} {EDGE:g} {PERIOD - EDGE:.6e} 1)"
 
 
-def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=None):
-    """Every seed's sampler on its own tap and clock driver, deciding decisions times with its clock
-    walking by step a cycle from its own start, the tap edge starts[seed] after the clock edge. With
+def sampler_sweep_deck(header, netlist, window, title, starts, step, decisions, lead=None):
+    """Every seed's sampler on its own replayed tap and clock driver, deciding decisions times with its
+    clock walking by step a cycle from its own start, the tap edge starts[seed] after the clock edge. With
     lead, one decision at that offset comes a clock cycle before the walk, on the first tap edge."""
     clock_period = 2 * PERIOD + step
-    first_clocks = {seed: first_crossing(PERIOD) + 2 * PERIOD - starts[seed] - DRIVER_DELAY for seed in SEEDS}
+    first_clocks = {seed: CROSSING + 2 * PERIOD - starts[seed] - DRIVER_DELAY for seed in SEEDS}
     body, saved = [], []
     for seed in SEEDS:
         name = f"s{seed}"
@@ -255,7 +263,7 @@ def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=Non
             clock = clock.replace(f"vsck{name} sck{name} 0 ", f"vsck{name} sck{name} lck{name} ", 1)
             clock += "\n" + lead_in(f"ck{name}", lead)
         # each sampler has its own clock driver, so its clock edge is the one the nominal aperture saw
-        body += [tap(name, PERIOD, START), clock, f"cq{name} q{name} 0 {SYNC_INPUT}",
+        body += [taps.replay(name, window, CROSSING, PERIOD), clock, f"cq{name} q{name} 0 {SYNC_INPUT}",
                  seeded(netlist, [f"x{name} {name}p {name}n ck{name} q{name} vdd 0 sampler"], seed)]
         saved += [f"v({name}p)", f"v({name}n)", f"v(ck{name})", f"v(x{name}_o1)", f"v(x{name}_o2)"]
     # The run ends half a tap period after the latest seed's last clock edge, long before the earliest
@@ -265,9 +273,9 @@ def sampler_sweep_deck(header, netlist, title, starts, step, decisions, lead=Non
     return deck(header, netlist, title, "\n".join(body), transient(stop, FINE_STEP), " ".join(saved))
 
 
-def coarse_deck(header, netlist, aperture):
+def coarse_deck(header, netlist, window, aperture):
     starts = {seed: aperture + grid_offset(0) for seed in SEEDS}
-    return sampler_sweep_deck(header, netlist, "samplercoarse", starts, COARSE_STEPS * SEEDED_STEP,
+    return sampler_sweep_deck(header, netlist, window, "samplercoarse", starts, COARSE_STEPS * SEEDED_STEP,
                               SEEDED_CYCLES // COARSE_STEPS + 1)
 
 
@@ -303,11 +311,11 @@ def fine_starts(folder, aperture):
     return {seed: aperture + grid_offset(before * COARSE_STEPS + 1) for seed, (before, _, _) in coarse_steps(folder).items()}
 
 
-def fine_deck(header, netlist, starts, aperture):
+def fine_deck(header, netlist, window, starts, aperture):
     # The first decision of a run leaned to 1, by up to 3 ps (5 of 16 seeds at tt), so the fine walk
     # opens with one decision that is not counted, at the first point of the grid as the coarse walk does.
     # It comes on the first tap edge, a clock cycle before the walk, where the coarse walk takes its first.
-    return sampler_sweep_deck(header, netlist, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS - 1,
+    return sampler_sweep_deck(header, netlist, window, "samplermismatch", starts, SEEDED_STEP, COARSE_STEPS - 1,
                               aperture + grid_offset(0))
 
 
@@ -333,16 +341,24 @@ def chain_title(frequency, samplers, divider_tap=DIVIDER_TAP):
             + ("" if divider_tap == DIVIDER_TAP else f"t{divider_tap}"))
 
 
-def chain_deck(header, netlist, frequency, samplers=CLOCKED_SAMPLERS, divider_tap=DIVIDER_TAP):
+def chain_deck(header, netlist, frequency, drive, samplers=CLOCKED_SAMPLERS, divider_tap=DIVIDER_TAP):
+    """The bench clock through the receiver cell onto t0 and two more cells onto t1 and t2, in the band and
+    on the vctrl of drive. Each tap carries what core.sp hangs on it: t0 the ref and divider d2s, t1 a d2s,
+    every tap a sampler, the wire and a multiplexer input. The samplers of taps 2 to 16 sit on t2."""
     period = 1 / frequency
     title = chain_title(frequency, samplers, divider_tap)
-    body = [tap("t0", period, START), tap("t1", period, START + period / 16), tap("t2", period, START + period / 8),
+    cycles = CHAIN_CYCLES if nominal(frequency) else INSTANT_CYCLES
+    body = [decks.clock_drivers(decks.clock_edges(period, cycles, start=START), period), taps.bias(*drive),
+            taps.cell("cell0", "ck", "t0"), taps.cell("cell1", "t0", "t1"), taps.cell("cell2", "t1", "t2"),
+            taps.wire("t0"), taps.wire("t1"), taps.wire("t2"), taps.multiplexer(["t0", "t1", "t2"]),
+            "xref t0p t0n ref vdd 0 d2s", "xpfdin 0 vdd ref pfdin INVx2_ASAP7_75t_L", "xload1 t1p t1n load1 vdd 0 d2s",
             "vdiv vdiv 0 {vdd}", "vsmp vsmp 0 {vdd}",
             f"xd2s t{divider_tap}p t{divider_tap}n ck vdd 0 d2s", "xdiv ck q vdiv 0 div4", f"cq q 0 {LOGIC_LOAD}",
             "xs0 t0p t0n q s0 vsmp 0 sampler", f"cs0 s0 0 {SYNC_INPUT}"]
     for index in range(1, samplers):
-        body.append(f"xs{index} t2p t2n q s{index} vsmp 0 sampler")
-    stop = START + (CHAIN_CYCLES if nominal(frequency) else INSTANT_CYCLES) * period
+        tap = 1 if index == 1 else 2
+        body.append(f"xs{index} t{tap}p t{tap}n q s{index} vsmp 0 sampler")
+    stop = START + cycles * period
     saved = "v(t0p) v(t0n) v(t1p) v(t1n) v(ck) v(q) v(s0) v(vdiv) i(vdiv) i(vsmp)"
     return deck(header, netlist, title, "\n".join(body), transient(stop), saved)
 
@@ -613,6 +629,8 @@ def chain_figures(folder, frequency, aperture, samplers=CLOCKED_SAMPLERS, divide
         raise spice.SimulationError(f"{title}: the sampler on t0 reads 0, so it does not sample inside the high phase")
     if divider_tap != DIVIDER_TAP:
         return figures, None
+    if samplers == CLOCKED_SAMPLERS:
+        figures.update(edge_figures(data, first, period, tag))
     if samplers != CLOCKED_SAMPLERS:
         figures[f"div4_ck_to_q_{samplers}samplers_ps"] = float(np.mean([edge - ck[ck < edge][-1] for edge in q])) * 1e12
         return figures, None
@@ -626,24 +644,67 @@ def chain_figures(folder, frequency, aperture, samplers=CLOCKED_SAMPLERS, divide
     return figures, instant if nominal(frequency) else None
 
 
+def edge_figures(data, first, period, tag):
+    """Rising delay of cell 1 (t0 to t1) and the differential slopes of t0 and t1 at their rising
+    crossings, over the settled part of a chain."""
+    time = data["time"]
+    t0 = measure.differential_edges(time, data["v(t0p)"], data["v(t0n)"])
+    t1 = measure.differential_edges(time, data["v(t1p)"], data["v(t1n)"])
+    starts = t0[(t0 > first) & (t0 < time[-1] - period / 4)]
+    if starts.size == 0:
+        raise spice.SimulationError("the chain has no settled t0 edge")
+    delays = measure.delays(starts, t1)
+    if np.any(delays > period / 4):
+        raise spice.SimulationError("t1 does not follow t0 within a quarter period")
+    settled = time > first
+    slopes = {tap: taps.crossing_slope(time[settled], data[f"v({tap}p)"][settled], data[f"v({tap}n)"][settled])
+              for tap in ("t0", "t1")}
+    return {f"cell_delay_{tag}_ps": float(np.mean(delays)) * 1e12,
+            f"tap_slope_t0_{tag}_mv_per_ps": slopes["t0"] * 1e-9, f"tap_slope_t1_{tag}_mv_per_ps": slopes["t1"] * 1e-9}
+
+
+def recorded_tap(folder):
+    """One settled period of t0 from the 1.6 GHz chain, starting a quarter period before a rise and
+    holding no clk_div4 edge, whose samplers' kick would otherwise come back every cycle."""
+    data = spice.read_raw(folder / f"{chain_title(1 / PERIOD, CLOCKED_SAMPLERS)}.raw")
+    time = data["time"]
+    vdd = float(np.median(data["v(vdiv)"]))
+    rises = measure.differential_edges(time, data["v(t0p)"], data["v(t0n)"])
+    events = np.concatenate([measure.crossings(time, data["v(q)"], vdd / 2, rising) for rising in (True, False)])
+    start = taps.clean_start(rises[rises > START + 4 * PERIOD], events, PERIOD, time[-1])
+    return taps.period_window(time, data["v(t0p)"], data["v(t0n)"], start, PERIOD)
+
+
 def main():
     header = spice.header_text()
-    netlist = spice.netlist_text(["d2s", "div4", "sampler"], kit=KIT)
+    netlist = spice.netlist_text(CELLS, kit=KIT)
+    taps.require(netlist, CELLS)
     folder = spice.work_folder("timing")
     vdd = spice.corner_value(header, "vdd")
-    decks = {"d2s": d2s_deck(header, netlist), "aperture": aperture_deck(header, netlist), "kick": kick_deck(header, netlist),
-             "startup": startup_deck(header, netlist, vdd), "d2smismatch": d2s_mismatch_deck(header, netlist)}
-    for frequency in FREQUENCIES:
-        decks[chain_title(frequency, CLOCKED_SAMPLERS)] = chain_deck(header, netlist, frequency)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        for job in [pool.submit(spice.run, text, folder, title) for title, text in decks.items()]:
+        calibration = pool.submit(taps.calibrate, header, netlist, folder, FREQUENCIES)
+        others = {"startup": startup_deck(header, netlist, vdd), "kick": kick_deck(header, netlist)}
+        jobs = [pool.submit(spice.run, text, folder, title) for title, text in others.items()]
+        cin_log = pool.submit(spice.run, cin_deck(header, netlist), folder, "cin")
+        drives, delays = calibration.result()
+        for job in jobs:
             job.result()
-    cin_log = spice.run(cin_deck(header, netlist), folder, "cin")
+        chains = {chain_title(frequency, CLOCKED_SAMPLERS): chain_deck(header, netlist, frequency, drives[frequency][:2])
+                  for frequency in FREQUENCIES}
+        for job in [pool.submit(spice.run, text, folder, title) for title, text in chains.items()]:
+            job.result()
+        window = recorded_tap(folder)
+        replayed = {"d2s": d2s_deck(header, netlist, window), "aperture": aperture_deck(header, netlist, window),
+                    "d2smismatch": d2s_mismatch_deck(header, netlist, window)}
+        for job in [pool.submit(spice.run, text, folder, title) for title, text in replayed.items()]:
+            job.result()
+        cin_log = cin_log.result()
     found, aperture = aperture_figures(folder)
-    spice.run(coarse_deck(header, netlist, aperture), folder, "samplercoarse")
-    spice.run(fine_deck(header, netlist, fine_starts(folder, aperture), aperture), folder, "samplermismatch")
+    spice.run(coarse_deck(header, netlist, window, aperture), folder, "samplercoarse")
+    spice.run(fine_deck(header, netlist, window, fine_starts(folder, aperture), aperture), folder, "samplermismatch")
 
-    figures = d2s_figures(folder)
+    figures = taps.drive_figures(drives, delays)
+    figures.update(d2s_figures(folder))
     figures.update(cin_figures(cin_log))
     figures.update(found)
     figures.update(d2s_mismatch_figures(folder))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from areastrobe import measure, spice
+from areastrobe import measure, spice, taps
 from synthetic import ROOT, VDD, logic, pair, periodic, script, write_raw
 
 timing = script("benches/timing.py")
@@ -220,7 +220,7 @@ def test_startup_refuses_a_missing_divider(tmp_path):
 
 def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=timing.DIVIDER_TAP, s0=VDD,
               cycles=timing.CHAIN_CYCLES):
-    """t1 a sixteenth of a period after t0, ck 25 ps after the divider's tap, q 15 ps after every
+    """t1 a sixteenth of a period after t0 with edges half as steep, ck 25 ps after the divider's tap, q 15 ps after every
     fourth ck edge."""
     period = 1 / frequency
     time = np.arange(0, timing.START + cycles * period, PS)
@@ -232,8 +232,9 @@ def chain_raw(folder, frequency, samplers=timing.CLOCKED_SAMPLERS, divider_tap=t
                "v(ck)": logic(time, [(edge, edge + period / 2) for edge in ck]),
                "v(q)": logic(time, [(edge + 15 * PS, edge + 15 * PS + 2 * period) for edge in ck[::4]])}
     vectors["v(t0p)"], vectors["v(t0n)"] = pair(time, [(edge, edge + period / 2) for edge in t0])
-    vectors["v(t1p)"], vectors["v(t1n)"] = pair(time, [(edge, edge + period / 2) for edge in t1])
+    vectors["v(t1p)"], vectors["v(t1n)"] = pair(time, [(edge, edge + period / 2) for edge in t1], ramp=40 * PS)
     write_raw(folder / f"{timing.chain_title(frequency, samplers, divider_tap)}.raw", vectors)
+    return vectors
 
 
 def test_chain_figures_at_the_nominal_frequency(tmp_path):
@@ -249,6 +250,28 @@ def test_chain_figures_at_the_nominal_frequency(tmp_path):
     assert figures["div4_duty_pct"] == pytest.approx(50, abs=1e-3)
     assert figures["div4_power_uw"] == pytest.approx(2.8, rel=1e-6)
     assert figures["sampler_power_uw"] == pytest.approx(5.6 / timing.CLOCKED_SAMPLERS, rel=1e-6)
+    # 0.8 V across the pair in 20 ps on t0 and in 40 ps on t1
+    assert figures["cell_delay_1p6ghz_ps"] == pytest.approx(625 / 16, abs=1e-4)
+    assert figures["tap_slope_t0_1p6ghz_mv_per_ps"] == pytest.approx(40, rel=1e-6)
+    assert figures["tap_slope_t1_1p6ghz_mv_per_ps"] == pytest.approx(20, rel=1e-6)
+
+
+def test_recorded_tap_takes_the_last_period_free_of_clkdiv4_edges(tmp_path):
+    chain_raw(tmp_path, 1.6e9)
+    phase, positive, negative = timing.recorded_tap(tmp_path)
+    assert phase[-1] == pytest.approx(T)
+    # the period starts a quarter period before a t0 rise
+    assert measure.crossings(phase, positive - negative, 0.0, True) == pytest.approx([T / 4], abs=1e-4 * PS)
+    assert measure.crossings(phase, positive - negative, 0.0, False) == pytest.approx([3 * T / 4], abs=1e-4 * PS)
+
+
+def test_recorded_tap_refuses_a_clkdiv4_that_moves_every_period(tmp_path):
+    vectors = chain_raw(tmp_path, 1.6e9)
+    time = vectors["time"]
+    vectors["v(q)"] = logic(time, [(edge + 100 * PS, edge + 400 * PS) for edge in timing.START + 50 * PS + T * np.arange(9)])
+    write_raw(tmp_path / f"{timing.chain_title(1.6e9, timing.CLOCKED_SAMPLERS)}.raw", vectors)
+    with pytest.raises(taps.TapError):
+        timing.recorded_tap(tmp_path)
 
 
 def test_chain_figures_of_the_other_runs(tmp_path):
@@ -409,10 +432,16 @@ def test_fine_starts_refuse_a_seed_that_never_flips(tmp_path):
         timing.fine_starts(tmp_path, 0.0)
 
 
+def window():
+    """A recorded tap period that rises a quarter period in."""
+    phase = np.linspace(0, T, 1251)
+    return (phase, *pair(phase, [(T / 4, 3 * T / 4)]))
+
+
 def test_fine_deck_leads_with_one_pulse_in_series_with_each_walking_clock():
     starts = {seed: 2.4 * PS for seed in timing.SEEDS}
     netlist = (ROOT / "circuits" / "sampler.sp").read_text()
-    text = timing.fine_deck("", netlist, starts, 1.0 * PS)
+    text = timing.fine_deck("", netlist, window(), starts, 1.0 * PS)
     seed = timing.SEEDS[0]
     walk = [line for line in text.split("\n") if line.startswith(f"vscks{seed} ")][0].split()
     lead = [line for line in text.split("\n") if line.startswith(f"vlcks{seed} ")][0].split()
