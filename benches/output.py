@@ -10,16 +10,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from areastrobe import measure, mismatch, spice  # noqa: E402
+from areastrobe import decks, measure, mismatch, spice, taps  # noqa: E402
 
 FREQ = 1.6e9
 T = 1 / FREQ
 CK_DIV4 = 500e6
 TAPS = 16
 TAP_SWING = 0.40
-TAP_EDGE = 35e-12          # 20-80 % at the source
-TAP_RESISTANCE = 6e3       # output resistance of a delay cell
-TAP_LOAD = 2e-15           # sampler, d2s and wire on each tap
+# first rising crossing of tap 0 in the path and multiplexer runs
+TAP_CROSSING = 115e-12
 SEEDS = (11, 12, 13, 14, 15, 16)
 CMP_SEEDS = (21, 22, 23, 24)
 # Comparator ramps, (peak of avgp - avgn, decisions on each ramp). Each keeps the slope, and so the grid of
@@ -32,9 +31,20 @@ AVERAGER_C = 800e-15
 SETTLE_SHARE = 0.001       # averager settled to 0.1 % of duty
 WORST_CODE_STEP = 16       # a search restarting from code 16
 
-CELLS = ["tgmux", "d2s", "dcc", "obuf", "dcsense", "cmp", "rbias"]
+CELLS = ["tgmux", "d2s", "dcc", "obuf", "dcsense", "cmp", "sampler", *taps.CELLS]
 KIT = ["INVx2_ASAP7_75t_L", "INVx4_ASAP7_75t_L"]
 OPTIONS = ".options method=trap gminsteps=0"
+
+# DRIVE RUN (in periods)
+# The line, in the band and on the control that put its cell delay at T/16, with every tap load of core.sp
+# and the samplers' clock held, since their kick would move the taps every fourth cycle. Each select code
+# holds until the edge launched at its measured cycle has left tap 15; the next code comes 1.3 periods
+# after that launch, the edge launched right after the change is skipped, as the line bench skips its
+# first cycle, and the one after is measured. The last measured edge is also the one replayed.
+DRIVE_START = 100e-12
+DRIVE_SELS = (0, 5, 15)
+DRIVE_MEASURED = (2, 4, 6)
+DRIVE_STEP = T / 180
 
 # PATH RUN SCHEDULE (in periods)
 # Each change of sel follows the logic's order: oe low, sel, oe high.
@@ -70,23 +80,9 @@ def clock(name, freq, delay=0.0):
             f"x{name}2 0 vddb {name}_m {name} INVx4_ASAP7_75t_L\n")
 
 
-def taps(start=100e-12):
-    """Differential taps, T/16 apart, through the cell's output resistance.
-
-    Each source is a tanh of a sine, with TAP_EDGE from 20 to 80 %, because 32 pulse sources would set a
-    time-step breakpoint at every corner of every edge and more than double the run time.
-    """
-    sharpness = math.atanh(0.6) * 2 / (2 * math.pi * FREQ * TAP_EDGE)
-    lines = []
-    for k in range(TAPS):
-        delay = start + k * T / TAPS
-        phase = f"sin(2*pi*{FREQ:.6g}*(time-{delay:.6g}))"
-        for side, sign in (("p", 1), ("n", -1)):
-            lines.append(f"bt{k}{side} t{k}{side}_s 0 v={{vdd-{TAP_SWING / 2}}}+{sign * TAP_SWING / 2}"
-                         f"*tanh({sharpness:.4f}*{phase})")
-            lines.append(f"rt{k}{side} t{k}{side}_s t{k}{side} {TAP_RESISTANCE:g}")
-            lines.append(f"ct{k}{side} t{k}{side} 0 {TAP_LOAD:g}")
-    return "\n".join(lines) + "\n"
+def replayed_taps(windows, offsets):
+    """Taps 0 to 15 put back from one recorded period each, tap k crossing offsets[k] after tap 0."""
+    return "\n".join(taps.replay(f"t{k}", windows[k], TAP_CROSSING + offsets[k], T) for k in range(TAPS)) + "\n"
 
 
 def mux_instance():
@@ -131,15 +127,63 @@ def window(edges, first, last):
     return picked
 
 
-def tap_delays(data, time, first, last):
-    """Delay from each tap source to its tap node, in ps."""
-    delays = []
-    for k in range(TAPS):
-        source = measure.differential_edges(time, data[f"v(t{k}p_s)"], data[f"v(t{k}n_s)"])
-        node = measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"])
-        source = window(source, first, last - 0.5)
-        delays.append(float(np.mean(measure.delays(source, node))) * 1e12)
-    return np.array(delays)
+def drive_deck(header, netlist, drive, shunt=taps.SHUNTS[0], tolerances=taps.TOLERANCES):
+    cycles = DRIVE_MEASURED[-1] + 2
+    rises = decks.clock_edges(T, cycles, start=DRIVE_START)
+    changes = [0.0] + [DRIVE_START + (measured + 1.3) * T for measured in DRIVE_MEASURED[:-1]]
+    taps_pn = " ".join(f"t{k}p t{k}n" for k in range(17))
+    saved = "v(ckp) v(ckn) " + " ".join(f"v(t{k}p) v(t{k}n)" for k in range(17))
+    return f"""* output path: line drive
+{header}
+{netlist}
+.options method=trap rshunt={shunt:.0e} klu gminsteps=0 {tolerances}
+vdd vdd 0 {{vdd}}
+vbench vbench 0 {{vdd}}
+{decks.clock_drivers(rises, T)}
+{taps.bias(*drive)}
+xline ckp ckn {taps_pn} tapctrl tapvbn tapb0 tapb1 tapb2 vdd 0 line
+vsampleck sampleck 0 0
+{decks.tap_loads("sampleck")}
+{decks.multiplexer(decks.code_steps(DRIVE_SELS, changes, 4))}
+.control
+save {saved}
+tran {DRIVE_STEP:.4e} {DRIVE_START + (cycles - 0.1) * T:.6e} 0 {DRIVE_STEP:.4e}
+write drive.raw
+.endc
+.end
+"""
+
+
+def analyse_drive(folder):
+    """Tap loading by the multiplexer, the line's own edges, and one recorded period of each tap.
+
+    Every tap's delay is taken from the edge that drives it: tap 0 from the bench clock at the receiver's
+    input, every other tap from the tap before. Returns the figures, the windows of taps 0 to 15 and the
+    crossing of each after tap 0, from the last measured edge."""
+    data = spice.read_raw(Path(folder) / "drive.raw")
+    time = data["time"]
+    edges = [measure.differential_edges(time, data["v(ckp)"], data["v(ckn)"])]
+    edges += [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
+    paths = measure.follow(edges, T)
+    loads, rows = {}, {}
+    for sel, measured in zip(DRIVE_SELS, DRIVE_MEASURED):
+        row = paths[np.abs(paths[:, 0] - (DRIVE_START + measured * T)) < T / 4]
+        if row.shape[0] != 1:
+            raise measure.MeasureError(f"no edge launched at cycle {measured} reached tap 16")
+        rows[sel] = row[0]
+        loads[sel] = np.diff(row[0][:TAPS + 1]) * 1e12
+    spans = [loads[sel][1:].sum() for sel in DRIVE_SELS]
+    last = rows[DRIVE_SELS[-1]]
+    settled = time > DRIVE_START + DRIVE_MEASURED[0] * T
+    figures = {"span_move_ps": max(spans) - min(spans),
+               "tap_load_move_ps": float(np.max(np.ptp(np.array(list(loads.values())), axis=0))),
+               "line_span_ps": (last[TAPS + 1] - last[1]) * 1e12}
+    for k in (0, 8):
+        figures[f"tap_slope_t{k}_mv_per_ps"] = taps.crossing_slope(time[settled], data[f"v(t{k}p)"][settled],
+                                                                   data[f"v(t{k}n)"][settled]) * 1e-9
+    windows = [taps.period_window(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"], last[k + 1] - T / 4, T)
+               for k in range(TAPS)]
+    return figures, windows, last[1:TAPS + 1] - last[1]
 
 
 def shortest_pulse(time, strobe, level, first, last):
@@ -154,16 +198,16 @@ def shortest_pulse(time, strobe, level, first, last):
 
 # PATH RUN
 
-def path_deck(header, netlist):
+def path_deck(header, netlist, windows, offsets):
     fanout = "\n".join(f"xfan{k} 0 vddf strobe fan{k} INVx2_ASAP7_75t_L" for k in range(16))
-    saved = " ".join(f"v(t{k}p) v(t{k}n) v(t{k}p_s) v(t{k}n_s)" for k in range(TAPS))
+    saved = " ".join(f"v(t{k}p) v(t{k}n)" for k in range(TAPS))
     return f"""* output path at 1.6 GHz
 {header}
 {netlist}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
 vddf vddf 0 {{vdd}}
-{taps()}
+{replayed_taps(windows, offsets)}
 {select_inputs([(when * T, sel) for when, sel in SEL_STEPS])}
 {code_inputs([(when * T, code) for when, code in CODE_STEPS])}
 {cmos_input("oe", [(when * T, level) for when, level in OE_STEPS])}
@@ -197,18 +241,13 @@ def analyse_path(folder):
     strobe = data["v(strobe)"]
     figures = {}
 
-    # delay and tap loading at three codes
-    loads = {}
+    # delay at three codes
     for sel, key in ((0, "sel0"), (5, "sel5"), (15, "sel15")):
         first, last = SEGMENTS[key]
         tap = measure.differential_edges(time, data[f"v(t{sel}p)"], data[f"v(t{sel}n)"])
         tap = window(tap, first, last - 1)
         rises = measure.crossings(time, strobe, vdd / 2, True)
         figures[f"delay_sel{sel}_ps"] = float(np.mean(measure.delays(tap, rises))) * 1e12
-        loads[sel] = tap_delays(data, time, first, last)
-    spans = [loads[sel][1:].sum() for sel in loads]
-    figures["span_move_ps"] = max(spans) - min(spans)
-    figures["tap_load_move_ps"] = float(np.max(np.ptp(np.array(list(loads.values())), axis=0)))
 
     # duty at the strobe and its averages
     duties, averages = {}, {}
@@ -251,7 +290,7 @@ MUX_PROBES = ("nxmux_na5p", "nxmux_nd5p")
 CMP_PROBES = ("nxcmp_nip_m0", "nxcmp_nip_m1")
 
 
-def mux_mismatch_deck(header, netlist, seed):
+def mux_mismatch_deck(header, netlist, seed, windows, offsets):
     steps = [(index * MM_SEGMENT * T, sel) for index, sel in enumerate(MM_SELS)]
     saved = " ".join(f"v(t{sel}p) v(t{sel}n)" for sel in MM_SELS)
     return f"""* multiplexer path under mismatch, seed {seed}
@@ -259,7 +298,7 @@ def mux_mismatch_deck(header, netlist, seed):
 {netlist}
 vdd vdd 0 {{vdd}}
 vddb vddb 0 {{vdd}}
-{taps()}
+{replayed_taps(windows, offsets)}
 {select_inputs(steps)}
 {mismatched(netlist, mux_instance(), seed)}
 xd2s muxp muxn dccin vdd 0 d2s
@@ -394,10 +433,23 @@ def averager_tau(folder):
     return float(max(falls[0], rises[0]))
 
 
+def line_drive(header, netlist, folder):
+    """The band and control at FREQ, then the line drive run: its figures, and the recorded period of each
+    tap with its crossing after tap 0."""
+    drives, delays = taps.calibrate(header, netlist, folder, [FREQ])
+    taps.simulate(lambda shunt, tolerances: drive_deck(header, netlist, drives[FREQ][:2], shunt, tolerances),
+                  folder, "drive")
+    figures = taps.drive_figures(drives, delays)
+    found, windows, offsets = analyse_drive(folder)
+    figures.update(found)
+    return figures, windows, offsets
+
+
 def main():
     begin = time.process_time()
     header = spice.header_text()
-    netlist = spice.netlist_text(CELLS, kit=KIT)
+    netlist = spice.netlist_text(CELLS, kit=KIT) + (spice.ROOT / "circuits" / "line.sp").read_text()
+    taps.require(netlist, CELLS)
     folder = spice.work_folder("output")
     figures = {}
     children = []
@@ -408,15 +460,27 @@ def main():
         children.append(time.time() - started)
         return log
 
-    jobs = [("path", path_deck(header, netlist)), ("tau", averager_deck(header, netlist))]
+    def drive():
+        started = time.time()
+        result = line_drive(header, netlist, folder / "drive")
+        children.append(time.time() - started)
+        return result
+
+    jobs = [("tau", averager_deck(header, netlist))]
     jobs += [(f"cmp_swap{swap}", comparator_deck(header, netlist, swap, *CMP_RAMP)) for swap in (0, 1)]
     for seed in CMP_SEEDS:
         deck = comparator_deck(header, netlist, 0, *CMP_SEED_RAMP, seed)
         jobs.append((f"cmp_seed{seed}", deck))
-    jobs += [(f"mux_seed{seed}", mux_mismatch_deck(header, netlist, seed)) for seed in SEEDS]
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        logs = dict(zip([name for name, _ in jobs], pool.map(lambda job: run(job[1], job[0]), jobs)))
+        line = pool.submit(drive)
+        pending = {name: pool.submit(run, deck, name) for name, deck in jobs}
+        found, windows, offsets = line.result()
+        tapped = [("path", path_deck(header, netlist, windows, offsets))]
+        tapped += [(f"mux_seed{seed}", mux_mismatch_deck(header, netlist, seed, windows, offsets)) for seed in SEEDS]
+        pending.update({name: pool.submit(run, deck, name) for name, deck in tapped})
+        logs = {name: job.result() for name, job in pending.items()}
+    figures.update(found)
 
     path, step = analyse_path(folder / "path")
     figures.update(path)
@@ -442,13 +506,13 @@ def main():
     figures["cpu_s"] = sum(spice.CPU_SECONDS.values())
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    print(f"output bench: {len(jobs)} runs, {sum(children):.0f} s of simulator wall time, "
+    print(f"output bench: {len(spice.CPU_SECONDS)} runs, {sum(children):.0f} s of simulator wall time, "
           f"{time.process_time() - begin:.0f} s in Python", file=sys.stderr)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, measure.MeasureError, OSError) as error:
+    except (spice.SimulationError, measure.MeasureError, taps.TapError, OSError) as error:
         print(f"output bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -69,29 +69,72 @@ def test_window_keeps_the_edges_inside():
 
 
 def tap_vectors(time, delays, start=100 * PS):
-    """Tap sources T/16 apart and their nodes, delays(k, edge) later."""
+    """Taps T/16 apart, delays(k, edge) after their nominal edge."""
     vectors = {}
     for k in range(output.TAPS):
         sources = start + k * T / 16 + T * np.arange(int(time[-1] / T) + 1)
         nodes = [edge + delays(k, edge) for edge in sources]
-        vectors[f"v(t{k}p_s)"], vectors[f"v(t{k}n_s)"] = pair(time, [(edge, edge + T / 2) for edge in sources])
         vectors[f"v(t{k}p)"], vectors[f"v(t{k}n)"] = pair(time, [(edge, edge + T / 2) for edge in nodes])
     return vectors
 
 
-def test_tap_delays_of_known_taps():
-    time = np.arange(0, 6 * T, PS)
-    data = tap_vectors(time, lambda k, edge: (3 + 0.1 * k) * PS)
-    delays = output.tap_delays(data, time, 1, 5)
-    assert delays == pytest.approx(3 + 0.1 * np.arange(16), abs=1e-4)
+# LINE DRIVE RUN
+
+def cell_delay(sel, k):
+    """60 ps through the receiver, 39 ps a cell, and at sel 5 tap 3 0.6 ps slower, at sel 15 tap 9 0.4 ps
+    slower and tap 14 0.3 ps faster."""
+    extra = {5: {3: 0.6}, 15: {9: 0.4, 14: -0.3}}.get(sel, {}).get(k, 0.0)
+    return (60.0 if k == 0 else 39.0) + extra
 
 
-def test_tap_delays_refuse_a_garbled_tap():
-    time = np.arange(0, 6 * T, PS)
-    data = tap_vectors(time, lambda k, edge: 3 * PS)
-    data["v(t7n)"][1000] = np.inf
+def drive_raw(folder, drop_tap16_from=None):
+    cycles = output.DRIVE_MEASURED[-1] + 2
+    time = np.arange(0, output.DRIVE_START + cycles * T, 0.5 * PS)
+    clock = output.DRIVE_START + T * np.arange(cycles)
+    sels = np.zeros(cycles, dtype=int)
+    for sel, measured in zip(output.DRIVE_SELS[1:], output.DRIVE_MEASURED[:-1]):
+        sels[measured + 1:] = sel
+    vectors = {"time": time}
+    vectors["v(ckp)"], vectors["v(ckn)"] = pair(time, [(edge, edge + T / 2) for edge in clock], swing=VDD)
+    edges = clock.copy()
+    for k in range(17):
+        edges = edges + np.array([cell_delay(sel, k) for sel in sels]) * PS
+        kept = edges if drop_tap16_from is None or k < 16 else edges[:drop_tap16_from]
+        ramp = 40 * PS if k == 8 else 20 * PS
+        vectors[f"v(t{k}p)"], vectors[f"v(t{k}n)"] = pair(time, [(edge, edge + T / 2) for edge in kept], ramp=ramp)
+    write_raw(folder / "drive.raw", vectors)
+
+
+def test_drive_figures_of_a_known_line(tmp_path):
+    drive_raw(tmp_path)
+    figures, windows, offsets = output.analyse_drive(tmp_path)
+    assert figures["span_move_ps"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["tap_load_move_ps"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["line_span_ps"] == pytest.approx(16 * 39 + 0.4 - 0.3, abs=1e-3)
+    # 0.8 V across the pair in 20 ps on t0 and in 40 ps on t8
+    assert figures["tap_slope_t0_mv_per_ps"] == pytest.approx(40, rel=1e-6)
+    assert figures["tap_slope_t8_mv_per_ps"] == pytest.approx(20, rel=1e-6)
+    expected = np.cumsum([0.0] + [cell_delay(15, k) for k in range(1, output.TAPS)]) * PS
+    assert offsets == pytest.approx(expected, abs=1e-4 * PS)
+    for phase, positive, negative in windows:
+        assert measure.crossings(phase, positive - negative, 0.0, True) == pytest.approx([T / 4], abs=1e-4 * PS)
+
+
+def test_drive_refuses_an_edge_that_never_reaches_tap_16(tmp_path):
+    drive_raw(tmp_path, drop_tap16_from=output.DRIVE_MEASURED[1])
     with pytest.raises(measure.MeasureError):
-        output.tap_delays(data, time, 1, 5)
+        output.analyse_drive(tmp_path)
+
+
+def test_drive_deck_changes_the_code_after_each_measured_edge_has_passed():
+    text = output.drive_deck("", "", (1, 0.2957))
+    points = re.search(r"(?m)^vs0 s0 0 pwl\((.*)\)$", text)[1].split()
+    changes = [float(value) for value in points[2::2]][::2]
+    for change, measured in zip(changes, output.DRIVE_MEASURED):
+        launch = output.DRIVE_START + measured * T
+        # the measured edge leaves tap 15 about 1.05 periods after its launch
+        assert launch + 1.1 * T < change < launch + 1.5 * T
+    assert "vsampleck sampleck 0 0" in text
 
 
 @pytest.mark.parametrize("high, low", [(120, 200), (200, 120)])
@@ -142,7 +185,6 @@ def test_path_figures_of_a_known_path(tmp_path):
     figures, step = output.analyse_path(tmp_path)
     expected = {
         "delay_sel0_ps": 180, "delay_sel5_ps": 185, "delay_sel15_ps": 190,
-        "span_move_ps": 1.9, "tap_load_move_ps": 0.9,
         "duty_in_pct": 50, "duty_code16_pct": 50, "duty_code0_pct": 44, "duty_code31_pct": 56,
         "dcc_step_pct": 12 / 31, "dcc_step_ps": 12 / 31 / 100 * 625,
         "dcc_range_low_pct": -6, "dcc_range_high_pct": 6,
