@@ -58,6 +58,28 @@ Figures come from the pfd and timing benches (schematic) unless a note names ano
 - **Sampling instant late with the divider on t1.** The d2s (32 ps), the divider (19 ps into 4 samplers) and the sampler aperture (10 ps) add 61 ps at tt, against the T/16 (39 ps at 1.6 GHz) that t1 leaves. The instant falls at 18.4 % of T at 2.0 GHz tt and at 19.5 % (1.6 GHz) and 22.7 % (2.0 GHz) at ss, against the 20 % edge of the lock window. The d2s delay follows from the 35 ps tap edges and its 11 uA tail, so 39 ps is out of reach. With the divider on t0 and all 17 samplers on clk_div4 the instant falls at 8.3 to 13.5 % of T at tt and 6.6 to 18.3 % over tt, ss and ff, inside the 5 to 20 % window at 1.2, 1.6 and 2.0 GHz (timing bench, signoff run).
 - **Divider slowed by 17 samplers.** The core hangs all 17 samplers on clk_div4, not 4, and clock-to-q grew from 24 to 35 ps with a 6-fin driver. A 10/8-fin driver with a 3-fin output stage in flop B gives 19 ps with 4 samplers and 26 ps with 17 at tt (35 ps at ss).
 
+### Tap edges of the timing bench
+
+The chains now drive t0 from a receiver cell and two more cells in the band and on the control that put the cell delay at T/16 at each frequency, with the core's loads on every tap, and the d2s, aperture and seeded runs replay one settled period of the 1.6 GHz chain's t0 through B-source pwl. The band is the one whose cell delay at capp − capn = 0 lies nearest T/16, from a calibration run of all eight bands at five levels of capp − capn read into vctrl through the DDA's DC curve (`areastrobe/taps.py`). Figures are from the timing bench by hand; the before figures at ff are the run with the new d2s on 35 ps ramps.
+
+| Figure | ss ramps | ss line | ff ramps | ff line |
+|---|---|---|---|---|
+| sample_instant_latest_pct (max 20) | 17.66 | 18.66 | 10.04 | 10.92 |
+| sample_instant_earliest_pct (min 5) | 10.35 | 10.72 | 5.82 | 6.16 |
+| Band and capp − capn at 1.2 / 1.6 / 2.0 GHz (mV) | | 7, −2.2 / 1, +0.7 / 0, +40.8 | | 7, −11.9 / 4, +3.2 / 1, +3.1 |
+| t0 / t1 slope at 1.6 GHz (mV/ps, differential) | 13.7 at the source | 6.87 / 8.08 | 13.7 at the source | 7.74 / 8.73 |
+| d2s rise delay (ps) | 37.14 | 42.33 | | 25.22 |
+| Seeded sampler shift sigma (ps) | 1.39 | 2.30 | | 1.85 |
+| Seeded d2s rise sigma / worst pair (ps) | 1.32 / 3.33 | 1.98 / 5.42 | | 1.47 / 4.08 |
+| cpu_s | 183.4 | 320.9 | 174 | 339.6 |
+
+The slopes at 1.6 GHz lie within 12 % of the loop's own (6.9 and 7.9 mV/ps at tt). The d2s is about 5 ps slower on the shallower edge (ss), which is most of the rise in the instants, and the sampler's and the d2s pair's offsets turn into more time. The latest instant, at 2.0 GHz and ss, keeps 1.3 % of T. The kick run still uses the ramps through 6 kOhm, because a replayed tap is stiff and shows no kick. Both benches now need dcell, rbias and dda in their netlist, the timing bench tgmux as well and the output bench sampler, and stop with a message naming any that signoff's netlist lacks.
+
+- **Calibration levels short of 2.0 GHz at ss.** The first ss run stopped in the calibration: band 0 gave 31.38 ps at +40 mV of capp − capn, over T/16 at 2.0 GHz (31.25 ps). The line reaches 2.0 GHz at ss only at +40.8 mV, inside the fast rail trip (rail high at +50 mV). The levels now run to ±45 mV.
+- **Stiff vctrl stopped the calibration.** With vctrl from a fixed source, rbias and the multiplexer's matching capacitors, the calibration run stopped at 5 fs with the time step too small, at node shunts of 0.4 and 1 GOhm, with and without gmin stepping (calibration deck by hand, tt). With reltol 5e-3, abstol 1e-9 and vntol 1e-4, as in the detector path, it ran, and ngspice's own tolerances are tried again if the step collapses.
+- **The calibration reads the cell delay short.** The calibration's 24 cells share one rbias, and at vctrl 0.2972 V band 1 gave 39.01 ps there against 39.57 ps for cell 1 of a timing chain whose rbias carries 4 cells (tt, by hand); with an rbias for each band the calibration gave 39.34 ps. The chains' cell 1 therefore runs 0.5 to 1.9 % slower than T/16 (cell_delay figures, ss and ff). We kept the shared rbias, which saves 9 CPU-s a run, and the chains print their own cell delay and slopes.
+- **Bench cost.** Against the ramps the timing bench gained the calibration (about 27 CPU-s) and heavier chains (cells, rbias and a multiplexer on the taps, about twice the CPU time), and the replayed runs take about 13 % longer (seeded sampler walk, old and new decks back to back, ss). With the unchanged kick and start-up runs as a measure of the machine's load (1.4 times slower in the new run), the bench costs about 25 % more than before.
+
 ## Output path
 
 The trial runs were single-corner transients of one block with its real load; the output bench is `benches/output.py` (schematic).
@@ -94,6 +116,9 @@ The trial runs were single-corner transients of one block with its real load; th
 ### Output bench
 
 - **Pulse-source taps doubled the run time.** Thirty-two pulse sources put a time-step breakpoint at both ends of every tap edge, and a 6-period multiplexer run took 30 s against 13.5 s with smooth sources (mux trial, tt). The bench drives each tap with a tanh of a sine (35 ps from 20 to 80 %) through 6 kOhm. One corner still takes about 9 CPU-minutes over two processes, most of it the 31-period path run.
+
+- **Taps from the line.** The path and multiplexer runs now replay one period of each of taps 0 to 15 from a drive run, where the whole line, in the band and on the control that put its cell delay at T/16 at 1.6 GHz, carries every tap load of core.sp with the samplers' clock held, and the select steps through 0, 5 and 15. span_move_ps and tap_load_move_ps come from that run, each tap's delay taken from the edge that drives it. At tt (band 1, capp − capn −1.5 mV, output bench by hand) the taps crossed at 7.16 mV/ps (t0) and 8.52 mV/ps (t8), and the line's span was 618.1 ps. The shortest strobe pulses went from 312.0 / 312.0 / 312.1 ps to 309.4 / 304.3 / 310.5 ps (oe, sel 0 to 15, sel 3 to 4; at least 281.25), the delay at sel 0 from 354.5 to 357.8 ps, the multiplexer sigma from 0.43 to 0.63 ps, and dcsense_tau_ns stayed 97.27. cpu_s rose from 183.7 to 264.7: the calibration 26, the drive run 36 and the replayed runs about 20 % more (path 56.7 against 45.8 CPU-s, the comparator runs as before).
+- **Tap loading larger than on the ramps (open).** The drive run gives span_move_ps 0.66 and tap_load_move_ps 0.76 at tt, against 0.25 and 0.25 on the 6 kOhm ramps. The selected tap runs 0.5 to 0.7 ps slower than when deselected (t0 40.07 against 39.33 ps from the clock, t5 39.08 against 38.47 ps), and a second edge at each code agreed with the measured one within 0.07 ps. Over t16 − t0 the move is 0.37 ps, where the line bench prints 0.04 ps at tt over its eight codes; we have not found what sets the difference (the line bench holds vctrl through the DDA and runs the samplers' clock).
 
 ## Control path
 
@@ -260,7 +285,7 @@ The loop bench now runs a seeded detector path (both d2s, pfd, cp with Cf, dda) 
 - **Detector spread with the new pump reference.** The detector's offset sigma rose from 3.15 / 3.58 / 3.18 ps to 4.36 / 4.65 / 4.40 ps at tt / ss / ff, and spe_ps from 6.75 / 7.29 / 5.71 to 7.75 / 8.55 / 8.88 ps against 10 (sign-off run on a clean clone of commit 7989109). The cause is not yet isolated; the pump's own UP-to-DN spread fell (both pulses at 45 ps: 1.56 ps sigma against 1.93, cp bench, tt), and the rise is the first thing to look at for the stretch row.
 
 - **Seeded loop over the sum.** `make loop-seed` after the tt loop bench run by hand on commit 9621e38's tree: seed 6 (offset +7.31 ps, the worst) drawn on the detector path of the whole core, started by the logic with no step and no relock, climbed from −131 ps and held 11.40 ps over its last 32 cycles (the last 8 at 11.40, flat from 25 cycles after the pump release, 2426 CPU-s). The loop bench's sum for that seed is 0.44 + 7.31 = 7.74 ps, so the whole loop reads 3.66 ps more and the sum is not confirmed within 1 ps. The loop held capp − capn at −7.75 mV where the detector's operating points put the seed's lock at −4.67 mV, which accounts for about 0.25 ps at 0.08 ps/mV. The rest most likely comes from the detector path's taps, ideal ramps of 35 ps through 6 kOhm, where the line's own tap edges drive the d2s in the core, so the d2s pairs' offsets turn into more delay there; we have not checked this. Until the detector path is driven like the core, spe_ps reads low by about 3.7 ps at tt, and with seed 6 the static phase error is over the 10 ps row.
-- **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps). The replayed taps are stiff sources, so a seed's own kickback onto t0 and t16 is not seen, only the nominal path's, which the recording holds; for seed 6 that left 10.37 ps against 10.54 ps with line cells in its own run. The timing, output and model block benches still drive their taps with the 35 ps ramps (tap-edge-benches on `signoff/pending`).
+- **Detector path driven by ideal ramps.** The loop's own taps cross at 6.9 mV/ps (t0) and 7.9 mV/ps (t16) differential, where the detector path's tanh sources of 35 ps crossed at 13.6 mV/ps (seeded loop run and detector decks, tt). A d2s pair's offset turns into delay over that slope, so the detector path gave the d2s offsets at about half their weight. With the sources fitted to the loop's slopes, seed 6 read 9.90 ps; with line cells driving t0 and t16 and the core's loads on those taps, 10.54 ps. The path now has one drive run a corner, in which cells of the lock band on the nominal vctrl drive t0 from the clock and t16 through a cell, with a cell, a sampler, a d2s, the wire and the multiplexer on each tap; every seed and the nominal path then replay the recorded tap waveforms, and each offset is taken from the tap errors that the waveforms hold. Replayed through V-source pwl, with a breakpoint at each of 3000 points, a run cost 195 CPU-s; a B-source pwl costs 58, as the old ramps did, and gave the same offset (10.367 against 10.360 ps). The drive run's own offset and the replayed nominal's agree within 0.02 ps (0.796 and 0.777 ps). The replayed taps are stiff sources, so a seed's own kickback onto t0 and t16 is not seen, only the nominal path's, which the recording holds; for seed 6 that left 10.37 ps against 10.54 ps with line cells in its own run. The model block benches still drive their taps with the 35 ps ramps (tap-edge-benches on `signoff/pending`); the timing and output benches have since moved to the line's edges (see Timing blocks and Output bench).
 - **Seeded loop confirms the sum.** The loop bench at tt by hand (commit 7cab7e1) gave a loop mean of 0.437 ps and seed 6 as the worst seed at +10.367 ps, so spe_ps is 10.80 ps. `make loop-seed` with seed 6, run after it, held 11.405 ps against the sum of 10.803 ps, 0.601 ps over it and inside the 1 ps of design review R19 (1735 CPU-s); its deck is the same as that of the earlier seeded run, which held the same 11.40 ps. The detector's offset sigma rose from 4.36 to 5.39 ps, and spe_ps at tt is now over the 10 ps row (open, on `signoff/pending`).
 - **The d2s pairs set the offset.** Seed 6's draws on one part of the path at a time gave 5.99 ps from the ref d2s (4.89 from its input pair, 1.22 from its mirror, 0.75 from its inverters, -0.06 from its tail), 3.39 ps from the fb d2s, 0.67 from the pfd and 1.03 from the cp (detector path, tt, Cf at the nominal lock point). The input pair of two single fins is fixed by the load it may put on a tap. A larger pair on ref and fb alone would slow cell 16 against the other cells unless the multiplexer's matching capacitor on t16 gives up the same gate area; that change is not built.
 
