@@ -38,10 +38,29 @@ def lock(data, path):
     top.axvline(float(data["step"]) * 1e9, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(0, color="black", linewidth=0.5)
     top.set_ylabel("span error (ps)")
-    top.set_title("Closed loop on transistors with the RTL, schematic, tt: forced band, 30 ps phase step", fontsize=9)
+    top.set_title("Closed loop on transistors with the RTL, schematic, tt: searched band, 30 ps phase step", fontsize=9)
     bottom.plot(data["time"] * 1e9, data["vd"] * 1e3, linewidth=0.8)
     bottom.set_ylabel("capp - capn (mV)")
     bottom.set_xlabel("time (ns)")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def step(data, path):
+    """Both responses to the 30 ps step, each less its own mean over the cycles before it."""
+    before = int(data["before"])
+    figure, axes = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for name, words, style in (("transistor", "transistors", "o-"), ("model", "model", "s--")):
+        values = np.asarray(data[name], dtype=float)
+        response = values - np.mean(values[:before])
+        cycles = np.arange(values.size) - before
+        axes.plot(cycles, response, style, markersize=3, linewidth=0.8, label=words)
+    axes.axhline(0, color="black", linewidth=0.5)
+    axes.set_xlabel("reference cycle after the step")
+    axes.set_ylabel("span error less its level before (ps)")
+    axes.set_title(f"Response to a 30 ps phase step, schematic and model, {data['corner']}, band {int(data['band'])}",
+                   fontsize=9)
+    axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -50,6 +69,7 @@ def main(loop_folder, line_folder, out):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     lock(found(loop_folder, "loop_spans.npz"), out / "lock_transient.png")
+    step(found(loop_folder, "step_responses.npz"), out / "step_response.png")
     tuning(found(line_folder, "tuning.npz"), out / "tuning_curves.png")
 
 

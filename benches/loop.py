@@ -486,6 +486,8 @@ def main():
         transistor = transistor_errors(starts, errors, figures["step"], compare.BEFORE_CYCLES,
                                        max(compare.COMPARED_CYCLES, fitted))
         model = model_errors(params, band)
+        np.savez(folder / "step_responses.npz", transistor=transistor, model=model, before=compare.BEFORE_CYCLES,
+                 corner=corner, band=band)
         for name, values in (("loop", transistor), ("model", model)):
             static, response = compare.step_response(values)
             decay = compare.decay_per_cycle(response)
