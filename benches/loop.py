@@ -41,6 +41,7 @@ SHUNTS = (4e8, 3e8, 5e8, 1e9, 2e9, 2.5e8, 6e8)
 # Against ngspice's own tolerances these took the main run at tt from 2141 to 1596 CPU-s, with locked,
 # power and the held spans unchanged to 0.001 ps and every span error after the step within 0.003 ps.
 TOLERANCES = "reltol=5e-3 abstol=1e-9 vntol=1e-4"
+OWN_FALLBACK = "abstol=1e-9 vntol=1e-4"
 # detector seed of the tolerance comparison, the worst at tt in the loop bench by hand on commit 52acd6e
 TOLERANCE_SEED = 14
 # the seeded core at seed 12's start (tt) converged only with 0.3 GOhm
@@ -364,7 +365,15 @@ def tolerance_check(header, folder, seed=TOLERANCE_SEED):
     runs = {"loose": TOLERANCES, "own": ""}
 
     def main_run(label):
-        return logic_run(header, netlist, folder / f"main_{label}", band, "loop", tolerances=runs[label])[1]
+        try:
+            return logic_run(header, netlist, folder / f"main_{label}", band, "loop", tolerances=runs[label])[1]
+        except spice.OperatingPointError:
+            if label != "own":
+                raise
+        # At ff no shunt let the main deck find its operating point under ngspice's own abstol and vntol,
+        # so the comparison keeps ngspice's own reltol, which sets the time step, and loosens those two.
+        runs["own"] = OWN_FALLBACK
+        return logic_run(header, netlist, folder / "main_own", band, "loop", tolerances=OWN_FALLBACK)[1]
 
     def detector_run(label):
         return detector.run(header, cells, folder / f"detector_{label}", level, band, 1, seeds=(seed,), tolerances=runs[label])
@@ -375,7 +384,7 @@ def tolerance_check(header, folder, seed=TOLERANCE_SEED):
         mains = {label: future.result() for label, future in mains.items()}
         paths = {label: future.result() for label, future in paths.items()}
 
-    result = {"corner": corner, "band": band, "seed": seed}
+    result = {"corner": corner, "band": band, "seed": seed, "own_main_tolerances": runs["own"]}
     for label, figures in mains.items():
         response = transistor_errors(figures["starts"], figures["errors"], figures["step"], 0, STEP_SETTLE_CYCLES)
         result[label] = {"spe_run_ps": float(np.mean(figures["held"])) * 1e12,
@@ -394,6 +403,7 @@ def tolerance_check(header, folder, seed=TOLERANCE_SEED):
         "nominal_offset_ps": loose["nominal_offset_ps"] - own["nominal_offset_ps"]}
     (folder / "tolerance_result.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"band = {band}")
+    print(f"own_main_tolerances = {runs['own'] or 'ngspice defaults'}")
     for label in runs:
         for name, value in result[label].items():
             if name != "response_ps":
