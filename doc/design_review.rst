@@ -225,3 +225,13 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - A lock that holds 1024 clk_div4 cycles with ``rail`` low clears ``same_band``.
      - Logic bench case rail_relock_same_band (trips 1016, 1032 and 4096 cycles into the hold); rail_stuck
        still ends in ``cal_fail``.
+   * - R29
+     - The loose solver tolerances of the loop, detector and line decks were compared with ngspice's own at
+       tt only, while ss holds the pump reference's slowest settling.
+     - minor
+     - None needed: the comparison at ss and ff moved no figure by more than 0.07 ps.
+     - ``make loop-tolerances`` at ss and ff (notes, Sign-off runs): held mean 0.003 / 0.043 ps, step
+       response 0.005 / 0.063 ps, detector seed 0.0004 / 0.0014 ps. At ff the main deck's second run kept
+       ngspice's own reltol with the loose abstol and vntol, because no shunt gave an operating point under
+       all of ngspice's own.
+
