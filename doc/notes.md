@@ -417,5 +417,5 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
   - Pump: shorter settles in the static, ramp, op and pulse decks, 20 ps steps in the ramp and op decks, 12 ps in the preset deck, and the seeded decks' windows from 6 ns with source stepping first. 1365 to 740 CPU-s at tt (the 16 seeded decks 1034 to 538) and 297 to 185 at ff; the seeded gain sigma moved from 4.64 to 4.62 %. One cycle a seeded window raised the gain sigma by 16 %, and 5 ns presets took preset_error_pct at ss past 5 %, so neither was kept.
 - **Solver tolerances of the loop and detector decks.** With reltol 5e-3, abstol 1e-9 and vntol 1e-4, as in the line's band runs, the loop bench's main run at tt took 1596 CPU-s against 2141 (runs by hand under different loads), with locked, the power and the held spans unchanged to 0.001 ps and every span error after the step within 0.003 ps. A detector path run took about half its CPU time, and seeds 6 and 4 moved by 0.000 and 0.009 ps. Both benches run a deck again with ngspice's own tolerances if its time step collapses, as the line's code run did at ff under reltol 5e-3.
 - **Sign-off run inside the hour.** `.ci/run` on a clean clone of commit 2fe8f50 with an empty HOME took 52 minutes on the clock and 368 CPU-minutes, and ended SIGNOFF OPEN (27 of 39 spec items, every failure on `signoff/pending`; faults 2 of 2 caught in 362 s). The benches add up to 333 CPU-minutes. signoff started line, model, and the loop at tt and ss first; the loop at ff waited 11 minutes for one of the eight places, and its main run (1939 CPU-s) ended the spec check at 45 minutes, when every other bench had been done for about 5 minutes.
-- **Loose tolerances at ss and ff (design review R29).** `make loop-tolerances` ran the loop's main run and detector seed 14 under the loose tolerances and under ngspice's own, each in the band that the search chose (commit 53b5a40 with the comparison target, by hand). At ss (band 1) the held mean moved by 0.003 ps, the worst held error by 0.004 ps, the step response by 0.005 ps at most and the power by under 0.1 uW; the seed's offset moved by 0.0004 ps and the nominal path's by 0.006 ps. At ff (band 4) no node shunt let the main deck find its operating point under ngspice's own abstol and vntol, so its second run kept ngspice's own reltol, which sets the time step, with the loose abstol and vntol. The held mean then moved by 0.043 ps, the worst held error by 0.044 ps, the step response by 0.063 ps at most and the power by 0.1 uW, and the detector seed (under ngspice's own tolerances) by 0.0014 ps. The loose main runs cost 1249 and 1306 CPU-s with their detector seeds, the others 1411 and 1462.
+- **Loose tolerances at ss and ff (design review R29).** `make loop-tolerances` ran the loop's main run and detector seed 14 under the loose tolerances and under ngspice's own, each in the band that the search chose (by hand, ss on commit 451804e and ff on commit cb0480f). At ss (band 1) the held mean moved by 0.003 ps, the worst held error by 0.004 ps, the step response by 0.005 ps at most and the power by under 0.1 uW; the seed's offset moved by 0.0004 ps and the nominal path's by 0.006 ps. At ff (band 4) no node shunt let the main deck find its operating point under ngspice's own abstol and vntol, so its second run kept ngspice's own reltol, which sets the time step, with the loose abstol and vntol. The held mean then moved by 0.043 ps, the worst held error by 0.044 ps, the step response by 0.063 ps at most and the power by 0.1 uW, and the detector seed (under ngspice's own tolerances) by 0.0014 ps. The loose main runs cost 1249 and 1306 CPU-s with their detector seeds, the others 1411 and 1462.
 - **The same work an hour apart.** A second `.ci/run` on a clean clone of commit 7c45a29 (the loose-tolerance runner shared by the loop and detector benches, and documents) gave the same figures and SIGNOFF OPEN, with lock 2 of 2 passed, but took 64 minutes on the clock and 449 CPU-minutes, the spec check 56 minutes. Every deck ran 20 to 30 % slower than in the run of commit 2fe8f50 (the loop's main run at ff 13.9 against 11.2 CPU-s a cycle, the line's band runs alike), and the benches added up to 410 CPU-minutes against 333. The sign-off run is therefore not yet inside the hour with margin on this machine; the loop at ff starting 11 minutes late is the largest single cost on the clock.
