@@ -187,3 +187,55 @@ def duty_cycle(time, signal, level, start, stop):
             raise MeasureError("a period holds no single falling edge")
         high += fall[0] - first
     return high / (rises[-1] - rises[0])
+
+
+def periodic_jitter(delays, length):
+    """Jitter of consecutive edge delays against a clean periodic reference, over whole repeats of a
+    pattern length edges long: the time interval errors (each delay less the mean of all), their
+    peak-to-peak, the largest change of the pattern from one repeat to the next with each repeat less
+    its own mean, and the drift of the repeat means from the first to the last."""
+    delays = np.asarray(delays, dtype=float)
+    if length < 2 or delays.ndim != 1 or delays.size < 2 * length or delays.size % length:
+        raise MeasureError(f"{delays.size} delays are not two or more whole repeats of {length}")
+    if not np.all(np.isfinite(delays)):
+        raise MeasureError("a delay is not finite")
+    errors = delays - delays.mean()
+    repeats = errors.reshape(-1, length)
+    means = repeats.mean(axis=1)
+    pattern = repeats - means[:, None]
+    return {"errors": errors, "peak_to_peak": float(np.ptp(errors)),
+            "repeat": float(np.max(np.abs(np.diff(pattern, axis=0)))), "drift": float(means[-1] - means[0])}
+
+
+def tone(time, signal, frequency, start, periods):
+    """Peak-to-peak amplitude of the component of signal at frequency, over whole periods from start, the
+    signal taken as a straight line between its points."""
+    time, (signal,) = _checked(time, signal)
+    if not frequency > 0 or periods < 1 or periods != int(periods):
+        raise MeasureError("a tone needs a positive frequency and a whole number of periods")
+    stop = start + periods / frequency
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    if grid.size < 8 * periods:
+        raise MeasureError("the run has too few points in each period of the tone")
+    values = np.interp(grid, time, signal)
+    weight = np.exp(-2j * np.pi * frequency * grid)
+    coefficient = 2 * np.trapezoid(values * weight, grid) / (stop - start)
+    return float(2 * abs(coefficient))
+
+
+def sequence_tone(values, spacing, frequency):
+    """Peak-to-peak amplitude of the component at frequency of values taken every spacing seconds, which
+    must cover whole periods of it below half the sampling rate."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 4 or not np.all(np.isfinite(values)):
+        raise MeasureError("a sequence tone needs at least four finite values")
+    if not spacing > 0 or not 0 < frequency < 0.5 / spacing:
+        raise MeasureError("the frequency must lie between zero and half the sampling rate")
+    periods = values.size * spacing * frequency
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < 1:
+        raise MeasureError(f"{values.size} values cover {periods:.3f} periods, not a whole number")
+    index = np.arange(values.size)
+    coefficient = 2 * np.mean(values * np.exp(-2j * np.pi * frequency * spacing * index))
+    return float(2 * abs(coefficient))

@@ -220,3 +220,96 @@ def test_held_means_refuse_a_span_across_the_next_change():
 def test_held_means_refuse_short_or_garbled_runs(times, errors):
     with pytest.raises(measure.MeasureError):
         measure.held_means(times, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4)
+
+
+# RIPPLE JITTER
+
+RIPPLE = 300e6
+
+
+def sinusoidal_delays(amplitude, count, base=650e-12, phase=0.0):
+    index = np.arange(count)
+    return base + amplitude * np.sin(2 * np.pi * RIPPLE * PERIOD * index + phase)
+
+
+def test_periodic_jitter_of_a_known_sinusoid():
+    # 16 cycles hold three periods at 300 MHz, so the phases fall on sixteenths and include both peaks
+    delays = sinusoidal_delays(3e-12, 32)
+    jitter = measure.periodic_jitter(delays, 16)
+    assert jitter["peak_to_peak"] == pytest.approx(6e-12, rel=1e-9)
+    assert jitter["errors"] == pytest.approx(delays - 650e-12, abs=1e-18)
+    assert jitter["errors"][4] == pytest.approx(-3e-12, rel=1e-9)
+    assert jitter["repeat"] == pytest.approx(0.0, abs=1e-18)
+    assert jitter["drift"] == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("slope, drift", [(0.01e-12, 0.16e-12), (-0.01e-12, -0.16e-12)])
+def test_periodic_jitter_drift_keeps_its_sign(slope, drift):
+    delays = sinusoidal_delays(3e-12, 32) + slope * np.arange(32)
+    jitter = measure.periodic_jitter(delays, 16)
+    assert jitter["drift"] == pytest.approx(drift, rel=1e-9)
+    assert jitter["peak_to_peak"] > 6e-12
+
+
+@pytest.mark.parametrize("moves", [(0.2e-12, 0.5e-12), (0.5e-12, 0.2e-12)])
+def test_periodic_jitter_takes_the_largest_repeat_change_in_either_order(moves):
+    delays = sinusoidal_delays(3e-12, 48)
+    delays[16 + 5] += moves[0]
+    delays[32 + 9] += moves[1]
+    jitter = measure.periodic_jitter(delays, 16)
+    # the moved edge's own change less the shift of its repeat's mean
+    assert jitter["repeat"] == pytest.approx(0.5e-12 * 15 / 16 + 0.2e-12 / 16, rel=1e-6)
+
+
+@pytest.mark.parametrize("delays, length", [
+    (np.full(16, 650e-12), 16),
+    (np.full(40, 650e-12), 16),
+    (np.full(32, 650e-12), 1),
+    (np.concatenate([np.full(31, 650e-12), [np.nan]]), 16),
+])
+def test_periodic_jitter_refuses_short_or_garbled_delays(delays, length):
+    with pytest.raises(measure.MeasureError):
+        measure.periodic_jitter(delays, length)
+
+
+def test_tone_of_a_known_supply():
+    # uneven points, a DC level and a 1.6 GHz component that whole periods leave out
+    time = np.sort(np.concatenate([np.linspace(0, 60e-9, 40001), np.random.default_rng(1).uniform(0, 60e-9, 5000)]))
+    signal = 0.7 + 0.02 * np.sin(2 * np.pi * 50e6 * time + 0.4) + 0.05 * np.sin(2 * np.pi * 1.6e9 * time)
+    assert measure.tone(time, signal, 50e6, 10e-9, 2) == pytest.approx(0.04, rel=1e-3)
+    assert measure.tone(time, signal, 100e6, 10e-9, 4) == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("frequency, start, periods", [(50e6, 30e-9, 2), (0.0, 0.0, 1), (50e6, 0.0, 1.5),
+                                                       (50e6, -1e-9, 1), (50e6, 0.0, 0)])
+def test_tone_refuses_a_window_outside_the_run_or_a_bad_tone(frequency, start, periods):
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(2 * np.pi * 50e6 * time), frequency, start, periods)
+
+
+def test_tone_refuses_too_few_points():
+    time = np.linspace(0, 60e-9, 13)
+    with pytest.raises(measure.MeasureError):
+        measure.tone(time, np.sin(2 * np.pi * 50e6 * time), 50e6, 0.0, 2)
+
+
+@pytest.mark.parametrize("frequency, count", [(300e6, 32), (50e6, 64)])
+def test_sequence_tone_of_a_known_sinusoid(frequency, count):
+    index = np.arange(count)
+    # with a 400 MHz pattern like the samplers' kick, which whole periods leave out
+    values = (1e-9 + 2.5e-12 * np.cos(2 * np.pi * frequency * PERIOD * index + 1.0)
+              + 0.4e-12 * np.cos(np.pi * index / 2))
+    assert measure.sequence_tone(values, PERIOD, frequency) == pytest.approx(5e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, frequency", [
+    (np.zeros(30), 300e6),
+    (np.zeros(32), 900e6),
+    (np.zeros(3), 300e6),
+    (np.concatenate([np.zeros(31), [np.nan]]), 300e6),
+    (np.zeros(32), 0.0),
+])
+def test_sequence_tone_refuses_a_partial_period_or_garbled_values(values, frequency):
+    with pytest.raises(measure.MeasureError):
+        measure.sequence_tone(values, PERIOD, frequency)
