@@ -14,6 +14,42 @@ The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the co
 
 The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
+## Supply ripple
+
+The ripple bench (`benches/ripple.py`) puts 20 mV peak of sine ripple on the IP's supply at 50 and 300 MHz and measures the deterministic jitter at tap 15 with the control held. Its deck is the line bench's: dda, rbias, the 18-cell line and every tap load of core.sp, with capp − capn from a bench source and capn following vctrl, as the pump's common-mode loop holds it. The pump returns its common-mode capacitance to vdd, so at these frequencies the plates follow the supply as vctrl does. Every part of the IP runs from the rippling supply, including the samplers' clock drivers (they stand for div4) and the band and select bits, whose high level follows the supply as a flop output on it would. The clock input comes through the kit inverters on the quiet bench supply and is the clean reference.
+
+The bench finds its own lock point at each corner with a quiet supply. The tap drive's calibration (`areastrobe/taps.py`) picks the band whose cell delay at capp − capn = 0 lies nearest T/16 and estimates the control. One run of the whole line at that estimate ±8 mV then gives the capp − capn at which the span is T, on a straight line of log(span). Both ripple runs hold that level.
+
+Each clock input edge is followed through taps 0 to 16. The time interval error of tap 15 is its delay from the input's differential crossing less the mean over the window, and dj50_ps and dj300_ps are its peak-to-peak. The window starts at the sixth input edge and holds two repeats of the shortest stretch with whole periods of the ripple and of the samplers' clock: 2 × 32 cycles at 50 MHz and 2 × 16 cycles (six ripple periods) at 300 MHz. The bench fails if the pattern of the second repeat, each repeat less its own mean, differs from the first by more than 0.5 ps, or if the mean span lies more than 3 ps from T.
+
+Two things besides the ripple's own pattern stay in the figure:
+
+- the samplers' kickback, a pattern of 4 T that the quiet search run shows (quiet_dj_ps);
+- a slow drift of the mean, because the DDA's reference divider rectifies the ripple and V0 settles with a time constant near 300 ns, far longer than a run (dj50_drift_ps, dj300_drift_ps).
+
+The bench also prints the tone at the ripple frequency alone, tap 15 against tap 0, the span's ripple, and the ripple of vctrl, of the swing (vdd − vctrl) and of vbn, each the peak-to-peak of its component at the ripple frequency. Figures from the bench by hand on commit 08b777a (schematic):
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Lock band | 1 | 1 | 4 | |
+| capp − capn at lock (mV) | −3.62 | −2.76 | 0.74 | |
+| Swing at lock (mV) | 401.7 | 402.3 | 419.7 | |
+| dj50_ps (ps) | 4.67 | 5.38 | 9.27 | ≤ 12 (stretch 6) |
+| dj300_ps (ps) | 8.32 | 9.79 | 9.80 | ≤ 12 (stretch 6) |
+| Tone at the ripple frequency, 50 / 300 MHz (ps) | 4.24 / 8.12 | 4.99 / 9.75 | 8.79 / 9.54 | |
+| Tap 15 against tap 0, 50 / 300 MHz (ps) | 3.32 / 7.04 | 3.65 / 8.37 | 7.74 / 8.32 | |
+| Span ripple, 50 / 300 MHz (ps) | 3.58 / 7.44 | 3.98 / 8.84 | 8.26 / 8.79 | |
+| Swing ripple, 50 / 300 MHz (mV) | 0.07 / 0.79 | 0.26 / 1.31 | 0.13 / 0.62 | |
+| vbn ripple, 50 / 300 MHz (mV) | 0.25 / 1.45 | 1.66 / 2.67 | 0.17 / 1.16 | |
+| vctrl ripple, 50 / 300 MHz (mV) | 40.00 / 39.74 | 40.21 / 39.64 | 39.99 / 39.79 | |
+| Quiet supply, tap 15 over 4 cycles (ps) | 0.43 | 1.21 | 0.07 | |
+| Drift of the repeat means, 50 / 300 MHz (ps) | −0.29 / −0.17 | −0.22 / −0.16 | −0.35 / −0.21 | |
+| Repeat change, 50 / 300 MHz (ps) | 0.017 / 0.006 | 0.025 / 0.035 | 0.019 / 0.007 | ≤ 0.5 |
+| Mean span error, 50 / 300 MHz (ps) | −1.74 / −1.11 | −1.22 / −0.48 | −1.99 / −1.28 | within 3 |
+| CPU seconds | 651 | 577 | 852 | |
+
+`rail` stayed low in every window. At 50 MHz the DDA holds the swing within 0.3 mV of the supply, and most of the span's ripple comes through the cells themselves. The band capacitors carry it: an NMOS varactor that is on has its source and drain on a grounded bit and its gate on the output, which follows the supply. With the low bits made to follow the ripple as well (a diagnostic run, not the design), the span ripple at 50 MHz fell from 8.46 to 0.56 ps in band 4 and from 3.58 to 1.30 ps in band 1 (tt). That is why ff, whose lock band has the 56-fin unit on, reads twice the tt figure at 50 MHz. At 300 MHz the DDA, whose closed-loop pole lies at 430 to 610 MHz, and the replica amplifier let the swing move by 0.6 to 1.3 mV and vbn by 1.2 to 2.7 mV, and that path adds to the varactors'. The receiver adds about 1.3 ps at both frequencies, the difference between tap 15 against the input and against tap 0. The rows hold at every corner. The stretch holds at 50 MHz at tt and ss only.
+
 ## Blocks and ports
 
 | Block | Ports | Function |

@@ -386,6 +386,26 @@ The committed figures are those of the sign-off run in the README. "By hand" fig
 - **Attempt 3 is not in the netlists yet.** It was made on a tree without the new pump reference and the model's second-order DDA, it leaves only 1.8 mV of the span runs' slack at ss, and the line and loop benches have not been run with it. It goes in with a run of the line, loop and model benches at every corner.
 - **What the row still needs (open).** By hand, the DDA's first stage at four times its current with its output stage at sixteen times, Ndrivecap sixteen times and 32000 fins of PMOS capacitance from vctrl to vdd (pole 149 MHz), with the committed rbias and 3000 fins of NMOS capacitance on vbn (replica loop at 230 MHz), give the DDA 0.64 ps and the replica 0.60 ps, about 1.3 ps in all with the line and pump at tt, for about 0.2 mW more. That needs the model's span runs to ramp several times slower, and a first stage that this change does not touch. The shallower line gain of the design review is not built.
 
+## Supply ripple bench
+
+Figures come from the ripple bench (`benches/ripple.py`, schematic) by hand on commit 08b777a unless a note names another run.
+
+- **Time step collapsed with the logic bits in series from vdd.** The first search run drove the high band and select bits through 0 V sources from the vdd node, so that they would follow the ripple. At every node shunt the run stopped with the time step too small, at xline.xcell3.tail 325 ps in under the loose tolerances and at bcapp's branch at the first time point under ngspice's own, and at 1 GOhm no operating point was found (tt). We did not find the cause. In 1.5 ns runs of that deck by hand the bits on fixed sources ran, and so did each bit on its own source carrying the supply's waveform, which the bench now uses.
+- **The ripple moves V0 slowly.** In a run of the dda and rbias alone with 18 static cells (tt, by hand), 20 mV of ripple raised the mean swing by 0.53 mV over 260 ns at 50 MHz and by 0.2 mV over 60 ns at 300 MHz, settling with a time constant near 275 ns, and V0 moved with it. With a quiet supply the swing held within 1 uV. The reference divider's diodes rectify the ripple that the 1.5 pF capacitor puts across them. A run cannot wait a microsecond for this, so the drift stays in dj and is printed beside it (−0.35 to −0.16 ps between the two repeats at every corner). The start-up check compares each repeat's pattern less its own mean, and the repeats differ by 0.035 ps at most.
+- **Tolerances and time step.** The 300 MHz run at tt gave dj300 8.322 ps under ngspice's own tolerances, the same as under reltol 5e-3, abstol 1e-9 and vntol 1e-4, and 8.329 ps at T/400 (319 against 193 CPU-s). The bench keeps the loose tolerances and T/200.
+- **The band capacitors set the 50 MHz figure (open, stretch).** At ff dj50 read 9.27 ps against 4.67 at tt, with the swing and vbn ripple as small as at tt (0.13 and 0.17 mV). Diagnostic 50 MHz runs by hand over 32 edges gave these span ripples:
+
+| Run | Span (ps) | Span ripple (ps) | Share of the span (%) |
+|---|---|---|---|
+| tt, band 1, lock point (bench) | 623 | 3.58 | 0.57 |
+| ff, band 1, the ff lock control | 500.1 | 3.23 | 0.65 |
+| tt, band 4, the tt lock control | 749.7 | 8.46 | 1.13 |
+| ff, band 4, lock point (bench) | 623 | 8.26 | 1.33 |
+| tt, band 4, low band bits carry the ripple | 749.8 | 0.56 | 0.07 |
+| tt, band 1, low band bits carry the ripple | 623.5 | 1.30 | 0.21 |
+
+  The band, not the corner, sets the share. A varactor that is on has its source and drain on a grounded bit and its gate on the output, which follows the supply, so its capacitance follows the supply. With the low bits made to follow the ripple, which is not the design, the span ripple fell by 15 times in band 4 and 2.7 times in band 1. The rows hold at every corner (dj50 9.27 ps and dj300 9.80 ps at worst, against 12), and we made no circuit change. The diagnostic runs suggest that a band capacitor whose off and on levels both follow the supply would remove most of the 50 MHz figure. The 300 MHz figure also carries 0.6 to 1.3 mV of swing ripple and 1.2 to 2.7 mV of vbn ripple from the DDA's pole and the replica amplifier, and misses the 6 ps stretch at every corner.
+
 ## Logic in the transistor decks
 
 The logic runs in Icarus inside ngspice through the d_cosim code model. `areastrobe/cosim.py` compiles `benches/cosim/logic_cosim.sv`, a wrapper that flattens `areastrobe_logic` to one input and one output vector, into the run folder and writes the bridges and the d_cosim instance. The cosim bench checks every pin through the bridges (`benches/cosim/check.py`).
