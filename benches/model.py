@@ -80,10 +80,14 @@ def main():
     results["model_s_per_1000_cycles"] = model_seconds(params)
 
     for name in ("dda_gain", "dda_v0_mv", "dda_natural_hz", "dda_damping", "rail_slow_mv", "rail_fast_mv",
-                 "pump_up_mv_per_ps", "pump_dn_mv_per_ps", "pump_offset_mv", "pump_sense_mv", "pump_vd_mv",
-                 "preset_tau_ns", "pfd_reset_ps", "pfd_offset_ps", "ref_lag_ps", "pfd_release_ps", "sample_delay_ps",
-                 "averager_tau_ns", "cmp_offset_mv"):
+                 "pump_sense_mv", "pump_vd_mv", "preset_tau_ns", "pfd_reset_ps", "ref_lag_ps", "pfd_release_ps",
+                 "sample_delay_ps", "averager_tau_ns", "cmp_offset_mv"):
         results[name] = getattr(params, name)
+    for error, step in zip(params.pump_error_ps, params.pump_step_mv):
+        side = "late" if error > 0 else "early" if error < 0 else "zero"
+        results[f"pump_step_{side}{abs(error):g}_mv".replace("zero0", "zero")] = step
+    results["pump_lock_error_ps"] = params.pump_lock_error_ps()
+    results["pump_mv_per_ps"] = params.pump_mv_per_ps()
     for code, level in enumerate(params.preset_mv[1:6], start=1):
         results[f"preset{code}_mv"] = level
     results["dcc_step_pct"] = (params.dcc_shift_pct[-1] - params.dcc_shift_pct[0]) / 31

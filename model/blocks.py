@@ -28,14 +28,20 @@ VDMAX = 0.067
 # in the loop the PFD's drive holds it 34 mV lower and the pump's charge at zero error differs (tt).
 # The common mode settles from vctrl within about 30 cycles. The pump current ripples with the
 # reference's ck, so every error is held for whole ck periods; a trend over the window shows a drifting
-# reference.
+# reference. The step is not linear in the error (0.034 mV/ps near zero, 0.030 at 30 ps and 0.027 at
+# 120 ps, tt), so the run takes each of PUMP_LEVELS late and early, and zero-error periods between the
+# smaller ones.
 V0 = 0.405
 PRESETS = [5, 1, 5, 2, 4, 3]
 PRESET_TIME = 5e-9
 PUMP_START = 100e-12
 SETTLE_CYCLES = 32
 BLOCK = 4
-PUMP_ERRORS = [0.0, 10e-12, -10e-12, 0.0] * 2
+PUMP_LEVELS = [2e-12, 5e-12, 10e-12, 20e-12, 30e-12, 60e-12, 120e-12]
+PUMP_ZERO_AFTER = 10e-12
+# Under a 5 ps ceiling the PFD's widths moved by up to 0.6 ps from one error to the next, against 0.1 ps
+# under 2 ps, which agreed with 1 ps within 0.1 ps (tt).
+PUMP_CEILING = 2e-12
 # clk_div4 after the t0 crossing (timing run, tt)
 CK_AFTER_T0 = 60e-12
 DRIFT_LIMIT_PCT = 5.0
@@ -133,14 +139,15 @@ def line_load(node, tag):
 
 # DDA: TRANSFER, RAIL TRIPS AND RESPONSE
 
-def dda_decks(header, text):
-    """Two decks on a vd source: capn held at vctrl by B sources as the line bench does (DC), and capn
-    held by a slow loop as the dda bench does, so that only capp moves at signal frequencies (AC). The AC
-    copy carries the core's load on vctrl; with a quarter of it the response came out first order, where
-    the full load gives it a second pole close to the first."""
+def dda_decks(header, text, capn_offset=0.0):
+    """Two decks on a vd source: capn held at vctrl plus capn_offset (V) by B sources (DC), and capn held
+    by a slow loop at the same offset, so that only capp moves at signal frequencies (AC). The pump holds
+    capn below vctrl, and A rises with that offset (0.971 at none, 1.050 at the pump run's -33.6 mV, tt),
+    so the decks take the pump run's. The AC copy carries the core's load on vctrl; with a quarter of it
+    the response came out first order, where the full load gives it a second pole close to the first."""
     dc = f"""vd vd 0 0
-bcapn capn 0 v=v(vctrl)
-bcapp capp 0 v=v(vctrl)+v(vd)
+bcapn capn 0 v=v(vctrl)+{capn_offset:.6f}
+bcapp capp 0 v=v(vctrl)+{capn_offset:.6f}+v(vd)
 xdda capp capn vctrl rail vdd 0 dda
 {gate_loads()}
 .nodeset v(vctrl)={{vdd-0.4}}"""
@@ -148,7 +155,8 @@ xdda capp capn vctrl rail vdd 0 dda
 eswing swing 0 vdd actrl 1
 rhold swing held 1e9
 chold held 0 1e-6
-ecapn acapn vdd held 0 -1
+ecapn acapnheld vdd held 0 -1
+vcapnoffset acapn acapnheld {capn_offset:.6f}
 ecapp acapp acapn vd 0 1
 xdda2 acapp acapn actrl arail vdd 0 dda
 {line_load("actrl", "a")}
@@ -377,11 +385,14 @@ def driver(node, source):
 
 
 def pump_schedule():
-    """The span error of every cycle from PUMP_START on, and the first cycle of the measured window."""
+    """The span error of every cycle from PUMP_START on, and the first cycle of the measured window, which
+    opens with the last ck period of the settling."""
     errors = [0.0] * SETTLE_CYCLES
-    for error in PUMP_ERRORS:
-        errors += [error] * BLOCK
-    return np.array(errors), SETTLE_CYCLES
+    for level in PUMP_LEVELS:
+        errors += [-level] * BLOCK + [level] * BLOCK
+        if level <= PUMP_ZERO_AFTER:
+            errors += [0.0] * BLOCK
+    return np.array(errors), SETTLE_CYCLES - BLOCK
 
 
 def tap_edges(name, rises, swing=TAP_SWING):
@@ -422,7 +433,7 @@ def preset_deck(header, text, vdd):
              "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}"]
     # Cf has no DC path, so its plates start from .ic; nothing inside the pump is seeded.
     body.append(f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}")
-    return deck(header, text, "preset", "\n".join(body), f"tran 5p {stop:.6e} 0 20p", "v(capp) v(capn)",
+    return deck(header, text, "preset", "\n".join(body), f"tran 5p {stop:.6e} 0 20p", "v(capp) v(capn) v(vctrl)",
                 f".options method=trap{SOURCE_STEPPING}")
 
 
@@ -445,8 +456,8 @@ def pump_deck(header, text, vdd):
             "xdda capp capn vctrl rail vdd 0 dda", f"cvctrl vctrl 0 {VCTRL_LOAD}",
             f".ic v(capp)={{vdd-{V0}}} v(capn)={{vdd-{V0}}}"]
     stop = rises[-1]
-    return deck(header, text, "pump", "\n".join(body), f"tran 2p {stop:.6e} 0 5p",
-                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(ck) v(vdd)",
+    return deck(header, text, "pump", "\n".join(body), f"tran 2p {stop:.6e} 0 {PUMP_CEILING:.0e}",
+                "v(capp) v(capn) v(up) v(dn) v(xcp.sense) v(ck) v(vctrl) v(vdd)",
                 f".options method=trap rshunt=1e9 klu{SOURCE_STEPPING}")
 
 
@@ -464,12 +475,26 @@ def pulse_widths(time, signal, starts):
     return np.array(widths)
 
 
-def preset_figures(folder):
-    data = spice.read_raw(folder / "preset.raw")
+def preset_figures(folder, dda_curve):
+    """The settling of capp - capn under the presets, and the level of each preset as the capp - capn that
+    gives the same vctrl on the DDA's curve. The dividers place capn anywhere from 19 mV below vctrl to
+    76 mV above it, where the loop holds it 34 mV below, and A follows that offset, so the fast end's
+    69 mV of capp - capn gives the vctrl of 46 mV in lock (tt)."""
+    return preset_levels(spice.read_raw(folder / "preset.raw"), dda_curve)
+
+
+def preset_levels(data, dda_curve):
     time = data["time"]
     vd = 1e3 * (data["v(capp)"] - data["v(capn)"])
-    levels = {code: float(np.interp((index + 1) * PRESET_TIME - 0.1e-9, time, vd))
-              for index, code in enumerate(PRESETS)}
+    ends = [(index + 1) * PRESET_TIME - 0.1e-9 for index in range(len(PRESETS))]
+    levels = {code: float(np.interp(end, time, vd)) for code, end in zip(PRESETS, ends)}
+    curve_vd, curve_vctrl = (np.asarray(values, dtype=float) for values in dda_curve)
+    if np.any(np.diff(curve_vctrl) >= 0):
+        raise spice.SimulationError("vctrl does not fall as capp - capn rises along the DDA's curve")
+    vctrl = {code: float(np.interp(end, time, data["v(vctrl)"])) for code, end in zip(PRESETS, ends)}
+    if not all(curve_vctrl[-1] <= value <= curve_vctrl[0] for value in vctrl.values()):
+        raise spice.SimulationError("a preset puts vctrl outside the DDA's curve")
+    seen = {code: 1e3 * float(np.interp(-value, -curve_vctrl, curve_vd)) for code, value in vctrl.items()}
 
     # settling of the full step from the slow end to the fast end, to 1 % of the control range
     start, stop = PRESET_TIME, 2 * PRESET_TIME
@@ -479,35 +504,50 @@ def preset_figures(folder):
         raise spice.SimulationError("the preset from the slow to the fast end did not settle")
     settle = time[window][outside[-1]] - start
     step = abs(levels[1] - levels[5])
-    return {"preset_tau_ns": 1e9 * settle / math.log(step / (0.01 * 2e3 * VDMAX)),
-            "preset_mv": [0.0, levels[1], levels[2], levels[3], levels[4], levels[5], levels[3], levels[3]]}
+    figures = {"preset_tau_ns": 1e9 * settle / math.log(step / (0.01 * 2e3 * VDMAX)),
+               "preset_mv": [0.0, seen[1], seen[2], seen[3], seen[4], seen[5], seen[3], seen[3]]}
+    figures.update({f"preset{code}_vd_mv": levels[code] for code in (1, 2, 3, 4, 5)})
+    return figures
 
 
-def pump_figures(folder, vdd):
-    """Step of capp - capn each cycle against the span error, early (UP) and late (DN) apart, with a trend
-    over the window; the PFD's widths at zero error; the voltage across Cref and capp - capn over the
-    window. The PFD shortens the later pulse as the error grows (by 3.6 ps at 20 ps, tt), so the gains
-    are taken per ps of error, as the model's PFD makes its widths, and not per ps of width."""
+def pump_figures(folder, vdd, dda_gain):
+    """The step of capp - capn a cycle at each span error of the schedule, with a trend over the window;
+    the PFD's widths at zero error; the voltage across Cref, capp - capn and capn - vctrl over the window.
+    Each step is taken back to the window's mean capp - capn by the pump's scale with the voltage across
+    Cref, which the kernel applies, so that the large errors, which move capp - capn by up to 13 mV in a
+    ck period, read at one point."""
     data = spice.read_raw(folder / "pump.raw")
     time = data["time"]
     vd = 1e3 * (data["v(capp)"] - data["v(capn)"])
     errors, first = pump_schedule()
     # cycles run from half a period before each t0 crossing, where the pump is idle
     starts = PUMP_START - PERIOD / 2 + PERIOD * np.arange(errors.size)
-    steps = np.diff(np.interp(np.append(starts, starts[-1] + PERIOD), time, vd))
+    edges = np.interp(np.append(starts, starts[-1] + PERIOD), time, vd)
     up = pulse_widths(time, data["v(up)"] - vdd / 2, starts)
     dn = pulse_widths(time, data["v(dn)"] - vdd / 2, starts)
     window = np.arange(errors.size) >= first
-    figures = pump_gains(errors, steps, up, dn, window)
 
     first_time, last_time = starts[window][0], starts[-1] + PERIOD
-    figures["pump_sense_mv"] = 1e3 * measure.window_mean(time, data["v(vdd)"] - data["v(xcp.sense)"], first_time,
-                                                         last_time)
-    figures["pump_vd_mv"] = measure.window_mean(time, vd, first_time, last_time)
+    figures = {"pump_sense_mv": 1e3 * measure.window_mean(time, data["v(vdd)"] - data["v(xcp.sense)"], first_time,
+                                                          last_time),
+               "pump_vd_mv": measure.window_mean(time, vd, first_time, last_time)}
+    scale = 1 + dda_gain * ((edges[:-1] + edges[1:]) / 2 - figures["pump_vd_mv"]) / figures["pump_sense_mv"]
+    figures.update(pump_table(errors, np.diff(edges) / scale, up, dn, window))
     figures["pump_ck_hz"] = clock_hz(time, data["v(ck)"], vdd / 2, first_time, last_time)
     figures["pump_common_mv"] = 1e3 * measure.window_mean(time, (data["v(capp)"] + data["v(capn)"]) / 2, first_time,
                                                           last_time)
+    figures["pump_capn_mv"] = pump_capn_mv(folder)
     return figures
+
+
+def pump_capn_mv(folder):
+    """capn - vctrl (mV) over the last ck period of the pump run's settling, at zero error, where the
+    PFD's drive holds the common mode as the loop's does in lock. The larger errors lift it by up to
+    10 mV for a few periods."""
+    data = spice.read_raw(folder / "pump.raw")
+    start = PUMP_START - PERIOD / 2 + PERIOD * (SETTLE_CYCLES - BLOCK)
+    return 1e3 * measure.window_mean(data["time"], data["v(capn)"] - data["v(vctrl)"], start,
+                                     start + BLOCK * PERIOD)
 
 
 def clock_hz(time, wave, level, start, stop):
@@ -522,35 +562,37 @@ def clock_hz(time, wave, level, start, stop):
     return float((rises.size - 1) / (rises[-1] - rises[0]))
 
 
-def pump_gains(errors, steps, up, dn, window):
-    """UP and DN gains (mV per ps of span error), the step of a pulse pair beyond them as the model forms
-    it from the PFD's widths at zero error, and the trend over the window, from the step of capp - capn
-    (mV), the span error (s) and the UP and DN widths (ps) of every cycle."""
+def pump_table(errors, steps, up, dn, window):
+    """The step of capp - capn (mV) at each span error of the window, from the step, the span error (s)
+    and the UP and DN widths (ps) of every cycle; the PFD's widths at zero error; and the late and early
+    gains a ps between zero and 10 ps, kept to compare. The trend is that of the zero-error cycles, and
+    the table reads at the middle of the window."""
     errors, steps, up, dn = (np.asarray(values, dtype=float) for values in (errors, steps, up, dn))
     if not errors.shape == steps.shape == up.shape == dn.shape or not np.all(np.isfinite(steps)):
         raise spice.SimulationError("the pump's steps, errors and widths do not pair up")
     if np.any(up[window] == 0) or np.any(dn[window] == 0):
         raise spice.SimulationError("the PFD skipped a pulse inside the measured window")
-    if not (np.any(errors[window] > 0) and np.any(errors[window] < 0) and np.any(errors[window] == 0)):
+    picoseconds = np.round(1e12 * errors, 6)
+    levels = np.unique(picoseconds[window])
+    if not (levels[0] < 0 < levels[-1] and 0 in levels):
         raise spice.SimulationError("the window needs cycles late, early and at zero error")
-    late = 1e12 * np.maximum(errors, 0.0)
-    early = 1e12 * np.maximum(-errors, 0.0)
-    cycles = np.arange(errors.size)
-    design = np.column_stack([np.ones(errors.size), late, early, cycles])[window]
-    fit = np.linalg.lstsq(design, steps[window], rcond=None)[0]
-    gains = {"up": fit[1], "dn": -fit[2]}
-    if gains["up"] <= 0 or gains["dn"] <= 0:
-        raise spice.SimulationError(f"the pump moves capp - capn the wrong way (UP {gains['up']:.4g}, "
-                                    f"DN {gains['dn']:.4g} mV/ps)")
 
-    # the model's pulse pair at zero error, reset + offset against reset, moves what the run moved there
-    zero = window & (errors == 0)
-    reset, offset = float(np.mean(dn[zero])), float(np.mean(up[zero] - dn[zero]))
-    at_zero = fit[0] + fit[3] * np.mean(cycles[window])
-    figures = {"pump_up_mv_per_ps": float(gains["up"]), "pump_dn_mv_per_ps": float(gains["dn"]),
-               "pump_offset_mv": float(at_zero - gains["up"] * (reset + offset) + gains["dn"] * reset),
-               "pump_drift_pct": float(100 * fit[3] * window.sum() / (gains["up"] * np.max(late))),
-               "pfd_reset_ps": reset, "pfd_offset_ps": offset}
+    # The trend comes from the zero-error cycles alone: within the largest errors' periods the step also
+    # follows the ck phase and capp - capn, which would pass for a trend.
+    cycles = np.arange(errors.size) - np.arange(errors.size)[window].mean()
+    zero = window & (picoseconds == 0)
+    trend = np.polyfit(cycles[zero], steps[zero], 1)[0] if zero.sum() > 1 else 0.0
+    table = np.array([np.mean((steps - trend * cycles)[window & (picoseconds == level)]) for level in levels])
+    if np.any(np.diff(table) <= 0):
+        raise spice.SimulationError("the pump's step does not rise with the span error: "
+                                    + ", ".join(f"{level:g} ps {step:.4f} mV" for level, step in zip(levels, table)))
+    at = dict(zip(levels, table))
+    figures = {"pump_error_ps": [float(level) for level in levels], "pump_step_mv": [float(step) for step in table],
+               "pump_drift_pct": float(100 * trend * window.sum() / (at.get(10.0, table[-1]) - at[0.0])),
+               "pfd_reset_ps": float(np.mean(dn[zero])), "pfd_offset_ps": float(np.mean(up[zero] - dn[zero]))}
+    if 10.0 in at and -10.0 in at:
+        figures["pump_up_mv_per_ps"] = float((at[10.0] - at[0.0]) / 10)
+        figures["pump_dn_mv_per_ps"] = float((at[0.0] - at[-10.0]) / 10)
     if abs(figures["pump_drift_pct"]) > DRIFT_LIMIT_PCT:
         raise spice.SimulationError(f"the pump's charge a pulse moved {figures['pump_drift_pct']:.1f} % over a "
                                     "window, so its reference had not settled")
@@ -762,15 +804,15 @@ def run_deck(body, folder, name):
 
 
 def run_all(folder, header=None, text=None):
-    """Every block run at the corner of the header, at most WORKERS ngspice processes at once.
-    Returns the model's parameters as a dict, and the figures used to check the line against its bench."""
+    """Every block run at the corner of the header, at most WORKERS ngspice processes at once. The DDA's
+    decks hold capn where the pump run's does, so they follow it. Returns the model's parameters as a
+    dict, and the figures used to check the line against its bench."""
     header = header or spice.header_text()
     text = text or netlist()
     vdd = spice.corner_value(header, "vdd")
     # Two bands a deck: with bands 4 to 7 in one deck the transient crawled from its first time point
     # (tt), while each pair of them ran.
     jobs = {"pump": pump_deck(header, text, vdd)}
-    jobs.update(dda_decks(header, text))
     jobs.update({f"chain{index}": chain_deck(header, text, bands, f"chain{index}")[0]
                  for index, bands in enumerate(GROUPS)})
     jobs.update({"preset": preset_deck(header, text, vdd), "pfd": pfd_deck(header, text),
@@ -778,6 +820,10 @@ def run_all(folder, header=None, text=None):
                  "averager": averager_deck(header, text), "cmp": comparator_deck(header, text)})
     with ThreadPoolExecutor(WORKERS) as pool:
         running = {name: pool.submit(run_deck, body, folder, name) for name, body in jobs.items()}
+        running["pump"].result()
+        offset = 1e-3 * pump_capn_mv(folder)
+        running.update({name: pool.submit(run_deck, body, folder, name)
+                        for name, body in dda_decks(header, text, offset).items()})
         for job in running.values():
             job.result()
     return analyse(folder, vdd)
@@ -792,8 +838,8 @@ def analyse(folder, vdd):
         lags.update(chain_lags(folder, f"chain{index}", bands, rises))
     table, fit_error = span_table(points, dda_curve)
     figures["ref_lag_ps"] = ref_lag(lags, table)
-    figures.update(pump_figures(folder, vdd))
-    figures.update(preset_figures(folder))
+    figures.update(pump_figures(folder, vdd, figures["dda_gain"]))
+    figures.update(preset_figures(folder, dda_curve))
     figures.update(pfd_figures(folder))
     figures.update(timing_figures(folder))
     figures.update(output_figures(folder))

@@ -10,10 +10,10 @@ REALS = 18
 UP, DN, RESETTING, ENABLED, PENDING, EARLY, DIVIDER, SAMPLING, REF_COUNT, T0_COUNT, LOGGED = range(11)
 INTEGERS = 11
 # PARAMETERS
-P_OMEGA, P_DAMPING, P_TAU_PRESET, P_UP, P_DN, P_RESET, P_OFFSET, P_RELEASE, P_SAMPLE, P_RAIL_SLOW, \
-    P_RAIL_FAST, P_TAU_AVERAGE, P_CMP_OFFSET, P_VDD_MV, P_PUMP_OFFSET, P_SWING_V0, P_SWING_GAIN, P_SENSE_OFFSET, \
-    P_SENSE_SWING, P_REF_LAG, P_PUMP_CK_PERIOD = range(21)
-PARAMETERS = 21
+P_OMEGA, P_DAMPING, P_TAU_PRESET, P_RESET, P_RELEASE, P_SAMPLE, P_RAIL_SLOW, P_RAIL_FAST, P_TAU_AVERAGE, \
+    P_CMP_OFFSET, P_VDD_MV, P_SWING_V0, P_SWING_GAIN, P_SENSE_OFFSET, P_SENSE_SWING, P_REF_LAG, \
+    P_PUMP_CK_PERIOD = range(17)
+PARAMETERS = 17
 # INPUTS
 I_PFD_EN, I_CP_EN, I_PRESET, I_BAND, I_SEL, I_OE, I_DCC, I_SWAP = range(8)
 # OUTPUTS
@@ -37,6 +37,20 @@ def _span(table_vd, table_span, band, vd):
         k = n - 2
     share = (vd - grid[k]) / step
     return table_span[band, k] + share * (table_span[band, k + 1] - table_span[band, k])
+
+
+@numba.njit(cache=True)
+def _pump_step(table_error, table_step, error):
+    """The pump's step at a span error, linear on its even grid and straight beyond its ends."""
+    n = table_error.size
+    step = table_error[1] - table_error[0]
+    k = int(math.floor((error - table_error[0]) / step))
+    if k < 0:
+        k = 0
+    if k > n - 2:
+        k = n - 2
+    share = (error - table_error[k]) / step
+    return table_step[k] + share * (table_step[k + 1] - table_step[k])
 
 
 @numba.njit(cache=True)
@@ -95,18 +109,19 @@ def _advance(real, param, levels, preset, until):
 
 
 @numba.njit(cache=True)
-def _reset_pulse(real, integer, param, preset, cp_en):
-    # ref reaches the PFD P_REF_LAG later than fb after their taps cross, which narrows UP
-    width_up = real[RESET_END] - real[UP_T] - param[P_REF_LAG] + param[P_OFFSET]
-    width_dn = real[RESET_END] - real[DN_T]
+def _reset_pulse(real, integer, param, preset, cp_en, pump_error, pump_step):
     if cp_en != 0 and preset == 0:
+        # The pump run gives the step of a cycle against the span error at its taps, through the two d2s and
+        # the PFD. ref reaches the PFD P_REF_LAG later than fb after their taps cross, as if tap 16 came that
+        # much earlier.
+        error = real[DN_T] - real[UP_T] - param[P_REF_LAG]
         # The pump current is Cref (vdd - v(sense)) f_ck, and sense sits a fixed offset from vctrl, so the
         # charge scales with the voltage across Cref and with f_ck, a quarter of the reference, each against
         # its value in the pump run.
         swing = param[P_SWING_V0] + param[P_SWING_GAIN] * real[VD]
         scale = (swing - param[P_SENSE_OFFSET]) / param[P_SENSE_SWING]
         scale *= param[P_PUMP_CK_PERIOD] / (4.0 * real[PERIOD])
-        real[VD] += scale * (param[P_UP] * width_up - param[P_DN] * width_dn + param[P_PUMP_OFFSET])
+        real[VD] += scale * _pump_step(pump_error, pump_step, error)
     integer[UP] = 0
     integer[DN] = 0
     integer[RESETTING] = 0
@@ -114,7 +129,7 @@ def _reset_pulse(real, integer, param, preset, cp_en):
 
 @numba.njit(cache=True)
 def run(real, integer, edge_time, edge_tap, edge_rise, tap_level, param, levels, table_vd, table_span,
-        dcc_shift, inputs, outputs, span_log):
+        pump_error, pump_step, dcc_shift, inputs, outputs, span_log):
     """Edges and PFD events in time order until the next clk_div4 edge. Returns after the samplers and
     the comparator have taken their values at that edge."""
     pfd_en = inputs[I_PFD_EN]
@@ -225,7 +240,7 @@ def run(real, integer, edge_time, edge_tap, edge_rise, tap_level, param, levels,
                 edge_time[slot] = when + delay
                 edge_tap[slot] = tap + 1
         elif kind == 3:
-            _reset_pulse(real, integer, param, preset, cp_en)
+            _reset_pulse(real, integer, param, preset, cp_en, pump_error, pump_step)
         elif kind == 4:
             integer[PENDING] = 0
             integer[ENABLED] = 1

@@ -7,6 +7,9 @@ from model.params import Params
 FIELDS = ("pfd_en", "cp_en", "preset", "band", "sel", "oe", "dcc", "swap")
 LIMITS = {"pfd_en": 1, "cp_en": 1, "preset": 7, "band": 7, "sel": 15, "oe": 1, "dcc": 31, "swap": 1}
 TABLE_STEP_MV = 0.25
+# the pump's table on an even grid, past any span error that a period of up to 2 ns can give
+PUMP_STEP_PS = 0.25
+PUMP_REACH_PS = 2000.0
 SPAN_LOG = 1 << 16
 
 
@@ -19,26 +22,34 @@ def tables(params):
     return grid, spans, shift
 
 
+def pump_table(params):
+    """The pump's step against the span error on an even grid, as Params.pump_step gives it."""
+    errors = np.arange(-PUMP_REACH_PS, PUMP_REACH_PS + PUMP_STEP_PS / 2, PUMP_STEP_PS)
+    measured = np.asarray(params.pump_error_ps, dtype=float)
+    inside = (errors >= measured[0]) & (errors <= measured[-1])
+    steps = np.empty_like(errors)
+    steps[inside] = params.pump_curve()(errors[inside])
+    steps[~inside] = [params.pump_step(error) for error in errors[~inside]]
+    return errors, steps
+
+
 class Loop:
     def __init__(self, params, frequency_hz=1.6e9, duty=0.5, seed=0, start_phase=0.0):
         if not isinstance(params, Params):
             raise TypeError("Loop takes a Params")
         self.params = params
         self.table_vd, self.table_span, self.dcc_shift = tables(params)
+        self.pump_error, self.pump_step = pump_table(params)
         self.param = np.zeros(k.PARAMETERS)
         self.param[k.P_OMEGA] = 2 * np.pi * params.dda_natural_hz * 1e-12
         self.param[k.P_DAMPING] = params.dda_damping
         self.param[k.P_TAU_PRESET] = 1e3 * params.preset_tau_ns
-        self.param[k.P_UP] = params.pump_up_mv_per_ps
-        self.param[k.P_DN] = params.pump_dn_mv_per_ps
-        self.param[k.P_PUMP_OFFSET] = params.pump_offset_mv
         self.param[k.P_SWING_V0] = params.dda_v0_mv
         self.param[k.P_SWING_GAIN] = params.dda_gain
         self.param[k.P_SENSE_OFFSET] = params.sense_offset_mv()
         self.param[k.P_SENSE_SWING] = params.pump_sense_mv
         self.param[k.P_PUMP_CK_PERIOD] = 1e12 / params.pump_ck_hz
         self.param[k.P_RESET] = params.pfd_reset_ps
-        self.param[k.P_OFFSET] = params.pfd_offset_ps
         self.param[k.P_REF_LAG] = params.ref_lag_ps
         self.param[k.P_RELEASE] = params.pfd_release_ps
         self.param[k.P_SAMPLE] = params.sample_delay_ps
@@ -114,7 +125,8 @@ class Loop:
                 raise ValueError(f"{name} = {value} is out of range")
             self.inputs[FIELDS.index(name)] = value
         k.run(self.real, self.integer, self.edge_time, self.edge_tap, self.edge_rise, self.tap_level, self.param,
-              self.levels, self.table_vd, self.table_span, self.dcc_shift, self.inputs, self.outputs, self.span_log)
+              self.levels, self.table_vd, self.table_span, self.pump_error, self.pump_step, self.dcc_shift,
+              self.inputs, self.outputs, self.span_log)
         out = self.outputs
         return {"early": int(out[k.O_EARLY]), "rail": int(out[k.O_RAIL]), "q0": int(out[k.O_Q0]),
                 "q4": int(out[k.O_Q4]), "q8": int(out[k.O_Q8]), "q12": int(out[k.O_Q12]),

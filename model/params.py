@@ -30,16 +30,14 @@ class Params:
     dda_v0_mv: float                # swing at capp - capn = 0
     dda_natural_hz: float           # vctrl against capp - capn, second order, with the line's load on vctrl
     dda_damping: float
-    pump_up_mv_per_ps: float        # capp - capn a ps of UP width
-    pump_dn_mv_per_ps: float        # capp - capn a ps of DN width, positive
-    pump_offset_mv: float           # capp - capn step of a pulse pair beyond the two gains
+    pump_error_ps: list             # span error at the taps, t16 - t0, in the pump run
+    pump_step_mv: list              # capp - capn step of a cycle at each of pump_error_ps
     pump_sense_mv: float            # vdd - v(sense), the voltage across Cref, in the pump run
     pump_vd_mv: float               # capp - capn at which the pump run measured its gains
     pump_ck_hz: float               # ck of the pump run, from its rises over the same window
     preset_mv: list                 # level of each preset code; code 0 is unused
     preset_tau_ns: float
     pfd_reset_ps: float             # UP and DN overlap
-    pfd_offset_ps: float            # UP - DN at zero phase error
     pfd_release_ps: float           # reset released after the ref edge that retimes en
     ref_lag_ps: float               # d2s delay on t0 less the d2s delay on t16
     sample_delay_ps: float          # clk_div4 after t0 (d2s and div4)
@@ -66,15 +64,23 @@ class Params:
             raise ParamsError("dcc_codes and dcc_shift_pct must pair up, two points at least")
         if list(self.dcc_codes) != sorted(self.dcc_codes) or self.dcc_codes[0] != 0 or self.dcc_codes[-1] != 31:
             raise ParamsError("dcc_codes must rise from 0 to 31")
-        positive = ["vdd", "dda_gain", "dda_natural_hz", "dda_damping", "pump_up_mv_per_ps", "pump_dn_mv_per_ps",
-                    "pump_sense_mv", "pump_ck_hz", "preset_tau_ns", "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps",
-                    "averager_tau_ns"]
+        errors = np.asarray(self.pump_error_ps, dtype=float)
+        steps = np.asarray(self.pump_step_mv, dtype=float)
+        if errors.ndim != 1 or errors.size < 3 or steps.shape != errors.shape:
+            raise ParamsError("pump_error_ps and pump_step_mv must pair up, three points at least")
+        if not np.all(np.isfinite(errors)) or not np.all(np.isfinite(steps)):
+            raise ParamsError("the pump's table holds a value that is not a finite number")
+        if np.any(np.diff(errors) <= 0) or not errors[0] < 0 < errors[-1]:
+            raise ParamsError("pump_error_ps must rise through zero")
+        if np.any(np.diff(steps) <= 0) or not steps[0] < 0 < steps[-1]:
+            raise ParamsError("the pump's step must rise with the span error, from below zero to above it")
+        positive = ["vdd", "dda_gain", "dda_natural_hz", "dda_damping", "pump_sense_mv", "pump_ck_hz",
+                    "preset_tau_ns", "pfd_reset_ps", "pfd_release_ps", "sample_delay_ps", "averager_tau_ns"]
         for name in positive:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
                 raise ParamsError(f"{name} must be a positive number, not {value!r}")
-        finite = ["rail_slow_mv", "rail_fast_mv", "dda_v0_mv", "pump_offset_mv", "pump_vd_mv", "pfd_offset_ps",
-                  "ref_lag_ps", "cmp_offset_mv"]
+        finite = ["rail_slow_mv", "rail_fast_mv", "dda_v0_mv", "pump_vd_mv", "ref_lag_ps", "cmp_offset_mv"]
         for name in finite:
             value = getattr(self, name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -154,8 +160,29 @@ class Params:
         across = (self.dda_v0_mv + self.dda_gain * vd_mv - self.sense_offset_mv()) / self.pump_sense_mv
         return across * frequency_hz / CK_DIVIDE / self.pump_ck_hz
 
+    def pump_curve(self):
+        """The pump run's step of capp - capn a cycle against the span error at the taps, PCHIP between the
+        measured points and straight beyond the outer ones, as in the kernel."""
+        return PchipInterpolator(np.asarray(self.pump_error_ps, dtype=float),
+                                 np.asarray(self.pump_step_mv, dtype=float), extrapolate=False)
+
+    def pump_step(self, error_ps):
+        """capp - capn moved in a cycle at a span error of error_ps at the pump run's point (mV)."""
+        errors, steps = self.pump_error_ps, self.pump_step_mv
+        if error_ps < errors[0]:
+            return steps[0] + (error_ps - errors[0]) * (steps[1] - steps[0]) / (errors[1] - errors[0])
+        if error_ps > errors[-1]:
+            return steps[-1] + (error_ps - errors[-1]) * (steps[-1] - steps[-2]) / (errors[-1] - errors[-2])
+        return float(self.pump_curve()(error_ps))
+
+    def pump_lock_error_ps(self):
+        """The span error at the taps at which the pump's step is zero, as the PFD sees it: the loop holds
+        the span ref_lag_ps longer than this."""
+        return float(brentq(self.pump_step, self.pump_error_ps[0], self.pump_error_ps[-1], xtol=1e-9))
+
     def pump_mv_per_ps(self):
-        return (self.pump_up_mv_per_ps + self.pump_dn_mv_per_ps) / 2
+        """The pump's small-signal gain, the slope of its step at the lock point's error (mV/ps)."""
+        return float(self.pump_curve().derivative()(self.pump_lock_error_ps()))
 
     def gain(self, band, frequency_hz):
         """G, the share of the span error removed a cycle at the lock point."""

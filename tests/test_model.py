@@ -14,16 +14,16 @@ LOCKED = {"pfd_en": 1, "cp_en": 1, "band": 0, "oe": 1, "dcc": 16}
 
 
 def linear_params(slope_ps_per_mv=5.0, pump_mv_per_ps=0.03, span_at_zero=625.0, natural_hz=1e12, **changes):
-    """Every band the same straight span line, a fast DDA, an ideal PFD, and a pump whose current does not
-    follow the control (a voltage across Cref far above any change of the swing)."""
+    """Every band the same straight span line, a fast DDA, an ideal PFD, and a linear pump whose current
+    does not follow the control (a voltage across Cref far above any change of the swing)."""
     vd = np.linspace(-100.0, 100.0, 9)
     row = span_at_zero - slope_ps_per_mv * vd
     table = dict(corner="synthetic", generated_by="tests", vdd=0.7, vd_mv=list(vd), span_ps=[list(row)] * 8,
                  rail_slow_mv=-45.0, rail_fast_mv=30.0, dda_gain=0.97, dda_v0_mv=405.0, dda_natural_hz=natural_hz,
-                 dda_damping=0.7, pump_up_mv_per_ps=pump_mv_per_ps, pump_dn_mv_per_ps=pump_mv_per_ps,
-                 pump_offset_mv=0.0, pump_sense_mv=1e9, pump_vd_mv=0.0, pump_ck_hz=400e6, ref_lag_ps=0.0,
-                 preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0], preset_tau_ns=0.5, pfd_reset_ps=48.0,
-                 pfd_offset_ps=0.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
+                 dda_damping=0.7, pump_error_ps=[-100.0, 0.0, 100.0],
+                 pump_step_mv=[-100 * pump_mv_per_ps, 0.0, 100 * pump_mv_per_ps], pump_sense_mv=1e9, pump_vd_mv=0.0,
+                 pump_ck_hz=400e6, ref_lag_ps=0.0, preset_mv=[0.0, 67.0, 33.5, 0.0, -33.5, -67.0, 0.0, 0.0],
+                 preset_tau_ns=0.5, pfd_reset_ps=48.0, pfd_release_ps=141.0, sample_delay_ps=68.0, dcc_codes=[0, 16, 31],
                  dcc_shift_pct=[-10.0, 0.0, 9.4], averager_tau_ns=97.0, cmp_offset_mv=0.0, sources={})
     table.update(changes)
     return Params(**table).check()
@@ -175,7 +175,7 @@ def pulse_step(params, vd_mv, error_ps, frequency_hz=1.6e9):
     real[k.UP_T], real[k.DN_T] = 0.0, error_ps
     real[k.RESET_END] = error_ps + params.pfd_reset_ps
     integer[k.UP] = integer[k.DN] = integer[k.RESETTING] = 1
-    k._reset_pulse(real, integer, param, 0, 1)
+    k._reset_pulse(real, integer, param, 0, 1, loop.pump_error, loop.pump_step)
     return real[k.VD] - vd_mv
 
 
@@ -194,6 +194,57 @@ def test_pump_follows_the_voltage_across_cref():
     assert params.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03, rel=1e-6)
     shifted = linear_params(pump_sense_mv=400.0, pump_vd_mv=0.0, span_at_zero=625.0 + 5.0 * 40.0)
     assert shifted.gain(0, 1.6e9) == pytest.approx(5.0 * 0.03 * (400 + 0.97 * 40) / 400, rel=1e-6)
+
+
+# straight at 0.035 mV/ps from -4 to 4 ps with its zero at -0.8 ps, compressed beyond
+COMPRESSED = {"pump_error_ps": [-120.0, -30.0, -4.0, -2.0, 0.0, 2.0, 4.0, 30.0, 120.0],
+              "pump_step_mv": [-3.3, -0.95, -0.112, -0.042, 0.028, 0.098, 0.168, 0.9, 3.1]}
+
+
+def test_pump_step_reads_its_table():
+    """The step of a pulse pair is the table's at the span error, straight beyond its ends, and ref's lag
+    at the PFD reads as that much less error."""
+    params = linear_params(**COMPRESSED)
+    assert pulse_step(params, 0.0, 30.0) == pytest.approx(0.9, rel=1e-9)
+    assert pulse_step(params, 0.0, -30.0) == pytest.approx(-0.95, rel=1e-9)
+    assert pulse_step(params, 0.0, -0.8) == pytest.approx(0.0, abs=1e-9)
+    assert pulse_step(params, 0.0, 1.0) == pytest.approx(0.063, rel=1e-6)
+    assert pulse_step(params, 0.0, 150.0) == pytest.approx(3.1 + 30 * 2.2 / 90, rel=1e-6)
+    assert pulse_step(params, 0.0, 150.0) == pytest.approx(params.pump_step(150.0), rel=1e-9)
+    assert pulse_step(params, 0.0, -200.0) == pytest.approx(-3.3 - 80 * 2.35 / 90, rel=1e-6)
+    lagging = linear_params(ref_lag_ps=2.0, **COMPRESSED)
+    assert pulse_step(lagging, 0.0, 32.0) == pytest.approx(0.9, rel=1e-9)
+    assert pulse_step(lagging, 0.0, 1.2) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pump_gain_is_the_slope_at_the_lock_error():
+    """G takes the table's slope where its step is zero, 0.035 mV/ps at -0.8 ps, not the slope at 30 ps."""
+    params = linear_params(**COMPRESSED)
+    assert params.pump_lock_error_ps() == pytest.approx(-0.8, abs=1e-6)
+    assert params.pump_mv_per_ps() == pytest.approx(0.035, rel=1e-6)
+    assert params.gain(0, 1.6e9) == pytest.approx(5.0 * 0.035, rel=1e-6)
+
+
+def test_compressed_pump_locks_where_its_step_is_zero():
+    """The loop holds t16 where the pump's step is zero, 0.8 ps early at the PFD, plus ref's lag."""
+    plain = compare.static_error(linear_params(), 1.6e9)
+    compressed = compare.static_error(linear_params(**COMPRESSED), 1.6e9)
+    lagging = compare.static_error(linear_params(ref_lag_ps=1.5, **COMPRESSED), 1.6e9)
+    assert compressed - plain == pytest.approx(-0.8, abs=0.02)
+    assert lagging - compressed == pytest.approx(1.5, abs=0.02)
+
+
+def test_compressed_pump_kicks_less_after_a_large_step():
+    """Against a straight pump of the same slope near zero, a 30 ps step moves capp - capn by 0.95 mV
+    rather than 30 x 0.035, so the span error peaks about a tenth lower."""
+    straight = linear_params(pump_error_ps=[-120.0, -0.8, 120.0], pump_step_mv=[-4.172, 0.0, 4.228])
+    compressed = linear_params(**COMPRESSED)
+    peaks = []
+    for params in (straight, compressed):
+        errors = compare.step_errors(params, 1.6e9, None, 30.0, 12, 0, before=4)
+        _, response = compare.step_response(errors, 4)
+        peaks.append(response.max())
+    assert peaks[1] / peaks[0] == pytest.approx(0.95 / 1.05, rel=0.03)
 
 
 def test_pump_charge_follows_ck():
@@ -444,8 +495,12 @@ def test_garbled_file_fails(tmp_path):
         Params.load(path)
 
 
-@pytest.mark.parametrize("change", [{"drop": "pump_up_mv_per_ps"}, {"pump_up_mv_per_ps": "fast"},
-                                    {"pump_dn_mv_per_ps": -0.03}, {"span_ps": [[600.0] * 9] * 8},
+@pytest.mark.parametrize("change", [{"drop": "pump_step_mv"}, {"pump_step_mv": "fast"},
+                                    {"pump_step_mv": [3.0, 0.0, -3.0]}, {"pump_step_mv": [-3.0, 0.0]},
+                                    {"pump_step_mv": [-3.0, float("nan"), 3.0]}, {"pump_step_mv": [0.5, 1.0, 3.0]},
+                                    {"pump_error_ps": [0.0, 50.0, 100.0]}, {"pump_error_ps": [-100.0, 100.0, 0.0]},
+                                    {"drop": "pump_error_ps"}, {"pump_up_mv_per_ps": 0.03},
+                                    {"span_ps": [[600.0] * 9] * 8},
                                     {"span_ps": [[600.0] * 9] * 7}, {"extra": 1}, {"rail_fast_mv": -3.0},
                                     {"drop": "dda_damping"}, {"dda_damping": 0.0}, {"dda_natural_hz": "fast"},
                                     {"drop": "pump_sense_mv"}, {"pump_sense_mv": -400.0}, {"drop": "pump_vd_mv"},

@@ -124,42 +124,114 @@ def test_second_order_fit_refuses_other_shapes():
 
 # PUMP
 
-def pump_cycles(up_gain=0.031, dn_gain=0.034, step_at_zero=0.028, trend=0.0):
-    errors = np.array([0.0] * 8 + [10e-12] * 4 + [-10e-12] * 4 + [0.0] * 4)
-    late, early = 1e12 * np.maximum(errors, 0), 1e12 * np.maximum(-errors, 0)
-    steps = step_at_zero + up_gain * late - dn_gain * early + trend * np.arange(errors.size)
-    up = 48.0 + 0.9 * late - 0.2 * early
-    dn = 47.5 + 0.9 * early - 0.2 * late
+# a compressive pump: 0.034 mV/ps near zero error, less beyond 5 ps, and 0.025 mV at zero error
+TABLE = {-30.0: -0.875, -10.0: -0.315, -2.0: -0.043, 0.0: 0.025, 2.0: 0.093, 10.0: 0.36, 30.0: 0.915}
+
+
+def pump_cycles(trend=0.0, table=TABLE):
+    errors = [0.0] * 8
+    for level in (2.0, 10.0, 30.0):
+        errors += [-level] * 4 + [level] * 4 + [0.0] * 4
+    errors = 1e-12 * np.array(errors)
+    picoseconds = 1e12 * errors
+    steps = np.array([table[round(error, 6)] for error in picoseconds]) + trend * np.arange(errors.size)
+    up = 48.0 + 1.1 * np.maximum(picoseconds, 0) - 0.2 * np.maximum(-picoseconds, 0)
+    dn = 47.5 + 1.1 * np.maximum(-picoseconds, 0) - 0.2 * np.maximum(picoseconds, 0)
     return errors, steps, up, dn, np.arange(errors.size) >= 4
 
 
-def test_pump_gains_known_answer():
-    """The gains come per ps of span error, and the model's pair at zero error (reset + offset against
-    reset) moves what the run moved there."""
+def test_pump_table_known_answer():
+    """Each error's step comes back, with the PFD's widths at zero error and the secant gains at 10 ps;
+    under a trend the table reads at the middle of the window."""
     errors, steps, up, dn, window = pump_cycles()
-    figures = blocks.pump_gains(errors, steps, up, dn, window)
-    assert figures["pump_up_mv_per_ps"] == pytest.approx(0.031, rel=1e-9)
-    assert figures["pump_dn_mv_per_ps"] == pytest.approx(0.034, rel=1e-9)
+    figures = blocks.pump_table(errors, steps, up, dn, window)
+    assert figures["pump_error_ps"] == sorted(TABLE)
+    assert figures["pump_step_mv"] == pytest.approx([TABLE[error] for error in sorted(TABLE)], abs=1e-12)
     assert figures["pfd_reset_ps"] == pytest.approx(47.5) and figures["pfd_offset_ps"] == pytest.approx(0.5)
-    pair = 0.031 * (47.5 + 0.5) - 0.034 * 47.5 + figures["pump_offset_mv"]
-    assert pair == pytest.approx(0.028, rel=1e-9)
+    assert figures["pump_up_mv_per_ps"] == pytest.approx(0.0335, rel=1e-9)
+    assert figures["pump_dn_mv_per_ps"] == pytest.approx(0.034, rel=1e-9)
     assert abs(figures["pump_drift_pct"]) < 1e-9
+    drifting = blocks.pump_table(*pump_cycles(trend=1e-4))
+    middle = np.mean(np.arange(44)[window])
+    assert drifting["pump_step_mv"] == pytest.approx(np.array(figures["pump_step_mv"]) + 1e-4 * middle, abs=1e-9)
+    # 1e-4 mV a cycle over the 40 cycles of the window, against the 0.335 mV from zero to 10 ps
+    assert drifting["pump_drift_pct"] == pytest.approx(100 * 1e-4 * 40 / 0.335, rel=1e-9)
 
 
-def test_pump_gains_refuse_bad_runs():
+def test_pump_table_refuses_bad_runs():
     errors, steps, up, dn, window = pump_cycles()
-    with pytest.raises(spice.SimulationError, match="wrong way"):
-        blocks.pump_gains(errors, -steps, up, dn, window)
+    with pytest.raises(spice.SimulationError, match="does not rise"):
+        blocks.pump_table(errors, -steps, up, dn, window)
     with pytest.raises(spice.SimulationError, match="settled"):
-        blocks.pump_gains(*pump_cycles(trend=0.01))
+        blocks.pump_table(*pump_cycles(trend=0.01))
     skipped = up.copy()
     skipped[10] = 0.0
     with pytest.raises(spice.SimulationError, match="skipped"):
-        blocks.pump_gains(errors, steps, skipped, dn, window)
-    with pytest.raises(spice.SimulationError):
-        blocks.pump_gains(np.abs(errors), steps, up, dn, window)
-    with pytest.raises(spice.SimulationError):
-        blocks.pump_gains(errors, steps[:-1], up, dn, window)
+        blocks.pump_table(errors, steps, skipped, dn, window)
+    with pytest.raises(spice.SimulationError, match="late, early and at zero"):
+        blocks.pump_table(np.abs(errors), steps, up, dn, window)
+    with pytest.raises(spice.SimulationError, match="pair up"):
+        blocks.pump_table(errors, steps[:-1], up, dn, window)
+    garbled = steps.copy()
+    garbled[20] = np.nan
+    with pytest.raises(spice.SimulationError, match="pair up"):
+        blocks.pump_table(errors, garbled, up, dn, window)
+
+
+def test_pump_schedule_holds_each_level_late_and_early():
+    errors, first = blocks.pump_schedule()
+    picoseconds = np.round(1e12 * errors, 6)
+    assert first == blocks.SETTLE_CYCLES - blocks.BLOCK and np.all(picoseconds[:blocks.SETTLE_CYCLES] == 0)
+    for level in blocks.PUMP_LEVELS:
+        for sign in (1, -1):
+            held = np.nonzero(picoseconds == round(sign * level * 1e12, 6))[0]
+            assert held.size == blocks.BLOCK and np.all(np.diff(held) == 1)
+            # every level starts on the same phase of ck, a multiple of four cycles from the start
+            assert held[0] % 4 == 0
+    zeros = np.count_nonzero(picoseconds[first:] == 0)
+    smaller = sum(level <= blocks.PUMP_ZERO_AFTER for level in blocks.PUMP_LEVELS)
+    assert zeros == blocks.BLOCK * (1 + smaller)
+
+
+# PRESETS
+
+def preset_run(vctrl_levels, vd_levels):
+    """capp - capn and vctrl of the preset run, each code's level reached with a time constant of 0.3 ns
+    from the one before, and vctrl held at its level."""
+    time = np.linspace(0, len(blocks.PRESETS) * blocks.PRESET_TIME, 6001)
+    index = np.minimum((time / blocks.PRESET_TIME).astype(int), len(blocks.PRESETS) - 1)
+    codes = np.array(blocks.PRESETS)[index]
+    target = np.array([vd_levels[code] for code in codes])
+    before = np.array([vd_levels[blocks.PRESETS[max(k - 1, 0)]] for k in index])
+    vd = 1e-3 * (target + (before - target) * np.exp(-(time - index * blocks.PRESET_TIME) / 0.3e-9))
+    vctrl = np.array([vctrl_levels[code] for code in codes])
+    return spice.Vectors("preset.raw", {"time": time, "v(capp)": 0.3 + vd, "v(capn)": np.full(time.size, 0.3),
+                                        "v(vctrl)": vctrl})
+
+
+def test_preset_levels_read_through_the_dda_curve():
+    """Each level is the capp - capn at which the curve gives the preset's vctrl: with vctrl = 0.295 V -
+    1.05 vd, a vctrl of 0.25 V reads 42.86 mV whatever capp - capn the dividers set."""
+    curve = (VD, 0.295 - 1.05 * VD)
+    vctrl = {1: 0.25, 2: 0.26, 3: 0.297, 4: 0.32, 5: 0.37}
+    vd = {1: 69.0, 2: 35.0, 3: -2.0, 4: -33.0, 5: -72.0}
+    figures = blocks.preset_levels(preset_run(vctrl, vd), curve)
+    expected = [1e3 * (0.295 - vctrl[code]) / 1.05 for code in (1, 2, 3, 4, 5)]
+    assert figures["preset_mv"][1:6] == pytest.approx(expected, abs=1e-6)
+    assert figures["preset_mv"][1] == pytest.approx(42.857, abs=1e-3)
+    assert figures["preset_mv"][6] == figures["preset_mv"][7] == figures["preset_mv"][3]
+    assert figures["preset1_vd_mv"] == pytest.approx(69.0) and figures["preset5_vd_mv"] == pytest.approx(-72.0)
+    # 1 % of the 134 mV range is left 0.3 ns x ln(141 / 1.34) after the step from the slow to the fast end
+    assert figures["preset_tau_ns"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_preset_levels_refuse_a_bad_curve_or_level():
+    vctrl = {1: 0.25, 2: 0.26, 3: 0.297, 4: 0.32, 5: 0.37}
+    vd = {1: 69.0, 2: 35.0, 3: -2.0, 4: -33.0, 5: -72.0}
+    with pytest.raises(spice.SimulationError, match="does not fall"):
+        blocks.preset_levels(preset_run(vctrl, vd), (VD, 0.295 + 1.05 * VD))
+    with pytest.raises(spice.SimulationError, match="outside"):
+        blocks.preset_levels(preset_run({**vctrl, 1: 0.1}, vd), (VD, 0.295 - 1.05 * VD))
 
 
 # REF LAG
@@ -224,6 +296,16 @@ def test_dda_decks_hold_one_copy_each():
     assert "xdda capp capn" in decks["dda"] and "xdda2" not in decks["dda"] and "dc vd" in decks["dda"]
     assert "xdda2" in decks["dda_ac"] and "xdda capp capn" not in decks["dda_ac"] and "ac 1" in decks["dda_ac"]
     assert "write dda_dc.raw" in decks["dda"] and "write dda_ac.raw gain" in decks["dda_ac"]
+
+
+def test_dda_decks_hold_capn_at_the_pump_offset():
+    """capn sits the pump run's offset from vctrl in both decks, and capp vd above it."""
+    decks = blocks.dda_decks(".param vdd=0.7", "", -0.0336)
+    assert "bcapn capn 0 v=v(vctrl)+-0.033600" in decks["dda"]
+    assert "bcapp capp 0 v=v(vctrl)+-0.033600+v(vd)" in decks["dda"]
+    assert "vcapnoffset acapn acapnheld -0.033600" in decks["dda_ac"]
+    plain = blocks.dda_decks(".param vdd=0.7", "")
+    assert "v=v(vctrl)+0.000000\n" in plain["dda"] and "vcapnoffset acapn acapnheld 0.000000" in plain["dda_ac"]
 
 
 def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
