@@ -14,7 +14,6 @@ EDGE = 20e-12
 PERIOD = 625e-12
 CK_PERIOD = 4 * PERIOD
 CF = 300e-15
-CREF = 25e-15
 V0 = 0.405
 VDMAX = 0.067
 CELLS = 20
@@ -410,6 +409,18 @@ def multiplier(netlist, cell, device):
     return int(count[1]) if count else 1
 
 
+def capacitance(netlist, cell, device):
+    """The nominal value (F) of a capacitor line in a subcircuit, written as a number with a unit prefix,
+    optionally times cap_scale in braces."""
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist)
+    if not body:
+        raise spice.SimulationError(f"the netlist has no subcircuit {cell}")
+    line = re.search(rf"(?im)^{device}\s+\S+\s+\S+\s+\{{?([\d.]+)([fpn])(?:\*cap_scale)?\}}?\s*(?:\$|$)", body[0])
+    if not line:
+        raise spice.SimulationError(f"{cell} has no capacitor {device} with a plain value")
+    return float(line[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9}[line[2].lower()]
+
+
 def running_mean(time, signal, period):
     """Mean of signal over the period ending at each time point from time[0] + period on:
     (times, means)."""
@@ -522,6 +533,7 @@ write op.raw
 def reference_figures(folder, netlist):
     mirrors = multiplier(netlist, "cp", "Nmirror2")
     sinks = multiplier(netlist, "cp", "Nsink2")
+    cref = capacitance(netlist, "cp", "Cref")
     figures = {}
 
     ramp = spice.read_raw(folder / "ramp.raw")
@@ -595,6 +607,7 @@ def main():
 
     run_all([(static_deck(header, netlist, f), f"static{f / 1e6:.0f}") for f in CK_FREQUENCIES], folder)
     sinks = multiplier(netlist, "cp", "Nsink2")
+    cref = capacitance(netlist, "cp", "Cref")
     static = {f: static_figures(folder, f, sinks) for f in CK_FREQUENCIES}
 
     windows = pulse_plan(PULSE_WINDOWS, PULSE_SETTLE, PULSE_CYCLES, BOTH_CYCLES)
@@ -611,11 +624,11 @@ def main():
                / (up + dn),
                "iref_ua": 1e6 * at400["reference"],
                "packet_mv": 1e3 * at400["packet_volts"],
-               "iref_ideal_ua": 1e6 * CREF * cap_scale * at400["packet_volts"] * 400e6}
+               "iref_ideal_ua": 1e6 * cref * cap_scale * at400["packet_volts"] * 400e6}
     for f in CK_FREQUENCIES:
         current = (static[f]["up_source"] + static[f]["up_sink"]) / 2
         figures[f"icp_{f / 1e6:.0f}_ua"] = 1e6 * current
-        figures[f"k_{f / 1e6:.0f}"] = current / (CREF * cap_scale * static[f]["packet_volts"] * f)
+        figures[f"k_{f / 1e6:.0f}"] = current / (cref * cap_scale * static[f]["packet_volts"] * f)
     figures["icp_per_f_dev_pct"] = 100 * max(abs(figures[f"k_{f / 1e6:.0f}"] / figures["k_400"] - 1) for f in CK_FREQUENCIES)
     figures["cp_idle_ua"] = 1e6 * at400["idle"]
     figures.update(pulse_figures(folder, windows, vdd, cap_scale))

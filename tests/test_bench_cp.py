@@ -21,7 +21,22 @@ Nswitch a c b 0 nmos_lvt nfin=2 $ m=4 in a comment does not count
 """
 
 
-# DEVICE MULTIPLIERS
+# DEVICE MULTIPLIERS AND VALUES
+
+def test_capacitance_reads_the_named_capacitor():
+    netlist = (".subckt cp a b\nCref vdd plate {22f*cap_scale}\nCsense sense 0 {36f*cap_scale} $ six times\n"
+               "Cplate plate 0 0.15f\nCgate g 0 {0.2p*cap_scale}\n.ends cp\n")
+    assert cp.capacitance(netlist, "cp", "Cref") == pytest.approx(22e-15)
+    assert cp.capacitance(netlist, "cp", "Csense") == pytest.approx(36e-15)
+    assert cp.capacitance(netlist, "cp", "Cplate") == pytest.approx(0.15e-15)
+    assert cp.capacitance(netlist, "cp", "Cgate") == pytest.approx(0.2e-12)
+    with pytest.raises(spice.SimulationError):
+        cp.capacitance(netlist, "cp", "Cfilter")
+    with pytest.raises(spice.SimulationError):
+        cp.capacitance(netlist, "dda", "Cref")
+    with pytest.raises(spice.SimulationError):
+        cp.capacitance(".subckt cp a\nCref vdd plate {cref*cap_scale}\n.ends cp\n", "cp", "Cref")
+
 
 def test_multiplier_reads_the_device_line_of_the_named_cell():
     assert cp.multiplier(NETLIST, "cp", "Nsink") == 16
