@@ -637,12 +637,12 @@ async def cal_fail_rail_zone_duty(dut):
 
 @cocotb.test()
 async def cal_fail_harmonic(dut):
-    """An input period of 0.59 of band 0's span at the fast preset, at 45 % duty. The fast end test
+    """An input period of 0.64 of band 0's span at the fast preset, at 45 % duty. The fast end test
     passes on a wrong PFD pairing and the search leads to a harmonic lock every time, so the bound on
     harmonic restarts must end it: harmonic, cal_fail after that many pump releases, never locked."""
     async def body(dut, case, bench_list):
         params = Params.load(PARAMS)
-        frequency = 1e12 / (0.59 * params.span_at(0, params.preset_mv[FAST_END]))
+        frequency = 1e12 / (0.64 * params.span_at(0, params.preset_mv[FAST_END]))
         case.figures["frequency_ghz"] = round(frequency / 1e9, 4)
         bench = await unreachable(dut, case, bench_list, frequency, limit=4 * LOCK_LIMIT, duty=0.45)
         released = [sample.cycle for sample, previous in zip(bench.samples[1:], bench.samples)
