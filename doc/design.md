@@ -10,7 +10,7 @@ We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schema
 
 ## Control path
 
-The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn at vctrl, which keeps both pairs at one common mode. Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (25 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn near vctrl, which keeps both pairs near one common mode. Under the PFD's drive it settles 34 mV below vctrl (tt), where A is 1.05 rather than the 0.97 it has with capn at vctrl, and the rail trips lie at −43 / +45 mV of capp − capn rather than −48 / +50 mV (model bench). Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (22 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
 
 The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
@@ -50,13 +50,13 @@ The band search needs all five levels: the binary search runs at the middle, the
 
 ## Loop
 
-Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.3 from tt to ss, so G holds its window over the corners.
+Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.25 from tt to ss, so G holds its window over the corners: 0.151 / 0.114 / 0.198 at tt / ss / ff (model bench, 1.6 GHz).
 
 UP (ref before fb, span longer than T) raises capp − capn, which widens the swing and shortens the span.
 
 ## Model
 
-The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's second-order response (natural frequency and damping), so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by its UP gain times the UP width, less its DN gain times the DN width, plus a fixed step a pulse pair. The UP width is shortened by the ref lag, the time by which the d2s on t0 is slower than the d2s on t16. The pump's charge is scaled by the voltage across Cref, vdd − vctrl(vd) − (v(sense) − vctrl), and by f_ck, a quarter of the reference frequency, each against its value in the pump run, with vctrl(vd) = VDD − (V0 + A·vd) from the DDA's line, because Icp = Cref·(vdd − v(sense))·f_ck. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
+The model in `model/` follows every reference edge, rising and falling, through cells 0 to 16 in time order, together with the PFD's events and the clk_div4 edges, in one numba kernel (`model/kernel.py`). Each cell's delay is one sixteenth of the span of its band at the line's control when the edge enters it. The line's control follows capp − capn through the DDA's second-order response (natural frequency and damping), so the model works in capp − capn throughout. The PFD is a NAND latch in time: the first of ref (t0) and fb (t16) sets its flop, the second starts the reset pulse, and at the end of the reset the pump moves capp − capn by the pump run's step at the span error between t16 and t0, less the ref lag, the time by which the d2s on t0 is slower than the d2s on t16. The step is read from a table, PCHIP between its points and straight beyond its ends, because it is not linear in the error: the PFD widens the leading pulse by 1.17 ps a ps of error up to about 10 ps and by 1.0 beyond, and the charge a ps of width falls by about 8 % from 10 to 120 ps, so a 30 ps error moves 17 % less (tt) than the slope near zero would give. The pump's charge is scaled by the voltage across Cref, vdd − vctrl(vd) − (v(sense) − vctrl), and by f_ck, a quarter of the reference frequency, each against its value in the pump run, with vctrl(vd) = VDD − (V0 + A·vd) from the DDA's line, because Icp = Cref·(vdd − v(sense))·f_ck. `early` is DN sampled on each t0 edge. The PFD is held while pfd_en is low and is released one release delay after the t0 edge that follows pfd_en. A preset code other than 0 pulls capp − capn to its level with the preset time constant and ignores the pump. The level is the capp − capn at which the DDA's curve gives the preset's own vctrl, because the dividers place capn from 19 mV below vctrl to 76 mV above it, where A differs from the loop's. The samplers read the level of taps 0, 4, 8 and 12 one sampling delay after every fourth t0 edge. The strobe's duty is the selected tap's duty plus the dcc code's shift, zero while oe is low, and the averager follows it as vdd·(2·duty − 1) with its time constant. The comparator decides on that average, negated while swap is high, less its offset. The power-up voltage of Cf is drawn from the seed, because Cf has no DC path.
 
 `Loop(params, frequency_hz, duty, seed, start_phase).step(inputs)` runs to the next clk_div4 edge, which falls every fourth reference cycle, and returns what the logic's synchronisers see there (start_phase, in clk_div4 cycles, places the first reference edge on the divider's count).
 
@@ -75,26 +75,26 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 |---|---|
 | span(band, capp − capn) | Two bands a deck, each a receiver, a driving cell, the cell under test and the next cell, with rbias and dda. Every tap carries a sampler, a d2s, a multiplexer input and the wire, as in core.sp, and the receiver's tap a second d2s, as t0 carries the divider's. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
 | Ref lag | The same runs: the receiver's d2s delay less the tested cell's, each from its tap's crossing, read where the lock band's span passes one period on the way up and on the way down, and averaged |
-| A, V0, rail trips | DC sweep of the dda with capn held at vctrl |
+| A, V0, rail trips | DC sweep of the dda with capn held at vctrl plus capn − vctrl of the pump run's last settling ck period, run after the pump run |
 | DDA natural frequency and damping | vctrl against capp − capn (AC) with capn held as the pump's common-mode loop holds it and the core's load on vctrl (rbias, 18 cells held in one state, the pump's two vctrl pairs), fitted as ω²/(s² + 2ζωs + ω²) where the response is above 0.2; the run fails when a point lies more than 0.03 from the fit |
-| UP and DN gain, step a pair, reset pulse, UP − DN | Pump with dda, driven by the PFD through two d2s from taps whose crossings lie 0, +10 and −10 ps apart, each held for whole ck periods after 32 cycles at zero error, in which the common mode settles. The gains are the step of capp − capn per ps of span error, late (UP) and early (DN), fitted with a trend; the run fails when the trend exceeds 5 % over the window. The reset pulse is the DN width and UP − DN the difference of the widths at zero error, and the step a pair makes the model's pulses at zero error move what the run moved |
+| Pump step table, reset pulse | Pump with dda, driven by the PFD through two d2s from taps whose crossings lie 2, 5, 10, 20, 30, 60 and 120 ps apart, each early and late for a ck period, after 32 cycles at zero error, in which the common mode settles, and with a zero-error ck period after each of the pairs up to 10 ps. The step ceiling is 2 ps. The table is the mean step of capp − capn a cycle at each error, each step taken back to the window's mean capp − capn by the pump's scale, less the trend of the zero-error cycles; the run fails when that trend exceeds 5 % of the step at 10 ps over the window, or when the step does not rise with the error. The reset pulse is the DN width at zero error. The slope of the table where its step is zero is the pump's gain in G |
 | Voltage across Cref, ck frequency | vdd − v(sense) and capp − capn over the same window, and the frequency of ck from its rises there (400 MHz) |
-| Preset levels and time constant | Pump with dda, codes 5, 1, 5, 2, 4, 3 held 5 ns each; the time constant comes from the 1 % settling of the step from code 5 to 1 |
+| Preset levels and time constant | Pump with dda, codes 5, 1, 5, 2, 4, 3 held 5 ns each; each level is the capp − capn that gives the code's vctrl on the DDA's curve, and the time constant comes from the 1 % settling of capp − capn in the step from code 5 to 1 |
 | Release | PFD with ref and fb together, enabled mid-run |
 | Sampling delay | t0 through the divider's d2s and div4 onto 17 samplers, each reading a tap that crosses 6 ps later than the one before |
 | dcc shift, averager, comparator | d2s, dcc, obuf with its fanout at codes 0, 8, 16, 24 and 31; a step into dcsense; cmp on a ±6 mV ramp |
 
 ### Loop figures
 
-G is the span error removed a cycle at the lock point, the mean of the UP and DN gains times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 5 at +4.0 mV over band 4 at −4.0 mV. The product's band is the one that the logic's search chooses, which need not be the lock band. With the typical parameters of `tests/cases/model_tt.json` the search chooses band 2 at 1.6 GHz (lock point +5.6 mV), where the lock band is 1 (−2.7 mV). G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (31.9, 42.1 and 55.3 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
+G is the span error removed a cycle at the lock point, the slope of the pump's table where its step is zero times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 4 at +0.2 mV over band 5 at +8.0 mV. The product's band is the one that the logic's search chooses, which need not be the lock band. With the typical parameters of `tests/cases/model_tt.json` the search chooses band 2 at 1.6 GHz (lock point +4.7 mV), where the lock band is 1 (−3.0 mV). G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (33.0, 42.7 and 55.2 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). At 1.6 GHz bw_mhz is 31.8 MHz at ss and 57.1 MHz at ff, and G at ff is 1.75 times G at ss: the pump's step a mV across Cref is 24 % above tt's at ff and 15 % below it at ss, which the reference does not follow. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 
 The loop bench runs the transistor loop in the band that the search chooses at 1.6 GHz. It measures the model's parameters at its corner with the model bench's block runs, runs the cocotb bench's lock_1g6 case (the RTL's search against the model, four start phases) with them, and forces that band through the register block. The detector path runs at the model's lock point in the same band.
 
-The bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. Each response is the span errors from the step on, less the response's own static level, which is the mean span error over the 8 cycles before the step. model_err_pct is the largest difference between the model's and the transistor loop's responses over the 20 cycles from the step, in percent of the largest magnitude of the transistor response in those cycles. The two static levels are printed apart. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), and its static level has lain 0.5 to 0.9 ps above the loop's, which the design notes do not yet account for in full.
+The bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. Each response is the span errors from the step on, less the response's own static level, which is the mean span error over the 8 cycles before the step. model_err_pct is the largest difference between the model's and the transistor loop's responses over the 20 cycles from the step, in percent of the largest magnitude of the transistor response in those cycles. The two static levels are printed apart. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), Its static level lies within 0.04 ps of the loop's at tt and 0.55 ps above it at ff (loop bench, ff, and the saved tt run), which the design notes do not yet account for.
 
-The decay a cycle of each response is fitted to ln of the response at its peak and 4 and 8 cycles later, so that the ripple of the pump's ck, which repeats every fourth span, drops out. The loop gain of the response is G = 1 − e^(−decay), and its bandwidth is the −3 dB point of |H| above for that G with the DDA's response from the model's parameters. The model's own step response decays faster than its G gives. With the typical parameters in band 2 it decays by 0.194 a cycle, where the sampled loop with G = 0.153 has a dominant pole at 0.170, and with a DDA far faster than the reference it decays by 0.166. The kernel's continuous DDA therefore speeds the decay more than the step-invariant DDA of `model/analysis.py` does, and the step bandwidths of the two loops must be compared with each other, not with bw_mhz.
+The decay a cycle of each response is fitted to ln of the response at its peak and 4 and 8 cycles later, so that the ripple of the pump's ck, which repeats every fourth span, drops out. The loop gain of the response is G = 1 − e^(−decay), and its bandwidth is the −3 dB point of |H| above for that G with the DDA's response from the model's parameters. The model's own step response decays faster than its G gives. With the typical parameters in band 2 it decays by 0.202 a cycle, where the sampled loop with G = 0.154 has a dominant pole at about 0.17, and with a DDA far faster than the reference it decays by 0.173. The kernel's continuous DDA therefore speeds the decay more than the step-invariant DDA of `model/analysis.py` does, and the step bandwidths of the two loops must be compared with each other, not with bw_mhz.
 
 ## Logic
 

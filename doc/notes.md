@@ -170,6 +170,25 @@ Attempt 3 met these failures on the way:
 - **Mismatch of the new bias copies.** The first version took the 60 mV, the followers' sinks and the shift source from two-fin single devices. The pump gain spread over 16 seeds was 16.7 % sigma, worst −41.6 % (cp bench, tt), because a 10 mV draw on a subthreshold copy moves its current by about 30 % and the 60 mV with it. Every bias copy, follower and amplifier device is now m=32, and the sink and its mirror copy are stacks of two. The spread is 4.8 % sigma, worst −11.0 %, against 8.1 % and −13.4 % before the change.
 - **Pre-bias off at ss and ff.** The pre-bias leg's current goes as one over res_scale and the running reference as cap_scale, so the operating point sits 28 % below the running current at ss and 67 % above at ff. The reference still settles from its operating point in 13.9 / 18.2 / 8.5 ns (cp bench, row cp_reference_settle, at most 20 ns); ss keeps little margin.
 
+### Loop bandwidth with the model's nonlinear pump (design review R25)
+
+With the pump's table and the DDA at the pump's offset the model bench gave bw_mhz = 45.7 / 33.9 / 60.05 MHz at tt / ss / ff (1.6 GHz), so ff left the window by 0.05 MHz, and G at ff was 1.72 times G at ss. We looked for a change in cp.sp that shrinks that ratio. Each attempt ran the pump run and the DDA's decks at every corner with the other block runs of the model bench reused (130 to 166 CPU-s a corner, three at once); the adopted one then ran the whole model bench.
+
+| Attempt | G tt / ss / ff | bw_mhz tt / ss / ff | G ff / G ss |
+|---|---|---|---|
+| Cref 25 fF, Rshift 46 kOhm (committed) | 0.160 / 0.121 / 0.207 | 45.7 / 33.9 / 60.05 | 1.718 |
+| 1: Rshift 65 kOhm (85 mV), Cref 29 fF | 0.156 / 0.118 / 0.205 | 44.4 / 33.1 / 59.2 | 1.737 |
+| 2: Cref 24 fF | 0.157 / 0.119 / 0.204 | 44.7 / 33.3 / 59.1 | 1.725 |
+| 3: transfer switch of 8 fins, Cref 23 fF | 0.154 / 0.117 / 0.202 | 43.8 / 32.8 / 58.1 | 1.721 |
+| 4: Cref 21 fF | 0.148 / 0.111 / 0.195 | 41.7 / 31.0 / 56.1 | 1.758 |
+| Cref 22 fF (adopted, whole model bench) | 0.151 / 0.114 / 0.198 | 42.7 / 31.8 / 57.1 | 1.745 |
+
+- **The fixed 60 mV does not track.** A larger Rshift lowered the voltage across Cref by 22 mV at tt and ff and by 27 mV at ss, because the bias current that sets it is highest at ss in proportion, so the ratio grew.
+- **The pump's gain follows its reference only in part.** 16 % less Cref gave 8 % less G at tt and ss and 6 % at ff, and the cp bench at ss 7.8 % less Icp. The step a ps of error per mV across Cref is 24 % above tt's at ff and 15 % below it at ss, so the pump's efficiency rather than its reference sets much of the corner spread, and none of the knobs tried moves it. A more complete transfer (attempt 3) changed nothing.
+- **Adopted: Cref 22 fF.** ss keeps 6 % and ff 5 % of the window, with the ratio unchanged (open). At 1.2 GHz ss reads 23.7 MHz and at 2.0 GHz ff 70.3 MHz (the row is taken at 1.6 GHz only).
+- **cp bench at ss, Cref 22 against 25 fF (by hand, 147 and 145 CPU-s).** Settling from the operating point 17.45 against 13.38 ns (row at most 20), start-up 17 and 17 cycles, worst preset 4.70 and 4.70 %, Icp 10.92 against 11.84 uA, gain 0.0339 against 0.0358 mV/ps, voltage across Cref 177.8 against 177.3 mV. The reference loop settles slower with less Cref, and ss keeps 2.55 ns of its margin.
+- **Loop bench at ff on Cref 22 fF (by hand, 1464 s on the clock, main run 1312 CPU-s, detector 474, model block runs 323).** The search and the model chose band 4 (+0.15 mV). The loop locked (lock_err 0.368 ps, spe_run −0.309 ps, 2.0636 mW, 0.5 GOhm shunt), spe_ps 6.14 ps (seed 14, −5.83 ps, detector sigma 2.94 ps). After the 30 ps step the transistor loop, less its level of −0.326 ps, read 1.79 4.67 4.17 3.10 2.44 1.87 1.32 1.01 0.88 0.70 ps and decayed by 0.237 a cycle (61.3 MHz on the step definition, 65.8 MHz with Cref 25 fF), and the model, less its level of +0.228 ps, 1.86 5.04 4.43 3.37 2.57 1.95 1.47 1.11 0.84 0.64 ps, 0.259 a cycle (67.0 MHz). model_err_pct was 7.85 %.
+
 ## Rail detector, d2s, sampler and PFD matching
 
 Figures come from the dda and timing benches (schematic, 16 fixed seeds where a note says seeds) unless a note names another run. Trips are in mV of capp - capn.
@@ -259,6 +278,46 @@ The tt columns are the model bench before and after (two cores each, 70 minutes 
 
 - **Pump charge held at the pump run's frequency.** The model scaled the pump's charge by the voltage across Cref alone, while Icp = Cref·(vdd − v(sense))·f_ck with f_ck a quarter of the reference, so its G was 1.6 GHz / f_ref times the circuit's (4/3 at 1.2 GHz, 0.8 at 2.0 GHz). The model bench at tt read G = 0.205 / 0.149 / 0.121 and bw_mhz = 44.0 / 42.1 / 42.9 at 1.2 / 1.6 / 2.0 GHz. The pump run now records the frequency of its ck, and the kernel and G scale the charge by f_ck against it. The same bench then read G = 0.154 / 0.149 / 0.152 and bw_mhz = 31.9 / 42.1 / 55.3, with lock_cycles 304 before and after (at 1.2 GHz), and the logic bench on the regenerated typical parameters passed every case with lock_cycles_worst 304.
 - **The kernel's step response decays faster than its G (open).** Fitting the model's own 30 ps step response as the loop bench now fits the transistor loop's (ln of the response at its peak and 4 and 8 cycles later) gave 0.194 a cycle in band 2 with the typical parameters of `tests/cases/model_tt.json`, 0.190 over its tail, where G = 0.153 and the sampled loop of `model/analysis.py` with the same DDA has its dominant pole at e^−0.170. With the DDA's natural frequency set to 1 THz the kernel decayed by 0.166, and with equal UP and DN gains by 0.201 (0.172 with both). So the kernel's continuous DDA, with its damping of 0.66, speeds the decay by about 15 %, which the step-invariant DDA of the analysis does not show. The same model then reads 43.6 MHz as bw_mhz and 51.0 MHz from its step response. We have not found which of the two is nearer the transistors, and the loop bench compares step bandwidths only with each other.
+
+### Transistor loop against the model after a step (design review R25)
+
+The transistor loop kicked less than the model after the 30 ps step and then decayed faster: at tt (band 2, loop run on commit 52acd6e) it peaked at 4.21 ps against 4.65 and decayed by 0.234 a cycle against 0.194, and at ff (band 4, loop run on commit 38da1c6's netlists) 4.90 against 6.11 ps and 0.254 against 0.227, with model_err_pct 14.7 and 24.7 % (model/compare.py, block runs of the same netlists). We first split the saved loop runs, which hold capp − capn and vctrl at T/200, at Cf and at vctrl, without new simulations, and then ran blocks for each suspect. All runs are schematic, and the block decks are the model's pump run with other schedules unless a note says otherwise.
+
+- **The line is not the cause.** The loop's own vctrl, fed through the model's span table, gave the loop's response within 0.1 ps from the step on (4.00 / 4.17 ps against 3.94 / 4.21 at tt, 5.04 / 4.37 against 4.90 / 4.34 at ff, second and third cycles). The loop's capp − capn fed through the model's DDA gave 3.78 ps at the peak (tt) and 4.58 ps (ff), 10 and 7 % low: cycle by cycle the loop's vctrl moved 1.09 times A·(capp − capn) with A = 0.970 (24 cycles from the step, both corners).
+- **The pump's kick was short.** The step's cycle moved capp − capn by −0.868 mV (tt) and −0.941 mV (ff) in the loop, against 1.05 and 1.29 mV from the model's gains at ±10 ps. Both plates rose in that cycle, the common mode by 2.6 mV, and the common-mode loop took about 15 cycles to remove it.
+- **Mechanism tried: the DDA's gain at the pump's common mode (explains the line's 8 %).** In lock the PFD's drive holds capn 34.5 mV below vctrl (loop run, tt), as in the pump run (−33.6 mV), while the model's DDA deck held capn at vctrl. DC sweeps with capn at vctrl plus an offset (0.2 CPU-s each) gave A = 0.971, 1.020, 1.052 and 1.078 at 0, −20, −35 and −50 mV (tt), and 0.970, 1.020, 1.051 and 1.079 (ff), with V0 0.5 mV higher at −35 mV. The loop's line gain is therefore 8 % above the model's. The same sweeps put the rail trips at −43 / +45 mV (tt) and −41 / +45 mV (ff), against −48 / +50 mV with capn at vctrl.
+- **Mechanism tried: the pump's step against the span error (explains the kick).** Each error held for a ck period, with zero-error periods between (5 ps ceiling, as the pump run then had): 0 to ±30 ps (about 90 CPU-s at tt, 98 at ff) and ±40 to ±120 ps (80 and 63 CPU-s). At tt −30 ps moved −0.873 mV, the loop's kick. The step a ps of error was 0.035 at 10 ps, 0.033 at 20, 0.030 at 30 and 0.027 at 120 ps (tt), and 0.043, 0.037, 0.033 and 0.029 at ff on the early side. Two parts add up. The PFD's width difference grows by 1.17 ps a ps of error up to about 10 ps and by 1.0 beyond, because the later pulse shortens from 49.5 to 45.5 ps (tt). The charge a ps of width falls by about 8 % from 10 to 120 ps.
+- **Mechanism tried: the common mode's recovery after a kick (not needed).** Single kicks of ±3, ±10 and ±30 ps on one ck phase and of ±30 ps on the other three, each followed by 15 cycles at zero error (246 cycles, 142 CPU-s at tt, 183 at ff). A 30 ps kick of either sign lifted the common mode by 2.5 mV, as in the loop, and moved capp − capn by 0.86 to 0.92 mV with the ck phase. The steps of the following cycles stayed within 0.01 mV of those before the kick, so the recovery adds less than 1 % of the kick a cycle.
+- **The pump block alone holds the mechanism.** The loop's own PFD errors, less the ref lag, from 8 cycles before the step to 28 after it, fed to the pump run's deck (55 CPU-s at tt, 67 at ff): the block's steps followed the loop's within 0.015 mV a cycle at tt and 0.02 mV at ff, less a constant 0.007 and −0.013 mV, and its common mode followed the loop's (2.64 mV after the kick, 0.94 mV eleven cycles later). Nothing else of the core is needed.
+- **The pump run's 5 ps ceiling blurred the small errors.** Errors of ±0.5 to ±7 ps under the 5 ps ceiling gave a PFD width difference that did not rise monotonically (−3.62 ps at −3 ps, −3.58 at −4 ps, 113 CPU-s), and a step a ps that seemed to fall to 0.028 within ±2 ps. Under a 2 ps ceiling (210 CPU-s) the difference was 0.63 + 1.17·e within 0.1 ps, and a 1 ps ceiling (406 CPU-s) agreed with it within 0.1 ps of width and 2 % of step, so the fall was the ceiling's. The pump run now steps at 2 ps.
+
+The model's step now comes from a table of the pump run's steps at errors of 0, ±2, ±5, ±10, ±20, ±30, ±60 and ±120 ps, and its DDA curve from decks that hold capn where the pump run holds it. The rows below other than the first take the pump's table or gains from the held runs (2 ps ceiling below 5 ps, 5 ps beyond) and everything else from the block runs of the same netlists, so that each part shows alone.
+
+| Model, against the saved loop runs | tt peak (ps) | tt decay | tt model_err_pct | ff peak (ps) | ff decay | ff model_err_pct |
+|---|---|---|---|---|---|---|
+| Transistor loop | 4.21 | 0.234 | | 4.90 | 0.254 | |
+| Committed model (its own block runs) | 4.65 | 0.194 | 14.7 | 6.11 | 0.227 | 24.7 |
+| Gains at ±10 ps, capn at vctrl | 4.48 | 0.200 | 11.0 | 5.80 | 0.241 | 18.3 |
+| Gains at ±10 ps, capn at the pump's offset | 4.78 | 0.219 | 18.5 | 6.14 | 0.261 | 25.4 |
+| Table, capn at vctrl | 3.95 | 0.200 | 6.1 | 4.64 | 0.254 | 5.4 |
+| Table, capn at the pump's offset (adopted) | 4.22 | 0.219 | 5.2 | 4.92 | 0.276 | 2.3 |
+
+- **Presets at the dividers' common mode.** With the DDA's curve at the pump's offset, the model bench's lock case at 1.2 GHz failed: band 7 at the slow preset (−71.9 mV) spanned 1610 ps, within the PFD's reset of 2T, so the end test paired the wrong edges and the search set cal_fail (logic trace, tt). The dividers place capn anywhere from 19 mV below vctrl to 76 mV above it (preset run with vctrl saved, tt), so A in a preset is neither the loop's nor the one with capn at vctrl. Each preset's level is now the capp − capn that gives the preset's own vctrl on the DDA's curve: 45.5, 33.0, −2.2, −25.0 and −68.7 mV for codes 1 to 5 at tt, where the dividers set 69.4, 35.3, −2.0, −33.0 and −71.9 mV. The lock cases then took 304, 268 and 288 reference cycles at 1.2, 1.6 and 2.0 GHz.
+- **The fast preset barely passes the fast rail trip (open).** On the loop's own curve the fast preset reaches 45.5 mV at tt against a trip at 45.0 mV, and at ff it stops short of it (39.9 against 45 mV), while ss keeps 0.5 mV (48.5 against 48 mV) (model bench). The logic bench on the regenerated typical parameters failed two cases. In cal_fail_rail_zone the fast zone is 0.5 mV wide, and at three quarters of it (2.38 GHz) the loop locked in band 0 at 45.0 mV with `rail` low, which is a lock inside the trip, not a miss of the logic; it stays failed. cal_fail_harmonic's input at 0.59 of band 0's span at the fast preset no longer led to a harmonic lock: shares of 0.50 to 0.61 and 0.68 to 0.72 set cal_fail at the fast end test after 48 cycles, and 0.62 to 0.66 gave three harmonic restarts and cal_fail after 716 to 764 reference cycles (scratch runs of the case), so the case now runs 0.64. The presets, the rail trips and the end tests were set with capn at vctrl, which neither the presets nor the loop hold.
+
+The model bench on the new model, by hand on each corner (commit a20eead, Cref still 25 fF):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| G at 1.6 GHz (lock band) | 0.160 (1) | 0.121 (1) | 0.207 (4) |
+| bw_mhz at 1.2 / 1.6 / 2.0 GHz | 35.3 / 45.7 / 59.2 | 25.2 / 33.9 / 45.6 | 44.6 / 60.05 / 74.0 |
+| Pump's slope at its zero (mV/ps) and the error there (ps) | 0.0335, −0.79 | 0.0357, −1.41 | 0.0411, −0.69 |
+| A at the pump's offset (offset, mV) | 1.052 (−34.5) | 1.010 (−25.5) | 1.052 (−34.2) |
+| Static span error, peak after the 30 ps step (ps) | 0.38, 4.64 | 0.03, 3.59 | 0.24, 5.59 |
+| lock_cycles, rj_ps | 304, 3.18 | 272, 2.94 | 280, 2.86 |
+| Pump run / all block runs (CPU-s) | 141 / 326 | 109 / 265 | 162 / 380 |
+
+- **Model against the saved loop runs.** With the parameters of these block runs, model_err_pct is 8.6 % at tt (band 2) and 9.1 % at ff (band 4); the model peaks at 4.35 and 5.35 ps and decays by 0.219 and 0.275 a cycle, against 4.21 and 4.90 ps and 0.234 and 0.254 in the transistors. The static levels are 0.38 against 0.42 ps at tt and 0.24 against −0.29 ps at ff. The pump run costs about 100 CPU-s more than before on a quiet machine (141 against about 40 at tt), from the 2 ps ceiling and 100 cycles against 64.
 
 ## Loop bench and detector mismatch
 
