@@ -302,6 +302,8 @@ The model's step now comes from a table of the pump run's steps at errors of 0, 
 | Table, capn at vctrl | 3.95 | 0.200 | 6.1 | 4.64 | 0.254 | 5.4 |
 | Table, capn at the pump's offset (adopted) | 4.22 | 0.219 | 5.2 | 4.92 | 0.276 | 2.3 |
 
+- **Trend of the table fitted over every error.** The first model bench on the new pump run stopped with the pump's charge moving by −10.2 % over the window (tt). A trend fitted beside one mean a level took most of its slope from the ±60 and ±120 ps periods, within which the step follows the ck phase and capp − capn moves by up to 13 mV, while the zero-error steps fell by only 0.0025 mV over 40 cycles (1.8 % of the step at 10 ps). The trend now comes from the zero-error cycles alone.
+- **capn − vctrl over the whole window.** Taken over the pump run's whole window, capn − vctrl read −27.7 mV and A 1.038, because the large errors lift the common mode by up to 10 mV for a few periods; the loop holds −34.5 mV in lock. The DDA's decks now take the last ck period of the settling, at zero error (−34.5 mV, tt).
 - **Presets at the dividers' common mode.** With the DDA's curve at the pump's offset, the model bench's lock case at 1.2 GHz failed: band 7 at the slow preset (−71.9 mV) spanned 1610 ps, within the PFD's reset of 2T, so the end test paired the wrong edges and the search set cal_fail (logic trace, tt). The dividers place capn anywhere from 19 mV below vctrl to 76 mV above it (preset run with vctrl saved, tt), so A in a preset is neither the loop's nor the one with capn at vctrl. Each preset's level is now the capp − capn that gives the preset's own vctrl on the DDA's curve: 45.5, 33.0, −2.2, −25.0 and −68.7 mV for codes 1 to 5 at tt, where the dividers set 69.4, 35.3, −2.0, −33.0 and −71.9 mV. The lock cases then took 304, 268 and 288 reference cycles at 1.2, 1.6 and 2.0 GHz.
 - **The fast preset barely passes the fast rail trip (open).** On the loop's own curve the fast preset reaches 45.5 mV at tt against a trip at 45.0 mV, and at ff it stops short of it (39.9 against 45 mV), while ss keeps 0.5 mV (48.5 against 48 mV) (model bench). The logic bench on the regenerated typical parameters failed two cases. In cal_fail_rail_zone the fast zone is 0.5 mV wide, and at three quarters of it (2.38 GHz) the loop locked in band 0 at 45.0 mV with `rail` low, which is a lock inside the trip, not a miss of the logic; it stays failed. cal_fail_harmonic's input at 0.59 of band 0's span at the fast preset no longer led to a harmonic lock: shares of 0.50 to 0.61 and 0.68 to 0.72 set cal_fail at the fast end test after 48 cycles, and 0.62 to 0.66 gave three harmonic restarts and cal_fail after 716 to 764 reference cycles (scratch runs of the case), so the case now runs 0.64. The presets, the rail trips and the end tests were set with capn at vctrl, which neither the presets nor the loop hold.
 
