@@ -182,9 +182,10 @@ With the pump's table and the DDA at the pump's offset the model bench gave bw_m
 | 3: transfer switch of 8 fins, Cref 23 fF | 0.154 / 0.117 / 0.202 | 43.8 / 32.8 / 58.1 | 1.721 |
 | 4: Cref 21 fF | 0.148 / 0.111 / 0.195 | 41.7 / 31.0 / 56.1 | 1.758 |
 | Cref 22 fF (adopted, whole model bench) | 0.151 / 0.114 / 0.198 | 42.7 / 31.8 / 57.1 | 1.745 |
+| 5: Cref 22 fF, 100 fF of MOS capacitance from pbias to vdd and from nbias to vss | 0.147 / 0.111 / 0.194 | 41.4 / 30.8 / 55.5 | 1.751 |
 
 - **The fixed 60 mV does not track.** A larger Rshift lowered the voltage across Cref by 22 mV at tt and ff and by 27 mV at ss, because the bias current that sets it is highest at ss in proportion, so the ratio grew.
-- **The pump's gain follows its reference only in part.** 16 % less Cref gave 8 % less G at tt and ss and 6 % at ff, and the cp bench at ss 7.8 % less Icp. The step a ps of error per mV across Cref is 24 % above tt's at ff and 15 % below it at ss, so the pump's efficiency rather than its reference sets much of the corner spread, and none of the knobs tried moves it. A more complete transfer (attempt 3) changed nothing.
+- **The pump's gain follows its reference only in part.** 16 % less Cref gave 8 % less G at tt and ss and 6 % at ff, and the cp bench at ss 7.8 % less Icp. The step a ps of error per mV across Cref is 24 % above tt's at ff and 15 % below it at ss, so the pump's efficiency rather than its reference sets much of the corner spread, and none of the knobs tried moves it. A more complete transfer (attempt 3) changed nothing. The cp bench (Cref 22 fF, by hand) shows where the spread lies: its pulses move 1.35 times the static Icp at ff (7.80 against 5.78 uA, 91 CPU-s) and 1.12 times at ss (12.19 against 10.92 uA), and its mirror gives 6.35 and 5.82 times the reference current. Holding the bias lines with 100 fF each (attempt 5) took 2.5 to 2.8 % off G at every corner and moved capn − vctrl by 8 to 10 mV, so the pulses' excess over Icp does not come from the bias lines' bounce.
 - **Adopted: Cref 22 fF.** ss keeps 6 % and ff 5 % of the window, with the ratio unchanged (open). At 1.2 GHz ss reads 23.7 MHz and at 2.0 GHz ff 70.3 MHz (the row is taken at 1.6 GHz only).
 - **cp bench at ss, Cref 22 against 25 fF (by hand, 147 and 145 CPU-s).** Settling from the operating point 17.45 against 13.38 ns (row at most 20), start-up 17 and 17 cycles, worst preset 4.70 and 4.70 %, Icp 10.92 against 11.84 uA, gain 0.0339 against 0.0358 mV/ps, voltage across Cref 177.8 against 177.3 mV. The reference loop settles slower with less Cref, and ss keeps 2.55 ns of its margin.
 - **Loop bench at ff on Cref 22 fF (by hand, 1464 s on the clock, main run 1312 CPU-s, detector 474, model block runs 323).** The search and the model chose band 4 (+0.15 mV). The loop locked (lock_err 0.368 ps, spe_run −0.309 ps, 2.0636 mW, 0.5 GOhm shunt), spe_ps 6.14 ps (seed 14, −5.83 ps, detector sigma 2.94 ps). After the 30 ps step the transistor loop, less its level of −0.326 ps, read 1.79 4.67 4.17 3.10 2.44 1.87 1.32 1.01 0.88 0.70 ps and decayed by 0.237 a cycle (61.3 MHz on the step definition, 65.8 MHz with Cref 25 fF), and the model, less its level of +0.228 ps, 1.86 5.04 4.43 3.37 2.57 1.95 1.47 1.11 0.84 0.64 ps, 0.259 a cycle (67.0 MHz). model_err_pct was 7.85 %.
