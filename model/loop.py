@@ -26,10 +26,11 @@ def pump_table(params):
     """The pump's step against the span error on an even grid, as Params.pump_step gives it."""
     errors = np.arange(-PUMP_REACH_PS, PUMP_REACH_PS + PUMP_STEP_PS / 2, PUMP_STEP_PS)
     measured = np.asarray(params.pump_error_ps, dtype=float)
-    inside = (errors >= measured[0]) & (errors <= measured[-1])
-    steps = np.empty_like(errors)
-    steps[inside] = params.pump_curve()(errors[inside])
-    steps[~inside] = [params.pump_step(error) for error in errors[~inside]]
+    table = np.asarray(params.pump_step_mv, dtype=float)
+    steps = params.pump_curve()(np.clip(errors, measured[0], measured[-1]))
+    below, above = errors < measured[0], errors > measured[-1]
+    steps[below] += (errors[below] - measured[0]) * (table[1] - table[0]) / (measured[1] - measured[0])
+    steps[above] += (errors[above] - measured[-1]) * (table[-1] - table[-2]) / (measured[-1] - measured[-2])
     return errors, steps
 
 
