@@ -189,6 +189,7 @@ With the pump's table and the DDA at the pump's offset the model bench gave bw_m
 - **Adopted: Cref 22 fF.** ss keeps 6 % and ff 5 % of the window, with the ratio unchanged (open). At 1.2 GHz ss reads 23.7 MHz and at 2.0 GHz ff 70.3 MHz (the row is taken at 1.6 GHz only).
 - **cp bench at ss, Cref 22 against 25 fF (by hand, 147 and 145 CPU-s).** Settling from the operating point 17.45 against 13.38 ns (row at most 20), start-up 17 and 17 cycles, worst preset 4.70 and 4.70 %, Icp 10.92 against 11.84 uA, gain 0.0339 against 0.0358 mV/ps, voltage across Cref 177.8 against 177.3 mV. The reference loop settles slower with less Cref, and ss keeps 2.55 ns of its margin.
 - **Loop bench at ff on Cref 22 fF (by hand, 1464 s on the clock, main run 1312 CPU-s, detector 474, model block runs 323).** The search and the model chose band 4 (+0.15 mV). The loop locked (lock_err 0.368 ps, spe_run −0.309 ps, 2.0636 mW, 0.5 GOhm shunt), spe_ps 6.14 ps (seed 14, −5.83 ps, detector sigma 2.94 ps). After the 30 ps step the transistor loop, less its level of −0.326 ps, read 1.79 4.67 4.17 3.10 2.44 1.87 1.32 1.01 0.88 0.70 ps and decayed by 0.237 a cycle (61.3 MHz on the step definition, 65.8 MHz with Cref 25 fF), and the model, less its level of +0.228 ps, 1.86 5.04 4.43 3.37 2.57 1.95 1.47 1.11 0.84 0.64 ps, 0.259 a cycle (67.0 MHz). model_err_pct was 7.85 %.
+- **Loop bench at tt on Cref 22 fF (by hand, 1355 s on the clock, main run 1171 CPU-s, detector 520, model block runs 421).** The search chose band 2 (+4.67 mV). The loop locked (lock_err 0.623 ps, spe_run 0.486 ps, 1.4631 mW, 0.3 GOhm shunt), spe_ps 5.07 ps (seed 14, −5.56 ps, detector sigma 2.96 ps). After the step the transistor loop, less its level of 0.319 ps, read 1.29 3.75 4.04 3.22 2.68 2.31 1.76 1.47 1.28 1.14 ps and decayed by 0.203 a cycle (53.6 MHz on the step definition), and the model, less its level of 0.363 ps, 1.18 4.01 4.07 3.30 2.67 2.18 1.79 1.47 1.20 0.99 ps, 0.202 a cycle (53.3 MHz). model_err_pct was 6.45 %.
 
 ## Rail detector, d2s, sampler and PFD matching
 
