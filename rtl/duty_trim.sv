@@ -1,6 +1,6 @@
 // Duty trim: two binary searches on the comparator, swap low then high, and their rounded mean.
 module duty_trim #(
-    parameter int SETTLE_CYCLES  = 305, // averager settling after a code step, cycles at 500 MHz
+    parameter int SETTLE_CYCLES  = 340, // averager settling after a code step, cycles at 500 MHz
     parameter int RESTART_CYCLES = 488, // the same after the strobe comes back from off
     parameter int VOTES          = 8    // comparator samples a decision
 ) (

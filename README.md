@@ -103,7 +103,7 @@ The two plots are from the previous design (the pump reference seeded, the old r
 
 ### Blocks
 
-Figures from the sign-off run on a clean clone of commit 2fe8f50.
+Figures from the sign-off run on a clean clone of commit 2fe8f50, except the output bench's shortest pulse, step and range, which come from hand runs of that bench after the duty corrector's rework.
 
 | Bench | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
@@ -123,9 +123,9 @@ Figures from the sign-off run on a clean clone of commit 2fe8f50.
 | timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.8 | 18.7 | 10.7 | ≤ 20 (R5) |
 | timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | 8.0 | 11.0 | 6.3 | ≥ 5 (R5) |
 | timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.64 / 4.96 | 1.79 / 5.39 | 1.43 / 4.13 |  |
-| output | Shortest strobe pulse as oe and sel change (ps) | 312.0 | 302.2 | 307.6 | ≥ 281.25 (R7) |
-| output | Duty step a code (% of T) | 0.62 | 0.46 | 0.73 |  |
-| output | Duty range about code 16 (% of T) | −9.8 / +9.4 | −7.4 / +6.7 | −11.7 / +10.8 | ±9 (R14, open at ss) |
+| output | Shortest strobe pulse as oe and sel change (ps) | 303.0 | 300.4 | 305.7 | ≥ 281.25 (R7) |
+| output | Duty step a code (% of T) | 0.63 | 0.69 | 0.63 |  |
+| output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.7 / +9.7 | −10.0 / +9.4 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
 ### Simulator rate and bench cost

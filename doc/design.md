@@ -27,7 +27,7 @@ The rail detector compares capp − capn with a fixed share of the swing taken f
 | `tgmux` | t0p…t16p t0n…t16n s0 s1 s2 s3 outp outn vdd vss | PMOS pass tree, 4:1 then 4:1, with its decoder and a switched load that keeps every tap's load equal; t16 carries a load-only input |
 | `sampler` | inp inn ck q vdd vss | Sense-amplifier flop on a tap, clocked by clk_div4 |
 | `div4` | ck q vdd vss | Divide-by-4 of t0 after its own d2s, making clk_div4 |
-| `dcc` | in out c0 c1 c2 c3 c4 vbn vdd vss | Duty corrector, falling edges starved from vbn, 5-bit code |
+| `dcc` | in out c0 c1 c2 c3 c4 vbn vdd vss | Duty corrector, falling edges starved by stacks at full gate drive, 5-bit code; vbn is not connected inside |
 | `obuf` | in oe strobe strobe_b vdd vss | Strobe driver with a complementary output and an enable latch that is transparent only while its input is low |
 | `dcsense` | strobe strobe_b avgp avgn vss | Two RC averagers |
 | `cmp` | inp inn swap ck q vdd vss | Clocked comparator with an input swap |
@@ -53,6 +53,21 @@ The band search needs all five levels: the binary search runs at the middle, the
 Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.3 from tt to ss, so G holds its window over the corners.
 
 UP (ref before fb, span longer than T) raises capp − capn, which widens the swing and shortens the span.
+
+## Duty corrector
+
+The corrector (`dcc`) is four inverters in a row whose falling edges are starved. x and z fall on a rising input and carry the code capacitors, NMOS gate capacitors that are on while their bit is low, with 4, 8, 16, 32 and 64 fins on each of the two nodes. y and out fall on a falling input and carry a fixed load of 66 fins always on and 64 always off, which is the code-16 load plus 6 fins that put code 16 on the input duty. A code step moves one unit on x and one on z, so the duty moves by the same share of T at every code. Every timed edge is an NMOS current into NMOS capacitance, which keeps code 16 within about 0.5 % of the input duty over the corners. The rising edges come from 6-fin PMOS devices, so the code load that they also see takes back little of the step.
+
+Each starving source is a stack of three 20 nm devices of two fins with their gates on vdd, 32 uA at tt with the node at vdd/2. The first design starved from the line's vbn, so that the step would follow the line's current. The code capacitors are gate capacitance, though, which grows about 1.7 times from ss to ff with the thinner oxide of the ff models, while a device at vbn carries only 1.4 times more current there. The step was then 0.46 % of T at ss and 0.73 % at ff, and no unit gave ±9 % at ss with at most 0.8 % a code at ff. A device at full gate drive carries 2.0 times more at ff, which covers the capacitance and the larger swing. The vbn port stays so that the core keeps its wiring, and nothing inside the corrector uses it.
+
+The range needed is ±9 % of T about code 16: a 45 to 55 % input widened by the line's pulse-width distortion at tap 15 and the path's own offsets under mismatch. Step and range come from the output bench, and the single steps from a run that stepped all 32 codes (d2s on a replayed tap 15, dcc, obuf with its fanout), both by hand. The codes are monotonic at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Step (% of T a code) | 0.626 | 0.689 | 0.625 |
+| Range about code 16 (% of T) | −10.08 / +9.31 | −11.66 / +9.69 | −9.98 / +9.40 |
+| Code 16 less the input duty (%) | −0.11 | −0.50 | +0.35 |
+| Largest and smallest single step (% of T) | 0.67 / 0.58 | 0.78 / 0.61 | 0.68 / 0.57 |
 
 ## Model
 
@@ -104,7 +119,7 @@ The logic (`rtl/`, top `areastrobe_logic`) is synthesisable SystemVerilog on one
 - The band search runs on `early`, eight samples a decision, for the band whose control range holds T in its middle half. A T that an end band reaches only inside its rail zone (beyond the control values at which `rail` trips, where the line bench measures band_fast and band_slow) must end in cal_fail, never in lock.
 - Lock is the sampler pattern (t0, t4, t8, t12) = (1, 0, 0, 1) for 16 consecutive cycles. A span of 2T gives (1, 0, 1, 0), which sets `harmonic` and restarts the sequence. A broken pattern or `rail` high for 4 cycles sets `lost`.
 - A `sel` write drops `oe`, switches the multiplexer while the strobe is low, and raises `oe`. It also aborts any duty trim in progress and starts a new one once the strobe is back and the averager has settled, so no code trimmed at another tap stays in use.
-- The duty trim waits at least 305 clk_div4 cycles at 500 MHz after each code step. That settles the averager to 0.1 % of duty after a 16-code step at the slowest corner, where its time constant is 141 ns (output bench, ss).
+- The duty trim waits at least 340 clk_div4 cycles at 500 MHz after each code step. That settles the averager to 0.1 % of duty after a 16-code step at the slowest corner, where a code moves the duty by 0.69 % of T and the averager's time constant is 141 ns (output bench, ss, 332 cycles).
 
 ### Sequence
 
@@ -141,7 +156,7 @@ In lock, 4 cycles of `rail` or of a broken pattern set `lost`. With auto_relock 
 
 `oe` follows `locked`. A `sel` write drops `oe` on the next edge, the multiplexer code `s` changes 2 cycles later and `oe` returns 3 cycles after that. Any stop of the strobe (a `sel` write or a loss of lock) drops the trimmed code back to 16 and starts a new trim once `oe` is back.
 
-The trim runs with dcc_en set and dcc_force clear. Each search is five decisions, from code 16 down to bit 0, each the majority of 8 comparator samples taken after the averager has settled. `cmp_q` high means a duty above 50 % with swap low and below it with swap high. The code is the mean of the two results rounded to nearest, and a result of 0 or 31 sets dcc_fail. The first decision of a trim waits 488 cycles after `oe` rises, because the averager then starts from a stopped strobe, a full-swing step that takes ln(1000) time constants to settle to 0.1 % (141 ns at ss). Later decisions wait 305 cycles after each code step. A whole trim takes about 3,300 cycles. dcc_force puts `dcc_set` on the pins, and with neither the code is 16.
+The trim runs with dcc_en set and dcc_force clear. Each search is five decisions, from code 16 down to bit 0, each the majority of 8 comparator samples taken after the averager has settled. `cmp_q` high means a duty above 50 % with swap low and below it with swap high. The code is the mean of the two results rounded to nearest, and a result of 0 or 31 sets dcc_fail. The first decision of a trim waits 488 cycles after `oe` rises, because the averager then starts from a stopped strobe, a full-swing step that takes ln(1000) time constants to settle to 0.1 % (141 ns at ss). Later decisions wait 340 cycles after each code step. A whole trim takes about 3,600 cycles. dcc_force puts `dcc_set` on the pins, and with neither the code is 16.
 
 ### Ports
 
@@ -190,7 +205,7 @@ Unused bits and addresses read as 0.
 
 ### Testbenches
 
-`benches/logic.py` builds the RTL from source and runs two benches in Icarus. The reset test (`tests/logic/reset_tb.sv`) drives every input, asserts reset before the first clock edge and counts the output bits that are X or Z at reset, with the clock running in reset and for 12 cycles after the release. The cocotb bench (`tests/logic/cases.py`) closes the loops around the model with the typical parameters of `tests/cases/model_tt.json`. At each clk_div4 edge the model steps one period on the RTL's pins, and its outputs reach the RTL's inputs before the next edge, with clk_div4's period following the reference. Every case checks these rules at every cycle: no unknown output, `s` changes only with `oe` low for 2 cycles on either side, the PFD is enabled only after 2 cycles of band 0 at the fast preset, the pump runs only with preset 0 after 2 cycles of its band's fast preset, nothing runs after cal_fail, `locked` rises exactly at the 16th lock pattern in a row since the pump release (and within the lock window of the span error), and with `oe` high each code step comes at least 305 cycles after the last.
+`benches/logic.py` builds the RTL from source and runs two benches in Icarus. The reset test (`tests/logic/reset_tb.sv`) drives every input, asserts reset before the first clock edge and counts the output bits that are X or Z at reset, with the clock running in reset and for 12 cycles after the release. The cocotb bench (`tests/logic/cases.py`) closes the loops around the model with the typical parameters of `tests/cases/model_tt.json`. At each clk_div4 edge the model steps one period on the RTL's pins, and its outputs reach the RTL's inputs before the next edge, with clk_div4's period following the reference. Every case checks these rules at every cycle: no unknown output, `s` changes only with `oe` low for 2 cycles on either side, the PFD is enabled only after 2 cycles of band 0 at the fast preset, the pump runs only with preset 0 after 2 cycles of its band's fast preset, nothing runs after cal_fail, `locked` rises exactly at the 16th lock pattern in a row since the pump release (and within the lock window of the span error), and with `oe` high each code step comes at least 340 cycles after the last.
 
 | Case | Run | Expected |
 |---|---|---|
@@ -204,7 +219,7 @@ Unused bits and addresses read as 0.
 | cal_fail_harmonic | T at 0.59 of band 0's span at the fast preset, 45 % duty, where the search leads to a harmonic lock | harmonic, then cal_fail within 1600 reference cycles after exactly 3 pump releases, never locked, nothing moves for 200 cycles |
 | rail_stuck | `rail` held high at 1.6 GHz | Two pump releases in one band, cal_fail, never locked |
 | rail_relock_same_band | Lock at 1.6 GHz, then `rail` forced high by the bench for 8 cycles, twice. The first trip must relock into the same band, and the second comes 8 cycles before the end of the window, 8 cycles after it, or at four times the window | lost at each trip. Before the end of the window cal_fail, with the pump off and no lock for 100 cycles. After it a relock into the same band without cal_fail, held 48 cycles within 5 % of T |
-| sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 305 cycles later, trimmed code right for the new duty |
+| sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 340 cycles later, trimmed code right for the new duty |
 | sel_after_trim | A `sel` write after a finished trim, the input duty moved with it | A new trim whose code differs from the old one and is right for the new duty |
 | reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
 

@@ -112,6 +112,11 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Centre moved with the corner.** With the keeper the code-16 duty sat 1.1 % above the input at tt, 4.8 % at ss and 0.3 % below at ff (dcc trials with vbn from rbias at a 0.40 V swing). The PMOS capacitors are worth 1.5 times the NMOS ones at ss and 1.15 times at ff, so the two edges drift apart. We rebuilt the corrector as four inverters whose falling edges are all starved from vbn. x and z carry the code capacitors, y and out carry a fixed copy of the code-16 load, and every timed edge is an NMOS current into NMOS capacitance. The centre then stays within 1 % over corners.
 - **Step share of T still varies.** With vbn from rbias at a fixed 0.40 V swing the step is 0.46 % of T at ss, 0.62 % at tt and 0.73 % at ff (output bench, signoff run). The capacitors sit close to threshold near the trip point, so their value follows Vth and temperature more than the tail current does. At ss the codes reach -7.4 % and +6.7 % from code 16 (same run), short of the ±9 % target but enough for a 45 to 55 % input with 1.3 % of line distortion. The true share at lock depends on the swing and band that the loop picks at each corner, which the output bench does not reproduce.
 - **Centre pulled down by the input shaping.** Squaring up the obuf input (see obuf) moved code 16 to 0.85 % below the input duty at ss and left +6.1 % of range above it. We raised the fixed load on y and out from 58 to 62 fins, which puts code 16 at 49.96 % for a 50 % input at ss (output bench).
+- **Range short at ss, step too large at ff.** With the legs starved from vbn, the output bench gave 0.455, 0.621 and 0.727 % of T a code at ss, tt and ff, and a range of −7.41 / +6.71 % about code 16 at ss, against the ±9 % that a 45 to 55 % input needs with the line's distortion (design review R14). A larger unit would have taken ff past 0.8 % a code, since the step there was 1.6 times the step at ss. The step follows the code capacitors' gate capacitance over the current that discharges them. The capacitance switched between on and off at 0.5 V is 32, 40 and 54 aF a fin at ss, tt and ff (C-V runs of a 54-fin device), because the ff models have 0.75 nm of oxide against 1.25 nm at ss, while a 3-fin device at vbn carries 21.6, 24.1 and 29.7 uA (DC runs with rbias at a 0.40 V swing). A stack of three 2-fin devices with the gates on vdd carries 21.5, 31.8 and 43.8 uA, about the capacitance's ratio, and gives 0.689, 0.626 and 0.625 % a code (output bench), with ranges of −11.66 / +9.69, −10.08 / +9.31 and −9.98 / +9.40 %. vbn is no longer used in the corrector.
+- **Bit weights off binary.** Bits 1 and 3 had 7 and 27 fins against 6 and 24 for units of 3, so the bits weighed 1 : 2.29 : 4.64 : 9.0 : 18.0 units at ss, and the single steps ran from 0.37 to 0.57 % at ss and from 0.59 to 0.94 % at ff (all 32 codes by hand, d2s on a replayed tap 15 into dcc and obuf). The switched part of a MOS capacitor goes with its fin count, so the bits are now exactly 4, 8, 16, 32 and 64 fins, and the single steps lie within 0.57 and 0.78 % at every corner.
+- **Tried and dropped.** With the vbn legs kept, 6-fin PMOS devices on the fast rises (less of the step taken back) brought the ratio of the ff step to the ss step from 1.6 to 1.36, and stronger PMOS devices on y and out, which make those stages trip earlier on x and z, did not change how much the code slows x (51.6 against 51.4 ps from code 31 to code 0 at ss). With the stacks, a unit of 5 fins on a stack of four 3-fin levels gave 0.86 % a code at ss with −15.6 / +11.0 % of range, because the slowest node at code 0 falls into the knee of the capacitors' C-V curve, and the low codes stepped by nearly 1 %.
+- **Centre.** The stacks and the new capacitors left code 16 1.6 % below the input at ss and 0.8 % at ff (hand runs, the fixed load at the code-16 share). The fixed load on y and out went from the code-16 share of 60 fins to 66, which gives −0.50, −0.11 and +0.35 % against the input duty at ss, tt and ff (output bench).
+- **Wait of the trim.** With 0.69 % a code at ss the averager needs 332 clk_div4 cycles at 500 MHz to settle to 0.1 % of duty after a 16-code step (output bench's trim_wait_cycles, 303 with the old legs), more than the logic's 305. The logic now waits 340 cycles after a code step; its bench and the d_cosim check pass unchanged (17 cases, 165 checks).
 
 ### obuf
 
