@@ -91,9 +91,11 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - A fixed-strength skew gives 0.46 % quantisation at tt and up to 0.70 % at ss, and the range at ff
        is short of a 45 or 55 % input.
      - major
-     - Skew legs biased from the line's vbn, so a step is a fixed share of T; the code is the rounded mean
-       of the swap-low and swap-high results.
-     - ``dcc`` bench (duty_trimmed) *not built*; ``output`` bench prints step and range.
+     - The code is the rounded mean of the swap-low and swap-high results. Legs biased from the line's vbn
+       still moved the step from 0.46 % of T at ss to 0.73 % at ff, because the code capacitors' gate
+       capacitance follows the oxide; the legs are now stacks at full gate drive (0.63 to 0.69 % a code).
+     - ``dcc`` bench (duty_trimmed), 45, 50 and 55 % input, 6 seeds, every corner; ``output`` bench prints
+       step and range.
    * - R12
      - The pump's ``mid`` and ``fast`` inputs cannot set the quarter points or the slow end that the band
        search must test, and no row shows it because the logic bench runs on the model.
@@ -112,9 +114,10 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - The line's own mismatch widens the pulse by about 2 ps sigma a cell, 8 ps at tap 15, which with a
        45 % input leaves 1.2 sigma of trim range, and the duty bench starts at the multiplexer output.
      - major
-     - Trim range +-9 % of T in steps of about 0.58 %; the duty bench input is widened by the line's
-       3-sigma distortion from the mismatch bench. The range reached is -7.4 / +6.7 % at ss (output bench), short of 9 %.
-     - ``output`` bench prints the range; ``dcc`` bench with widened input *not built*.
+     - Trim range +-9 % of T; the duty bench input is widened by the line's 3-sigma distortion (1.3 % of T
+       until the mismatch bench measures it). The range reached is -11.7 / +9.7 % at ss, -10.1 / +9.3 % at
+       tt and -10.0 / +9.4 % at ff (output bench).
+     - ``output`` bench prints the range; ``dcc`` bench with the input widened to 43.7 and 56.3 %.
    * - R15
      - A ``sel`` write keeps a duty code trimmed at another tap, and a write during a trim blanks the strobe
        while the averager is deciding.
@@ -128,7 +131,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - major
      - The largest time constant over corners and the least wait in clk_div4 cycles are stated with
        dcsense; the model carries the averager at each corner.
-     - ``output`` bench, time constant and wait (row averager_tau); the model's averager at each corner; logic bench case sel_during_trim.
+     - ``output`` bench, time constant and wait (row averager_tau); the model's averager at each corner; logic bench case sel_during_trim;
+       ``dcc`` bench, where the RTL's trim fails if it votes before the averager is within 0.1 % of duty
+       of its settled value.
    * - R17
      - The pump's reference powers up with its gate at 0 V, so the mirror, the bias and the amplifier's
        tail are all off; while ``en`` is low nothing can start it, and every loop deck seeded its gate.

@@ -128,6 +128,17 @@ Figures from the sign-off run on a clean clone of commit 2fe8f50, except the out
 | output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.7 / +9.7 | −10.0 / +9.4 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
+### Duty trim
+
+The `dcc` bench (`benches/dcc.py`) runs the output path from the multiplexer to the comparator on transistors, with a 10 mV threshold draw on every device for six seeds, and the project's RTL, under cocotb, trims the code on the comparator's decisions, each taken from a transistor run at the code and swap. The input duties are 45, 50 and 55 %, the outer two widened to 43.7 and 56.3 % by the line's distortion at tap 15 (1.3 % of T, until the mismatch bench measures it), and the duty is measured on transistors at the final code (areastrobe design, section Duty trim bench). Figures from hand runs of the bench on this branch.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Worst distance of the trimmed duty from 50 %, duty_err_pct (%) | 0.433 | 0.450 | 0.689 | ≤ 1.5 |
+| Worst trim (seed, input, code) | 32, 45 %, 27 | 31, 50 %, 16 | 31, 55 %, 4 | |
+| Codes at 45 / 50 / 55 % input | 26–27 / 15–17 / 4–7 | 26–28 / 16–18 / 5–7 | 25–26 / 14–16 / 4–6 | |
+| Trims that voted before the averager settled or ended at code 0 or 31 | 0 | 0 | 0 | 0 |
+
 ### Simulator rate and bench cost
 
 The whole loop with the logic costs 10.6 to 12.5 CPU-seconds a simulated cycle and the 18-cell line with its bias, DDA and every tap load 7.4 to 8.2 (sign-off run below, every bench and corner at once on 8 cores). Both run one thread a deck with KLU, and the loop, detector and line band decks run with reltol 5e-3, abstol 1e-9 and vntol 1e-4. Bench times below are CPU seconds at each corner from the sign-off run on a clean clone of commit 2fe8f50.
@@ -142,6 +153,7 @@ The whole loop with the logic costs 10.6 to 12.5 CPU-seconds a simulated cycle a
 | pfd | 173 | 180 | 184 | 75 |
 | timing (16 seeds) | 476 | 428 | 468 | 75 |
 | output | 417 | 400 | 419 | 75 |
+| dcc (18 trims, two at a time; hand runs) | 863 | 734 | 592 | |
 | logic, cosim | 17, 2 | | | 20, 5 |
 
 The benches add up to 19955 CPU-seconds (333 CPU-minutes). The sign-off run on a clean clone of commit 2fe8f50 with an empty HOME (`.ci/run`) took 52 minutes on the clock and 368 CPU-minutes on 8 cores, the unit tests and the two planted faults included (the pump fault reruns the model bench at every corner, 362 s), and ended SIGNOFF OPEN. signoff starts eight bench runs at once, and the loop bench at ff waited 11 minutes for a place, so its main run, the longest deck, set the end of the run. There the clone had no locked limits beside it, so the lock comparison read N/A. A second run on a clean clone of commit 7c45a29, with the locked limits beside it (lock 2 of 2 passed), gave the same figures and the same SIGNOFF OPEN, but took 64 minutes and 449 CPU-minutes: every deck ran 20 to 30 % slower (the loop at ff 13.9 against 11.2 CPU-s a cycle), and the benches added up to 410 CPU-minutes. The wall time on this machine therefore sits on either side of the hour with the same work.

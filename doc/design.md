@@ -224,3 +224,59 @@ Unused bits and addresses read as 0.
 | reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
 
 A failing case that stays in is listed with its reason in `tests/logic/known_misses.txt`, and only unlisted failures count in logic.failures. The bench moves the input duty with a `sel` write because every tap of the model has the same duty, and a code trimmed at the old tap would otherwise look right at the new one.
+
+## Duty trim bench
+
+`benches/dcc.py` holds the duty after trim (row duty_trimmed) at each corner. The output path from the multiplexer to the comparator runs on transistors, and the project's RTL trims the code on the comparator's decisions. The path is tgmux, the output d2s, dcc, obuf with its fanout (16 INVx2 inputs and 10 fF), dcsense and cmp. Each of six seeds (31 to 36) draws a 10 mV threshold offset for every one of the path's 325 devices, split devices one by one. The taps come from a line drive run at 1.6 GHz, as in the output bench, every tap is replayed at the input duty, and sel is 15. The input duties are 45, 50 and 55 %, with the outer two moved outwards by the line's 3-sigma pulse-width distortion at tap 15, to 43.7 and 56.3 %. The distortion is taken as 1.3 % of T, the figure of the design notes, until the mismatch bench measures it, and the bench prints it (line_distortion_pct).
+
+### The RTL and its comparator
+
+The logic top runs unchanged in Icarus under cocotb (`benches/dcc_trim.py`). For each trim the bench resets it, forces band 2 and sel 15 through the register port and holds the samplers at the lock pattern, so `locked` and then `oe` rise and the trim starts. clk_div4 runs at 400 MHz, a quarter of 1.6 GHz. The comparator output that the RTL samples comes from transistor runs. The 18 trims of a corner run in two Icarus processes at once, each running its own ngspice decks one at a time.
+
+We did not put the RTL into the transistor deck through d_cosim. A trim takes about 3,600 clk_div4 cycles, 9 us or 14,400 periods at 1.6 GHz, and the path costs about 1.5 CPU-seconds a period (output bench), so one trim would take about 6 CPU-hours and a corner about 100.
+
+Each decision takes two runs, both kept for the codes that the two searches share. A run whose operating point fails runs again with a shunt on every node (0.4, 0.3, 0.5 and 1 GOhm in turn), as the line and loop decks do.
+
+- A recording run of the path from the replayed taps to the strobe at the code, 3 periods from the operating point. The averager's two resistors, with their values read from dcsense, load strobe and strobe_b and are returned to vdd/2. It gives the strobe's duty over the last two periods and its last period, which must close on itself within 5 mV.
+- A decision run of dcsense and cmp at the code and swap, on strobe and strobe_b replayed from the recording. The comparator is clocked at 400 MHz, locked to the strobe and rising T/8 after t0, as clk_div4 does in the core. Its first decision is dropped and the next three are kept. The averager shows the comparator the same voltage at every edge, so the decisions repeat, and the RTL's votes cycle through them.
+
+### Why the decision run starts settled
+
+The averager's capacitors are inside the IP, and an initial condition on them would be a seed inside the IP, which no deck of the project carries. The decision run reaches the settled state through the averager's own inputs instead. Its sources hold strobe and strobe_b at the means of their recorded periods through the operating point, and each goes over to its recorded waveform at the phase where its settled ripple crosses its mean. This is the state that the averager reaches after many time constants on that strobe:
+
+- dcsense is a linear RC of ideal parts, and the comparator's inputs draw no DC current, so the settled mean of each averager is the mean of its input whatever the time constant, and the operating point reaches it through the resistor.
+- For an averager much slower than the period, the settled ripple is the running integral of the input less its mean, divided by the time constant, so the phase where it crosses its mean does not depend on the time constant. An averager started there at the mean lies within about 1.3 uV of its periodic path, against a ripple of about 1 mV (square waves of 30 to 62 % through time constants of 100 and 155 periods, solved for their periodic state; a unit test checks the same against a simulated RC).
+- Every decision run checks it. avgp − avgn may move by at most 0.5 mV over the kept decisions, and the largest movement is printed (averager_drift_mv).
+
+The recorded strobe carries the averager's load through the drivers' output resistance. With the resistors returned to vdd/2 instead of to the settled levels, avgp − avgn came out 1.6 mV (0.12 % of duty) nearer zero for a strobe at 43.5 %, and with dcsense itself attached from its operating point at the rails it came out 10.8 mV (0.8 %) further from zero (tt, code 16, seed 31, hand runs). The error goes as the distance of the duty from 50 %, about 1.8 % of it, so it cannot turn a decision, and the decisions that set the code are taken within a code or two of 50 %.
+
+### The averager's settling and the logic's wait
+
+Between decisions the bench follows the averager as a first-order lag, with the time constant that it measures at the corner by the output bench's averager run, towards the settled difference of the code on the pins, and towards −vdd while `oe` is low. The comparator output given to the RTL is the decision run's, cycle by cycle, once the lag has come within 0.1 % of duty of its target, and unknown (X) before. A vote that finds X fails the trim, so the bench checks that the logic waits for the averager at the corner. At 1.6 GHz and ss a 15-code restart between the searches needs about 262 cycles and the first decision after `oe` about 351, against the logic's 342 and 490.
+
+The duty is measured on transistors at the final code, by the recording run at that code.
+
+| Figure | Meaning |
+|---|---|
+| duty_err_pct | Worst distance of the trimmed duty from 50 % over the three inputs and six seeds (%) |
+| worst_seed, worst_input_pct, worst_tap_duty_pct, worst_duty_pct, worst_code | The trim that gave it |
+| dcc_fail | Trims whose search ended at code 0 or 31 |
+| trim_failures | Trims that voted on an unsettled averager, did not finish, or ended on a code other than the rounded mean of the two searches |
+| averager_drift_mv | Largest movement of avgp − avgn over the kept decisions of a decision run |
+| line_distortion_pct | The distortion that widens the outer inputs |
+| recording_runs, decision_runs, shunted_runs, trim_cpu_s, cpu_s | Runs, runs that needed a shunt, and CPU seconds of the corner |
+
+Each trim is also printed with the two searches' results, the code and the duty.
+
+Runs of the bench by hand at each corner gave these figures. The trims pass every check, so the logic waits long enough for the averager at every corner, and no search ends at either end of the code.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty_err_pct (%) | 0.433 | 0.450 | 0.689 |
+| Worst trim (seed, input, code, duty) | 32, 45 %, 27, 49.57 % | 31, 50 %, 16, 49.55 % | 31, 55 %, 4, 49.31 % |
+| Codes at 45 / 50 / 55 % input over the seeds | 26 to 27 / 15 to 17 / 4 to 7 | 26 to 28 / 16 to 18 / 5 to 7 | 25 to 26 / 14 to 16 / 4 to 6 |
+| averager_drift_mv | 0.017 | 0.012 | 0.028 |
+| Recording and decision runs, of them with a shunt | 103, 187, 0 | 112, 189, 1 | 100, 186, 0 |
+| CPU seconds (wall seconds) | 863 (483) | 734 (403) | 592 (329) |
+
+The error is mostly the searches' quantisation. Each search ends on a whole code, so the rounded mean of the two can land up to about one step (0.63 to 0.69 % of T) from 50 %. The averaged strobe that the comparator balances also reads 0.13 to 0.24 % above the duty at the strobe's mid-level crossings (recording runs near 50 %, every corner), which moves the trimmed duty down by as much.

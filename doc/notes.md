@@ -138,6 +138,14 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Taps from the line.** The path and multiplexer runs now replay one period of each of taps 0 to 15 from a drive run, where the whole line, in the band and on the control that put its cell delay at T/16 at 1.6 GHz, carries every tap load of core.sp with the samplers' clock held, and the select steps through 0, 5 and 15. span_move_ps and tap_load_move_ps come from that run, each tap's delay taken from the edge that drives it. At tt (band 1, capp − capn −1.5 mV, output bench by hand) the taps crossed at 7.16 mV/ps (t0) and 8.52 mV/ps (t8), and the line's span was 618.1 ps. The shortest strobe pulses went from 312.0 / 312.0 / 312.1 ps to 309.4 / 304.3 / 310.5 ps (oe, sel 0 to 15, sel 3 to 4; at least 281.25), the delay at sel 0 from 354.5 to 357.8 ps, the multiplexer sigma from 0.43 to 0.63 ps, and dcsense_tau_ns stayed 97.27. cpu_s rose from 183.7 to 264.7: the calibration 26, the drive run 36 and the replayed runs about 20 % more (path 56.7 against 45.8 CPU-s, the comparator runs as before).
 - **Tap loading larger than on the ramps (open).** The drive run gives span_move_ps 0.66 and tap_load_move_ps 0.76 at tt, against 0.25 and 0.25 on the 6 kOhm ramps. The selected tap runs 0.5 to 0.7 ps slower than when deselected (t0 40.07 against 39.33 ps from the clock, t5 39.08 against 38.47 ps), and a second edge at each code agreed with the measured one within 0.07 ps. Over t16 − t0 the move is 0.37 ps, where the line bench prints 0.04 ps at tt over its eight codes; we have not found what sets the difference (the line bench holds vctrl through the DDA and runs the samplers' clock).
 
+### Duty trim bench
+
+- **The RTL in the deck would take hours.** A trim is about 3,600 clk_div4 cycles, 14,400 periods at 1.6 GHz, and the output path costs about 1.5 CPU-seconds a period (path run of the output bench), so one trim through d_cosim would take about 6 CPU-hours. The bench runs the RTL under cocotb instead and takes each decision from two short transistor runs (areastrobe design, section Duty trim bench).
+- **Averager attached to the recording.** The first recording runs carried dcsense itself, which starts from its operating point with avgp and avgn at the rails. The strobe_b driver's output resistance then moved the recorded levels, and the averager difference on the replayed strobe came out 10.8 mV (0.8 % of duty) further from zero than with the averager's resistors returned to its settled levels (tt, code 16, seed 31, 43.7 % input). The recording now returns them to vdd/2, which leaves 1.6 mV at 6.5 % from 50 % and nothing at 50 %.
+- **Decision run cost.** With a 4 ps largest step and four kept decisions the decision run took 3.5 CPU-seconds and a corner about 25 CPU-minutes. A 10 ps step and three kept decisions take 1.2 CPU-seconds, with the averager moving 4 uV over the decisions against 1.3 uV and the same decisions (tt, code 16, seed 31). The recording runs keep 4 ps, since 8 ps moved the duty by 0.024 % against a 2 ps run.
+- **Operating point at ss.** The first ss run stopped on a recording run (seed 34, 50 % input, code 14): source stepping found a singular matrix at an internal node of the corrector's always-on capacitor Nwon, and the transient operating point failed too. The same deck with a 0.4 GOhm shunt on every node converged (duty 48.77 %). A run whose operating point fails now runs again with the line's shunts in turn, and the bench counts them (shunted_runs).
+- **Extra decision run at the swap.** The trim raises swap one cycle before it puts code 16 back for the second search, so the bench runs one decision at the first search's last code with swap high that the RTL never votes on, about 1.2 CPU-seconds a trim.
+
 ## Control path
 
 Figures come from the dda and cp benches (schematic) unless a note names another run.
