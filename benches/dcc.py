@@ -263,15 +263,19 @@ def read_decisions(folder):
 
 # AVERAGER
 
-def settle_cycles(distance, tau, vdd):
-    """clk_div4 cycles for the averager difference to come within SETTLE_SHARE of duty of a target
-    distance (V) away, each percent of duty being 2 vdd / 100 of difference."""
-    if tau <= 0 or vdd <= 0:
-        raise TrimError("the time constant and vdd must be positive")
-    tolerance = 2 * vdd * SETTLE_SHARE
-    if abs(distance) <= tolerance:
-        return 0
-    return math.ceil(tau * math.log(abs(distance) / tolerance) / CLOCK_PERIOD)
+def averager_step(difference, target, tau):
+    """avgp - avgn one clk_div4 cycle on, lagging towards target with the time constant tau."""
+    if tau <= 0:
+        raise TrimError("the averager's time constant must be positive")
+    return target + (difference - target) * math.exp(-CLOCK_PERIOD / tau)
+
+
+def settled(difference, target, vdd):
+    """Whether avgp - avgn lies within SETTLE_SHARE of duty of its target, each percent of duty being
+    2 vdd / 100 of difference."""
+    if vdd <= 0:
+        raise TrimError("vdd must be positive")
+    return abs(difference - target) <= 2 * vdd * SETTLE_SHARE
 
 
 # RESULTS

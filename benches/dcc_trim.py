@@ -1,7 +1,6 @@
 """The RTL's duty trim with each comparator decision taken from a transistor run of the output path."""
 
 import json
-import math
 import os
 import sys
 import traceback
@@ -121,8 +120,8 @@ class Trim:
         comparator's output for the next cycle: the decision of the transistor run once the averager is
         within SETTLE_SHARE of duty of its settled value, unknown before."""
         target = self.target(before["c"]) if before["oe"] else -self.vdd
-        self.difference = target + (self.difference - target) * math.exp(-dcc.CLOCK_PERIOD / self.tau)
-        if before["oe"] and abs(self.difference - target) <= 2 * self.vdd * dcc.SETTLE_SHARE:
+        self.difference = dcc.averager_step(self.difference, target, self.tau)
+        if before["oe"] and dcc.settled(self.difference, target, self.vdd):
             if self.settled_since is None:
                 self.settled_since = self.cycle
             decisions = self.decide(before["c"], before["swap"])

@@ -181,21 +181,31 @@ def test_decisions_refuse_an_output_between_levels_or_too_few_edges(tmp_path):
 
 # AVERAGER
 
-def test_settle_cycles_of_a_known_step():
+def cycles_to_settle(distance, tau, vdd):
+    difference, count = -distance, 0
+    while not dcc.settled(difference, 0.0, vdd):
+        difference = dcc.averager_step(difference, 0.0, tau)
+        count += 1
+    return count
+
+
+def test_averager_settles_in_the_cycles_of_its_time_constant():
     tau, vdd = 141e-9, 0.665
     # 16 codes of 0.69 % at ss
     distance = 2 * vdd * 16 * 0.0069
-    expected = tau * math.log(distance / (2 * vdd * dcc.SETTLE_SHARE)) / dcc.CLOCK_PERIOD
-    assert dcc.settle_cycles(distance, tau, vdd) == math.ceil(expected)
-    assert dcc.settle_cycles(-distance, tau, vdd) == math.ceil(expected)
-    assert dcc.settle_cycles(distance, 2 * tau, vdd) in (math.ceil(2 * expected), math.ceil(2 * expected) - 1)
-    assert dcc.settle_cycles(0.5 * 2 * vdd * dcc.SETTLE_SHARE, tau, vdd) == 0
+    expected = math.ceil(tau * math.log(distance / (2 * vdd * dcc.SETTLE_SHARE)) / dcc.CLOCK_PERIOD)
+    assert cycles_to_settle(distance, tau, vdd) == expected
+    assert cycles_to_settle(distance, 2 * tau, vdd) in (2 * expected - 1, 2 * expected)
+    assert dcc.averager_step(-0.1, 0.2, tau) == pytest.approx(0.2 - 0.3 * math.exp(-dcc.CLOCK_PERIOD / tau))
+    assert dcc.settled(2 * vdd * dcc.SETTLE_SHARE * 0.9, 0.0, vdd)
+    assert not dcc.settled(-2 * vdd * dcc.SETTLE_SHARE * 1.1, 0.0, vdd)
 
 
 @pytest.mark.parametrize("tau, vdd", [(0.0, 0.7), (-1e-9, 0.7), (1e-7, 0.0)])
-def test_settle_cycles_refuse_a_garbled_averager(tau, vdd):
+def test_averager_refuses_a_garbled_time_constant_or_supply(tau, vdd):
     with pytest.raises(dcc.TrimError):
-        dcc.settle_cycles(0.1, tau, vdd)
+        dcc.averager_step(0.1, 0.0, tau)
+        dcc.settled(0.1, 0.0, vdd)
 
 
 # RESULTS
