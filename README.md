@@ -128,6 +128,8 @@ Figures from the sign-off run on a clean clone of commit 2fe8f50, except the out
 | output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.7 / +9.7 | −10.0 / +9.4 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
+The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases, so that it is transparent while the strobe is high) took the shortest strobe pulse as sel steps 3 to 4 from 309.3 / 307.6 / 311.8 ps to 31.0 / 37.5 / 23.1 ps at tt / ss / ff, and the pulse while oe toggles to 31.2 / 261.9 / 23.3 ps, when applied to a copy (`signoff sim` of the output bench).
+
 ### Duty trim
 
 The `dcc` bench (`benches/dcc.py`) runs the output path from the multiplexer to the comparator on transistors, with a 10 mV threshold draw on every device for six seeds, and the project's RTL, under cocotb, trims the code on the comparator's decisions, each taken from a transistor run at the code and swap. The input duties are 45, 50 and 55 %, the outer two widened to 43.7 and 56.3 % by the line's distortion at tap 15 (1.3 % of T, until the mismatch bench measures it), and the duty is measured on transistors at the final code (areastrobe design, section Duty trim bench). Figures from hand runs of the bench on this branch.
