@@ -142,7 +142,7 @@ The trial runs were single-corner transients of one block with its real load; th
 
 - **The RTL in the deck would take hours.** A trim is about 3,600 clk_div4 cycles, 14,400 periods at 1.6 GHz, and the output path costs about 1.5 CPU-seconds a period (path run of the output bench), so one trim through d_cosim would take about 6 CPU-hours. The bench runs the RTL under cocotb instead and takes each decision from two short transistor runs (areastrobe design, section Duty trim bench).
 - **Averager attached to the recording.** The first recording runs carried dcsense itself, which starts from its operating point with avgp and avgn at the rails. The strobe_b driver's output resistance then moved the recorded levels, and the averager difference on the replayed strobe came out 10.8 mV (0.8 % of duty) further from zero than with the averager's resistors returned to its settled levels (tt, code 16, seed 31, 43.7 % input). The recording now returns them to vdd/2, which leaves 1.6 mV at 6.5 % from 50 % and nothing at 50 %.
-- **Decision run cost.** With a 4 ps largest step and four kept decisions the decision run took 3.5 CPU-seconds and a corner about 25 CPU-minutes. A 10 ps step and three kept decisions take 1.2 CPU-seconds, with the averager moving 4 uV over the decisions against 1.3 uV and the same decisions (tt, code 16, seed 31). The recording runs keep 4 ps, since 8 ps moved the duty by 0.024 % against a 2 ps run.
+- **Decision run cost.** With a 4 ps largest step and four kept decisions the decision run took 3.5 CPU-seconds, and with about 7 recording and 10 decision runs a trim a corner would have taken about 25 CPU-minutes. A 10 ps step and three kept decisions take 1.2 CPU-seconds, with the averager moving 4 uV over the decisions against 1.3 uV and the same decisions (tt, code 16, seed 31). The recording runs keep 4 ps, since 8 ps moved the duty by 0.024 % against a 2 ps run.
 - **Operating point at ss.** The first ss run stopped on a recording run (seed 34, 50 % input, code 14): source stepping found a singular matrix at an internal node of the corrector's always-on capacitor Nwon, and the transient operating point failed too. The same deck with a 0.4 GOhm shunt on every node converged (duty 48.77 %). A run whose operating point fails now runs again with the line's shunts in turn, and the bench counts them (shunted_runs).
 - **Extra decision run at the swap.** The trim raises swap one cycle before it puts code 16 back for the second search, so the bench runs one decision at the first search's last code with swap high that the RTL never votes on, about 1.2 CPU-seconds a trim.
 
