@@ -268,7 +268,7 @@ The duty is measured on transistors at the final code, by the recording run at t
 
 Each trim is also printed with the two searches' results, the code and the duty.
 
-Runs of the bench by hand at each corner gave these figures. The trims pass every check, so the logic waits long enough for the averager at every corner, and no search ends at either end of the code.
+Runs of the bench by hand at each corner gave these figures, and `signoff sim` of it at ff, in a copy whose configuration lists it, gave the same figures with duty_trimmed met. The trims pass every check, so the logic waits long enough for the averager at every corner, and no search ends at either end of the code.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
