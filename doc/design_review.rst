@@ -239,4 +239,28 @@ the test or run that covers it. A cover marked *not built* names the part it com
        response 0.005 / 0.063 ps, detector seed 0.0004 / 0.0014 ps. At ff the main deck's second run kept
        ngspice's own reltol with the loose abstol and vntol, because no shunt gave an operating point under
        all of ngspice's own.
+   * - R25
+     - After the 30 ps step the transistor loop kicked about 14 % less than the model and then decayed
+       faster (0.23 against 0.19 a cycle at tt), and at ff its step bandwidth was 65.8 MHz; model_err_pct
+       also counted the two static levels as response.
+     - blocker
+     - The loop bench prints both loops' decay, G and step bandwidth, and model_err_pct compares the two
+       responses each less its own level before the step. Block runs placed the cause in the pump block:
+       the PFD widens the leading pulse by 1.17 ps a ps of error up to about 10 ps, the charge a ps of
+       width falls at long pulses, and the DDA's gain is 1.05 at the common mode that the pump holds
+       (capn about 34 mV below vctrl) against 0.97 with capn at vctrl. The model takes the pump's step
+       from a table of errors from 0 to ±120 ps and the DDA at the pump's common mode. Cref went from 25
+       to 22 fF, which keeps bw_mhz at ff inside the window; the ratio of G at ff to G at ss did not move
+       in five attempts (notes, Model).
+     - ``loop`` bench by hand on the mended pump: model_err_pct 6.45 / 7.85 % at tt / ff, step bandwidth
+       53.6 / 61.3 MHz (transistors) against 53.3 / 67.0 MHz (model); ``model`` bench bw_mhz 42.7 / 31.8 /
+       57.1 MHz at tt / ss / ff. The presets and rail trips placed for capn at vctrl are open
+       (preset-rail-placement on ``signoff/pending``).
+   * - R30
+     - The preset dividers draw about 1 mA whenever a preset is active, so the IP draws more while it
+       calibrates than in lock, and the power row is read in lock only.
+     - minor
+     - The loop bench prints the supply power with the PFD running and the pump's preset holding Cf,
+       before the release, which is the state of the band search.
+     - ``loop`` bench (power_preset_mw at every corner); README and plots redrawn from the current design.
 
