@@ -38,7 +38,7 @@ def lock(data, path):
     top.axvline(float(data["step"]) * 1e9, color="grey", linewidth=0.6, linestyle="--")
     top.axhline(0, color="black", linewidth=0.5)
     top.set_ylabel("span error (ps)")
-    top.set_title("Closed loop on transistors with the RTL, schematic, tt: searched band, 30 ps phase step", fontsize=9)
+    top.set_title("Closed loop with the RTL, schematic, tt, searched band, 30 ps step", fontsize=9)
     bottom.plot(data["time"] * 1e9, data["vd"] * 1e3, linewidth=0.8)
     bottom.set_ylabel("capp - capn (mV)")
     bottom.set_xlabel("time (ns)")
