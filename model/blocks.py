@@ -81,6 +81,7 @@ def netlist():
 # Source stepping alone found the operating point of the chain, pump, preset and DDA decks in 0.5 to 0.8
 # CPU-s, where gmin stepping took 3 to 5 (tt).
 SOURCE_STEPPING = " gminsteps=0"
+DDA_DC_TOLERANCES = " reltol=1e-4 vntol=1e-7"
 
 
 def deck(header, text, title, body, analysis, saved, options=".options method=trap"):
@@ -164,8 +165,11 @@ xdda2 acapp acapn actrl arail vdd 0 dda
     sweep = "dc vd -0.12 0.12 0.001\nwrite dda_dc.raw"
     response = "ac dec 40 1e6 2e10\nlet gain = v(actrl)/v(actrl)[0]\nwrite dda_ac.raw gain"
     options = f".options method=trap{SOURCE_STEPPING}"
-    return {"dda": deck(header, text, "dda", dc, sweep, "v(vd) v(vctrl) v(rail) v(vdd)", options).replace(
-                "write dda.raw\n", ""),
+    # The sweep steps from one solution to the next, so under the default tolerances vctrl can stand still
+    # for a 1 mV step of vd (plateaus of about 1 mV, seen with capn 47 mV below vctrl); the tighter
+    # tolerances keep the curve falling at every step.
+    return {"dda": deck(header, text, "dda", dc, sweep, "v(vd) v(vctrl) v(rail) v(vdd)",
+                        options + DDA_DC_TOLERANCES).replace("write dda.raw\n", ""),
             "dda_ac": deck(header, text, "dda_ac", ac, response, "v(vd) v(actrl)", options).replace(
                 "write dda_ac.raw\n", "")}
 

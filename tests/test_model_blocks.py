@@ -298,6 +298,13 @@ def test_dda_decks_hold_one_copy_each():
     assert "write dda_dc.raw" in decks["dda"] and "write dda_ac.raw gain" in decks["dda_ac"]
 
 
+def test_dda_sweep_runs_under_the_tight_tolerances():
+    """Only the DC sweep, which steps from one solution to the next, carries them."""
+    decks = blocks.dda_decks(".param vdd=0.7", "")
+    assert ".options method=trap gminsteps=0 reltol=1e-4 vntol=1e-7" in decks["dda"]
+    assert "reltol" not in decks["dda_ac"]
+
+
 def test_dda_decks_hold_capn_at_the_pump_offset():
     """capn sits the pump run's offset from vctrl in both decks, and capp vd above it."""
     decks = blocks.dda_decks(".param vdd=0.7", "", -0.0336)
