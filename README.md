@@ -45,7 +45,7 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Model against transistors after the step, model_err_pct (%) | 6.16 | 17.06 | 7.97 | ≤ 20 |
 | Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.5 |  |
 
-The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand on the d2s of design review R26) held −5.119 ps against the bench's sum of −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The static phase error misses its 5 ps stretch row at every corner. The bandwidths from the step response are read from each response's decay over the cycles after the step, so they differ from the model's −3 dB bandwidth below.
+The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The static phase error misses its 5 ps stretch row at every corner. The bandwidths from the step response are read from each response's decay over the cycles after the step, so they differ from the model's −3 dB bandwidth below.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -146,7 +146,7 @@ The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff.
 | output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.7 / +9.7 | −10.0 / +9.4 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
-The planted fault `tests/faults/cp_sink_count.patch` (the pump's reference sink at a quarter of its fins) takes bw_mhz to 119.1 / 54.5 / 157.1 MHz at tt / ss / ff (model bench by hand on a patched copy), and the sign-off run catches it on loop_bandwidth. The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases) takes the shortest strobe pulse as sel steps 3 to 4 from about 309 ps to 23 to 38 ps, and the sign-off run catches it on strobe_pulse_sel_3_4.
+The planted fault `tests/faults/cp_sink_count.patch` (the pump's reference sink at a quarter of its fins) takes bw_mhz to 119.1 / 54.5 / 157.1 MHz at tt / ss / ff (model bench by hand on a patched copy of commit dd3e19e), and the sign-off run catches it on loop_bandwidth. The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases) took the shortest strobe pulse as sel steps 3 to 4 from about 309 ps to 23 to 38 ps (`signoff sim` of the output bench on a patched copy, by hand when the fault was added in commit 4d2b89a), and the sign-off run catches it on strobe_pulse_sel_3_4.
 
 ### Duty trim
 
