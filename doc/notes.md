@@ -146,6 +146,17 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Operating point at ss.** The first ss run stopped on a recording run (seed 34, 50 % input, code 14): source stepping found a singular matrix at an internal node of the corrector's always-on capacitor Nwon, and the transient operating point failed too. The same deck with a 0.4 GOhm shunt on every node converged (duty 48.77 %). A run whose operating point fails now runs again with the line's shunts in turn, and the bench counts them (shunted_runs).
 - **Extra decision run at the swap.** The trim raises swap one cycle before it puts code 16 back for the second search, so the bench runs one decision at the first search's last code with swap high that the RTL never votes on, about 1.2 CPU-seconds a trim.
 
+### Duty trim with the measured line distortion
+
+- **Trim at the end of its range at ss.** With the outer input duties widened by the tap spacing bench's 3.45 % instead of the 1.3 % assumed before, the 41.55 % input needs codes 30 and 31 at ss, and 4 of its 6 trims ended on code 31 (dcc_fail 5 over both searches; dcc bench by hand, ss). Every trimmed duty still lies within 0.71 % of 50 % (duty_err_pct, at most 1.5), because code 31 gives +9.69 % about code 16 at ss. The margin on that side is the range, not the row. The distortion's mean is negative (tap 15 comes out narrower than the input), so the widening on the high side is conservative by about 2 %.
+
+## Tap spacing bench
+
+- **Select change inside the code-0 window.** The first bench run read tap_dev_ps 8.03 ps and a nominal tap 12 deviation of +2.3 ps (signoff sim, tt). The first select change fell in the last cycle of the code-0 window, 395 ps after its clock rise, and kicked the line's taps that crossed in the next 200 ps by up to 4.5 ps (tap 12), so the window's mean and the kick it gave codes 9 to 15 were wrong. The first change now waits a cycle after the window. The nominal line's worst deviation fell from 2.92 to 1.83 ps.
+- **Output window caught the next edge.** The multiplexer output's crossing was first looked for up to 1.3 T after its clock rise, which also holds the next cycle's crossing of code 0. Each code now looks within half a period of its tap's expected place.
+- **Seed spans far from their targets.** At the nominal lock level seed 3's span was 544 ps against 625 ps (tt), mostly the DDA's and the replica's offsets, which the loop takes up through capp − capn. One step along the nominal log slope left some seeds more than 1 ps off, so the bench takes up to three more level runs along each seed's own secant (24 extra runs over 16 seeds at tt).
+- **Row missed by 0.06 ps (open).** tap_dev_ps is 8.06 ps against 8 (seed 16, tap 15; signoff sim, tt, the bench as committed). Seed 16's loop holds its span 4.40 ps short, which puts −4.13 ps on tap 15, and every code sits about 1.1 ps early against code 0. A settle run that held codes 0, 1, 0, 5 and 4 for seven cycles each showed that this is no transient of the select change: the multiplexer passes t0 in 30.48 ps and taps 2 to 15 in 29.6 ps from the first measured cycle on, and t0 runs 0.57 ps later while it is selected (nominal, tt, by hand). Without the divider's d2s on t0 the nominal deviations came out 0.4 ps worse, so t0's extra load is not the cause. Cell 0 takes the CMOS clock and is the receiver, so t0 and t1 have edges of their own shape. A receiver cell ahead of cell 0 would give t0 the edges of every other tap, at one cell's power and delay; the detector path's offset (sigma 2.96 ps) is the other lever. Neither has been tried.
+
 ## Control path
 
 Figures come from the dda and cp benches (schematic) unless a note names another run.
