@@ -30,10 +30,10 @@ Ncap2n b2 outn b2 vss nmos_lvt l=20n nfin=56 asej=6.664e-14 adej=6.664e-14 psej=
 
 * WIRE
 * The outputs are line nets and take their wire in line.sp.
-Ctail tail vss 0.15f
-Cstack stack vss 0.15f
-Cdp dp vss 0.15f
-Ctp tp vss 0.15f
-Cdn dn vss 0.15f
-Ctn tn vss 0.15f
+Ctail tail vss {0.15f*wire_scale}
+Cstack stack vss {0.15f*wire_scale}
+Cdp dp vss {0.15f*wire_scale}
+Ctp tp vss {0.15f*wire_scale}
+Cdn dn vss {0.15f*wire_scale}
+Ctn tn vss {0.15f*wire_scale}
 .ends
