@@ -115,15 +115,21 @@ def options(shunt):
 
 
 def simulate(make, folder, name):
-    """Run the deck that make(shunt) writes, with each of SHUNTS in turn while the operating point fails.
-    Returns the shunt that served."""
+    """Run the deck that make(shunt) writes, with each of SHUNTS in turn while the operating point fails or
+    the time step collapses, as the line's runs do. Returns the shunt that served."""
     for shunt in SHUNTS:
         try:
             spice.run(make(shunt), folder, name)
             return shunt
-        except spice.OperatingPointError:
+        except spice.OperatingPointError as error:
+            failure = error
             print(f"{folder}: no operating point with shunt {shunt}", file=sys.stderr)
-    raise spice.OperatingPointError(f"{folder}: no operating point with any shunt")
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            failure = error
+            print(f"{folder}: time step too small with shunt {shunt}", file=sys.stderr)
+    raise type(failure)(f"{folder}: {name} failed with every shunt, last {failure}")
 
 
 def recording_deck(header, netlist, windows, offsets, duty, code, drawn, vctrl, shunt=None):

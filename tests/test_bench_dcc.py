@@ -260,10 +260,21 @@ def test_simulate_adds_a_shunt_only_when_the_operating_point_fails(monkeypatch, 
     assert dcc.simulate(lambda shunt: dcc.options(shunt), tmp_path, "record") is None
 
 
+def test_simulate_takes_the_next_shunt_when_the_time_step_collapses(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, spice, [spice.SimulationError("decision: Timestep too small"),
+                                           spice.OperatingPointError("op"), "log"])
+    assert dcc.simulate(dcc.options, tmp_path, "decision") == dcc.SHUNTS[2]
+    assert "rshunt" not in calls[0]
+    assert f"rshunt={dcc.SHUNTS[1]:.0e}" in calls[1] and f"rshunt={dcc.SHUNTS[2]:.0e}" in calls[2]
+
+
 def test_simulate_gives_up_after_every_shunt_and_passes_other_failures(monkeypatch, tmp_path):
     fake_runs(monkeypatch, spice, [spice.OperatingPointError("op") for _ in dcc.SHUNTS])
-    with pytest.raises(spice.OperatingPointError):
+    with pytest.raises(spice.OperatingPointError, match="every shunt"):
         dcc.simulate(dcc.options, tmp_path, "record")
-    fake_runs(monkeypatch, spice, [spice.SimulationError("Timestep too small")])
-    with pytest.raises(spice.SimulationError, match="Timestep"):
+    fake_runs(monkeypatch, spice, [spice.SimulationError("Timestep too small") for _ in dcc.SHUNTS])
+    with pytest.raises(spice.SimulationError, match="every shunt.*Timestep"):
+        dcc.simulate(dcc.options, tmp_path, "record")
+    fake_runs(monkeypatch, spice, [spice.SimulationError("no such vector v(q)")])
+    with pytest.raises(spice.SimulationError, match="no such vector"):
         dcc.simulate(dcc.options, tmp_path, "record")
