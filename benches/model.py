@@ -50,6 +50,7 @@ def main():
     header = spice.header_text()
     text = blocks.netlist()
     folder = spice.work_folder("model")
+    blocks.WORKERS = int(os.environ.get("AREASTROBE_PROCESSES", blocks.WORKERS))
     figures, checks = blocks.run_all(folder, header, text)
     params = parameters(figures)
     cpu = sum(spice.CPU_SECONDS.values())
