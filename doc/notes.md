@@ -146,6 +146,8 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Operating point at ss.** The first ss run stopped on a recording run (seed 34, 50 % input, code 14): source stepping found a singular matrix at an internal node of the corrector's always-on capacitor Nwon, and the transient operating point failed too. The same deck with a 0.4 GOhm shunt on every node converged (duty 48.77 %). A run whose operating point fails now runs again with the line's shunts in turn, and the bench counts them (shunted_runs).
 - **Extra decision run at the swap.** The trim raises swap one cycle before it puts code 16 back for the second search, so the bench runs one decision at the first search's last code with swap high that the RTL never votes on, about 1.2 CPU-seconds a trim.
 
+- **Time step collapsed in a decision run at ff.** With the line's and the multiplexer's wire doubled, a decision run at ff stopped with the time step too small at avgp (dcc bench by hand at wire_scale 2, ff). The bench retried only a run whose operating point failed. A run whose time step collapses now goes on to the next node shunt as well, as the line's runs do.
+
 ### Duty trim with the measured line distortion
 
 - **Trim at the end of its range at ss.** With the outer input duties widened by the tap spacing bench's 3.45 % instead of the 1.3 % assumed before, the 41.55 % input needs codes 30 and 31 at ss, and 4 of its 6 trims ended on code 31 (dcc_fail 5 over both searches; dcc bench by hand, ss). Every trimmed duty still lies within 0.71 % of 50 % (duty_err_pct, at most 1.5), because code 31 gives +9.69 % about code 16 at ss. The margin on that side is the range, not the row. The distortion's mean is negative (tap 15 comes out narrower than the input), so the widening on the high side is conservative by about 2 %.
