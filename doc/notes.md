@@ -531,3 +531,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **The same work an hour apart.** A second `.ci/run` on a clean clone of commit 7c45a29 (the loose-tolerance runner shared by the loop and detector benches, and documents) gave the same figures and SIGNOFF OPEN, with lock 2 of 2 passed, but took 64 minutes on the clock and 449 CPU-minutes, the spec check 56 minutes. Every deck ran 20 to 30 % slower than in the run of commit 2fe8f50 (the loop's main run at ff 13.9 against 11.2 CPU-s a cycle, the line's band runs alike), and the benches added up to 410 CPU-minutes against 333. The sign-off run is therefore not yet inside the hour with margin on this machine; the loop at ff starting 11 minutes late is the largest single cost on the clock.
 - **Pump fault gave no value.** A sign-off run on the commits with the pump's common mode in the model ended SIGNOFF FAIL after 39 minutes: under the planted pump fault the model bench stopped at tt on the DDA's curve (Model, DDA curve stood still under the pump fault), so loop_bandwidth had no value there and the fault counted as not caught. With the sweep's tolerances tightened the fault gives 119.1 MHz at tt.
 - **Loop bench first.** `.ci/run` on a clean clone of commit 751c195 with an empty HOME took 36 minutes 52 seconds on the clock and 236 CPU-minutes, and ended SIGNOFF OPEN (32 of 39 spec items, every failure on `signoff/pending`; faults 3 of 3 caught in 428 s). The benches printed 12516 CPU-seconds in all, against 410 CPU-minutes of the run of commit 7c45a29, and the decks ran at well under half their CPU time there (the loop's main run at ff 5.7 against 13.9 CPU-s a cycle). No other work ran on the machine this time. The loop bench is now listed first, so its three corners start together and its main runs no longer wait for a place.
+- **The mismatch bench at the end of the hour.** `.ci/run` on a clean clone of commit 0bc78ec with an empty HOME took 60 minutes 17 seconds on the clock (spec 3097 s, faults 3 of 3 caught in 504 s) and ended SIGNOFF OPEN with 32 of 39 spec items, every failure on `signoff/pending`. The benches printed 19357 CPU-seconds, the new mismatch bench 4578 of them, and every deck ran about a fifth slower than in the run of commit 751c195 (the line 4.1 to 4.5 against 3.3 to 3.6 CPU-s a cycle). One ngspice run of the doubled-wire work ran beside it for part of the time. The mismatch bench finished last: after its model block runs and the detector path, its 17 code runs of about 140 CPU-s go three at a time. Listing it first beside the loop, or letting its code runs take more processes once the other benches are done, are the next steps to bring the run back inside the hour.
