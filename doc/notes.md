@@ -158,6 +158,7 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Output window caught the next edge.** The multiplexer output's crossing was first looked for up to 1.3 T after its clock rise, which also holds the next cycle's crossing of code 0. Each code now looks within half a period of its tap's expected place.
 - **Seed spans far from their targets.** At the nominal lock level seed 3's span was 544 ps against 625 ps (tt), mostly the DDA's and the replica's offsets, which the loop takes up through capp − capn. One step along the nominal log slope left some seeds more than 1 ps off, so the bench takes up to three more level runs along each seed's own secant (24 extra runs over 16 seeds at tt).
 - **Row missed by 0.06 ps (open).** tap_dev_ps is 8.06 ps against 8 (seed 16, tap 15; signoff sim, tt, the bench as committed). Seed 16's loop holds its span 4.40 ps short, which puts −4.13 ps on tap 15, and every code sits about 1.1 ps early against code 0. A settle run that held codes 0, 1, 0, 5 and 4 for seven cycles each showed that this is no transient of the select change: the multiplexer passes t0 in 30.48 ps and taps 2 to 15 in 29.6 ps from the first measured cycle on, and t0 runs 0.57 ps later while it is selected (nominal, tt, by hand). Without the divider's d2s on t0 the nominal deviations came out 0.4 ps worse, so t0's extra load is not the cause. Cell 0 takes the CMOS clock and is the receiver, so t0 and t1 have edges of their own shape. A receiver cell ahead of cell 0 would give t0 the edges of every other tap, at one cell's power and delay; the detector path's offset (sigma 2.96 ps) is the other lever. Neither has been tried.
+- **Multiplexer with replica group nets (not in the design).** A multiplexer whose deselected taps each drive a replica of the group net, made for the doubled-wire report, gave tap_dev_ps 8.17 ps (seed 16, tap 15), a nominal worst of 1.53 ps, tap 15 distortion 3.66 % (mean in magnitude plus three sigma) and 5156 CPU-s (signoff sim of the mismatch bench, tt, by hand on a copy of commit d206a22 with that tgmux.sp). It leaves code 0's offset and the row's miss as they were.
 
 ## Control path
 
