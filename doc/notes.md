@@ -157,8 +157,32 @@ The trial runs were single-corner transients of one block with its real load; th
 - **Select change inside the code-0 window.** The first bench run read tap_dev_ps 8.03 ps and a nominal tap 12 deviation of +2.3 ps (signoff sim, tt). The first select change fell in the last cycle of the code-0 window, 395 ps after its clock rise, and kicked the line's taps that crossed in the next 200 ps by up to 4.5 ps (tap 12), so the window's mean and the kick it gave codes 9 to 15 were wrong. The first change now waits a cycle after the window. The nominal line's worst deviation fell from 2.92 to 1.83 ps.
 - **Output window caught the next edge.** The multiplexer output's crossing was first looked for up to 1.3 T after its clock rise, which also holds the next cycle's crossing of code 0. Each code now looks within half a period of its tap's expected place.
 - **Seed spans far from their targets.** At the nominal lock level seed 3's span was 544 ps against 625 ps (tt), mostly the DDA's and the replica's offsets, which the loop takes up through capp − capn. One step along the nominal log slope left some seeds more than 1 ps off, so the bench takes up to three more level runs along each seed's own secant (24 extra runs over 16 seeds at tt).
-- **Row missed by 0.06 ps (open).** tap_dev_ps is 8.06 ps against 8 (seed 16, tap 15; signoff sim, tt, the bench as committed). Seed 16's loop holds its span 4.40 ps short, which puts −4.13 ps on tap 15, and every code sits about 1.1 ps early against code 0. A settle run that held codes 0, 1, 0, 5 and 4 for seven cycles each showed that this is no transient of the select change: the multiplexer passes t0 in 30.48 ps and taps 2 to 15 in 29.6 ps from the first measured cycle on, and t0 runs 0.57 ps later while it is selected (nominal, tt, by hand). Without the divider's d2s on t0 the nominal deviations came out 0.4 ps worse, so t0's extra load is not the cause. Cell 0 takes the CMOS clock and is the receiver, so t0 and t1 have edges of their own shape. A receiver cell ahead of cell 0 would give t0 the edges of every other tap, at one cell's power and delay; the detector path's offset (sigma 2.96 ps) is the other lever. Neither has been tried.
-- **Multiplexer with replica group nets (not in the design).** A multiplexer whose deselected taps each drive a replica of the group net, made for the doubled-wire report, gave tap_dev_ps 8.17 ps (seed 16, tap 15), a nominal worst of 1.53 ps, tap 15 distortion 3.66 % (mean in magnitude plus three sigma) and 5156 CPU-s (signoff sim of the mismatch bench, tt, by hand on a copy of commit d206a22 with that tgmux.sp). It leaves code 0's offset and the row's miss as they were.
+- **Row tap_spacing missed (open).** Every run of the row so far, in order (limit 8 ps, tt, schematic, 16 seeds):
+  1. Bench fault, not a design attempt: 8.03 ps with a select change inside the code-0 window (first entry above), tgmux and line as landed (`signoff sim`, tt, by hand before commit d206a22).
+  2. The design as landed: 8.06 ps at seed 16, tap 15, with a nominal worst of 1.83 ps (`signoff sim`, tt, by hand on the bench as committed in d206a22, and the same 8.063 ps in the sign-off run of commit 0bc78ec). Seed 16's loop holds its span 4.40 ps short, which puts −4.13 ps on tap 15, and every code sits about 1.1 ps early against code 0. A settle run that held codes 0, 1, 0, 5 and 4 for seven cycles each showed that this is no transient of the select change: the multiplexer passes t0 in 30.48 ps and taps 2 to 15 in 29.6 ps from the first measured cycle on, and t0 runs 0.57 ps later while it is selected (nominal, tt, by hand). Cell 0 takes the CMOS clock and is the receiver, so t0 and t1 have edges of their own shape.
+  3. Divider load taken off t0, a diagnostic, not the design: the nominal line without the divider's d2s on t0 gave deviations 0.4 ps worse (nominal codes run, tt, by hand), so t0's extra load is not the cause.
+  4. A multiplexer with replica group nets (commit 4e05002 on branch wire-loads2, made for the doubled wire, not in the design): 8.17 ps at seed 16, tap 15, nominal worst 1.53 ps, tap 15 distortion 3.66 % (mean in magnitude plus three sigma), 5156 CPU-s (`signoff sim`, tt, by hand on a copy of commit d206a22 with that tgmux.sp). Code 0's offset stayed.
+
+  None of these was a design change aimed at the row. The two levers not yet tried are a receiver cell ahead of cell 0, which would give t0 the edges of every other tap at one cell's power and delay, and a smaller detector-path offset (sigma 2.96 ps).
+
+## Multiplexer matching with the wire doubled
+
+- **span_code_move over its limit at twice the wire (open).** With every wire capacitor of the line and the multiplexer at twice its value (wire_scale = 2), span_code_move read 0.686 ps at tt against 0.335 ps at 1x (`signoff sim` of the line bench, tt, commit 13c6a64 on branch wire-loads2, the landed tgmux), over the 0.5 ps of design review R8. Codes 0, 3, 4 and 15 separate the move into the second stage's mismatch (A − B, code 4 less code 0) and the first stage's (B − C, code 3 less code 4). In the line bench's code run at vd = 0, in each corner's lock band at 1x (1, 1 and 4):
+
+  | ps | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x |
+  |---|---|---|---|---|---|---|
+  | A − B | +0.32 | +0.30 | +0.09 | −0.01 | +0.37 | +0.41 |
+  | B − C | 0.00 | +0.38 | +0.11 | +0.35 | −0.32 | +0.01 |
+  | Move | 0.34 | 0.69 | 0.21 | 0.35 | 0.37 | 0.45 |
+
+  The group net's wire is seen only by a tap whose first-stage device is on, and the 25-fin matching capacitor that stands in for it on a deselected tap has no wire. So the first stage's balance moves by about 0.35 ps for 0.15 fF of wire. Every attempt was recorded on branch wire-loads2, in four-code runs at each corner and scale, with the ripple bench's 50 MHz run at tt (band 1, −3.70 mV, where the landed tgmux gives dj50 4.68 ps). None of them is in the design, and none went through a sign-off run.
+  1. A wire stub. Each tap got a single-fin PMOS, on while the tap is deselected, into a stub net with the group net's wire, and the matching capacitor went to 21 fins. B − C read −0.41 ps at 1x and −0.69 ps at 2x (tt). The light stub shows its wire almost twice as fully as the group net does, whose wire sits behind the pass device with about 1.5 fF of other load.
+  2. A replica group net on each deselected tap in place of the matching capacitors (single-fin PMOS, drain junctions, a 12-fin NMOS capacitor like Ne, the group net's wire). B − C held at −0.19 ps at both scales (tt), but the line ran 31 ps short at vd = 0 (tt), because the matching capacitors' overlap had been part of every tap's load, and A − B rose from 0.32 to 0.43 ps at ff.
+  3. Attempt 2 with the old capacitors held off at 13 fins as a fixed load, and Ne and the replica's capacitor at 16 fins (commit 4e05002). The move read 0.085 / 0.101 ps at tt, 0.088 / 0.168 ps at ss and 0.059 / 0.076 ps at ff (1x / 2x), and the line bench under `make wires` agreed (0.087 / 0.094, 0.085 / 0.165, 0.216 / 0.161 ps, commit 3366256). But dj50 rose to 6.23 ps at tt and 7.10 ps at ss against 4.67 and 5.38 (`make wires`, 1x), which loses the 6 ps stretch at tt. The replica's capacitor, returned to ground on a net that follows a tap, follows the supply as the band capacitors do: with its source and drain on vdd dj50 read 3.36 ps, and without it 2.75 ps.
+  4. Attempt 3 with the replica's capacitor held off on vdd, at 41 fins to restore the balance at tt. dj50 read 5.20 ps, and B − C +0.21 ps at ff and −0.08 ps at ss, because an off capacitor does not follow an on one over the corners (move 0.39 ps at ff, 1x). With Ne and the replica's capacitor both PMOS capacitors on vdd, A − B needed about 84 fins. Dropped, and so was Ne at 16 fins on the landed tgmux, which took B − C at 2x to +0.79 ps (tt).
+  5. Attempt 1 with the stub's wire at 0.58 of the group net's, so that it moves C as the group net's wire moves B, and the matching capacitor at 20 fins (commit 9aa8ad1). The move read 0.319 / 0.313 ps at tt, 0.093 / 0.198 ps at ss and 0.379 / 0.423 ps at ff, and dj50 4.22 ps. A − B set the move at tt and ff. The line ran about 2 ps short at vd = 0, and the line bench at tt then chose band 2, where the move read 0.469 ps; the loop's search picks band 2 at tt as well.
+  6. Attempt 5 with Ne at 14 fins, which halves A − B, and the matching capacitor at 22 fins (commit 0a22128). Ne at 16 fins and the capacitor at 23 balanced tt and ff better still (0.056 and 0.036 ps) but took ss the other way (0.248 ps at 1x, 0.487 ps at 2x), because Ne and the matching capacitors are NMOS capacitors and the path they stand for is PMOS. The line bench under `make wires` read 0.151 / 0.171 ps at tt, 0.175 / 0.403 ps at ss and 0.200 / 0.501 ps at ff; at 2x and ff the line ran slower and chose band 3, where B − C falls to about −0.4 ps.
+  7. Attempt 6 with the matching capacitor at 21 fins (commit 174e73a). In the four-code runs: 0.387 ps at tt in band 2 (1x), 0.283 ps at ss (2x), 0.230 ps at ff in band 4 (1x) and 0.231 ps at ff in band 3 (2x), against 0.217, 0.403, 0.176 and 0.387 ps with 22 fins. The line runs about 6 ps long at vd = 0 in band 1 (tt), and tgmux has 174 devices against 140. The line bench under `make wires`, the other benches and the report were not run on it before the work stopped.
 
 ## Control path
 
