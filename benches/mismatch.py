@@ -213,6 +213,17 @@ def level_for(level, measured, target, slope):
     return level + (np.log(target) - np.log(measured)) / slope
 
 
+def worst(deviations, seeds):
+    """(each seed's largest deviation in magnitude, the seed with the largest of all, its tap, its signed
+    deviation) from an array of seeds x taps."""
+    deviations = np.asarray(deviations, dtype=float)
+    if deviations.ndim != 2 or deviations.shape[0] != len(seeds) or deviations.size == 0 \
+            or not np.all(np.isfinite(deviations)):
+        raise MismatchError("the deviations must be finite, one row a seed")
+    row, tap = np.unravel_index(int(np.argmax(np.abs(deviations))), deviations.shape)
+    return np.abs(deviations).max(axis=1), seeds[row], int(tap), float(deviations[row, tap])
+
+
 def cell_sigma(delays):
     """Pooled standard deviation over seeds (rows) of each cell's delay (columns)."""
     delays = np.asarray(delays, dtype=float)
@@ -354,11 +365,10 @@ def main():
         nominal = plain.result()
 
     deviation = np.array([results[seed]["deviation"] for seed in SEEDS])
-    worst = np.abs(deviation).max(axis=1)
-    worst_seed = SEEDS[int(np.argmax(worst))]
+    per_seed, worst_seed, worst_tap, worst_value = worst(deviation, SEEDS)
     pwd = np.array([results[seed]["pwd"] for seed in SEEDS])
     misses = np.array([results[seed]["span"] - targets[seed] for seed in SEEDS])
-    for seed, value in zip(SEEDS, worst):
+    for seed, value in zip(SEEDS, per_seed):
         print(f"seed{seed}_tap_dev_ps = {value * 1e12:.3f}")
     for seed in SEEDS:
         print(f"seed{seed}_span_error_ps = {(targets[seed] - PERIOD) * 1e12:.3f}")
@@ -377,7 +387,8 @@ def main():
     print(f"pwd15_sigma_pct = {np.std(pwd, ddof=1):.3f}")
     print(f"pwd15_3sigma_pct = {abs(np.mean(pwd)) + 3 * np.std(pwd, ddof=1):.3f}")
     print(f"worst_seed = {worst_seed}")
-    print(f"tap_dev_ps = {worst.max() * 1e12:.3f}")
+    print(f"worst_tap = {worst_tap}")
+    print(f"tap_dev_ps = {abs(worst_value) * 1e12:.3f}")
     print(f"cpu_s = {sum(spice.CPU_SECONDS.values()):.1f}")
 
 

@@ -218,3 +218,24 @@ def test_no_code_change_falls_inside_the_code_0_window():
     last = rises[held + bench.HELD_CYCLES - 1]
     # the window's last edge leaves tap 16 about 1.1 T after its rise
     assert changes[1] > last + 1.2 * T
+
+
+# WORST
+
+def test_worst_picks_the_largest_magnitude_in_either_order():
+    low = np.zeros(16)
+    high = np.zeros(16)
+    low[15] = -8 * PS
+    high[3] = 5 * PS
+    per_seed, seed, tap, value = bench.worst(np.array([high, low]), (4, 16))
+    assert (seed, tap, value) == (16, 15, -8 * PS)
+    assert per_seed == pytest.approx([5 * PS, 8 * PS])
+    per_seed, seed, tap, value = bench.worst(np.array([low, high]), (16, 4))
+    assert (seed, tap, value) == (16, 15, -8 * PS)
+
+
+def test_worst_refuses_a_garbled_table():
+    with pytest.raises(bench.MismatchError):
+        bench.worst(np.array([[np.nan] * 16]), (1,))
+    with pytest.raises(bench.MismatchError):
+        bench.worst(np.zeros((2, 16)), (1,))
