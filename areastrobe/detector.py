@@ -30,9 +30,11 @@ INSTANCES = ["xref t0p t0n ref vdd vss d2s",
 # half their delay, and seed 6 read 7.3 ps where the whole loop held 11.0 (tt).
 TAP_SWING = 0.40
 START = 100e-12
-# The clock source leads t0's crossing by the kit inverters and cell 0 (about 60 ps, tt), and the t16
-# path's clock leads that by one cell, so that the two give a span near T at the lock point.
-DRIVER_LEAD = 60e-12
+# The clock source leads t0's crossing by the kit inverters, the receiver cell and cell 0 (about 99 ps,
+# tt), and the t16 path's clock leads that by one cell, so that the two give a span near T at the lock
+# point. Each path has a receiver ahead of its first cell, as the line has ahead of cell 0, so that t0 and
+# t15 are driven by cells and not by the clock's full swing.
+DRIVER_LEAD = 99e-12
 CELL_DELAY = PERIOD / 16
 # taps that carry what core.sp hangs on them, and the multiplexer code
 TAPS = (0, 15, 16)
@@ -169,9 +171,10 @@ def drivers(band, vtap):
              f"vtap vtap 0 {vtap:.5f}", "xtaprbias vtap tapvbn vdd vss rbias",
              decks.controls({f"tap{bit}": level for bit, level in decks.band_bits(band).items()})]
     bits = "vtap tapvbn tapb0 tapb1 tapb2 vdd vss dcell"
-    lines += [f"xcell0 ckp ckn t0p t0n {bits}", f"xcell1 t0p t0n t1p t1n {bits}",
-              f"xcell15 ck16p ck16n t15p t15n {bits}", f"xcell16 t15p t15n t16p t16n {bits}",
-              f"xcell17 t16p t16n t17p t17n {bits}"]
+    lines += [f"xcellr ckp ckn rxp rxn {bits}", f"xcell0 rxp rxn t0p t0n {bits}", f"xcell1 t0p t0n t1p t1n {bits}",
+              f"xcellr16 ck16p ck16n rx16p rx16n {bits}", f"xcell15 rx16p rx16n t15p t15n {bits}",
+              f"xcell16 t15p t15n t16p t16n {bits}", f"xcell17 t16p t16n t17p t17n {bits}"]
+    lines += [f"cwire{net}{side} {net}{side} vss {{0.15f*wire_scale}}" for net in ("rx", "rx16") for side in "pn"]
     for tap in (1, 17):
         for side in "pn":
             lines.append(f"Nload{tap}{side} vss t{tap}{side} vss vss nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 "

@@ -26,8 +26,9 @@ SWEEP = (-0.05, 0.05, 0.005)
 VCTRL_GATES = 20
 
 # CALIBRATION RUN
-# Each band has a receiver on its own clock drivers, the cell under test and the next cell. The receiver's
-# tap stands for t0 and carries two d2s; the tested cell's tap stands for t1. Both carry a sampler, the
+# Each band has a receiver on its own clock drivers, a first cell, the cell under test and the next cell,
+# as the line has the receiver ahead of cell 0. The first cell's tap stands for t0 and carries two d2s;
+# the tested cell's tap stands for t1. Both carry a sampler, the
 # wire and a multiplexer input, as in core.sp.
 PERIOD = 625e-12
 START = 100e-12
@@ -167,7 +168,7 @@ def level_times(count):
 
 
 def calibration_deck(header, netlist, controls, shunt=SHUNTS[0], tolerances=TOLERANCES):
-    """Every band's receiver, tested cell and next cell, on the vctrl of each level in turn."""
+    """Every band's receiver, first cell, tested cell and next cell, on the vctrl of each level in turn."""
     starts, measured = level_times(len(controls))
     rises = decks.clock_edges(PERIOD, len(controls) + 1, start=START)
     points = []
@@ -183,7 +184,8 @@ def calibration_deck(header, netlist, controls, shunt=SHUNTS[0], tolerances=TOLE
         lines += [f"vband{band}{bit} band{band}{bit} 0 {{vdd*{level}}}"
                   for bit, level in enumerate(decks.band_bits(band).values())]
         bits = f"tapctrl tapvbn band{band}0 band{band}1 band{band}2 vdd 0 dcell"
-        lines += [f"xreceiver{band} ck{band}p ck{band}n r{band}p r{band}n {bits}",
+        lines += [f"xreceiver{band} ck{band}p ck{band}n x{band}p x{band}n {bits}", wire(f"x{band}"),
+                  f"xfirst{band} x{band}p x{band}n r{band}p r{band}n {bits}",
                   f"xtested{band} r{band}p r{band}n a{band}p a{band}n {bits}",
                   f"xnext{band} a{band}p a{band}n e{band}p e{band}n {bits}", end_load(f"e{band}"),
                   f"xdivider{band} r{band}p r{band}n divck{band} vdd 0 d2s"]
@@ -216,12 +218,12 @@ def cell_delays(data, count):
     _, measured = level_times(count)
     delays = np.zeros((len(BANDS), count))
     for band in BANDS:
-        receiver = measure.differential_edges(time, data[f"v(r{band}p)"], data[f"v(r{band}n)"])
+        first = measure.differential_edges(time, data[f"v(r{band}p)"], data[f"v(r{band}n)"])
         tested = measure.differential_edges(time, data[f"v(a{band}p)"], data[f"v(a{band}n)"])
         for index, rise in enumerate(measured):
-            start = receiver[(receiver > rise) & (receiver < rise + PERIOD / 2)]
+            start = first[(first > rise) & (first < rise + PERIOD / 2)]
             if start.size != 1:
-                raise TapError(f"band {band}: the receiver does not rise once after the clock at {rise:g} s")
+                raise TapError(f"band {band}: the first cell does not rise once after the clock at {rise:g} s")
             end = tested[(tested > start[0]) & (tested < start[0] + PERIOD / 4)]
             if end.size != 1:
                 raise TapError(f"band {band}: the tested cell does not rise once within T/4 of its input")

@@ -21,8 +21,9 @@ CLOCK_PERIOD = 4 / FREQ        # clk_div4
 SELECT = 15
 DUTIES = (45.0, 50.0, 55.0)
 # The line's pulse-width distortion at tap 15, in % of T: the mean over the mismatch bench's 16 seeds
-# (-1.00 %) in magnitude plus three sigma (0.82 %), tt. Each outer input duty is moved outwards by it.
-LINE_DISTORTION_PCT = 3.45
+# (-0.93 %) in magnitude plus three sigma (0.86 %), tt, with the receiver ahead of cell 0 (mismatch bench
+# by hand). Each outer input duty is moved outwards by it.
+LINE_DISTORTION_PCT = 3.50
 SEEDS = (31, 32, 33, 34, 35, 36)
 SETTLE_SHARE = 0.001           # averager within 0.1 % of duty of its settled value
 # the comparator fires about T/8 after t0, as clk_div4 does in the core

@@ -43,7 +43,7 @@ CODE_START_CYCLES = 3
 # multiplexer's output, which come about 0.1 T after a clock rise plus k T/16. A change kicks the line's
 # taps that cross in the next 200 ps by up to 4.5 ps (tap 12, nominal run, tt), so the first change waits a
 # cycle after the code-0 window, whose taps give every code its samplers' kick.
-TAP_LEAD = 0.1
+TAP_LEAD = 0.19
 STEP = PERIOD / 150
 SOLVER = " reltol=5e-3 abstol=1e-9 vntol=1e-4"
 SHUNTS = (4e8, 3e8, 5e8, 1e9)
@@ -75,9 +75,18 @@ def loop_bench():
 
 # NETLIST
 
+# The receiver ahead of cell 0 came into the line after the seeds were fixed. Its devices draw after every
+# other device, so that each of those keeps the offset that it drew before; the receiver's own offsets move
+# only the clock's arrival at t0, which no tap is measured against.
+LATE_DRAWS = "Nxline_Xcellr_"
+
+
 def flat_devices(netlist):
-    """Line, bias, dda and multiplexer flattened: (lines, transistor names, each m=N device apart)."""
-    return mismatch.flatten(netlist, list(INSTANCES.values()))
+    """Line, bias, dda and multiplexer flattened: (lines, transistor names, each m=N device apart), in
+    the order in which they draw their offsets."""
+    lines, transistors = mismatch.flatten(netlist, list(INSTANCES.values()))
+    late = [name for name in transistors if name.startswith(LATE_DRAWS)]
+    return lines, [name for name in transistors if not name.startswith(LATE_DRAWS)] + late
 
 
 def drawn(lines, transistors, seed):
@@ -126,7 +135,7 @@ def code_schedule():
 
 def tap_times(time, data, rises, rows, count=17):
     """Rising crossing of each tap behind the clock rises of the given rows, as an array of rises x taps
-    (NaN in the other rows); a tap that does not cross within 1.4 periods of its rise, behind the tap
+    (NaN in the other rows); a tap that does not cross within 1.8 periods of its rise, behind the tap
     before it, raises."""
     edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(count)]
     table = np.full((len(rises), count), np.nan)
@@ -135,7 +144,7 @@ def tap_times(time, data, rises, rows, count=17):
         before = rise
         for tap, found in enumerate(edges):
             after = found[found > before]
-            if after.size == 0 or after[0] > rise + 1.4 * PERIOD:
+            if after.size == 0 or after[0] > rise + 1.8 * PERIOD:
                 raise MismatchError(f"tap {tap} does not cross after the clock rise at {rise * 1e9:.3f} ns")
             table[row, tap] = after[0] - rise
             before = after[0]

@@ -342,15 +342,15 @@ def chain_title(frequency, samplers, divider_tap=DIVIDER_TAP):
 
 
 def chain_deck(header, netlist, frequency, drive, samplers=CLOCKED_SAMPLERS, divider_tap=DIVIDER_TAP):
-    """The bench clock through the receiver cell onto t0 and two more cells onto t1 and t2, in the band and
+    """The bench clock through the receiver cell and cell 0 onto t0 and two more cells onto t1 and t2, in the band and
     on the vctrl of drive. Each tap carries what core.sp hangs on it: t0 the ref and divider d2s, t1 a d2s,
     every tap a sampler, the wire and a multiplexer input. The samplers of taps 2 to 16 sit on t2."""
     period = 1 / frequency
     title = chain_title(frequency, samplers, divider_tap)
     cycles = CHAIN_CYCLES if nominal(frequency) else INSTANT_CYCLES
     body = [decks.clock_drivers(decks.clock_edges(period, cycles, start=START), period), taps.bias(*drive),
-            taps.cell("cell0", "ck", "t0"), taps.cell("cell1", "t0", "t1"), taps.cell("cell2", "t1", "t2"),
-            taps.wire("t0"), taps.wire("t1"), taps.wire("t2"), taps.multiplexer(["t0", "t1", "t2"]),
+            taps.cell("cellr", "ck", "rx"), taps.cell("cell0", "rx", "t0"), taps.cell("cell1", "t0", "t1"),
+            taps.cell("cell2", "t1", "t2"), taps.wire("rx"), taps.wire("t0"), taps.wire("t1"), taps.wire("t2"), taps.multiplexer(["t0", "t1", "t2"]),
             "xref t0p t0n ref vdd 0 d2s", "xpfdin 0 vdd ref pfdin INVx2_ASAP7_75t_L", "xload1 t1p t1n load1 vdd 0 d2s",
             "vdiv vdiv 0 {vdd}", "vsmp vsmp 0 {vdd}",
             f"xd2s t{divider_tap}p t{divider_tap}n ck vdd 0 d2s", "xdiv ck q vdiv 0 div4", f"cq q 0 {LOGIC_LOAD}",

@@ -1,7 +1,11 @@
 .subckt line ckp ckn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n t5p t5n t6p t6n t7p t7n t8p t8n t9p t9n t10p t10n t11p t11n t12p t12n t13p t13n t14p t14n t15p t15n t16p t16n vctrl vbn b0 b1 b2 vdd vss
 
 * CELLS
-Xcell0 ckp ckn t0p t0n vctrl vbn b0 b1 b2 vdd vss dcell
+* The receiver takes the CMOS clock, whose crossing sits at half the supply where a cell's outputs cross
+* near vdd - 0.2 V. Cell 0 takes the receiver's output, so t0 and every tap after it come from a cell
+* driven by a cell (code 0 passed the multiplexer 1.1 ps behind the others when cell 0 took the clock).
+Xcellr ckp ckn rxp rxn vctrl vbn b0 b1 b2 vdd vss dcell
+Xcell0 rxp rxn t0p t0n vctrl vbn b0 b1 b2 vdd vss dcell
 Xcell1 t0p t0n t1p t1n vctrl vbn b0 b1 b2 vdd vss dcell
 Xcell2 t1p t1n t2p t2n vctrl vbn b0 b1 b2 vdd vss dcell
 Xcell3 t2p t2n t3p t3n vctrl vbn b0 b1 b2 vdd vss dcell
@@ -26,6 +30,8 @@ Nload17p vss t17p vss vss nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej
 Nload17n vss t17n vss vss nmos_lvt l=20n nfin=8 asej=9.52e-15 adej=9.52e-15 psej=3.04e-07 pdej=3.04e-07 $ as Nload17p
 
 * TAP WIRE
+Crxp rxp vss {0.15f*wire_scale}
+Crxn rxn vss {0.15f*wire_scale}
 Ct0p t0p vss {0.15f*wire_scale}
 Ct0n t0n vss {0.15f*wire_scale}
 Ct1p t1p vss {0.15f*wire_scale}

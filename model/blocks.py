@@ -236,12 +236,12 @@ def second_order_fit(frequency, response):
 # LINE: ONE LOADED CELL A BAND
 
 def chain_deck(header, text, bands, title):
-    """For each band, the receiver, a driving cell, the cell under test and the next cell. Every tap
-    carries what core.sp hangs on its own: a sampler, a d2s, a multiplexer input and the wire, and the
-    receiver's tap, which stands for t0, a second d2s for the divider. The receiver's output edge is not
-    the line's, so it drives no tested cell, but its d2s against the tested cell's gives the lag of ref
-    behind fb. One multiplexer takes the taps of every chain; its selected input carries the same load as
-    the others."""
+    """For each band, the receiver, cell 0, a driving cell, the cell under test and the next cell, as the
+    line has the receiver ahead of cell 0. Every tap from cell 0's on carries what core.sp hangs on its
+    own: a sampler, a d2s, a multiplexer input and the wire, and cell 0's tap, which stands for t0, a
+    second d2s for the divider. The receiver's output carries the wire only, as in line.sp. Cell 0's d2s
+    against the tested cell's gives the lag of ref behind fb. One multiplexer takes the taps of every
+    chain; its selected input carries the same load as the others."""
     cycles = RAMP_START + 2 * RAMP_CYCLES + 1
     rises = decks.clock_edges(PERIOD, cycles)
     start = rises[RAMP_START] - 0.25 * PERIOD
@@ -264,7 +264,8 @@ def chain_deck(header, text, bands, title):
         for bit, level in bits.items():
             lines.append(f"v{bit}_{band} {bit}_{band} 0 {{vdd*{level}}}")
         b = f"b0_{band} b1_{band} b2_{band}"
-        lines += [f"xrx{band} ckp ckn r{band}p r{band}n vctrl vbn {b} vdd 0 dcell",
+        lines += [f"xrx{band} ckp ckn x{band}p x{band}n vctrl vbn {b} vdd 0 dcell",
+                  f"xzero{band} x{band}p x{band}n r{band}p r{band}n vctrl vbn {b} vdd 0 dcell",
                   f"xdrive{band} r{band}p r{band}n a{band}p a{band}n vctrl vbn {b} vdd 0 dcell",
                   f"xdut{band} a{band}p a{band}n c{band}p c{band}n vctrl vbn {b} vdd 0 dcell",
                   f"xnext{band} c{band}p c{band}n e{band}p e{band}n vctrl vbn {b} vdd 0 dcell",
@@ -275,7 +276,7 @@ def chain_deck(header, text, bands, title):
                       f"xd{tap} {tap}p {tap}n d{tap} vdd 0 d2s"]
             mux_inputs.append(tap)
         lines.append(f"xdivider{band} r{band}p r{band}n divck{band} vdd 0 d2s")
-        for node in (f"{tap}{band}{side}" for tap in "race" for side in "pn"):
+        for node in (f"{tap}{band}{side}" for tap in "xrace" for side in "pn"):
             lines.append(f"cw{node} {node} 0 {{0.15f*wire_scale}}")
     # unused multiplexer inputs sit at the tap levels of a settled line
     while len(mux_inputs) < 17:
@@ -318,7 +319,7 @@ def chain_points(folder, title, bands, rises):
 
 
 def chain_lags(folder, title, bands, rises):
-    """(span, lag) of every rising edge: the receiver's d2s delay less the tested cell's, each from its
+    """(span, lag) of every rising edge: cell 0's d2s delay less the tested cell's, each from its
     tap's crossing to its output at vdd/2, with the span from the tested cell's delay."""
     data = spice.read_raw(folder / f"{title}.raw")
     time = data["time"]
@@ -328,10 +329,10 @@ def chain_lags(folder, title, bands, rises):
         edges = {tap: measure.differential_edges(time, data[f"v({tap}{band}p)"], data[f"v({tap}{band}n)"])
                  for tap in "rac"}
         outputs = {tap: measure.crossings(time, data[f"v(d{tap}{band})"], level, True) for tap in "rc"}
-        receiver = edges["r"][edges["r"] > rises[RAMP_START] - 0.5 * PERIOD]
-        drive = measure.next_edges(edges["a"], receiver)
+        first = edges["r"][edges["r"] > rises[RAMP_START] - 0.5 * PERIOD]
+        drive = measure.next_edges(edges["a"], first)
         tested = measure.next_edges(edges["c"], drive)
-        lag = ((measure.next_edges(outputs["r"], receiver) - receiver)
+        lag = ((measure.next_edges(outputs["r"], first) - first)
                - (measure.next_edges(outputs["c"], tested) - tested))
         keep = np.isfinite(lag)
         lags[band] = (16 * (tested - drive)[keep], lag[keep])

@@ -161,7 +161,7 @@ ecapp capp capn vd 0 1"""
 
 
 def control_deck(header, netlist, title, band, vd, analysis, vctrl=None):
-    """DDA and rbias at the lock point with the 18 cells of the line as their load, clock held.
+    """DDA and rbias at the lock point with the 19 cells of the line as their load, clock held.
     With vctrl given, a quiet source takes the DDA's place."""
     taps = " ".join(f"t{k}p t{k}n" for k in range(17))
     if vctrl is None:

@@ -173,6 +173,22 @@ def test_flat_devices_replace_each_instance_once():
         bench.with_flat(text.replace("xdda e f dda\n", ""), [])
 
 
+
+def test_receiver_draws_after_every_other_device(monkeypatch):
+    found = ["Nxline_Xcellr_Nin1_m0", "Nxline_Xcell0_Nin1_m0", "Nxrbias_Nrin_m0", "Nxline_Xcellr_Ntail1",
+             "Nxmux_Np0"]
+    monkeypatch.setattr(bench.mismatch, "flatten", lambda netlist, instances: (["lines"], list(found)))
+    lines, transistors = bench.flat_devices("netlist")
+    assert lines == ["lines"]
+    assert transistors == ["Nxline_Xcell0_Nin1_m0", "Nxrbias_Nrin_m0", "Nxmux_Np0", "Nxline_Xcellr_Nin1_m0",
+                           "Nxline_Xcellr_Ntail1"]
+    # a device's draw follows its place, so the others keep the draws they had without the receiver
+    without = [name for name in found if "Xcellr" not in name]
+    drawn = bench.mismatch.with_offsets([], transistors, 7)[1]
+    before = bench.mismatch.with_offsets([], without, 7)[1]
+    assert all(drawn[name] == before[name] for name in without)
+
+
 # SEARCH
 
 class FakeBench(bench.Bench):

@@ -163,7 +163,11 @@ The trial runs were single-corner transients of one block with its real load; th
   3. Divider load taken off t0, a diagnostic, not the design: the nominal line without the divider's d2s on t0 gave deviations 0.4 ps worse (nominal codes run, tt, by hand), so t0's extra load is not the cause.
   4. A multiplexer with replica group nets (commit 4e05002 on branch wire-loads2, made for the doubled wire, not in the design): 8.17 ps at seed 16, tap 15, nominal worst 1.53 ps, tap 15 distortion 3.66 % (mean in magnitude plus three sigma), 5156 CPU-s (`signoff sim`, tt, by hand on a copy of commit d206a22 with that tgmux.sp). Code 0's offset stayed.
 
-  None of these was a design change aimed at the row. The two levers not yet tried are a receiver cell ahead of cell 0, which would give t0 the edges of every other tap at one cell's power and delay, and a smaller detector-path offset (sigma 2.96 ps).
+  5. A receiver cell ahead of cell 0, the first design change aimed at the row. With the CMOS clock on cell 0, the input pair's common mode at the crossing is half the supply where every other cell's is near vdd − 0.2 V, so t0's edge had a shape of its own. Cell 0 now takes the receiver's differential output, and the receiver's output carries the wire only. In the nominal codes run at the loop's band and level (band 2, 4.74 mV, tt, by hand) the deviations of codes 1 to 15 went from −0.94 … −1.83 ps to −0.25 … −1.01 ps, and t1 − t0 from 39.81 to 39.47 ps against a mean of 39.0 ps for the other cells. The receiver's devices draw their offsets after every other device, so the other devices keep the draws of runs 2 to 4. The mismatch bench by hand (tt, 4324 CPU-s) read tap_dev_ps 7.71 ps at seed 16, tap 15, and the row is met by 0.29 ps. Seed 16's span error moved from −4.40 to −5.13 ps, because the detector path's drive run got the receivers too and its nominal offset fell from 0.76 to 0.09 ps, so the code-0 gain of about 1 ps showed as 0.36 ps on the worst tap. Nominal worst 1.01 ps; detector sigma 3.00 ps; cell sigma 0.85 ps; tap 15 distortion 3.50 % (mean in magnitude plus three sigma). The line bench at tt read the same band ends within 0.6 ps, span_code_move 0.381 ps (0.335 before) and 1.039 mW (1.011 before); ripple at tt dj50 4.55 ps and dj300 8.43 ps (4.67 and 8.32 before); output and duty trim benches at tt within 0.05 % and 0.1 ps of the sign-off run of commit 0bc78ec, except t0's slope (7.79 mV/ps against 7.16, now near t8's 8.40). The timing bench's chains, the model bench's chains and the detector path's drive run each got the same receiver ahead of the cell that stands for t0.
+
+  One lever is left unused: a smaller detector-path offset (sigma 3.00 ps), which sets most of the worst seed's error. t0 also still carries one d2s more than taps 1 to 15 (the divider's), which keeps t1 − t0 about 0.5 ps long.
+- **Code run without a settle cycle.** To cut the bench's CPU time by about a third, a code run measured each code in the cycle right after its select change, half a period after the change. The multiplexer output crossed twice in the window of code 4 (nominal, tt, by hand), after the three-bit change from code 3, so each code keeps its settle cycle.
+- **Level runs stopped with the receiver.** The first two runs with the receiver stopped in a seed's first level run. In the first, tap 16 crossed more than 1.4 periods after its clock rise: the receiver adds a cell ahead of t0, and before its search a seed's span at the nominal level lies anywhere from about 0.4 to 1.1 ns. Taps are now looked for within 1.8 periods. In the second, seed 10's span of 1074 ps still put tap 15 past that. Both runs drew the offsets in netlist order, in which the receiver's 126 devices came first and moved every other device's draw. With the receiver's draws last, every device keeps its earlier draw and the third run passed.
 
 ## Multiplexer matching with the wire doubled
 
