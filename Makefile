@@ -38,6 +38,38 @@ loop-seed: deps
 loop-tolerances: deps
 	AREASTROBE_CORNER=$(CORNER) $(PYTHON) benches/loop.py tolerances
 
+# WIRE LOADS
+# Every bench that sees the line's or the multiplexer's nets, at tt, ss and ff with every wire capacitor at
+# WIRE_SCALE times its value, one signoff sim a bench and corner in build/wires/<scale>x (`make -j2 wires`
+# runs two at once, each with WIRE_PROCESSES ngspice processes). A recorded run is not run again; delete
+# its .json to repeat it. The mismatch bench joins at tt once the configuration lists it.
+WIRE_SCALE ?= 2
+WIRE_PROCESSES ?= 2
+WIRE_OUT = build/wires/$(WIRE_SCALE)x
+WIRE_BENCHES = line ripple loop output dcc timing model
+WIRE_TT_BENCHES = $(shell grep -q '^name = "mismatch"' $(CONFIG) && echo mismatch)
+WIRE_RUNS = $(foreach bench,$(WIRE_BENCHES),$(foreach corner,tt ss ff,$(WIRE_OUT)/$(bench)-$(corner).json)) \
+	$(foreach bench,$(WIRE_TT_BENCHES),$(WIRE_OUT)/$(bench)-tt.json)
+WIRE_DOUBLED ?= build/wires/2x/values.csv
+wire_run = AREASTROBE_PROCESSES=$(WIRE_PROCESSES) signoff sim $(CONFIG) $(1) --corner $(2) --at wire_scale=$(WIRE_SCALE) -j 1 --out $(WIRE_OUT)/$(1)-$(2)
+
+.PHONY: wires wire-report
+wires: $(WIRE_RUNS)
+	$(PYTHON) -m areastrobe.wires collect $(WIRE_OUT)
+	$(if $(WIRE_BASELINE),$(MAKE) wire-report)
+
+# A row that a run misses ends signoff sim non-zero; the record keeps the exit status and the report judges it.
+$(WIRE_OUT)/%.json: | deps
+	$(PYTHON) -m areastrobe.wires begin $@ $(word 1,$(subst -, ,$*)) $(word 2,$(subst -, ,$*)) $(WIRE_SCALE) \
+		"$(call wire_run,$(word 1,$(subst -, ,$*)),$(word 2,$(subst -, ,$*)))"
+	$(call wire_run,$(word 1,$(subst -, ,$*)),$(word 2,$(subst -, ,$*))) > $(WIRE_OUT)/$*.out 2>&1; \
+		$(PYTHON) -m areastrobe.wires end $@ $$?
+
+# doc/wire_loads.md from a 1x table (make wires WIRE_SCALE=1) and the 2x table
+wire-report:
+	$(if $(WIRE_BASELINE),,$(error give WIRE_BASELINE=<1x values.csv>, from make wires WIRE_SCALE=1))
+	$(PYTHON) -m areastrobe.wires report $(WIRE_BASELINE) $(WIRE_DOUBLED)
+
 tables:
 	$(PYTHON) sizing/devices.py
 	$(PYTHON) sizing/delay.py
