@@ -65,7 +65,8 @@ $(WIRE_OUT)/%.json: | deps
 	$(call wire_run,$(word 1,$(subst -, ,$*)),$(word 2,$(subst -, ,$*))) > $(WIRE_OUT)/$*.out 2>&1; \
 		$(PYTHON) -m areastrobe.wires end $@ $$?
 
-# doc/wire_loads.md from a 1x table (make wires WIRE_SCALE=1) and the 2x table
+# doc/wire_loads.md from a 1x table and the 2x table. The 1x table comes from make wires WIRE_SCALE=1, or
+# from a whole sign-off run: python3 -m areastrobe.wires collect-signoff SPEC_FOLDER COMMIT "COMMAND" OUT.csv
 wire-report:
 	$(if $(WIRE_BASELINE),,$(error give WIRE_BASELINE=<1x values.csv>, from make wires WIRE_SCALE=1))
 	$(PYTHON) -m areastrobe.wires report $(WIRE_BASELINE) $(WIRE_DOUBLED)

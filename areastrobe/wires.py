@@ -243,6 +243,62 @@ def collect(folder):
     return path
 
 
+
+def collect_signoff(spec, commit, command, out, config=CONFIG, limits=LIMITS):
+    """One table at wire_scale 1 from a whole sign-off run: its spec folder holds values.csv, with one line
+    a row and corner, and each bench's command.log under BENCH/CORNER. Every row of a bench that sees the
+    line's or the multiplexer's nets is kept, with the run named by bench and corner; commit and command
+    are those of the sign-off run, which records no exit status for a bench. Writes out and returns it."""
+    spec = Path(spec)
+    benches = {row.name: row.bench for row in rows(config, limits)}
+    try:
+        with open(spec / "values.csv", newline="") as handle:
+            table = list(csv.reader(handle))
+    except OSError as error:
+        raise WireError(f"{spec / 'values.csv'}: {error}") from error
+    if not table or table[0] != SIGNOFF_COLUMNS:
+        raise WireError(f"{spec / 'values.csv'}: not signoff's values table")
+    if not re.fullmatch(r"[0-9a-f]{40}", commit):
+        raise WireError(f"'{commit}' is not a commit")
+    lines, runs = [], set()
+    for number, line in enumerate(table[1:], 2):
+        if len(line) != len(SIGNOFF_COLUMNS):
+            raise WireError(f"{spec / 'values.csv'}:{number}: garbled line")
+        name, where, value, unit, netlist = line
+        if name not in benches:
+            raise WireError(f"{spec / 'values.csv'}:{number}: no row {name} in the configuration")
+        if where not in CORNERS:
+            raise WireError(f"{spec / 'values.csv'}:{number}: '{where}' is not one corner of a sign-off run")
+        if not NUMBER.match(value):
+            raise WireError(f"{spec / 'values.csv'}:{number}: '{value}' is not a number")
+        bench = benches[name]
+        if bench not in BENCHES + TT_ONLY:
+            continue
+        runs.add((bench, where))
+        lines.append({"run": run_name(bench, where, 1), "bench": bench, "corner": where, "wire_scale": "1",
+                      "commit": commit, "clean": 1, "command": command, "status": "", "kind": "row",
+                      "name": name, "value": value, "unit": unit, "netlist": netlist})
+    if not lines:
+        raise WireError(f"{spec / 'values.csv'}: no row of a bench on the line's or multiplexer's nets")
+    for bench, corner in sorted(runs):
+        log = spec / bench / corner / "command.log"
+        if not log.is_file():
+            raise WireError(f"{log}: no bench log")
+        figures = printed_figures(log)
+        for name in [*FIGURES.get(bench, {}), "cpu_s"]:
+            if name in figures:
+                lines.append({"run": run_name(bench, corner, 1), "bench": bench, "corner": corner,
+                              "wire_scale": "1", "commit": commit, "clean": 1, "command": command, "status": "",
+                              "kind": "figure", "name": name, "value": figures[name], "unit": "", "netlist": ""})
+    path = Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, COLUMNS)
+        writer.writeheader()
+        writer.writerows(lines)
+    return path
+
+
 # REPORT
 
 class Values:
@@ -415,8 +471,8 @@ def render(judged, breaks, tables, runs, keys, built):
         "",
         "Every wire capacitor on the line's and the multiplexer's nets is `{0.15f*wire_scale}`: the taps, the cells' "
         "internal nets, and the multiplexer's group, select, decoder and output nets. Each bench that sees those nets "
-        "ran at tt, ss and ff with wire_scale at 1 and at 2, one `signoff sim` a bench and corner, on "
-        f"{on_commits}. Every figure comes from the {' and '.join(netlists)} netlist, as signoff reports it; "
+        f"ran at tt, ss and ff (the mismatch bench at tt) with wire_scale at 1, in {source_text(tables[1.0])}, and at 2, "
+        f"in {source_text(tables[2.0])}, on {on_commits}. Every figure comes from the {' and '.join(netlists)} netlist, as signoff reports it; "
         "no layout is drawn yet. A margin is the distance inside the row's limit in the row's unit, negative where "
         "the row is missed, and the worst margin is taken over the corners at which the row is judged. A figure in "
         "parentheses is from a corner at which its row is not judged.",
@@ -502,9 +558,19 @@ def render(judged, breaks, tables, runs, keys, built):
         cpu = table.find("figure", run["bench"], run["corner"], "cpu_s")
         total += cpu[0] if cpu else 0.0
         lines.append(f"| {name} | {run['commit'][:7]} | {', '.join(netlist) or '—'} | `{run['command']}` | "
-                     f"{run['status']} | {number(cpu[0]) if cpu else 'not printed'} |")
+                     f"{run['status'] or 'not recorded'} | {number(cpu[0]) if cpu else 'not printed'} |")
     lines += ["", f"The runs printed {total:.0f} CPU seconds in all.", ""]
     return "\n".join(lines)
+
+
+def source_text(table):
+    """How the runs of one table were made: one signoff sim a bench and corner, or one whole sign-off run."""
+    commands = sorted({run["command"] for run in table.runs.values()})
+    if all(re.search(r"\bsignoff sim\b", command) for command in commands):
+        return "one `signoff sim` a bench and corner (`make wires`)"
+    if len(commands) == 1:
+        return f"one whole sign-off run, `{commands[0]}`"
+    return "the runs listed last"
 
 
 def shown(path):
@@ -534,6 +600,11 @@ def main(arguments=None):
     finish.add_argument("status", type=int)
     gather = commands.add_parser("collect", help="one table of the runs recorded in a folder")
     gather.add_argument("folder")
+    whole = commands.add_parser("collect-signoff", help="the 1x table from a whole sign-off run's spec folder")
+    whole.add_argument("spec")
+    whole.add_argument("commit")
+    whole.add_argument("command_text")
+    whole.add_argument("out")
     write = commands.add_parser("report", help="write the report from the 1x and 2x tables")
     write.add_argument("baseline")
     write.add_argument("doubled")
@@ -546,6 +617,8 @@ def main(arguments=None):
             end(options.record, options.status)
         elif options.command == "collect":
             print(collect(options.folder))
+        elif options.command == "collect-signoff":
+            print(collect_signoff(options.spec, options.commit, options.command_text, options.out))
         else:
             problems = report(options.baseline, options.doubled, options.out)
             print(f"wrote {options.out or REPORT}")

@@ -356,3 +356,66 @@ def test_command_line_fails_on_an_incomplete_report(tmp_path, monkeypatch, capsy
     assert wires.main(["report", str(baseline), str(doubled), "--out", str(out)]) == 1
     assert "wire-load-span_code_move" in capsys.readouterr().err and out.exists()
     assert wires.main(["report", str(tmp_path / "none.csv"), str(doubled), "--out", str(out)]) == 1
+
+
+# BASELINE FROM A WHOLE SIGN-OFF RUN
+
+def signoff_spec(tmp_path, values=None):
+    """A sign-off run's spec folder: values.csv with one line a row and corner, and the bench logs."""
+    spec = tmp_path / "spec"
+    values = values or ["span_code_move,tt,0.381,ps,schematic", "span_code_move,ss,0.21,ps,schematic",
+                        "band_slow,tt,1252.6,ps,schematic", "loop_bandwidth,tt,42.7,MHz,schematic",
+                        "model_agreement,tt,6.2,%,schematic"]
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(values) + "\n")
+    for bench, corner, text in (("line", "tt", "kdl_ps_per_mv = 4.784\ncpu_s = 709.0\n"), ("line", "ss", "cpu_s = 648\n"),
+                                ("model", "tt", "gain_g = 0.18\n"), ("loop", "tt", "band = 2\nlock_err_ps = 0.27\n")):
+        (spec / bench / corner).mkdir(parents=True)
+        (spec / bench / corner / "command.log").write_text(text)
+    return spec
+
+
+def test_collect_signoff_reads_rows_and_figures_of_the_run(tmp_path):
+    paths = project(tmp_path)
+    spec = signoff_spec(tmp_path)
+    out = wires.collect_signoff(spec, "b" * 40, "signoff run signoff/areastrobe.toml", tmp_path / "1x.csv",
+                                paths["config"], paths["limits"])
+    table = wires.Values(out)
+    assert table.scale == 1.0
+    assert table.find("row", "line", "tt", "span_code_move")[:2] == (0.381, "line-tt-1x")
+    assert table.find("row", "line", "ss", "span_code_move")[0] == 0.21
+    assert table.find("row", "model", "tt", "loop_bandwidth")[0] == 42.7
+    assert table.find("row", "loop", "tt", "model_agreement")[0] == 6.2
+    assert table.find("figure", "line", "tt", "kdl_ps_per_mv")[0] == 4.784
+    assert table.find("figure", "line", "ss", "cpu_s")[0] == 648
+    assert table.find("figure", "loop", "tt", "lock_err_ps")[0] == 0.27
+    assert table.runs["line-tt-1x"]["commit"] == "b" * 40
+    assert wires.source_text(table) == "one whole sign-off run, `signoff run signoff/areastrobe.toml`"
+
+
+@pytest.mark.parametrize("values, message", [
+    (["span_code_move,tt wire_scale=2.0,0.381,ps,schematic"], "not one corner"),
+    (["span_code_move,tt,0.3x1,ps,schematic"], "not a number"),
+    (["span_code_move,tt,0.381,ps"], "garbled"),
+    (["no_such_row,tt,1,ps,schematic"], "no row"),
+])
+def test_collect_signoff_refuses_a_garbled_table(tmp_path, values, message):
+    paths = project(tmp_path)
+    spec = signoff_spec(tmp_path, values)
+    with pytest.raises(wires.WireError, match=message):
+        wires.collect_signoff(spec, "b" * 40, "signoff run", tmp_path / "1x.csv", paths["config"], paths["limits"])
+
+
+def test_collect_signoff_needs_each_bench_log_and_a_commit(tmp_path):
+    paths = project(tmp_path)
+    spec = signoff_spec(tmp_path)
+    with pytest.raises(wires.WireError, match="not a commit"):
+        wires.collect_signoff(spec, "HEAD", "signoff run", tmp_path / "1x.csv", paths["config"], paths["limits"])
+    (spec / "line" / "ss" / "command.log").unlink()
+    with pytest.raises(wires.WireError, match="no bench log"):
+        wires.collect_signoff(spec, "b" * 40, "signoff run", tmp_path / "1x.csv", paths["config"], paths["limits"])
+
+
+def test_source_text_names_make_wires_runs(tmp_path):
+    baseline, _ = tables(tmp_path)
+    assert wires.source_text(wires.Values(baseline)) == "one `signoff sim` a bench and corner (`make wires`)"
