@@ -102,17 +102,31 @@ def span_errors(tap_edges, period, start=None):
     return paths[:, 0], paths[:, -1] - paths[:, 0] - period
 
 
-def held_means(times, errors, changes, period, settle, held):
+def held_means(times, errors, changes, period, settle, held, by_phase=False):
     """Mean span error under each held setting. changes are the times at which the settings take
     effect; after each, settle cycles are skipped and the next held spans are averaged. Every averaged
-    span must end before the following change."""
+    span must end before the following change.
+
+    By default the held spans are those launched between settle - 0.5 and settle + held - 0.5 periods
+    after the change, which picks the right ones only while the spans are launched less than half a
+    period after a whole number of periods from the change. With by_phase the window moves by the phase
+    at which spans are launched after the change, the first launch after it modulo a period, so that
+    settle whole cycles are skipped however late in the period the line's first tap follows a change
+    (the receiver ahead of cell 0 puts t0 0.46 T after a select change of the line bench's code run)."""
     times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
     if times.shape != errors.shape or not np.all(np.isfinite(times)) or not np.all(np.isfinite(errors)):
         raise MeasureError("span times and errors must be finite arrays of one length")
     following = list(changes[1:]) + [np.inf]
     means = []
     for change, after in zip(changes, following):
-        window = (times > change + (settle - 0.5) * period) & (times < change + (settle + held - 0.5) * period)
+        phase = 0.0
+        if by_phase:
+            launched = times[times > change]
+            if launched.size == 0:
+                raise MeasureError("no span is launched after a change")
+            phase = (launched[0] - change) % period
+        low = change + phase + (settle - 0.5) * period
+        window = (times > low) & (times < low + held * period)
         if np.count_nonzero(window) != held:
             raise MeasureError(f"{np.count_nonzero(window)} spans in a window of {held} cycles")
         if np.any(times[window] + period + errors[window] >= after):

@@ -12,15 +12,18 @@ ROOT = spice.ROOT
 PERIOD = 625e-12
 BLOCKS = ["dcell", "rbias", "dda", "tgmux", "d2s", "sampler"]
 # A span of up to 1.9 T launched two cycles into a level must end before the next level, so six cycles.
-# Bands 0 to 3 reach 1.56 T at most (band 3 at tt), which ends 0.18 T before the end of a fifth cycle.
-# From the middle of the control range to the fast end the longest span is 1.31 T (band 7 at tt), and
-# five cycles take up to 1.7 T.
-SLOW_LEVEL_CYCLES = (5, 5, 5, 5, 6, 6, 6, 6)
+# Bands 0 to 3 reach 1.56 T at most (band 3 at tt), which ended 0.18 T before the end of a fifth cycle.
+# The receiver ahead of cell 0 launches t0 up to 0.39 T after a level change, and with the wire doubled
+# band 3's last held span then ended 0.00 T and band 2's 0.11 T before a fifth cycle's end (tt), so bands
+# 2 and 3 hold six. From the middle of the control range to the fast end the longest span is 1.31 T (band
+# 7 at tt), and five cycles take up to 1.7 T; with the receiver and the wire doubled, 0.31 T is left.
+SLOW_LEVEL_CYCLES = (5, 5, 6, 6, 6, 6, 6, 6)
 FAST_LEVEL_CYCLES = 5
 # The last level is the fast end, where no span is over 0.95 T (band 7 at tt), so the run stops
 # once its held spans have ended. At 4.5 cycles the last of them ended 0.30 T before the stop (band 7
-# at ss, sign-off run), so 4.3 cycles still leave 0.1 T.
-LAST_LEVEL_CYCLES = 4.3
+# at ss, sign-off run), so 4.3 cycles left 0.1 T. With the receiver ahead of cell 0 and the wire
+# doubled, 4.3 cycles left 0.03 T at tt and missed the last span at ss (band 7), so the level holds 4.6.
+LAST_LEVEL_CYCLES = 4.6
 # cycles from power-up before the first control level; the operating point is already at that level
 START_CYCLES = 1
 # The first code follows no switching step, so its held spans must wait for the line's own start-up,
@@ -194,7 +197,7 @@ def level_figures(data, starts, lengths):
     changes = [start - 30e-12 for start in starts]
     if time[-1] < changes[-1] + lengths[-1] * PERIOD - 1e-12:
         raise measure.MeasureError("the run ends before its last level")
-    spans = list(measure.held_means(times, errors, changes, PERIOD, 2, 2) + PERIOD)
+    spans = list(measure.held_means(times, errors, changes, PERIOD, 2, 2, by_phase=True) + PERIOD)
     window = (starts[0] + 2 * PERIOD, starts[0] + lengths[0] * PERIOD - 50e-12)
     power = measure.average_power(time, data["v(vdd)"], data["i(vip)"], *window)
     return spans, power
@@ -234,7 +237,7 @@ def code_means(data, rises, changes):
     """Mean span error under each code, from the taps of the code run."""
     edges = [measure.differential_edges(data["time"], data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(17)]
     times, errors = measure.span_errors(edges, PERIOD, start=rises[2])
-    return measure.held_means(times, errors, changes, PERIOD, CODE_SETTLE, CODE_HELD)
+    return measure.held_means(times, errors, changes, PERIOD, CODE_SETTLE, CODE_HELD, by_phase=True)
 
 
 def code_move(header, netlist, folder, band, vd):

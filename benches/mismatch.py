@@ -135,7 +135,7 @@ def code_schedule():
 
 def tap_times(time, data, rises, rows, count=17):
     """Rising crossing of each tap behind the clock rises of the given rows, as an array of rises x taps
-    (NaN in the other rows); a tap that does not cross within 1.8 periods of its rise, behind the tap
+    (NaN in the other rows); a tap that does not cross within 2.0 periods of its rise, behind the tap
     before it, raises."""
     edges = [measure.differential_edges(time, data[f"v(t{k}p)"], data[f"v(t{k}n)"]) for k in range(count)]
     table = np.full((len(rises), count), np.nan)
@@ -144,7 +144,7 @@ def tap_times(time, data, rises, rows, count=17):
         before = rise
         for tap, found in enumerate(edges):
             after = found[found > before]
-            if after.size == 0 or after[0] > rise + 1.8 * PERIOD:
+            if after.size == 0 or after[0] > rise + 2.0 * PERIOD:
                 raise MismatchError(f"tap {tap} does not cross after the clock rise at {rise * 1e9:.3f} ns")
             table[row, tap] = after[0] - rise
             before = after[0]

@@ -48,7 +48,7 @@ def test_level_figures_of_a_known_line():
     assert power == pytest.approx(0.8e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("spans", [[1180 * PS, 1150 * PS, 590 * PS], [1180 * PS, 810 * PS, 820 * PS]])
+@pytest.mark.parametrize("spans", [[1180 * PS, 1150 * PS, 590 * PS], [1180 * PS, 810 * PS, 880 * PS]])
 def test_level_figures_refuse_a_span_past_the_end_of_its_level(spans):
     data, starts, lengths = band_data(spans)
     with pytest.raises(measure.MeasureError):

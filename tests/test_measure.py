@@ -205,6 +205,27 @@ def test_held_means_average_each_setting_after_settling():
     assert means == pytest.approx([1e-12, 3e-12])
 
 
+def test_held_means_by_phase_skip_whole_cycles_however_late_the_launches():
+    # spans launched 0.6 T after each period boundary of the change: the plain window takes one settle
+    # cycle too few, the window moved by the launch phase skips both
+    times = np.arange(14) * PERIOD + 0.6 * PERIOD
+    errors = np.array([9, 9, 1, 1, 1, 1, 9, 9, 9, 3, 3, 3, 3, 9], dtype=float) * 1e-12
+    means = measure.held_means(times, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4, by_phase=True)
+    assert means == pytest.approx([1e-12, 3e-12])
+    plain = measure.held_means(times, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4)
+    assert plain == pytest.approx([3e-12, 4.5e-12])  # each takes the edge launched 1.6 T after its change
+    # launches early in the period pick the same spans either way
+    early = np.arange(14) * PERIOD + 0.1 * PERIOD
+    assert measure.held_means(early, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4, by_phase=True) == \
+        pytest.approx(measure.held_means(early, errors, [0.0, 7 * PERIOD], PERIOD, 2, 4))
+
+
+def test_held_means_by_phase_refuse_a_run_with_nothing_after_a_change():
+    times = np.arange(4) * PERIOD + 0.1 * PERIOD
+    with pytest.raises(measure.MeasureError):
+        measure.held_means(times, np.zeros(4), [0.0, 10 * PERIOD], PERIOD, 1, 1, by_phase=True)
+
+
 def test_held_means_refuse_a_span_across_the_next_change():
     times = np.arange(12) * PERIOD + 0.1 * PERIOD
     errors = np.zeros(12)

@@ -5,9 +5,9 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
 ## Block diagram
 
 ```
- ckp/ckn ─► cell0 ─t0─► cell1 ─t1─► … ─t15─► cell16 ─t16─► cell17 (dummy load)
-              │  vctrl, vbn, band[2:0] to every cell        │
-              t0 ─► d2s ─► pfd (ref)          (fb) ◄─ d2s ◄─┘
+ ckp/ckn ─► receiver ─► cell0 ─t0─► cell1 ─t1─► … ─t15─► cell16 ─t16─► cell17 (dummy load)
+                          │  vctrl, vbn, band[2:0] to every cell        │
+                          t0 ─► d2s ─► pfd (ref)          (fb) ◄─ d2s ◄─┘
                            │ up/dn, early
                            ▼
        cp (Icp from a switched-capacitor reference) ═ Cf ═ ─► dda ─► vctrl ─► rbias ─► vbn

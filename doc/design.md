@@ -68,7 +68,7 @@ The bench also prints the tone at the ripple frequency alone, tap 15 against tap
 | `dcsense` | strobe strobe_b avgp avgn vss | Two RC averagers |
 | `cmp` | inp inn swap ck q vdd vss | Clocked comparator with an input swap |
 
-`circuits/line.sp` holds cells 0 to 17 (cell 0 is the receiver of the CMOS clock, cell 17 a dummy load on t16) and `circuits/core.sp` holds every block. Each tap from t0 to t16 carries the next cell, a sampler and a d2s, real or dummy, and taps 0 to 16 carry a multiplexer input (t16's is a load only).
+`circuits/line.sp` holds the receiver of the CMOS clock and cells 0 to 17 (cell 0 takes the receiver's differential output, so every tap comes from a cell driven by a cell; cell 17 is a dummy load on t16) and `circuits/core.sp` holds every block. Each tap from t0 to t16 carries the next cell, a sampler and a d2s, real or dummy, and taps 0 to 16 carry a multiplexer input (t16's is a load only).
 
 ### Pump preset code
 
@@ -124,8 +124,8 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 
 | Parameter | Run |
 |---|---|
-| span(band, capp − capn) | Two bands a deck, each a receiver, a driving cell, the cell under test and the next cell, with rbias and dda. Every tap carries a sampler, a d2s, a multiplexer input and the wire, as in core.sp, and the receiver's tap a second d2s, as t0 carries the divider's. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
-| Ref lag | The same runs: the receiver's d2s delay less the tested cell's, each from its tap's crossing, read where the lock band's span passes one period on the way up and on the way down, and averaged |
+| span(band, capp − capn) | Two bands a deck, each a receiver, cell 0, a driving cell, the cell under test and the next cell, with rbias and dda. Every tap from cell 0's on carries a sampler, a d2s, a multiplexer input and the wire, as in core.sp, and cell 0's tap a second d2s, as t0 carries the divider's; the receiver's output carries the wire only. capp − capn ramps from −95 to +95 mV and back in 10 cycles. The span is 16 cell delays, fitted as log(span) against vctrl (degree 4) and read on a 10 mV grid through the DDA's DC curve. Going up and down cancels the lag of the bias |
+| Ref lag | The same runs: cell 0's d2s delay less the tested cell's, each from its tap's crossing, read where the lock band's span passes one period on the way up and on the way down, and averaged |
 | A, V0, rail trips | DC sweep of the dda with capn held at vctrl plus capn − vctrl of the pump run's last settling ck period, run after the pump run |
 | DDA natural frequency and damping | vctrl against capp − capn (AC) with capn held as the pump's common-mode loop holds it and the core's load on vctrl (rbias, 18 cells held in one state, the pump's two vctrl pairs), fitted as ω²/(s² + 2ζωs + ω²) where the response is above 0.2; the run fails when a point lies more than 0.03 from the fit |
 | Pump step table, reset pulse | Pump with dda, driven by the PFD through two d2s from taps whose crossings lie 2, 5, 10, 20, 30, 60 and 120 ps apart, each early and late for a ck period, after 32 cycles at zero error, in which the common mode settles, and with a zero-error ck period after each of the pairs up to 10 ps. The step ceiling is 2 ps. The table is the mean step of capp − capn a cycle at each error, each step taken back to the window's mean capp − capn by the pump's scale, less the trend of the zero-error cycles; the run fails when that trend exceeds 5 % of the step at 10 ps over the window, or when the step does not rise with the error. The reset pulse is the DN width at zero error. The slope of the table where its step is zero is the pump's gain in G |

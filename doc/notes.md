@@ -29,6 +29,7 @@ Figures in this section come from the linecore bench or from seven-cell chains w
 - **Cell delay sigma 1.46 ps.** With the pair at m=8, loads at m=4 and the tail at m=4, the cell delay sigma was 1.46 ps (same mismatch run as above). Splitting the draws by device group gave loads 1.05 ps, pair 0.76 ps, tail 0.68 ps and band capacitors 0.1 ps. The load current at a given swing is fixed, so more load devices had to come as stacks. We moved to stacked loads at m=9, the pair to m=16 and the tail to nfin=2 m=8, which gave 0.84 ps. The extra gate and junction capacitance took the place of the fixed load.
 - **Band step over 12 % at ff.** With a 14-fin unit and the fixed load, band 0 to band 1 moved the mid-range span by 12.4 % at ff. The present cell has 11.3 % with the same unit, because the larger devices add capacitance that does not switch.
 - **Spans measured across a control step.** The line bench held each control level four cycles and averaged the spans launched in the last two. A span longer than T then ends after the next level begins, so band 7's slow end read 1141 ps in the signoff run and 1161 ps in a run with smaller steps between levels (line bench, tt). Each level now lasts six cycles, and the two spans launched two cycles after the step must end before the next one, as for the code steps (see tgmux below). Band 7 then reads 1173 ps at tt (signoff run).
+- **Level windows too short with the receiver and the wire doubled.** The receiver ahead of cell 0 launches t0 up to 0.39 T after a level change in the line bench's band runs. With every wire capacitor doubled (`make wires`, commit 47b0126), band 3's last held span at the slow end ended 0.00 T before the next change at tt, and at ss the fast end's run stopped before band 7's last held span ended, so the line bench failed at tt and ss and passed at ff. Measured on that run's band decks: bands 2 and 3 now hold six cycles at the slow end (band 2 had 0.11 T left at tt), and the fast end 4.6 cycles (band 7 had 0.03 T left at tt). The code run's select changes now sit 0.46 T before t0's launches at tt, near the half period at which the plain window takes one settle cycle too few, so the line bench's windows move by the launch phase after each change (`held_means` with by_phase); on the band decks of that run both windows took the same spans.
 
 ## Timing blocks
 
@@ -167,7 +168,7 @@ The trial runs were single-corner transients of one block with its real load; th
 
   One lever is left unused: a smaller detector-path offset (sigma 3.00 ps), which sets most of the worst seed's error. t0 also still carries one d2s more than taps 1 to 15 (the divider's), which keeps t1 − t0 about 0.5 ps long.
 - **Code run without a settle cycle.** To cut the bench's CPU time by about a third, a code run measured each code in the cycle right after its select change, half a period after the change. The multiplexer output crossed twice in the window of code 4 (nominal, tt, by hand), after the three-bit change from code 3, so each code keeps its settle cycle.
-- **Level runs stopped with the receiver.** The first two runs with the receiver stopped in a seed's first level run. In the first, tap 16 crossed more than 1.4 periods after its clock rise: the receiver adds a cell ahead of t0, and before its search a seed's span at the nominal level lies anywhere from about 0.4 to 1.1 ns. Taps are now looked for within 1.8 periods. In the second, seed 10's span of 1074 ps still put tap 15 past that. Both runs drew the offsets in netlist order, in which the receiver's 126 devices came first and moved every other device's draw. With the receiver's draws last, every device keeps its earlier draw and the third run passed.
+- **Level runs stopped with the receiver.** The first two runs with the receiver stopped in a seed's first level run. In the first, tap 16 crossed more than 1.4 periods after its clock rise: the receiver adds a cell ahead of t0, and before its search a seed's span at the nominal level lies anywhere from about 0.4 to 1.1 ns. Taps were then looked for within 1.8 periods. In the second, seed 10's span of 1074 ps still put tap 15 past that; with the wire doubled the spans grow by about 2.5 %, so taps are now looked for within 2.0 periods. Both runs drew the offsets in netlist order, in which the receiver's 126 devices came first and moved every other device's draw. With the receiver's draws last, every device keeps its earlier draw and the third run passed.
 
 ## Multiplexer matching with the wire doubled
 
