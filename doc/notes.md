@@ -92,6 +92,7 @@ The slopes at 1.6 GHz lie within 12 % of the loop's own (6.9 and 7.9 mV/ps at tt
 - **Calibration levels short of 2.0 GHz at ss.** The first ss run stopped in the calibration: band 0 gave 31.38 ps at +40 mV of capp − capn, over T/16 at 2.0 GHz (31.25 ps). The line reaches 2.0 GHz at ss only at +40.8 mV, inside the fast rail trip (rail high at +50 mV). The levels now run to ±45 mV.
 - **Stiff vctrl stopped the calibration.** With vctrl from a fixed source, rbias and the multiplexer's matching capacitors, the calibration run stopped at 5 fs with the time step too small, at node shunts of 0.4 and 1 GOhm, with and without gmin stepping (calibration deck by hand, tt). With reltol 5e-3, abstol 1e-9 and vntol 1e-4, as in the detector path, it ran, and ngspice's own tolerances are tried again if the step collapses.
 - **The calibration reads the cell delay short.** The calibration's 24 cells share one rbias, and at vctrl 0.2972 V band 1 gave 39.01 ps there against 39.57 ps for cell 1 of a timing chain whose rbias carries 4 cells (tt, by hand); with an rbias for each band the calibration gave 39.34 ps. The chains' cell 1 therefore runs 0.5 to 1.9 % slower than T/16 (cell_delay figures, ss and ff). We kept the shared rbias, which saves 9 CPU-s a run, and the chains print their own cell delay and slopes.
+- **Calibration step with the receiver (open).** A calibration level changes 0.3 T after a clock rise, which was after the measured edge had left the tested cell (0.26 T at ss in band 7's slow level). With the receiver ahead of the cell that stands for t0, that edge leaves the tested cell about 0.39 T after the rise in band 6's slow level at tt (20 ps of bench clock and three cells of 75 ps), so the slowest bands' slow levels see the step while the edge is in flight. Only the bands and levels around T/16 at each frequency set a drive; the chains print the cell delay that they run at (52.0 ps at 1.2 GHz, tt, timing bench by hand), and their instants are measured on the chain itself. Moving the step to about 0.45 T after the rise would keep 0.85 T from the step to the next measured edge's pass through the tested cell; not yet done or run.
 - **Bench cost.** Against the ramps the timing bench gained the calibration (about 27 CPU-s) and heavier chains (cells, rbias and a multiplexer on the taps, about twice the CPU time), and the replayed runs take about 13 % longer (seeded sampler walk, old and new decks back to back, ss). With the unchanged kick and start-up runs as a measure of the machine's load (1.4 times slower in the new run), the bench costs about 25 % more than before.
 
 ## Output path
