@@ -18,7 +18,7 @@ areastrobe is a delay-locked loop for the read path of a wide stacked-memory PHY
 
 ## Results
 
-Every transistor figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). Model figures come from the model with parameters that its bench measured on the schematic at the same corner. Unless a table says otherwise, its figures are from the sign-off run (`.ci/run`) on a clean clone of commit 0bc78ec with an empty HOME, which ended SIGNOFF OPEN (32 of 39 spec items passed, every failure on `signoff/pending`, faults 3 of 3 caught). The circuits are those of the sign-off run of commit 751c195, and the figures that we compared between the two runs (spe_ps, lock_err_ps, power_mw, model_err_pct, bw_mhz, rj_ps, lock_cycles, span_fast_ps, span_code_move_ps, dj50_ps and dj300_ps at every corner) agree to the printed digits. The duty trim's figures differ, because its outer inputs are now widened by the measured distortion. The rows that are still open are listed in `signoff/pending`.
+Every transistor figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with the kit's BSIM-CMG models at the corners of the locked limits (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C; ff: 0.735 V, 0 C). Model figures come from the model with parameters that its bench measured on the schematic at the same corner. Unless a table says otherwise, its figures are from the sign-off run (`.ci/run`) on a clean clone of commit 8699860 with an empty HOME, which ended SIGNOFF OPEN in 47 minutes 55 seconds (33 of 39 spec items passed, every failure on `signoff/pending`, faults 3 of 3 caught). That commit has the receiver cell ahead of cell 0 (see Tap spacing). The rows that are still open are listed in `signoff/pending`. The same benches with every wire capacitor of the line and the multiplexer doubled are in `doc/wire_loads.md`.
 
 ### Closed loop
 
@@ -27,23 +27,23 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band chosen by the RTL search on the model | 2 | 1 | 4 |  |
-| Pump release (ns) | 31.50 | 32.77 | 31.48 |  |
-| Span error of the first cycle after the pump release (ps) | −201.8 | −162.7 | −219.2 |  |
+| Pump release (ns) | 31.52 | 32.79 | 31.51 |  |
+| Span error of the first cycle after the pump release (ps) | −202.4 | −163.2 | −219.7 |  |
 | The logic's `locked` at the end of the run | 1 | 1 | 1 | 1 |
-| Peak span error after the 30 ps step (ps) | 4.36 | 2.91 | 4.36 |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.635 | 0.351 | 0.353 | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | 0.499 | −0.253 | −0.294 |  |
-| Detector offset sigma over 16 seeds (ps) | 2.96 | 3.25 | 2.94 |  |
-| Worst seed and its offset (ps) | 14, −5.56 | 14, −6.84 | 14, −5.83 |  |
-| Static phase error with the worst seed, spe_ps (ps) | 5.06 | 7.09 | 6.13 | ≤ 10 (stretch ≤ 5) |
-| Three sigma of the detector offset plus the run's mean, spe_3sigma_ps (ps) | 9.39 | 9.99 | 9.13 |  |
-| Supply power in lock over the last 8 cycles, strobe running, power_mw (mW) | 1.466 | 1.139 | 2.068 | ≤ 2 at tt |
-| Supply power while the pump's presets hold, power_preset_mw (mW) | 2.590 | 1.897 | 3.727 |  |
-| refgate from the step to the end (%) | 0.004 | 0.017 | −0.001 | within 1 (R18) |
-| Step response decay a cycle, loop / model | 0.204 / 0.202 | 0.116 / 0.145 | 0.238 / 0.259 |  |
-| Bandwidth from the step response, loop / model (MHz) | 53.8 / 53.3 | 30.5 / 38.3 | 61.6 / 67.0 |  |
-| Model against transistors after the step, model_err_pct (%) | 6.16 | 17.06 | 7.97 | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.5 |  |
+| Peak span error after the 30 ps step (ps) | 3.70 | 1.81 | 3.89 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.266 | 1.477 | 0.795 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | −0.183 | −1.380 | −0.736 |  |
+| Detector offset sigma over 16 seeds (ps) | 3.00 | 3.20 | 2.98 |  |
+| Worst seed and its offset (ps) | 14, −5.52 | 14, −6.58 | 14, −5.58 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 5.70 | 7.96 | 6.32 | ≤ 10 (stretch ≤ 5) |
+| Three sigma of the detector offset plus the run's mean, spe_3sigma_ps (ps) | 9.18 | 10.96 | 9.68 |  |
+| Supply power in lock over the last 8 cycles, strobe running, power_mw (mW) | 1.516 | 1.179 | 2.138 | ≤ 2 at tt |
+| Supply power while the pump's presets hold, power_preset_mw (mW) | 2.662 | 1.952 | 3.827 |  |
+| refgate from the step to the end (%) | 0.004 | 0.018 | −0.001 | within 1 (R18) |
+| Step response decay a cycle, loop / model | 0.205 / 0.203 | 0.118 / 0.143 | 0.240 / 0.264 |  |
+| Bandwidth from the step response, loop / model (MHz) | 54.1 / 53.4 | 31.1 / 37.9 | 62.0 / 68.3 |  |
+| Model against transistors after the step, model_err_pct (%) | 7.45 | 16.02 | 10.14 | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.3 | 0.4 | 0.4 |  |
 
 The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The static phase error misses its 5 ps stretch row at every corner. The bandwidths from the step response are read from each response's decay over the cycles after the step, so they differ from the model's −3 dB bandwidth below.
 
@@ -59,14 +59,14 @@ The model bench (`benches/model.py`) runs the block runs at the corner, then the
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Loop gain G a cycle at 1.2 / 1.6 / 2.0 GHz | 0.158 / 0.151 / 0.152 | 0.115 / 0.114 / 0.118 | 0.201 / 0.198 / 0.191 | |
-| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 42.7 | 31.8 | 57.1 | 30 to 60 |
-| Bandwidth at 1.2 / 2.0 GHz (MHz) | 33.0 / 55.2 | 23.7 / 42.6 | 42.5 / 70.3 | |
+| Loop gain G a cycle at 1.2 / 1.6 / 2.0 GHz | 0.156 / 0.150 / 0.152 | 0.115 / 0.113 / 0.115 | 0.196 / 0.201 / 0.192 | |
+| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 42.6 | 31.5 | 58.0 | 30 to 60 |
+| Bandwidth at 1.2 / 2.0 GHz (MHz) | 32.4 / 55.5 | 23.7 / 41.4 | 41.4 / 70.5 | |
 | Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 304 | 272 | 280 | ≤ 400 |
 | Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.17 | 2.94 | 2.85 | ≤ 1.5 (open) |
-| of it: line cells / DDA / replica bias / pump (ps rms) | 0.98 / 2.84 / 1.01 / 0.18 | 1.02 / 2.60 / 0.90 / 0.17 | 0.85 / 2.56 / 0.92 / 0.17 | |
-| Peak span error after a 30 ps step (ps) | 4.35 | 3.34 | 5.27 | |
-| Static span error in lock (ps) | 0.36 | −0.01 | 0.23 | |
+| of it: line cells / DDA / replica bias / pump (ps rms) | 0.98 / 2.84 / 1.00 / 0.18 | 1.02 / 2.60 / 0.90 / 0.17 | 0.85 / 2.56 / 0.92 / 0.17 | |
+| Peak span error after a 30 ps step (ps) | 3.44 | 2.01 | 4.84 | |
+| Static span error in lock (ps) | −0.53 | −1.31 | −0.27 | |
 | Pump step per ps of span error near zero (mV/ps) | 0.0315 | 0.0337 | 0.0393 | |
 | capn − vctrl held by the pump's common-mode loop (mV) | −34.5 | −23.5 | −34.3 | |
 | Rail trips at the pump's common mode, slow / fast side (mV of capp − capn) | −43 / +45 | −50 / +48 | −41 / +45 | |
@@ -91,36 +91,36 @@ The band search counts a sample with q8 high as not early and takes a detour thr
 
 ### Line and bias
 
-The `line` bench runs dda, rbias, the 18-cell line and every tap load of the core, with the pump's common-mode loop replaced by bench sources and capn held at vctrl. Each band is swept between the control values where `rail` trips.
+The `line` bench runs dda, rbias, the line (receiver and 18 cells) and every tap load of the core, with the pump's common-mode loop replaced by bench sources and capn held at vctrl. Each band is swept between the control values where `rail` trips.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band 0 span at the fast rail trip, span_fast (ps) | 414.1 | 459.4 | 333.9 | ≤ 500 |
-| Band 7 span at the slow rail trip, span_slow (ps) | 1252.9 | 1101.3 | 1121.6 | ≥ 833.3 |
+| Band 0 span at the fast rail trip, span_fast (ps) | 413.5 | 458.3 | 333.6 | ≤ 500 |
+| Band 7 span at the slow rail trip, span_slow (ps) | 1252.6 | 1100.6 | 1121.3 | ≥ 833.3 |
 | Least overlap of adjacent bands (%) | 93.3 | 92.5 | 92.0 | ≥ 10 |
 | Widest step between band mid-points (%) | 7.2 | 5.7 | 9.0 |  |
 | capp − capn where `rail` trips, slow / fast (mV) | −48 / 50 | −53 / 49 | −47 / 51 |  |
 | Lock band (T nearest the middle of its range) | 1 | 1 | 4 |  |
 | Span slope against vctrl at the lock band (ps/mV) | 4.78 | 3.58 | 5.17 |  |
-| Span move as the multiplexer code steps, span_code_move (ps) | 0.34 | 0.21 | 0.37 | ≤ 0.5 (R8) |
-| Line, bias and DDA power at the lock band (mW) | 1.01 | 0.82 | 1.48 |  |
+| Span move as the multiplexer code steps, span_code_move (ps) | 0.38 | 0.28 | 0.43 | ≤ 0.5 (R8) |
+| Line, bias and DDA power at the lock band (mW) | 1.04 | 0.85 | 1.52 |  |
 
 ![Tuning curves of the eight bands at tt](doc/plots/tuning_curves.png)
 
 ### Tap spacing
 
-The `mismatch` bench (`benches/mismatch.py`) runs the line, rbias, the DDA and the multiplexer with a 10 mV threshold draw on each of their 3306 devices for 16 seeds at tt, in the band and at the lock point that the loop bench takes. Each seed's span is set where its loop would hold it, T plus that seed's detector-path offset from the loop's own detector run, and sel then steps through 0 to 15 with the clock running. Each tap is measured at the multiplexer's output against k·T/16 behind tap 0 (areastrobe design, section Tap spacing bench).
+The `mismatch` bench (`benches/mismatch.py`) runs the line, rbias, the DDA and the multiplexer with a 10 mV threshold draw on each of their 3432 devices for 16 seeds at tt, in the band and at the lock point that the loop bench takes. Each seed's span is set where its loop would hold it, T plus that seed's detector-path offset from the loop's own detector run, and sel then steps through 0 to 15 with the clock running. Each tap is measured at the multiplexer's output against k·T/16 behind tap 0 (areastrobe design, section Tap spacing bench).
 
 | Figure | tt | Limit |
 |---|---|---|
-| Worst deviation of a tap from k·T/16 over 16 seeds, tap_dev_ps (ps) | 8.06 (seed 16, tap 15) | ≤ 8 |
-| Worst deviation of the nominal line (ps) | 1.83 | |
-| Span error held by seed 16's loop (ps) | −4.40 | |
-| Cell delay, mean / sigma (ps) | 39.05 / 0.85 | |
-| Tap 15 pulse-width distortion, mean / sigma over seeds (% of T) | −1.00 / 0.82 | |
-| Tap 15 pulse-width distortion, mean in magnitude plus three sigma (% of T) | 3.45 | |
+| Worst deviation of a tap from k·T/16 over 16 seeds, tap_dev_ps (ps) | 7.71 (seed 16, tap 15) | ≤ 8 |
+| Worst deviation of the nominal line (ps) | 1.01 | |
+| Span error held by seed 16's loop (ps) | −5.13 | |
+| Cell delay, mean / sigma (ps) | 39.02 / 0.85 | |
+| Tap 15 pulse-width distortion, mean / sigma over seeds (% of T) | −0.93 / 0.86 | |
+| Tap 15 pulse-width distortion, mean in magnitude plus three sigma (% of T) | 3.50 | |
 
-The row misses by 0.06 ps and stays on `signoff/pending`. Code 0 passes the multiplexer about 1.1 ps later than the other codes in every seed, because cell 0 takes the CMOS clock and t0's edges have a shape of their own, and seed 16's loop holds its span 4.40 ps short.
+The row is met by 0.29 ps. Cell 0 first took the CMOS clock, whose crossing sits at half the supply where every other cell's input crosses near vdd − 0.2 V, so code 0 passed the multiplexer about 1.1 ps later than the other codes and the row missed by 0.06 ps. A receiver cell now takes the clock and drives cell 0, at 0.03 mW more in the line; the detector path's offsets moved with t0's new edge, and seed 16's loop now holds its span 5.13 ps short (design notes, Tap spacing bench). With the wire doubled the row reads 8.41 ps and is missed (`doc/wire_loads.md`, pending as wire-load-tap_spacing).
 
 ### Supply ripple
 
@@ -128,11 +128,11 @@ The `ripple` bench holds the capacitor voltage at the lock point and runs the li
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Deterministic jitter at 50 MHz, dj50_ps (ps pp) | 4.67 | 5.38 | 9.27 | ≤ 12 (stretch ≤ 6) |
-| Deterministic jitter at 300 MHz, dj300_ps (ps pp) | 8.32 | 9.79 | 9.80 | ≤ 12 (stretch ≤ 6) |
-| Jitter with no ripple, quiet_dj_ps (ps pp) | 0.43 | 1.21 | 0.07 |  |
-| vbn ripple at 50 / 300 MHz (mV pp) | 0.25 / 1.45 | 1.66 / 2.67 | 0.17 / 1.16 |  |
-| Swing ripple at 50 / 300 MHz (mV pp) | 0.07 / 0.79 | 0.26 / 1.31 | 0.13 / 0.62 |  |
+| Deterministic jitter at 50 MHz, dj50_ps (ps pp) | 4.55 | 5.14 | 9.47 | ≤ 12 (stretch ≤ 6) |
+| Deterministic jitter at 300 MHz, dj300_ps (ps pp) | 8.43 | 9.91 | 10.02 | ≤ 12 (stretch ≤ 6) |
+| Jitter with no ripple, quiet_dj_ps (ps pp) | 0.54 | 1.53 | 0.07 |  |
+| vbn ripple at 50 / 300 MHz (mV pp) | 0.26 / 1.51 | 1.65 / 2.74 | 0.17 / 1.20 |  |
+| Swing ripple at 50 / 300 MHz (mV pp) | 0.07 / 0.79 | 0.26 / 1.32 | 0.13 / 0.62 |  |
 
 The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff.
 
@@ -153,49 +153,53 @@ The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff.
 | pfd | Pairing errors at 0.9 T and 1.1 T, both edge orders | 0 | 0 | 0 | 0 (R2) |
 | pfd | `early` errors at T ∓ 20 ps | 0 | 0 | 0 | 0 (R3) |
 | pfd | Reset pulse (ps) | 50.1 | 68.3 | 39.6 |  |
-| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.9 | 18.7 | 10.9 | ≤ 20 (R5) |
-| timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | 7.8 | 10.7 | 6.2 | ≥ 5 (R5) |
-| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.73 / 4.77 | 1.98 / 5.42 | 1.47 / 4.08 |  |
-| output | Shortest strobe pulse as oe and sel change (ps) | 303.0 | 300.4 | 305.7 | ≥ 281.25 (R7) |
+| timing | Sampling instant after t0, latest, with the worst sampler shift (% of T) | 13.6 | 18.2 | 10.8 | ≤ 20 (R5) |
+| timing | Sampling instant after t0, earliest, with the worst sampler shift (% of T) | 7.8 | 10.6 | 6.1 | ≥ 5 (R5) |
+| timing | d2s rise delay sigma / worst ref−fb pair over 16 seeds (ps) | 1.63 / 4.45 | 1.90 / 5.25 | 1.40 / 3.91 |  |
+| output | Shortest strobe pulse as oe and sel change (ps) | 303.3 | 301.0 | 305.0 | ≥ 281.25 (R7) |
 | output | Duty step a code (% of T) | 0.63 | 0.69 | 0.63 |  |
-| output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.7 / +9.7 | −10.0 / +9.4 | ±9 (R14) |
+| output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.6 / +9.7 | −9.9 / +9.5 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
 The planted fault `tests/faults/cp_sink_count.patch` (the pump's reference sink at a quarter of its fins) takes bw_mhz to 119.1 / 54.5 / 157.1 MHz at tt / ss / ff (model bench by hand on a patched copy of commit dd3e19e), and the sign-off run catches it on loop_bandwidth. The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases) took the shortest strobe pulse as sel steps 3 to 4 from about 309 ps to 23 to 38 ps (`signoff sim` of the output bench on a patched copy, by hand when the fault was added in commit 4d2b89a), and the sign-off run catches it on strobe_pulse_sel_3_4.
 
 ### Duty trim
 
-The `dcc` bench (`benches/dcc.py`) runs the output path from the multiplexer to the comparator on transistors, with a 10 mV threshold draw on every device for six seeds, and the project's RTL, under cocotb, trims the code on the comparator's decisions, each taken from a transistor run at the code and swap. The input duties are 45, 50 and 55 %, the outer two widened to 41.55 and 58.45 % by the line's pulse-width distortion at tap 15 that the mismatch bench measures (3.45 % of T), and the duty is measured on transistors at the final code (areastrobe design, section Duty trim bench).
+The `dcc` bench (`benches/dcc.py`) runs the output path from the multiplexer to the comparator on transistors, with a 10 mV threshold draw on every device for six seeds, and the project's RTL, under cocotb, trims the code on the comparator's decisions, each taken from a transistor run at the code and swap. The input duties are 45, 50 and 55 %, the outer two widened to 41.50 and 58.50 % by the line's pulse-width distortion at tap 15 that the mismatch bench measures (3.50 % of T), and the duty is measured on transistors at the final code (areastrobe design, section Duty trim bench).
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Worst distance of the trimmed duty from 50 %, duty_err_pct (%) | 0.653 | 0.708 | 0.466 | ≤ 1.5 |
-| Worst trim (seed, input duty at the tap, code) | 31, 58.45 %, 1 | 32, 41.55 %, 31 | 34, 41.55 %, 28 | |
+| Worst distance of the trimmed duty from 50 %, duty_err_pct (%) | 0.617 | 0.766 | 0.534 | ≤ 1.5 |
+| Worst trim (seed, input duty at the tap, code) | 31, 58.50 %, 1 | 32, 41.50 %, 31 | 34, 41.50 %, 28 | |
 | Trims that voted before the averager settled or did not finish | 0 | 0 | 0 | 0 |
 | Trims that ended a search at code 0 or 31 (the logic's dcc_fail), of 18 | 5 | 5 | 3 | |
 
-With the measured distortion the outer inputs need the ends of the code range: at ss four of the six trims of the 41.55 % input end on code 31, and every trimmed duty still lies within 0.71 % of 50 %.
+With the measured distortion the outer inputs need the ends of the code range: at ss five trims of 18 end a search at code 0 or 31, and every trimmed duty still lies within 0.77 % of 50 %.
+
+### Doubled wire loads
+
+Nothing analog is drawn on this kit, so every wire capacitor on the line's and the multiplexer's nets (`{0.15f*wire_scale}`) was doubled instead, and every bench that sees those nets ran again at tt, ss and ff (`make wires`, commit 81985e1; the 1x figures are the sign-off run's). `doc/wire_loads.md`, written by `make wire-report`, holds every margin at both scales and the runs that made them. Two rows met at 1x are missed at 2x and stand on `signoff/pending`: span_code_move (0.714 ps at tt and 0.503 ps at ff against 0.5) and tap_spacing (8.41 ps against 8). At 2x the loop's search picks band 1 at tt where it picks band 2 at 1x, and every other row keeps its verdict.
 
 ### Simulator rate and bench cost
 
-CPU seconds of each bench at each corner, as the benches print them, from the sign-off run on commit 0bc78ec. Every ngspice run is one thread with KLU. The whole loop with the logic costs 5.6 to 6.4 CPU-seconds a simulated cycle and the line 4.1 to 4.5, about a fifth more than in the sign-off run of commit 751c195 on the same circuits, because more runs shared the cores.
+CPU seconds of each bench at each corner, as the benches print them, from the sign-off run on commit 8699860. Every ngspice run is one thread with KLU. The whole loop with the logic costs 5.1 to 5.6 CPU-seconds a simulated cycle and the line 3.9 to 4.3.
 
 | Bench | tt | ss | ff | Time-out (minutes) |
 |---|---|---|---|---|
-| loop (main run + model block runs + detector path with 16 seeds) | 904 + 347 + 476 | 868 + 291 + 471 | 998 + 313 + 446 | 100 |
-| mismatch (model block runs, detector path and line with 16 seeds, tt only) | 4578 | | | 90 |
-| line | 709 | 648 | 765 | 90 |
-| ripple | 565 | 539 | 602 | 60 |
-| dcc | 645 | 695 | 664 | 75 |
-| model (block runs, noise estimate, cocotb lock) | 443 | 415 | 435 | 75 |
-| cp (16 seeds at tt) | 427 | 97 | 109 | 75 |
-| timing (16 seeds) | 247 | 245 | 250 | 75 |
-| output | 220 | 192 | 198 | 75 |
-| pfd | 91 | 89 | 84 | 75 |
-| dda (16 seeds at every corner) | 93 | 42 | 143 | 75 |
-| logic, cosim | 9, 1 | | | 20, 5 |
+| loop (main run + model block runs + detector path with 16 seeds) | 858 + 297 + 442 | 793 + 271 + 449 | 877 + 306 + 420 | 100 |
+| mismatch (model block runs, detector path and line with 16 seeds, tt only) | 4161 | | | 90 |
+| line | 675 | 619 | 773 | 90 |
+| ripple | 534 | 522 | 558 | 60 |
+| dcc | 602 | 587 | 578 | 75 |
+| model (block runs, noise estimate, cocotb lock) | 359 | 332 | 367 | 75 |
+| cp (16 seeds at tt) | 396 | 92 | 98 | 75 |
+| timing (16 seeds) | 244 | 238 | 241 | 75 |
+| output | 207 | 184 | 190 | 75 |
+| pfd | 83 | 81 | 85 | 75 |
+| dda (16 seeds at every corner) | 75 | 36 | 133 | 75 |
+| logic, cosim | 8, 1 | | | 20, 5 |
 
-The benches add up to 19357 CPU-seconds (323 CPU-minutes). The sign-off run took 60 minutes 17 seconds on the clock on 8 cores, the unit tests and the three planted faults included (spec 3097 s, faults 504 s), over the hour that we aim for. One ngspice run of the doubled-wire work ran beside it for part of the time. The mismatch bench at tt was the last to finish: its 17 code runs take three processes at once after the detector path, and it is listed after the loop bench. signoff runs it at tt alone, because its only row is judged there.
+The benches add up to 17772 CPU-seconds (296 CPU-minutes). The sign-off run took 47 minutes 55 seconds on the clock on 8 cores, the unit tests and the three planted faults included (spec 2495 s, faults 363 s), with no other simulation on the machine. The run before it (commit 0bc78ec) took 60 minutes 17 seconds with one ngspice run of other work beside it for part of the time; the benches then printed 19357 CPU-seconds, so the machine's load, not the receiver, sets most of the difference. The doubled-wire runs of `make wires` (22 runs on commit 81985e1) printed 14168 CPU-seconds as cpu_s, the loop bench's main runs alone counted there (`doc/wire_loads.md`).
 
 ## Running it
 
@@ -205,6 +209,8 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 |---|---|
 | `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (on commit 60426e7 by hand, the loop bench's main run took 991 CPU-s and the line's five-point run 1509 CPU-s) |
 | `make test` | What CI runs (`.ci/run` installs make, ngspice and iverilog where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
+
+`make -j2 wires WIRE_SCALE=2` runs every bench that sees the line's or the multiplexer's nets at tt, ss and ff with the wire doubled, one `signoff sim` a bench and corner in `build/wires/2x` (about 14000 CPU-seconds), and `make wire-report WIRE_BASELINE=…` writes `doc/wire_loads.md` from a 1x table, from `make wires WIRE_SCALE=1` or from a sign-off run through `python3 -m areastrobe.wires collect-signoff`.
 
 `make loop-seed` runs the whole loop at tt with the detector's worst seed drawn on the detector path, after a tt loop run by hand (`AREASTROBE_CORNER=tt python3 benches/loop.py`), started by the logic with no step, and prints its mean span error against the sum that the loop bench gave for that seed.
 
@@ -223,5 +229,5 @@ The loop and line decks start from their operating point, solved with KLU and a 
 | `areastrobe/` | ngspice runner, deck pieces, measurement, mismatch, detector path, cocotb runner and plotting code |
 | `sizing/` | Scripts that sweep the kit, and the tables they write |
 | `signoff/` | The locked limits, the configuration and the pending list |
-| `doc/` | Design description (`design.md`), design review (`design_review.rst`), notes of the failures met (`notes.md`), plots |
+| `doc/` | Design description (`design.md`), design review (`design_review.rst`), notes of the failures met (`notes.md`), the doubled-wire report (`wire_loads.md`, generated), plots |
 | `tests/` | Unit tests; `logic/` holds the cocotb cases and the reset test, `faults/` the planted faults, `cases/` the typical model parameters that the logic bench uses (written by `python3 benches/model.py --write-case tests/cases/model_tt.json`) |

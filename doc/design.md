@@ -263,30 +263,31 @@ A failing case that stays in is listed with its reason in `tests/logic/known_mis
 
 ## Tap spacing bench
 
-`benches/mismatch.py` measures the spacing of the taps at the multiplexer's output under mismatch (row tap_spacing, tt). The deck is the line bench's: the 18-cell line, rbias, the DDA and the multiplexer with every tap load of core.sp, capp − capn from a bench source and capn following vctrl. Every transistor of the line, rbias, the DDA and the multiplexer (3306 in all) draws its own 10 mV threshold offset for each of seeds 1 to 16. The N devices of an m=N line are then merged back into one instance that carries the mean of their N offsets, as the detector path merges its DDA, because they share every node and their summed current follows the mean offset to first order (`AREASTROBE_MISMATCH_EXPANDED=1` keeps them apart).
+`benches/mismatch.py` measures the spacing of the taps at the multiplexer's output under mismatch (row tap_spacing, tt). The deck is the line bench's: the line with its receiver and 18 cells, rbias, the DDA and the multiplexer with every tap load of core.sp, capp − capn from a bench source and capn following vctrl. Every transistor of the line, rbias, the DDA and the multiplexer (3432 in all) draws its own 10 mV threshold offset for each of seeds 1 to 16, in netlist order with the receiver's 126 devices last: the receiver came in after the seeds were fixed, and drawing it last kept every other device's draw (its own offsets move only the clock's arrival at t0). The N devices of an m=N line are then merged back into one instance that carries the mean of their N offsets, as the detector path merges its DDA, because they share every node and their summed current follows the mean offset to first order (`AREASTROBE_MISMATCH_EXPANDED=1` keeps them apart).
 
 The band and the lock point are the loop bench's: the RTL's search on the model fitted to the corner's own block runs. The span of each seed is set where that seed's loop would hold it, T plus the detector path's offset for the same seed (the loop bench's detector run with the same draw, `areastrobe/detector.py`), because tap 15 carries 15/16 of the static phase error. A nominal run at two levels gives the line's slope of log(span), each seed's span is read at the nominal lock level, and up to three more level runs bring it within 1 ps of its target. The code run then holds that level, and its own span miss is taken out of each tap at k/16 of it.
 
 The code run holds code 0 for a window of four cycles, one period of the samplers' clock, and then steps sel through 1 to 15 with the clock running, one settle cycle and one measured cycle a code. A select change lands half a period from the crossings of the old and the new tap at the multiplexer's output, as a change made while `oe` holds the strobe low would. The output's differential crossing under each code, behind its clock rise, is its tap's place, less the samplers' kick that the tap shows at that phase in the code-0 window. The deviation is the place less the place of code 0 less k·T/16. The bench prints the worst deviation over all taps and seeds (tap_dev_ps), each seed's worst, the cell delay sigma (pooled over the 16 cells), the worst seed, and the pulse-width distortion of tap 15 (its duty less the line input's, in % of T, mean and sigma over the seeds). At ss and ff it measures the nominal line alone.
 
-Figures from `signoff sim signoff/areastrobe.toml mismatch --corner tt` by hand on the bench as committed (schematic, tt, band 2):
+Figures from the sign-off run on a clean clone of commit 8699860 (schematic, tt, band 2, lock point 4.59 mV):
 
 | Figure | Value | Limit |
 |---|---|---|
-| tap_dev_ps, worst deviation over 16 seeds and 16 taps (ps) | 8.06 (seed 16, tap 15) | ≤ 8 |
-| Worst deviation of the nominal line (ps) | 1.83 | |
-| Span error at which seed 16's loop holds, detector nominal 0.76 plus its offset −5.16 (ps) | −4.40 | |
-| Cell delay, mean and sigma (ps) | 39.05, 0.85 | |
-| Tap 15 pulse-width distortion, nominal / mean / sigma over seeds (% of T) | −1.40 / −1.00 / 0.82 | |
-| Tap 15 pulse-width distortion, mean in magnitude plus three sigma (% of T) | 3.45 | |
-| Largest span miss of a code run against its target (ps) | −0.85 | |
-| CPU seconds | 3992 | |
+| tap_dev_ps, worst deviation over 16 seeds and 16 taps (ps) | 7.71 (seed 16, tap 15) | ≤ 8 |
+| Worst deviation of the nominal line (ps) | 1.01 | |
+| Span error at which seed 16's loop holds, detector nominal 0.09 plus its offset −5.22 (ps) | −5.13 | |
+| Detector offset sigma (ps) | 3.00 | |
+| Cell delay, mean and sigma (ps) | 39.02, 0.85 | |
+| Tap 15 pulse-width distortion, nominal / mean / sigma over seeds (% of T) | −1.37 / −0.93 / 0.86 | |
+| Tap 15 pulse-width distortion, mean in magnitude plus three sigma (% of T) | 3.50 | |
+| Largest span miss of a code run against its target (ps) | −0.83 | |
+| CPU seconds | 4161 | |
 
-The row misses by 0.06 ps. Seed 16's short span puts −4.13 ps on tap 15, and code 0 sits 1.1 ps behind the other codes in every seed, nominal included. Cell 0 takes the CMOS clock, so t0 and t1 have edges of their own shape, and the multiplexer passes tap 0 0.9 ps slower than taps 2 to 15 (settle run by hand, nominal, tt). A receiver cell ahead of cell 0 would give t0 the shape of every other tap. The pulse-width distortion is what the duty trim bench widens its outer input duties by.
+The row is met by 0.29 ps. When cell 0 took the CMOS clock, t0 and t1 had edges of their own shape, code 0 sat 1.1 ps behind the other codes in every seed, and the row missed by 0.06 ps. The receiver ahead of cell 0 took that offset to about 0.3 to 1.0 ps in the nominal line; the worst seed gained only 0.36 ps, because its detector-path offset, which sets its span, moved by −0.73 ps with the new t0 edge. Seed 16's span error puts −4.81 ps on tap 15. With the wire doubled the row reads 8.41 ps (`doc/wire_loads.md`). The pulse-width distortion is what the duty trim bench widens its outer input duties by.
 
 ## Duty trim bench
 
-`benches/dcc.py` holds the duty after trim (row duty_trimmed) at each corner. The output path from the multiplexer to the comparator runs on transistors, and the project's RTL trims the code on the comparator's decisions. The path is tgmux, the output d2s, dcc, obuf with its fanout (16 INVx2 inputs and 10 fF), dcsense and cmp. Each of six seeds (31 to 36) draws a 10 mV threshold offset for every one of the path's 325 devices, split devices one by one. The taps come from a line drive run at 1.6 GHz, as in the output bench, every tap is replayed at the input duty, and sel is 15. The input duties are 45, 50 and 55 %, with the outer two moved outwards by the line's pulse-width distortion at tap 15, to 41.55 and 58.45 %. The distortion, 3.45 % of T, is the tap spacing bench's mean in magnitude plus three sigma over its 16 seeds (see Tap spacing bench), and the bench prints it (line_distortion_pct).
+`benches/dcc.py` holds the duty after trim (row duty_trimmed) at each corner. The output path from the multiplexer to the comparator runs on transistors, and the project's RTL trims the code on the comparator's decisions. The path is tgmux, the output d2s, dcc, obuf with its fanout (16 INVx2 inputs and 10 fF), dcsense and cmp. Each of six seeds (31 to 36) draws a 10 mV threshold offset for every one of the path's 325 devices, split devices one by one. The taps come from a line drive run at 1.6 GHz, as in the output bench, every tap is replayed at the input duty, and sel is 15. The input duties are 45, 50 and 55 %, with the outer two moved outwards by the line's pulse-width distortion at tap 15, to 41.50 and 58.50 %. The distortion, 3.50 % of T, is the tap spacing bench's mean in magnitude plus three sigma over its 16 seeds (see Tap spacing bench), and the bench prints it (line_distortion_pct).
 
 ### The RTL and its comparator
 

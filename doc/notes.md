@@ -190,6 +190,12 @@ The trial runs were single-corner transients of one block with its real load; th
   6. Attempt 5 with Ne at 14 fins, which halves A − B, and the matching capacitor at 22 fins (commit 0a22128). Ne at 16 fins and the capacitor at 23 balanced tt and ff better still (0.056 and 0.036 ps) but took ss the other way (0.248 ps at 1x, 0.487 ps at 2x), because Ne and the matching capacitors are NMOS capacitors and the path they stand for is PMOS. The line bench under `make wires` read 0.151 / 0.171 ps at tt, 0.175 / 0.403 ps at ss and 0.200 / 0.501 ps at ff; at 2x and ff the line ran slower and chose band 3, where B − C falls to about −0.4 ps.
   7. Attempt 6 with the matching capacitor at 21 fins (commit 174e73a). In the four-code runs: 0.387 ps at tt in band 2 (1x), 0.283 ps at ss (2x), 0.230 ps at ff in band 4 (1x) and 0.231 ps at ff in band 3 (2x), against 0.217, 0.403, 0.176 and 0.387 ps with 22 fins. The line runs about 6 ps long at vd = 0 in band 1 (tt), and tgmux has 174 devices against 140. The line bench under `make wires`, the other benches and the report were not run on it before the work stopped.
 
+## Doubled wire loads
+
+- **Report from a sign-off run and make wires.** `make wires` runs each bench that sees the line's or the multiplexer's nets as one `signoff sim` a bench and corner at a wire scale. Running it at 1x as well would have cost about as much CPU as a sign-off run, so the report's 1x table is read from the sign-off run of the same design (`python3 -m areastrobe.wires collect-signoff`), which holds every one of those benches at every corner. The report then checks that both tables come from commits whose circuits, benches, model, RTL and configuration are the same.
+- **First doubled-wire runs with the receiver.** On commit 47b0126 the line bench failed at tt and ss at twice the wire (see Line and bias); those runs were stopped and every bench ran again on commit 81985e1 (`make wires`, 22 runs, two ngspice processes a run, four for the mismatch bench).
+- **Rows missed only at twice the wire.** span_code_move read 0.714 ps at tt and 0.503 ps at ff (0.5 ps limit of design review R8), and tap_dev_ps 8.41 ps at tt against 8 (seed 16; nominal worst 1.28 ps, detector sigma 2.94 ps). Both are on `signoff/pending` as wire-load rows. No attempt at the doubled wire has been made on tap spacing; the seven multiplexer attempts on span_code_move are listed above and none is in the design.
+
 ## Control path
 
 Figures come from the dda and cp benches (schematic) unless a note names another run.
@@ -563,3 +569,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Pump fault gave no value.** A sign-off run on the commits with the pump's common mode in the model ended SIGNOFF FAIL after 39 minutes: under the planted pump fault the model bench stopped at tt on the DDA's curve (Model, DDA curve stood still under the pump fault), so loop_bandwidth had no value there and the fault counted as not caught. With the sweep's tolerances tightened the fault gives 119.1 MHz at tt.
 - **Loop bench first.** `.ci/run` on a clean clone of commit 751c195 with an empty HOME took 36 minutes 52 seconds on the clock and 236 CPU-minutes, and ended SIGNOFF OPEN (32 of 39 spec items, every failure on `signoff/pending`; faults 3 of 3 caught in 428 s). The benches printed 12516 CPU-seconds in all, against 410 CPU-minutes of the run of commit 7c45a29, and the decks ran at well under half their CPU time there (the loop's main run at ff 5.7 against 13.9 CPU-s a cycle). No other work ran on the machine this time. The loop bench is now listed first, so its three corners start together and its main runs no longer wait for a place.
 - **The mismatch bench at the end of the hour.** `.ci/run` on a clean clone of commit 0bc78ec with an empty HOME took 60 minutes 17 seconds on the clock (spec 3097 s, faults 3 of 3 caught in 504 s) and ended SIGNOFF OPEN with 32 of 39 spec items, every failure on `signoff/pending`. The benches printed 19357 CPU-seconds, the new mismatch bench 4578 of them, and every deck ran about a fifth slower than in the run of commit 751c195 (the line 4.1 to 4.5 against 3.3 to 3.6 CPU-s a cycle). One ngspice run of the doubled-wire work ran beside it for part of the time. The mismatch bench finished last: after its model block runs and the detector path, its 17 code runs of about 140 CPU-s go three at a time. Listing it first beside the loop, or letting its code runs take more processes once the other benches are done, are the next steps to bring the run back inside the hour.
+- **Receiver and doubled wire, inside the hour.** `.ci/run` on a clean clone of commit 8699860 with an empty HOME took 47 minutes 55 seconds on the clock (spec 2495 s, faults 3 of 3 caught in 363 s), and ended SIGNOFF OPEN: 33 of 39 spec items passed, and random_jitter and the five flow rows failed, all on `signoff/pending`. tap_spacing read 7.706 ps, the same as the mismatch bench by hand. The benches printed 17772 CPU-seconds. Nothing else simulated on the machine during the run; the doubled-wire runs had ended before it started. After the run only documents, the pending list, and the report's wording in `areastrobe/wires.py` (its intro and the Exit column's meaning) changed; the report's unit tests passed on that change, but it was not part of a sign-off run.
