@@ -71,6 +71,11 @@ wire-report:
 	$(if $(WIRE_BASELINE),,$(error give WIRE_BASELINE=<1x values.csv>, from make wires WIRE_SCALE=1))
 	$(PYTHON) -m areastrobe.wires report $(WIRE_BASELINE) $(WIRE_DOUBLED)
 
+# The logic through the kit's stock OpenROAD flow (asap7) in build/flow, and its figures
+.PHONY: flow
+flow: deps
+	$(PYTHON) benches/flow.py
+
 tables:
 	$(PYTHON) sizing/devices.py
 	$(PYTHON) sizing/delay.py

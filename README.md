@@ -89,6 +89,19 @@ Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb against 
 
 The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). The case cal_fail_rail_zone is a listed miss: with the presets measured at the pump's common mode the fast preset stops short of the fast rail trip, so no input reaches that zone. A relock into the same band with `rail` high sets cal_fail only until 1024 clk_div4 cycles of lock with `rail` low have passed (design review R28). The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) is caught by logic.failures in the sign-off run.
 
+### Logic through OpenROAD
+
+`flow/run.sh` drives OpenROAD-flow-scripts' asap7 platform on `rtl/` with `flow/config.mk` and `flow/constraint.sdc` (clk_div4 at 500 MHz, 5 % derate on late and early paths, slow and fast corners). The `flow` bench runs it and reads the router's violations and each corner's worst slack from the flow's reports (`flow/corners.tcl` writes the slack of each corner from the final database and SPEF).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Router violations after detailed routing, route_violations | 0 | 0 |
+| Setup / hold slack at the slow corner (ns) | 0.949 / 0.064 | ≥ 0 |
+| Setup / hold slack at the fast corner (ns) | 1.423 / 0.016 | ≥ 0 |
+| Cells after synthesis | 1229 (169 um²) | |
+
+Figures from `python3 benches/flow.py` by hand (517 CPU-s, 4 minutes on the clock). The planted fault `tests/faults/flow_period_in_ns.patch` writes the clock period in ns where the asap7 SDC counts in ps.
+
 ### Line and bias
 
 The `line` bench runs dda, rbias, the line (receiver and 18 cells) and every tap load of the core, with the pump's common-mode loop replaced by bench sources and capn held at vctrl. Each band is swept between the control values where `rail` trips.
@@ -224,6 +237,7 @@ The loop and line decks start from their operating point, solved with KLU and a 
 |---|---|
 | `circuits/` | One block a file; `line.sp` and `core.sp` are the parents |
 | `rtl/` | The logic in SystemVerilog, top `areastrobe_logic` |
+| `flow/` | The OpenROAD flow of the logic: configuration, SDC, run script and the corner slack report |
 | `model/` | Edge-by-edge loop model, its block runs, the sampled-loop analysis and the random jitter estimate |
 | `benches/` | Python benches that write and run ngspice decks; `cosim/` runs the logic inside ngspice through d_cosim; `behavioural/` holds the bench-only stand-ins used to close the loop first |
 | `areastrobe/` | ngspice runner, deck pieces, measurement, mismatch, detector path, cocotb runner and plotting code |

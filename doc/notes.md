@@ -317,6 +317,11 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 - **Acquisition time-out.** A lock count that has not ended 64 cycles after the pump release now restarts the sequence, and a second time-out without a lock sets cal_fail (design, Logic, Sequence). The lock pattern and `rail` rules are unchanged. We took the bound from a scratch sweep of the RTL against the model with the typical parameters (1.2 to 2.0 GHz in 50 MHz steps, 45, 50 and 55 % duty, four start phases, 204 locks), in which `locked` rose 18 to 20 cycles after the pump release, so 64 leaves a factor of 3.2. Two time-outs and their searches take 904 reference cycles, inside the case's 1600. With the time-out, every one of 21 periods across band 7's slow rail zone ends in cal_fail at 45, 50 and 55 % duty, and the in-range sweep gave the same lock times and bands as before. With auto_relock clear, the old logic also waited without a flag in that zone, since a lock count that ends with `rail` high restarts only with auto_relock (scratch runs a quarter and a half of the way across at 50 % duty and three quarters at 55 %). The time-out does not depend on auto_relock, and those three runs now end in cal_fail. On commit 5459cb9 the logic bench by hand read logic.failures = 0 over 16 cases and lock_cycles_worst = 304 as before, the d_cosim check 0 pin errors in 165 checks with its plan unchanged, and the planted lock count fault, applied to a copy, logic.failures = 10.
 - **A relock into the same band was remembered for ever (R28).** After a rail trip the relock set `same_band` when the search came back to the band that tripped, and nothing cleared it while lock held, so a trip much later (from a temperature drift, say) set cal_fail and stopped the pump until `en` was toggled. The new case rail_relock_same_band forces `rail` high in lock from the bench, and on the old logic its second trip 1032 cycles after the relock gave cal_fail 7 cycles after the trip (logic bench by hand, that case and rail_stuck). A lock that holds 1024 cycles in a row with `rail` low now clears the memory, and only a trip inside that window sets cal_fail (design, Logic, Sequence). On commit 47afdaa the logic bench by hand read logic.failures = 0 over 17 cases and lock_cycles_worst = 304, each relock took 288 reference cycles, the d_cosim check read 0 pin errors in 165 checks, and the planted lock count fault, applied to a copy, logic.failures = 11.
 
+### Logic through OpenROAD
+
+- **Slack a corner.** The stock flow's final report gives the worst setup slack at the slow corner and the worst hold slack at the fast one, not all four. `flow/corners.tcl` loads the final database and SDC with the flow's own SPEF and asks OpenSTA for each corner's worst setup and hold slack. This OpenROAD's `report_worst_slack` takes no corner, so the script uses its scene call (`sta::worst_slack_scene`); the slow corner's figures agree with the final report's (0.949 ns setup, and its fast-corner hold 0.016 ns).
+- **First flow run.** With CORNERS slow and fast, the slow libraries for synthesis, a 20 ps hold margin, 40 % utilisation and clk_div4 at 2000 ps with a 5 % derate either way, the logic mapped to 1229 cells (169 um²), routed with no violation after three router iterations (316, 21, 18, 0), and gave setup / hold slack of 0.949 / 0.064 ns at slow and 1.423 / 0.016 ns at fast (`python3 benches/flow.py` by hand on the flow branch, 517 CPU-s, 4 minutes on the clock). The fast corner's hold slack of 16 ps is the smallest margin.
+
 ## Model
 
 Figures come from the model bench's block runs (`model/blocks.py`, schematic) unless a note names another run.
