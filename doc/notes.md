@@ -321,6 +321,7 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 
 - **Slack a corner.** The stock flow's final report gives the worst setup slack at the slow corner and the worst hold slack at the fast one, not all four. `flow/corners.tcl` loads the final database and SDC with the flow's own SPEF and asks OpenSTA for each corner's worst setup and hold slack. This OpenROAD's `report_worst_slack` takes no corner, so the script uses its scene call (`sta::worst_slack_scene`); the slow corner's figures agree with the final report's (0.949 ns setup, and its fast-corner hold 0.016 ns).
 - **First flow run.** With CORNERS slow and fast, the slow libraries for synthesis, a 20 ps hold margin, 40 % utilisation and clk_div4 at 2000 ps with a 5 % derate either way, the logic mapped to 1229 cells (169 um²), routed with no violation after three router iterations (316, 21, 18, 0), and gave setup / hold slack of 0.949 / 0.064 ns at slow and 1.423 / 0.016 ns at fast (`python3 benches/flow.py` by hand on the flow branch, 517 CPU-s, 4 minutes on the clock). The fast corner's hold slack of 16 ps is the smallest margin.
+- **The layout's planted fault.** `tests/faults/flow_period_in_ns.patch` writes clk_div4's period as 2.0, in ns, where the asap7 SDC counts in ps, a slip that the kit's unit invites. On a patched copy the flow still routed with no violation and gave setup / hold slack of −0.743 / −0.175 ns at slow and −0.353 / −0.096 ns at fast (`python3 benches/flow.py` by hand, 764 CPU-s); the fault names flow_setup_slow.
 
 ## Model
 
@@ -575,3 +576,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Loop bench first.** `.ci/run` on a clean clone of commit 751c195 with an empty HOME took 36 minutes 52 seconds on the clock and 236 CPU-minutes, and ended SIGNOFF OPEN (32 of 39 spec items, every failure on `signoff/pending`; faults 3 of 3 caught in 428 s). The benches printed 12516 CPU-seconds in all, against 410 CPU-minutes of the run of commit 7c45a29, and the decks ran at well under half their CPU time there (the loop's main run at ff 5.7 against 13.9 CPU-s a cycle). No other work ran on the machine this time. The loop bench is now listed first, so its three corners start together and its main runs no longer wait for a place.
 - **The mismatch bench at the end of the hour.** `.ci/run` on a clean clone of commit 0bc78ec with an empty HOME took 60 minutes 17 seconds on the clock (spec 3097 s, faults 3 of 3 caught in 504 s) and ended SIGNOFF OPEN with 32 of 39 spec items, every failure on `signoff/pending`. The benches printed 19357 CPU-seconds, the new mismatch bench 4578 of them, and every deck ran about a fifth slower than in the run of commit 751c195 (the line 4.1 to 4.5 against 3.3 to 3.6 CPU-s a cycle). One ngspice run of the doubled-wire work ran beside it for part of the time. The mismatch bench finished last: after its model block runs and the detector path, its 17 code runs of about 140 CPU-s go three at a time. Listing it first beside the loop, or letting its code runs take more processes once the other benches are done, are the next steps to bring the run back inside the hour.
 - **Receiver and doubled wire, inside the hour.** `.ci/run` on a clean clone of commit 8699860 with an empty HOME took 47 minutes 55 seconds on the clock (spec 2495 s, faults 3 of 3 caught in 363 s), and ended SIGNOFF OPEN: 33 of 39 spec items passed, and random_jitter and the five flow rows failed, all on `signoff/pending`. tap_spacing read 7.706 ps, the same as the mismatch bench by hand. The benches printed 17772 CPU-seconds. Nothing else simulated on the machine during the run; the doubled-wire runs had ended before it started. After the run only documents, the pending list, and the report's wording in `areastrobe/wires.py` (its intro and the Exit column's meaning) changed; the report's unit tests passed on that change, but it was not part of a sign-off run.
+- **Flow in the sign-off run.** `.ci/run` on a clean clone of commit 51fe64f (the flow branch) with an empty HOME ended SIGNOFF OPEN with exit 0 in 66 minutes 41 seconds: spec 38 of 39 items in 3452 s (random_jitter open), faults 4 of 4 caught in 526 s, flow_period_in_ns among them. The flow bench gave the same figures as by hand (430.5 CPU-s). The run is over the hour that we aim for: the spec phase took 16 minutes longer than on commit 8699860, with the flow's multi-threaded router among the benches and the mismatch bench again the last to end.
