@@ -100,7 +100,7 @@ The band search counts a sample with q8 high as not early and takes a detour thr
 | Setup / hold slack at the fast corner (ns) | 1.423 / 0.016 | ≥ 0 |
 | Cells after synthesis | 1229 (169 um²) | |
 
-Figures from `python3 benches/flow.py` by hand (517 CPU-s, 4 minutes on the clock). The planted fault `tests/faults/flow_period_in_ns.patch` writes the clock period in ns where the asap7 SDC counts in ps.
+Figures from `python3 benches/flow.py` by hand (517 CPU-s, 4 minutes on the clock), and the same to the printed digits in the sign-off run on a clean clone of commit 51fe64f (SIGNOFF OPEN, 38 of 39 spec items, faults 4 of 4 caught, 66 minutes 41 seconds). The planted fault `tests/faults/flow_period_in_ns.patch` writes the clock period in ns where the asap7 SDC counts in ps.
 
 ### Line and bias
 
