@@ -82,3 +82,24 @@ tables:
 
 clean:
 	rm -rf build
+
+# BAND 7 AT THE SLOW PRESET
+# Band 7's spans at its middle and slow presets, the slow end test's votes of early and q8, the PFD's reset
+# pulse and the sampling clock's lag at 1.2 GHz, at every process, both supply ends and four temperatures,
+# one signoff sim a point in build/slow_end (`make -j6 slow-end`, about 13 CPU-minutes a point). A recorded
+# point is not run again; delete its folder to repeat it. slow-end-table prints the table of all points.
+SLOW_END_OUT = build/slow_end
+SLOW_END_POINTS = $(foreach process,tt ss ff,$(foreach vdd,0.665 0.735,$(foreach temp,0 25 55 105,$(process)_$(vdd)_$(temp))))
+
+.PHONY: slow-end slow-end-table
+slow-end: $(foreach point,$(SLOW_END_POINTS),$(SLOW_END_OUT)/$(point)/done)
+	$(MAKE) slow-end-table
+
+slow-end-table:
+	$(PYTHON) benches/search.py table $(SLOW_END_OUT)
+
+$(SLOW_END_OUT)/%/done: | deps
+	AREASTROBE_SEARCH_PARTS=slow_end signoff sim $(CONFIG) search --corner $(word 1,$(subst _, ,$*)) \
+		--at vdd=$(word 2,$(subst _, ,$*)) --at temp=$(word 3,$(subst _, ,$*)) -j 1 --out $(SLOW_END_OUT)/$* \
+		> $(SLOW_END_OUT)/$*.out 2>&1; test -n "$$(find $(SLOW_END_OUT)/$* -name slow_end_figures.json)"
+	touch $@

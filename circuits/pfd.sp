@@ -96,15 +96,17 @@ NFdumn fdum fb vss vss nmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.
 
 * EARLY FLOP
 * Negative-edge TSPC clocked by upn, so it samples dnn as up rises on a ref edge, with the
-* same gate depth on both paths. early = DN at that instant.
+* same gate depth on both paths. early = DN at that instant. The output holds its level on its own
+* capacitance while upn is high, so the clocked PMOS sits next to the output: with the data PMOS there,
+* the stack's inner node shared its charge with a low output and held it near 0.45 vdd.
 NEyn1 eyx dnn eym1 vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NEyp1 eyx dnn vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NEyn2 eym1 upn vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NEyp2 eym2 eyx vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NEyp3 eyy upn eym2 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NEyn3 eyy upn vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
-NEyp4 eym3 upn vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
-NEyp5 early eyy eym3 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
+NEyp4 eym3 eyy vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum, data device next to vdd
+NEyp5 early upn eym3 vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum, clocked device next to the output
 NEyn4 early eyy vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 * load on dnn equal to the flop clock on upn
 NDdump ddum dnn vdd vdd pmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ with the data gates, two PMOS as on upn

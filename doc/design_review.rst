@@ -263,4 +263,9 @@ the test or run that covers it. A cover marked *not built* names the part it com
      - The loop bench prints the supply power with the PFD running and the pump's preset holding Cf,
        before the release, which is the state of the band search.
      - ``loop`` bench (power_preset_mw at every corner); README and plots redrawn from the current design.
-
+   * - R38
+     - At 1.2 GHz, tt and 28 C band 7's slow-end span is 1.963T, where the PFD drops an edge; the slow
+       end test read `early` alone and set cal_fail.
+     - serious
+     - The upper test chooses band 7; q8 votes in the slow end test.
+     - ``search`` bench rows; logic cases slow_end_zone_upper and slow_end_zone_test; ``make slow-end``.

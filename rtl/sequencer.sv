@@ -74,12 +74,11 @@ module sequencer #(
     // A trial span within the PFD's reset pulse below 2T makes the PFD drop a tap 0 edge and pair tap 16
     // with the tap 0 edge two periods on, so early reads high. Tap 8 lags tap 0 by half the span and is
     // high at the sampling instant only for spans from above T to a little beyond 2T, so such a sample
-    // votes late. The slow end test follows trials below T and is left to early alone, because at a slow
-    // input with a long duty tap 8 is also high for spans just below T.
+    // votes late in every decision, the slow end test's included.
     logic [3:0] early_next, late_next;
     logic       beyond, early_vote, beyond_next, decided, is_early;
 
-    assign beyond      = taps[1] && step != SLOW_END_TEST;
+    assign beyond      = taps[1];
     assign early_vote  = early && !beyond;
     assign beyond_next = beyond_seen || beyond;
     assign early_next  = early_votes + {3'd0, early_vote};
@@ -124,12 +123,9 @@ module sequencer #(
                     preset_next = FAST_QUARTER;
                 end
             end
+            // band found + 1 already spans more than T at its middle, so band 7 needs no slow end test here
             UPPER: begin
-                if (is_early && found == 3'd6) begin
-                    step_next   = SLOW_END_TEST;
-                    band_next   = 3'd7;
-                    preset_next = SLOW_END;
-                end else if (is_early) begin
+                if (is_early) begin
                     search_done = 1'b1;
                     chosen      = found + 3'd1;
                 end else if (found == 3'd0) begin

@@ -2,11 +2,13 @@ import json
 import os
 import sys
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.triggers import Timer
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
@@ -79,10 +81,10 @@ class Bench:
     """The RTL and the model in one loop: each clk_div4 edge the model steps on the RTL's pins,
     and its outputs reach the RTL's inputs before the next edge."""
 
-    def __init__(self, dut, case, frequency, duty=0.5, seed=0, start_phase=0.0):
+    def __init__(self, dut, case, frequency, duty=0.5, seed=0, start_phase=0.0, params=None):
         self.dut = dut
         self.case = case
-        self.params = Params.load(PARAMS)
+        self.params = params or Params.load(PARAMS)
         self.loop = Loop(self.params, frequency_hz=frequency, duty=duty, seed=seed, start_phase=start_phase)
         self.frequency = frequency
         self.period_ps = round(4e12 / frequency)
@@ -357,8 +359,8 @@ def new_bench(dut, case, bench_list, *args, **kwargs):
     return bench
 
 
-async def lock_from_reset(dut, case, bench_list, frequency, duty=0.5, tag="", start_phase=0.0):
-    bench = new_bench(dut, case, bench_list, frequency, duty, start_phase=start_phase)
+async def lock_from_reset(dut, case, bench_list, frequency, duty=0.5, tag="", start_phase=0.0, params=None):
+    bench = new_bench(dut, case, bench_list, frequency, duty, start_phase=start_phase, params=params)
     await bench.start()
     cycles = await bench.run_until(lambda sample: sample.flags["locked"], 3 * LOCK_LIMIT)
     label = f"{frequency / 1e9:g} GHz{tag}"
@@ -564,6 +566,65 @@ async def unreachable(dut, case, bench_list, frequency, limit=LOCK_LIMIT, duty=0
     return bench
 
 
+def stretched_slow_end(params, band, span_ps):
+    """A copy of params whose band spans span_ps at the slow preset, with its curve from the middle preset
+    to the fast end unchanged. The spans below the middle level grow by 1 + a x^2, x running from 0 at the
+    middle level to 1 at the slow preset's, which keeps the curve falling."""
+    middle, slow = params.preset_mv[MIDDLE], params.preset_mv[SLOW_END]
+    grid = np.asarray(params.vd_mv, dtype=float)
+    row = np.asarray(params.span_ps[band], dtype=float)
+    share = np.clip((middle - grid) / (middle - slow), 0.0, None)
+
+    def copy(stretch):
+        table = [list(values) for values in params.span_ps]
+        table[band] = list(row * (1 + stretch * share ** 2))
+        return replace(params, span_ps=table).check()
+
+    if not params.span_at(band, slow) < span_ps:
+        raise CaseFailure(f"band {band} already spans {params.span_at(band, slow):.0f} ps at the slow preset")
+    stretch = brentq(lambda value: copy(value).span_at(band, slow) - span_ps, 0.0, 4.0, xtol=1e-9)
+    return copy(stretch)
+
+
+async def slow_end_zone(dut, case, bench_list, frequency, duties, path):
+    """Lock at frequency with band 7's span at the slow preset half a PFD reset pulse below 2T, where the PFD
+    drops a tap 0 edge and early reads high. path is the search step that precedes the slow end: the upper
+    test of band 7 (found 6) or the binary search's last trial (found 7)."""
+    base = Params.load(PARAMS)
+    period = 1e12 / frequency
+    params = stretched_slow_end(base, 7, 2 * period - base.pfd_reset_ps / 2)
+    middle = [params.span_at(band, params.preset_mv[MIDDLE]) for band in (6, 7)]
+    found = 7 if middle[1] < period else 6 if middle[0] < period else None
+    if found != path:
+        raise CaseFailure(f"band 6 and 7 middles of {middle[0]:.0f} and {middle[1]:.0f} ps give found {found} at "
+                          f"T = {period:.0f} ps, not {path}")
+    case.figures["slow_end_span_over_t"] = round(params.span_at(7, params.preset_mv[SLOW_END]) / period, 4)
+    for duty in duties:
+        bench = await lock_from_reset(dut, case, bench_list, frequency, duty, tag=f"_duty{round(100 * duty)}",
+                                      params=params)
+        case.expect(bench.samples[-1].band == 7, f"duty {duty:.2f}: band {bench.samples[-1].band} chosen, not 7")
+
+
+@cocotb.test()
+async def slow_end_zone_upper(dut):
+    """1.2 GHz with band 7's middle above T and its fast quarter below it, so that the search ends on band
+    7 after the upper test, and band 7's span at the slow preset inside the PFD's lost-edge zone below 2T
+    (1.957 T in the transistor line at tt and 28 C): band 7 chosen and locked, never cal_fail."""
+    await run_case(dut, "slow_end_zone_upper", lambda d, c, b: slow_end_zone(d, c, b, 1.2e9, (0.5,), 6))
+
+
+@cocotb.test()
+async def slow_end_zone_test(dut):
+    """An input period just above band 7's middle span, so that the slow end test decides, with band 7's
+    span at the slow preset inside the PFD's lost-edge zone below 2T, at 45, 50 and 55 % duty: band 7
+    chosen and locked, never cal_fail."""
+    async def body(dut, case, bench_list):
+        params = Params.load(PARAMS)
+        period = params.span_at(7, params.preset_mv[MIDDLE]) + 15.0
+        await slow_end_zone(dut, case, bench_list, 1e12 / period, (0.45, 0.5, 0.55), 7)
+    await run_case(dut, "slow_end_zone_test", body)
+
+
 @cocotb.test()
 async def cal_fail_fast(dut):
     """An input period below band 0's span at the fast end: cal_fail, never locked."""
@@ -584,6 +645,23 @@ async def cal_fail_slow(dut):
         case.figures["frequency_ghz"] = round(frequency / 1e9, 4)
         await unreachable(dut, case, bench_list, frequency)
     await run_case(dut, "cal_fail_slow", body)
+
+
+@cocotb.test()
+async def cal_fail_slow_duty(dut):
+    """55 % input duty at a period just above band 7's span at the slow end, where tap 8 is still high at
+    the sampling instant (spans from 2d + 2(1 - D)T up), so the slow end test reads not early and the
+    search takes band 7. The time-out or the rail rule must still end it: cal_fail, never locked."""
+    async def body(dut, case, bench_list):
+        params = Params.load(PARAMS)
+        duty = 0.55
+        slow = params.span_at(7, params.preset_mv[SLOW_END])
+        period = slow + 10.0
+        if not 2 * params.sample_delay_ps + 2 * (1 - duty) * period <= slow:
+            raise CaseFailure(f"tap 8 is low at the sampling instant of a {slow:.0f} ps span at T = {period:.0f} ps")
+        case.figures["frequency_ghz"] = round(1e3 / period, 4)
+        await unreachable(dut, case, bench_list, 1e12 / period, limit=4 * LOCK_LIMIT, duty=duty)
+    await run_case(dut, "cal_fail_slow_duty", body)
 
 
 @cocotb.test()

@@ -58,7 +58,7 @@ The bench also prints the tone at the ripple frequency alone, tap 15 against tap
 | `rbias` | vctrl vbn vdd vss | Half-cell replica and amplifier that set vbn, with a start-up path |
 | `dda` | capp capn vctrl rail vdd vss | vctrl = VDD − (V0 + A·(capp − capn)); rail high beyond about ±50 mV of capp − capn |
 | `cp` | up upb dn dnb ck en ps0 ps1 ps2 vctrl capp capn vdd vss | Differential pump onto Cf with common-mode feedback, Icp from a switched-capacitor reference that follows the loads' overdrive, and a coded preset |
-| `pfd` | ref fb en up upb dn dnb early vdd vss | NAND-latch PFD; en retimed on ref; early is DN sampled on ref |
+| `pfd` | ref fb en up upb dn dnb early vdd vss | NAND-latch PFD; en retimed on ref; early is DN sampled on ref by a TSPC flop whose output holds as charge, with the clocked PMOS next to it |
 | `d2s` | inp inn out vdd vss | Tap levels to CMOS; one design for t0, t1, t16, the output path and the dummies |
 | `tgmux` | t0p…t16p t0n…t16n s0 s1 s2 s3 outp outn vdd vss | PMOS pass tree, 4:1 then 4:1, with its decoder and a switched load that keeps every tap's load equal; t16 carries a load-only input |
 | `sampler` | inp inn ck q vdd vss | Sense-amplifier flop on a tap, clocked by clk_div4 |
@@ -159,15 +159,15 @@ The logic (`rtl/`, top `areastrobe_logic`) is synthesisable SystemVerilog on one
 
 ### Sequence
 
-The sequencer holds band 0 at the fast preset for 2 cycles and then enables the PFD there. Each search decision sets a band and a preset, waits 4 cycles (2 for the preset to settle, 2 for the synchroniser) and takes the majority of the next 8 samples of `early`, a tie reading as not early. It stops sampling as soon as the remaining samples cannot change the majority, so a clear decision takes 8 or 9 cycles. `early` high means that the span is below T. A sample with q8 high counts as not early in every decision but the slow end test, for the reason given below.
+The sequencer holds band 0 at the fast preset for 2 cycles and then enables the PFD there. Each search decision sets a band and a preset, waits 4 cycles (2 for the preset to settle, 2 for the synchroniser) and takes the majority of the next 8 samples of `early`, a tie reading as not early. It stops sampling as soon as the remaining samples cannot change the majority, so a clear decision takes 8 or 9 cycles. `early` high means that the span is below T. A sample with q8 high counts as not early in every decision, for the reason given below.
 
 | Step | Band | Preset | Next |
 |---|---|---|---|
 | Fast end test | 0 | fast end (1) | not early sets cal_fail; the PFD starts during its wait |
 | Binary search, three decisions | found plus the trial bit (4, 2, 1) | middle (3) | the bit is kept when early, so found ends as the highest band whose middle lies below T |
-| Upper test | found + 1 | fast quarter (2) | early: found + 1 is chosen; otherwise the lower test, or band 0 when found is 0 |
+| Upper test | found + 1 | fast quarter (2) | early: found + 1 is chosen, band 7 included, since its middle was found above T; otherwise the lower test, or band 0 when found is 0 |
 | Lower test | found | slow quarter (4) | not early: found is chosen; early: T lies between the two bands' middle halves and found + 1 is chosen, whose fast end is still below T |
-| Slow end test, band 7 chosen | 7 | slow end (5) | early sets cal_fail |
+| Slow end test, when found is 7 | 7 | slow end (5) | early sets cal_fail; otherwise band 7 is chosen |
 
 The fast end test comes first because a T below band 0's reach would otherwise meet trial spans above 2T, where the PFD pairs tap 16 with a later tap 0 edge and `early` reads wrong. Once T lies above band 0's fastest span, the trials stay below about 2T (band 4's middle lies 1.97 times band 0's fast end at tt). No search takes more than six decisions. With `band_force` the search is skipped and `band_set` is used after 2 cycles of PFD start. Cf is then preset to the fast end of the chosen band for 2 cycles, and the pump is released (cp_en high, preset 0), so the span climbs to T from below.
 
@@ -176,7 +176,7 @@ A trial span between T and 2T is read right as long as the PFD keeps the pairing
 - A sample with q8 high votes not early.
 - A decision in which q8 was high, and which does not end the search, is followed by a detour. Band 0 at the fast end is held for 4 cycles before the next trial is set, because that span lies below T and restores the pairing.
 
-The slow end test is exempt, since it follows trials below T and its spans stay below 1.9T. Below 0.73 GHz at 55 % duty tap 8 is also high for spans just below T, which would turn a slow-end cal_fail into a choice of band 7.
+The slow end test runs only after a binary search that ends on band 7, where band 7's middle span T_m lies below T. Its span at the slow preset can still lie within a reset pulse below 2T: at 1.2 GHz, tt and 28 C it is 1.963T, `early` reads high on every vote and q8 on every vote (search bench), so q8 votes in the slow end test as in the others. Over tt, ss and ff, 0.665 and 0.735 V and 0 to 105 C band 7's slow-end span is 1.36 to 2.12 times T_m where the line passes its edges, and it stays at least 816 ps short of 3T_m less the reset pulse, the next zone in which the PFD drops an edge and q8 is low (`make slow-end`, 24 points at 1.2 GHz, schematic). At 0.665 V and 0 C, and at ss and 25 C, band 7 at the slow preset drops edges, a stall that the test reads as late; T_m lies above T there. Tap 8 is also high for spans just below T when T exceeds 2d/(2D − 1), 1.37 ns at 55 % duty and tt, so an input a little slower than band 7's slow end at that duty is taken into band 7 and ends in cal_fail through two time-outs (904 reference cycles with the typical parameters) instead of at the search.
 
 We chose a robust decision over a bound on harmonic restarts alone, because a bound only stops a wrong choice after several harmonic locks (about 700 reference cycles at 2.6 GHz) and reports it as a harmonic failure, while the robust search gets the band right and lets the rail rule below report a rail-zone input. For an input far above the range (4.6 GHz at tt), the fast end test can itself pass on a wrong pairing, and neither the PFD nor the samplers can tell T from 2T or 3T. A bound covers that case. The third harmonic restart without a lock between them sets cal_fail instead of restarting.
 
@@ -250,6 +250,9 @@ Unused bits and addresses read as 0.
 | harmonic_start | The model locked at 2T in band 7 at 2.0 GHz, the RTL released into band 7 by band_force | harmonic, then a lock at T within 400 reference cycles of the restart |
 | frequency_jump | Lock at 1.2 GHz (or 2.0 GHz), then a jump to the other end of the range that the lock band cannot reach between its rail trips | lost within 40 cycles, a new lock within 432 reference cycles in a band that holds T in its middle half |
 | cal_fail_fast, cal_fail_slow | T at 0.9 of band 0's span at the fast preset, and 1.1 of band 7's at the slow preset | cal_fail within 400 reference cycles, never locked, nothing moves for 200 cycles |
+| cal_fail_slow_duty | T 10 ps above band 7's span at the slow preset, at 55 % duty, where q8 is high at the slow end test | cal_fail within 1600 reference cycles, never locked, nothing moves for 200 cycles |
+| slow_end_zone_upper | 1.2 GHz, band 7's curve below its middle stretched so that its slow-end span lies half a reset pulse below 2T, and the search reaches band 7 through the upper test | Lock as in lock_1g2, in band 7 |
+| slow_end_zone_test | The same stretch with T 15 ps above band 7's middle span, so that the slow end test decides, at 45, 50 and 55 % duty | Lock as in lock_1g2, in band 7 |
 | cal_fail_rail_zone | T a quarter, a half and three quarters of the way across each end band's rail zone, between its span at the rail trip and at its preset end | The same within 1600 reference cycles |
 | cal_fail_rail_zone_duty | T a quarter, a half and three quarters of the way from 2d/(2D − 1) to band 7's span at the slow preset, at 55 % duty, where no lock count ends | Two pump releases, each ended by the time-out, then cal_fail within 1600 reference cycles, never locked, nothing moves for 200 cycles |
 | cal_fail_harmonic | T at 0.59 of band 0's span at the fast preset, 45 % duty, where the search leads to a harmonic lock | harmonic, then cal_fail within 1600 reference cycles after exactly 3 pump releases, never locked, nothing moves for 200 cycles |
@@ -258,6 +261,8 @@ Unused bits and addresses read as 0.
 | sel_during_trim | A `sel` write after the trim's first code step, the input duty moved with it | oe dropped within 4 cycles, code 16 when oe returns, first step at least 340 cycles later, trimmed code right for the new duty |
 | sel_after_trim | A `sel` write after a finished trim, the input duty moved with it | A new trim whose code differs from the old one and is right for the new duty |
 | reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
+
+The search bench (`benches/search.py`) runs the band search on transistors at 1.2 GHz, tt and 28 C, the whole core with the RTL through d_cosim from reset release until the pump release or cal_fail, and prints each setting that the search took with the mean span over T of its settled edges. Beside it, band 7 is held at the fast quarter with the PFD running, then at the slow preset and then at the middle, with the pins on sources and the pump off, and the run prints both spans over T and the slow end test's 8 votes of `early` and q8, taken from the levels that the synchroniser captures at the third to tenth clk_div4 rise after the preset changes.
 
 A failing case that stays in is listed with its reason in `tests/logic/known_misses.txt`, and only unlisted failures count in logic.failures. The bench moves the input duty with a `sel` write because every tap of the model has the same duty, and a code trimmed at the old tap would otherwise look right at the new one.
 

@@ -317,6 +317,45 @@ The first runs below were scratch runs of the cocotb bench on the model with syn
 - **Acquisition time-out.** A lock count that has not ended 64 cycles after the pump release now restarts the sequence, and a second time-out without a lock sets cal_fail (design, Logic, Sequence). The lock pattern and `rail` rules are unchanged. We took the bound from a scratch sweep of the RTL against the model with the typical parameters (1.2 to 2.0 GHz in 50 MHz steps, 45, 50 and 55 % duty, four start phases, 204 locks), in which `locked` rose 18 to 20 cycles after the pump release, so 64 leaves a factor of 3.2. Two time-outs and their searches take 904 reference cycles, inside the case's 1600. With the time-out, every one of 21 periods across band 7's slow rail zone ends in cal_fail at 45, 50 and 55 % duty, and the in-range sweep gave the same lock times and bands as before. With auto_relock clear, the old logic also waited without a flag in that zone, since a lock count that ends with `rail` high restarts only with auto_relock (scratch runs a quarter and a half of the way across at 50 % duty and three quarters at 55 %). The time-out does not depend on auto_relock, and those three runs now end in cal_fail. On commit 5459cb9 the logic bench by hand read logic.failures = 0 over 16 cases and lock_cycles_worst = 304 as before, the d_cosim check 0 pin errors in 165 checks with its plan unchanged, and the planted lock count fault, applied to a copy, logic.failures = 10.
 - **A relock into the same band was remembered for ever (R28).** After a rail trip the relock set `same_band` when the search came back to the band that tripped, and nothing cleared it while lock held, so a trip much later (from a temperature drift, say) set cal_fail and stopped the pump until `en` was toggled. The new case rail_relock_same_band forces `rail` high in lock from the bench, and on the old logic its second trip 1032 cycles after the relock gave cal_fail 7 cycles after the trip (logic bench by hand, that case and rail_stuck). A lock that holds 1024 cycles in a row with `rail` low now clears the memory, and only a trip inside that window sets cal_fail (design, Logic, Sequence). On commit 47afdaa the logic bench by hand read logic.failures = 0 over 17 cases and lock_cycles_worst = 304, each relock took 288 reference cycles, the d_cosim check read 0 pin errors in 165 checks, and the planted lock count fault, applied to a copy, logic.failures = 11.
 
+### Slow end test near 28 C (design review R38)
+
+Figures in this part are from the schematic. "Search bench" runs are `signoff sim signoff/areastrobe.toml search --corner tt --at temp=28`, by hand, with AREASTROBE_SEARCH_PARTS naming the run that was made.
+
+- **cal_fail at 1.2 GHz and 28 C.** The search bench on the old logic ran the search on transistors with the RTL through d_cosim: band 0 at the fast end read 0.498 T, bands 4, 6 and 7 at the middle 0.879, 0.977 and 1.025 T, band 7 at the fast quarter 0.796 T, so the upper test sent it to the slow end test, where band 7 spanned 1.963 T. That lies 31 ps below 2T, inside the PFD's reset pulse (45.9 ps there), so the PFD dropped a tap 0 edge and `early` read high on all 8 votes. The search set cal_fail at clk_div4 cycle 58 and search_release_1g2_28c and search_cal_fail_1g2_28c both failed (2605 CPU-s). The slow end run alone gave the same 1.963 T, band 7's middle at 1.025 T, and q8 high on all 8 votes (761 CPU-s).
+- **Cause.** The slow end test read `early` alone, on the premise that its spans stay below 1.9 T, which held for the model's typical band 7 (1.83 times its middle span) but not for the transistor line, where band 7's slow-end span runs from 1.36 to 2.12 times its middle span over process, supply and temperature (table below).
+- **Fix.** The upper test now chooses band 7 when it reads early, since the binary search has already found band 7's middle above T, so the slow end test runs only after a binary search that ends on band 7. And q8 votes late in the slow end test as in every other decision. On the new logic the search bench's search read the same five decisions and released the pump in band 7 at clk_div4 cycle 50 (2216 CPU-s). The logic bench's new cases slow_end_zone_upper (the upper test's path, band 7's slow end stretched to 1.9705 T at 1.2 GHz) and slow_end_zone_test (found 7, T 15 ps above band 7's middle, at 45, 50 and 55 % duty) failed on the old logic with cal_fail and pass on the new. The first passes with either change alone, the second only with the q8 vote.
+- **The cost of the q8 vote.** An input just slower than band 7's slow end at 55 % duty and below 0.73 GHz has tap 8 high at the sampling instant, so the slow end test takes band 7 and two time-outs end it in cal_fail, after 904 reference cycles instead of 196 (logic case cal_fail_slow_duty, typical model parameters).
+- **`early` at half the supply.** The first sweep points stopped on a captured `early` between the rails. The PFD's early flop held its low output only as charge, and with the data PMOS next to the output the stack's inner node, precharged to vdd, shared its charge with it while upn was high, so a low `early` sat at 0.22 to 0.33 V for most of each cycle (0.735 V, whole core, and the PFD alone at five corners), 40 to 60 mV under the synchroniser's threshold. With the clocked PMOS next to the output the low level stays below 0.03 V but for spikes of a few ps to 0.28 V at most (PFD alone, tt, ss and ff and both temperature ends). The pfd bench's rows hold at tt (171 CPU-s).
+- **Band 7 drops edges at the slow preset when cold and at low supply.** At 0.665 V and 0 C band 7 at the slow preset passes too few edges to measure (ff, and at tt and ss in the runs below), so its span is unbounded there. Its middle span at those points lies above T at 1.2 GHz, so the slow end test does not run there in the input range, and a stalled line reads late, which is the right answer.
+- **Sweep.** `make -j6 slow-end` ran the search bench's slow end run at tt, ss and ff, 0.665 and 0.735 V and 0, 25, 55 and 105 C (about 900 to 1000 CPU-s a point). The table is `make slow-end-table`. The earliest points ran before the stall check and before the PFD fix, on which their spans do not depend; their records carry no stall flag, because each measured its slow-end span, and their `early` votes come from the old flop. Every point that passes its edges lies at least 816 ps inside 3 T_m less the reset pulse, T_m being band 7's middle span, so no slow-end span reaches the PFD's next lost-edge zone at any period that leads to the slow end test. In the two points whose span lies within a reset pulse of 2T at 1.2 GHz (ss at 0.735 V and 25 C, tt at 0.735 V and 0 C) `early` read high on all 8 votes and q8 high on all 8, so the decision reads not early. Where the span is below T (0.735 V and 105 C at tt and ff) `early` read high and q8 low, so the search sets cal_fail, which is right, since band 7 does not reach 1.2 GHz there (band_slow_hot).
+
+| Process | VDD (V) | Temp (C) | Middle (ps) | Slow end (ps) | Ratio | 3 T_m - r - slow end (ps) | early votes | q8 votes | PFD reset (ps) | clk_div4 after t0 (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 0.665 | 0 | 1034.5 | stalled | | | 0 | 0 | 40.1 | 65.0 |
+| ff | 0.665 | 25 | 894.8 | 1813.5 | 2.027 | 830.1 | 0 | 0 | 40.8 | 61.5 |
+| ff | 0.665 | 55 | 768.8 | 1306.1 | 1.699 | 958.8 | 0 | 8 | 41.6 | 59.0 |
+| ff | 0.665 | 105 | 620.7 | 882.7 | 1.422 | 936.9 | 0 | 0 | 42.5 | 57.1 |
+| ff | 0.735 | 0 | 762.3 | 1430.1 | 1.876 | 821.0 | 0 | 8 | 35.9 | 50.9 |
+| ff | 0.735 | 25 | 688.4 | 1162.6 | 1.689 | 866.4 | 0 | 8 | 36.4 | 50.3 |
+| ff | 0.735 | 55 | 615.3 | 938.7 | 1.526 | 869.8 | 0 | 0 | 37.3 | 50.0 |
+| ff | 0.735 | 105 | 521.5 | 708.1 | 1.358 | 816.1 | 8 | 0 | 40.2 | 49.9 |
+| ss | 0.665 | 0 | 1336.1 | stalled | | | 0 | 8 | 56.4 | 102.5 |
+| ss | 0.665 | 25 | 1158.5 | stalled | | | 0 | 4 | 57.6 | 89.9 |
+| ss | 0.665 | 55 | 997.7 | 1824.0 | 1.828 | 1110.2 | 0 | 8 | 58.9 | 84.5 |
+| ss | 0.665 | 105 | 818.1 | 1206.8 | 1.475 | 1187.0 | 0 | 8 | 60.6 | 80.7 |
+| ss | 0.735 | 0 | 966.7 | 2012.8 | 2.082 | 837.6 | 0 | 0 | 49.6 | 72.2 |
+| ss | 0.735 | 25 | 879.7 | 1645.0 | 1.870 | 942.9 | 8 | 8 | 51.2 | 71.3 |
+| ss | 0.735 | 55 | 793.5 | 1312.1 | 1.654 | 1016.2 | 0 | 8 | 52.3 | 70.5 |
+| ss | 0.735 | 105 | 683.8 | 972.3 | 1.422 | 1025.2 | 0 | 0 | 54.0 | 69.8 |
+| tt | 0.665 | 0 | 1143.2 | stalled | | | 0 | 8 | 47.2 | 79.1 |
+| tt | 0.665 | 25 | 997.9 | 2114.4 | 2.119 | 831.2 | 0 | 0 | 48.0 | 73.3 |
+| tt | 0.665 | 55 | 858.6 | 1516.6 | 1.766 | 1010.2 | 0 | 8 | 49.0 | 69.7 |
+| tt | 0.665 | 105 | 700.6 | 1014.7 | 1.448 | 1037.0 | 0 | 8 | 50.2 | 67.2 |
+| tt | 0.735 | 0 | 834.0 | 1628.1 | 1.952 | 831.4 | 8 | 8 | 42.7 | 59.6 |
+| tt | 0.735 | 25 | 763.1 | 1347.3 | 1.766 | 899.1 | 0 | 8 | 42.8 | 59.3 |
+| tt | 0.735 | 55 | 686.1 | 1086.3 | 1.583 | 928.3 | 0 | 8 | 43.9 | 58.8 |
+| tt | 0.735 | 105 | 586.5 | 814.0 | 1.388 | 899.7 | 8 | 0 | 45.8 | 58.3 |
+
 ### Logic through OpenROAD
 
 - **Slack a corner.** The stock flow's final report gives the worst setup slack at the slow corner and the worst hold slack at the fast one, not all four. `flow/corners.tcl` loads the final database and SDC with the flow's own SPEF and asks OpenSTA for each corner's worst setup and hold slack. This OpenROAD's `report_worst_slack` takes no corner, so the script uses its scene call (`sta::worst_slack_scene`); the slow corner's figures agree with the final report's (0.949 ns setup, and its fast-corner hold 0.016 ns).
