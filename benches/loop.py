@@ -503,7 +503,7 @@ def main():
             decay = compare.decay_per_cycle(response)
             print(f"{name}_spe_before_step_ps = {static:.3f}")
             print(f"{name}_decay_per_cycle = {decay:.4f}")
-            print(f"{name}_step_gain = {compare.decay_gain(decay):.4f}")
+            print(f"{name}_step_gain = {compare.decay_gain(decay, dda, 1 / PERIOD):.4f}")
             print(f"{name}_step_bw_mhz = {compare.decay_bandwidth_mhz(decay, dda, 1 / PERIOD):.2f}")
         stepped = model[compare.BEFORE_CYCLES:]
         print(f"model_step_peak_ps = {stepped[np.argmax(np.abs(stepped))]:.3f}")

@@ -12,7 +12,7 @@ Cf capp capn {300f*cap_scale}
 * the rest. Rzero puts a zero in
 * the loop, so it settles in about 10 ns, and the mirror takes its gate from gatehold, where the packet
 * ripple is filtered.
-Cref vdd plate {22f*cap_scale}
+Cref vdd plate {25f*cap_scale} $ sets the loop bandwidth near 34 MHz at ss and 55 MHz at ff (loop bench step decay)
 Nplatereset plate resetgate vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ resets 25 fF well within half a ck cycle
 Nplatetransfer sense transfergate plate vdd pmos_lvt l=20n nfin=4 asej=4.76e-15 adej=4.76e-15 psej=1.96e-07 pdej=1.96e-07 $ PMOS, because sense sits only 0.15 V below vdd; 4 fins settle the packet to under 1 % in half a ck cycle at ss
 Csense sense vss {36f*cap_scale}

@@ -71,7 +71,8 @@ NBothn1 both upn vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=
 NBothn2 both dnn vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum
 NRstp1 rstm dis vdd vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ stacked pair, 2 fins
 NRstp2 rstb both rstm vdd pmos_lvt l=20n nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.42e-07 pdej=1.42e-07 $ as Rstp1
-NRstn1 rstb both vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ one fin sets the reset pulse near 48 ps at tt, 38 ps at ff
+NRstn1 rstb both rstn vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ two stacked single fins set the reset pulse near 62 ps at tt, 84 at ss, 50 at ff: the pump's charge a ps then spreads less over corners
+NRstn1b rstn both vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ as Rstn1
 NRstn2 rstb dis vss vss nmos_lvt l=20n nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.15e-07 pdej=1.15e-07 $ minimum, dis is static
 * ENABLE FLOP
 * Positive-edge TSPC on ref, dis = not en. Its pull-down is a weak stack into a large gate
@@ -141,6 +142,7 @@ Cbothm bothm vss 0.15f
 Cboth both vss 0.15f
 Crstm rstm vss 0.15f
 Crstb rstb vss 0.15f
+Crstn rstn vss 0.15f
 Cenm1 enm1 vss 0.15f
 Cenx enx vss 0.15f
 Ceny eny vss 0.15f

@@ -264,8 +264,14 @@ the test or run that covers it. A cover marked *not built* names the part it com
        before the release, which is the state of the band search.
      - ``loop`` bench (power_preset_mw at every corner); README and plots redrawn from the current design.
    * - R38
-     - At 1.2 GHz, tt and 28 C band 7's slow-end span is 1.963T, where the PFD drops an edge; the slow
-       end test read `early` alone and set cal_fail.
+     - 1.2 GHz, tt, 28 C: band 7's slow-end span, 1.963T, lost a PFD edge; the slow end test read
+       `early` alone and set cal_fail.
      - serious
-     - The upper test chooses band 7; q8 votes in the slow end test.
-     - ``search`` bench rows; logic cases slow_end_zone_upper and slow_end_zone_test; ``make slow-end``.
+     - Upper test chooses band 7; q8 votes.
+     - ``search`` bench rows; two logic cases; ``make slow-end``.
+   * - R39
+     - Transistor loop step decay: about 65 MHz at ff, 31 at ss; the pump's charge a ps grows as the
+       PFD's reset pulse shortens, most at ff.
+     - serious
+     - Stacked reset fins; Cref 25 fF.
+     - ``loop`` row loop_bandwidth_transistor, every corner.

@@ -1,5 +1,6 @@
 import math
 import re
+import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -82,6 +83,9 @@ def netlist():
 # CPU-s, where gmin stepping took 3 to 5 (tt).
 SOURCE_STEPPING = " gminsteps=0"
 DDA_DC_TOLERANCES = " reltol=1e-4 vntol=1e-7"
+DDA_SWEEP = "dc vd -0.12 0.12 0.001"
+# grid shifts (V) for a DDA sweep that stops on a comparator's steep step, as in the dda bench
+DDA_SWEEP_SHIFTS = (0.00025, 0.0005)
 
 
 def deck(header, text, title, body, analysis, saved, options=".options method=trap"):
@@ -162,7 +166,7 @@ ecapp acapp acapn vd 0 1
 xdda2 acapp acapn actrl arail vdd 0 dda
 {line_load("actrl", "a")}
 .nodeset v(actrl)={{vdd-0.4}}"""
-    sweep = "dc vd -0.12 0.12 0.001\nwrite dda_dc.raw"
+    sweep = f"{DDA_SWEEP}\nwrite dda_dc.raw"
     response = "ac dec 40 1e6 2e10\nlet gain = v(actrl)/v(actrl)[0]\nwrite dda_ac.raw gain"
     options = f".options method=trap{SOURCE_STEPPING}"
     # The sweep steps from one solution to the next, so under the default tolerances vctrl can stand still
@@ -798,14 +802,34 @@ def comparator_figures(folder):
 GROUPS = [[0, 1], [2, 3], [4, 5], [6, 7]]
 
 
+# node shunts tried in turn where the deck's own finds no operating point, as in the line bench
+SHUNT = "rshunt=1e9"
+OTHER_SHUNTS = ("rshunt=4e8", "rshunt=3e8", "rshunt=5e8", "rshunt=2e9")
+
+
 def run_deck(body, folder, name):
-    """A deck that fails after source stepping alone is run again with gmin stepping first."""
-    try:
-        return spice.run(body, folder, name)
-    except spice.SimulationError:
-        if SOURCE_STEPPING not in body:
-            raise
-        return spice.run(body.replace(SOURCE_STEPPING, ""), folder, name)
+    """A deck that fails after source stepping alone is run again with gmin stepping first, and then
+    with each of the other node shunts. The DDA's DC deck that still fails under its tight tolerances is
+    run again under ngspice's own, then on a grid moved by 0.25 or 0.5 mV and with a 1 GOhm node shunt,
+    since its sweep can stop on a comparator's steep step. preset_figures still refuses a curve that
+    stands still at any step."""
+    tries = [body]
+    if SOURCE_STEPPING in body:
+        tries.append(body.replace(SOURCE_STEPPING, ""))
+    if SHUNT in body:
+        tries += [tries[-1].replace(SHUNT, shunt) for shunt in OTHER_SHUNTS]
+    if DDA_DC_TOLERANCES in body:
+        tries.append(tries[-1].replace(DDA_DC_TOLERANCES, ""))
+        loose = tries[-1]
+        tries += [loose.replace(DDA_SWEEP, f"dc vd {-0.12 + shift:.5f} 0.12 0.001") for shift in DDA_SWEEP_SHIFTS]
+        tries.append(loose.replace(".options method=trap", f".options method=trap {SHUNT}"))
+    for index, text in enumerate(tries):
+        try:
+            return spice.run(text, folder, name)
+        except spice.SimulationError as error:
+            if index == len(tries) - 1:
+                raise
+            print(f"{name}: {str(error)[:100]}; run again with other solver settings", file=sys.stderr)
 
 
 def run_all(folder, header=None, text=None):

@@ -89,14 +89,16 @@ def decay_per_cycle(response, spacing=DECAY_SPACING, samples=DECAY_SAMPLES):
     return decay
 
 
-def decay_gain(decay):
-    """G, the share of the span error removed a cycle, of a loop whose error falls by e^-decay a cycle."""
-    return 1 - math.exp(-decay)
+def decay_gain(decay, dda, frequency_hz):
+    """G of the sampled loop of model/analysis.py whose slowest pole decays by decay a cycle. The decay of a
+    step response is that pole, the DDA's lag included."""
+    return analysis.gain_for_decay(decay, dda, frequency_hz)
 
 
 def decay_bandwidth_mhz(decay, dda, frequency_hz):
-    """The -3 dB point of the sampled loop with G = 1 - e^-decay, as the model bench takes bw_mhz."""
-    return analysis.bandwidth_mhz(decay_gain(decay), dda, frequency_hz)
+    """The -3 dB point of |H| of the loop whose slowest pole decays by decay a cycle, within about 2 % of
+    decay f / 2 pi."""
+    return analysis.bandwidth_mhz(decay_gain(decay, dda, frequency_hz), dda, frequency_hz)
 
 
 def model_err_pct(model_errors, transistor_errors, before=BEFORE_CYCLES):

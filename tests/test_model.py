@@ -414,7 +414,7 @@ def rippled_decay(decay=0.2, cycles=24, peak=1, ripple=0.15):
 def test_decay_known_answer(decay):
     """Samples four cycles apart see the same ripple phase, so the fit gives the decay exactly."""
     assert compare.decay_per_cycle(rippled_decay(decay)) == pytest.approx(decay, rel=1e-9)
-    assert compare.decay_gain(decay) == pytest.approx(1 - math.exp(-decay))
+    assert compare.decay_gain(decay, None, 1.6e9) == pytest.approx(1 - math.exp(-decay))
 
 
 def test_decay_fits_from_the_larger_peak_in_either_order():
@@ -437,13 +437,30 @@ def test_decay_refuses_short_or_garbled_responses(response):
 
 
 def test_decay_bandwidth_known_answer():
-    """G = 1 - e^-decay: a decay of 0.2 at 1.6 GHz is 0.2 f / 2 pi = 50.9 MHz for the first-order loop,
-    and the DDA is taken as the model bench takes it."""
+    """Without the DDA's lag the loop's pole is 1 - G, so a decay of 0.2 at 1.6 GHz is G = 1 - e^-0.2 and
+    a bandwidth near 0.2 f / 2 pi = 50.9 MHz. With the lag the slowest pole of G = 0.145 no longer decays
+    by -ln(1 - G), and the decay read back gives G and the model bench's bandwidth again."""
     assert compare.decay_bandwidth_mhz(0.2, None, 1.6e9) == pytest.approx(0.2 * 1.6e9 / (2 * math.pi) / 1e6,
                                                                           rel=0.01)
-    decay = -math.log(1 - 0.145)
-    assert compare.decay_bandwidth_mhz(decay, (550e6, 0.66), 1.6e9) == pytest.approx(
-        analysis.bandwidth_mhz(0.145, (550e6, 0.66), 1.6e9), rel=1e-9)
+    dda = (550e6, 0.66)
+    decay = analysis.dominant_decay(0.145, dda, 1.6e9)
+    assert abs(decay + math.log(1 - 0.145)) > 1e-3
+    assert compare.decay_gain(decay, dda, 1.6e9) == pytest.approx(0.145, rel=1e-6)
+    assert compare.decay_bandwidth_mhz(decay, dda, 1.6e9) == pytest.approx(
+        analysis.bandwidth_mhz(0.145, dda, 1.6e9), rel=1e-6)
+    assert compare.decay_bandwidth_mhz(decay, dda, 1.6e9) == pytest.approx(decay * 1.6e9 / (2 * math.pi) / 1e6,
+                                                                           rel=0.02)
+
+
+def test_decay_bandwidth_rises_with_the_decay_and_refuses_garbage():
+    dda = (550e6, 0.66)
+    low, high = (compare.decay_bandwidth_mhz(decay, dda, 1.6e9) for decay in (0.118, 0.240))
+    assert low == pytest.approx(0.118 * 1.6e9 / (2 * math.pi) / 1e6, rel=0.02)
+    assert high == pytest.approx(0.240 * 1.6e9 / (2 * math.pi) / 1e6, rel=0.02)
+    assert high > 60 > 30 > low - 0.5
+    for bad in (0.0, -0.1, float("nan"), 3.0):
+        with pytest.raises(ValueError):
+            compare.decay_gain(bad, dda, 1.6e9)
 
 
 def test_error_share_leaves_out_the_static_levels():

@@ -330,3 +330,64 @@ def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
     monkeypatch.setattr(spice, "run", lambda body, folder, name: run(body + blocks.SOURCE_STEPPING, folder, name))
     with pytest.raises(spice.OperatingPointError):
         blocks.run_deck(".options method=trap\n", ".", "deck")
+
+
+def test_run_deck_drops_the_dda_tolerances_last(monkeypatch):
+    bodies = []
+
+    def run(body, folder, name):
+        bodies.append(body)
+        if blocks.DDA_DC_TOLERANCES in body:
+            raise spice.OperatingPointError("no operating point")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    tight = f".options method=trap{blocks.SOURCE_STEPPING}{blocks.DDA_DC_TOLERANCES}\n{blocks.DDA_SWEEP}\n"
+    assert blocks.run_deck(tight, ".", "dda") == "log"
+    assert bodies == [tight, f".options method=trap{blocks.DDA_DC_TOLERANCES}\n{blocks.DDA_SWEEP}\n",
+                      f".options method=trap\n{blocks.DDA_SWEEP}\n"]
+
+
+def test_run_deck_moves_the_dda_grid_and_then_shunts(monkeypatch):
+    bodies = []
+
+    def run(body, folder, name):
+        bodies.append(body)
+        if "rshunt" not in body:
+            raise spice.OperatingPointError("no operating point")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    tight = f".options method=trap{blocks.SOURCE_STEPPING}{blocks.DDA_DC_TOLERANCES}\n{blocks.DDA_SWEEP}\n"
+    assert blocks.run_deck(tight, ".", "dda") == "log"
+    assert bodies[3:] == [".options method=trap\ndc vd -0.11975 0.12 0.001\n", ".options method=trap\ndc vd -0.11950 0.12 0.001\n",
+                          f".options method=trap rshunt=1e9\n{blocks.DDA_SWEEP}\n"]
+
+
+def test_run_deck_fails_when_every_setting_fails(monkeypatch):
+    calls = []
+
+    def run(body, folder, name):
+        calls.append(body)
+        raise spice.OperatingPointError("no operating point")
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(spice.OperatingPointError):
+        blocks.run_deck(f".options method=trap{blocks.SOURCE_STEPPING}{blocks.DDA_DC_TOLERANCES}\n{blocks.DDA_SWEEP}\n", ".", "dda")
+    assert len(calls) == 6
+
+
+def test_run_deck_tries_the_other_shunts(monkeypatch):
+    bodies = []
+
+    def run(body, folder, name):
+        bodies.append(body)
+        if "rshunt=3e8" not in body:
+            raise spice.OperatingPointError("no operating point")
+        return "log"
+
+    monkeypatch.setattr(spice, "run", run)
+    assert blocks.run_deck(f".options method=trap rshunt=1e9 klu{blocks.SOURCE_STEPPING}\n", ".", "chain1") == "log"
+    assert bodies == [f".options method=trap rshunt=1e9 klu{blocks.SOURCE_STEPPING}\n",
+                      ".options method=trap rshunt=1e9 klu\n", ".options method=trap rshunt=4e8 klu\n",
+                      ".options method=trap rshunt=3e8 klu\n"]

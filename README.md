@@ -28,24 +28,25 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 |---|---|---|---|---|
 | Band chosen by the RTL search on the model | 2 | 1 | 4 |  |
 | Pump release (ns) | 31.52 | 32.79 | 31.51 |  |
-| Span error of the first cycle after the pump release (ps) | −202.4 | −163.2 | −219.7 |  |
+| Span error of the first cycle after the pump release (ps) | −201.6 | −163.0 | −219.8 |  |
 | The logic's `locked` at the end of the run | 1 | 1 | 1 | 1 |
-| Peak span error after the 30 ps step (ps) | 3.70 | 1.81 | 3.89 |  |
-| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.266 | 1.477 | 0.795 | ≤ 10 |
-| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | −0.183 | −1.380 | −0.736 |  |
-| Detector offset sigma over 16 seeds (ps) | 3.00 | 3.20 | 2.98 |  |
-| Worst seed and its offset (ps) | 14, −5.52 | 14, −6.58 | 14, −5.58 |  |
-| Static phase error with the worst seed, spe_ps (ps) | 5.70 | 7.96 | 6.32 | ≤ 10 (stretch ≤ 5) |
-| Three sigma of the detector offset plus the run's mean, spe_3sigma_ps (ps) | 9.18 | 10.96 | 9.68 |  |
-| Supply power in lock over the last 8 cycles, strobe running, power_mw (mW) | 1.516 | 1.179 | 2.138 | ≤ 2 at tt |
-| Supply power while the pump's presets hold, power_preset_mw (mW) | 2.662 | 1.952 | 3.827 |  |
-| refgate from the step to the end (%) | 0.004 | 0.018 | −0.001 | within 1 (R18) |
-| Step response decay a cycle, loop / model | 0.205 / 0.203 | 0.118 / 0.143 | 0.240 / 0.264 |  |
-| Bandwidth from the step response, loop / model (MHz) | 54.1 / 53.4 | 31.1 / 37.9 | 62.0 / 68.3 |  |
-| Model against transistors after the step, model_err_pct (%) | 7.45 | 16.02 | 10.14 | ≤ 20 |
-| Node shunt of the main run (GOhm) | 0.3 | 0.4 | 0.4 |  |
+| Peak span error after the 30 ps step (ps) | 3.86 | 2.02 | 3.81 |  |
+| Worst span error over the last 32 cycles, lock_err_ps (ps) | 0.205 | 1.473 | 0.819 | ≤ 10 |
+| Mean span error of the run over the last 32 cycles, spe_run_ps (ps) | −0.114 | −1.377 | −0.752 |  |
+| Detector offset sigma over 16 seeds (ps) | 4.43 | 4.33 | 4.64 |  |
+| Worst seed and its offset (ps) | 3, 9.23 | 3, 8.91 | 3, 10.17 |  |
+| Static phase error with the worst seed, spe_ps (ps) | 9.12 | 7.53 | 9.42 | ≤ 10 (stretch ≤ 5) |
+| Three sigma of the detector offset plus the run's mean, spe_3sigma_ps (ps) | 13.39 | 14.38 | 14.67 |  |
+| Supply power in lock over the last 8 cycles, strobe running, power_mw (mW) | 1.517 | 1.182 | 2.138 | ≤ 2 at tt |
+| Supply power while the pump's presets hold, power_preset_mw (mW) | 2.660 | 1.953 | 3.827 |  |
+| refgate from the step to the end (%) | 0.003 | 0.010 | 0.000 | within 1 (R18) |
+| Step response decay a cycle, loop / model | 0.206 / 0.197 | 0.132 / 0.146 | 0.214 / 0.229 |  |
+| Bandwidth of the transistor loop from its step decay, loop_step_bw_mhz (MHz) | 52.7 | 33.6 | 54.7 | 30 to 60 |
+| Bandwidth from the model's own step decay, model_step_bw_mhz (MHz) | 50.5 | 37.4 | 58.6 |  |
+| Model against transistors after the step, model_err_pct (%) | 7.66 | 14.31 | 9.13 | ≤ 20 |
+| Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
 
-The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The static phase error misses its 5 ps stretch row at every corner. The bandwidths from the step response are read from each response's decay over the cycles after the step, so they differ from the model's −3 dB bandwidth below.
+The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The table is from the loop bench by hand with the PFD's stacked reset and Cref 25 fF (design review R39): tt on these circuits and this bench (2172 s on the clock), ss and ff on a copy of the tree with the same circuits. The static phase error misses its 5 ps stretch row at every corner. The transistor loop's bandwidth is the −3 dB point of the sampled loop whose slowest pole decays as the response does after the step, within 2.3 % of decay·f_ref/2π; the model's −3 dB bandwidth bw_mhz below is taken from its small-signal G, and the model's own step decays faster than that G gives (design notes, Loop figures).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -55,39 +56,43 @@ The plots are drawn by `make sim` (loop bench at tt by hand on commit 60426e7, w
 
 ### Model
 
-The model bench (`benches/model.py`) runs the block runs at the corner, then the model. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer at the band the search picks, with the DDA's second-order response fitted with the core's load on vctrl and the pump's step read from a table of span errors through the PFD at the pump's common mode. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise.
+The model bench (`benches/model.py`) runs the block runs at the corner, then the model. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer at the band the search picks, with the DDA's second-order response fitted with the core's load on vctrl and the pump's step read from a table of span errors through the PFD at the pump's common mode. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise. The figures below are from the model bench by hand at each corner on the tree with the PFD's stacked reset and Cref at 25 fF (design review R39), 838 to 880 CPU-s a corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Loop gain G a cycle at 1.2 / 1.6 / 2.0 GHz | 0.156 / 0.150 / 0.152 | 0.115 / 0.113 / 0.115 | 0.196 / 0.201 / 0.192 | |
-| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 42.6 | 31.5 | 58.0 | 30 to 60 |
-| Bandwidth at 1.2 / 2.0 GHz (MHz) | 32.4 / 55.5 | 23.7 / 41.4 | 41.4 / 70.5 | |
-| Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 304 | 272 | 280 | ≤ 400 |
-| Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.17 | 2.94 | 2.85 | ≤ 1.5 (open) |
-| of it: line cells / DDA / replica bias / pump (ps rms) | 0.98 / 2.84 / 1.00 / 0.18 | 1.02 / 2.60 / 0.90 / 0.17 | 0.85 / 2.56 / 0.92 / 0.17 | |
-| Peak span error after a 30 ps step (ps) | 3.44 | 2.01 | 4.84 | |
-| Static span error in lock (ps) | −0.53 | −1.31 | −0.27 | |
-| Pump step per ps of span error near zero (mV/ps) | 0.0315 | 0.0337 | 0.0393 | |
-| capn − vctrl held by the pump's common-mode loop (mV) | −34.5 | −23.5 | −34.3 | |
-| Rail trips at the pump's common mode, slow / fast side (mV of capp − capn) | −43 / +45 | −50 / +48 | −41 / +45 | |
-| Fast preset at the pump's common mode (mV of capp − capn) | 45.5 | 48.6 | 39.9 | |
+| Loop gain G a cycle at 1.2 / 1.6 / 2.0 GHz | 0.152 / 0.146 / 0.149 | 0.117 / 0.115 / 0.118 | 0.176 / 0.181 / 0.173 | |
+| Bandwidth at 1.6 GHz, bw_mhz (MHz) | 41.3 | 32.1 | 51.4 | 30 to 60 |
+| Bandwidth at 1.2 / 2.0 GHz (MHz) | 31.6 / 54.1 | 24.1 / 42.3 | 36.7 / 62.6 | |
+| Lock from reset release, worst of 1.2, 1.6, 2.0 GHz and four start phases, lock_cycles | 288 | 272 | 280 | ≤ 400 |
+| Random jitter at tap 15, 10 kHz to 800 MHz, rj_ps (ps rms, estimate) | 3.16 | 2.95 | 2.84 | ≤ 1.5 (open) |
+| of it: line cells / DDA / replica bias / pump (ps rms) | 0.97 / 2.83 / 1.00 / 0.20 | 1.02 / 2.61 / 0.91 / 0.20 | 0.84 / 2.55 / 0.91 / 0.18 | |
+| Peak span error after a 30 ps step (ps) | 3.55 | 2.19 | 4.67 | |
+| Static span error in lock (ps) | −0.51 | −1.25 | −0.30 | |
+| Pump step per ps of span error near zero (mV/ps) | 0.0312 | 0.0344 | 0.0363 | |
+| capn − vctrl held by the pump's common-mode loop (mV) | −24.1 | −20.5 | −22.2 | |
+| Rail trips at the pump's common mode, slow / fast side (mV of capp − capn) | −44 / +46 | −51 / +48 | −43 / +47 | |
+| Fast preset at the pump's common mode (mV of capp − capn) | 46.4 | 48.9 | 40.9 | |
 
 The loop bandwidth at 1.2 GHz is below 30 MHz at ss and above 60 MHz at 2.0 GHz at ff; the row is judged at 1.6 GHz. The pump's charge follows the clock frequency, so G holds within 5 % over the range at a corner, and the spread over corners comes from the line's gain and the pump's current. The model runs 1000 reference cycles in about 0.004 s. The DDA's output noise above the loop bandwidth dominates the jitter estimate, as design review R22 found; the shallower line gain that it calls for is not built. At the pump's common mode the fast preset no longer reaches the fast rail trip at ff, so the fast rail zone is lost (`preset-rail-placement` on `signoff/pending`).
 
 ### Logic
 
-Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`).
+Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`), by hand with `signoff sim` (28 CPU-s) on parameters written from the model bench's tt block runs with the PFD's stacked reset and Cref 25 fF.
 
 | Figure | Value | Limit |
 |---|---|---|
-| Cases | 17 | |
+| Cases | 20 | |
 | Failing cases not listed as known misses, logic.failures | 0 | 0 |
-| Listed known misses | 1 (cal_fail_rail_zone) | |
+| Listed known misses | 0 | |
 | Outputs unknown after reset, logic.unknown_outputs | 0 | 0 |
-| Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 304 worst | ≤ 400 |
+| Lock from reset release at 1.2 / 1.6 / 2.0 GHz (reference cycles) | 288 worst | ≤ 400 |
 | Pins at a wrong level through d_cosim, cosim.pin_errors | 0 of 165 checks | 0 |
 
-The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). The case cal_fail_rail_zone is a listed miss: with the presets measured at the pump's common mode the fast preset stops short of the fast rail trip, so no input reaches that zone. A relock into the same band with `rail` high sets cal_fail only until 1024 clk_div4 cycles of lock with `rail` low have passed (design review R28). The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) is caught by logic.failures in the sign-off run.
+The band search counts a sample with q8 high as not early and takes a detour through band 0's fast end after such a decision, so an input in the fast rail zone ends in cal_fail instead of harmonic restarts, and a third harmonic restart without a lock sets cal_fail (areastrobe design, section Logic). The case cal_fail_rail_zone passes with the typical parameters by a small margin: at the pump's common mode the fast preset reaches 46.4 mV against the fast rail trip at 46.0 mV (tt), so the fast rail zone is 0.4 mV wide, and at ff the preset stops short of the trip (`preset-rail-placement` on `signoff/pending`). A relock into the same band with `rail` high sets cal_fail only until 1024 clk_div4 cycles of lock with `rail` low have passed (design review R28). The planted fault `tests/faults/logic_lock_count.patch` (a lock count one short) is caught by logic.failures in the sign-off run.
+
+### Band search on transistors
+
+The `search` bench (`benches/search.py`) runs the band search on the whole core in transistors with the RTL through d_cosim, from reset release to the pump's release or cal_fail, at 1.2 GHz, tt and 28 C, where band 7's slow-end span lies within a PFD reset pulse below 2T (design review R38). Beside it the bench runs band 7 at the slow preset, entered from its middle, and prints that span over T, `early` and q8. The rows search_release_1g2_28c (a pump release) and search_cal_fail_1g2_28c (no cal_fail) hold the first. `make slow-end` runs the slow preset run over tt, ss and ff, 0.665 and 0.735 V and 0 to 105 C (table in the design notes, section Logic).
 
 ### Logic through OpenROAD
 

@@ -10,7 +10,7 @@ We run the cell at about 400 mV of swing and 67.5 uA (linecore bench, tt, schema
 
 ## Control path
 
-The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn near vctrl, which keeps both pairs near one common mode. Under the PFD's drive it settles 34 mV below vctrl (tt), where A is 1.05 rather than the 0.97 it has with capn at vctrl, and the rail trips lie at −43 / +45 mV of capp − capn rather than −48 / +50 mV (model bench). Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (22 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
+The pump moves charge onto the floating capacitor Cf (300 fF, scaled with the corner), and the DDA turns capp − capn into the swing. Two matched PMOS pairs set A by matching at about 0.97, so the input range of ±67 mV (Vdmax) maps to a swing of 0.34 to 0.47 V. The pump's common-mode loop holds capn near vctrl, which keeps both pairs near one common mode. Under the PFD's drive it settles 24 mV below vctrl (tt), where A is 1.03 rather than the 0.97 it has with capn at vctrl, and the rail trips lie at −44 / +46 mV of capp − capn rather than −48 / +50 mV (model bench). Icp comes from a switched-capacitor reference. Once a clk_div4 cycle Cref (25 fF) is reset to vdd and then shares its charge with sense, which the reference amplifier holds a load threshold and 60 mV above vctrl, and the sink that carries that charge is mirrored 1:7 into the pump. Icp is therefore Cref·(Vsw − Vsg − 60 mV)·f_ck, where Vsg is the source-gate voltage of a stacked PMOS like the cell's loads, biased at about 75 nA a fin. The line's gain at lock goes as one over the loads' overdrive, which rises at the hot corner, so a pump current that goes with the overdrive keeps G within its window over the corners (see Loop). Two matched NMOS followers bring sense and the shifted vctrl down to the amplifier's input range, and the reset and transfer switches are PMOS with non-overlapping phases, because sense sits only about 0.15 V below vdd. The reference amplifier has its own bias, so the reference cannot rest at zero current, and a pre-bias leg supplies about the running current while ck is static, so a deck that starts from its operating point settles within the 20 ns that the loop bench allows (cp bench). A resistor in series with the gate capacitor gives the reference loop a zero. `en` opens switches beside the pump's drain switches, so the reference keeps running while the pump is off.
 
 The rail detector compares capp − capn with a fixed share of the swing taken from a resistor string between vdd and vctrl, in two comparators of split PMOS pairs. It trips near ±50 mV of capp − capn, outside the quarter points (±33.5 mV) and inside the preset ends (±67 mV), with 3 to 4 mV sigma under mismatch (dda bench).
 
@@ -86,7 +86,7 @@ The band search needs all five levels: the binary search runs at the middle, the
 
 ## Loop
 
-Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.25 from tt to ss, so G holds its window over the corners: 0.151 / 0.114 / 0.198 at tt / ss / ff (model bench, 1.6 GHz).
+Per reference cycle the span error e = t16 − t0 − T changes by −G·e with G = Icp·A·Kdl/Cf, where Kdl is the span's slope against vctrl. The sampled loop's −3 dB point is near −ln(1 − G)·f_ref/2π, so 30 to 60 MHz at 1.6 GHz needs G from about 0.11 to 0.20, and we centre it near 0.15. Cref shares cap_scale with Cf, so the capacitor spread cancels in G. The lock point holds the swing near V0 at every corner, so Kdl there goes as one over the loads' overdrive, and it falls from 4.94 ps/mV at tt to 3.70 at ss as the threshold drops at 105 C (model bench). Icp goes as the swing less a load-like Vsg and 60 mV, which rises by about 1.25 from tt to ss, The pump moves more charge a ps of error when its pulses are short, so the PFD's reset pulse, which sets their length at lock, is made by two stacked fins: it is longest at ss (84 ps) and shortest at ff (50 ps), which narrows the spread of G that the pump's efficiency would otherwise add. G then holds its window over the corners: 0.146 / 0.115 / 0.181 at tt / ss / ff (model bench, 1.6 GHz), and the transistor loop's step decay gives 52.7 / 33.6 / 54.7 MHz (loop bench).
 
 UP (ref before fb, span longer than T) raises capp − capn, which widens the swing and shortens the span.
 
@@ -137,7 +137,7 @@ Every parameter is measured at the corner by `model/blocks.py`, which the `model
 
 ### Loop figures
 
-G is the span error removed a cycle at the lock point, the slope of the pump's table where its step is zero times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 4 at +0.2 mV over band 5 at +8.0 mV. The product's band is the one that the logic's search chooses, which need not be the lock band. With the typical parameters of `tests/cases/model_tt.json` the search chooses band 2 at 1.6 GHz (lock point +4.7 mV), where the lock band is 1 (−3.0 mV). G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (33.0, 42.7 and 55.2 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). At 1.6 GHz bw_mhz is 31.8 MHz at ss and 57.1 MHz at ff, and G at ff is 1.75 times G at ss: the pump's step a mV across Cref is 24 % above tt's at ff and 15 % below it at ss, which the reference does not follow. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
+G is the span error removed a cycle at the lock point, the slope of the pump's table where its step is zero times −∂span/∂(capp − capn) there, on the same PCHIP curve that the kernel uses. The lock band is the band whose lock point lies nearest the middle of the control range (capp − capn = 0), which at ff picks band 4 at +0.2 mV over band 5 at +8.0 mV. The product's band is the one that the logic's search chooses, which need not be the lock band. With the typical parameters of `tests/cases/model_tt.json` the search chooses band 2 at 1.6 GHz (lock point +4.7 mV), where the lock band is 1 (−3.0 mV). G includes the pump's scale at the lock point and at the reference frequency, so G holds near 0.15 from 1.2 to 2.0 GHz and the bandwidth rises with f_ref (31.6, 41.3 and 54.1 MHz at 1.2, 1.6 and 2.0 GHz at tt, model bench). At 1.6 GHz bw_mhz is 32.1 MHz at ss and 51.4 MHz at ff, and G at ff is 1.58 times G at ss: the pump's step a ps of error per mV across Cref is 17 % above tt's at ff and 12 % below it at ss, which the reference does not follow; with a single reset fin it was 24 % and 15 %. bw_mhz is the −3 dB point of |H|, the closed-loop phase transfer of the sampled loop: the control integrates the span error once a reference cycle and reaches the line through the DDA's second-order response, taken step invariant at the reference rate (`model/analysis.py`). Without the DDA it matches −ln(1 − G)·f_ref/2π within 1 % for G up to 0.2, and the DDA's lag raises it a little.
 
 In the model a correction reaches the edge already in the line from the cell it enters after the reset pulse, and the receiver's delay moves with it, so the span error falls by a constant ratio that lies within 1 % of 1 − G for G up to 0.15.
 
@@ -145,7 +145,7 @@ The loop bench runs the transistor loop in the band that the search chooses at 1
 
 The bench compares the two responses to a 30 ps input phase step, applied once the model has settled for 200 cycles at its own lock point, and in the transistor loop 50 cycles after the latest planned pump release. Each response is the span errors from the step on, less the response's own static level, which is the mean span error over the 8 cycles before the step. model_err_pct is the largest difference between the model's and the transistor loop's responses over the 20 cycles from the step, in percent of the largest magnitude of the transistor response in those cycles. The two static levels are printed apart. The model carries neither the rise of every fourth span that the pump's ck puts on vctrl (0.3 ps at tt) nor the dependence of the pump's offset on capp − capn (about 0.08 ps/mV), Its static level lies within 0.04 ps of the loop's at tt and 0.55 ps above it at ff (loop bench, ff, and the saved tt run), which the design notes do not yet account for.
 
-The decay a cycle of each response is fitted to ln of the response at its peak and 4 and 8 cycles later, so that the ripple of the pump's ck, which repeats every fourth span, drops out. The loop gain of the response is G = 1 − e^(−decay), and its bandwidth is the −3 dB point of |H| above for that G with the DDA's response from the model's parameters. The model's own step response decays faster than its G gives. With the typical parameters in band 2 it decays by 0.202 a cycle, where the sampled loop with G = 0.154 has a dominant pole at about 0.17, and with a DDA far faster than the reference it decays by 0.173. The kernel's continuous DDA therefore speeds the decay more than the step-invariant DDA of `model/analysis.py` does, and the step bandwidths of the two loops must be compared with each other, not with bw_mhz.
+The decay a cycle of each response is fitted to ln of the response at its peak and 4 and 8 cycles later, so that the ripple of the pump's ck, which repeats every fourth span, drops out. The decay is the closed loop's slowest pole, which already holds the DDA's lag. The loop gain of the response is the G whose sampled loop of `model/analysis.py`, with the DDA's response from the model's parameters, has its slowest pole at that decay, and its bandwidth is the −3 dB point of |H| for that G, within 2 % of decay·f_ref/2π for G from 0.12 to 0.23. That is the transistor loop's small-signal bandwidth, which the row loop_bandwidth_transistor holds to the specification's 30 to 60 MHz at every corner. The model's own step response decays faster than its G gives. With the typical parameters in band 2 it decays by 0.202 a cycle, where the sampled loop with G = 0.154 has a dominant pole at about 0.17, and with a DDA far faster than the reference it decays by 0.173. The kernel's continuous DDA therefore speeds the decay more than the step-invariant DDA of `model/analysis.py` does, and the step bandwidths of the two loops must be compared with each other, not with bw_mhz.
 
 ## Logic
 
@@ -171,12 +171,12 @@ The sequencer holds band 0 at the fast preset for 2 cycles and then enables the 
 
 The fast end test comes first because a T below band 0's reach would otherwise meet trial spans above 2T, where the PFD pairs tap 16 with a later tap 0 edge and `early` reads wrong. Once T lies above band 0's fastest span, the trials stay below about 2T (band 4's middle lies 1.97 times band 0's fast end at tt). No search takes more than six decisions. With `band_force` the search is skipped and `band_set` is used after 2 cycles of PFD start. Cf is then preset to the fast end of the chosen band for 2 cycles, and the pump is released (cp_en high, preset 0), so the span climbs to T from below.
 
-A trial span between T and 2T is read right as long as the PFD keeps the pairing that it took at band 0's fast end. The span crosses T on the way up, UP then leads and `early` stays low. Within one PFD reset pulse (50 ps at tt) below 2T, the tap 0 edge that follows a tap 16 edge arrives during the reset and is lost. The PFD then pairs each tap 16 edge with the tap 0 edge two periods on, DN leads and `early` reads high. That pairing stays until the span falls back below T. The samplers tell such a span apart. Tap 8 lags tap 0 by half the span, so with the sampling instant d after t0 and the input duty D, q8 is high for spans from 2d + 2(1 − D)·T to 2d + 2T. With d = 68.7 ps (tt), this range starts above T and covers the lost-edge zone for D from 45 to 55 % and T up to 1.37 ns. The search uses this in two ways:
+A trial span between T and 2T is read right as long as the PFD keeps the pairing that it took at band 0's fast end. The span crosses T on the way up, UP then leads and `early` stays low. Within one PFD reset pulse (64 ps at tt, pfd bench) below 2T, the tap 0 edge that follows a tap 16 edge arrives during the reset and is lost. The PFD then pairs each tap 16 edge with the tap 0 edge two periods on, DN leads and `early` reads high. That pairing stays until the span falls back below T. The samplers tell such a span apart. Tap 8 lags tap 0 by half the span, so with the sampling instant d after t0 and the input duty D, q8 is high for spans from 2d + 2(1 − D)·T to 2d + 2T. With d = 68.7 ps (tt), this range starts above T and covers the lost-edge zone for D from 45 to 55 % and T up to 1.37 ns. The search uses this in two ways:
 
 - A sample with q8 high votes not early.
 - A decision in which q8 was high, and which does not end the search, is followed by a detour. Band 0 at the fast end is held for 4 cycles before the next trial is set, because that span lies below T and restores the pairing.
 
-The slow end test runs only after a binary search that ends on band 7, where band 7's middle span T_m lies below T. Its span at the slow preset can still lie within a reset pulse below 2T: at 1.2 GHz, tt and 28 C it is 1.963T, `early` reads high on every vote and q8 on every vote (search bench), so q8 votes in the slow end test as in the others. Over tt, ss and ff, 0.665 and 0.735 V and 0 to 105 C band 7's slow-end span is 1.36 to 2.12 times T_m where the line passes its edges, and it stays at least 816 ps short of 3T_m less the reset pulse, the next zone in which the PFD drops an edge and q8 is low (`make slow-end`, 24 points at 1.2 GHz, schematic). At 0.665 V and 0 C, and at ss and 25 C, band 7 at the slow preset drops edges, a stall that the test reads as late; T_m lies above T there. Tap 8 is also high for spans just below T when T exceeds 2d/(2D − 1), 1.37 ns at 55 % duty and tt, so an input a little slower than band 7's slow end at that duty is taken into band 7 and ends in cal_fail through two time-outs (904 reference cycles with the typical parameters) instead of at the search.
+The slow end test runs only after a binary search that ends on band 7, where band 7's middle span T_m lies below T. Its span at the slow preset can still lie within a reset pulse below 2T: at 1.2 GHz, tt and 28 C it is 1.963T, `early` reads high on every vote and q8 on every vote (search bench), so q8 votes in the slow end test as in the others. Over tt, ss and ff, 0.665 and 0.735 V and 0 to 105 C band 7's slow-end span is 1.36 to 2.12 times T_m where the line passes its edges, and it stays at least 816 ps short of 3T_m less the reset pulse, the next zone in which the PFD drops an edge and q8 is low (`make slow-end`, 24 points at 1.2 GHz, schematic, with a single reset fin; the stacked reset of the Loop section is 12 to 18 ps longer at the corners). At 0.665 V and 0 C, and at ss and 25 C, band 7 at the slow preset drops edges, a stall that the test reads as late; T_m lies above T there. Tap 8 is also high for spans just below T when T exceeds 2d/(2D − 1), 1.37 ns at 55 % duty and tt, so an input a little slower than band 7's slow end at that duty is taken into band 7 and ends in cal_fail through two time-outs (904 reference cycles with the typical parameters) instead of at the search.
 
 We chose a robust decision over a bound on harmonic restarts alone, because a bound only stops a wrong choice after several harmonic locks (about 700 reference cycles at 2.6 GHz) and reports it as a harmonic failure, while the robust search gets the band right and lets the rail rule below report a rail-zone input. For an input far above the range (4.6 GHz at tt), the fast end test can itself pass on a wrong pairing, and neither the PFD nor the samplers can tell T from 2T or 3T. A bound covers that case. The third harmonic restart without a lock between them sets cal_fail instead of restarting.
 

@@ -279,6 +279,19 @@ With the pump's table and the DDA at the pump's offset the model bench gave bw_m
 - **Loop bench at ff on Cref 22 fF (by hand, 1464 s on the clock, main run 1312 CPU-s, detector 474, model block runs 323).** The search and the model chose band 4 (+0.15 mV). The loop locked (lock_err 0.368 ps, spe_run −0.309 ps, 2.0636 mW, 0.5 GOhm shunt), spe_ps 6.14 ps (seed 14, −5.83 ps, detector sigma 2.94 ps). After the 30 ps step the transistor loop, less its level of −0.326 ps, read 1.79 4.67 4.17 3.10 2.44 1.87 1.32 1.01 0.88 0.70 ps and decayed by 0.237 a cycle (61.3 MHz on the step definition, 65.8 MHz with Cref 25 fF), and the model, less its level of +0.228 ps, 1.86 5.04 4.43 3.37 2.57 1.95 1.47 1.11 0.84 0.64 ps, 0.259 a cycle (67.0 MHz). model_err_pct was 7.85 %.
 - **Loop bench at tt on Cref 22 fF (by hand, 1355 s on the clock, main run 1171 CPU-s, detector 520, model block runs 421).** The search chose band 2 (+4.67 mV). The loop locked (lock_err 0.623 ps, spe_run 0.486 ps, 1.4631 mW, 0.3 GOhm shunt), spe_ps 5.07 ps (seed 14, −5.56 ps, detector sigma 2.96 ps). After the step the transistor loop, less its level of 0.319 ps, read 1.29 3.75 4.04 3.22 2.68 2.31 1.76 1.47 1.28 1.14 ps and decayed by 0.203 a cycle (53.6 MHz on the step definition), and the model, less its level of 0.363 ps, 1.18 4.01 4.07 3.30 2.67 2.18 1.79 1.47 1.20 0.99 ps, 0.202 a cycle (53.3 MHz). model_err_pct was 6.45 %.
 
+### Transistor loop bandwidth at ff (design review R39)
+
+The loop bench's step decay is the closed loop's slowest pole, and the DDA's lag is already in it. Its figure loop_step_bw_mhz once took G = 1 − e^(−decay) and then put the DDA's lag into the sampled loop a second time, which read 62.0 MHz at ff for a decay of 0.240 a cycle. With G taken as the gain whose sampled loop has its slowest pole at the decay, the −3 dB point of |H| lies within 2.3 % of decay·f_ref/2π for G from 0.12 to 0.23 (`tests/test_model.py`), and the transistor loop at ff read 64.97 MHz (decay 0.2529), against 53.82 at tt (0.2101) and 30.85 at ss (0.1208) (loop bench by hand on the tree with the early flop of design review R38, Cref 22 fF, one reset fin). The sign-off run of commit 19f31e9 also failed loop_bandwidth on the model, 60.28 MHz at ff.
+
+- **Cause: the pump's charge a ps follows the reset pulse.** The PFD's reset pulse is 48 ps at tt, 66 at ss and 38 at ff, and the pump's pulses are that long plus the error. The pump run of the model bench alone (PFD, d2s, cp and dda, 200 to 290 CPU-s a corner) gave 0.0322 / 0.0341 / 0.0408 mV a ps at tt / ss / ff: the charge that a ps of pulse width moves falls as the pulses grow (about 8 % from 10 to 120 ps at tt, Model), so at ff, whose pulses are the shortest, a ps of error moves the most. Cref sets the reference's current alike at every corner and cannot move that ratio (five attempts, Loop bandwidth with the model's nonlinear pump).
+- **Attempt 1: two reset fins in series.** NRstn1 stacked with a second single fin, and a wire capacitor on the node between them, make the reset pulse 62 / 84 / 50 ps. The pump run gave 0.0322 mV a ps at ss and 0.0342 at ff with Cref 22 fF, a ratio of 1.06 against 1.20. With Cref 25 fF (attempt 1c) it gave 0.0311 / 0.0343 / 0.0360 at tt / ss / ff.
+- **Attempt 2: stacked reset, Cref 28 fF.** The loop bench read 59.38 / 38.74 / 58.95 MHz at tt / ss / ff (decay 0.2315 / 0.1515 / 0.2299), inside the window with 1 MHz of margin at tt. Set aside for that margin.
+- **Attempt 3: stacked reset, Cref 24 fF.** 50.17 / 31.61 / 53.27 MHz (decay 0.1960 / 0.1238 / 0.2080); ss keeps only 1.6 MHz. The model bench at tt read bw_mhz 40.27 MHz and rj_ps 3.162 ps, against 3.17 before.
+- **Adopted: stacked reset, Cref 25 fF.** The loop bench read 52.66 / 33.61 / 54.72 MHz at tt / ss / ff (decay 0.2057 / 0.1316 / 0.2136; tt on this tree, 2172 s on the clock, ss and ff on a copy with the same circuits), beside the model's own step at 50.5 / 37.4 / 58.6 MHz, and model_err_pct 7.66 / 14.31 / 9.13 %. The model bench gave bw_mhz 41.30 / 32.10 / 51.43 MHz, G 0.146 / 0.115 / 0.181 (ff over ss 1.58 against 1.75), rj_ps 3.165 / 2.949 / 2.839 ps against 3.17 / 2.94 / 2.85, and lock_cycles 288 / 272 / 280 (838 to 880 CPU-s a corner). The cp bench at ss kept its rows (settling 13.38 ns, start-up 17 cycles, worst preset 4.70 %) and the pfd bench at tt its pairing and `early` rows (reset pulse 63.98 ps, 183 CPU-s). The line bench, which sets band_fast_cold and band_slow_hot, holds neither the PFD nor the pump.
+- **The pump's common mode moved.** With the longer overlap of UP and DN the pump's common-mode loop holds capn 24.1 mV below vctrl at tt, against 34.2 before, so the DDA's gain at lock is 1.03 against 1.05 and the rail trips at the common mode lie at −44 / +46 mV (model bench, tt). The fast preset reaches 46.4 mV there, 0.4 mV past the trip, so with the typical parameters written from these block runs the logic case cal_fail_rail_zone passes and leaves the listed misses; at ff the preset still stops short of the trip (40.9 against 47 mV).
+- **DDA deck without an operating point.** On this design the model's DDA deck stopped on its first try with no transient operating point in the block runs at tt and ff (model bench, and the loop bench at tt and ff). The block runs now try gmin stepping, the other node shunts, ngspice's own tolerances and a sweep grid moved by 0.25 or 0.5 mV in turn (`model/blocks.py`); in each of those runs the first retry passed.
+- **The longer reset widens the detector's spread.** The pump's UP and DN sources overlap for the whole reset pulse, so their mismatch puts more charge into each cycle at zero error. Over the 16 seeds the detector offset's sigma rose from 3.00 / 3.20 / 2.99 ps to 4.43 / 4.33 / 4.64 ps, and spe_ps from 5.87 / 8.10 / 6.54 ps to 9.12 / 7.53 / 9.42 ps against 10 (loop bench by hand), and three sigma plus the run's mean from 9.18 / 10.96 / 9.68 ps (sign-off run of commit 8699860) to 13.39 / 14.38 / 14.67 ps. The row, which takes the worst of the 16 seeds, still holds at every corner, with less margin than before, and a part at three sigma would miss it (open).
+
 ## Rail detector, d2s, sampler and PFD matching
 
 Figures come from the dda and timing benches (schematic, 16 fixed seeds where a note says seeds) unless a note names another run. Trips are in mV of capp - capn.
@@ -616,3 +629,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **The mismatch bench at the end of the hour.** `.ci/run` on a clean clone of commit 0bc78ec with an empty HOME took 60 minutes 17 seconds on the clock (spec 3097 s, faults 3 of 3 caught in 504 s) and ended SIGNOFF OPEN with 32 of 39 spec items, every failure on `signoff/pending`. The benches printed 19357 CPU-seconds, the new mismatch bench 4578 of them, and every deck ran about a fifth slower than in the run of commit 751c195 (the line 4.1 to 4.5 against 3.3 to 3.6 CPU-s a cycle). One ngspice run of the doubled-wire work ran beside it for part of the time. The mismatch bench finished last: after its model block runs and the detector path, its 17 code runs of about 140 CPU-s go three at a time. Listing it first beside the loop, or letting its code runs take more processes once the other benches are done, are the next steps to bring the run back inside the hour.
 - **Receiver and doubled wire, inside the hour.** `.ci/run` on a clean clone of commit 8699860 with an empty HOME took 47 minutes 55 seconds on the clock (spec 2495 s, faults 3 of 3 caught in 363 s), and ended SIGNOFF OPEN: 33 of 39 spec items passed, and random_jitter and the five flow rows failed, all on `signoff/pending`. tap_spacing read 7.706 ps, the same as the mismatch bench by hand. The benches printed 17772 CPU-seconds. Nothing else simulated on the machine during the run; the doubled-wire runs had ended before it started. After the run only documents, the pending list, and the report's wording in `areastrobe/wires.py` (its intro and the Exit column's meaning) changed; the report's unit tests passed on that change, but it was not part of a sign-off run.
 - **Flow in the sign-off run.** `.ci/run` on a clean clone of commit 51fe64f (the flow branch) with an empty HOME ended SIGNOFF OPEN with exit 0 in 66 minutes 41 seconds: spec 38 of 39 items in 3452 s (random_jitter open), faults 4 of 4 caught in 526 s, flow_period_in_ns among them. The flow bench gave the same figures as by hand (430.5 CPU-s). The run is over the hour that we aim for: the spec phase took 16 minutes longer than on commit 8699860, with the flow's multi-threaded router among the benches and the mismatch bench again the last to end.
+- **Bandwidth over the window on the mended PFD.** `.ci/run` on a clean clone of commit 19f31e9 (the slow end test of design review R38 and the PFD's early flop) ended SIGNOFF FAIL with exit 2 after 6200 s (spec 5190 s, faults 984 s): the model bench's bw_mhz read 60.28 MHz at ff, and the planted fault cp_sink_count could catch nothing on loop_bandwidth, which failed without it. The sign-off run of commit 8699860 had read 58.0 MHz there; which of the changes between the two commits moved it was not isolated. The stacked reset of design review R39 brought the loop back inside the window.
