@@ -142,9 +142,9 @@ The row is met by 0.29 ps. Cell 0 first took the CMOS clock, whose crossing sits
 
 ### Supply ripple
 
-The `ripple` bench holds the capacitor voltage at the lock point and runs the line and bias with the DDA, replica bias and cells live, with 20 mV peak ripple on VDD. The jitter is the peak-to-peak time interval error at tap 15 against the clean input over whole ripple periods after the start-up.
+The `ripple` bench holds the capacitor voltage at the lock point and runs the line and bias with the DDA, replica bias and cells live, with 20 mV peak ripple on VDD. The jitter is the peak-to-peak time interval error at tap 15 against the clean input over whole ripple periods after the start-up. The bench takes the band whose cell delay at the middle of the control range lies nearest T/16, which is band 1 at tt, where the search picks band 2 (Closed loop); at ss and ff the two agree, on bands 1 and 4.
 
-| Figure | tt | ss | ff | Limit |
+| Figure | tt, band 1 | ss, band 1 | ff, band 4 | Limit |
 |---|---|---|---|---|
 | Deterministic jitter at 50 MHz, dj50_ps (ps pp) | 4.55 | 5.14 | 9.47 | ≤ 12 (stretch ≤ 6) |
 | Deterministic jitter at 300 MHz, dj300_ps (ps pp) | 8.43 | 9.91 | 10.02 | ≤ 12 (stretch ≤ 6) |
@@ -152,7 +152,7 @@ The `ripple` bench holds the capacitor voltage at the lock point and runs the li
 | vbn ripple at 50 / 300 MHz (mV pp) | 0.26 / 1.51 | 1.65 / 2.74 | 0.17 / 1.20 |  |
 | Swing ripple at 50 / 300 MHz (mV pp) | 0.07 / 0.79 | 0.26 / 1.32 | 0.13 / 0.62 |  |
 
-The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff.
+The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff. In band 2, the band that the search picks at tt, the 50 MHz stretch row is missed as well: the same bench with its band forced to 2 read dj50_ps 6.31 ps and dj300_ps 8.86 ps at tt (by hand on a copy of commit 19f31e9, not a sign-off run).
 
 ### Blocks
 
@@ -218,6 +218,11 @@ CPU seconds of each bench at each corner, as the benches print them, from the si
 | logic, cosim | 8, 1 | | | 20, 5 |
 
 The benches add up to 17772 CPU-seconds (296 CPU-minutes). The sign-off run took 47 minutes 55 seconds on the clock on 8 cores, the unit tests and the three planted faults included (spec 2495 s, faults 363 s), with no other simulation on the machine. The run before it (commit 0bc78ec) took 60 minutes 17 seconds with one ngspice run of other work beside it for part of the time; the benches then printed 19357 CPU-seconds, so the machine's load, not the receiver, sets most of the difference. The doubled-wire runs of `make wires` (22 runs on commit 81985e1) printed 14168 CPU-seconds as cpu_s, the loop bench's main runs alone counted there (`doc/wire_loads.md`).
+
+## Using it
+
+- **Power-up.** Hold reset until VDD has been within 0.665 to 0.735 V for at least 2 µs, with the forwarded clock running for at least the last 0.1 µs of it. From the end of a 20 ns supply ramp the swing and vbn come within 1 mV of their final values in 1161 / 751 / 1020 ns at tt / ss / ff (`startup` bench by hand with `signoff sim`, schematic, logic in reset and clocks static, about 230 CPU-s a corner; row startup_settle holds it to 2 µs), mostly the DDA's reference charging its 1.5 pF capacitor, and the pump's reference then needs at most 17 clk_div4 cycles of a running clock, 57 ns at 1.2 GHz (cp bench). The search and lock take about 0.2 µs from reset release and decide on the swing, and lock_time is counted from reset release.
+- **Clock and enable.** The forwarded clock must run whenever `en` is set. Clear `en` before the clock stops, and set it again once the clock runs. The PFD keeps the pairing of edges that it takes when it is enabled, so a clock that stops under a running loop can leave it pairing each tap 16 edge with its own tap 0 edge, which drives the line to its fast end until a loss of lock and a new search recover it.
 
 ## Running it
 

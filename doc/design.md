@@ -48,7 +48,7 @@ The bench also prints the tone at the ripple frequency alone, tap 15 against tap
 | Mean span error, 50 / 300 MHz (ps) | −1.74 / −1.11 | −1.22 / −0.48 | −1.99 / −1.28 | within 3 |
 | CPU seconds | 651 | 577 | 852 | |
 
-`rail` stayed low in every window. At 50 MHz the DDA holds the swing within 0.3 mV of the supply, and most of the span's ripple comes through the cells themselves. The band capacitors carry it: an NMOS varactor that is on has its source and drain on a grounded bit and its gate on the output, which follows the supply. With the low bits made to follow the ripple as well (a diagnostic run, not the design), the span ripple at 50 MHz fell from 8.46 to 0.56 ps in band 4 and from 3.58 to 1.30 ps in band 1 (tt). That is why ff, whose lock band has the 56-fin unit on, reads twice the tt figure at 50 MHz. At 300 MHz the DDA, whose closed-loop pole lies at 430 to 610 MHz, and the replica amplifier let the swing move by 0.6 to 1.3 mV and vbn by 1.2 to 2.7 mV, and that path adds to the varactors'. The receiver adds about 1.3 ps at both frequencies, the difference between tap 15 against the input and against tap 0. The rows hold at every corner. The stretch holds at 50 MHz at tt and ss only.
+`rail` stayed low in every window. At 50 MHz the DDA holds the swing within 0.3 mV of the supply, and most of the span's ripple comes through the cells themselves. The band capacitors carry it: an NMOS varactor that is on has its source and drain on a grounded bit and its gate on the output, which follows the supply. With the low bits made to follow the ripple as well (a diagnostic run, not the design), the span ripple at 50 MHz fell from 8.46 to 0.56 ps in band 4 and from 3.58 to 1.30 ps in band 1 (tt). That is why ff, whose lock band has the 56-fin unit on, reads twice the tt figure at 50 MHz. At 300 MHz the DDA, whose closed-loop pole lies at 430 to 610 MHz, and the replica amplifier let the swing move by 0.6 to 1.3 mV and vbn by 1.2 to 2.7 mV, and that path adds to the varactors'. The receiver adds about 1.3 ps at both frequencies, the difference between tap 15 against the input and against tap 0. The rows hold at every corner. The ripple bench takes band 1 at tt, where the search picks band 2, which carries twice band 1's varactor. The stretch holds at 50 MHz in band 1 at tt and ss only, and band 2 at tt misses it (6.31 ps, ripple bench by hand with the band forced).
 
 ## Blocks and ports
 
@@ -152,6 +152,8 @@ The decay a cycle of each response is fitted to ln of the response at its peak a
 The logic (`rtl/`, top `areastrobe_logic`) is synthesisable SystemVerilog on one clock, clk_div4 (300 to 500 MHz). Reset is asserted at once and released through a two-flop synchroniser, and every analog output into it (samplers, early, rail, cmp) passes a two-flop synchroniser. Every control pin comes straight from a flop (the band bits through an inverter). The rules below come from the design review. The RTL keeps them as described under Sequence.
 
 - After reset the pump is off, the PFD held, band 0 selected and Cf preset to the fast end. The PFD is enabled only there, where the span is below T at every frequency, and then stays enabled.
+- Reset is held until VDD has been within its range for at least 2 µs, with the forwarded clock running for at least the last 0.1 µs. The bias path settles within 1161 / 751 / 1020 ns of the end of a 20 ns supply ramp at tt / ss / ff (`startup` bench: the swing and vbn within 1 mV of their values at 5 µs), mostly the DDA's reference on its 1.5 pF capacitor, and the pump's reference needs at most 17 clk_div4 cycles of a running clock (cp bench). The search decides on the swing, so it must not start on a moving one.
+- The forwarded clock must run whenever `en` is set, and `en` is cleared before the clock stops and set again once it runs. The PFD keeps the pairing that it takes when it is enabled, and a clock that stops and restarts under a running loop can leave it pairing each tap 16 edge with its own tap 0 edge, which drives the line to its fast end until a loss of lock and a new search recover it.
 - The band search runs on `early`, eight samples a decision, for the band whose control range holds T in its middle half. A T that an end band reaches only inside its rail zone (beyond the control values at which `rail` trips, where the line bench measures band_fast and band_slow) must end in cal_fail, never in lock.
 - Lock is the sampler pattern (t0, t4, t8, t12) = (1, 0, 0, 1) for 16 consecutive cycles. A span of 2T gives (1, 0, 1, 0), which sets `harmonic` and restarts the sequence. A broken pattern or `rail` high for 4 cycles sets `lost`.
 - A `sel` write drops `oe`, switches the multiplexer while the strobe is low, and raises `oe`. It also aborts any duty trim in progress and starts a new one once the strobe is back and the averager has settled, so no code trimmed at another tap stays in use.
@@ -263,6 +265,8 @@ Unused bits and addresses read as 0.
 | reset_in_search | Reset asserted during the second search decision | Pins at their reset values before the next edge, then a lock within 400 reference cycles |
 
 The search bench (`benches/search.py`) runs the band search on transistors at 1.2 GHz, tt and 28 C, the whole core with the RTL through d_cosim from reset release until the pump release or cal_fail, and prints each setting that the search took with the mean span over T of its settled edges. Beside it, band 7 is held at the fast quarter with the PFD running, then at the slow preset and then at the middle, with the pins on sources and the pump off, and the run prints both spans over T and the slow end test's 8 votes of `early` and q8, taken from the levels that the synchroniser captures at the third to tenth clk_div4 rise after the preset changes.
+
+The start-up bench (`benches/startup.sp`) ramps the supply from 0 to VDD in 20 ns under the line, the replica bias, the DDA and the pump with the logic's pins at their reset values (PFD held, pump off, band 0, fast preset) and the clocks static, runs 5 µs, and prints the time from the ramp's end until the swing and vbn stay within 1 mV of their final values.
 
 A failing case that stays in is listed with its reason in `tests/logic/known_misses.txt`, and only unlisted failures count in logic.failures. The bench moves the input duty with a `sel` write because every tap of the model has the same duty, and a code trimmed at the old tap would otherwise look right at the new one.
 
