@@ -630,3 +630,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Receiver and doubled wire, inside the hour.** `.ci/run` on a clean clone of commit 8699860 with an empty HOME took 47 minutes 55 seconds on the clock (spec 2495 s, faults 3 of 3 caught in 363 s), and ended SIGNOFF OPEN: 33 of 39 spec items passed, and random_jitter and the five flow rows failed, all on `signoff/pending`. tap_spacing read 7.706 ps, the same as the mismatch bench by hand. The benches printed 17772 CPU-seconds. Nothing else simulated on the machine during the run; the doubled-wire runs had ended before it started. After the run only documents, the pending list, and the report's wording in `areastrobe/wires.py` (its intro and the Exit column's meaning) changed; the report's unit tests passed on that change, but it was not part of a sign-off run.
 - **Flow in the sign-off run.** `.ci/run` on a clean clone of commit 51fe64f (the flow branch) with an empty HOME ended SIGNOFF OPEN with exit 0 in 66 minutes 41 seconds: spec 38 of 39 items in 3452 s (random_jitter open), faults 4 of 4 caught in 526 s, flow_period_in_ns among them. The flow bench gave the same figures as by hand (430.5 CPU-s). The run is over the hour that we aim for: the spec phase took 16 minutes longer than on commit 8699860, with the flow's multi-threaded router among the benches and the mismatch bench again the last to end.
 - **Bandwidth over the window on the mended PFD.** `.ci/run` on a clean clone of commit 19f31e9 (the slow end test of design review R38 and the PFD's early flop) ended SIGNOFF FAIL with exit 2 after 6200 s (spec 5190 s, faults 984 s): the model bench's bw_mhz read 60.28 MHz at ff, and the planted fault cp_sink_count could catch nothing on loop_bandwidth, which failed without it. The sign-off run of commit 8699860 had read 58.0 MHz there; which of the changes between the two commits moved it was not isolated. The stacked reset of design review R39 brought the loop back inside the window.
+- **Mismatch bench past its time-out under load.** `.ci/run` on a clean clone of commit 5e9590d, with the search bench by hand running beside it for its first hour (two threads), had a load of about 16 on 8 cores; the mismatch bench's 16 line runs of the codes stage took 12 to 14 minutes each, three at a time, and the bench had not finished when its 90 minutes ran out (seed 16 left), so tap_spacing gave no value. The other rows read as in the runs by hand (loop bandwidth 52.66 / 33.61 / 54.72 MHz, model bw_mhz 41.30 / 32.10 / 51.43 MHz, startup 1161 / 751 / 1020 ns, the search's rows met). The bench's time-out is now 110 minutes, and the run was repeated with nothing beside it.
