@@ -46,7 +46,7 @@ The whole core in transistors (line, bias, DDA with its rail detector, pump with
 | Model against transistors after the step, model_err_pct (%) | 7.66 | 14.31 | 9.13 | ≤ 20 |
 | Node shunt of the main run (GOhm) | 0.4 | 0.4 | 0.4 |  |
 
-The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The table is from the loop bench by hand with the PFD's stacked reset and Cref 25 fF (design review R39): tt on these circuits and this bench (2172 s on the clock), ss and ff on a copy of the tree with the same circuits. The static phase error misses its 5 ps stretch row at every corner. The transistor loop's bandwidth is the −3 dB point of the sampled loop whose slowest pole decays as the response does after the step, within 2.3 % of decay·f_ref/2π; the model's −3 dB bandwidth bw_mhz below is taken from its small-signal G, and the model's own step decays faster than that G gives (design notes, Loop figures).
+The whole loop with seed 14's draws on its detector path (`make loop-seed`, tt, by hand after the loop bench by hand on commit 52acd6e, with the d2s of design review R26) held −5.119 ps against that bench run's sum of 0.487 − 5.415 = −4.927 ps, so the sum is confirmed within the 1 ps of design review R19. The table is from the loop bench by hand with the PFD's stacked reset and Cref 25 fF (design review R39): tt on these circuits and this bench (2172 s on the clock), ss and ff on a copy of the tree with the same circuits, and the sign-off run on a clean clone of commit 9cd99be gave the same figures to the printed digits. The static phase error misses its 5 ps stretch row at every corner. The transistor loop's bandwidth is the −3 dB point of the sampled loop whose slowest pole decays as the response does after the step, within 2.3 % of decay·f_ref/2π; the model's −3 dB bandwidth bw_mhz below is taken from its small-signal G, and the model's own step decays faster than that G gives (design notes, Loop figures).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
@@ -56,7 +56,7 @@ The plots are drawn by `make sim` (loop bench at tt by hand on commit 60426e7, w
 
 ### Model
 
-The model bench (`benches/model.py`) runs the block runs at the corner, then the model. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer at the band the search picks, with the DDA's second-order response fitted with the core's load on vctrl and the pump's step read from a table of span errors through the PFD at the pump's common mode. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise. The figures below are from the model bench by hand at each corner on the tree with the PFD's stacked reset and Cref at 25 fF (design review R39), 838 to 880 CPU-s a corner.
+The model bench (`benches/model.py`) runs the block runs at the corner, then the model. The bandwidth is the −3 dB point of the sampled closed loop's phase transfer at the band the search picks, with the DDA's second-order response fitted with the core's load on vctrl and the pump's step read from a table of span errors through the PFD at the pump's common mode. Random jitter is an estimate: device noise from `.noise` at the lock bias points, each cell's sensitivity from small charge kicks in a transient, shaped by the loop. No transient carries noise. The figures below are from the model bench by hand at each corner on the tree with the PFD's stacked reset and Cref at 25 fF (design review R39), 838 to 880 CPU-s a corner, and the same to the printed digits in the sign-off run of commit 9cd99be.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -77,7 +77,7 @@ The loop bandwidth at 1.2 GHz is below 30 MHz at ss and above 60 MHz at 2.0 GHz 
 
 ### Logic
 
-Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`), by hand with `signoff sim` (28 CPU-s) on parameters written from the model bench's tt block runs with the PFD's stacked reset and Cref 25 fF.
+Figures from the logic bench (`benches/logic.py`, Icarus 13 with cocotb against the model with the typical parameters of `tests/cases/model_tt.json`) and the d_cosim check (`benches/cosim/check.py`), by hand with `signoff sim` (28 CPU-s) on parameters written from the model bench's tt block runs with the PFD's stacked reset and Cref 25 fF, and the same in the sign-off run of commit 9cd99be.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -179,7 +179,7 @@ The stretch rows are missed at 300 MHz at every corner and at 50 MHz at ff. In b
 | output | Duty range about code 16 (% of T) | −10.1 / +9.3 | −11.6 / +9.7 | −9.9 / +9.5 | ±9 (R14) |
 | output | Averager time constant (ns) | 97.3 | 141.1 | 62.1 | ≥ 60 (R16) |
 
-The planted fault `tests/faults/cp_sink_count.patch` (the pump's reference sink at a quarter of its fins) takes bw_mhz to 119.1 / 54.5 / 157.1 MHz at tt / ss / ff (model bench by hand on a patched copy of commit dd3e19e), and the sign-off run catches it on loop_bandwidth. The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases) took the shortest strobe pulse as sel steps 3 to 4 from about 309 ps to 23 to 38 ps (`signoff sim` of the output bench on a patched copy, by hand when the fault was added in commit 4d2b89a), and the sign-off run catches it on strobe_pulse_sel_3_4.
+The planted fault `tests/faults/cp_sink_count.patch` (the pump's reference sink at a quarter of its fins) takes bw_mhz to 127.0 MHz at tt and 169.9 MHz at ff, and at ss the model bench stops on its check that the pump's reference has settled, so loop_bandwidth gives an error there; the sign-off run of commit 9cd99be counts only a move from pass to fail, so the fault is open on `signoff/pending`. The planted fault `tests/faults/obuf_latch_phase.patch` (obuf's enable latch on the wrong clock phases) took the shortest strobe pulse as sel steps 3 to 4 from about 309 ps to 23 to 38 ps (`signoff sim` of the output bench on a patched copy, by hand when the fault was added in commit 4d2b89a), and the sign-off run catches it on strobe_pulse_sel_3_4.
 
 ### Duty trim
 
@@ -221,7 +221,7 @@ The benches add up to 17772 CPU-seconds (296 CPU-minutes). The sign-off run took
 
 ## Using it
 
-- **Power-up.** Hold reset until VDD has been within 0.665 to 0.735 V for at least 2 µs, with the forwarded clock running for at least the last 0.1 µs of it. From the end of a 20 ns supply ramp the swing and vbn come within 1 mV of their final values in 1161 / 751 / 1020 ns at tt / ss / ff (`startup` bench by hand with `signoff sim`, schematic, logic in reset and clocks static, about 230 CPU-s a corner; row startup_settle holds it to 2 µs), mostly the DDA's reference charging its 1.5 pF capacitor, and the pump's reference then needs at most 17 clk_div4 cycles of a running clock, 57 ns at 1.2 GHz (cp bench). The search and lock take about 0.2 µs from reset release and decide on the swing, and lock_time is counted from reset release.
+- **Power-up.** Hold reset until VDD has been within 0.665 to 0.735 V for at least 2 µs, with the forwarded clock running for at least the last 0.1 µs of it. From the end of a 20 ns supply ramp the swing and vbn come within 1 mV of their final values in 1161 / 751 / 1020 ns at tt / ss / ff (`startup` bench by hand with `signoff sim`, and the same in the sign-off run of commit 9cd99be; schematic, logic in reset and clocks static, about 230 CPU-s a corner; row startup_settle holds it to 2 µs), mostly the DDA's reference charging its 1.5 pF capacitor, and the pump's reference then needs at most 17 clk_div4 cycles of a running clock, 57 ns at 1.2 GHz (cp bench). The search and lock take about 0.2 µs from reset release and decide on the swing, and lock_time is counted from reset release.
 - **Clock and enable.** The forwarded clock must run whenever `en` is set. Clear `en` before the clock stops, and set it again once the clock runs. The PFD keeps the pairing of edges that it takes when it is enabled, so a clock that stops under a running loop can leave it pairing each tap 16 edge with its own tap 0 edge, which drives the line to its fast end until a loss of lock and a new search recover it.
 
 ## Running it

@@ -631,3 +631,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Flow in the sign-off run.** `.ci/run` on a clean clone of commit 51fe64f (the flow branch) with an empty HOME ended SIGNOFF OPEN with exit 0 in 66 minutes 41 seconds: spec 38 of 39 items in 3452 s (random_jitter open), faults 4 of 4 caught in 526 s, flow_period_in_ns among them. The flow bench gave the same figures as by hand (430.5 CPU-s). The run is over the hour that we aim for: the spec phase took 16 minutes longer than on commit 8699860, with the flow's multi-threaded router among the benches and the mismatch bench again the last to end.
 - **Bandwidth over the window on the mended PFD.** `.ci/run` on a clean clone of commit 19f31e9 (the slow end test of design review R38 and the PFD's early flop) ended SIGNOFF FAIL with exit 2 after 6200 s (spec 5190 s, faults 984 s): the model bench's bw_mhz read 60.28 MHz at ff, and the planted fault cp_sink_count could catch nothing on loop_bandwidth, which failed without it. The sign-off run of commit 8699860 had read 58.0 MHz there; which of the changes between the two commits moved it was not isolated. The stacked reset of design review R39 brought the loop back inside the window.
 - **Mismatch bench past its time-out under load.** `.ci/run` on a clean clone of commit 5e9590d, with the search bench by hand running beside it for its first hour (two threads), had a load of about 16 on 8 cores; the mismatch bench's 16 line runs of the codes stage took 12 to 14 minutes each, three at a time, and the bench had not finished when its 90 minutes ran out (seed 16 left), so tap_spacing gave no value. The other rows read as in the runs by hand (loop bandwidth 52.66 / 33.61 / 54.72 MHz, model bw_mhz 41.30 / 32.10 / 51.43 MHz, startup 1161 / 751 / 1020 ns, the search's rows met). The bench's time-out is now 110 minutes, and the run was repeated with nothing beside it.
+- **Planted pump fault at ss.** `.ci/run` on a clean clone of commit 9cd99be with an empty HOME, nothing else on the machine, took 6589 s (spec 5827 s, 43 of 47 items, every failure on `signoff/pending`; faults 724 s) and ended SIGNOFF FAIL on the faults check alone: under cp_sink_count the model bench read bw_mhz 127.0 MHz at tt and 169.9 MHz at ff, but at ss the pump run stopped on its check that the reference has settled (the charge a pulse moved −6.1 % over a window), so loop_bandwidth gave an error, which the faults check does not count as a catch. With the stacked reset the faulted reference, at four times its current, has not settled within the pump run's window at ss. The fault is on `signoff/pending` until the pump run gives it a value. The mismatch bench finished within its time-out with nothing beside it.
