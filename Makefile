@@ -20,8 +20,13 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
+# signoff counts a bench command as one core, while most of them run two to five ngspice processes at a
+# lower priority than the longest single decks (areastrobe/spice.py), so the sign-off run starts one and a
+# half runs a core, and the search bench, whose rows come late in the configuration, starts sooner.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff:
-	signoff run $(CONFIG)
+	signoff run -j $(SIGNOFF_CORES) $(CONFIG)
 
 # Whole loop at tt with the worst detector-path seed of the last tt loop run drawn on the detector path's
 # devices, started by the logic as in the loop bench; prints its mean span error against the sum that the

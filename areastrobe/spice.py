@@ -76,9 +76,9 @@ def init_file(folder):
 CPU_SECONDS = {}
 
 
-# Every run yields to a run that passes niceness=0. A sign-off run starts every bench and corner at once,
-# and the loop bench's main run, the longest single deck, would otherwise take a share of one core and
-# reach its time-out.
+# Every run yields to a run that passes niceness=0. A sign-off run starts many benches at once, and the
+# longest single decks (the loop bench's main runs and the search bench's runs) would otherwise take a
+# share of one core and set the length of the whole run.
 BACKGROUND = 5
 
 

@@ -62,11 +62,14 @@ def circuits():
 
 
 def simulate(folder, name, make):
-    """Run the deck that make(shunt, tolerances) writes, each shunt in turn until one finds the operating point."""
+    """Run the deck that make(shunt, tolerances) writes, each shunt in turn until one finds the operating point.
+    Both runs are single decks of 750 to 2200 CPU-s that a sign-off run starts about half an hour in, so
+    they take the loop bench's main runs' priority and the other benches' runs yield to them."""
     failure = None
     for shunt in SHUNTS:
         try:
-            log = spice.run_loose(lambda chosen: make(shunt, chosen), folder, name, TOLERANCES, timeout=RUN_LIMIT)
+            log = spice.run_loose(lambda chosen: make(shunt, chosen), folder, name, TOLERANCES, timeout=RUN_LIMIT,
+                                  niceness=0)
             return shunt, log
         except spice.OperatingPointError as error:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
