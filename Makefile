@@ -21,9 +21,10 @@ unit:
 	$(PYTHON) -m pytest -q
 
 # signoff counts a bench command as one core, while most of them run two to five ngspice processes at a
-# lower priority than the longest single decks (areastrobe/spice.py), so the sign-off run starts one and a
-# half runs a core, and the search bench, whose rows come late in the configuration, starts sooner.
-SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# lower priority than the longest single decks (areastrobe/spice.py). The sign-off run starts three runs a
+# core, so that the search bench, whose rows come last but one in the configuration, and the loop bench
+# start at once, and the kernel gives their long decks whole cores while the other runs share the rest.
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 )))
 
 signoff:
 	signoff run -j $(SIGNOFF_CORES) $(CONFIG)

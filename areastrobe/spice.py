@@ -1,7 +1,10 @@
 """ngspice runs for the project's benches and sizing scripts."""
 
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -76,20 +79,137 @@ def init_file(folder):
 CPU_SECONDS = {}
 
 
-# Every run yields to a run that passes niceness=0. A sign-off run starts many benches at once, and the
-# longest single decks (the loop bench's main runs and the search bench's runs) would otherwise take a
-# share of one core and set the length of the whole run.
-BACKGROUND = 5
+# Every run yields to a run that passes niceness=0. A sign-off run starts nearly every bench and corner at
+# once, and the longest single decks (the loop bench's main runs and the search bench's runs) would
+# otherwise take a small share of one core among some fifty others and set the length of the whole run.
+# At 12 a run weighs about a fifteenth of one at 0 in the kernel's share of the cores.
+BACKGROUND = 12
+
+
+# SHARED RUNS
+# Within one sign-off run several benches run the same decks: the model's block runs at a corner come from
+# the model, loop and mismatch benches, and the detector path's seeds at tt from the loop and mismatch
+# benches. Inside signoff each deck's log and the files that its write lines name are kept in the sign-off
+# run's own output folder, under a key of the deck less its comment lines and the subcircuits that it does
+# not call, its name, the start-up file and every file that it includes, and a deck with the same key is
+# run once: a second bench that asks for it waits for the first and takes copies. signoff empties that
+# folder at the start of every run, so nothing passes from one run to the next, and a run by hand shares
+# nothing. Decks with d_cosim, whose logic lives in files that the deck does not name, are never shared.
+SHARED = "shared_runs"
+INCLUDE = re.compile(r'(?im)^\s*\.(?:include|inc|lib)\s+"?([^"\s]+)')
+WRITTEN = re.compile(r"(?im)^\s*(?:write|wrdata)\s+(\S+)")
+
+
+def shared_folder():
+    """The shared-run folder of the sign-off run that this bench runs in, or None outside signoff. A planted
+    fault's run (signoff's faults/NAME/run) shares the whole run's folder, whose runs have ended by then, so
+    that its decks that leave the faulted cell out are not run again."""
+    here = os.environ.get("SIGNOFF_DIR")
+    if not here:
+        return None
+    for parent in Path(here).resolve().parents:
+        if parent.name == "spec":
+            run = parent.parent
+            if run.name == "run" and run.parent.parent.name == "faults":
+                run = run.parent.parent.parent
+            return run / SHARED
+    return None
+
+
+def used_netlist(text):
+    """The deck less its comment lines and the subcircuits that no instance calls, directly or through
+    another subcircuit: ngspice builds only what is called, and the benches hand every deck all the cells
+    of their netlist."""
+    joined = []
+    for line in text.split("\n"):
+        if line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    top, subcircuits, current = [], {}, None
+    for line in joined:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1:
+            current = subcircuits[words[1].lower()] = [line]
+        elif head == ".ends" and current is not None:
+            current.append(line)
+            current = None
+        else:
+            (current if current is not None else top).append(line)
+
+    def called(lines):
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 1 and words[0][0] in "xX":
+                yield words[-1].lower()
+
+    used, waiting = set(), list(called(top))
+    while waiting:
+        name = waiting.pop()
+        if name in subcircuits and name not in used:
+            used.add(name)
+            waiting += called(subcircuits[name])
+    return "\n".join(top + [line for name in sorted(used) for line in subcircuits[name]])
+
+
+def run_key(text, folder, name, init):
+    """The key of a deck, or None where a file that it includes can't be read or it holds d_cosim."""
+    if "d_cosim" in text:
+        return None
+    body = used_netlist(text)
+    digest = hashlib.sha256()
+    for part in (name, init, body):
+        digest.update(part.encode())
+        digest.update(b"\0")
+    for included in INCLUDE.findall(text):
+        path = Path(folder) / os.path.expandvars(included)
+        try:
+            digest.update(path.read_bytes())
+        except OSError:
+            return None
+        digest.update(b"\0")
+    return digest.hexdigest()
 
 
 def run(deck, folder, name, timeout=3600, niceness=BACKGROUND):
     """Run a deck in folder and return its log. Any error, or a run that stops short, raises.
-    The CPU time of every run of a deck is added up in CPU_SECONDS under its path."""
+    The CPU time of every run of a deck is added up in CPU_SECONDS under its path; a deck that another
+    bench of the same sign-off run has run already adds nothing."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init_file(folder)
     path = folder / f"{name}.sp"
-    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    text = deck if deck.endswith("\n") else deck + "\n"
+    path.write_text(text)
+    shared = shared_folder()
+    key = shared and run_key(text, folder, name, (folder / ".spiceinit").read_text())
+    if not key:
+        return _run(path, folder, name, timeout, niceness)
+    shared.mkdir(parents=True, exist_ok=True)
+    kept = shared / key
+    outputs = [f"{name}.log"] + WRITTEN.findall(text)
+    with open(shared / f"{key}.lock", "w") as lock:
+        # Only one bench runs a deck; the others wait here until it has kept its files, or has failed.
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (kept / "done").exists():
+            for output in (kept / "done").read_text().split("\n")[1:]:
+                shutil.copyfile(kept / Path(output).name, folder / output)
+            CPU_SECONDS[str(path)] = CPU_SECONDS.get(str(path), 0.0)
+            return _checked(folder, name, 0)
+        log = _run(path, folder, name, timeout, niceness)
+        kept.mkdir(exist_ok=True)
+        written = [output for output in outputs if (folder / output).is_file()]
+        for output in written:
+            shutil.copyfile(folder / output, kept / Path(output).name)
+        # the first line names the run that made the files, the others the files
+        (kept / "done").write_text("\n".join([str(folder), *written]))
+        return log
+
+
+def _run(path, folder, name, timeout, niceness):
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     stopped = threading.Event()
 
@@ -108,12 +228,17 @@ def run(deck, folder, name, timeout=3600, niceness=BACKGROUND):
     if stopped.is_set():
         raise SimulationError(f"{name}: ngspice had not finished after {timeout} s")
     CPU_SECONDS[str(path)] = CPU_SECONDS.get(str(path), 0.0) + usage.ru_utime + usage.ru_stime
+    return _checked(folder, name, process.returncode)
+
+
+def _checked(folder, name, returncode):
+    """The log of a run, which must hold no error and come from a run that exited with 0."""
     log = (folder / f"{name}.log").read_text(errors="replace")
     bad = [line.strip() for line in log.split("\n") if ERRORS.search(line)]
     if any(OPERATING_POINT_FAILED.search(line) for line in bad):
         raise OperatingPointError(f"{name}: no operating point ({bad[0]}); see {folder}/{name}.log")
-    if process.returncode != 0 or bad:
-        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {process.returncode}'}); see {folder}/{name}.log")
+    if returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed ({bad[0] if bad else f'exit {returncode}'}); see {folder}/{name}.log")
     return log
 
 

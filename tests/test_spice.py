@@ -82,3 +82,92 @@ def test_run_loose_passes_other_failures_on(monkeypatch, error):
     with pytest.raises(type(error)):
         spice.run_loose(lambda tolerances: tolerances, "folder", "deck", "reltol=5e-3")
     assert len(calls) == 1
+
+
+# SHARED RUNS
+
+def counting_ngspice(tmp_path, monkeypatch, line="v = 1"):
+    """A stand-in for ngspice that counts its runs in tmp_path/count, prints line and writes out.raw."""
+    folder = tmp_path / "bin"
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho run >> {tmp_path}/count\necho 'raw' > out.raw\necho '{line}'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    return lambda: len((tmp_path / "count").read_text().split()) if (tmp_path / "count").exists() else 0
+
+
+def bench_folder(tmp_path, monkeypatch, bench):
+    folder = tmp_path / "out" / "spec" / bench / "tt"
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return folder
+
+
+DECK = "* title of bench {}\nr1 a 0 1k\n.control\nop\nwrite out.raw\n.endc\n.end\n"
+
+
+def test_a_deck_that_another_bench_ran_is_copied_and_not_run(tmp_path, monkeypatch):
+    runs = counting_ngspice(tmp_path, monkeypatch)
+    first = spice.run(DECK.format("a"), bench_folder(tmp_path, monkeypatch, "a"), "deck")
+    second_folder = bench_folder(tmp_path, monkeypatch, "b")
+    second = spice.run(DECK.format("b"), second_folder, "deck")
+    assert runs() == 1 and first == second
+    assert (second_folder / "out.raw").read_text() == "raw\n"
+    assert spice.CPU_SECONDS[str(second_folder / "deck.sp")] == 0.0
+    assert (tmp_path / "out" / spice.SHARED).is_dir()
+
+
+def test_decks_that_differ_in_a_device_or_an_included_file_both_run(tmp_path, monkeypatch):
+    runs = counting_ngspice(tmp_path, monkeypatch)
+    spice.run(DECK.format("a"), bench_folder(tmp_path, monkeypatch, "a"), "deck")
+    spice.run(DECK.format("a").replace("1k", "2k"), bench_folder(tmp_path, monkeypatch, "b"), "deck")
+    assert runs() == 2
+    included = DECK.format("a").replace(".end\n", ".include part.sp\n.end\n")
+    for bench, value in (("c", "1k"), ("d", "3k")):
+        folder = bench_folder(tmp_path, monkeypatch, bench)
+        folder.mkdir(parents=True)
+        (folder / "part.sp").write_text(f"r2 a 0 {value}\n")
+        spice.run(included, folder, "deck")
+    assert runs() == 4
+    # a deck whose included file can't be read is not shared
+    spice.run(DECK.format("a").replace(".end\n", ".include missing.sp\n.end\n"), bench_folder(tmp_path, monkeypatch, "e"), "deck")
+    spice.run(DECK.format("a").replace(".end\n", ".include missing.sp\n.end\n"), bench_folder(tmp_path, monkeypatch, "f"), "deck")
+    assert runs() == 6
+
+
+def test_nothing_is_shared_outside_signoff_or_after_a_failed_run(tmp_path, monkeypatch):
+    runs = counting_ngspice(tmp_path, monkeypatch)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    spice.run(DECK.format("a"), tmp_path / "one", "deck")
+    spice.run(DECK.format("a"), tmp_path / "two", "deck")
+    assert runs() == 2
+    failing = counting_ngspice(tmp_path / "x", monkeypatch, line="Error: unknown subckt: xcore")
+    for bench in ("a", "b"):
+        with pytest.raises(spice.SimulationError):
+            spice.run(DECK.format(bench), bench_folder(tmp_path / "x", monkeypatch, bench), "deck")
+    assert failing() == 2
+
+
+def test_the_key_leaves_out_comments_and_uncalled_subcircuits():
+    cells = (".subckt inner a b\nr1 a b 1k\n.ends\n.subckt outer a b\nxi a\n+ b inner\n.ends\n"
+             ".subckt spare a b\nr9 a b 9k\n.ends\n")
+    deck = "* title\n" + cells + "xo n1 0 outer m=2\n.end\n"
+    kept = spice.used_netlist(deck)
+    assert "r1 a b 1k" in kept and "xi a  b inner" in kept and "spare" not in kept and "title" not in kept
+    key = lambda text: spice.run_key(text, ".", "deck", "init")
+    assert key(deck) == key(deck.replace("9k", "5k").replace("* title", "* another bench"))
+    assert key(deck) != key(deck.replace("1k", "2k"))
+    assert key(deck) != key(deck.replace("xo n1 0 outer", "xo n1 0 inner"))
+    assert key(deck) != key(deck.replace("m=2", "m=3"))
+    assert key(deck.replace(".end", "a1 d_cosim\n.end")) is None
+
+
+def test_a_planted_fault_shares_the_whole_runs_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "faults" / "cp_sink_count" / "run" / "spec" / "model" / "tt"))
+    assert spice.shared_folder() == tmp_path / "out" / spice.SHARED
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "out" / "spec" / "model" / "tt"))
+    assert spice.shared_folder() == tmp_path / "out" / spice.SHARED
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "elsewhere" / "model"))
+    assert spice.shared_folder() is None
+    monkeypatch.delenv("SIGNOFF_DIR")
+    assert spice.shared_folder() is None
