@@ -192,24 +192,32 @@ def run(deck, folder, name, timeout=3600, niceness=BACKGROUND):
     kept = shared / key
     outputs = [f"{name}.log"] + WRITTEN.findall(text)
     with open(shared / f"{key}.lock", "w") as lock:
-        # Only one bench runs a deck; the others wait here until it has kept its files, or has failed.
+        # Only one bench runs a deck; the others wait here until it has kept its files. A run that ngspice
+        # ended with an error is kept as well, since the same deck fails alike, and the error is raised
+        # again from its log; a run stopped at its time-out is not kept.
         fcntl.flock(lock, fcntl.LOCK_EX)
         if (kept / "done").exists():
-            for output in (kept / "done").read_text().split("\n")[1:]:
+            made, status, *written = (kept / "done").read_text().split("\n")
+            for output in written:
                 shutil.copyfile(kept / Path(output).name, folder / output)
             CPU_SECONDS[str(path)] = CPU_SECONDS.get(str(path), 0.0)
-            return _checked(folder, name, 0)
-        log = _run(path, folder, name, timeout, niceness)
+            return _checked(folder, name, int(status.split()[1]))
+        returncode = _execute(path, folder, name, timeout, niceness)
         kept.mkdir(exist_ok=True)
         written = [output for output in outputs if (folder / output).is_file()]
         for output in written:
             shutil.copyfile(folder / output, kept / Path(output).name)
-        # the first line names the run that made the files, the others the files
-        (kept / "done").write_text("\n".join([str(folder), *written]))
-        return log
+        # the run that made the files, ngspice's exit status, then the files
+        (kept / "done").write_text("\n".join([str(folder), f"exit {returncode}", *written]))
+        return _checked(folder, name, returncode)
 
 
 def _run(path, folder, name, timeout, niceness):
+    return _checked(folder, name, _execute(path, folder, name, timeout, niceness))
+
+
+def _execute(path, folder, name, timeout, niceness):
+    """Run ngspice on the deck and return its exit status; a run stopped at its time-out raises."""
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
     stopped = threading.Event()
 
@@ -228,7 +236,7 @@ def _run(path, folder, name, timeout, niceness):
     if stopped.is_set():
         raise SimulationError(f"{name}: ngspice had not finished after {timeout} s")
     CPU_SECONDS[str(path)] = CPU_SECONDS.get(str(path), 0.0) + usage.ru_utime + usage.ru_stime
-    return _checked(folder, name, process.returncode)
+    return process.returncode
 
 
 def _checked(folder, name, returncode):

@@ -243,13 +243,19 @@ def cell_sigma(delays):
 
 # RUNS
 
+# The line runs of the 16 seeds, three at once, are the largest share of work of any bench in a sign-off
+# run, so they run ahead of the other benches' runs and behind the longest single decks.
+NICENESS = 5
+
+
 def simulate(text, folder, name):
     """Run a deck with each node shunt in turn; a run whose time step collapses under the loose
     tolerances is run again with ngspice's own."""
     for shunt in SHUNTS:
         deck = text.replace("rshunt=1e9", f"rshunt={shunt:.0e} gminsteps=0")
         try:
-            return spice.run_loose(lambda tolerances: deck.replace(SOLVER, tolerances), folder, name, SOLVER)
+            return spice.run_loose(lambda tolerances: deck.replace(SOLVER, tolerances), folder, name, SOLVER,
+                                   niceness=NICENESS)
         except spice.OperatingPointError:
             print(f"{name}: no operating point with a {shunt:.0e} Ohm shunt", file=sys.stderr)
     raise spice.OperatingPointError(f"{name}: no operating point with any shunt")

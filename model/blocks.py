@@ -825,7 +825,7 @@ def run_deck(body, folder, name):
         tries.append(loose.replace(".options method=trap", f".options method=trap {SHUNT}"))
     for index, text in enumerate(tries):
         try:
-            return spice.run(text, folder, name)
+            return spice.run(text, folder, name, niceness=0)
         except spice.SimulationError as error:
             if index == len(tries) - 1:
                 raise
@@ -834,7 +834,8 @@ def run_deck(body, folder, name):
 
 def run_all(folder, header=None, text=None):
     """Every block run at the corner of the header, at most WORKERS ngspice processes at once. The DDA's
-    decks hold capn where the pump run's does, so they follow it. Returns the model's parameters as a
+    decks hold capn where the pump run's does, so they follow it. They run at the priority of the loop
+    bench's main run, which waits for them, as do the model and mismatch benches (areastrobe/spice.py). Returns the model's parameters as a
     dict, and the figures used to check the line against its bench."""
     header = header or spice.header_text()
     text = text or netlist()

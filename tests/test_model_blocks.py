@@ -318,7 +318,7 @@ def test_dda_decks_hold_capn_at_the_pump_offset():
 def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
     bodies = []
 
-    def run(body, folder, name):
+    def run(body, folder, name, **options):
         bodies.append(body)
         if blocks.SOURCE_STEPPING in body:
             raise spice.OperatingPointError("no operating point")
@@ -327,7 +327,7 @@ def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
     monkeypatch.setattr(spice, "run", run)
     assert blocks.run_deck(f".options method=trap{blocks.SOURCE_STEPPING}\n", ".", "deck") == "log"
     assert bodies == [f".options method=trap{blocks.SOURCE_STEPPING}\n", ".options method=trap\n"]
-    monkeypatch.setattr(spice, "run", lambda body, folder, name: run(body + blocks.SOURCE_STEPPING, folder, name))
+    monkeypatch.setattr(spice, "run", lambda body, folder, name, **options: run(body + blocks.SOURCE_STEPPING, folder, name))
     with pytest.raises(spice.OperatingPointError):
         blocks.run_deck(".options method=trap\n", ".", "deck")
 
@@ -335,7 +335,7 @@ def test_run_deck_falls_back_to_gmin_stepping(monkeypatch):
 def test_run_deck_drops_the_dda_tolerances_last(monkeypatch):
     bodies = []
 
-    def run(body, folder, name):
+    def run(body, folder, name, **options):
         bodies.append(body)
         if blocks.DDA_DC_TOLERANCES in body:
             raise spice.OperatingPointError("no operating point")
@@ -351,7 +351,7 @@ def test_run_deck_drops_the_dda_tolerances_last(monkeypatch):
 def test_run_deck_moves_the_dda_grid_and_then_shunts(monkeypatch):
     bodies = []
 
-    def run(body, folder, name):
+    def run(body, folder, name, **options):
         bodies.append(body)
         if "rshunt" not in body:
             raise spice.OperatingPointError("no operating point")
@@ -367,7 +367,7 @@ def test_run_deck_moves_the_dda_grid_and_then_shunts(monkeypatch):
 def test_run_deck_fails_when_every_setting_fails(monkeypatch):
     calls = []
 
-    def run(body, folder, name):
+    def run(body, folder, name, **options):
         calls.append(body)
         raise spice.OperatingPointError("no operating point")
 
@@ -380,7 +380,7 @@ def test_run_deck_fails_when_every_setting_fails(monkeypatch):
 def test_run_deck_tries_the_other_shunts(monkeypatch):
     bodies = []
 
-    def run(body, folder, name):
+    def run(body, folder, name, **options):
         bodies.append(body)
         if "rshunt=3e8" not in body:
             raise spice.OperatingPointError("no operating point")

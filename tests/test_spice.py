@@ -135,17 +135,32 @@ def test_decks_that_differ_in_a_device_or_an_included_file_both_run(tmp_path, mo
     assert runs() == 6
 
 
-def test_nothing_is_shared_outside_signoff_or_after_a_failed_run(tmp_path, monkeypatch):
+def test_nothing_is_shared_outside_signoff(tmp_path, monkeypatch):
     runs = counting_ngspice(tmp_path, monkeypatch)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     spice.run(DECK.format("a"), tmp_path / "one", "deck")
     spice.run(DECK.format("a"), tmp_path / "two", "deck")
     assert runs() == 2
-    failing = counting_ngspice(tmp_path / "x", monkeypatch, line="Error: unknown subckt: xcore")
+
+
+def test_a_failed_run_is_shared_and_fails_alike(tmp_path, monkeypatch):
+    runs = counting_ngspice(tmp_path, monkeypatch, line="Error: Transient op failed, timestep too small")
     for bench in ("a", "b"):
-        with pytest.raises(spice.SimulationError):
-            spice.run(DECK.format(bench), bench_folder(tmp_path / "x", monkeypatch, bench), "deck")
-    assert failing() == 2
+        with pytest.raises(spice.OperatingPointError):
+            spice.run(DECK.format(bench), bench_folder(tmp_path, monkeypatch, bench), "deck")
+    assert runs() == 1
+
+
+def test_a_run_stopped_at_its_time_out_is_not_shared(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "ngspice").write_text(f"#!/bin/sh\necho run >> {tmp_path}/count\nsleep 5\n")
+    (folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    for bench in ("a", "b"):
+        with pytest.raises(spice.SimulationError, match="had not finished"):
+            spice.run(DECK.format(bench), bench_folder(tmp_path, monkeypatch, bench), "deck", timeout=0.5)
+    assert len((tmp_path / "count").read_text().split()) == 2
 
 
 def test_the_key_leaves_out_comments_and_uncalled_subcircuits():
