@@ -632,3 +632,7 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Bandwidth over the window on the mended PFD.** `.ci/run` on a clean clone of commit 19f31e9 (the slow end test of design review R38 and the PFD's early flop) ended SIGNOFF FAIL with exit 2 after 6200 s (spec 5190 s, faults 984 s): the model bench's bw_mhz read 60.28 MHz at ff, and the planted fault cp_sink_count could catch nothing on loop_bandwidth, which failed without it. The sign-off run of commit 8699860 had read 58.0 MHz there; which of the changes between the two commits moved it was not isolated. The stacked reset of design review R39 brought the loop back inside the window.
 - **Mismatch bench past its time-out under load.** `.ci/run` on a clean clone of commit 5e9590d, with the search bench by hand running beside it for its first hour (two threads), had a load of about 16 on 8 cores; the mismatch bench's 16 line runs of the codes stage took 12 to 14 minutes each, three at a time, and the bench had not finished when its 90 minutes ran out (seed 16 left), so tap_spacing gave no value. The other rows read as in the runs by hand (loop bandwidth 52.66 / 33.61 / 54.72 MHz, model bw_mhz 41.30 / 32.10 / 51.43 MHz, startup 1161 / 751 / 1020 ns, the search's rows met). The bench's time-out is now 110 minutes, and the run was repeated with nothing beside it.
 - **Planted pump fault at ss.** `.ci/run` on a clean clone of commit 9cd99be with an empty HOME, nothing else on the machine, took 6589 s (spec 5827 s, 43 of 47 items, every failure on `signoff/pending`; faults 724 s) and ended SIGNOFF FAIL on the faults check alone: under cp_sink_count the model bench read bw_mhz 127.0 MHz at tt and 169.9 MHz at ff, but at ss the pump run stopped on its check that the reference has settled (the charge a pulse moved −6.1 % over a window), so loop_bandwidth gave an error, which the faults check does not count as a catch. With the stacked reset the faulted reference, at four times its current, has not settled within the pump run's window at ss. The fault is on `signoff/pending` until the pump run gives it a value. The mismatch bench finished within its time-out with nothing beside it.
+- **Over two hours on the CI machine.** The sign-off run of commit 372f4b3 did not end within CI's 7200 s; the same tree (commit 9cd99be) took 6589 s here. The benches' CPU seconds have grown: in the first run below the line bench printed 1335 CPU-s at ss on the decks that printed 619 there in the sign-off run of commit 8699860, and one line band deck cut to 2 ns took 18.85 CPU-s alone, 20.4 to 26.3 with eight copies at once and 25.1 on average with twenty-four (hand runs on an idle machine), so the machine gives about six quiet cores' worth of work at most and the whole run is near 40,000 CPU-s. The search bench's search run, a single deck of 2111 to 2282 CPU-s whose rows come last but one in the configuration, started 39 minutes in and shared its core with 25 other processes.
+- **Attempt 1: the search at full priority, one and a half runs a core (commit c7a5a46, stopped at 43 minutes).** signoff counts a bench command as one core while most run two to five ngspice processes. With `-j 12` the first twelve runs (the line at five points, the mismatch bench, ripple and duty trim at three corners) held their slots for 36 to 39 minutes, so the loop and search benches started 37 to 39 minutes in, and the run was on course for about as long as before.
+- **Attempt 2: shared decks, every run at once (commit dae9c88, stopped at 52 minutes).** Benches of one sign-off run now share identical decks (`areastrobe/spice.py`, Shared runs): the model's block runs of the model, loop and mismatch benches, and a planted fault's decks that leave its cell out. With `-j 24` every bench started at once and the other benches' runs at niceness 12; the search ended 36 minutes in, but the block runs, still at background priority, held the loop's main runs back for 23 to 30 minutes, and the mismatch bench, which waited for them, had used 313 CPU-s of ngspice at 50 minutes against 2776 at 43 minutes in attempt 1 (ngspice processes sampled every 30 s).
+- **Adopted: block runs at full priority and the mismatch seeds between (commit 87ba693).** The block runs take the main runs' priority and the mismatch bench's seed runs niceness 5; a shared deck that ngspice ended with an error is kept, since the same deck fails alike. RESULT.
