@@ -20,11 +20,11 @@ test: deps unit signoff
 unit:
 	$(PYTHON) -m pytest -q
 
-# signoff counts a bench command as one core, while most of them run two to five ngspice processes at a
-# lower priority than the longest single decks (areastrobe/spice.py). The sign-off run starts three runs a
-# core, so that the search bench, whose rows come last but one in the configuration, and the loop bench
-# start at once, and the kernel gives their long decks whole cores while the other runs share the rest.
-SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 )))
+# signoff counts a bench command as one core, while most of them run two to five ngspice processes, the
+# longest single decks at a higher priority than the rest (areastrobe/spice.py). The sign-off run starts
+# one and a half runs a core; with three, its decks took more CPU time (the search bench's two decks 3095
+# and 4397 CPU-s in two such runs) and the run was on course for no less time (design notes, Sign-off runs).
+SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff:
 	signoff run -j $(SIGNOFF_CORES) $(CONFIG)

@@ -79,9 +79,9 @@ def init_file(folder):
 CPU_SECONDS = {}
 
 
-# Every run yields to a run that passes niceness=0. A sign-off run starts nearly every bench and corner at
-# once, and the longest single decks (the loop bench's main runs and the search bench's runs) would
-# otherwise take a small share of one core among some fifty others and set the length of the whole run.
+# Every run yields to a run that passes niceness=0. A sign-off run starts many benches at once, and the
+# longest single decks (the loop bench's main runs and the search bench's runs) would otherwise take a
+# small share of one core among some thirty others and set the length of the whole run.
 # At 12 a run weighs about a fifteenth of one at 0 in the kernel's share of the cores.
 BACKGROUND = 12
 

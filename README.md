@@ -231,7 +231,7 @@ Two commands do all the set-up and work on a fresh machine of this kind (Debian 
 | Command | What it does |
 |---|---|
 | `make sim` | The main job: installs the Python packages, then runs the typical-corner closed loop on transistors and the line's tuning curves, prints their figures and draws their plots in `doc/plots/` (on commit 60426e7 by hand, the loop bench's main run took 991 CPU-s and the line's five-point run 1509 CPU-s) |
-| `make test` | What CI runs (`.ci/run` installs make, ngspice and iverilog where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run signoff/areastrobe.toml`, every bench at tt, ss and ff |
+| `make test` | What CI runs (`.ci/run` installs make, ngspice and iverilog where they are missing, then calls it): installs the Python packages, runs the unit tests, then `signoff run -j N signoff/areastrobe.toml` with N one and a half times the machine's cores, every bench at tt, ss and ff, the longest single decks at full priority (design notes, Sign-off runs) |
 
 `make -j2 wires WIRE_SCALE=2` runs every bench that sees the line's or the multiplexer's nets at tt, ss and ff with the wire doubled, one `signoff sim` a bench and corner in `build/wires/2x` (about 14000 CPU-seconds), and `make wire-report WIRE_BASELINE=…` writes `doc/wire_loads.md` from a 1x table, from `make wires WIRE_SCALE=1` or from a sign-off run through `python3 -m areastrobe.wires collect-signoff`.
 
