@@ -22,8 +22,8 @@ unit:
 
 # signoff counts a bench command as one core, while most of them run two to five ngspice processes, the
 # longest single decks at a higher priority than the rest (areastrobe/spice.py). The sign-off run starts
-# one and a half runs a core; with three, its decks took more CPU time (the search bench's two decks 3095
-# and 4397 CPU-s in two such runs) and the run was on course for no less time (design notes, Sign-off runs).
+# one and a half runs a core. Two runs with three a core gave the search bench's two decks 3095 and 4397
+# CPU-s and were each on course for no less time (design notes, Sign-off runs).
 SIGNOFF_CORES ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff:

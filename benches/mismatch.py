@@ -243,7 +243,7 @@ def cell_sigma(delays):
 
 # RUNS
 
-# The line runs of the 16 seeds, three at once, are the largest share of work of any bench in a sign-off
+# The line runs of the 16 seeds, three at once, are the most work of any single bench run in a sign-off
 # run, so they run ahead of the other benches' runs and behind the longest single decks.
 NICENESS = 5
 

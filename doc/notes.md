@@ -637,4 +637,4 @@ The logic runs in Icarus inside ngspice through the d_cosim code model. `areastr
 - **Attempt 2: shared decks, every run at once (commit dae9c88, stopped at 52 minutes).** Benches of one sign-off run now share identical decks (`areastrobe/spice.py`, Shared runs): the model's block runs of the model, loop and mismatch benches, and a planted fault's decks that leave its cell out. With `-j 24` every bench started at once and the other benches' runs at niceness 12; the search ended 36 minutes in, but the block runs, still at background priority, held the loop's main runs back for 23 to 30 minutes, and the mismatch bench, which waited for them, had used 313 CPU-s of ngspice at 50 minutes against 2776 at 43 minutes in attempt 1 (ngspice processes sampled every 30 s).
 - **Attempt 3: block runs at full priority and the mismatch seeds between (commit 87ba693, stopped at 68 minutes).** The block runs took the main runs' priority and the mismatch bench's seed runs niceness 5, and a shared deck that ngspice ended with an error is kept, since the same deck fails alike. The loop's main runs started 8 to 9 minutes in and the search ended 44 minutes in, but the other benches shared what was left of the cores until then, and at 68 minutes the duty trim bench had finished 9 or 10 of its 18 trims a corner, on course to reach its 90-minute time-out.
 - **Attempt 4: every simulating bench may take 115 minutes (commit 51124dd, still running when this was written).** With every run started at once most benches end together late in the run, so no bench's time-out is shorter than the loop bench's. At 74 minutes the line bench's ngspice runs had used about two thirds of the CPU time that the bench printed in attempt 1 at each corner, the duty trim bench had finished 6 of its 18 trims a corner and the mismatch bench none of its 16 seeds' code runs, so the run was on course for about as long as before. Its decks took more CPU time than in attempt 3 on the same configuration: the search bench's two decks 1211 + 3186 against 813 + 2282 CPU-s, ending 62 against 44 minutes in, the flow 1057 against 700, and the pfd bench 210 against 136 CPU-s at tt (attempt 2). With some fifty processes on eight cores the decks slow each other down beyond what the idle machine's test showed.
-- **Adopted: one and a half runs a core again (commit after 51124dd, not yet through a whole sign-off run).** `make test` starts `signoff run -j 12` on eight cores, as in attempt 1, whose first twelve runs (line, mismatch, ripple and duty trim) all ended within 40 minutes, and keeps the shared decks, the priorities of attempt 3 and the 115-minute time-outs. The search then starts about 39 minutes in, at full priority. The whole run's length on this configuration is not measured; the sign-off run still holds about 36,000 CPU-s of ngspice after the shared decks, near the machine's limit for two hours once the planted faults are added, so the benches' own cost has to come down (open).
+- **Adopted: one and a half runs a core again (commit after 51124dd, not yet through a whole sign-off run).** `make test` starts `signoff run -j 12` on eight cores, as in attempt 1, where the line, ripple and duty trim runs among its first twelve ended within 40 minutes and the mismatch bench ran on past 43, and keeps the shared decks, the priorities of attempt 3 and the 115-minute time-outs. The search then starts about 39 minutes in, at full priority. The whole run's length on this configuration is not measured; the sign-off run still holds about 36,000 CPU-s of ngspice after the shared decks, near the machine's limit for two hours once the planted faults are added, so the benches' own cost has to come down (open).
